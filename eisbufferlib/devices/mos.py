@@ -1,0 +1,189 @@
+"""MOS finger rows: gates vertical, shared diffusion between fingers, nets strapped on met1."""
+
+from dataclasses import dataclass
+
+from .. import tech
+from ..errors import DesignRuleError
+from ..layout import Canvas, Ports, cut_positions
+
+TRACK_PITCH = 400
+TRACK_HALF = 115  # mcon half size plus met1.4
+GATE_TRACK_START = -800
+DIFF_TRACK_START = 400
+PAD_CUT_TOP = -300
+MIN_TRACK_LENGTH = 400  # met1.6 area on a 0.23 um track
+
+
+@dataclass(frozen=True)
+class RowPlan:
+    """Nets and sizes of a finger row: gate nets (None for a dummy) and diffusion nets between them."""
+
+    kind: str
+    w: float
+    l: float
+    gates: tuple
+    diffusions: tuple
+    dummy_gate: str = ""
+
+    @property
+    def model(self):
+        return tech.DEVICES[self.kind]["model"]
+
+    @property
+    def polarity(self):
+        return tech.DEVICES[self.kind]["polarity"]
+
+    def gate_nets(self):
+        return _ordered(net for net in self.gates if net is not None)
+
+    def diffusion_nets(self):
+        return _ordered(self.diffusions)
+
+
+def _ordered(nets):
+    seen = []
+    for net in nets:
+        if net not in seen:
+            seen.append(net)
+    return seen
+
+
+def check_fingers(fingers, rule="fingers"):
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise DesignRuleError(rule, fingers, "the finger count must be a whole number of at least 1")
+
+
+def check_size(kind, w, l, kit):
+    tech.check_kit(kit)
+    spec = tech.device(kind)
+    tech.check_min("difftap.2", w, spec["min_w"], f"{kind} finger width")
+    tech.check_min("poly.1a", l, spec["min_l"], f"{kind} gate length")
+
+
+def plan_row(kind, w, l, gates, diffusions, dummy_gate="", kit=tech.KIT):
+    check_size(kind, w, l, kit)
+    gates = tuple(gates)
+    diffusions = tuple(diffusions)
+    if not gates:
+        raise DesignRuleError("fingers", 0, "a row needs at least one finger")
+    if len(diffusions) != len(gates) + 1:
+        raise DesignRuleError("diffusions", len(diffusions), f"a row of {len(gates)} fingers needs {len(gates) + 1} diffusion nets")
+    if any(net is None for net in gates) and not dummy_gate:
+        raise DesignRuleError("dummy", dummy_gate, "dummy fingers need a net to tie their gates to")
+    return RowPlan(kind, w, l, gates, diffusions, dummy_gate)
+
+
+def plan_device(kind, w, l, fingers, dummies=0, kit=tech.KIT, dummy_gate="s"):
+    """One device of `fingers` fingers of width w, sources and drains alternating."""
+    check_fingers(fingers)
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
+        raise DesignRuleError("dummies", dummies, "the dummy count must be a whole number, zero or more")
+    inner = ["s" if index % 2 == 0 else "d" for index in range(fingers + 1)]
+    gates = [None] * dummies + ["g"] * fingers + [None] * dummies
+    diffusions = [inner[0]] * dummies + inner + [inner[-1]] * dummies
+    return plan_row(kind, w, l, gates, diffusions, dummy_gate if dummies else "", kit)
+
+
+@dataclass(frozen=True)
+class RowGeometry:
+    diff_width: int
+    w: int
+    l: int
+    pitch: int
+    outer: int
+    gate_x: tuple
+    contact_x: tuple
+    bottom: int
+    top: int
+
+
+def row_geometry(plan):
+    w = tech.nm(plan.w)
+    l = tech.nm(plan.l)
+    outer = round((tech.LICON_11_GATE_SPACE + tech.LICON_1_SIZE + tech.LICON_5C_DIFF_ENCLOSE_ONE_WAY) * 1000)
+    pad = max(l, round((tech.LICON_1_SIZE + 2 * tech.LICON_8_POLY_ENCLOSE) * 1000))
+    gap = max(round((2 * tech.LICON_11_GATE_SPACE + tech.LICON_1_SIZE) * 1000),
+              pad + round(tech.POLY_2_SPACE * 1000) - l)
+    gap += gap % 10
+    pitch = l + gap
+    count = len(plan.gates)
+    gate_x = tuple(outer + index * pitch for index in range(count))
+    contact_x = [outer - round(tech.LICON_11_GATE_SPACE * 1000) - 85]
+    contact_x += [x + l + gap // 2 for x in gate_x[:-1]]
+    contact_x.append(gate_x[-1] + l + round(tech.LICON_11_GATE_SPACE * 1000) + 85)
+    diff_width = 2 * outer + count * l + (count - 1) * gap
+    bottom = GATE_TRACK_START - (len(plan.gate_nets()) - 1) * TRACK_PITCH - TRACK_HALF
+    top = w + DIFF_TRACK_START + (len(plan.diffusion_nets()) - 1) * TRACK_PITCH + TRACK_HALF
+    return RowGeometry(diff_width, w, l, pitch, outer, gate_x, tuple(contact_x), bottom, top)
+
+
+def draw_row(layout, name, plan):
+    """Draw the row. The diffusion's lower left corner is at the origin.
+
+    Ports hold one met1 track per net and, under the name 'dummy', the li pad of each
+    dummy gate, which the caller ties down to its guard ring."""
+    geometry = row_geometry(plan)
+    canvas = Canvas(layout, name)
+    ports = Ports()
+    w, l = geometry.w, geometry.l
+
+    # diffusion, implant, threshold adjust
+    canvas.box(tech.DIFF, 0, 0, geometry.diff_width, w)
+    implant = tech.NSDM if plan.polarity == "n" else tech.PSDM
+    grow = round(tech.NSD_PSD_5A_ENCLOSE * 1000)
+    canvas.box(implant, -grow, -grow, geometry.diff_width + grow, w + grow)
+    vt = tech.DEVICES[plan.kind]["vt"]
+    if vt:
+        grow = round(tech.LVTN_4B_ENCLOSE_GATE * 1000)
+        canvas.box(vt, -grow, -grow, geometry.diff_width + grow, w + grow)
+
+    # diffusion contacts, li straps up to the diffusion tracks
+    cuts_y = cut_positions(0, w, 170, 170, round(tech.LICON_5C_DIFF_ENCLOSE_ONE_WAY * 1000))
+    diff_nets = plan.diffusion_nets()
+    track_y = {net: w + DIFF_TRACK_START + index * TRACK_PITCH for index, net in enumerate(diff_nets)}
+    spans = {("diffusion", net): [] for net in diff_nets}
+    for x, net in zip(geometry.contact_x, plan.diffusions):
+        for y in cuts_y:
+            canvas.box(tech.LICON1, x - 85, y - 85, x + 85, y + 85)
+        canvas.box(tech.LI1, x - 85, cuts_y[0] - 85 - 80, x + 85, track_y[net] + 85)
+        canvas.box(tech.MCON, x - 85, track_y[net] - 85, x + 85, track_y[net] + 85)
+        spans[("diffusion", net)].append(x)
+
+    # gates, poly pads, li straps down to the gate tracks
+    gate_nets = plan.gate_nets()
+    gate_track_y = {net: GATE_TRACK_START - index * TRACK_PITCH for index, net in enumerate(gate_nets)}
+    pad_cut = (PAD_CUT_TOP - 170, PAD_CUT_TOP)
+    pad_bottom = pad_cut[0] - 80
+    npc_left = npc_right = None
+    for x, net in zip(geometry.gate_x, plan.gates):
+        cut_left = x + (l - 170) // 2 // 5 * 5
+        canvas.box(tech.POLY, x, pad_bottom, x + l, w + round(tech.POLY_8_ENDCAP * 1000))
+        if l < 270:
+            canvas.box(tech.POLY, cut_left - 50, pad_bottom, cut_left + 220, pad_cut[1] + 80)
+        canvas.box(tech.LICON1, cut_left, pad_cut[0], cut_left + 170, pad_cut[1])
+        npc_left = cut_left if npc_left is None else npc_left
+        npc_right = cut_left + 170
+        if net is None:
+            pad = canvas.box(tech.LI1, cut_left, pad_cut[0] - 80, cut_left + 170, pad_cut[1] + 80)
+            ports.add("dummy", tech.LI1, pad)
+            continue
+        y = gate_track_y[net]
+        canvas.box(tech.LI1, cut_left, y - 85, cut_left + 170, pad_cut[1] + 80)
+        canvas.box(tech.MCON, cut_left, y - 85, cut_left + 170, y + 85)
+        spans.setdefault(("gate", net), []).append(cut_left + 85)
+    npc = round(tech.LICON_15_NPC_ENCLOSE * 1000)
+    canvas.box(tech.NPC, npc_left - npc, pad_cut[0] - npc, npc_right + npc, pad_cut[1] + npc)
+
+    # met1 tracks, one for each net on each side of the row
+    reach = 85 + round(tech.MET1_5_ENCLOSE_ONE_WAY * 1000)
+    for (side, net), xs in spans.items():
+        y = track_y[net] if side == "diffusion" else gate_track_y[net]
+        left, right = min(xs) - reach, max(xs) + reach
+        short = MIN_TRACK_LENGTH - (right - left)
+        if short > 0:
+            left -= (short + 9) // 10 * 5
+            right += (short + 9) // 10 * 5
+        box = (left, y - TRACK_HALF, right, y + TRACK_HALF)
+        canvas.box(tech.MET1, *box)
+        ports.add(net, tech.MET1, box)
+    return canvas.cell, ports, geometry

@@ -1,0 +1,103 @@
+"""Drawing helpers shared by the generators. Coordinates are integer nanometres."""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from . import tech
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    layer: tuple
+    box: tuple  # (left, bottom, right, top) in nm
+
+
+@dataclass
+class Ports:
+    items: list = field(default_factory=list)
+
+    def add(self, name, layer, box):
+        self.items.append(Port(name, layer, tuple(box)))
+
+    def named(self, name):
+        return [port for port in self.items if port.name == name]
+
+    def first(self, name):
+        found = self.named(name)
+        if not found:
+            raise KeyError(name)
+        return found[0]
+
+    def names(self):
+        seen = []
+        for port in self.items:
+            if port.name not in seen:
+                seen.append(port.name)
+        return seen
+
+    def moved(self, dx, dy):
+        moved = Ports()
+        for port in self.items:
+            left, bottom, right, top = port.box
+            moved.add(port.name, port.layer, (left + dx, bottom + dy, right + dx, top + dy))
+        return moved
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    return layout
+
+
+class Canvas:
+    """A cell with box, label and contact-array drawing on named layers."""
+
+    def __init__(self, layout, name):
+        if layout.has_cell(name):
+            raise ValueError(f"cell {name} exists already")
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def index(self, layer):
+        return self.layout.layer(layer[0], layer[1])
+
+    def box(self, layer, left, bottom, right, top):
+        if right <= left or top <= bottom:
+            raise ValueError(f"empty box on {layer}: {left} {bottom} {right} {top}")
+        self.cell.shapes(self.index(layer)).insert(db.Box(left, bottom, right, top))
+        return (left, bottom, right, top)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index(layer)).insert(db.Text(text, db.Trans(db.Point(x, y))))
+
+    def pin(self, metal, pin, label, name, box):
+        self.box(metal, *box)
+        self.box(pin, *box)
+        left, bottom, right, top = box
+        self.label(label, name, (left + right) // 2 // 5 * 5, (bottom + top) // 2 // 5 * 5)
+
+    def place(self, child, dx, dy):
+        self.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Vector(dx, dy))))
+
+
+def cut_positions(low, high, size, space, enclose):
+    """Centres of a row of square cuts inside [low, high], evenly spread."""
+    room = high - low - 2 * enclose
+    if room < size:
+        return []
+    count = (room - size) // (size + space) + 1
+    span = count * size + (count - 1) * space
+    start = low + (high - low - span) // 2
+    start -= start % 5
+    return [start + index * (size + space) + size // 2 for index in range(count)]
+
+
+def write_gds(layout, cell, path):
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    options.gds2_libname = "EISBUFFERLIB"
+    options.select_cell(cell.cell_index())
+    layout.write(str(path), options)

@@ -1,0 +1,119 @@
+"""SKY130 layers and the design rules our generators draw to, in micrometres."""
+
+from .errors import DesignRuleError
+
+KIT = "sky130"
+KITS = (KIT,)
+DBU = 0.001
+GRID = 0.005
+
+# GDS layer, datatype
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON1 = (66, 44)
+NPC = (95, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LVTN = (125, 44)
+LI1 = (67, 20)
+LI1_LABEL = (67, 5)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_LABEL = (68, 5)
+MET1_PIN = (68, 16)
+VIA = (68, 44)
+MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+MET2_PIN = (69, 16)
+PR_BOUNDARY = (235, 4)
+
+# diffusion and tap
+DIFFTAP_1_WIDTH = 0.15
+DIFFTAP_2_FET_WIDTH = 0.42
+DIFFTAP_3_SPACE = 0.27
+DIFFTAP_8_NWELL_ENCLOSE_PDIFF = 0.18
+DIFFTAP_9_NDIFF_NWELL_SPACE = 0.34
+DIFFTAP_10_NWELL_ENCLOSE_NTAP = 0.18
+DIFFTAP_11_PTAP_NWELL_SPACE = 0.13
+
+# well
+NWELL_1_WIDTH = 0.84
+NWELL_2A_SPACE = 1.27
+
+# poly
+POLY_1A_WIDTH = 0.15
+POLY_2_SPACE = 0.21
+POLY_4_DIFF_SPACE = 0.075
+POLY_7_DIFF_EXTENSION = 0.25
+POLY_8_ENDCAP = 0.13
+
+# licon
+LICON_1_SIZE = 0.17
+LICON_2_SPACE = 0.17
+LICON_5A_DIFF_ENCLOSE = 0.04
+LICON_5C_DIFF_ENCLOSE_ONE_WAY = 0.06
+LICON_7_TAP_ENCLOSE_ONE_WAY = 0.12
+LICON_8_POLY_ENCLOSE = 0.05
+LICON_8A_POLY_ENCLOSE_ONE_WAY = 0.08
+LICON_9_PC_PSDM_SPACE = 0.235
+LICON_11_GATE_SPACE = 0.055
+LICON_14_PC_DIFF_SPACE = 0.19
+LICON_15_NPC_ENCLOSE = 0.10
+
+# implants and threshold adjust
+NSD_PSD_1_WIDTH = 0.38
+NSD_PSD_5A_ENCLOSE = 0.125
+NPC_1_WIDTH = 0.27
+LVTN_1A_WIDTH = 0.38
+LVTN_4B_ENCLOSE_GATE = 0.18
+
+# local interconnect
+LI_1_WIDTH = 0.17
+LI_3_SPACE = 0.17
+LI_5_ENCLOSE_ONE_WAY = 0.08
+LI_6_AREA = 0.0561
+
+# mcon and met1
+CT_1_SIZE = 0.17
+CT_2_SPACE = 0.19
+MET1_1_WIDTH = 0.14
+MET1_2_SPACE = 0.14
+MET1_4_ENCLOSE = 0.03
+MET1_5_ENCLOSE_ONE_WAY = 0.06
+MET1_6_AREA = 0.083
+
+# device kinds: model, polarity, minimum W and L, threshold implant
+DEVICES = {
+    "nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "polarity": "n", "min_w": 0.42, "min_l": 0.15, "vt": None},
+    "pfet_01v8": {"model": "sky130_fd_pr__pfet_01v8", "polarity": "p", "min_w": 0.42, "min_l": 0.15, "vt": None},
+    "pfet_01v8_lvt": {"model": "sky130_fd_pr__pfet_01v8_lvt", "polarity": "p", "min_w": 0.42, "min_l": 0.35, "vt": LVTN},
+}
+
+
+def check_kit(kit):
+    if kit not in KITS:
+        raise DesignRuleError("kit", kit, f"unknown kit, this library draws for {', '.join(KITS)}")
+
+
+def device(name):
+    if name not in DEVICES:
+        raise DesignRuleError("device", name, f"unknown device, known are {', '.join(sorted(DEVICES))}")
+    return DEVICES[name]
+
+
+def nm(value, rule="grid"):
+    """Micrometres to integer nanometres, refusing values off the manufacturing grid."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignRuleError(rule, value, "a dimension must be a number in micrometres")
+    scaled = round(value * 1000)
+    if abs(value * 1000 - scaled) > 1e-6 or scaled % round(GRID * 1000):
+        raise DesignRuleError("grid", value, f"{rule} is off the {GRID} um grid")
+    return scaled
+
+
+def check_min(rule, value, minimum, what):
+    nm(value, what)
+    if round(value * 1000) < round(minimum * 1000):
+        raise DesignRuleError(rule, value, f"{what} is below the minimum of {minimum} um")
