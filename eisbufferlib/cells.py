@@ -1,24 +1,40 @@
 """The cells we sign off, with the parameters they are built from."""
 
 from .layout import new_layout, write_gds
+from .netlist import Subckt
 from .primitives.device_array import array_subckt, draw_array, plan_array
+from .primitives.guard_ring import nested_rings
 
-CELLS = {
+ARRAYS = {
     "eis_m1_follower": dict(kind="pfet_01v8_lvt", w=5, l=2, units=1, fingers=8, dummies=1),
     "eis_m2_feedback": dict(kind="pfet_01v8", w=3, l=0.5, units=1, fingers=4, dummies=1),
     "eis_nfet_array_1x4": dict(kind="nfet_01v8", w=2, l=1, units=4, fingers=2, dummies=1),
+    # the smallest sizes the generators take, held to the decks like the cells above
+    "eis_nfet_min": dict(kind="nfet_01v8", w=0.42, l=0.15, units=2, fingers=2, dummies=1),
+    "eis_pfet_min": dict(kind="pfet_01v8", w=0.42, l=0.15, units=1, fingers=3, dummies=2),
+    "eis_pfet_lvt_min": dict(kind="pfet_01v8_lvt", w=0.42, l=0.35, units=1, fingers=1, dummies=0),
 }
+RINGS = {
+    "eis_guard_rings": dict(width=4, height=3),
+}
+CELLS = list(ARRAYS) + list(RINGS)
 
 
-def plan(name):
-    return plan_array(name, **CELLS[name])
+def generate(name):
+    """Layout, top cell, ports and subcircuit text of a signed-off cell."""
+    layout = new_layout()
+    if name in ARRAYS:
+        plan = plan_array(name, **ARRAYS[name])
+        cell, ports = draw_array(layout, plan)
+        return layout, cell, ports, array_subckt(plan).text()
+    if name in RINGS:
+        cell, ports = nested_rings(layout, name, **RINGS[name])
+        return layout, cell, ports, Subckt(name, ["vdd", "vss"]).text()
+    raise KeyError(name)
 
 
 def build(name, gds_path, spice_path):
-    cell_plan = plan(name)
-    layout = new_layout()
-    cell, ports = draw_array(layout, cell_plan)
-    spice = array_subckt(cell_plan).text()
+    layout, cell, ports, spice = generate(name)
     write_gds(layout, cell, gds_path)
     with open(spice_path, "w") as handle:
         handle.write(f"* {name}, written by eisbufferlib from its parameters\n")

@@ -1,5 +1,7 @@
 """SKY130 layers and the design rules our generators draw to, in micrometres."""
 
+import math
+
 from .errors import DesignRuleError
 
 KIT = "sky130"
@@ -105,8 +107,8 @@ def device(name):
 
 def nm(value, rule="grid"):
     """Micrometres to integer nanometres, refusing values off the manufacturing grid."""
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise DesignRuleError(rule, value, "a dimension must be a number in micrometres")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DesignRuleError("value", value, f"{rule} must be a finite number of micrometres")
     scaled = round(value * 1000)
     if abs(value * 1000 - scaled) > 1e-6 or scaled % round(GRID * 1000):
         raise DesignRuleError("grid", value, f"{rule} is off the {GRID} um grid")

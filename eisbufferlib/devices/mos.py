@@ -187,3 +187,34 @@ def draw_row(layout, name, plan):
         canvas.box(tech.MET1, *box)
         ports.add(net, tech.MET1, box)
     return canvas.cell, ports, geometry
+
+
+def _generator(kind):
+    def generate(layout, name, w, l, fingers=1, dummies=0, kit=tech.KIT):
+        plan = plan_device(kind, w, l, fingers, dummies, kit)
+        cell, ports, _ = draw_row(layout, name, plan)
+        return cell, ports
+
+    generate.__name__ = kind
+    generate.__doc__ = (f"A {kind} of `fingers` fingers, each w x l um, with `dummies` dummy fingers at "
+                        "each end. Returns the cell and its ports (met1 tracks d, g, s and the dummy gate pads).")
+    return generate
+
+
+nfet_01v8 = _generator("nfet_01v8")
+pfet_01v8 = _generator("pfet_01v8")
+pfet_01v8_lvt = _generator("pfet_01v8_lvt")
+
+
+def row_subckt(name, plan, body="b"):
+    """The subcircuit of a bare row, body as a port of its own."""
+    from ..netlist import Subckt
+
+    ports = plan.diffusion_nets() + [net for net in plan.gate_nets() if net not in plan.diffusion_nets()]
+    if plan.dummy_gate and plan.dummy_gate not in ports + [body]:
+        ports.append(plan.dummy_gate)
+    subckt = Subckt(name, ports + [body])
+    for index, gate in enumerate(plan.gates):
+        subckt.device(plan.model, plan.diffusions[index + 1], gate or plan.dummy_gate,
+                      plan.diffusions[index], body, w=plan.w, l=plan.l)
+    return subckt

@@ -101,3 +101,15 @@ def ntap_ring(layout, name, width, height, kit=tech.KIT, net="vdd"):
     canvas = Canvas(layout, name)
     _, bars = draw_ring(canvas, "n", (0, 0, tech.nm(width), tech.nm(height)))
     return canvas.cell, tie_strip(canvas, bars["bottom"], net)
+
+
+def nested_rings(layout, name, width, height, kit=tech.KIT, gap=450):
+    """An n-tap ring in its n-well (vdd) inside a p-tap ring (vss), the pair that keeps a
+    p-type device apart from its neighbours."""
+    _check_ring(width, height, kit)
+    canvas = Canvas(layout, name)
+    outer, bars = draw_ring(canvas, "n", (0, 0, tech.nm(width), tech.nm(height)))
+    ports = tie_strip(canvas, bars["bottom"], "vdd")
+    _, substrate = draw_ring(canvas, "p", (outer[0] - gap, outer[1] - gap, outer[2] + gap, outer[3] + gap))
+    ports.items += tie_strip(canvas, substrate["bottom"], "vss").items
+    return canvas.cell, ports

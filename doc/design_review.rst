@@ -1,0 +1,94 @@
+Design review
+=============
+
+The architecture plan was reviewed before design work began, and the plan was changed as each fix says. A second review read the plan against the specification and found three corners that the locked table does not run. Those corners are now part of the project's own configurations, and each case stays on ``signoff/pending`` until its block exists. No limit was eased for any finding.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - F1
+     - high
+     - A pfet_01v8 follower needs about 1.07 V of Vsg at tt and 1.22 V at ss_cold, so with the output 0.7 V below VDD the input would have to sit at 0.03 V and -0.30 V. The input level row fails at six of the seven corners.
+     - M1 is a pfet_01v8_lvt of 2 um length. The sizing code checks the input level at every corner and both ends of the window.
+     - ``eis_m1_follower`` is drawn as pfet_01v8_lvt 40/2 and signed off in the primitives configuration. ``spec:input_level`` at ss_cold and the sizing test are not built yet.
+   * - F2
+     - high
+     - With M2 at 40/0.5, ``x`` rises to 0.68 to 0.71 V at ff_hot_low and ss_hot, leaving M1 0.21 to 0.24 V of drain room. The output resistance reached 120 to 212 ohm and the gain 0.89.
+     - M2 is biased near its zero-temperature-coefficient point (12/0.5), and the sizing code checks Vsg2 against 0.7 V plus Vdsat1 and against VDD minus Vdsat3 at every corner.
+     - ``eis_m2_feedback`` is drawn at 12/0.5 and signed off. ``spec:rout`` and ``spec:gain`` at ff_hot_low and ss_hot are not built yet.
+   * - F3
+     - high
+     - Mirror units of 2/1 at 5 uA spread the ratio by 3 to 4 % over 30 samples, against 1 % for ``mirror_match``.
+     - The signed-off mirror uses 4/4 units or larger. The follower's own mirrors are sized for headroom and area.
+     - Not built yet (``spec:mirror_match``).
+   * - F4
+     - high
+     - Magic extracts M2 as one device per finger in either diffusion order, so a probe that expects one PMOS on ``x`` fails, and one that takes the first match breaks only part of the loop.
+     - The probe moves the gates of every PMOS with its gate on ``x`` and its diffusions on ``out`` and ``vdd``, and fails unless their widths add up to M2's within 1 %.
+     - Not built yet (probe tests, ``spec:pm``). The extraction of ``eis_m2_feedback`` does give one device per finger.
+   * - F5
+     - high
+     - A start-up transient that begins at VDD = 0 cannot settle the input servo, and a servo slow enough for the AC benches takes milliseconds, so the row would time the servo.
+     - The start-up deck solves the servo at the final VDD, then holds ``in`` from a fixed source while VDD ramps, and prints the final output too.
+     - Not built yet (``spec:startup``).
+   * - F6
+     - medium
+     - With gm1 near 0.12 mS, gm2 near 0.62 mS, 0.5 pF and 2 pF, the two-pole loop gives 50 to 52 degrees, not 60. Past r of about 2.4 the bandwidth at ss_hot with 0.8 of the reference drops under 20 MHz.
+     - Cc keeps r between 1.5 and 2.2 at the worst corners, and the sizing code prints its predicted margin and bandwidth. The budget is 50 degrees.
+     - Not built yet (``spec:pm``, ``spec:bw``, the sizing prediction at tt).
+   * - F7
+     - medium
+     - With the first sizes, a quarter-width M2 only halves gm2 and the output resistance stays at 25 to 80 ohm, so the fault is missed.
+     - The sizing code predicts the faulty output resistance everywhere and the fault runs at schematic level as soon as the benches exist. A miss is listed with its numbers, never fixed by weakening the design.
+     - Not built yet (``[[fault]]`` quarter_feedback).
+   * - F8
+     - medium
+     - Because the window follows VDD, the slowest fast-end delay over the fastest slow-end delay is 0.86 to 0.92, so both reach rows cannot hold at every corner. The tuning ceiling at ss_hot_rlow is near 1.72.
+     - Reach stays a stretch pair, out of reach until a control path that does not follow VDD is reviewed. The starving devices set at least 70 % of each stage delay.
+     - Not built yet (``spec:tuning``, the printed reach rows).
+   * - F9
+     - medium
+     - A falling input step of more than about 70 mV cuts M2 off, so the overshoot shows slewing, not phase margin.
+     - The overshoot cross-check of the probe steps the input by 10 mV or less.
+     - Not built yet (the probe's cross-check at tt).
+
+Second review
+-------------
+
+Each case was reasoned from the plan and the specification, and none has been simulated yet because neither block exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - The tuning ratio is lowest where the starving NMOS has the most overdrive. At ff, 125 C and 1.98 V its threshold is about 0.1 V lower than at ss_hot_rlow, and a 70 % starved share then gives a ratio near 1.44 against the 1.5 row.
+     - Corner ``ff_hot_high`` (ff, 1.98 V, 125 C) is added to ``signoff/delay_line.toml``, and the starved share is to be sized there instead of at ss_hot_rlow.
+     - ``spec:tuning`` at ff_hot_high, pending until the line exists.
+   * - R2
+     - high
+     - Bandwidth is worst with fast, hot transistors at 1.62 V, but that corner only runs with low passives. High capacitance raises Cc by about 22 % and cuts the bandwidth by about 15 %, so 22 MHz at ff_hot_low becomes about 18.5 MHz.
+     - Corner ``ff_hot_low_chigh`` (ff, 1.62 V, 125 C, high passives) is added to ``signoff/ssf.toml``, and the 22 MHz budget is to be held there.
+     - ``spec:bw`` at ff_hot_low_chigh, pending until the follower exists.
+   * - R3
+     - high
+     - The supply current is only run slow and cold at 1.62 V. At 1.98 V both mirror drains rise by 0.36 V, and an extra 7 % in M4 takes 95 uA past the 100 uA row.
+     - Corner ``ss_cold_high`` (ss, 1.98 V, -40 C) is added to ``signoff/ssf.toml``, and the current budget is to be closed there at 1.2 of the reference with mismatch.
+     - ``spec:idd`` at ss_cold_high, pending until the follower exists.
+
+Findings not yet reached by any review are the delay line's first stage in ``stage_spread``, the sizing of ``pair_offset``, the delay line's PMOS mirror, how the zout and psrr benches hold ``in`` in AC, and PSRR.

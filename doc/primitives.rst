@@ -1,0 +1,29 @@
+Primitives
+==========
+
+Every cell is drawn in integer nanometres on the 5 nm grid, with its lower left diffusion corner at the origin. Parameters are given in micrometres and checked before anything is drawn. A width or length under the kit minimum, a value off the grid, a finger count that is not a positive whole number, an unknown device or an unknown kit raises ``DesignRuleError``, which carries the rule name and the value.
+
+Device rows
+-----------
+
+A row is a list of gate nets, one per finger, and a list of diffusion nets, one more than the fingers. Neighbouring fingers share their diffusion. A dummy finger has no gate net of its own, and its gate is tied to the ring around the row.
+
+Each diffusion gap carries a column of licons and an li strap that runs up past the poly end caps to a met1 track of its net. Each gate ends below the diffusion in a poly pad with one licon under npc, and an li strap runs down to a met1 track of the gate net. Tracks are 0.23 um wide on a 0.4 um pitch, one per net and side, so the first track above and below is the one nearest the devices. A dummy's pad strap instead runs down to the inner ring.
+
+The finger pitch is the gate length plus 0.28 um (two licon.11 spacings and a licon). Below a gate length of 0.27 um the poly pad is wider than the gate, and the gap grows to keep poly.2 between neighbouring pads.
+
+The generators ``nfet_01v8``, ``pfet_01v8`` and ``pfet_01v8_lvt`` in ``eisbufferlib.devices.mos`` draw one device of alternating sources and drains. The lvt device gets lvtn 0.18 um around its diffusion.
+
+Arrays and rings
+----------------
+
+``plan_array`` lays out units of an even finger count on a common source ``s``. One unit has nets ``d`` and ``g``. More units have ``d1``, ``g1`` and so on. An n-type array sits in a p-tap ring, which is its body and the ``vss`` pin. A p-type array sits in its own n-well with an n-tap ring, and the ring is tied to the body net (the source by default) by running that net's track out over the ring. A p-tap ring 0.45 um outside the n-tap ring carries ``vss``.
+
+Rings are 0.34 um of tap and li, with licons on the grid and kept 0.12 um from each bar end, and their implant extends 0.125 um on both sides. ``ptap_ring``, ``ntap_ring`` and ``nested_rings`` draw them alone around an opening of any width and height from 1 um.
+
+Sign-off
+--------
+
+``signoff/primitives.toml`` lists every cell of ``eisbufferlib/cells.py``. The kit's KLayout deck and Magic's full rules find no error in any of them, and netgen matches each device cell to its subcircuit. The ring cell holds no device, and signoff's lvs refuses such a schematic, so its row stays pending as a tool item. ``tests/test_connectivity.py`` stands in: it traces each tap through licon, li, mcon and met1 to its pin with ``klayout.db``, and fails on a short, an unlabelled tap or a label off metal.
+
+The ``guard_ring_removed`` fault drops M1's n-tap ring and keeps its n-well. lvs then finds the follower's body on a floating well net.

@@ -1,0 +1,74 @@
+"""Tap connectivity of a drawn cell, from klayout.db's net extractor.
+
+This stands in for LVS on cells that hold no device, which signoff's lvs refuses."""
+
+import klayout.db as db
+
+from . import tech
+
+
+class ConnectivityError(AssertionError):
+    pass
+
+
+def tap_nets(layout, cell):
+    """Map each met1 label to the taps it reaches, as {label: [(kind, box), ...]}.
+
+    Fails when a label is missing, two labels share a net, or a tap reaches no label."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {}
+    for name, layer in (("nwell", tech.NWELL), ("tap", tech.TAP), ("licon", tech.LICON1), ("li", tech.LI1),
+                        ("mcon", tech.MCON), ("met1", tech.MET1)):
+        layers[name] = l2n.make_layer(layout.layer(*layer), name)
+    labels = l2n.make_text_layer(layout.layer(*tech.MET1_LABEL), "met1_label")
+    chain = ["tap", "licon", "li", "mcon", "met1"]
+    for name in chain:
+        l2n.connect(layers[name])
+    for lower, upper in zip(chain, chain[1:]):
+        l2n.connect(layers[lower], layers[upper])
+    l2n.connect(layers["met1"], labels)
+    l2n.extract_netlist()
+
+    names = {}
+    iterator = cell.begin_shapes_rec(layout.layer(*tech.MET1_LABEL))
+    while not iterator.at_end():
+        shape = iterator.shape()
+        if shape.is_text():
+            point = iterator.trans() * shape.text.trans.disp
+            net = l2n.probe_net(layers["met1"], db.DPoint(point.x * layout.dbu, point.y * layout.dbu))
+            if net is None:
+                raise ConnectivityError(f"label {shape.text.string} is not on met1")
+            names.setdefault(net.cluster_id, []).append(shape.text.string)
+        iterator.next()
+    if not names:
+        raise ConnectivityError(f"{cell.name} has no met1 label")
+    for labels_on_net in names.values():
+        if len(set(labels_on_net)) > 1:
+            raise ConnectivityError(f"{' and '.join(sorted(set(labels_on_net)))} are one net")
+
+    well = db.Region(cell.begin_shapes_rec(layout.layer(*tech.NWELL)))
+    taps = db.Region(cell.begin_shapes_rec(layout.layer(*tech.TAP))).merged()
+    if taps.is_empty():
+        raise ConnectivityError(f"{cell.name} has no tap")
+    result = {}
+    for polygon in taps.each():
+        inside = polygon.bbox()
+        point = _point_inside(polygon)
+        net = l2n.probe_net(layers["tap"], db.DPoint(point.x * layout.dbu, point.y * layout.dbu))
+        if net is None or net.cluster_id not in names:
+            raise ConnectivityError(f"the tap at {inside} reaches no label")
+        kind = "n" if not (db.Region(polygon) & well).is_empty() else "p"
+        result.setdefault(names[net.cluster_id][0], []).append((kind, inside))
+    return result
+
+
+def _point_inside(polygon):
+    for edge in polygon.each_edge():
+        middle = db.Point((edge.p1.x + edge.p2.x) // 2, (edge.p1.y + edge.p2.y) // 2)
+        normal = db.Vector(-(edge.p2.y - edge.p1.y), edge.p2.x - edge.p1.x)
+        length = max(abs(normal.x), abs(normal.y))
+        for sign in (1, -1):
+            candidate = middle + db.Vector(sign * normal.x * 5 // length, sign * normal.y * 5 // length)
+            if polygon.inside(candidate):
+                return candidate
+    raise ConnectivityError(f"no point found inside {polygon}")

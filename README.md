@@ -1,0 +1,46 @@
+# eisbufferlib
+
+eisbufferlib is a Python library of SKY130 layout primitives and the analog blocks we build from them. Every layout is drawn by our own generators with `klayout.db`, because the kit's KLayout PCells do not load, and every subcircuit is written from the same parameters without reading the layout back. The first block will be a super source follower that buffers the control node of a DLL, and the second the eight-stage current-starved delay line it drives.
+
+## Set-up
+
+Two commands, run from the checkout:
+
+| command | what it does |
+|---|---|
+| `make signoff` | creates `.venv`, builds every GDS and subcircuit into `build/`, and runs `signoff run` on each configuration in `signoff/` |
+| `make test` | creates `.venv` and runs the tests with pytest |
+
+The package runs from the checkout, so `.venv` holds only its requirements (klayout and pytest). `.ci/run` does both and prints the pending list.
+
+## Tools
+
+The project needs these on the machine:
+
+- `signoff`, the sign-off command. It runs the kit's DRC, LVS and extraction and holds the benches to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`.
+- The sky130A kit under `$PDK_ROOT`, with KLayout, Magic, Netgen and ngspice, which `signoff` calls.
+- Python 3.11 or newer and GNU make.
+
+numpy is left out of the requirements until the sizing code imports it.
+
+## Signed-off cells
+
+| cell | contents | ports |
+|---|---|---|
+| `eis_m1_follower` | follower M1, pfet_01v8_lvt 8 x 5/2 um with a dummy at each end, n-well and n-tap ring on its source, p-tap ring outside | d g s vss |
+| `eis_m2_feedback` | feedback M2, pfet_01v8 4 x 3/0.5 um, built the same way | d g s vss |
+| `eis_nfet_array_1x4` | four nfet_01v8 units of 2 x 2/1 um on a common source, a dummy at each end, p-tap ring | d1..d4 g1..g4 s vss |
+| `eis_nfet_min`, `eis_pfet_min`, `eis_pfet_lvt_min` | the same generators at the smallest widths and lengths they take | as above |
+| `eis_guard_rings` | an n-tap ring in its n-well inside a p-tap ring | vdd vss |
+
+The cells are listed in `eisbufferlib/cells.py` and signed off by `signoff/primitives.toml`. `doc/primitives.rst` describes how they are drawn.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `eisbufferlib/` | `tech.py` (layers and rules), `devices/` (MOS rows, taps), `primitives/` (guard rings, device arrays), the netlist writer and the command line |
+| `signoff/` | the three configurations, the locked specifications they include, and `pending` |
+| `doc/` | design notes and the design review table |
+| `tests/` | pytest; `tests/cases/` holds our own inputs, `tests/faults/` the planted faults |
+| `tools/` | small helpers of the build |
