@@ -25,4 +25,9 @@ signoff: all
 clean:
 	rm -rf build
 
-.PHONY: all test signoff clean
+
+# Device-level runs for the second review, outside CI
+review:
+	bash benches/review/run.sh build/review
+
+.PHONY: all test signoff review clean

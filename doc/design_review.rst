@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture plan was reviewed before design work began, and the plan was changed as each fix says. A second review read the plan against the specification and found three corners that the locked table does not run. Those corners are now part of the project's own configurations, and each case stays on ``signoff/pending`` until its block exists. No limit was eased for any finding.
+The architecture plan went through a design review before design work began, and the plan was changed as each fix says. A second review read the plan against the specification and found three corners that the locked table does not run. Those corners are now part of the project's own configurations, and each case stays on ``signoff/pending`` until its block exists. No limit was eased for any finding.
 
 First review
 ------------
@@ -53,7 +53,7 @@ First review
    * - F8
      - medium
      - Because the window follows VDD, the slowest fast-end delay over the fastest slow-end delay is 0.86 to 0.92, so both reach rows cannot hold at every corner. The tuning ceiling at ss_hot_rlow is near 1.72.
-     - Reach stays a stretch pair, out of reach until a control path that does not follow VDD is reviewed. The starving devices set at least 70 % of each stage delay.
+     - Reach stays a stretch pair, out of reach until a control path that does not follow VDD is proposed and passes its own design review. The starving devices set at least 70 % of each stage delay.
      - Not built yet (``spec:tuning``, the printed reach rows).
    * - F9
      - medium
@@ -64,7 +64,7 @@ First review
 Second review
 -------------
 
-Each case was reasoned from the plan and the specification, and none has been simulated yet because neither block exists.
+Each case was reasoned from the plan and the specification. Neither block exists yet, so each premise was run at device level instead (see below).
 
 .. list-table::
    :header-rows: 1
@@ -90,5 +90,31 @@ Each case was reasoned from the plan and the specification, and none has been si
      - The supply current is only run slow and cold at 1.62 V. At 1.98 V both mirror drains rise by 0.36 V, and an extra 7 % in M4 takes 95 uA past the 100 uA row.
      - Corner ``ss_cold_high`` (ss, 1.98 V, -40 C) is added to ``signoff/ssf.toml``, and the current budget is to be closed there at 1.2 of the reference with mismatch.
      - ``spec:idd`` at ss_cold_high, pending until the follower exists.
+
+Device-level runs
+~~~~~~~~~~~~~~~~~
+
+``make review`` runs the decks in ``benches/review/`` with the kit's combined model library, outside CI. They test the premise of each case on kit devices, not the blocks, which are still to be built. The figures below come from that target at this commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - case
+     - run
+     - result
+     - reading
+   * - R1
+     - ``starve.sp``: nfet_01v8 1/0.5 with its drain at VDD/2 and its gate at VDD - 0.4 V and VDD - 0.7 V, 125 C, 1.98 V
+     - current ratio 1.79 at ss, 1.74 at ff, so a 70 % starved share gives 1.55 and 1.52
+     - ff_hot_high is the tighter corner, as the case says, by less than it estimates
+   * - R2
+     - ``mim.sp``: cap_mim_m3_1 16 x 16 um at 1 MHz
+     - 0.459 pF low, 0.522 pF typical, 0.588 pF high
+     - high over low is 1.28, more than the 22 % the case assumes, so the bandwidth loss can be larger
+   * - R3
+     - ``mirror.sp``: a 2/2 diode at 6 uA, ten 2/2 units at ``out`` (0.4 V and 0.7 V below VDD) and two at ``x`` (1.38 V below VDD), ss, -40 C
+     - the sinks and the reference draw 78.6 uA at 1.62 V and 80.3 uA at 1.98 V
+     - the current does rise with the supply, by about 2 % rather than 7 %, and these devices do not reach the 95 uA of the study
 
 Findings not yet reached by any review are the delay line's first stage in ``stage_spread``, the sizing of ``pair_offset``, the delay line's PMOS mirror, how the zout and psrr benches hold ``in`` in AC, and PSRR.

@@ -17,6 +17,13 @@ def test_minimum_size_draws(layout, kind):
 
 
 @pytest.mark.parametrize("kind", sorted(GENERATORS))
+def test_just_past_minimum_draws(layout, kind):
+    w, l = MINIMA[kind]
+    GENERATORS[kind](layout, "wide", round(w + 0.005, 3), l)
+    GENERATORS[kind](layout, "long", w, round(l + 0.005, 3))
+
+
+@pytest.mark.parametrize("kind", sorted(GENERATORS))
 def test_width_just_under_minimum(layout, kind):
     w, l = MINIMA[kind]
     with pytest.raises(DesignRuleError) as error:
@@ -107,6 +114,7 @@ def test_row_needs_matching_diffusions():
 @pytest.mark.parametrize("maker", [guard_ring.ptap_ring, guard_ring.ntap_ring, guard_ring.nested_rings])
 def test_ring_inner_minimum(layout, maker):
     maker(layout, "ring_ok", 1.0, 1.0)
+    maker(layout, "ring_past", 1.005, 1.005)
     with pytest.raises(DesignRuleError) as error:
         maker(layout, "ring_narrow", 0.995, 1.0)
     assert error.value.rule == "guard_ring.inner"
@@ -120,6 +128,7 @@ def test_ring_inner_minimum(layout, maker):
 @pytest.mark.parametrize("kind", ["p", "n"])
 def test_tap_minimum(layout, kind):
     taps.tap(layout, "tap_ok", kind, 0.41, 0.41)
+    taps.tap(layout, "tap_past", kind, 0.415, 0.415)
     with pytest.raises(DesignRuleError) as error:
         taps.tap(layout, "tap_small", kind, 0.405, 0.41)
     assert error.value.rule == "licon.7"

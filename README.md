@@ -11,7 +11,7 @@ Two commands, run from the checkout:
 | `make signoff` | creates `.venv`, builds every GDS and subcircuit into `build/`, and runs `signoff run` on each configuration in `signoff/` |
 | `make test` | creates `.venv` and runs the tests with pytest |
 
-The package runs from the checkout, so `.venv` holds only its requirements (klayout and pytest). `.ci/run` does both and prints the pending list.
+The package runs from the checkout, so `.venv` holds only its requirements (klayout and pytest). `.ci/run` does both and prints the pending list. `make review` runs the device-level decks behind the second design review, outside CI.
 
 ## Tools
 
