@@ -37,13 +37,6 @@ class Ports:
                 seen.append(port.name)
         return seen
 
-    def moved(self, dx, dy):
-        moved = Ports()
-        for port in self.items:
-            left, bottom, right, top = port.box
-            moved.add(port.name, port.layer, (left + dx, bottom + dy, right + dx, top + dy))
-        return moved
-
 
 def new_layout():
     layout = db.Layout()
