@@ -11,21 +11,26 @@ class ConnectivityError(AssertionError):
     pass
 
 
+def extractor(layout, cell, chain):
+    """A net extractor over `chain`, (name, layer) pairs from bottom to top, each layer joined
+    to itself and to the next. Returns it unextracted, with its layers by name."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: l2n.make_layer(layout.layer(*layer), name) for name, layer in chain}
+    made = list(layers.values())
+    for layer in made:
+        l2n.connect(layer)
+    for lower, upper in zip(made, made[1:]):
+        l2n.connect(lower, upper)
+    return l2n, layers
+
+
 def tap_nets(layout, cell):
     """Map each met1 label to the taps it reaches, as {label: [(kind, box), ...]}.
 
     Fails when a label is missing, two labels share a net, or a tap reaches no label."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    layers = {}
-    for name, layer in (("nwell", tech.NWELL), ("tap", tech.TAP), ("licon", tech.LICON1), ("li", tech.LI1),
-                        ("mcon", tech.MCON), ("met1", tech.MET1)):
-        layers[name] = l2n.make_layer(layout.layer(*layer), name)
+    l2n, layers = extractor(layout, cell, [("tap", tech.TAP), ("licon", tech.LICON1), ("li", tech.LI1),
+                                           ("mcon", tech.MCON), ("met1", tech.MET1)])
     labels = l2n.make_text_layer(layout.layer(*tech.MET1_LABEL), "met1_label")
-    chain = ["tap", "licon", "li", "mcon", "met1"]
-    for name in chain:
-        l2n.connect(layers[name])
-    for lower, upper in zip(chain, chain[1:]):
-        l2n.connect(layers[lower], layers[upper])
     l2n.connect(layers["met1"], labels)
     l2n.extract_netlist()
 

@@ -2,21 +2,17 @@ import klayout.db as db
 import pytest
 
 from eisbufferlib import tech
+from eisbufferlib.connectivity import extractor
 from eisbufferlib.devices import mos
 from eisbufferlib.layout import new_layout
 
 
 def _metal_net(layout, cell, box):
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    chain = [l2n.make_layer(layout.layer(*layer), name) for name, layer in
-             (("poly", tech.POLY), ("licon", tech.LICON1), ("li", tech.LI1), ("mcon", tech.MCON), ("met1", tech.MET1))]
-    for layer in chain:
-        l2n.connect(layer)
-    for lower, upper in zip(chain, chain[1:]):
-        l2n.connect(lower, upper)
+    l2n, layers = extractor(layout, cell, [("poly", tech.POLY), ("licon", tech.LICON1), ("li", tech.LI1),
+                                           ("mcon", tech.MCON), ("met1", tech.MET1)])
     l2n.extract_netlist()
     middle = db.DPoint((box[0] + box[2]) / 2000, (box[1] + box[3]) / 2000)
-    return l2n.probe_net(chain[-1], middle).cluster_id
+    return l2n.probe_net(layers["met1"], middle).cluster_id
 
 
 def test_each_net_gets_one_track_per_side():
