@@ -1,18 +1,48 @@
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
 SOURCES := $(shell find eisbufferlib -name '*.py')
-CONFIGS := signoff/primitives.toml signoff/ssf.toml signoff/delay_line.toml
+CONFIGS := signoff/primitives.toml signoff/ssf.toml signoff/delay_line.toml signoff/sizes.toml
 
+BUILD ?= build
 SSF_SIZES ?= eisbufferlib/sizing/ssf_sizes.toml
-SCHEMATIC_BUILD ?= build/xschem
-SSF_NETLIST ?= build/schematic/eis_ssf.spice
+SCHEMATIC_BUILD ?= $(BUILD)/xschem
+SSF_NETLIST ?= $(BUILD)/schematic/eis_ssf.spice
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-all: build/cells.stamp $(SSF_NETLIST)
+all: $(BUILD)/cells.stamp $(BUILD)/sizes.stamp $(SSF_NETLIST)
 
 # Every GDS and subcircuit comes from one run, so a changed generator rebuilds them all.
-build/cells.stamp: $(SOURCES) $(SSF_SIZES) $(VENV)/.installed
-	$(PYTHON) -m eisbufferlib --gds build/gds --spice build/spice
+# SSF_SIZES reaches the follower's cells, the block, its schematic and, through the copy
+# written beside the block's subcircuit, the loop probe.
+$(BUILD)/cells.stamp: $(SOURCES) $(SSF_SIZES) $(VENV)/.installed
+	rm -f $@ $(SSF_NETLIST)
+	$(PYTHON) -m eisbufferlib --gds $(BUILD)/gds --spice $(BUILD)/spice --sizes $(SSF_SIZES)
+	touch $@
+
+# Every primitive at its smallest size and at a large one, signed off in signoff/sizes.toml.
+# The pnp has one more size only, because the kit models just two emitters.
+SIZE_CELLS := eis_array_small eis_array_large eis_mirror_small eis_mirror_large eis_diffpair_small \
+	eis_diffpair_large eis_matched_pair_small eis_matched_pair_large eis_rings_small eis_rings_large \
+	eis_mim_small eis_mim_large eis_resistor_small eis_resistor_large eis_pnp_large
+SIZE_OUTPUTS := --gds $(BUILD)/gds --spice $(BUILD)/spice
+
+$(BUILD)/sizes.stamp: $(SOURCES) $(VENV)/.installed
+	rm -f $@
+	$(PYTHON) -m eisbufferlib array eis_array_small $(SIZE_OUTPUTS) --kind nfet_01v8 --w 0.42 --l 0.15 --fingers 1 --units 1 --dummies 0
+	$(PYTHON) -m eisbufferlib array eis_array_large $(SIZE_OUTPUTS) --kind pfet_01v8_lvt --w 10 --l 4 --fingers 4 --units 4 --dummies 1
+	$(PYTHON) -m eisbufferlib mirror eis_mirror_small $(SIZE_OUTPUTS) --kind pfet_01v8 --w 0.42 --l 0.15 --ratios 1,1 --fingers 2 --units 1 --dummies 1
+	$(PYTHON) -m eisbufferlib mirror eis_mirror_large $(SIZE_OUTPUTS) --kind nfet_01v8 --w 5 --l 4 --ratios 1,4,8 --fingers 2 --units 1 --dummies 1
+	$(PYTHON) -m eisbufferlib diffpair eis_diffpair_small $(SIZE_OUTPUTS) --kind nfet_01v8 --w 0.42 --l 0.15 --units 2 --fingers 2 --dummies 1
+	$(PYTHON) -m eisbufferlib diffpair eis_diffpair_large $(SIZE_OUTPUTS) --kind pfet_01v8 --w 5 --l 2 --units 4 --fingers 4 --dummies 2
+	$(PYTHON) -m eisbufferlib matched-pair eis_matched_pair_small $(SIZE_OUTPUTS) --kind pfet_01v8 --w 0.42 --l 0.15 --units 1 --fingers 2 --dummies 1
+	$(PYTHON) -m eisbufferlib matched-pair eis_matched_pair_large $(SIZE_OUTPUTS) --kind nfet_01v8 --w 5 --l 2 --units 4 --fingers 2 --dummies 2
+	$(PYTHON) -m eisbufferlib rings eis_rings_small $(SIZE_OUTPUTS) --width 1.63 --height 2.85 --gap 0.31 --device pfet_01v8,0.42,0.15,1
+	$(PYTHON) -m eisbufferlib rings eis_rings_large $(SIZE_OUTPUTS) --width 40 --height 20 --gap 2 --device pfet_01v8_lvt,5,1,8
+	$(PYTHON) -m eisbufferlib mim eis_mim_small $(SIZE_OUTPUTS) --w 2 --l 2 --rows 1 --columns 1
+	$(PYTHON) -m eisbufferlib mim eis_mim_large $(SIZE_OUTPUTS) --w 30 --l 30 --rows 4 --columns 4 --dummy-ring
+	$(PYTHON) -m eisbufferlib resistor eis_resistor_small $(SIZE_OUTPUTS) --w 0.35 --l 0.51 --segments 1
+	$(PYTHON) -m eisbufferlib resistor eis_resistor_large $(SIZE_OUTPUTS) --w 5.73 --l 10 --segments 6
+	$(PYTHON) -m eisbufferlib pnp eis_pnp_large $(SIZE_OUTPUTS) --emitter 3.4
 	touch $@
 
 # The package runs from the checkout, so only its requirements are installed.
@@ -40,18 +70,19 @@ $(SSF_NETLIST): xschem/make_eis_ssf.py xschem/eis_ssf.sym $(SSF_SIZES) | $(VENV)
 
 schematic: $(SSF_NETLIST)
 
-test: $(VENV)/.installed build/cells.stamp $(SSF_NETLIST)
+test: $(VENV)/.installed $(BUILD)/cells.stamp $(SSF_NETLIST)
 	$(PYTHON) -m pytest -q
 
 # Every planned guard ring of every built cell, read back from its GDS
-check-rings: build/cells.stamp
-	$(PYTHON) -m eisbufferlib.checks.rings --gds build/gds
+check-rings: $(BUILD)/cells.stamp $(BUILD)/sizes.stamp
+	$(PYTHON) -m eisbufferlib.checks.rings --gds $(BUILD)/gds
+	$(PYTHON) -m eisbufferlib.checks.rings --gds $(BUILD)/gds $(SIZE_CELLS)
 
 signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
-	rm -rf build
+	rm -rf $(BUILD)
 
 
 # Operating points of the follower's kit devices, committed with their generator

@@ -23,6 +23,8 @@ Arrays and rings
 
 Rings are 0.34 um of tap and li, with licons on the grid and kept 0.12 um from each bar end, and their implant extends 0.125 um on both sides. ``ptap_ring``, ``ntap_ring`` and ``nested_rings`` draw them alone around an opening of any width and height from 1 um.
 
+In ``nested_rings`` the gap from the n-tap to the p-tap is given in um, 0.45 by default, and must be at least 0.31 um, the n-well's 0.18 um over the n-tap (difftap.10) plus 0.13 um from the n-well to the p-tap (difftap.11). Because signoff's lvs refuses a schematic that holds no device, the opening can hold one ``pfet_01v8`` or ``pfet_01v8_lvt`` as a single row, with its body on the n-well (``vdd``), pins ``d``, ``g`` and ``s``, and the same margins to the ring as in the arrays (``nested_rings_subckt`` and ``nested_ring_plan`` give its subcircuit and ring plan).
+
 Current mirrors
 ---------------
 
@@ -36,6 +38,44 @@ Pairs
 -----
 
 ``plan_differential_pair`` and ``plan_matched_pair`` in ``eisbufferlib.primitives.pairs`` place two devices, A and B, each of ``units`` units of an even finger count, in one row with dummies at both ends. The ports are ``ga``, ``gb``, ``da``, ``db``, the common source and ``vss``. The differential pair stands in common centroid, ``A B B A`` repeated, on the source ``tail``, and an odd unit count per device raises ``DesignRuleError``. The matched pair is interdigitated, ``A B A B``, on the source ``s``. A p-type pair shares one n-well, with its n-tap ring on the source and a p-tap ring outside, and an n-type pair sits in a p-tap ring on ``vss``.
+
+Python API and command line
+---------------------------
+
+Every primitive is drawn from its parameters by one function in ``eisbufferlib.views``, which returns the layout, the top cell, its ports, the subcircuit text and the ring plan. ``views.write`` writes them to temporary names and renames them together, so a failure leaves no view of the cell, old or new. A cell's views are ``NAME.gds`` and ``NAME.rings.json`` in the GDS folder, and ``NAME.spice`` in the spice folder, with the design value in ``NAME.param`` for a MIM array or a resistor string. The ring check reads ``NAME.rings.json``, so it can check any cell drawn this way.
+
+.. code-block:: python
+
+   from eisbufferlib import views
+
+   drawn = views.PRIMITIVES["mirror"]("my_mirror", kind="nfet_01v8", w=2, l=4, ratios=(1, 4))
+   views.write(drawn, "build/gds", "build/spice")
+
+The command line takes the same parameters in micrometres, one sub-command for each primitive. ``python -m eisbufferlib KIND --help`` lists the options of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - primitive
+     - example
+   * - MOS array
+     - ``python -m eisbufferlib array my_array --kind pfet_01v8_lvt --w 1 --l 0.5 --units 2 --fingers 2``
+   * - current mirror
+     - ``python -m eisbufferlib mirror my_mirror --kind nfet_01v8 --w 2 --l 4 --ratios 1,4``
+   * - differential pair
+     - ``python -m eisbufferlib diffpair my_pair --kind nfet_01v8 --w 2 --l 1 --units 2``
+   * - matched pair
+     - ``python -m eisbufferlib matched-pair my_pair --kind pfet_01v8 --w 2 --l 1 --units 1``
+   * - guard rings
+     - ``python -m eisbufferlib rings my_rings --width 3 --height 4 --gap 0.5 --device pfet_01v8,1,0.5,2``
+   * - MIM array
+     - ``python -m eisbufferlib mim my_mim --w 5 --l 4 --rows 1 --columns 2``
+   * - resistor string
+     - ``python -m eisbufferlib resistor my_string --w 0.69 --l 2 --segments 2``
+   * - pnp
+     - ``python -m eisbufferlib pnp my_pnp --emitter 3.4``
+
+Each writes into ``build/gds`` and ``build/spice`` unless ``--gds`` and ``--spice`` name other folders, which are made if they are missing. ``python -m eisbufferlib.checks.rings --gds build/gds my_mirror`` then checks the rings of the new cell. ``python -m eisbufferlib`` with no sub-command builds the signed-off cells (all of them, or those named), ``--list`` prints them, and ``--sizes FILE`` gives the follower's size table to M1, M2, Cc, Rz and the block. An error stops only the cell it belongs to and is printed on one line, for example ``error: eis_ssf_rz: ... [rz] l = 0.5 um is below the minimum of 0.51 um``, and the command then exits with 1 (2 for a usage error).
 
 Datasheet
 ---------
@@ -204,10 +244,87 @@ Sign-off
 
 ``signoff/primitives.toml`` lists every cell of ``eisbufferlib/cells.py``. The kit's KLayout deck and Magic's full rules find no error in any of them, and netgen matches each device cell to its subcircuit. The ring cell holds no device, and signoff's lvs refuses such a schematic, so its row stays pending as a tool item. ``tests/test_connectivity.py`` stands in: it traces each tap through licon, li, mcon and met1 to its pin with ``klayout.db``, and fails on a short, an unlabelled tap or a label off metal.
 
+More sizes
+~~~~~~~~~~
+
+``signoff/sizes.toml`` signs off every primitive at two more sizes, the smallest its generator takes and a large one. The Makefile's rule for ``sizes.stamp`` draws them with the command line (``python -m eisbufferlib mirror NAME ...``), and ``make check-rings`` checks their rings by name. The pnp gets one more size only, the 3.40 um emitter, because the kit models just two emitters and ``eis_pnp`` already has the 0.68 um one. Both polarities appear wherever a primitive takes both. Sizes are the drawn bounding boxes, and w/l is the size of one finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - primitive
+     - parameters
+     - size (um)
+   * - ``eis_array_small``
+     - array
+     - ``nfet_01v8`` 0.42/0.15 um, 1 unit of 1 finger, no dummies
+     - 2.56 x 3.78
+   * - ``eis_array_large``
+     - array
+     - ``pfet_01v8_lvt`` 10/4 um, 4 units of 4 fingers, 1 dummy at each end
+     - 80.64 x 17.34
+   * - ``eis_mirror_small``
+     - mirror
+     - ``pfet_01v8`` 0.42/0.15 um, ratios 1:1, 1 unit of 2 fingers per step, 1 dummy
+     - 6.43 x 5.76
+   * - ``eis_mirror_large``
+     - mirror
+     - ``nfet_01v8`` 5/4 um, ratios 1:4:8, 1 unit of 2 fingers per step, 1 dummy
+     - 121.86 x 9.16
+   * - ``eis_diffpair_small``
+     - diffpair
+     - ``nfet_01v8`` 0.42/0.15 um, 2 units of 2 fingers per device, 1 dummy
+     - 6.77 x 4.58
+   * - ``eis_diffpair_large``
+     - diffpair
+     - ``pfet_01v8`` 5/2 um, 4 units of 4 fingers per device, 2 dummies
+     - 85.68 x 10.74
+   * - ``eis_matched_pair_small``
+     - matched-pair
+     - ``pfet_01v8`` 0.42/0.15 um, 1 unit of 2 fingers per device, 1 dummy
+     - 6.43 x 6.16
+   * - ``eis_matched_pair_large``
+     - matched-pair
+     - ``nfet_01v8`` 5/2 um, 4 units of 2 fingers per device, 2 dummies
+     - 47.62 x 9.16
+   * - ``eis_rings_small``
+     - rings
+     - opening 1.63 x 2.85 um, gap 0.31 um, one ``pfet_01v8`` finger of 0.42/0.15 um
+     - 3.86 x 5.08
+   * - ``eis_rings_large``
+     - rings
+     - opening 40 x 20 um, gap 2 um, ``pfet_01v8_lvt`` of 8 fingers of 5/1 um
+     - 45.61 x 25.61
+   * - ``eis_mim_small``
+     - mim
+     - 1 unit of 2 x 2 um
+     - 2.86 x 2.86
+   * - ``eis_mim_large``
+     - mim
+     - 4 x 4 units of 30 x 30 um in a ring of dummy units
+     - 185.06 x 185.06
+   * - ``eis_resistor_small``
+     - resistor
+     - 1 segment of 0.35 x 0.51 um
+     - 2.24 x 6.56
+   * - ``eis_resistor_large``
+     - resistor
+     - 6 segments of 5.73 x 10 um
+     - 38.67 x 16.05
+   * - ``eis_pnp_large``
+     - pnp
+     - emitter 3.40 x 3.40 um
+     - 6.17 x 6.17
+
+The configuration includes the locked limits, so the decks in ``benches/sizes/`` hold the large cells to the same rows as the cells above. The large mirror stands in for ``mirror_ratio`` and ``mirror_match``, the large matched pair for ``pair_offset``, and the large MIM array, string and pnp for ``mim_value``, ``res_value`` and ``pnp_vbe``. One row of our own holds the x4 output of the 1:4:8 mirror to the ``mirror_match`` limit. The other cells are held to drc, lvs and pex only. ``tests/test_sizes_config.py`` checks that the configuration lists exactly the cells that the Makefile builds and that each primitive is there at two sizes (the pnp at one), and runs each deck on a cell of known value.
+
+``signoff run signoff/sizes.toml`` after ``make all``, on the uncommitted tree over commit 485d721, ends SIGNOFF PASS with all 15 cells through drc, lvs and pex. The same run gives a ratio error under 2e-12 at tt, ss_hot and ff_cold and a spread (sigma/mean) of 0.83 % on the x8 output and 0.81 % on the x4 output for the large mirror, an offset sigma of 0.53 mV for the large matched pair, a cap_error of +0.64 % for the large MIM array and an r_error of -0.0019 % for the large string at tt, and a vbe of 0.680 V at tt, 0.490 V at ss_hot and 0.800 V at ff_cold for the 3.40 um emitter.
+
 Ring check
 ----------
 
-LVS cannot see a guard ring that is gone while the well or the substrate is tied some other way, and in a whole block every other tap ties the substrate. We check the rings in the layout itself instead. Each cell's plan lists its rings (``cells.rings``), each with its tap kind, its net and what it guards, and ``make check-rings`` reads every built GDS and looks for each of them. A ring passes when:
+LVS cannot see a guard ring that is gone while the well or the substrate is tied some other way, and in a whole block every other tap ties the substrate. We check the rings in the layout itself instead. Each cell's plan lists its rings, each with its tap kind, its net and what it guards. The build writes the plan beside the GDS as ``NAME.rings.json``, and ``make check-rings`` reads every built GDS and looks for each ring of its plan. For a shipped cell that does not read the size table, the plan on file must also equal the cell's own plan (``cells.rings``), so an emptied plan file fails. A ring passes when:
 
 - its tap is one closed loop with exactly one hole,
 - the whole loop lies under the implant of its kind,
@@ -216,7 +333,7 @@ LVS cannot see a guard ring that is gone while the well or the substrate is tied
 - the hole holds every device diffusion of the cell, and for an outer ring the n-tap ring as well,
 - a label of its net, on met1, met2 or met3, reaches it through licon, li, mcon and the vias.
 
-In a block such as ``eis_ssf`` the plan also gives each primitive's ring the box of that primitive. Only a ring inside the box counts, and it must hold the diffusion inside the box, so the block's outer ring cannot stand in for a missing inner one. The check prints one line per ring, naming its owner in a block, and a missing or unreadable GDS, or a cell with no plan, is an error. CI runs it on every built cell and block.
+In a block such as ``eis_ssf`` the plan also gives each primitive's ring the box of that primitive. Only a ring inside the box counts, and it must hold the diffusion inside the box, so the block's outer ring cannot stand in for a missing inner one. The check prints one line per ring, naming its owner in a block, and a missing or unreadable GDS, or a missing or garbled plan, is an error. CI runs it on every built cell and block.
 
 Faults
 ------

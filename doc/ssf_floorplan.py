@@ -1,9 +1,11 @@
-"""Draw doc/ssf_floorplan.png, the floorplan of eis_ssf, from the built GDS.
+"""Draw the floorplan picture of eis_ssf from the built GDS.
 
-    python doc/ssf_floorplan.py [build/gds/eis_ssf.gds] [doc/ssf_floorplan.png]
+    python doc/ssf_floorplan.py [build/gds/eis_ssf.gds] [build/doc/ssf_floorplan.png] [--commit REV]
 
 The names of the parts come from the block's own placement, drawn again from the size table."""
 
+import argparse
+import subprocess
 import sys
 from pathlib import Path
 
@@ -17,35 +19,94 @@ from eisbufferlib.blocks import ssf  # noqa: E402
 from eisbufferlib.layout import new_layout  # noqa: E402
 
 WIDTH, HEIGHT = 1600, 640
+MARGIN = 3.0  # um around the block, room for the commit line
+
+
+def head_commit():
+    try:
+        result = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True)
+    except OSError:
+        return None
+    commit = result.stdout.strip()
+    return commit if result.returncode == 0 and commit else None
+
+
+def region(cell, layer, datatype):
+    index = cell.layout().find_layer(layer, datatype)
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+
+
+def differing_layers(gds_cell, drawn_cell):
+    """Layers whose shapes differ between the GDS and the block drawn by this checkout."""
+    found = []
+    infos = {(info.layer, info.datatype) for cell in (gds_cell, drawn_cell) for info in cell.layout().layer_infos()}
+    for layer, datatype in sorted(infos):
+        if not (region(gds_cell, layer, datatype) ^ region(drawn_cell, layer, datatype)).is_empty():
+            found.append(f"{layer}/{datatype}")
+    return found
+
+
+def label(view, p1, p2, text):
+    note = lay.Annotation()
+    note.p1 = p1
+    note.p2 = p2
+    note.style = lay.Annotation.StyleLine
+    note.fmt = text
+    note.fmt_x = ""
+    note.fmt_y = ""
+    view.insert_annotation(note)
 
 
 def main(argv):
-    gds = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "gds" / "eis_ssf.gds"
-    png = Path(argv[2]) if len(argv) > 2 else ROOT / "doc" / "ssf_floorplan.png"
-    if not gds.is_file():
-        sys.exit(f"{gds} is not there (make all)")
+    parser = argparse.ArgumentParser(description="Draw the floorplan picture of eis_ssf from the built GDS.")
+    parser.add_argument("gds", nargs="?", type=Path, default=ROOT / "build" / "gds" / "eis_ssf.gds")
+    parser.add_argument("png", nargs="?", type=Path, default=ROOT / "build" / "doc" / "ssf_floorplan.png")
+    parser.add_argument("--commit", metavar="REV", help="commit named on the picture (default: the checkout's HEAD)")
+    args = parser.parse_args(argv[1:])
+
+    if not args.gds.is_file():
+        sys.exit(f"{args.gds} is not there (make all)")
+    commit = args.commit or head_commit()
+    if not commit:
+        sys.exit(f"git gives no commit for {ROOT}, name one with --commit REV")
+
+    gds = db.Layout()
+    try:
+        gds.read(str(args.gds))
+    except RuntimeError as error:
+        reason = str(error).strip().splitlines() or ["no reason given"]
+        sys.exit(f"{args.gds} is not a readable GDS: {reason[0]}")
+    top = gds.cell("eis_ssf")
+    if top is None:
+        sys.exit(f"{args.gds} has no cell eis_ssf")
+
+    # The part boxes come from this checkout, so a GDS that it would not draw gets wrong names.
+    layout = new_layout()
+    drawing = ssf.draw_block(layout)
+    changed = differing_layers(top, drawing.cell)
+    if changed:
+        sys.exit(f"{args.gds} is not the eis_ssf of this checkout (layers {', '.join(changed)} differ), run make")
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.load_layout(str(gds))
+    view.load_layout(str(args.gds))
     view.max_hier()
 
-    # each part named at the top of its box
-    parts = ssf.draw_block(new_layout()).parts
-    for name, (left, bottom, right, top) in parts.items():
-        note = lay.Annotation()
-        note.p1 = db.DPoint(left / 1000, top / 1000)
-        note.p2 = db.DPoint(right / 1000, top / 1000)
-        note.style = lay.Annotation.StyleLine
-        note.fmt = name
-        note.fmt_x = ""
-        note.fmt_y = ""
-        view.insert_annotation(note)
+    # part names
+    for name, (left, bottom, right, top_edge) in drawing.parts.items():
+        label(view, db.DPoint(left / 1000, top_edge / 1000), db.DPoint(right / 1000, top_edge / 1000), name)
 
-    view.zoom_fit()
-    view.save_image(str(png), WIDTH, HEIGHT)
-    print(f"wrote {png}")
+    # commit line
+    box = top.dbbox()
+    corner = db.DPoint(box.left, box.bottom - MARGIN / 2)
+    label(view, corner, corner, f"eis_ssf at {commit}")
+
+    view.zoom_box(box.enlarged(MARGIN, MARGIN))
+    args.png.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(args.png), WIDTH, HEIGHT)
+    print(f"wrote {args.png}")
     return 0
 
 

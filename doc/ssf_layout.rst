@@ -6,7 +6,7 @@ The block ``eis_ssf`` is drawn by ``eisbufferlib/blocks/ssf.py`` from the librar
 .. image:: ssf_floorplan.png
    :alt: Floorplan of eis_ssf
 
-The picture is drawn from the built GDS by ``python doc/ssf_floorplan.py``, which names each part from the block's own placement.
+The picture was drawn from the GDS of commit 485d721 by ``python doc/ssf_floorplan.py``, which names each part from the block's own placement and prints the commit below the block. The script writes ``build/doc/ssf_floorplan.png``, and that file is copied over this one when the layout changes. It stops with an error when the GDS is not the one that the checkout draws, to avoid names placed on the wrong shapes.
 
 Floorplan
 ---------

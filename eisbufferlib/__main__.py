@@ -2,26 +2,188 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cells
+from . import cells, tech, views
+from .primitives.mim_array import KitValueError
+from .devices.resistor import KitModelError
+from .errors import DesignRuleError
+from .sizing.ssf import SIZES_PATH, SizingError
+
+# Errors that stop one cell and are reported on one line
+CELL_ERRORS = (DesignRuleError, SizingError, KitValueError, KitModelError)
+
+
+class UsageError(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    """argparse that reports a usage error on one line instead of exiting with the usage text."""
+
+    def error(self, message):
+        raise UsageError(message)
+
+
+def folder(text):
+    if not text:
+        raise argparse.ArgumentTypeError("an output folder must be named")
+    return Path(text)
+
+
+def number(text):
+    """A whole number where the text is one, so that a count of 2.5 reaches the generator's own check."""
+    try:
+        return int(text)
+    except ValueError:
+        pass
+    try:
+        return float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+
+
+def numbers(text):
+    return tuple(number(part) for part in text.split(","))
+
+
+def add_outputs(parser):
+    parser.add_argument("--gds", type=folder, default=Path("build/gds"), help="folder for the GDS and ring plan")
+    parser.add_argument("--spice", type=folder, default=Path("build/spice"),
+                        help="folder for the subcircuit and design values")
+
+
+def cells_parser():
+    parser = Parser(prog="python -m eisbufferlib",
+                    description="Build the library's signed-off cells, or one primitive at any size "
+                                f"({', '.join(views.PRIMITIVES)}; 'python -m eisbufferlib KIND --help').")
+    add_outputs(parser)
+    parser.add_argument("--sizes", type=Path, default=SIZES_PATH,
+                        help="the follower's size table, read by M1, M2, Cc, Rz and the block")
+    parser.add_argument("--list", action="store_true", help="print the signed-off cells and stop")
+    parser.add_argument("names", nargs="*", help="cells to build (default: all)")
+    return parser
+
+
+def primitive_parser(kind):
+    parser = Parser(prog=f"python -m eisbufferlib {kind}", description=f"Draw a {kind} primitive at any size.")
+    parser.add_argument("name", help="cell name")
+    add_outputs(parser)
+    parser.add_argument("--kit", default=tech.KIT)
+    mos = kind in ("array", "mirror", "diffpair", "matched-pair")
+    if mos:
+        parser.add_argument("--kind", required=True, help=", ".join(tech.DEVICES))
+        parser.add_argument("--w", type=number, required=True, help="finger width, um")
+        parser.add_argument("--l", type=number, required=True, help="gate length, um")
+        parser.add_argument("--fingers", type=number, help="fingers of each unit")
+        parser.add_argument("--units", type=number, help="units of each device")
+        parser.add_argument("--dummies", type=number, help="dummy fingers at each end")
+    if kind == "array":
+        parser.add_argument("--body", help="body net of a p-type array (default: s)")
+    if kind == "mirror":
+        parser.add_argument("--ratios", type=numbers, required=True, help="ratios, the reference first: 1,2,10")
+    if kind == "rings":
+        parser.add_argument("--width", type=number, required=True, help="inner opening, um")
+        parser.add_argument("--height", type=number, required=True, help="inner opening, um")
+        parser.add_argument("--gap", type=number, help="n-tap ring to p-tap ring, um")
+        parser.add_argument("--device", help="a p-type device inside: KIND,W,L,FINGERS (pfet_01v8,1,0.5,2)")
+    if kind == "mim":
+        parser.add_argument("--w", type=number, required=True, help="unit width, um")
+        parser.add_argument("--l", type=number, required=True, help="unit length, um")
+        parser.add_argument("--rows", type=number)
+        parser.add_argument("--columns", type=number)
+        parser.add_argument("--dummy-ring", action="store_true", help="a ring of dummy units around the array")
+    if kind == "resistor":
+        parser.add_argument("--w", type=number, required=True, help="segment width, um")
+        parser.add_argument("--l", type=number, required=True, help="segment length, um")
+        parser.add_argument("--segments", type=number)
+    if kind == "pnp":
+        parser.add_argument("--emitter", type=number, help="emitter side, um")
+    return parser
+
+
+def device_option(text):
+    parts = text.split(",")
+    if len(parts) != 4:
+        raise UsageError(f"--device {text!r}: give KIND,W,L,FINGERS")
+    try:
+        return dict(kind=parts[0], w=number(parts[1]), l=number(parts[2]), fingers=number(parts[3]))
+    except argparse.ArgumentTypeError as error:
+        raise UsageError(f"--device {text!r}: {error}") from None
+
+
+def primitive_views(kind, args):
+    parameters = {key: value for key, value in vars(args).items()
+                  if key not in ("name", "gds", "spice") and value is not None}
+    if kind == "mim":
+        parameters["dummy_ring"] = parameters.pop("dummy_ring", False)
+    if kind == "rings" and "device" in parameters:
+        parameters["device"] = device_option(parameters["device"])
+    return views.PRIMITIVES[kind](args.name, **parameters)
+
+
+def make_folders(*folders):
+    for path in folders:
+        try:
+            path.mkdir(parents=True, exist_ok=True)
+        except OSError as error:
+            raise UsageError(f"cannot make the output folder {path}: {error.strerror or error}") from None
+
+
+def build_cells(args):
+    if args.list:
+        for name in cells.CELLS + cells.BLOCKS:
+            if name in cells.BLOCKS:
+                print(f"{name}  block")
+            elif name in cells.FOLLOWER:
+                print(f"{name}  {cells.FOLLOWER[name]}, from the size table")
+            else:
+                print(f"{name}  {cells.FIXED[name][0]}")
+        return 0
+    known = cells.CELLS + cells.BLOCKS
+    unknown = [name for name in args.names if name not in known]
+    if unknown:
+        raise UsageError(f"unknown cell {', '.join(unknown)} (python -m eisbufferlib --list)")
+    make_folders(args.gds, args.spice)
+
+    failed = 0
+    for name in args.names or known:
+        try:
+            drawn = cells.views(name, args.sizes if name in cells.SIZE_TABLE_CELLS else None)
+            views.write(drawn, args.gds, args.spice)
+        except CELL_ERRORS as error:
+            views.remove(name, args.gds, args.spice)
+            print(f"error: {name}: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        print(f"built {name}")
+    return 1 if failed else 0
+
+
+def build_primitive(kind, argv):
+    args = primitive_parser(kind).parse_args(argv)
+    make_folders(args.gds, args.spice)
+    try:
+        drawn = primitive_views(kind, args)
+        views.write(drawn, args.gds, args.spice)
+    except CELL_ERRORS as error:
+        views.remove(args.name, args.gds, args.spice)
+        print(f"error: {args.name}: {error}", file=sys.stderr)
+        return 1
+    print(f"built {args.name}")
+    return 0
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m eisbufferlib", description="Build the library's cells.")
-    parser.add_argument("--gds", default="build/gds", help="folder for the GDS files")
-    parser.add_argument("--spice", default="build/spice", help="folder for the subcircuits")
-    parser.add_argument("names", nargs="*", help="cells to build (default: all)")
-    args = parser.parse_args(argv)
-
-    names = args.names or cells.CELLS + cells.BLOCKS
-    unknown = [name for name in names if name not in cells.CELLS + cells.BLOCKS]
-    if unknown:
-        parser.error(f"unknown cell {', '.join(unknown)}")
-    Path(args.gds).mkdir(parents=True, exist_ok=True)
-    Path(args.spice).mkdir(parents=True, exist_ok=True)
-    for name in names:
-        cells.build(name, Path(args.gds) / f"{name}.gds", Path(args.spice) / f"{name}.spice")
-        print(f"built {name}")
-    return 0
+    argv = sys.argv[1:] if argv is None else list(argv)
+    try:
+        if argv and argv[0] in views.PRIMITIVES:
+            return build_primitive(argv[0], argv[1:])
+        return build_cells(cells_parser().parse_args(argv))
+    except UsageError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        print(f"error: {error.filename or ''}: {error.strerror or error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

@@ -183,6 +183,8 @@ XHIGH_PO_MIN_L = 0.5  # lmin of the kit's Magic generator
 # Magic reads the body as the marker less 0.08 um at each end and holds it to P+ poly.1a
 # in both directions, so below 0.51 um even the kit's own generator fails Magic's DRC.
 P_POLY_1A_WIDTH = 0.35
+XHIGH_PO_BODY_MIN_L = round(P_POLY_1A_WIDTH + 2 * LICON_8A_POLY_ENCLOSE_ONE_WAY, 3)
+XHIGH_PO_DRAWN_MIN_L = max(XHIGH_PO_MIN_L, XHIGH_PO_BODY_MIN_L)
 RPM_1A_WIDTH = 1.27
 RPM_3_ENCLOSE = 0.2
 RPM_4_PSDM_ENCLOSE = 0.11

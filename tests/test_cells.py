@@ -24,7 +24,7 @@ def test_subckt_matches_hand_written_case():
 
 @pytest.mark.parametrize("name, total_w, fingers", [("eis_m1_follower", 60, 12), ("eis_m2_feedback", 12, 4)])
 def test_feedback_and_follower_sizes(name, total_w, fingers):
-    plan = device_array.plan_array(name, **cells.ARRAYS[name])
+    plan = cells.plan(name)
     active = [gate for gate in plan.row.gates if gate is not None]
     assert len(active) == fingers
     assert len(active) * plan.row.w == pytest.approx(total_w)
@@ -97,9 +97,10 @@ def test_fresh_process_gives_same_gds(tmp_path):
 
 
 def test_bad_parameters_write_no_file(tmp_path, monkeypatch):
-    monkeypatch.setitem(cells.ARRAYS, "eis_m2_feedback", dict(cells.ARRAYS["eis_m2_feedback"], w=0.4))
+    kind, parameters = cells.FIXED["eis_nfet_min"]
+    monkeypatch.setitem(cells.FIXED, "eis_nfet_min", (kind, dict(parameters, w=0.4)))
     with pytest.raises(DesignRuleError):
-        cells.build("eis_m2_feedback", tmp_path / "x.gds", tmp_path / "x.spice")
+        cells.build("eis_nfet_min", tmp_path / "x.gds", tmp_path / "x.spice")
     assert list(tmp_path.iterdir()) == []
 
 

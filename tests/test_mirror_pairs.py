@@ -91,20 +91,20 @@ def test_pmirror_subckt_matches_hand_written_case():
 
 
 def test_cell_sizes():
-    mirror = cells._plan("eis_nmirror_1_2_10")
+    mirror = cells.plan("eis_nmirror_1_2_10")
     assert (mirror.row.w, mirror.row.l) == (2, 6)
     assert sum(gate == "ref" for gate in mirror.row.gates) * mirror.row.w == 13 * 4
-    pmirror = cells._plan("eis_pmirror_1_1")
+    pmirror = cells.plan("eis_pmirror_1_1")
     assert (pmirror.row.w, pmirror.row.l) == (2, 8)
     for name, length in (("eis_nfet_diffpair", 1), ("eis_pfet_matched_pair", 2)):
-        plan = cells._plan(name)
+        plan = cells.plan(name)
         assert sum(gate == "ga" for gate in plan.row.gates) * plan.row.w == 16
         assert plan.row.l == length
 
 
 @pytest.mark.parametrize("name", ["eis_nmirror_1_2_10", "eis_pmirror_1_1", "eis_nfet_diffpair", "eis_pfet_matched_pair"])
 def test_dummies_at_both_ends(name):
-    row = cells._plan(name).row
+    row = cells.plan(name).row
     assert row.gates[0] is None and row.gates[-1] is None
     assert all(gate is not None for gate in row.gates[1:-1])
 
@@ -138,7 +138,7 @@ def test_diode_joins_the_two_ref_tracks(name):
 # Unit order
 
 def test_mirror_1_2_10_centroids_meet():
-    plan = cells._plan("eis_nmirror_1_2_10")
+    plan = cells.plan("eis_nmirror_1_2_10")
     assert len(plan.order) == 13
     assert [plan.order.count(net) for net in ("ref", "out1", "out2")] == [1, 2, 10]
     assert plan.order[6] == "ref"
@@ -147,16 +147,16 @@ def test_mirror_1_2_10_centroids_meet():
 
 
 def test_mirror_1_1_is_r_o_o_r():
-    plan = cells._plan("eis_pmirror_1_1")
+    plan = cells.plan("eis_pmirror_1_1")
     assert plan.order == ("ref", "out1", "out1", "ref")
     found = centroids(plan)
     assert found["out1"] == found["ref"]
 
 
 def test_pair_orders():
-    assert cells._plan("eis_nfet_diffpair").order == ("da", "db", "db", "da")
+    assert cells.plan("eis_nfet_diffpair").order == ("da", "db", "db", "da")
     assert plan_differential_pair("dut", "nfet_01v8", 1, 0.5, units=4).order == ("da", "db", "db", "da") * 2
-    assert cells._plan("eis_pfet_matched_pair").order == ("da", "db", "da", "db")
+    assert cells.plan("eis_pfet_matched_pair").order == ("da", "db", "da", "db")
     found = centroids(plan_differential_pair("dut", "nfet_01v8", 1, 0.5, units=4))
     assert found["da"] == found["db"]
 
@@ -277,8 +277,8 @@ def test_just_past_minimum_draws(kind, device):
     ("eis_pfet_matched_pair", dict(kind="nodevice")),
 ])
 def test_bad_parameters_write_no_file(tmp_path, monkeypatch, name, parameters):
-    planner, given = cells.MATCHED[name]
-    monkeypatch.setitem(cells.MATCHED, name, (planner, dict(given, **parameters)))
+    kind, given = cells.FIXED[name]
+    monkeypatch.setitem(cells.FIXED, name, (kind, dict(given, **parameters)))
     with pytest.raises(DesignRuleError):
         cells.build(name, tmp_path / "x.gds", tmp_path / "x.spice")
     assert list(tmp_path.iterdir()) == []
@@ -296,7 +296,7 @@ def test_fresh_process_gives_same_gds(tmp_path, name):
 
 
 def test_subckt_comes_from_the_plan():
-    plan = cells._plan("eis_nfet_diffpair")
+    plan = cells.plan("eis_nfet_diffpair")
     _, _, _, text = cells.generate("eis_nfet_diffpair")
     assert array_subckt(plan).text() == text
     assert tech.DEVICES["nfet_01v8"]["model"] in text

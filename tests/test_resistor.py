@@ -69,7 +69,7 @@ def test_garbled_size_fails(w, l):
 def test_garbled_rz_in_the_size_table_fails(tmp_path):
     path = tmp_path / "sizes.toml"
     path.write_text(re.sub(r'(\[rz\]\nkind = "res_xhigh_po_0p35"\n)l = .*', r'\1l = "half"', ssf.sizes_text()))
-    with pytest.raises(SizingError, match=r'\[rz\] l = .half. is not a float'):
+    with pytest.raises(SizingError, match=r'\[rz\] l = .half. is not a number'):
         ssf.load_sizes(path)
 
 
@@ -142,7 +142,7 @@ def test_garbled_model_expression_fails(tmp_path, garbled, says):
     (0.35, 5, 4, "nokit", "kit"),
 ])
 def test_parameter_error_writes_no_file(tmp_path, monkeypatch, w, l, segments, kit, rule):
-    monkeypatch.setitem(cells.RESISTORS, "eis_res_string_4", dict(w=w, l=l, segments=segments, kit=kit))
+    monkeypatch.setitem(cells.FIXED, "eis_res_string_4", ("resistor", dict(w=w, l=l, segments=segments, kit=kit)))
     with pytest.raises(DesignRuleError) as error:
         cells.build("eis_res_string_4", tmp_path / "x.gds", tmp_path / "x.spice")
     assert error.value.rule == rule
@@ -246,7 +246,7 @@ def test_subckt_has_one_device_per_segment():
 # Bench
 
 def design_of(name):
-    return design_resistance(plan_string(name, **cells.RESISTORS[name]))
+    return design_resistance(plan_string(name, **cells.primitive(name)[1]))
 
 
 def test_build_writes_the_design_value(tmp_path):
@@ -263,7 +263,7 @@ def run_bench(tmp_path, string_lines, rz_lines):
 
 
 def kit_lines(name):
-    return string_subckt(plan_string(name, **cells.RESISTORS[name])).text().splitlines()[1:-1]
+    return string_subckt(plan_string(name, **cells.primitive(name)[1])).text().splitlines()[1:-1]
 
 
 @pytest.mark.parametrize("error", [0.0499, 0.0501, -0.0499, -0.0501])

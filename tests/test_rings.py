@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from eisbufferlib import cells, tech
+from eisbufferlib import cells, tech, views
 from eisbufferlib.checks import rings
 from eisbufferlib.checks.rings import RingCheckError, check_file
 from eisbufferlib.layout import Canvas, new_layout, write_gds
@@ -16,7 +16,8 @@ def written(tmp_path, layout, cell):
 
 def results(tmp_path, layout, cell, plan=None):
     return {(result.plan.kind, result.plan.net): result
-            for result in check_file(written(tmp_path, layout, cell), cell.name, plan)}
+            for result in check_file(written(tmp_path, layout, cell), cell.name,
+                                     cells.rings(cell.name) if plan is None else plan)}
 
 
 def boxes(cell, layer):
@@ -223,3 +224,33 @@ def test_cell_planned_without_rings_is_named_and_passes(tmp_path, capsys):
     cells.build("eis_mim_2x2", tmp_path / "eis_mim_2x2.gds", tmp_path / "eis_mim_2x2.spice")
     assert rings.main(["--gds", str(tmp_path), "eis_mim_2x2"]) == 0
     assert "NONE eis_mim_2x2: its plan has no ring" in capsys.readouterr().out
+
+
+# Ring plans written beside the GDS
+
+@pytest.mark.parametrize("text, message", [
+    ("not json", "cannot read the ring plan"),
+    ('{"kind": "p"}', "is not a list"),
+    ('[{"kind": "p", "net": "vss"}]', "exactly kind, net, guards, within and owner"),
+    ('[{"kind": "x", "net": "vss", "guards": [], "within": null, "owner": ""}]', "has kind 'x'"),
+    ('[{"kind": "p", "net": "vss", "guards": ["wells"], "within": null, "owner": ""}]', "guards ['wells']"),
+    ('[{"kind": "p", "net": "vss", "guards": [], "within": [0, 0, 1], "owner": ""}]', "within box"),
+])
+def test_garbled_ring_plan_fails(tmp_path, capsys, text, message):
+    cells.build("eis_nfet_min", tmp_path / "eis_nfet_min.gds", tmp_path / "eis_nfet_min.spice")
+    (tmp_path / "eis_nfet_min.rings.json").write_text(text)
+    assert rings.main(["--gds", str(tmp_path), "eis_nfet_min"]) == 1
+    assert message in capsys.readouterr().out
+
+
+def test_emptied_ring_plan_of_a_shipped_cell_fails(tmp_path, capsys):
+    cells.build("eis_nfet_min", tmp_path / "eis_nfet_min.gds", tmp_path / "eis_nfet_min.spice")
+    (tmp_path / "eis_nfet_min.rings.json").write_text("[]\n")
+    assert rings.main(["--gds", str(tmp_path), "eis_nfet_min"]) == 1
+    assert "is not the plan of the cell" in capsys.readouterr().out
+
+
+def test_ring_plan_round_trip():
+    for name in ("eis_pmirror_1_1", "eis_pnp", "eis_res_string_4"):
+        plan = cells.rings(name)
+        assert views.read_rings_text(views.rings_text(plan)) == plan

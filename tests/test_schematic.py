@@ -247,18 +247,27 @@ def test_garbled_table_fails_make(tmp_path):
 # Generator input checks
 
 @pytest.mark.parametrize("change, message", [
-    (lambda sizes: sizes.pop("m2"), "has no [m2] table"),
+    (lambda sizes: sizes.pop("m2"), "no [m2] section"),
     (lambda sizes: sizes["m1"].update(kind="nfet_01v8"), "[m1] kind is 'nfet_01v8', the schematic draws pfet_01v8_lvt"),
-    (lambda sizes: sizes["m1"].pop("w"), "[m1] w must be a number"),
-    (lambda sizes: sizes["m1"].update(w="5.0"), "[m1] w must be a number"),
-    (lambda sizes: sizes["m2"].update(l=0.0), "[m2] l must be positive"),
-    (lambda sizes: sizes["m2"].update(fingers=0), "[m2] fingers must be at least 1"),
-    (lambda sizes: sizes["m1"].update(fingers=8.0), "[m1] fingers must be a whole number"),
-    (lambda sizes: sizes["m1"].update(fingers=True), "[m1] fingers must be a whole number"),
-    (lambda sizes: sizes["mirror"].update(reference=0), "[mirror] reference must be at least 1"),
-    (lambda sizes: sizes["mirror"].pop("out"), "[mirror] out must be a whole number"),
-    (lambda sizes: sizes["cc"].update(w=-16.0), "[cc] w must be positive"),
-    (lambda sizes: sizes["rz"].pop("l"), "[rz] l must be a number"),
+    (lambda sizes: sizes["m1"].pop("w"), "[m1] has no w"),
+    (lambda sizes: sizes["m1"].update(w="5.0"), "[m1] w = '5.0' is not a number"),
+    (lambda sizes: sizes["m2"].update(l=0.0), "[m2] l = 0.0 must be positive"),
+    (lambda sizes: sizes["m2"].update(fingers=0), "[m2] fingers = 0 must be positive"),
+    (lambda sizes: sizes["m1"].update(fingers=8.0), "[m1] fingers = 8.0 is not an integer"),
+    (lambda sizes: sizes["m1"].update(fingers=2.5), "[m1] fingers = 2.5 is not an integer"),
+    (lambda sizes: sizes["m1"].update(fingers=True), "[m1] fingers = True is not an integer"),
+    (lambda sizes: sizes["mirror"].update(reference=0), "[mirror] reference = 0 must be positive"),
+    (lambda sizes: sizes["mirror"].pop("out"), "[mirror] has no out"),
+    (lambda sizes: sizes["cc"].update(w=-16.0), "[cc] w = -16.0 must be positive"),
+    (lambda sizes: sizes["rz"].pop("l"), "[rz] has no l"),
+    # the kit's limits, as the generators hold them
+    (lambda sizes: sizes["m2"].update(l=0.145), "[m2] l = 0.145 um is below the minimum of 0.15 um"),
+    (lambda sizes: sizes["m1"].update(l=0.345), "[m1] l = 0.345 um is below the minimum of 0.35 um"),
+    (lambda sizes: sizes["mirror"].update(w=0.415), "[mirror] w = 0.415 um is below the minimum of 0.42 um"),
+    (lambda sizes: sizes["rz"].update(l=0.5), "[rz] l = 0.5 um is below the minimum of 0.51 um"),
+    (lambda sizes: sizes["cc"].update(l=1.995), "[cc] l = 1.995 um is below the minimum of 2 um"),
+    (lambda sizes: sizes["cc"].update(w=30.005), "[cc] w = 30.005 um is above the maximum of 30 um"),
+    (lambda sizes: sizes["m2"].update(w=3.001), "[m2] w = 3.001 um is off the 0.005 um grid"),
 ])
 def test_generator_rejects_a_bad_table(tmp_path, change, message):
     table = patched_table(tmp_path, change)

@@ -2,10 +2,13 @@
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+from eisbufferlib.sizing.ssf import SizingError, load_sizes  # noqa: E402
+
 DEFAULT_TABLE = HERE.parent / "eisbufferlib" / "sizing" / "ssf_sizes.toml"
 DEFAULT_OUT = HERE / "eis_ssf.sch"
 
@@ -37,54 +40,22 @@ def number(value):
 
 
 def read_table(path):
-    path = Path(path)
+    """The size table as the layout reads it, so a size below the kit's minimum is refused here too."""
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise SizeTableError(f"size table {path} not found") from None
-    try:
-        table = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SizeTableError(f"size table {path} is not valid TOML: {error}") from None
-
-    def section(name, kind):
-        entry = table.get(name)
-        if not isinstance(entry, dict):
-            raise SizeTableError(f"size table {path} has no [{name}] table")
-        if entry.get("kind") != kind:
-            raise SizeTableError(f"size table {path}: [{name}] kind is {entry.get('kind')!r}, the schematic draws {kind}")
-        return entry
-
-    def length(name, entry, key):
-        value = entry.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise SizeTableError(f"size table {path}: [{name}] {key} must be a number in um, not {value!r}")
-        if value <= 0:
-            raise SizeTableError(f"size table {path}: [{name}] {key} must be positive, not {value!r}")
-        return float(value)
-
-    def count(name, entry, key):
-        value = entry.get(key)
-        if isinstance(value, bool) or not isinstance(value, int):
-            raise SizeTableError(f"size table {path}: [{name}] {key} must be a whole number, not {value!r}")
-        if value < 1:
-            raise SizeTableError(f"size table {path}: [{name}] {key} must be at least 1, not {value!r}")
-        return value
-
-    sizes = {}
-    for name, kind in (("m1", "pfet_01v8_lvt"), ("m2", "pfet_01v8")):
-        entry = section(name, kind)
-        sizes[name] = {"w": length(name, entry, "w"), "l": length(name, entry, "l"),
-                       "fingers": count(name, entry, "fingers")}
-    entry = section("mirror", "nfet_01v8")
-    sizes["mirror"] = {"w": length("mirror", entry, "w"), "l": length("mirror", entry, "l")}
-    for key in ("reference", "x", "out"):
-        sizes["mirror"][key] = count("mirror", entry, key)
-    entry = section("cc", "cap_mim_m3_1")
-    sizes["cc"] = {"w": length("cc", entry, "w"), "l": length("cc", entry, "l")}
-    entry = section("rz", "res_xhigh_po_0p35")
-    sizes["rz"] = {"l": length("rz", entry, "l")}
-    return sizes
+        sizes = load_sizes(Path(path))
+    except SizingError as error:
+        raise SizeTableError(str(error)) from None
+    table = {name: {"w": device.w, "l": device.l, "fingers": device.count}
+             for name, device in (("m1", sizes.m1), ("m2", sizes.m2))}
+    table["mirror"] = {"w": sizes.unit.w, "l": sizes.unit.l, "reference": sizes.reference_units,
+                       "x": sizes.x_units, "out": sizes.out_units}
+    for name, device, kind in (("m1", sizes.m1, "pfet_01v8_lvt"), ("m2", sizes.m2, "pfet_01v8"),
+                               ("mirror", sizes.unit, "nfet_01v8")):
+        if device.kind != kind:
+            raise SizeTableError(f"size table {path}: [{name}] kind is {device.kind!r}, the schematic draws {kind}")
+    table["cc"] = {"w": sizes.cc_w, "l": sizes.cc_l}
+    table["rz"] = {"l": sizes.rz_l}
+    return table
 
 
 class Sheet:

@@ -14,7 +14,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-SIZES = ROOT / "eisbufferlib" / "sizing" / "ssf_sizes.toml"
+# the size table the block in build/ was drawn from, written beside its subcircuit
+SIZES = ROOT / "build" / "spice" / "eis_ssf.sizes.toml"
 CELL = "eis_ssf"
 PROBE_NET = "loop_probe"
 WIDTH_TOLERANCE = 0.01

@@ -14,6 +14,7 @@ import klayout.db as db
 
 from .. import cells, tech
 from ..connectivity import ConnectivityError, labelled_taps, labels_at
+from ..views import RingPlanError, read_rings
 
 MAX_LICON_GAP = 1000  # nm of bar with no licon
 
@@ -189,19 +190,21 @@ def _largest_gap(bar, cuts, along):
 
 
 def check_file(path, name, plan=None):
+    """Check a built GDS against a plan, by default the ring plan the build wrote beside it."""
     layout, cell = load(path, name)
     if plan is None:
         try:
-            plan = cells.rings(name)
-        except KeyError:
-            raise RingCheckError(f"{name}: no ring plan for this cell") from None
+            plan = read_rings(Path(path).with_name(f"{name}.rings.json"))
+        except RingPlanError as error:
+            raise RingCheckError(str(error)) from None
     return check_cell(layout, cell, plan) if plan else []
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m eisbufferlib.checks.rings",
-                                     description="Check the guard rings of built cells against their plans.")
-    parser.add_argument("--gds", default="build/gds", help="folder of the built GDS files")
+                                     description="Check the guard rings of built cells against the ring plans "
+                                                 "written beside them.")
+    parser.add_argument("--gds", default="build/gds", help="folder of the built GDS files and ring plans")
     parser.add_argument("names", nargs="*", help="cells to check (default: every signed-off cell)")
     args = parser.parse_args(argv)
 
@@ -209,6 +212,8 @@ def main(argv=None):
     for name in args.names or cells.CELLS + cells.BLOCKS:
         try:
             results = check_file(Path(args.gds) / f"{name}.gds", name)
+            if name in cells.FIXED and tuple(result.plan for result in results) != tuple(cells.rings(name)):
+                raise RingCheckError(f"{name}: the ring plan beside its GDS is not the plan of the cell")
         except RingCheckError as error:
             print(f"ERROR {error}")
             failed += 1

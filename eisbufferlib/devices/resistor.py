@@ -23,7 +23,7 @@ MCON_REACH = MCON // 2 + MET1_END
 HEAD = SLOT_LENGTH + tech.dbu(tech.LICON_8A_POLY_ENCLOSE_ONE_WAY)
 
 WIDTHS = {tech.dbu(width): count for width, count in tech.XHIGH_PO_LICONS.items()}
-BODY_MIN_L = tech.P_POLY_1A_WIDTH + 2 * tech.LICON_8A_POLY_ENCLOSE_ONE_WAY
+BODY_MIN_L = tech.XHIGH_PO_BODY_MIN_L
 
 
 def check_size(w, l, kit=tech.KIT):

@@ -8,6 +8,9 @@ import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from .. import tech
+from ..errors import DesignRuleError
+
 PACKAGE = Path(__file__).resolve().parent
 ROOT = PACKAGE.parents[1]
 SIZES_PATH = PACKAGE / "ssf_sizes.toml"
@@ -116,8 +119,11 @@ def read_toml(path, what):
         raise SizingError(f"{what} {path} is not valid TOML: {error}") from None
 
 
+KIND_NAMES = {int: "an integer", float: "a number", str: "a string"}
+
+
 def field(table, section, key, kind, path):
-    if section not in table:
+    if section not in table or not isinstance(table[section], dict):
         raise SizingError(f"{path}: no [{section}] section")
     values = table[section]
     if key not in values:
@@ -126,18 +132,43 @@ def field(table, section, key, kind, path):
     if kind is float and isinstance(value, int) and not isinstance(value, bool):
         value = float(value)
     if not isinstance(value, kind) or isinstance(value, bool):
-        raise SizingError(f"{path}: [{section}] {key} = {value!r} is not a {kind.__name__}")
+        raise SizingError(f"{path}: [{section}] {key} = {value!r} is not {KIND_NAMES[kind]}")
     if kind in (int, float) and value <= 0:
         raise SizingError(f"{path}: [{section}] {key} = {value!r} must be positive")
     return value
 
 
+def length(table, section, key, path, minimum, rule, maximum=None):
+    """A length in um, on the grid and within the kit's limits, as the generators check it."""
+    value = field(table, section, key, float, path)
+    try:
+        tech.nm(value, f"[{section}] {key}")
+    except DesignRuleError:
+        raise SizingError(f"{path}: [{section}] {key} = {value:g} um is off the {tech.GRID} um grid") from None
+    if round(value * 1000) < round(minimum * 1000):
+        raise SizingError(f"{path}: [{section}] {key} = {value:g} um is below the minimum of {minimum:g} um ({rule})")
+    if maximum is not None and round(value * 1000) > round(maximum * 1000):
+        raise SizingError(f"{path}: [{section}] {key} = {value:g} um is above the maximum of {maximum:g} um ({rule})")
+    return value
+
+
+def mos_kind(table, section, path):
+    kind = field(table, section, "kind", str, path)
+    if kind not in tech.DEVICES:
+        raise SizingError(f"{path}: [{section}] kind = {kind!r} is not one of {', '.join(tech.DEVICES)}")
+    return kind
+
+
 def load_sizes(path=SIZES_PATH):
+    """The size table, every size checked against the kit's minimum before anything is drawn."""
     table = read_toml(path, "size table")
 
     def device(section, count_key):
-        return Device(field(table, section, "kind", str, path), field(table, section, "w", float, path),
-                      field(table, section, "l", float, path), field(table, section, count_key, int, path))
+        kind = mos_kind(table, section, path)
+        limits = tech.DEVICES[kind]
+        return Device(kind, length(table, section, "w", path, limits["min_w"], "difftap.2"),
+                      length(table, section, "l", path, limits["min_l"], "poly.1a"),
+                      field(table, section, count_key, int, path) if count_key else 1)
 
     for section, kind in (("cc", CAPACITOR), ("rz", RESISTOR)):
         if field(table, section, "kind", str, path) != kind:
@@ -145,14 +176,13 @@ def load_sizes(path=SIZES_PATH):
     return Sizes(
         m1=device("m1", "fingers"),
         m2=device("m2", "fingers"),
-        unit=Device(field(table, "mirror", "kind", str, path), field(table, "mirror", "w", float, path),
-                    field(table, "mirror", "l", float, path), 1),
+        unit=device("mirror", None),
         reference_units=field(table, "mirror", "reference", int, path),
         x_units=field(table, "mirror", "x", int, path),
         out_units=field(table, "mirror", "out", int, path),
-        cc_w=field(table, "cc", "w", float, path),
-        cc_l=field(table, "cc", "l", float, path),
-        rz_l=field(table, "rz", "l", float, path),
+        cc_w=length(table, "cc", "w", path, tech.MIM_MIN_SIDE, "cap_mim_m3_1 side", tech.MIM_MAX_SIDE),
+        cc_l=length(table, "cc", "l", path, tech.MIM_MIN_SIDE, "cap_mim_m3_1 side", tech.MIM_MAX_SIDE),
+        rz_l=length(table, "rz", "l", path, tech.XHIGH_PO_DRAWN_MIN_L, "P+ poly.1a on the body Magic reads"),
     )
 
 

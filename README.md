@@ -11,6 +11,19 @@ Two commands, run from the checkout:
 | `make signoff` | creates `.venv`, builds every GDS and subcircuit into `build/`, and runs `signoff run` on each configuration in `signoff/` |
 | `make test` | creates `.venv` and runs the tests with pytest |
 
+`make SSF_SIZES=FILE` builds the follower from another size table. The table reaches M1, M2, Cc, Rz, the block's GDS and subcircuit, the schematic netlist and, through the copy `build/spice/eis_ssf.sizes.toml` written with the block, the loop probe. `make BUILD=DIR` builds into another folder.
+
+### Verdicts of `make signoff` today
+
+| configuration | verdict | why |
+|---|---|---|
+| `signoff/primitives.toml` | `SIGNOFF OPEN` | lvs of `eis_guard_rings` is a 'tool:' row on `signoff/pending`, because signoff's lvs refuses a schematic that holds no device |
+| `signoff/ssf.toml` | `SIGNOFF PASS` | |
+| `signoff/sizes.toml` | `SIGNOFF PASS` | |
+| `signoff/delay_line.toml` | `SIGNOFF OPEN` | the delay line is not built yet, and its rows are on `signoff/pending` |
+
+A set-up that is broken shows otherwise: `make` stops with an error, or a run ends `SIGNOFF FAIL` (a check failed that `signoff/pending` does not list) or `SIGNOFF ERROR` (a configuration that cannot be read). `make signoff` exits 1 when any configuration fails, so it exits 0 today only if every run ends PASS or OPEN.
+
 The package runs from the checkout, so `.venv` holds only its requirements (klayout and pytest). `.ci/run` does both, runs `make check-rings` (every planned guard ring of every built cell, read back from its GDS) and prints the pending list. On a clean clone with an empty HOME, `.ci/run` took 6 min 27 s with its processes held to two cores (`taskset -c 0,1`, at commit ca90ff5). `make review` runs the device-level decks behind the second design review, outside CI.
 
 ## Tools
@@ -22,6 +35,20 @@ The project needs these on the machine:
 - Python 3.11 or newer and GNU make.
 
 numpy is left out of the requirements until the sizing code imports it.
+
+## Command line
+
+`python -m eisbufferlib` builds the signed-off cells into `build/gds` and `build/spice`, and draws any primitive at any size with a sub-command. Every size is in micrometres, and an error is printed on one line (`error: CELL: ...`).
+
+```
+python -m eisbufferlib --list
+python -m eisbufferlib eis_nfet_min eis_pnp --gds out/gds --spice out/spice
+python -m eisbufferlib mirror my_mirror --kind nfet_01v8 --w 2 --l 4 --ratios 1,4
+python -m eisbufferlib rings my_rings --width 3 --height 4 --gap 0.5 --device pfet_01v8,1,0.5,2
+python -m eisbufferlib.checks.rings --gds build/gds my_mirror my_rings
+```
+
+The sub-commands are `array`, `mirror`, `diffpair`, `matched-pair`, `rings`, `mim`, `resistor` and `pnp`, and `python -m eisbufferlib KIND --help` lists the options of each. `doc/primitives.rst` has an example of each and the Python calls behind them.
 
 ## Signed-off cells
 
@@ -56,13 +83,13 @@ The cells are listed in `eisbufferlib/cells.py` and signed off by `signoff/primi
 | `out` | output | 0.4 to 0.7 V below VDD, into 2 pF |
 | `ibias` | input | 5 uA reference current |
 
-`signoff run signoff/ssf.toml` takes 4 min 17 s with its processes held to two cores (`taskset -c 0,1`, at commit 2c10903), mismatch samples and faults included. `doc/ssf_schematic.rst` gives the schematic-level design and the size study, and `doc/ssf_layout.rst` the floorplan and the results after extraction. `python doc/ssf_floorplan.py` draws the floorplan picture from the built GDS.
+`signoff run signoff/ssf.toml` takes 4 min 17 s with its processes held to two cores (`taskset -c 0,1`, at commit 2c10903), mismatch samples and faults included. `doc/ssf_schematic.rst` gives the schematic-level design and the size study, and `doc/ssf_layout.rst` the floorplan and the results after extraction. `python doc/ssf_floorplan.py` draws the floorplan picture from the built GDS into `build/doc/ssf_floorplan.png`, with the checkout's commit printed on it.
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| `eisbufferlib/` | `tech.py` (layers and rules), `devices/` (MOS rows, taps, pnp, MIM, poly resistor), `primitives/` (guard rings, device arrays, mirrors and pairs, MIM arrays, resistor strings), `blocks/` (the follower), `checks/` (the ring check and the hand estimate of wiring capacitance), `sizing/` (the follower's size table, sizing code and device tables), the netlist writer and the command line |
+| `eisbufferlib/` | `tech.py` (layers and rules), `views.py` (each primitive drawn from its parameters, and a cell's views written together), `devices/` (MOS rows, taps, pnp, MIM, poly resistor), `primitives/` (guard rings, device arrays, mirrors and pairs, MIM arrays, resistor strings), `blocks/` (the follower), `checks/` (the ring check and the hand estimate of wiring capacitance), `sizing/` (the follower's size table, sizing code and device tables), the netlist writer and the command line |
 | `xschem/` | the follower's schematic, its generator and its symbol |
 | `benches/` | `ssf/` (the follower's testbenches and its size study), `primitives/` (the primitives' benches), `review/` (device-level runs of the second review) |
 | `signoff/` | the three configurations, the locked specifications they include, and `pending` |
