@@ -319,7 +319,7 @@ More sizes
 
 The configuration includes the locked limits, so the decks in ``benches/sizes/`` hold the large cells to the same rows as the cells above. The large mirror stands in for ``mirror_ratio`` and ``mirror_match``, the large matched pair for ``pair_offset``, and the large MIM array, string and pnp for ``mim_value``, ``res_value`` and ``pnp_vbe``. One row of our own holds the x4 output of the 1:4:8 mirror to the ``mirror_match`` limit. The other cells are held to drc, lvs and pex only. ``tests/test_sizes_config.py`` checks that the configuration lists exactly the cells that the Makefile builds and that each primitive is there at two sizes (the pnp at one), and runs each deck on a cell of known value.
 
-``signoff run signoff/sizes.toml`` after ``make all``, on the uncommitted tree over commit 485d721, ends SIGNOFF PASS with all 15 cells through drc, lvs and pex. The same run gives a ratio error under 2e-12 at tt, ss_hot and ff_cold and a spread (sigma/mean) of 0.83 % on the x8 output and 0.81 % on the x4 output for the large mirror, an offset sigma of 0.53 mV for the large matched pair, a cap_error of +0.64 % for the large MIM array and an r_error of -0.0019 % for the large string at tt, and a vbe of 0.680 V at tt, 0.490 V at ss_hot and 0.800 V at ff_cold for the 3.40 um emitter.
+``signoff run signoff/sizes.toml`` in ``.ci/run`` at commit 16228cd, on a clean clone with an empty HOME, ends SIGNOFF PASS with all 15 cells through drc, lvs and pex. The same run gives a ratio error under 2e-12 at tt, ss_hot and ff_cold and a spread (sigma/mean) of 0.83 % on the x8 output and 0.81 % on the x4 output for the large mirror, an offset sigma of 0.53 mV for the large matched pair, a cap_error of +0.64 % for the large MIM array and an r_error of -0.0019 % for the large string at tt, and a vbe of 0.680 V at tt, 0.490 V at ss_hot and 0.800 V at ff_cold for the 3.40 um emitter.
 
 Ring check
 ----------
