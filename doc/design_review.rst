@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture plan went through a design review before design work began, and the plan was changed as each fix says. A second review read the plan against the specification and found three corners that the locked table does not run. Those corners are now part of the project's own configurations, and each case stays on ``signoff/pending`` until its block exists. No limit was eased for any finding.
+The architecture went through a design review before design work began, and it was changed as each fix says. A second review read the architecture against the specification and found three corners that the locked table does not run. Those corners are now part of the project's own configurations, and each case stays on ``signoff/pending`` until its block exists. No limit was eased for any finding. Each failing case is the review's own reasoning, and its figures are the reviewers' hand estimates and study runs, which are not kept in this repository. The last column names the run or test that covers the case.
 
 First review
 ------------
@@ -23,13 +23,13 @@ First review
    * - F2
      - high
      - With M2 at 40/0.5, ``x`` rises to 0.68 to 0.71 V at ff_hot_low and ss_hot, leaving M1 0.21 to 0.24 V of drain room. The output resistance reached 120 to 212 ohm and the gain 0.89.
-     - M2 is biased near its zero-temperature-coefficient point (12/0.5), and the sizing code checks Vsg2 against 0.7 V plus Vdsat1 and against VDD minus Vdsat3 at every corner.
-     - ``eis_m2_feedback`` is drawn at 12/0.5 and signed off. In the run of record at commit 867710f, ``spec:rout_corners`` on the schematic gives 76.6 ohm at ff_hot_low and 63.1 ohm at ss_hot, and ``spec:gain`` 0.981 and 0.987, all at 0.7 V below VDD (Super source follower, schematic level, section Results). The worst output resistance, 77.2 ohm at ff_hot_low_chigh, is within the 80 ohm budget since M1 was widened to 12 fingers. The sizing code checks both inequalities at every point, and ``tests/test_sizing.py`` probes each on both sides of its limit.
+     - M2 is 12/0.5 (4 fingers of 3/0.5 um), and the sizing code checks Vsg2 against 0.7 V plus Vdsat1 and against VDD minus Vdsat3 at every corner. The fix also meant M2 to sit near its zero-temperature-coefficient point, which it does not. In the report of the sizing code Vsg2 falls by about 1.4 mV/K from ss_cold to ss_hot.
+     - ``eis_m2_feedback`` is drawn at 12/0.5 and signed off. In the run of record at commit 867710f, ``spec:rout_corners`` on the schematic gives 76.6 ohm at ff_hot_low and 63.1 ohm at ss_hot, and ``spec:gain`` 0.981 and 0.987, all at 0.7 V below VDD (Super source follower, schematic level, section Results). The worst output resistance, 77.2 ohm at ff_hot_low_chigh, is within the 80 ohm budget since M1 was widened to 12 fingers. The sizing code checks both inequalities at every point, and ``tests/test_sizing.py`` probes each on both sides of its limit. On the uncommitted tree over commit 16228cd, ``python -m eisbufferlib.sizing.ssf`` leaves M1 0.18 V of saturation margin at worst (ff_hot_low, 0.7 V below VDD, 0.8 of the reference) and the sink at ``x`` 0.089 V (ss_cold, 0.4 V below VDD, 1.2 of the reference), after the temperature coefficient of Vsg2 (Super source follower, schematic level, section Budgets).
    * - F3
      - high
      - Mirror units of 2/1 at 5 uA spread the ratio by 3 to 4 % over 30 samples, against 1 % for ``mirror_match``.
      - The signed-off mirror uses 4/4 units or larger. The follower's own mirrors are sized for headroom and area.
-     - ``spec:mirror_match`` at commit 7c31072: 0.62 % on out2 and 0.81 % on out1 with units of 4/6 um. The 4/4 um units of the fix gave 0.92 % and 1.07 % on the extracted netlist in a run before the change, so out1 failed and the units were lengthened (``doc/primitives.rst``).
+     - ``spec:mirror_match`` at commit 7c31072: 0.62 % on out2 and 0.81 % on out1 with units of 4/6 um. The 4/4 um units of the fix gave 0.92 % and 1.07 % on the extracted netlist, so out1 failed and the units were lengthened. That run was made on an uncommitted tree and was not kept, and its figures have not been reproduced (Primitives, section Datasheet).
    * - F4
      - high
      - Magic extracts M2 as one device per finger in either diffusion order, so a probe that expects one PMOS on ``x`` fails, and one that takes the first match breaks only part of the loop.
@@ -39,7 +39,7 @@ First review
      - high
      - A start-up transient that begins at VDD = 0 cannot settle the input servo, and a servo slow enough for the AC benches takes milliseconds, so the row would time the servo.
      - The start-up deck solves the servo at the final VDD, then holds ``in`` from a fixed source while VDD ramps, and prints the final output too.
-     - ``benches/ssf/startup.sp`` solves the servo at the final VDD and holds the input while VDD ramps. In the run of record at commit 867710f, ``spec:startup`` on the schematic is 0.10 us at worst.
+     - ``benches/ssf/startup.sp`` solves the servo at the final VDD and holds the input while VDD ramps. In the run of record at commit 867710f, ``spec:startup`` on the schematic is 0.10 us at worst. Since the second reading the reference reaches the block through a PMOS mirror from ``vdd``, so no current flows into the diode before the supply can carry it, and ``tests/test_startup.py`` checks that at tt.
    * - F6
      - medium
      - With gm1 near 0.12 mS, gm2 near 0.62 mS, 0.5 pF and 2 pF, the two-pole loop gives 50 to 52 degrees, not 60. Past r of about 2.4 the bandwidth at ss_hot with 0.8 of the reference drops under 20 MHz.
@@ -59,12 +59,12 @@ First review
      - medium
      - A falling input step of more than about 70 mV cuts M2 off, so the overshoot shows slewing, not phase margin.
      - The overshoot cross-check of the probe steps the input by 10 mV or less.
-     - ``benches/ssf/step.sp`` steps the input down by 10 mV. Since the resize of the follower the overshoot check of ``tests/test_probe.py`` fails and is kept as a listed miss, marked xfail (Listed misses, section "The probe's margin against the step overshoot at tt"). On the netlist of the run of record at tt, 0.55 V below VDD, the probe gives 56.7 degrees and the step overshoots by 0.22 %, which a two-pole loop would show at 73.2 degrees. The probe is held instead against an LC break of the same loop at M2's gates, which gives 61.6 degrees at 57.0 MHz against the probe's 56.7 degrees at 52.0 MHz, within the test's 6 degrees and 25 % of the crossing (Super source follower, schematic level, section Phase margin).
+     - ``benches/ssf/step.sp`` steps the input down by 10 mV. Since the resize of the follower the overshoot check of ``tests/test_probe.py`` fails and is kept as a listed miss, marked xfail (Listed misses, section "The probe's margin against the step overshoot at tt"). On the netlist of the run of record at tt, 0.55 V below VDD, the probe gives 56.7 degrees and the step overshoots by 0.22 %, which a two-pole loop would show at 73.2 degrees. The probe is held instead against an LC break of the same loop at M2's gates and against the loop gain read from the output impedance (R4 below, and Super source follower, schematic level, section Phase margin).
 
 Second review
 -------------
 
-Each case was reasoned from the plan and the specification. Neither block exists yet, so each premise was run at device level instead (see below).
+Each case was reasoned from the architecture and the specification. Neither block exists yet, so each premise was run at device level instead (see below).
 
 .. list-table::
    :header-rows: 1
@@ -89,12 +89,17 @@ Each case was reasoned from the plan and the specification. Neither block exists
      - high
      - The supply current is only run slow and cold at 1.62 V. At 1.98 V both mirror drains rise by 0.36 V, and an extra 7 % in M4 adds about 5 uA to the study's 89 uA, which leaves the 90 uA budget with mismatch still to come.
      - Corner ``ss_cold_high`` (ss, 1.98 V, -40 C) is added to ``signoff/ssf.toml``, and the current budget is to be closed there at 1.2 of the reference with mismatch.
-     - ``idd_ss_cold_high`` of ``signoff/ssf.toml``, 1.2 of the reference with 30 mismatch samples: 83.8 uA on the extracted block in the run at commit 2c10903, within the 100 uA row and the plan's 90 uA budget (Super source follower, layout, section Results).
+     - ``idd_ss_cold_high`` of ``signoff/ssf.toml``, 1.2 of the reference with 30 mismatch samples: 83.8 uA on the extracted block in the run at commit 2c10903, within the 100 uA row and the 90 uA budget (Super source follower, layout, section Results, and Super source follower, schematic level, section Budgets).
+   * - R4
+     - medium
+     - The probe and the LC break of its test agreed only within 6 degrees, while the lowest margin is 6.7 degrees above the 45 degree row. The LC break left the load of M2's gates off ``x``, and no view from the output stood behind either.
+     - The LC break puts a replica of M2's fingers on ``x``, with its drain on a copy of ``out``, and is held to the probe within 2 degrees and 5 % of the crossing. ``benches/ssf/zpeak.sp`` reads the loop gain from the output impedance, held within 2 degrees and 15 %. Both are held at tt, 0.55 V below VDD, and at ff_cold_rhigh, 0.7 V below VDD and 1.2 of the reference, where the margin is lowest after extraction.
+     - ``tests/test_probe.py`` on the schematic, from ``.venv/bin/python -m pytest -q -rA tests/test_probe.py`` in the uncommitted tree over commit 16228cd: probe, LC break and output view give 56.70, 56.68 and 57.46 degrees at tt and 52.07, 52.03 and 52.23 degrees at ff_cold_rhigh. On the extracted block of ``signoff run signoff/ssf.toml`` in the same tree, the same test with ``SSF_NETLIST`` on its netlist gives 56.14, 56.04 and 57.77 degrees and 51.72, 51.55 and 52.67 degrees (Super source follower, layout, section Results). The two-pole reading of the closed-loop peaking, 47.8 degrees at tt, is a listed miss (Listed misses, section "The probe's margin against the closed-loop peaking at tt").
 
 Device-level runs
 ~~~~~~~~~~~~~~~~~
 
-``make review`` runs the decks in ``benches/review/`` with the kit's combined model library, outside CI. They test the premise of each case on kit devices, not the blocks, which are still to be built. The figures below come from that target at this commit.
+``make review`` runs the decks in ``benches/review/`` with the kit's combined model library, outside CI. They test the premise of each case on kit devices, not the blocks, which are still to be built. The figures below come from ``make review`` on the uncommitted tree over commit 16228cd.
 
 .. list-table::
    :header-rows: 1

@@ -144,12 +144,12 @@ Sizes are the drawn bounding boxes, and every figure comes from ``signoff run si
 
 The benches are ``benches/primitives/mirror.sp``, ``pmirror.sp``, ``pair.sp`` and ``diffpair.sp``. A pair's offset is the gate step that balances its drain currents, found from two operating points 1 mV apart. ``tests/test_primitive_benches.py`` runs each bench on a cell of known ratio or offset (one output finger too many, or a 2 mV source in one gate) and must read it back, sign included.
 
-The mirror and pair sizes come from mismatch runs. The sizes first given to these cells were units of 4/4 um for the NMOS mirror, 4/2 um for the PMOS mirror and fingers of 2/1 um for the pairs. The same configuration, run on those sizes before they were changed and never committed at them, gave a spread of 0.92 % on out2 and 1.07 % on out1, 2.37 % for the PMOS mirror, and offsets of 3.59 mV for the PMOS pair and 2.15 mV for the NMOS pair, so three rows failed. Exploratory ngspice runs of the benches on subcircuits typed out by a throwaway script, 30 seeds each with the kit's mismatch models and not kept in the repository, then showed that at equal gate area a longer unit matched better than a wider one, because of its higher overdrive, which is why the mirrors went to lengths of 6 and 8 um. The NMOS mirror is 28 fingers in one row, 177.86 um long and 6.16 um tall, so a block that uses it will want a folded floorplan.
+The mirror and pair sizes come from mismatch runs. The sizes first given to these cells were units of 4/4 um for the NMOS mirror, 4/2 um for the PMOS mirror and fingers of 2/1 um for the pairs. The same configuration, run on those sizes before they were changed, gave a spread of 0.92 % on out2 and 1.07 % on out1, 2.37 % for the PMOS mirror, and offsets of 3.59 mV for the PMOS pair and 2.15 mV for the NMOS pair, so three rows failed. That run was made on an uncommitted tree and was not kept, and these figures have not been reproduced. Exploratory ngspice runs of the benches, 30 seeds each with the kit's mismatch models, then suggested that at equal gate area a longer unit matched better than a wider one, because of its higher overdrive, which is why the mirrors went to lengths of 6 and 8 um. Those runs used subcircuits typed out by a script that was not kept, so no kept run shows this. The NMOS mirror is 28 fingers in one row, 177.86 um long and 6.16 um tall, so a block that uses it will want a folded floorplan.
 
 pnp cell
 --------
 
-``pnp_05v5`` in ``eisbufferlib.devices.pnp`` draws the kit's vertical pnp from layers. A square p+ emitter sits in an n-well, which is the base, and the substrate under the well is the collector. Magic takes n-well under the pnp marker (82/44) for the base of a pnp and names the device by its emitter area, so the generator draws only the two emitters the kit models, 0.68 x 0.68 um (``sky130_fd_pr__pnp_05v5_W0p68L0p68``) and 3.40 x 3.40 um (``sky130_fd_pr__pnp_05v5_W3p40L3p40``). Any other size raises ``DesignRuleError`` naming these two. The cell ``eis_pnp`` has the 0.68 um emitter.
+``pnp_05v5`` in ``eisbufferlib.primitives.pnp`` draws the kit's vertical pnp from layers. A square p+ emitter sits in an n-well, which is the base, and the substrate under the well is the collector. Magic takes n-well under the pnp marker (82/44) for the base of a pnp and names the device by its emitter area, so the generator draws only the two emitters the kit models, 0.68 x 0.68 um (``sky130_fd_pr__pnp_05v5_W0p68L0p68``) and 3.40 x 3.40 um (``sky130_fd_pr__pnp_05v5_W3p40L3p40``). Any other size raises ``DesignRuleError`` naming these two. The cell ``eis_pnp`` has the 0.68 um emitter.
 
 The emitter's lower left corner is at the origin. It carries a square array of licons and mcons under li and a met1 pad. An n-tap ring 0.27 um from the emitter (difftap.3) contacts the base, with the n-well filled under and inside it, and a p-tap ring 0.31 um outside the n-tap ring contacts the collector. That gap is the n-well's 0.18 um over the n-tap plus the 0.13 um from n-well to p-tap (difftap.11). Both rings are drawn by ``draw_ring`` and pinned by a met1 tie strip on their bottom bars. The marker covers the whole device out to the p-tap ring. The cell measures 3.45 x 3.45 um with the implants, and the p-tap ring 3.2 x 3.2 um.
 
@@ -169,7 +169,7 @@ The subcircuit is one kit device with its terminals in the kit's order, ``XQ0 c 
 
 The ring plan asks for the n-tap ring on ``b`` with the emitter diffusion in its hole, and for the p-tap ring on ``c`` around both. The emitter is on the diff layer and the rings are on tap, as in the arrays, so the ring check reads them as they are.
 
-``benches/primitives/pnp.sp`` forces 1 uA from the supply into the emitter, with base and collector grounded, and prints ``vbe``. Row ``pnp_vbe`` holds it between 0.4 and 0.9 V. ``signoff run signoff/primitives.toml`` at commit 867710f gives 0.743 V at tt, 0.572 V at ss_hot and 0.850 V at ff_cold on the extracted netlist. ``tests/test_pnp.py`` runs the bench at tt and 27 C and compares it with a hand figure from the kit's model card. The plain nf Vt ln(I / Is) gives 0.738 V. Adding the base current, the qb of the 4.3 V reverse Early voltage and the emitter resistance gives 0.7426 V, within 0.1 mV of the bench, so the test holds the bench to 1 mV. Twice or half the current would move it by 18 mV, and the emitter exchanged with the collector reads 0.545 V.
+``benches/primitives/pnp.sp`` forces 1 uA from the supply into the emitter, with base and collector grounded, and prints ``vbe``. Row ``pnp_vbe`` holds it between 0.4 and 0.9 V. ``signoff run signoff/primitives.toml`` at commit 867710f gives 0.743 V at tt, 0.572 V at ss_hot and 0.850 V at ff_cold on the extracted netlist. ``tests/test_pnp.py`` runs the bench at tt and 27 C and compares it with a hand figure from the kit's model card. The plain nf Vt ln(I / Is) gives 0.738 V. Adding the base current, the qb of the 4.3 V reverse Early voltage and the emitter resistance gives 0.7426 V, within 0.1 mV of the bench, so the test holds the bench to 1 mV. The same hand calculation moves by 19.6 mV for twice the current and by 19.1 mV for half of it. A subcircuit with the emitter exchanged with the collector, or with the base, must read more than 10 mV off the hand figure. The first exchange was quoted here as reading 0.545 V, from a run that was not kept, and that figure has not been reproduced.
 
 Resistors
 ---------
@@ -196,14 +196,14 @@ Magic puts the third terminal of every segment on the substrate node, which take
 
 The design value of a string comes from ``design_resistance``. It reads the subcircuit ``sky130_fd_pr__res_xhigh_po`` from ``models_resistors.spice`` and the parameters of the typical section (``sky130.lib.spice`` with ``parameters_res_nom.spice``, ``parameters_fet_tt.spice`` and ``models_global.spice``) under ``$PDK_ROOT``, and sums head, body and head of every segment at zero bias with no mismatch. A 0.35 x 5 um segment has a body of 36443 ohm and two heads of 111.9 ohm, 36667 ohm in all. A missing file, statement or parameter raises ``KitModelError`` with the file and the name.
 
-``benches/primitives/res.sp`` drives 1 uA from ``a`` to ``b`` of ``eis_res_string_4`` and of ``eis_ssf_rz``, the follower's Rz, and prints ``r_error`` for each, the measured resistance over the design value, minus 1. A deck cannot call Python, so ``resistor_string.build`` writes the design value beside each subcircuit (``build/spice/eis_ssf_rz.param``) from the same parameters as the layout, and the deck includes it. Row ``res_value`` holds ``r_error`` within 5 % at tt only. ``eis_res_string_4`` is four segments of 0.35 x 5 um, and ``eis_ssf_rz`` one segment of 0.35 um at the size table's length, 1.5 um since the size study (see the follower's schematic document). The size table first gave Rz a length of 0.5 um, which the generator refuses, as above.
+``benches/primitives/res.sp`` drives 1 uA from ``a`` to ``b`` of ``eis_res_string_4`` and of ``eis_ssf_rz``, the follower's Rz, and prints ``r_error`` for each, the measured resistance over the design value, minus 1. A deck cannot call Python, so ``resistor_string.build`` writes the design value beside each subcircuit (``build/spice/eis_ssf_rz.param``) from the same parameters as the layout, and the deck includes it. Row ``res_value`` holds ``r_error`` within 5 % at tt only. ``eis_res_string_4`` is four segments of 0.35 x 5 um, and ``eis_ssf_rz`` one segment of 0.35 um at the size table's length, 1.5 um since the size study (Super source follower, schematic level, section Size study). The size table first gave Rz a length of 0.5 um, which the generator refuses, as above.
 
 MIM capacitors
 --------------
 
 ``cap_mim_m3_1`` in ``eisbufferlib.devices.mim`` draws one kit MIM capacitor, and ``plan_mim_array`` and ``draw_mim_array`` in ``eisbufferlib.primitives.mim_array`` draw units of one size in rows and columns. Each unit is a capm (89/44) of w x l um, w along x, and Magic extracts it as ``sky130_fd_pr__cap_mim_m3_1`` with that w and l. A side runs from 2 to 30 um, the range of the kit's own generator, which is tighter than capm.1. A side outside that range or off the grid, a row or column count under one or an unknown kit raises ``DesignRuleError``.
 
-All units sit on one met3 sheet, the bottom plate, 0.84 um apart (capm.2a). The sheet reaches 0.43 um past the outer capms, which is room for a via3 0.14 um from a capm (capm.5) with 0.09 um of met3 beyond it (via3.5). Each top plate is contacted by a met4 cross over one row and one column of via3 at a 0.4 um pitch, kept 0.14 um inside the capm (capm.4). The arms of neighbouring units are carried across the gap, so every top plate of the array is on one met4 net. We do not cover the capm with a met4 plate, because Magic counts met4 over met3 as coupling even with the capm in between, and a full plate made the 2 x 2 array read about 5 % high after extraction.
+All units sit on one met3 sheet, the bottom plate, 0.84 um apart (capm.2a). The sheet reaches 0.43 um past the outer capms, which is room for a via3 0.14 um from a capm (capm.5) with 0.09 um of met3 beyond it (via3.5). Each top plate is contacted by a met4 cross over one row and one column of via3 at a 0.4 um pitch, kept 0.14 um inside the capm (capm.4). The arms of neighbouring units are carried across the gap, so every top plate of the array is on one met4 net. We do not cover the capm with a met4 plate, because Magic counts met4 over met3 as coupling even with the capm in between. A full plate made the 2 x 2 array read about 5 % high after extraction in a run that was not kept, and that figure has not been reproduced.
 
 With ``dummy_ring=True`` a ring of dummy units of the same size surrounds the array. Each dummy has its own cross, and the arm on its outer side runs out over one via3 in the margin, so both of its plates are on ``bottom``. The arrays have no tap ring.
 
@@ -221,7 +221,7 @@ The subcircuit has one kit device per unit, top plate first, as in ``XC0 top bot
 
 The design value comes from ``design_capacitance``. It reads ``sw_cap_mim_ca`` and ``sw_cap_mim_dw`` from ``parameters_cap_nom.spice`` under ``$PDK_ROOT``, and checks that ``models_capacitors.spice`` still gives each unit ca (w + dw) (l + dw). The typical values are 2 fF/um2 and 0.15 um, so a unit has an area term of 2 fF/um2, a perimeter term of 0.15 fF for each um of edge and a corner term of 0.045 fF. A 10 x 10 um unit is 206.045 fF and the 2 x 2 array 824.18 fF. A missing file or value raises ``KitValueError`` with the file and the name.
 
-``benches/primitives/mim.sp`` drives 1 V at 1 MHz into ``top`` of ``eis_mim_2x2`` and of ``eis_ssf_cc``, with ``bottom`` grounded, and prints ``cap_error``, the measured capacitance over the design value, minus 1, for each. A deck cannot call Python, so ``mim_array.build`` writes the design value beside each subcircuit (``build/spice/eis_mim_2x2.param``) from the same parameters as the layout, and the deck includes it. Row ``mim_value`` holds ``cap_error`` within 5 % at tt only. ``signoff run signoff/primitives.toml`` at commit 867710f gives +1.92 % for the array and +1.16 % for Cc at tt on the extracted netlists. In that run's extraction Magic adds 13.0 fF between the plates of the array, where met4 lies over met3, and 2.9 fF from the top plate to the substrate. An earlier ``signoff sim`` run also measured the two cells at ss_hot and ff_cold, corners this row does not hold, and gave +15.5 % and +14.0 % at ss_hot and -10.7 % and -10.9 % at ff_cold. Those figures show the spread of the kit's capacitor corners and were not repeated at commit 867710f. ``tests/test_mim.py`` runs the bench on ideal capacitors 4.9 % and 5.1 % above and below the design value and must read each one back.
+``benches/primitives/mim.sp`` drives 1 V at 1 MHz into ``top`` of ``eis_mim_2x2`` and of ``eis_ssf_cc``, with ``bottom`` grounded, and prints ``cap_error``, the measured capacitance over the design value, minus 1, for each. A deck cannot call Python, so ``mim_array.build`` writes the design value beside each subcircuit (``build/spice/eis_mim_2x2.param``) from the same parameters as the layout, and the deck includes it. Row ``mim_value`` holds ``cap_error`` within 5 % at tt only. ``signoff run signoff/primitives.toml`` at commit 867710f gives +1.92 % for the array and +1.16 % for Cc at tt on the extracted netlists. In that run's extraction Magic adds 13.0 fF between the plates of the array, where met4 lies over met3, and 2.9 fF from the top plate to the substrate. ``signoff sim signoff/primitives.toml mim --corner tt,ss_hot,ff_cold`` on the uncommitted tree over commit 16228cd also measures the two cells at ss_hot and ff_cold, corners this row does not hold, and gives +15.5 % and +14.0 % at ss_hot and -10.7 % and -10.9 % at ff_cold. Those figures show the spread of the kit's capacitor corners. ``tests/test_mim.py`` runs the bench on ideal capacitors 4.9 % and 5.1 % above and below the design value and must read each one back.
 
 .. list-table::
    :header-rows: 1

@@ -69,7 +69,9 @@ Routing
 
 Two met1 buses cross the channel, ``out`` below ``x``. Every track of a device reaches its bus by a met2 jumper with a via1 at each end, and a jumper may cross any other met1 track on its way. M2's drain reaches the ``out`` bus over four vias, and the bus reaches Cc's bottom plate through a stack of two via1 and two via2 and a met3 tab. Rz's far end climbs a via stack to met4 and runs under Cc into the arm of its top plate.
 
-M1's source does not join the ``out`` bus. It senses ``out`` on a met3 line of its own, which joins the bottom plate of Cc beside the ``out`` pin. The loop then holds the voltage at the plate, and the wire from M2's drain to the plate lies inside the loop. With M1's source on the bus near M2, as first drawn, ``rout_corners`` reached 82.5 ohm after extraction against 77.2 ohm on the schematic, over the plan's budget of 80 ohm, in a ``signoff run`` of the work tree before commit 2c10903. The sense line brought it to 77.97 ohm in the run at 2c10903.
+M1's source does not join the ``out`` bus. It senses ``out`` on a met3 line of its own, which joins the bottom plate of Cc beside the ``out`` pin. The loop then holds the voltage at the plate, and the wire from M2's drain to the plate lies inside the loop.
+
+The block was first drawn with M1's source on the bus near M2. That connection is kept as a study variant, ``benches/ssf/study/sense_on_bus.patch``, and ``benches/ssf/study/sense_on_bus.sh`` applies it to a scratch copy of the project, builds the copy and the unpatched project, and runs ``signoff sim signoff/ssf.toml zout --samples 0`` on both. On the uncommitted tree over commit 16228cd the worst output resistance after extraction is 82.5 ohm with the bus connection and 78.0 ohm (77.97) with the sense line, both at ff_hot_low_chigh with the output 0.7 V below VDD and 0.8 of the reference. The schematic gives 77.2 ohm there, so the bus connection would miss the 80 ohm budget (Super source follower, schematic level, section Budgets), which the sense line holds.
 
 The output resistance row is 100 ohm, so the configuration extracts wire resistance (``parasitics = "rc"``), and every bench runs on that netlist. Magic then names each net only by its located pieces, such as ``x__a_1364_2544t15``. The probe takes every such piece of ``x`` as ``x``, moves all four fingers of M2 onto the probe net, and joins the probe's ``x`` side to the piece under the first finger. The other pieces still reach it through the extracted wires.
 
@@ -147,7 +149,7 @@ Results
      - 25.5 dB
      - ff_hot_low_chigh, 0.7 V below VDD, 0.8 of the reference
 
-Every budget of the plan holds after extraction: 78.0 ohm against 80 ohm, 51.7 degrees against 50 degrees, and 22.2 MHz at ff_hot_low_chigh against the 22 MHz that the second review asked for there. The stretch row psrr is missed and stays on ``signoff/pending``.
+Every budget holds after extraction (Super source follower, schematic level, section Budgets). The output resistance is 78.0 ohm against 80 ohm, the margin 51.7 degrees against 50 degrees, the bandwidth at ff_hot_low_chigh 22.2 MHz against 22 MHz, the supply current with mismatch 83.8 uA at ss_cold_high against 90 uA, and the gain 0.982 against 0.97. The stretch row psrr is missed and stays on ``signoff/pending``.
 
 By corner, each figure the worst over both window ends and both reference levels, without mismatch:
 
@@ -245,10 +247,36 @@ By corner, each figure the worst over both window ends and both reference levels
      - 0.00
      - 29.2
 
+The probe was checked on the extracted block by the two other views of the same loop (Super source follower, schematic level, section Phase margin). ``signoff run signoff/ssf.toml``, in the uncommitted tree over commit 16228cd, ended with ``SIGNOFF PASS`` and gave the lowest margin, 51.74 degrees, at ff_cold_rhigh with the output 0.7 V below VDD and 1.2 of the reference. On the extracted netlist that this run left in ``build/signoff/ssf/netlists``, ``SSF_NETLIST=build/signoff/ssf/netlists/eis_ssf.spice .venv/bin/python -m pytest -q -rA tests/test_probe.py -k agrees`` passed and printed the figures below. The replica of the LC break sits on the piece of ``x`` under the first finger, as the probe's ``x`` side does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - tt, 0.55 V below VDD
+     - ff_cold_rhigh, 0.7 V below VDD, 1.2 of the reference
+   * - Tian probe
+     - 56.14 deg at 48.91 MHz
+     - 51.72 deg at 74.30 MHz
+   * - LC break with the replica
+     - 56.04 deg at 48.85 MHz
+     - 51.55 deg at 74.11 MHz
+   * - output impedance
+     - 57.77 deg at 52.21 MHz
+     - 52.67 deg at 79.16 MHz
+   * - peak of the output impedance
+     - 1431 ohm
+     - 944 ohm
+   * - closed-loop peaking, read as two-pole
+     - 1.243, so 47.66 deg
+     - 1.192, so 49.99 deg
+
+The LC break stays within 0.2 degree and 0.3 % of the crossing. The output view reads 1.6 and 1.0 degrees high and 6.7 % and 6.5 % of the crossing high, inside the 2 degrees and 15 % that the tests hold on the schematic. As on the schematic, the two-pole reading of the peaking falls short of the probe at tt.
+
 Extracted capacitance
 ---------------------
 
-``eisbufferlib/checks/capacitance.py`` works out the wiring capacitance of a net by hand from its drawn shapes: area and fringe to the substrate, crossings over and under other nets, side walls beside them, and the n-well under the net, each with the typical unit value of the kit's Magic technology file. ``tests/test_ssf_block.py`` holds Magic's extraction (``signoff extract``) of ``x`` and ``out`` to that estimate within 25 %, which a factor of 2 would break. The figures below were printed by the same code on the layout of commit 2c10903.
+``eisbufferlib/checks/capacitance.py`` works out the wiring capacitance of a net by hand from its drawn shapes: area and fringe to the substrate, crossings over and under other nets, side walls beside them, and the n-well under the net, each with the typical unit value of the kit's Magic technology file. ``tests/test_ssf_block.py`` holds Magic's extraction (``signoff extract``) of ``x`` and ``out`` to that estimate within 25 %, which a factor of 2 would break. The figures below came from a call of the same functions on the layout of commit 2c10903. No command prints them and that call was not kept, so they have not been reproduced.
 
 .. list-table::
    :header-rows: 1

@@ -6,7 +6,7 @@ The follower buffers the DLL's control node. A PMOS follower M1 (pfet_01v8_lvt, 
 Sizes
 -----
 
-Every size lives in ``eisbufferlib/sizing/ssf_sizes.toml``, which ``python -m eisbufferlib.sizing.ssf --write`` writes from the constants of the sizing code. ``xschem/make_eis_ssf.py`` draws ``xschem/eis_ssf.sch`` from it, one instance for each finger or mirror unit, and ``make`` draws it again into ``build/xschem`` and netlists it with the kit's xschemrc into ``build/spice/eis_ssf.spice``. A test fails when the committed schematic or the netlist differs from the table. M1 and Rz were set by the size study described below.
+Every size lives in ``eisbufferlib/sizing/ssf_sizes.toml``, which ``python -m eisbufferlib.sizing.ssf --write`` writes from the constants of the sizing code. ``xschem/make_eis_ssf.py`` draws ``xschem/eis_ssf.sch`` from it, one instance for each finger or mirror unit, and ``make`` draws it again into ``build/xschem``, netlists it there with the kit's xschemrc and moves the netlist to ``build/schematic/eis_ssf.spice``. A test fails when the committed schematic or the netlist differs from the table. M1 and Rz were set by the size study described below.
 
 .. list-table::
    :header-rows: 1
@@ -33,9 +33,9 @@ Every size lives in ``eisbufferlib/sizing/ssf_sizes.toml``, which ``python -m ei
 Testbenches
 -----------
 
-The benches in ``benches/ssf/`` are plain ngspice decks that print ``name = value``. Each reads ``{vdd}``, ``{below_vdd}``, ``{cload}`` and ``{ibias_scale}``, with the reference current taken from ``vdd`` so that the supply current counts it once.
+The benches in ``benches/ssf/`` are plain ngspice decks that print ``name = value``. Each reads ``{vdd}``, ``{below_vdd}``, ``{cload}`` and ``{ibias_scale}``, with the reference current taken from ``vdd`` so that the supply current counts it once. The 5 uA reference is set in one place, as ``iref`` in ``benches/ssf/reference.inc``, which every deck and the probe's deck include before scaling it by ``ibias_scale``.
 
-The input servo is ``benches/ssf/servo.inc``, which every deck includes. It is a secant search on the DC level of the input source, one operating point a step, until ``out`` sits ``below_vdd`` under VDD within 2 uV. Because the level is a plain DC value, the servo is open in every AC run. A VCVS behind an inductor, the usual trick, was tried first in an exploratory run whose deck was not kept. At ff, 125 C and 1.62 V its operating point settled on a false solution with the input near -130 V. A deck whose search misses the window by more than 0.1 mV prints no figure, so its row fails.
+The input servo is ``benches/ssf/servo.inc``, which every deck includes. It is a secant search on the DC level of the input source, one operating point a step, until ``out`` sits ``below_vdd`` under VDD within 2 uV. Because the level is a plain DC value, the servo is open in every AC run. A VCVS behind an inductor, the usual trick, was tried first. In that exploratory run its operating point settled on a false solution at ff, 125 C and 1.62 V, with the input near -130 V. The deck was not kept, and the figure has not been reproduced. A deck whose search misses the window by more than 0.1 mV prints no figure, so its row fails.
 
 .. list-table::
    :header-rows: 1
@@ -58,11 +58,87 @@ The input servo is ``benches/ssf/servo.inc``, which every deck includes. It is a
    * - ``loop``
      - ``pm``, ``ugf``
      - Tian probe between ``x`` and the gates of M2, with ``in`` held
+   * - ``zpeak``
+     - ``zpeak``, ``cout``, ``closed_peak``, ``margin``, ``crossing``
+     - AC current into ``out`` with ``in`` held, swept from 10 kHz to 10 GHz, and the loop gain read from it (section Phase margin). It has no row of its own and is run by ``tests/test_probe.py``
    * - ``startup``
      - ``settle``, ``final``
-     - servo at the final VDD, then ``in`` held at that level while VDD ramps from 0 in 1 us; time from VDD at 90 % until ``out`` stays within 1 % of its final value, and 0 when it is already there
+     - servo at the final VDD, then ``in`` held at that level while VDD ramps from 0 in ``ramp`` (1 us); time from VDD at 90 % of the ramp until ``out`` stays within 1 % of its final value, and 0 when it is already there
 
 The loop bench is a command bench, ``benches/ssf/probe.py``. signoff hands it the netlist of each run, and the script moves the gate of every PMOS whose gate is on ``x`` and whose diffusions are on ``out`` and ``vdd``, in either order, onto a new net ``loop_probe``. It refuses to go on unless the widths of those devices add up to M2's in the size table within 1 %, because Magic writes one device for each finger and a probe that breaks only some of them measures a different loop. The net pieces that resistance extraction names ``x__1`` and so on count as ``x``. The two nets become ports of the cell, and ``benches/ssf/tian.inc`` breaks the loop between them with a voltage and a current injection (Tian's method) and prints ``pm`` and ``ugf`` from the loop gain (Tv Ti - 1) / (2 + Tv + Ti).
+
+In the start-up deck the reference reaches ``ibias`` through a 1:1 mirror of kit pfet_01v8 devices (2/4 um) from ``vdd``. We chose the mirror over a source that follows the ramp because only a transistor from ``vdd`` stops the current when the supply is too low to carry it. The mirror's input is a sink whose current falls to zero as its node nears ground (the tanh of its voltage over 50 mV), so neither side of the mirror carries current before the supply does. signoff notes the two PMOS as kit devices in no layout, which is expected for bench devices. The ramp time is the deck's parameter ``ramp``, 1 us as the locked row assumes, and the settling time is counted from 0.9 ``ramp``.
+
+``tests/test_startup.py`` runs the deck at tt on the schematic netlist, with 1.2 of the reference. It checks that ``ibias`` is at 0 V while VDD is 0 V and that a 10 us ramp reads under 1 us. Run once against the old deck with the ideal source and the fixed 0.9 us point, the test failed on both, with ``ibias`` at 0.78 V at the first time point and 7.2 us for the 10 us ramp. In a one-off run at the same point the mirror gave 5.97 uA for 6 uA at the final VDD. Neither of those two runs was kept. ``signoff sim signoff/ssf.toml startup`` on the extracted block gives 0.10 us at worst, at ff_hot_low_chigh with the output 0.55 V below VDD and 0.8 of the reference, the same worst as with the ideal source. ss_cold moved from 0.05 to 0.10 us and ss_hot from 0.10 to 0.06 us. The test and the ``signoff sim`` run are from the uncommitted tree over commit 16228cd.
+
+Budgets
+-------
+
+Each binding row has a budget at or inside its limit. The architecture set the budgets from a schematic study of the first sizes at the seven corners of the locked table, both window ends and both reference levels, with ideal passives and no wiring, so that the layout would have room (eisbufferlib architecture, section Budgets). The first design review lowered the margin budget from 60 to 50 degrees (F6), and the second asked for the bandwidth budget to hold at ff_hot_low_chigh too (R2), as described in Design review, section First review and section Second review. The study's figures below are quoted from the architecture, and no run kept in this repository repeats them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - budget
+     - first study, worst of 28 points
+   * - supply current
+     - at most 100 uA
+     - 90 uA
+     - 89 uA at ss_cold, 1.2 of the reference
+   * - gain
+     - at least 0.85
+     - 0.97
+     - 0.984
+   * - output resistance at 100 kHz
+     - at most 100 ohm
+     - 80 ohm
+     - 65 ohm at ff_hot_low, 0.7 V below VDD
+   * - phase margin
+     - at least 45 deg
+     - 50 deg
+     - 57 deg at ss_hot_rlow
+   * - bandwidth
+     - at least 20 MHz
+     - 22 MHz, at ff_hot_low_chigh as well
+     - 26 MHz at ff_hot_low, 0.8 of the reference
+   * - input level
+     - at least 0.1 V
+     - 0.1 V
+     - 0.125 V at ss_cold
+   * - area
+     - at most 2500 um2
+     - about 2000 um2, of which Cc 250 um2
+     - not simulated
+   * - psrr at 1 MHz (stretch)
+     - at least 30 dB
+     - none
+     - 25 dB
+
+The output window is held open by three inequalities, which the sizing code checks at every corner, window end and reference level. The margins below are the worst that ``python -m eisbufferlib.sizing.ssf`` prints on the uncommitted tree over commit 16228cd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - keeps
+     - worst margin
+     - where
+   * - VDD - V(out) - Vsg1 >= 0.1 V
+     - the input level
+     - 0.063 V
+     - ss_cold, 0.7 V below VDD, 1.2 of the reference
+   * - Vsg2 >= VDD - V(out) + Vdsat1
+     - M1 saturated
+     - 0.18 V
+     - ff_hot_low, 0.7 V below VDD, 0.8 of the reference
+   * - Vsg2 <= VDD - Vdsat3
+     - the sink at ``x`` saturated
+     - 0.089 V
+     - ss_cold, 0.4 V below VDD, 1.2 of the reference
+
+The architecture gave M2 enough overdrive to sit near its zero-temperature-coefficient point, so that Vsg2 would move little with temperature. The report of the sizing code shows that it does not. Vsg2 is VDD less the ``x`` column of that report, and between ss_cold and ss_hot, both at 1.62 V, it falls from 1.31 to 1.08 V at 0.8 of the reference and from 1.36 to 1.15 V at 1.2, with the output 0.4 V below VDD. Over the 165 K between the two corners that is -1.40 and -1.30 mV/K, and the 0.7 V end of the window gives -1.41 and -1.32 mV/K. A negative coefficient works against both inequalities on Vsg2, because Vsg2 is lowest where M1 needs it high (hot) and highest where the sink at ``x`` needs it low (cold). The margins in the table are what is left after it.
 
 Results
 -------
@@ -210,7 +286,7 @@ The same run by corner is given below. Each figure is the worst over both window
 Phase margin
 ------------
 
-The same run measured the phase margin at every corner, window end and reference level on the schematic, with the probe described under Testbenches. The worst is 52.1 degrees at ff_cold_rhigh with the output 0.7 V below VDD and 1.2 of the reference. That meets the 45 degree row and also the plan's budget of 50 degrees, and ``project:ssf:pm_budget`` was taken off ``signoff/pending`` with the resize.
+The same run measured the phase margin at every corner, window end and reference level on the schematic, with the probe described under Testbenches. The worst is 52.1 degrees at ff_cold_rhigh with the output 0.7 V below VDD and 1.2 of the reference. That meets the 45 degree row and also the 50 degree budget (section Budgets), and ``project:ssf:pm_budget`` was taken off ``signoff/pending`` with the resize.
 
 .. list-table::
    :header-rows: 1
@@ -236,18 +312,53 @@ The same run measured the phase margin at every corner, window end and reference
    * - ss_cold_high
      - 53.7 to 59.9
 
-With Rz at 1.5 um the margin is lowest at ff_cold_rhigh, with high passives, and ss_hot_rlow and ff_hot_low, with low passives, are less than 1 degree above it. With the earlier 0.5 um Rz the low passives gave the lowest margin (see Size study). The bandwidth is lowest with high passives, at ff_hot_low_chigh. Over the passive corners Cc moves by about 12 % and Rz by about 15 % either way, and the margin and the bandwidth both depend on the two.
+With Rz at 1.5 um the margin is lowest at ff_cold_rhigh, with high passives, and ss_hot_rlow and ff_hot_low, with low passives, are less than 1 degree above it. With the earlier 0.5 um Rz the low passives gave the lowest margin (see Size study). The bandwidth is lowest with high passives, at ff_hot_low_chigh. Over the passive corners Cc moves by about 12 % and Rz by about 15 % either way (0.459 to 0.588 pF in ``make review``, and 9.19 to 12.46 kohm in the report of ``python -m eisbufferlib.sizing.ssf``, both on the uncommitted tree over commit 16228cd), and the margin and the bandwidth both depend on the two.
 
-Two checks stand behind the probe, both in ``tests/test_probe.py``. The Tian analysis of ``tian.inc`` is run on a two-stage loop of resistors, capacitors and transconductors, whose loop gain is calculated in the test, and it must agree within 0.5 degree and 1 % of the crossing. The second check breaks the follower's own loop in another way, at M2's gates, with a large inductor that closes the loop at DC for the servo and a large capacitor that drives it. That break leaves the load of M2's gates off ``x``, which the Tian probe keeps, so the two need not agree exactly. On the netlist of the run of record at tt, 0.55 V below VDD, the probe gives 56.7 degrees at 52.0 MHz and the LC break 61.6 degrees at 57.0 MHz. The test holds the margins within 6 degrees of each other and the crossings within 25 %. The margin hardly moves with the loop gain, but the crossing does. With the loop gain of the LC break doubled we got 55.0 degrees at 112 MHz, and with it halved 57.4 degrees at 31 MHz, so a probe whose gain is off by a factor of 2 fails on the crossing. With only one finger moved onto the probe the loop gain never reaches 1 and the probe fails, and with the sign of Tv reversed the known loop reads 101.5 degrees, so either fault fails a test.
+Three checks stand behind the probe, all in ``tests/test_probe.py``. The Tian analysis of ``tian.inc`` is run on a two-stage loop of resistors, capacitors and transconductors, whose loop gain is calculated in the test, and it must agree within 0.5 degree and 1 % of the crossing.
+
+The second check breaks the follower's own loop at M2's gates, with a large inductor that closes the loop at DC for the servo and a large capacitor that drives it. M2's gates then hang on the driven side, and ``x`` would lose their load, which the Tian probe keeps. The deck therefore puts a replica of M2 on ``x``: the fingers of M2 in the size table (four pfet_01v8 of 3/0.5 um), with source and body on ``vdd`` and the drain on a unity VCVS copy of ``out``. The copy holds the drain at M2's operating point and lets Cgd see the swing of ``x`` against ``out`` as M2's own does, while the replica's drain current goes into the VCVS and not into ``out``. Without the replica, as the break stood at commit 16228cd, it read 61.6 degrees at tt, 4.9 degrees above the probe. We repeated that figure in a scratch run that was not kept.
+
+The third check looks at the loop from the output, with nothing broken. ``benches/ssf/zpeak.sp`` drives an AC current into ``out`` with ``in`` held and sweeps the output impedance. By Blackman's formula the admittance at ``out`` is its open-loop admittance times 1 + T. Far above the crossing the loop no longer acts, so the deck takes the largest capacitance seen at ``out`` above 500 MHz (``cout``) as the open-loop admittance and reads the loop gain as T = Yout / (s cout) - 1. Near the crossing the open-loop capacitance is some 5 % above ``cout``, so this view reads about 1 degree and 6 % high.
+
+The tests hold the probe against the LC break within 2 degrees and 5 % of the crossing, and against the output view within 2 degrees and 15 %. Both are held at tt with the output 0.55 V below VDD, and at ff_cold_rhigh with the output 0.7 V below VDD and 1.2 of the reference, where the margin is lowest after extraction (Super source follower, layout, section Results). The margin hardly moves with the loop's gain, but the crossing does. The LC break also prints where its loop would cross if it were doubled or halved, and the tests require both frequencies to fall outside each tolerance, so a gain off by a factor of 2 fails. A swapped sense moves the margin by 180 degrees. The figures below come from ``.venv/bin/python -m pytest -q -rA tests/test_probe.py`` on the schematic netlist of ``make all``, in the uncommitted tree over commit 16228cd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - tt, 0.55 V below VDD
+     - ff_cold_rhigh, 0.7 V below VDD, 1.2 of the reference
+   * - Tian probe
+     - 56.70 deg at 52.03 MHz
+     - 52.07 deg at 80.08 MHz
+   * - LC break with the replica
+     - 56.68 deg at 52.05 MHz
+     - 52.03 deg at 80.08 MHz
+   * - LC break, loop doubled and halved
+     - crossing at 98.3 and 28.6 MHz
+     - crossing at 147.9 and 42.5 MHz
+   * - output impedance
+     - 57.46 deg at 54.89 MHz
+     - 52.23 deg at 84.31 MHz
+   * - peak of the output impedance
+     - 1378 ohm
+     - 899 ohm
+   * - closed-loop peaking, read as two-pole
+     - 1.240, so 47.81 deg
+     - 1.189, so 50.12 deg
+
+The last row reads the same sweep as a two-pole loop, and it does not agree. The closed loop T / (1 + T), which the output view gives as 1 - s cout Zout, peaks by 1.240 at tt. A two-pole loop peaks that much (Mp = 1 / (2 zeta sqrt(1 - zeta^2))) at a damping of 0.45, which means 47.8 degrees of margin, 8.9 degrees under the probe. That case stays in the suite as a listed miss, marked xfail (Listed misses, section "The probe's margin against the closed-loop peaking at tt").
 
 The earlier check against the overshoot of a 10 mV falling input step (``step`` bench) no longer holds, and it stays in the suite as a listed miss, marked xfail. At the same point the step overshoots by 0.22 %, which a two-pole loop would show at 73.2 degrees, 16.5 degrees above the probe and outside the 6 degrees the test allows. We think the zero of Rz and Cc, which the longer Rz brings below the crossing, keeps the loop from overshooting as a two-pole loop does, but no run has shown this. A larger step is not used, because a falling step beyond about 70 mV cuts M2 off and the overshoot then shows slewing.
 
 Sizing code
 -----------
 
-``python -m eisbufferlib.sizing.ssf`` finds the operating point of every corner, window end and reference level from ``eisbufferlib/sizing/gm_table.csv``. That table holds ngspice gate sweeps of each finger size at every process and temperature that the corners use, and ``make gm-table`` writes it and ``passives.csv`` (Cc and Rz at each passive corner). The code then evaluates equations (5) and (8) of the super source follower analysis (Design and Analysis of Super Source Follower, section "Analysis of super source follower"), the same two-node equations with the sinks' output conductance kept, the compensation ratio r = gm2 Cc / (gm1 CL), and the three headroom inequalities of the plan.
+``python -m eisbufferlib.sizing.ssf`` finds the operating point of every corner, window end and reference level from ``eisbufferlib/sizing/gm_table.csv``. It reads the corners from ``signoff/ssf.toml`` and the locked limits file, the reference current from ``benches/ssf/reference.inc``, and the window (``below_vdd``), the reference scales (``ibias_scale``), the load (``cload``) and its two limits from the rows of the limits file. The limits are the maximum of ``rout`` and the minimum of ``input_level``. The rows whose conditions the code evaluates must agree on the window, scales and load, and a missing or garbled value stops the code with the file and row named. Only the rule that r stays within 1.5 to 2.2 is the code's own, a design choice from finding F6 (Design review, section First review). The code then evaluates equations (5) and (8) of the super source follower analysis (Design and Analysis of Super Source Follower, section "Analysis of super source follower"), the same two-node equations with the sinks' output conductance kept, the compensation ratio r = gm2 Cc / (gm1 CL), and the three headroom inequalities of section Budgets.
 
-The paper's equations assume ideal sinks, and at tt the sink at ``x`` loads M1's drain about as much as M1's own output conductance does. Equation (8) alone gives 16 ohm at tt with the output 0.4 V below VDD and 19 ohm at 0.7 V below, about half of the simulated figure, so the figures we compare are those with the sinks kept. ``tests/test_ssf_prediction.py`` runs the ``ac`` and ``zout`` decks at tt on the built netlist and holds the prediction to 0.02 of gain and 30 % of output resistance. In the table the predictions are those of the sizing code at commit 867710f, and the simulated figures come from the same two decks run on the netlist of the run of record.
+The paper's equations assume ideal sinks, and at tt the sink at ``x`` loads M1's drain about as much as M1's own output conductance does. Equation (8) alone gives 16 ohm at tt with the output 0.4 V below VDD and 19 ohm at 0.7 V below, about half of the simulated figure, so the figures we compare are those with the sinks kept. ``tests/test_ssf_prediction.py`` runs the ``ac`` and ``zout`` decks at tt on the built netlist and holds the prediction to 0.02 of gain and 30 % of output resistance. The predictions at the nominal reference are those that the test computes from the sizing code's functions, and no command prints them. The simulated figures come from ``signoff sim signoff/ssf.toml ac zout --corner tt --schematic --at below_vdd=0.4,0.7 --at ibias_scale=1 --samples 0`` on the uncommitted tree over commit 16228cd. An earlier run of the two decks, which was not kept, gave 34.1 and 31.5 ohm.
+
+The gm table holds ngspice gate sweeps of each finger size at every process and temperature that the corners use, 20 mV of gate apart at 24 drain voltages (50 mV apart up to 1 V). ``make gm-table`` writes it and ``passives.csv`` (Cc and Rz at each passive corner) in about 2 minutes, outside CI. Of each sweep the generator keeps only the points around the currents that the sizing code asks of that device over the reference scales, one gate point beyond either end. That leaves 2791 rows and 241 kB of the 32827 rows and 2.8 MB of the full sweeps. Every kept row equals its row in the full table, and the sizing code prints the same report from either, so the pruning adds no error. The grid itself does add some. ``python -m eisbufferlib.sizing.gm_table --grid-error`` runs ngspice half way between the rows, over the drain voltages that the sizing code reads at the nominal sizes, and compares the table's interpolation with it. The worst differences are 1.4 % in gm, 5.9 % in gds, 1.4 mV in Vdsat and 1.8 mV in Vgs, all for the sink at ``x`` with 0.225 V across it. These figures are from the uncommitted tree over commit 16228cd. The check leaves out the quarter-width fault, which puts ``x`` near 0.09 V, deep in triode, where the drain step is coarse for the curves, so those predictions are rougher.
 
 .. list-table::
    :header-rows: 1
@@ -261,19 +372,19 @@ The paper's equations assume ideal sinks, and at tt the sink at ``x`` loads M1's
      - 0.9918
      - 0.9918
      - 33.0 ohm
-     - 34.1 ohm
+     - 33.7 ohm
    * - 0.4 V below VDD
      - 0.9931
      - 0.9931
      - 30.3 ohm
-     - 31.5 ohm
+     - 31.1 ohm
 
-At the worst points the code predicts 77.3 ohm at ff_hot_low (simulated 76.6 ohm) and an input level of 0.163 V at ss_cold (simulated 0.167 V), both with the output 0.7 V below VDD, and a margin of 0.089 V for the sink at ``x`` at ss_cold with the output 0.4 V below VDD. Its margin and bandwidth estimates come from a two-pole loop without Rz. They give 34.7 degrees at worst against the 52.1 degrees simulated, and 30.3 MHz at ff_hot_low_chigh against the 22.65 MHz simulated, so they should be read as trends only.
+``python -m eisbufferlib.sizing.ssf`` prints the worst points, and the figures below are those it gives on the uncommitted tree over commit 16228cd. At the worst points the code predicts 77.3 ohm at ff_hot_low (simulated 76.6 ohm) and an input level of 0.163 V at ss_cold (simulated 0.167 V), both with the output 0.7 V below VDD, and a margin of 0.089 V for the sink at ``x`` at ss_cold with the output 0.4 V below VDD. Its margin and bandwidth estimates come from a two-pole loop without Rz. They give 34.7 degrees at worst against the 52.1 degrees simulated, and 30.3 MHz at ff_hot_low_chigh against the 22.65 MHz simulated, so they should be read as trends only.
 
 Size study
 ----------
 
-M1 and Rz were chosen by a size study on the schematic. ``benches/ssf/study/variants.sh`` copies the project at a commit into a scratch folder and patches the size table with the M1 finger count, the Rz length and the Cc side of one variant. It then draws and netlists the schematic and runs ``signoff sim signoff/ssf.toml <bench> --schematic --samples 0`` for the loop, zout and ac benches at every corner, window end and reference level, without mismatch, and prints the worst margin, output resistance, bandwidth and gain. The study was run from commit 388f9f9, where M1 had 8 fingers, Rz was 0.5 um long and Cc was 16 x 16 um. Only the chosen variant was repeated by the run of record at commit 867710f, which gave the same figures. The figures of every other variant come from the study runs only.
+M1 and Rz were chosen by a size study on the schematic. ``benches/ssf/study/variants.sh`` copies the project at a commit into a scratch folder and patches the size table with the M1 finger count, the Rz length and the Cc side of one variant. It then draws and netlists the schematic and runs ``signoff sim signoff/ssf.toml <bench> --schematic --samples 0`` for the loop, zout and ac benches at every corner, window end and reference level, without mismatch, and prints the worst margin, output resistance, bandwidth and gain. The study was first run from commit 388f9f9, where M1 had 8 fingers, Rz was 0.5 um long and Cc was 16 x 16 um. Every variant but the first was run again with the same script on the uncommitted tree over commit 16228cd (``benches/ssf/study/variants.sh NAME FINGERS RZ CC``), and each printed exactly the figures in the table. The first row cannot be repeated, because the size table now refuses an Rz shorter than 0.51 um, so its figures come from the study runs at commit 388f9f9 only.
 
 .. list-table::
    :header-rows: 1
@@ -374,11 +485,11 @@ More M1 width raises gm1 and lowers M1's share of the output conductance at ``x`
 Findings
 --------
 
-The output resistance is still the tightest binding row. At ff_hot_low_chigh with the output 0.7 V below VDD and 0.8 of the reference it reaches 77.2 ohm, 3.5 % under the plan's budget of 80 ohm, before any wiring is extracted. At that point the sizing code leaves M1 0.18 V of saturation margin, and M1's own output conductance is about three times that of the sink at ``x``. ``project:ssf:rout_budget`` was taken off ``signoff/pending`` with the resize.
+The output resistance is still the tightest binding row. At ff_hot_low_chigh with the output 0.7 V below VDD and 0.8 of the reference it reaches 77.2 ohm, 3.5 % under the 80 ohm budget, before any wiring is extracted. At that point the sizing code leaves M1 0.18 V of saturation margin, and M1's own output conductance is about three times that of the sink at ``x`` (1.66 against 0.53 uS in the code's operating point, which its report does not print). ``project:ssf:rout_budget`` was taken off ``signoff/pending`` with the resize.
 
 The bandwidth at ff_hot_low_chigh is 22.65 MHz with the output 0.4 V below VDD and 0.8 of the reference. That holds the 22 MHz budget that the second review asked to hold there, and ``project:review:ff_hot_low_chigh_bw`` was taken off ``signoff/pending`` as well.
 
-The plan's rule for Cc does not hold. With M1 at 12 fingers gm1 is higher, and the sizing code finds r between 0.69 and 1.11 over all points with the 0.522 pF Cc, against 0.78 to 1.25 before. No single Cc keeps r within 1.5 to 2.2 everywhere, because the ratio reaches 1.5 at every point only from 1.128 pF typical and stays under 2.2 at every point only below 1.032 pF. A larger Cc also costs bandwidth, and in the size study a Cc of 17 x 17 um already took the bandwidth at ff_hot_low_chigh under the 20 MHz row. The margin is set with Rz instead.
+The rule for Cc from review finding F6 (Design review, section First review) does not hold. With M1 at 12 fingers gm1 is higher, and the sizing code finds r between 0.69 and 1.11 over all points with the 0.522 pF Cc, against 0.78 to 1.25 with 8 fingers (``python -m eisbufferlib.sizing.ssf`` at commit 388f9f9). No single Cc keeps r within 1.5 to 2.2 everywhere, because the ratio reaches 1.5 at every point only from 1.128 pF typical and stays under 2.2 at every point only below 1.032 pF. A larger Cc also costs bandwidth, and in the size study a Cc of 17 x 17 um already took the bandwidth at ff_hot_low_chigh under the 20 MHz row. The margin is set with Rz instead.
 
 The stretch row psrr is 25.5 dB at worst, at ff_hot_low_chigh with the output 0.7 V below VDD and 0.8 of the reference, against 30 dB. It was not worked on and stays on ``signoff/pending`` as ``project:ssf:psrr_stretch``.
 

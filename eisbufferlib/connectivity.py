@@ -14,14 +14,14 @@ class ConnectivityError(AssertionError):
 def extractor(layout, cell, chain):
     """A net extractor over `chain`, (name, layer) pairs from bottom to top, each layer joined
     to itself and to the next. Returns it unextracted, with its layers by name."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    layers = {name: l2n.make_layer(layout.layer(*layer), name) for name, layer in chain}
+    extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: extraction.make_layer(layout.layer(*layer), name) for name, layer in chain}
     made = list(layers.values())
     for layer in made:
-        l2n.connect(layer)
+        extraction.connect(layer)
     for lower, upper in zip(made, made[1:]):
-        l2n.connect(lower, upper)
-    return l2n, layers
+        extraction.connect(lower, upper)
+    return extraction, layers
 
 
 # metals a label may sit on, with their label layers
@@ -33,13 +33,13 @@ def labelled_taps(layout, cell):
 
     Returns the extractor, its layers and {net cluster id: [labels]}. Fails on a label that is
     not on its metal. met4 is left out, because via3 onto a MIM's top plate is no joint to met3."""
-    l2n, layers = extractor(layout, cell, [("tap", tech.TAP), ("licon", tech.LICON1), ("li", tech.LI1),
-                                           ("mcon", tech.MCON), ("met1", tech.MET1), ("via", tech.VIA),
-                                           ("met2", tech.MET2), ("via2", tech.VIA2), ("met3", tech.MET3)])
+    extraction, layers = extractor(layout, cell, [("tap", tech.TAP), ("licon", tech.LICON1), ("li", tech.LI1),
+                                                  ("mcon", tech.MCON), ("met1", tech.MET1), ("via", tech.VIA),
+                                                  ("met2", tech.MET2), ("via2", tech.VIA2), ("met3", tech.MET3)])
     for metal, label in LABELLED:
-        text = l2n.make_text_layer(layout.layer(*label), f"{metal}_label")
-        l2n.connect(layers[metal], text)
-    l2n.extract_netlist()
+        text = extraction.make_text_layer(layout.layer(*label), f"{metal}_label")
+        extraction.connect(layers[metal], text)
+    extraction.extract_netlist()
 
     names = {}
     for metal, label in LABELLED:
@@ -48,18 +48,18 @@ def labelled_taps(layout, cell):
             shape = iterator.shape()
             if shape.is_text():
                 point = iterator.trans() * shape.text.trans.disp
-                net = l2n.probe_net(layers[metal], db.DPoint(point.x * layout.dbu, point.y * layout.dbu))
+                net = extraction.probe_net(layers[metal], db.DPoint(point.x * layout.dbu, point.y * layout.dbu))
                 if net is None:
                     raise ConnectivityError(f"label {shape.text.string} is not on {metal}")
                 names.setdefault(net.cluster_id, []).append(shape.text.string)
             iterator.next()
-    return l2n, layers, names
+    return extraction, layers, names
 
 
-def labels_at(layout, l2n, layers, names, polygon):
+def labels_at(layout, extraction, layers, names, polygon):
     """The labels of the net that a tap polygon is on, empty when it reaches none."""
     point = point_inside(polygon)
-    net = l2n.probe_net(layers["tap"], db.DPoint(point.x * layout.dbu, point.y * layout.dbu))
+    net = extraction.probe_net(layers["tap"], db.DPoint(point.x * layout.dbu, point.y * layout.dbu))
     if net is None:
         return []
     return sorted(set(names.get(net.cluster_id, [])))
@@ -69,7 +69,7 @@ def tap_nets(layout, cell):
     """Map each met1 label to the taps it reaches, as {label: [(kind, box), ...]}.
 
     Fails when a label is missing, two labels share a net, or a tap reaches no label."""
-    l2n, layers, names = labelled_taps(layout, cell)
+    extraction, layers, names = labelled_taps(layout, cell)
     if not names:
         raise ConnectivityError(f"{cell.name} has no met1, met2 or met3 label")
     for labels_on_net in names.values():
@@ -82,7 +82,7 @@ def tap_nets(layout, cell):
         raise ConnectivityError(f"{cell.name} has no tap")
     result = {}
     for polygon in taps.each():
-        found = labels_at(layout, l2n, layers, names, polygon)
+        found = labels_at(layout, extraction, layers, names, polygon)
         if not found:
             raise ConnectivityError(f"the tap at {polygon.bbox()} reaches no label")
         kind = "n" if not (db.Region(polygon) & well).is_empty() else "p"
@@ -96,7 +96,8 @@ def point_inside(polygon):
         normal = db.Vector(-(edge.p2.y - edge.p1.y), edge.p2.x - edge.p1.x)
         length = max(abs(normal.x), abs(normal.y))
         for sign in (1, -1):
-            candidate = middle + db.Vector(sign * normal.x * 5 // length, sign * normal.y * 5 // length)
+            step = db.Vector(sign * normal.x * tech.GRID_NM // length, sign * normal.y * tech.GRID_NM // length)
+            candidate = middle + step
             if polygon.inside(candidate):
                 return candidate
     raise ConnectivityError(f"no point found inside {polygon}")

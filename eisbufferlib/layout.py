@@ -48,6 +48,14 @@ class Ports:
         return seen
 
 
+def snap(value):
+    return value // tech.GRID_NM * tech.GRID_NM
+
+
+def snap_up(value):
+    return -(-value // tech.GRID_NM) * tech.GRID_NM
+
+
 def new_layout():
     layout = db.Layout()
     layout.dbu = tech.DBU
@@ -84,7 +92,7 @@ class Canvas:
         self.box(metal, *box)
         self.box(pin, *box)
         left, bottom, right, top = box
-        self.label(label, name, (left + right) // 2 // 5 * 5, (bottom + top) // 2 // 5 * 5)
+        self.label(label, name, snap((left + right) // 2), snap((bottom + top) // 2))
 
     def place(self, child, dx, dy):
         self.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(db.Vector(dx, dy))))
@@ -97,8 +105,7 @@ def cut_positions(low, high, size, space, enclose):
         return []
     count = (room - size) // (size + space) + 1
     span = count * size + (count - 1) * space
-    start = low + (high - low - span) // 2
-    start -= start % 5
+    start = snap(low + (high - low - span) // 2)
     return [start + index * (size + space) + size // 2 for index in range(count)]
 
 

@@ -8,6 +8,7 @@ KIT = "sky130"
 KITS = (KIT,)
 DBU = 0.001
 GRID = 0.005
+GRID_NM = round(GRID / DBU)
 
 # GDS layer, datatype
 NWELL = (64, 20)
@@ -126,7 +127,7 @@ def nm(value, rule="grid"):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise DesignRuleError("value", value, f"{rule} must be a finite number of micrometres")
     scaled = round(value * 1000)
-    if abs(value * 1000 - scaled) > 1e-6 or scaled % round(GRID * 1000):
+    if abs(value * 1000 - scaled) > 1e-6 or scaled % GRID_NM:
         raise DesignRuleError("grid", value, f"{rule} is off the {GRID} um grid")
     return scaled
 

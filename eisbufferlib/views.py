@@ -8,13 +8,13 @@ from pathlib import Path
 import klayout.db as db
 
 from . import tech
-from .devices.pnp import PNP_RINGS, pnp_05v5, pnp_subckt
 from .layout import Ports, new_layout, write_gds
 from .primitives import mim_array, resistor_string
 from .primitives.current_mirror import plan_mirror
 from .primitives.device_array import array_subckt, draw_array, plan_array, ring_plan
 from .primitives.guard_ring import RingPlan, nested_ring_plan, nested_rings, nested_rings_subckt
 from .primitives.pairs import plan_differential_pair, plan_matched_pair
+from .primitives.pnp import PNP_RINGS, pnp_05v5, pnp_subckt
 
 GDS_SUFFIXES = (".gds", ".rings.json")
 SPICE_SUFFIXES = (".spice", ".param", ".sizes.toml")

@@ -2,6 +2,7 @@ import pytest
 
 from eisbufferlib import DesignRuleError, tech
 from eisbufferlib.devices import mos, taps
+from eisbufferlib.layout import snap, snap_up
 from eisbufferlib.primitives import device_array, guard_ring
 
 GENERATORS = {"nfet_01v8": mos.nfet_01v8, "pfet_01v8": mos.pfet_01v8, "pfet_01v8_lvt": mos.pfet_01v8_lvt}
@@ -148,3 +149,16 @@ def test_grid_helper():
     assert tech.nm(0.005) == 5
     with pytest.raises(DesignRuleError):
         tech.nm(0.0025)
+
+
+@pytest.mark.parametrize("value, down, up", [(0, 0, 0), (5, 5, 5), (6, 5, 10), (9, 5, 10), (-1, -5, 0), (-6, -10, -5)])
+def test_snap(value, down, up):
+    assert snap(value) == down
+    assert snap_up(value) == up
+
+
+@pytest.mark.parametrize("side, grow", [(0.41, 215), (0.415, 215), (0.42, 210)])
+def test_tap_well_on_grid(layout, side, grow):
+    cell, _ = taps.tap(layout, "tap", "n", side, side)
+    well = cell.bbox_per_layer(layout.layer(*tech.NWELL))
+    assert (well.left, well.bottom) == (-grow, -grow)

@@ -9,8 +9,8 @@ from conftest import labels, shapes
 from eisbufferlib import DesignRuleError, tech
 from eisbufferlib.checks.rings import check_file
 from eisbufferlib.connectivity import tap_nets
-from eisbufferlib.devices.pnp import PNP_RINGS, pnp_05v5, pnp_subckt
 from eisbufferlib.layout import new_layout, write_gds
+from eisbufferlib.primitives.pnp import PNP_RINGS, pnp_05v5, pnp_subckt
 
 MODEL = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
 

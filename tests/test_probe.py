@@ -1,8 +1,10 @@
 import cmath
 import importlib.util
 import math
+import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -143,13 +145,25 @@ def test_tian_analysis_against_a_loop_of_known_gain(tmp_path):
     assert found["pm"] == pytest.approx(margin, abs=0.5)
 
 
+def two_pole_margin(damping):
+    """Phase margin of the two-pole loop whose closed loop has this damping factor."""
+    return math.degrees(math.atan(2 * damping / math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)))
+
+
 def overshoot_margin(overshoot):
     """Phase margin of the two-pole loop whose closed-loop step overshoots by this fraction."""
     if not 0 < overshoot < 1:
         raise ValueError(f"overshoot {overshoot} is outside (0, 1)")
     log = math.log(overshoot)
-    damping = -log / math.sqrt(math.pi ** 2 + log ** 2)
-    return math.degrees(math.atan(2 * damping / math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)))
+    return two_pole_margin(-log / math.sqrt(math.pi ** 2 + log ** 2))
+
+
+def peaking_margin(peaking):
+    """Phase margin of the two-pole loop whose closed loop peaks by this factor,
+    from Mp = 1 / (2 zeta sqrt(1 - zeta^2))."""
+    if not peaking > 1:
+        raise ValueError(f"peaking {peaking} is not above 1, so the damping is not known")
+    return two_pole_margin(math.sqrt((1 - math.sqrt(1 - 1 / peaking ** 2)) / 2))
 
 
 @pytest.mark.parametrize("overshoot, margin", [(0.163, 51.6), (0.046, 65.2)])
@@ -163,38 +177,82 @@ def test_overshoot_margin_refuses_impossible_overshoot(overshoot):
         overshoot_margin(overshoot)
 
 
-def probe_at_tt(tmp_path, below):
-    """A header as signoff writes it, at tt and the window point, and a folder for the probe."""
-    header = tmp_path / "header.spice"
-    header.write_text(f"* tt\n.lib {decks.library()} tt\n.temp 27\n"
-                      f".param vdd=1.8 below_vdd={below} ibias_scale=1 cload=2p\n")
-    folder = tmp_path / "loop"
-    folder.mkdir()
-    return header, folder
+@pytest.mark.parametrize("damping, margin", [(0.3, 33.3), (0.5, 51.8), (0.7, 65.2)])
+def test_peaking_margin_against_the_textbook_pairs(damping, margin):
+    peaking = 1 / (2 * damping * math.sqrt(1 - damping ** 2))
+    assert peaking_margin(peaking) == pytest.approx(margin, abs=0.1)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss in tests/misses.md: with Rz at 1.5 um the step no longer "
-                   "overshoots as a two-pole loop")
-def test_probe_margin_agrees_with_the_step_overshoot_at_tt(tmp_path):
-    below = 0.55
-    header, folder = probe_at_tt(tmp_path, below)
-    margin, crossing, count, _ = probe.run(NETLIST, header, folder)
-    step = simulate(tmp_path, "step", below)
-    assert count == 4
-    assert step["step"] == pytest.approx(-0.01, rel=0.05)
-    assert abs(margin - overshoot_margin(step["overshoot"])) <= 6, (margin, step["overshoot"])
+@pytest.mark.parametrize("peaking", [1.0, 0.9, float("nan")])
+def test_peaking_margin_refuses_a_loop_without_peaking(peaking):
+    with pytest.raises(ValueError):
+        peaking_margin(peaking)
+
+
+# The loop at the points where it is compared
+
+LIMITS = ROOT / "signoff" / "ssf.limits.toml"
+# The schematic netlist of make all, unless SSF_NETLIST names another, such as the extracted
+# one that signoff run leaves in build/signoff/ssf/netlists.
+LOOP_NETLIST = Path(os.environ.get("SSF_NETLIST", NETLIST)).resolve()
+# tt as in the earlier checks, and the lowest margin of the sign-off run on the extracted block
+POINTS = {"tt": ("tt", 0.55, 1.0), "worst": ("ff_cold_rhigh", 0.7, 1.2)}
+
+
+def model_section(process, res="typical", cap="typical"):
+    """The library's section of a process, with the passives of the corner in place of typical."""
+    library = decks.library()
+    text = library.read_text()
+    match = re.search(rf"^\.lib {process}\n(.*?)^\.endl {process}$", text, re.MULTILINE | re.DOTALL)
+    if match is None:
+        raise AssertionError(f"{library} has no section {process}")
+    body = match.group(1)
+    nominal = {"low": "low", "typical": "nom", "high": "high"}
+    body = body.replace("parameters_res_nom", f"parameters_res_{nominal[res]}")
+    body = body.replace("parameters_cap_nom", f"parameters_cap_{nominal[cap]}")
+    body = body.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
+    return re.sub(r"^\.include (\S+)", lambda line: f".include {library.parent / line.group(1)}", body,
+                  flags=re.MULTILINE)
+
+
+def header_at(folder, name, below, scale):
+    """A header as signoff writes it, at a corner of the specification and a window point."""
+    table = tomllib.loads(LIMITS.read_text())
+    corner = next((corner for corner in table["corner"] if corner["name"] == name), None)
+    if corner is None:
+        raise AssertionError(f"{LIMITS} has no corner {name}")
+    load = next(row for row in table["spec"] if row["name"] == "pm")["at"]["cload"]
+    header = Path(folder) / "header.spice"
+    header.write_text(f"* {name}\n"
+                      + model_section(corner["process"], corner.get("res", "typical"), corner.get("cap", "typical"))
+                      + f".temp {corner['temp']}\n"
+                      + f".param vdd={corner['vdd']} below_vdd={below} ibias_scale={scale} cload={load}\n")
+    return header
+
+
+def test_a_corner_the_specification_lacks_fails(tmp_path):
+    with pytest.raises(AssertionError, match="no corner nokit"):
+        header_at(tmp_path, "nokit", 0.55, 1.0)
+
+
+def test_high_passives_replace_the_typical_ones(tmp_path):
+    text = header_at(tmp_path, "ff_cold_rhigh", 0.7, 1.2).read_text()
+    assert "parameters_fet_ff.spice" in text and "parameters_res_high.spice" in text
+    assert "res_high__cap_high__lin.spice" in text and "typical" not in text and "_nom" not in text
+    assert ".temp -40\n" in text and "vdd=1.98 below_vdd=0.7 ibias_scale=1.2 cload=2p" in text
 
 
 # A second simulation of the same loop: broken at M2's gates by a large inductor, which closes
 # the loop at DC so that the servo finds the operating point, and driven through a large
-# capacitor. It leaves the load of M2's gates off x, which the Tian probe keeps, so the two need
-# not agree exactly: at tt, 0.55 V below VDD, the schematic gave 56.7 degrees at 52.0 MHz by the
-# probe and 61.6 degrees at 57.0 MHz by the LC break.
+# capacitor. M2's gates then hang on the driven side, so x gets a replica of them from the size
+# table. Its drain follows out through a unity VCVS, so that Cgd sees the swing of x against out as
+# M2's own does, while its drain current goes into the VCVS and not into out.
 LC_BREAK = """* Loop gain of the super source follower, broken at M2's gates by an LC pair
 .include {header}
 .include loop_cells.spice
 Vdd vdd 0 {{vdd}}
-Iref vdd ibias {{5u*ibias_scale}}
+.include {root}/benches/ssf/reference.inc
+Iref vdd ibias {{iref*ibias_scale}}
 Xdut vdd 0 in out ibias x {probe} eis_ssf
 Cload out 0 {{cload}}
 Vin in 0 dc 0
@@ -202,6 +260,8 @@ Vtarget target 0 {{vdd-below_vdd}}
 Lbreak x {probe} 1e9
 Cdrive {probe} drive 1e9
 Vdrive drive 0 dc 0 ac 1
+{replica}
+Ecopy copy 0 out 0 1
 .include {root}/benches/ssf/servo.inc
 .control
 if $?servo_failed
@@ -213,32 +273,111 @@ let loop_magnitude = mag(loop)
 let loop_phase = 180 + cph(loop) * 180 / pi
 meas ac crossing when loop_magnitude=1 fall=1
 meas ac margin find loop_phase at=crossing
+meas ac doubled when loop_magnitude=0.5 fall=1
+meas ac halved when loop_magnitude=2 fall=1
 echo "pm = $&margin"
 echo "ugf = $&crossing"
+echo "ugf_doubled = $&doubled"
+echo "ugf_halved = $&halved"
 .endc
 .end
 """
 
 
-def lc_break_margin(tmp_path, header):
-    text, count, _ = probe.insert_probe(NETLIST.read_text())
-    folder = tmp_path / "lc_break"
+def replica(sizes=probe.SIZES):
+    """M2's fingers with the gate on x, the drain on copy and the source and body on vdd."""
+    m2 = tomllib.loads(Path(sizes).read_text())["m2"]
+    return "\n".join(f"Xreplica_{finger} copy x vdd vdd sky130_fd_pr__{m2['kind']} w={m2['w']} l={m2['l']}"
+                     for finger in range(1, int(m2["fingers"]) + 1))
+
+
+def test_the_replica_has_every_finger_of_m2():
+    lines = replica(CASES / "ssf_sizes_m2_six_fingers.toml").splitlines()
+    assert len(lines) == 6 and all(" copy x vdd vdd sky130_fd_pr__pfet_01v8 " in line for line in lines)
+
+
+def lc_break(folder, header):
+    text, _, _ = probe.insert_probe(LOOP_NETLIST.read_text())
+    folder = Path(folder)
     folder.mkdir()
     (folder / "loop_cells.spice").write_text(text)
-    (folder / "lc_break.sp").write_text(LC_BREAK.format(header=header, probe=probe.PROBE_NET, root=ROOT))
+    (folder / "lc_break.sp").write_text(LC_BREAK.format(header=header, probe=probe.PROBE_NET, root=ROOT,
+                                                       replica=replica()))
     run = subprocess.run(["ngspice", "-b", "lc_break.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
     found = probe.figures(run.stdout + run.stderr)
-    assert run.returncode == 0 and {"pm", "ugf"} <= found.keys(), (run.stdout + run.stderr)[-2000:]
-    return found["pm"], found["ugf"]
+    assert run.returncode == 0 and {"pm", "ugf", "ugf_doubled", "ugf_halved"} <= found.keys(), \
+        (run.stdout + run.stderr)[-2000:]
+    return found
 
 
-def test_probe_agrees_with_an_lc_break_of_the_loop_at_tt(tmp_path):
-    below = 0.55
-    header, folder = probe_at_tt(tmp_path, below)
-    margin, crossing, _, _ = probe.run(NETLIST, header, folder)
-    lc_margin, lc_crossing = lc_break_margin(tmp_path, header)
-    # A swapped sense moves the margin by 180 degrees. The margin hardly moves with the
-    # loop's gain (the LC break's loop doubled gave 55.0 degrees, halved 57.4), but the crossing
-    # does (112 MHz doubled, 31 MHz halved), so the crossing catches a gain off by 2.
-    assert abs(margin - lc_margin) <= 6, (margin, lc_margin)
-    assert crossing == pytest.approx(lc_crossing, rel=0.25), (crossing, lc_crossing)
+def output_view(folder, header):
+    """What benches/ssf/zpeak.sp prints at the point of the header."""
+    title, *body = (ROOT / "benches" / "ssf" / "zpeak.sp").read_text().splitlines()
+    text = "\n".join([title, f".include {header}", f".include {LOOP_NETLIST}"] + body).replace("$ROOT", str(ROOT))
+    return {name: values[-1] for name, values in decks.run(folder, text + "\n").items()}
+
+
+@pytest.fixture(scope="module")
+def views(tmp_path_factory):
+    """The loop at a point by the probe, the LC break and the output impedance, each run once."""
+    found = {}
+
+    def at(point):
+        if point not in found:
+            name, below, scale = POINTS[point]
+            folder = tmp_path_factory.mktemp(point)
+            header = header_at(folder, name, below, scale)
+            (folder / "loop").mkdir()
+            margin, crossing, count, _ = probe.run(LOOP_NETLIST, header, folder / "loop")
+            assert count == 4
+            found[point] = dict(below=below, margin=margin, crossing=crossing,
+                                lc=lc_break(folder / "lc_break", header), output=output_view(folder / "zpeak", header))
+        return found[point]
+    return at
+
+
+@pytest.mark.parametrize("point", list(POINTS))
+def test_probe_agrees_with_an_lc_break_of_the_loop(views, point):
+    found = views(point)
+    lc = found["lc"]
+    print(f"{point}: probe {found['margin']:.2f} deg at {found['crossing'] / 1e6:.2f} MHz, "
+          f"LC break {lc['pm']:.2f} deg at {lc['ugf'] / 1e6:.2f} MHz, "
+          f"doubled {lc['ugf_doubled'] / 1e6:.1f} MHz, halved {lc['ugf_halved'] / 1e6:.1f} MHz")
+    assert abs(found["margin"] - lc["pm"]) <= 2, (found["margin"], lc["pm"])
+    assert found["crossing"] == pytest.approx(lc["ugf"], rel=0.05), (found["crossing"], lc["ugf"])
+
+    # A swapped sense moves the margin by 180 degrees. The margin hardly moves with the loop's
+    # gain, but the crossing does, so a loop off by a factor of 2 must fail on the crossing.
+    for crossing in (lc["ugf_doubled"], lc["ugf_halved"]):
+        assert crossing != pytest.approx(found["crossing"], rel=0.05), crossing
+
+
+@pytest.mark.parametrize("point", list(POINTS))
+def test_probe_agrees_with_the_loop_read_from_the_output_impedance(views, point):
+    found = views(point)
+    output = found["output"]
+    print(f"{point}: probe {found['margin']:.2f} deg at {found['crossing'] / 1e6:.2f} MHz, "
+          f"output {output['margin']:.2f} deg at {output['crossing'] / 1e6:.2f} MHz, "
+          f"|Zout| peak {output['zpeak']:.0f} ohm, cout {output['cout'] * 1e12:.3f} pF, "
+          f"closed-loop peaking {output['closed_peak']:.4f}, two-pole {peaking_margin(output['closed_peak']):.2f} deg")
+    assert abs(found["margin"] - output["margin"]) <= 2, (found["margin"], output["margin"])
+    assert found["crossing"] == pytest.approx(output["crossing"], rel=0.15), (found["crossing"], output["crossing"])
+    for crossing in (found["lc"]["ugf_doubled"], found["lc"]["ugf_halved"]):
+        assert crossing != pytest.approx(output["crossing"], rel=0.15), crossing
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss in tests/misses.md: the closed loop read from the output "
+                   "peaks as a two-pole loop of a lower margin would")
+def test_probe_margin_agrees_with_the_peaking_read_from_the_output_at_tt(views):
+    found = views("tt")
+    peaking = found["output"]["closed_peak"]
+    assert abs(found["margin"] - peaking_margin(peaking)) <= 2, (found["margin"], peaking)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss in tests/misses.md: with Rz at 1.5 um the step no longer "
+                   "overshoots as a two-pole loop")
+def test_probe_margin_agrees_with_the_step_overshoot_at_tt(views, tmp_path):
+    found = views("tt")
+    step = simulate(tmp_path, "step", found["below"])
+    assert step["step"] == pytest.approx(-0.01, rel=0.05)
+    assert abs(found["margin"] - overshoot_margin(step["overshoot"])) <= 6, (found["margin"], step["overshoot"])

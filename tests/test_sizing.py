@@ -1,6 +1,9 @@
 import math
+import tomllib
 
 import pytest
+
+from dataclasses import replace
 
 from eisbufferlib.sizing import gm_table, ssf
 from eisbufferlib.sizing.ssf import SizingError
@@ -74,8 +77,9 @@ def test_compensation_figures():
 # Headroom, each limit approached from both sides
 
 def test_input_margin_at_its_limit():
-    assert ssf.input_margin(0.101) > 0
-    assert ssf.input_margin(0.099) < 0
+    floor = ssf.load_specification().input_floor
+    assert ssf.input_margin(floor + 0.001, floor) > 0
+    assert ssf.input_margin(floor - 0.001, floor) < 0
 
 
 def test_m1_margin_at_its_limit():
@@ -176,7 +180,136 @@ def test_unknown_corner_fails():
 
 def test_unknown_corner_fails_in_evaluate():
     with pytest.raises(SizingError, match="unknown corner"):
-        ssf.evaluate(None, None, None, {"tt": None}, ["ss_warm"])
+        ssf.evaluate(None, None, None, None, {"tt": None}, ["ss_warm"])
+
+
+# Specification and reference current
+
+@pytest.mark.parametrize("text, value", [("2p", 2e-12), ("5u", 5e-6), ("5U", 5e-6), ("1meg", 1e6), ("1.5e-6", 1.5e-6),
+                                         (".5", 0.5), (0.4, 0.4), (1, 1.0)])
+def test_spice_numbers(text, value):
+    assert ssf.spice_number(text, "x") == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["2pF", "5 u", "u5", "", "1e999", True, None, [0.4]])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(SizingError, match="x = .* is not"):
+        ssf.spice_number(text, "x")
+
+
+def reference_file(tmp_path, text):
+    path = tmp_path / "reference.inc"
+    path.write_text(text)
+    return path
+
+
+def test_reference_reads_from_its_param_line(tmp_path):
+    path = reference_file(tmp_path, "* reference\n.param other = 1\n.PARAM iref=7.5u\n.param iref_twice = 1\n")
+    assert ssf.read_reference(path) == pytest.approx(7.5e-6, rel=1e-12)
+
+
+def test_committed_reference_is_the_benches_value():
+    lines = [line for line in ssf.REFERENCE_PATH.read_text().splitlines() if line.startswith(".param iref")]
+    assert len(lines) == 1
+    assert ssf.read_reference() == ssf.spice_number(lines[0].split("=")[1].strip(), "iref")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* no parameter\n", "0 lines set iref"),
+    (".param iref = 5u\n.param iref = 6u\n", "2 lines set iref"),
+    (".param iref = 5x\n", "iref = '5x' is not a number"),
+    (".param iref =\n", "is not `.param iref = value`"),
+    (".param iref = 5u ibias = 1\n", "is not `.param iref = value`"),
+    (".param iref = -5u\n", "must be positive"),
+])
+def test_garbled_reference_fails(tmp_path, text, message):
+    with pytest.raises(SizingError, match=message):
+        ssf.read_reference(reference_file(tmp_path, text))
+
+
+def test_missing_reference_fails(tmp_path):
+    with pytest.raises(SizingError, match="reference file .* not found"):
+        ssf.read_reference(tmp_path / "reference.inc")
+
+
+def limits_rows():
+    with open(ssf.ROOT / "signoff" / "ssf.limits.toml", "rb") as handle:
+        return {row["name"]: row for row in tomllib.load(handle)["spec"]}
+
+
+def test_specification_reads_back_the_limits_file():
+    rows = limits_rows()
+    specification = ssf.load_specification()
+    assert specification.rout_limit == rows["rout"]["max"]
+    assert specification.input_floor == rows["input_level"]["min"]
+    for name in ssf.PREDICTED_ROWS:
+        at = rows[name]["at"]
+        assert specification.window == tuple(at["below_vdd"])
+        assert specification.scales == tuple(at["ibias_scale"])
+        assert specification.cload == ssf.spice_number(at["cload"], "cload")
+    assert specification.iref == ssf.read_reference()
+
+
+def limits_case(tmp_path, edit=None, include='"signoff/ssf.limits.toml"'):
+    """A copy of the sign-off configuration in tmp_path, its limits file changed by edit."""
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    config = (ssf.ROOT / "signoff" / "ssf.toml").read_text()
+    config = config.replace('include = "signoff/ssf.limits.toml"', f"include = {include}" if include else "")
+    (folder / "ssf.toml").write_text(config)
+    limits = (ssf.ROOT / "signoff" / "ssf.limits.toml").read_text()
+    if edit:
+        old, new = edit
+        assert old in limits
+        limits = limits.replace(old, new, 1)
+    (folder / "ssf.limits.toml").write_text(limits)
+    return folder / "ssf.toml"
+
+
+def test_unchanged_copy_of_the_limits_reads(tmp_path):
+    assert ssf.load_specification(limits_case(tmp_path)) == ssf.load_specification()
+
+
+@pytest.mark.parametrize("edit, message", [
+    (('name = "rout"\nfigure = "zout.rout"\nmax = 100', 'name = "rout"\nfigure = "zout.rout"'), "row rout has no max"),
+    (('name = "input_level"', 'name = "input_floor"'), "no \\[\\[spec\\]\\] row input_level"),
+    (('min = 0.1\nunit = "V"', 'min = "0.1 V"\nunit = "V"'), "row input_level min = '0.1 V' is not a number"),
+    (('figure = "ac.gain"\nmin = 0.85\nunit = "V/V"\nabout = "mid-band gain, at 100 kHz"\n'
+      'at = {below_vdd = [0.4, 0.7]', 'figure = "ac.gain"\nmin = 0.85\nunit = "V/V"\n'
+      'about = "mid-band gain, at 100 kHz"\nat = {below_vdd = [0.4, 0.75]'), "rows gain and rout differ in below_vdd"),
+    (('at = {below_vdd = [0.4, 0.7], cload = "2p", ibias_scale = [0.8, 1.2]}\n\n[[spec]]\nname = "pm"',
+      'at = {below_vdd = [0.4, 0.7], cload = "2p", ibias_scale = [1.2, 0.8]}\n\n[[spec]]\nname = "pm"'),
+     "rows gain and rout differ in ibias_scale"),
+    (('cload = "2p"', 'cload = "2 pF"'), "row gain cload = '2 pF' is not a number"),
+    (('cload = "2p", ', ''), "row gain has no cload"),
+    (('name = "tt"', 'name = "tt'), "not valid TOML"),
+])
+def test_garbled_limits_fail(tmp_path, edit, message):
+    with pytest.raises(SizingError, match=message):
+        ssf.load_specification(limits_case(tmp_path, edit))
+
+
+def test_two_loads_fail(tmp_path):
+    config = limits_case(tmp_path)
+    limits = config.parent / "ssf.limits.toml"
+    limits.write_text(limits.read_text().replace('cload = "2p"', 'cload = ["2p", "4p"]'))
+    with pytest.raises(SizingError, match="takes one cload, the rows give 2"):
+        ssf.load_specification(config)
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(SizingError, match="limits file .* not found"):
+        ssf.load_specification(limits_case(tmp_path, include='"signoff/none.toml"'))
+
+
+def test_configuration_without_the_limits_fails(tmp_path):
+    with pytest.raises(SizingError, match="no include of the limits file"):
+        ssf.load_specification(limits_case(tmp_path, include=None))
+
+
+def test_missing_reference_fails_the_specification(tmp_path):
+    with pytest.raises(SizingError, match="reference file .* not found"):
+        ssf.load_specification(reference=tmp_path / "reference.inc")
 
 
 # gm table reading
@@ -349,47 +482,93 @@ def line_inputs(tmp_path):
     return table, ssf.Passives.read(path), sizes, corner
 
 
+# A made-up specification, so that no figure below depends on the real one
+MADE_UP = ssf.Specification(iref=4e-6, window=(0.3, 0.6), scales=(0.9, 1.1), cload=3e-12, input_floor=0.2,
+                            rout_limit=50.0)
+
+
 def test_operating_point_from_the_table(line_inputs):
     table, passives, sizes, corner = line_inputs
-    point = ssf.operating_point(table, passives, sizes, corner, 0.7, 1.0)
+    point = ssf.operating_point(table, passives, sizes, MADE_UP, corner, 0.7, 1.0)
 
-    # M2 carries 60 uA over four fingers, 15 uA each
-    assert point.vsg2 == pytest.approx(1.0 + 0.1 * math.log10(15))
+    # M2 carries 48 uA over four fingers, 12 uA each
+    assert point.vsg2 == pytest.approx(1.0 + 0.1 * math.log10(12))
     assert point.x == pytest.approx(1.8 - point.vsg2)
-    assert point.gm2 == pytest.approx(4 * 15e-6 * 20)
-    # M1 carries 10 uA over twelve fingers
+    assert point.gm2 == pytest.approx(4 * 12e-6 * 20)
+    # M1 carries 8 uA over twelve fingers
     assert sizes.m1.count == 12
-    assert point.input_level == pytest.approx(1.8 - 0.7 - (0.4 + 0.1 * math.log10(10 / 12)))
-    assert point.gds1 == pytest.approx(10e-6 * 0.01)
-    assert point.gds3 == pytest.approx(2 * 5e-6 * 0.01)
-    assert point.gds4 == pytest.approx(10 * 5e-6 * 0.01)
-    assert (point.cc, point.rz) == (5e-13, 3000)
+    assert point.input_level == pytest.approx(1.8 - 0.7 - (0.4 + 0.1 * math.log10(8 / 12)))
+    assert point.gds1 == pytest.approx(8e-6 * 0.01)
+    assert point.gds3 == pytest.approx(2 * 4e-6 * 0.01)
+    assert point.gds4 == pytest.approx(10 * 4e-6 * 0.01)
+    assert (point.cc, point.rz, point.cload) == (5e-13, 3000, 3e-12)
 
-    figures = ssf.figures(point)
-    assert figures.idd == pytest.approx(65e-6)
+    figures = ssf.figures(point, MADE_UP)
+    assert figures.idd == pytest.approx(52e-6)
+    assert figures.input_margin == pytest.approx(point.input_level - 0.2)
     assert figures.m1_margin == pytest.approx(point.vsg2 - 0.7 - 0.1)
     assert figures.rout_ideal == pytest.approx(ssf.rout_eq8(point.gm1, 1 / point.gds1, point.gm2, 1 / point.gds2))
+    assert figures.compensation.ratio == pytest.approx(point.gm2 * 5e-13 / (point.gm1 * 3e-12))
 
 
 def test_quarter_width_feedback_device_above_vdd_has_no_operating_point(line_inputs):
     table, passives, sizes, corner = line_inputs
     with pytest.raises(ssf.NoOperatingPoint, match="above VDD"):
-        ssf.operating_point(table, passives, sizes, corner, 0.7, 1.0, m2_width=0.75)
+        ssf.operating_point(table, passives, sizes, MADE_UP, corner, 0.7, 1.0, m2_width=0.75)
 
 
 def test_missing_device_in_the_table_fails(line_inputs, tmp_path):
     table, passives, sizes, corner = line_inputs
     warm = ssf.Corner("tt_warm", "tt", 1.8, 85.0, "typical", "typical")
     with pytest.raises(SizingError, match="at tt 85 C"):
-        ssf.operating_point(table, passives, sizes, warm, 0.7, 1.0)
+        ssf.operating_point(table, passives, sizes, MADE_UP, warm, 0.7, 1.0)
 
 
 def test_committed_tables_cover_every_corner():
     table, passives = ssf.GmTable.read(), ssf.Passives.read()
-    rows = ssf.evaluate(table, passives, ssf.load_sizes(), ssf.load_corners())
-    assert len(rows) == 9 * 2 * 2
+    specification, corners = ssf.load_specification(), ssf.load_corners()
+    rows = ssf.evaluate(table, passives, ssf.load_sizes(), specification, corners)
+    assert len(rows) == len(corners) * len(specification.window) * len(specification.scales)
     for row in rows:
         assert 0.9 < row.nominal.gain_sinks < 1
+
+
+def test_committed_gm_table_stays_small():
+    assert ssf.GM_TABLE_PATH.stat().st_size < 300_000
+
+
+# Pruning of the gate sweeps
+
+def sweep(currents):
+    return [{"id": current, "vgs": 0.1 * index} for index, current in enumerate(currents)]
+
+
+@pytest.mark.parametrize("low, high, kept", [
+    (2, 4, [2, 4]),
+    (2.001, 3.999, [2, 4]),
+    (1.999, 4.001, [1, 2, 4, 8]),
+    (3, 3, [2, 4]),
+    (0.5, 100, [1, 2, 4, 8, 16]),
+    (20, 30, [16]),
+    (0.1, 0.2, [1]),
+])
+def test_bracket_keeps_the_rows_either_side_of_the_band(low, high, kept):
+    assert [row["id"] for row in gm_table.bracket(sweep([1, 2, 4, 8, 16]), low, high)] == kept
+
+
+def test_finger_currents_span_the_scales_in_either_order():
+    sizes = ssf.load_sizes()
+    low_first = ssf.Specification(4e-6, (0.4,), (0.5, 2.0), 1e-12, 0.1, 100.0)
+    high_first = replace(low_first, scales=(2.0, 0.5))
+    for specification in (low_first, high_first):
+        bands = gm_table.finger_currents(sizes, specification)
+        unit = 4e-6 / sizes.reference_units
+        assert bands[("nfet_01v8", 2.0, 2.0)] == pytest.approx((0.5 * unit, 2.0 * unit))
+        m2 = (sizes.x_units + sizes.out_units) * unit / sizes.m2.count
+        assert bands[("pfet_01v8", 3.0, 0.5)] == pytest.approx((0.5 * m2, 2.0 * m2))
+        assert bands[("pfet_01v8", 0.75, 0.5)] == bands[("pfet_01v8", 3.0, 0.5)]
+        m1 = sizes.x_units * unit / sizes.m1.count
+        assert bands[("pfet_01v8_lvt", 5.0, 2.0)] == pytest.approx((0.5 * m1, 2.0 * m1))
 
 
 # ngspice output parsing of the table generator
@@ -459,3 +638,37 @@ def test_generator_without_ngspice_fails(monkeypatch, tmp_path):
 def test_command_line_with_a_missing_table_fails(tmp_path, capsys):
     assert ssf.main(["--table", str(tmp_path / "gm_table.csv")]) == 1
     assert "not found" in capsys.readouterr().err
+
+
+# Half-way sweeps of the grid error
+
+def test_middle_drains_lie_half_way_between_rows():
+    assert len(gm_table.MIDDLE_DRAINS) == len(gm_table.DRAIN_VOLTAGES) - 1
+    for low, middle, high in zip(gm_table.DRAIN_VOLTAGES, gm_table.MIDDLE_DRAINS, gm_table.DRAIN_VOLTAGES[1:]):
+        assert middle == pytest.approx((low + high) / 2)
+
+
+def test_middle_sweeps_parse_with_their_own_grid():
+    drains = gm_table.MIDDLE_DRAINS[:2]
+    points = round(gm_table.GATE_STOP / gm_table.MIDDLE_GATE_STEP) + 1
+    sweep = [(index * gm_table.MIDDLE_GATE_STEP, 1e-9 * (index + 1)) for index in range(points)]
+    text = "\n".join(printed_block(vds, sweep) for vds in drains)
+    assert sorted(gm_table.parse_sweeps(text, "deck", drains, gm_table.MIDDLE_GATE_STEP)) == list(drains)
+    with pytest.raises(SizingError, match="gate points"):
+        gm_table.parse_sweeps(text, "deck", drains)
+
+
+def fake_operating_point(below, vsg2, x, vdd):
+    corner = ssf.Corner("tt", "tt", vdd, 27.0, "typical", "typical")
+    return type("FakePoint", (), {"below": below, "vsg2": vsg2, "x": x, "corner": corner})()
+
+
+def test_drain_ranges_take_the_extremes_in_either_order():
+    sizes = ssf.load_sizes()
+    low = fake_operating_point(below=0.4, vsg2=1.0, x=0.3, vdd=1.62)
+    high = fake_operating_point(below=0.7, vsg2=1.2, x=0.8, vdd=1.98)
+    for points in ([low, high], [high, low]):
+        ranges = gm_table.drain_ranges(points, sizes)
+        assert ranges[("pfet_01v8", 3.0, 0.5)] == pytest.approx((0.4, 0.7))
+        assert ranges[("pfet_01v8_lvt", 5.0, 2.0)] == pytest.approx((0.5, 0.6))
+        assert ranges[("nfet_01v8", 2.0, 2.0)] == pytest.approx((0.3, 1.28))

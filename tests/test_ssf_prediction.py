@@ -5,13 +5,14 @@ from eisbufferlib.sizing import ssf
 
 ROOT = decks.ROOT
 NETLIST = ROOT / "build" / "schematic" / "eis_ssf.spice"
-TYPICAL = {"name": "tt", "section": "tt", "vdd": 1.8, "temp": 27}
+SPECIFICATION = ssf.load_specification()
+TYPICAL = ssf.find_corner(ssf.load_corners(), "tt")
 
 
 def bench_deck(bench, below, scale=1.0):
     """A bench of benches/ssf at tt on the built schematic netlist."""
-    return decks.deck(f"ssf/{bench}.sp", NETLIST, TYPICAL["section"], TYPICAL["temp"],
-                      dict(vdd=TYPICAL["vdd"], below_vdd=below, ibias_scale=scale, cload="2p"))
+    return decks.deck(f"ssf/{bench}.sp", NETLIST, TYPICAL.process, TYPICAL.temp,
+                      dict(vdd=TYPICAL.vdd, below_vdd=below, ibias_scale=scale, cload=SPECIFICATION.cload))
 
 
 def simulate(tmp_path, bench, below):
@@ -20,13 +21,12 @@ def simulate(tmp_path, bench, below):
 
 
 def predicted(below):
-    corners = ssf.load_corners()
-    point = ssf.operating_point(ssf.GmTable.read(), ssf.Passives.read(), ssf.load_sizes(),
-                                ssf.find_corner(corners, TYPICAL["name"]), below, 1.0)
-    return ssf.figures(point)
+    point = ssf.operating_point(ssf.GmTable.read(), ssf.Passives.read(), ssf.load_sizes(), SPECIFICATION, TYPICAL,
+                                below, 1.0)
+    return ssf.figures(point, SPECIFICATION)
 
 
-@pytest.mark.parametrize("below", [0.4, 0.7])
+@pytest.mark.parametrize("below", SPECIFICATION.window)
 def test_gain_and_rout_agree_with_the_schematic_at_tt(tmp_path, below):
     expected = predicted(below)
     gain = simulate(tmp_path, "ac", below)["gain"]

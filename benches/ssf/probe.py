@@ -1,10 +1,4 @@
-"""Loop bench of the super source follower: a Tian probe between x and the gates of M2.
-
-signoff runs this once for each corner, window point and reference level. It takes the
-netlist signoff hands over, moves the gate of every PMOS whose gate is on x and whose
-diffusions are on out and vdd onto a new net, and breaks the loop there with a voltage
-and a current injection. The extracted netlist has one device for each finger, in either
-diffusion order, so every such finger is moved, and their widths must add up to M2's."""
+"""Loop bench of the super source follower: a Tian probe between x and the gates of M2."""
 
 import os
 import re
@@ -152,7 +146,8 @@ DECK = """* Loop gain of the super source follower, Tian probe between x and the
 .include {header}
 .include loop_cells.spice
 Vdd vdd 0 {{vdd}}
-Iref vdd ibias {{5u*ibias_scale}}
+.include {root}/benches/ssf/reference.inc
+Iref vdd ibias {{iref*ibias_scale}}
 Xdut vdd 0 in out ibias x {probe} {cell}
 Cload out 0 {{cload}}
 Vin in 0 dc 0

@@ -1,6 +1,4 @@
-* Input servo of the follower benches: a secant search on the DC level of Vin until out
-* sits below_vdd under vdd. It leaves the level in $servo_vin and sets servo_failed when
-* the output cannot be brought into the window.
+* Input servo of the follower benches, setting out below_vdd under vdd
 .control
 set num_threads=1
 set numdgt=12

@@ -1,6 +1,4 @@
-* Tian probe analysis: Vprobe (loop_probe to x) and Iprobe (into x) break the loop between x,
-* which drives, and loop_probe, which is driven. It prints the phase margin and the unity-gain
-* frequency of the loop gain (Tv Ti - 1) / (2 + Tv + Ti).
+* Tian probe analysis of the follower's loop
 .control
 ac dec 40 1k 10g
 let voltage_gain = -v(x) / v(loop_probe)

@@ -1,6 +1,7 @@
 * Super source follower, output impedance at 100 kHz with the input held at its servo level
 Vdd vdd 0 {vdd}
-Iref vdd ibias {5u*ibias_scale}
+.include $ROOT/benches/ssf/reference.inc
+Iref vdd ibias {iref*ibias_scale}
 Xdut vdd 0 in out ibias eis_ssf
 Cload out 0 {cload}
 Vin in 0 dc 0

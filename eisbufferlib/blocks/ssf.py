@@ -1,16 +1,11 @@
-"""The super source follower eis_ssf, placed and routed from the library's primitives.
-
-M1 and M2 sit side by side at the top, flipped so that their drains and sources face a
-routing channel, and the sink mirror and Rz sit below it. Cc stands at the right. x and out
-run along the channel on met1 buses, which met2 jumpers reach from the device tracks, and a
-p-tap ring surrounds the whole block."""
+"""The super source follower eis_ssf, placed and routed from the library's primitives."""
 
 from dataclasses import dataclass, replace
 
 import klayout.db as db
 
 from .. import tech
-from ..layout import Canvas, Ports, new_layout
+from ..layout import Canvas, Ports, new_layout, snap
 from ..netlist import Subckt
 from ..primitives import mim_array, resistor_string
 from ..primitives.current_mirror import plan_finger_mirror
@@ -21,7 +16,7 @@ from ..sizing.ssf import RESISTOR_WIDTH, load_sizes
 NAME = "eis_ssf"
 PORTS = ("vdd", "vss", "in", "out", "ibias")
 
-# via1 landing on a met1 track, as in the rows' diode joints
+# via1 landings on met1
 VIA1 = tech.dbu(tech.VIA_1A_SIZE)
 VIA1_PITCH = 400
 MET1_ALONG = VIA1 // 2 + tech.dbu(tech.VIA_5A_MET1_ENCLOSE_ONE_WAY)
@@ -29,7 +24,7 @@ MET1_ACROSS = VIA1 // 2 + tech.dbu(tech.VIA_4A_MET1_ENCLOSE)
 MET2_ACROSS = VIA1 // 2 + tech.dbu(tech.MET2_4_ENCLOSE)
 MET2_END = VIA1 // 2 + tech.dbu(tech.MET2_5_ENCLOSE_ONE_WAY)
 
-# via2 and via3 stacks, pads square and at the metal's least area
+# via2 and via3 stacks
 VIA2 = tech.dbu(tech.VIA2_1A_SIZE)
 VIA3 = tech.dbu(tech.VIA3_1_SIZE)
 MET2_VIA2 = VIA2 // 2 + tech.dbu(tech.VIA2_4A_MET2_ENCLOSE_ONE_WAY)
@@ -95,7 +90,7 @@ def block_plans(sizes=None):
     return m1, m2, sinks, cc, rz
 
 
-# Nets of each primitive's ports in the block
+# port nets in the block
 M1_NETS = {"d": "x", "g": "in", "s": "out", "vss": "vss"}
 M2_NETS = {"d": "out", "g": "x", "s": "vdd", "vss": "vss"}
 RZ_NETS = {"a": "comp", "b": "x", "vss": "vss"}
@@ -127,8 +122,9 @@ def _row_devices(subckt, row, nets, body, source=None):
 
     for index, gate in enumerate(row.gates):
         left, right = row.diffusions[index], row.diffusions[index + 1]
-        drain, src = (left, right) if source is not None and right == source and left != source else (right, left)
-        subckt.device(row.model, net(drain), net(gate or row.dummy_gate), net(src), body, w=row.w, l=row.l)
+        flipped = source is not None and right == source and left != source
+        drain, finger_source = (left, right) if flipped else (right, left)
+        subckt.device(row.model, net(drain), net(gate or row.dummy_gate), net(finger_source), body, w=row.w, l=row.l)
 
 
 # Drawing
@@ -203,7 +199,7 @@ def _span_xs(box, count, pitch=VIA1_PITCH, margin=MET1_ALONG):
     room = box[2] - box[0] - 2 * margin
     count = max(1, min(count, room // pitch + 1))
     start = (box[0] + box[2]) // 2 - (count - 1) * pitch // 2
-    return [(start + index * pitch) // 5 * 5 for index in range(count)]
+    return [snap(start + index * pitch) for index in range(count)]
 
 
 def draw_block(layout, sizes=None):
@@ -218,7 +214,7 @@ def draw_block(layout, sizes=None):
     for cell in (m1_cell, m2_cell, sinks_cell, cc_cell, rz_cell):
         _strip_labels(layout, cell)
 
-    # bottom row: sinks, then Rz with its b head up
+    # bottom row, sinks and Rz
     sinks_box, rz_box = sinks_cell.bbox(), rz_cell.bbox()
     sinks = _place(canvas, sinks_cell, sinks_ports,
                    db.Trans(db.Vector(RING_MARGIN - sinks_box.left, RING_MARGIN - sinks_box.bottom)), {})
@@ -226,13 +222,13 @@ def draw_block(layout, sizes=None):
                 db.Trans(db.Vector(sinks.bbox.right + CELL_GAP - rz_box.left, RING_MARGIN - rz_box.bottom)),
                 RZ_NETS)
 
-    # channel: the out bus below the x bus
+    # routing channel
     channel = max(sinks.bbox.top, rz.bbox.top) + CHANNEL_GAP
     out_bus_y = (channel, channel + OUT_BUS)
     x_bus_y = (out_bus_y[1] + CHANNEL_GAP, out_bus_y[1] + CHANNEL_GAP + X_BUS)
     top_row = x_bus_y[1] + CHANNEL_GAP
 
-    # top row: M1 and M2 flipped, drains and sources down
+    # top row, M1 and M2 flipped
     m1_box, m2_box = m1_cell.bbox(), m2_cell.bbox()
     m1 = _place(canvas, m1_cell, m1_ports,
                 db.Trans(db.Trans.M0, db.Vector(RING_MARGIN - m1_box.left, top_row + m1_box.top)), M1_NETS)
@@ -240,7 +236,7 @@ def draw_block(layout, sizes=None):
                 db.Trans(db.Trans.M0, db.Vector(m1.bbox.right + CELL_GAP - m2_box.left, top_row + m2_box.top)),
                 M2_NETS)
 
-    # Cc at the right, lifted for the met4 that comes up to its top plate
+    # Cc at the right
     cc_box = cc_cell.bbox()
     cc_left = max(m2.bbox.right, rz.bbox.right) + CELL_GAP
     cc = _place(canvas, cc_cell, cc_ports,
@@ -251,7 +247,7 @@ def draw_block(layout, sizes=None):
     ports, buses = _route(canvas, inner, m1, m2, sinks, rz, cc, out_bus_y, x_bus_y)
     layout.flatten(canvas.cell.cell_index(), -1, True)
 
-    # every primitive keeps its own rings inside its box, and the block's ring holds them all
+    # ring plan
     rings = []
     for owner, plan, placed, nets in (("M1", m1_plan, m1, M1_NETS), ("M2", m2_plan, m2, M2_NETS),
                                       ("the sinks", sinks_plan, sinks, {})):
@@ -278,7 +274,7 @@ def _route(canvas, inner, m1, m2, sinks, rz, cc, out_bus_y, x_bus_y):
     def y_of(box):
         return (box[1] + box[3]) // 2
 
-    # sinks: out and x up to the buses, sources down to their own ring, ibias down to its pin
+    # sinks
     sinks_out = track["sinks", "out"][0]
     sinks_x = track["sinks", "x"][0]
     sinks_ibias_gate = min(track["sinks", "ibias"], key=lambda box: box[1])
@@ -292,34 +288,37 @@ def _route(canvas, inner, m1, m2, sinks, rz, cc, out_bus_y, x_bus_y):
     for x in source_xs:
         jumper(canvas, [x], y_of(sinks_strip), y_of(sinks_source))
 
-    # Rz: b up to the x bus, a up through a via stack to met4 and over to Cc's top plate
+    # Rz b to the x bus
     rz_b, rz_a = track["rz", "x"][0], track["rz", "comp"][0]
     jumper(canvas, [_middle(rz_b)[0]], _middle(rz_b)[1], x_y)
 
-    # M1: drain to the x bus, gate up to the in pin. Its source senses out on a met3 line of
-    # its own that joins Cc's bottom plate beside the out pin, so the wire from M2 to the
-    # plate is inside the loop and out of the output resistance.
-    m1_d, m1_s, m1_g = track["m1", "x"][0], track["m1", "out"][0], track["m1", "in"][0]
-    jumper(canvas, [_middle(sinks_x)[0] + 2 * VIA1_PITCH], x_y, y_of(m1_d))
-    sense_x = m1_s[2] - 2 * MET1_ALONG
-    sense_y = y_of(m1_s)
+    # M1 drain to the x bus
+    m1_drain, m1_source, m1_gate = track["m1", "x"][0], track["m1", "out"][0], track["m1", "in"][0]
+    jumper(canvas, [_middle(sinks_x)[0] + 2 * VIA1_PITCH], x_y, y_of(m1_drain))
+
+    # Take M1's source to Cc's bottom plate on a met3 sense line of its own, and keep it off the
+    # out bus. The wire from M2 to the plate then lies inside the loop, out of the output resistance.
+    sense_x = m1_source[2] - 2 * MET1_ALONG
+    sense_y = y_of(m1_source)
     _landing(canvas, [sense_x], sense_y)
     canvas.box(tech.MET2, sense_x - MET2_VIA2, sense_y - MET2_VIA2, sense_x + MET2_VIA2, sense_y + MET2_VIA2)
     canvas.cut(tech.VIA2, sense_x, sense_y, VIA2)
     canvas.box(tech.MET3, sense_x - UPPER_PAD, sense_y - UPPER_PAD, cc.bbox.left + UPPER_PAD, sense_y + UPPER_PAD)
-    in_x = m1_g[0] + 2 * MET1_ALONG
+
+    # M1 gate to the in pin
+    in_x = m1_gate[0] + 2 * MET1_ALONG
     pin_top = inner[3] + RING_MARGIN
-    jumper(canvas, [in_x], y_of(m1_g), pin_top, land_high=False)
+    jumper(canvas, [in_x], y_of(m1_gate), pin_top, land_high=False)
     ports.add("in", tech.MET2, _pin(canvas, tech.MET2, tech.MET2_PIN, tech.MET2_LABEL, "in",
                                     (in_x - MET2_ACROSS, pin_top - PIN, in_x + MET2_ACROSS, pin_top)))
 
-    # M2: drain to the out bus over four vias, gate down to the x bus, source up to the vdd pin
-    m2_d, m2_s, m2_g = track["m2", "out"][0], track["m2", "vdd"][0], track["m2", "x"][0]
-    jumper(canvas, _span_xs(m2_d, 4), out_y, y_of(m2_d))
-    gate_x = m2_g[2] - MET1_ALONG
-    jumper(canvas, [gate_x], x_y, y_of(m2_g))
-    vdd_xs = [m2_s[0] + MET1_ALONG, m2_s[0] + MET1_ALONG + VIA1_PITCH]
-    jumper(canvas, vdd_xs, y_of(m2_s), pin_top, land_high=False)
+    # M2
+    m2_drain, m2_source, m2_gate = track["m2", "out"][0], track["m2", "vdd"][0], track["m2", "x"][0]
+    jumper(canvas, _span_xs(m2_drain, 4), out_y, y_of(m2_drain))
+    gate_x = m2_gate[2] - MET1_ALONG
+    jumper(canvas, [gate_x], x_y, y_of(m2_gate))
+    vdd_xs = [m2_source[0] + MET1_ALONG, m2_source[0] + MET1_ALONG + VIA1_PITCH]
+    jumper(canvas, vdd_xs, y_of(m2_source), pin_top, land_high=False)
     ports.add("vdd", tech.MET2, _pin(canvas, tech.MET2, tech.MET2_PIN, tech.MET2_LABEL, "vdd",
                                      (vdd_xs[0] - MET2_ACROSS, pin_top - PIN, vdd_xs[-1] + MET2_ACROSS, pin_top)))
 
@@ -327,10 +326,10 @@ def _route(canvas, inner, m1, m2, sinks, rz, cc, out_bus_y, x_bus_y):
     out_left = min(out_xs) - MET1_ALONG
     cc_left = cc.bbox.left
     buses = {"out": canvas.box(tech.MET1, out_left, out_bus_y[0], cc_left - CC_STACK_SPACE + MET1_ALONG, out_bus_y[1])}
-    x_xs = [_middle(sinks_x)[0], _middle(sinks_x)[0] + 2 * VIA1_PITCH, _middle(rz_b)[0], gate_x]
-    buses["x"] = canvas.box(tech.MET1, min(x_xs) - MET1_ALONG, x_bus_y[0], max(x_xs) + MET1_ALONG, x_bus_y[1])
+    x_bus_xs = [_middle(sinks_x)[0], _middle(sinks_x)[0] + 2 * VIA1_PITCH, _middle(rz_b)[0], gate_x]
+    buses["x"] = canvas.box(tech.MET1, min(x_bus_xs) - MET1_ALONG, x_bus_y[0], max(x_bus_xs) + MET1_ALONG, x_bus_y[1])
 
-    # out onto Cc's bottom plate: a via stack beside it and a met3 tab across to the plate
+    # out onto Cc's bottom plate
     tab_x = cc_left - CC_STACK_SPACE
     stack(canvas, tab_x, [out_y - VIA1_PITCH // 2, out_y + VIA1_PITCH // 2], tech.MET3)
     canvas.box(tech.MET3, tab_x - UPPER_PAD, out_y - VIA1_PITCH // 2 - UPPER_PAD, cc_left + 200,
@@ -339,22 +338,22 @@ def _route(canvas, inner, m1, m2, sinks, rz, cc, out_bus_y, x_bus_y):
     out_pin = (cc.bbox.right - 200, out_y - 500, pin_right, out_y + 500)
     ports.add("out", tech.MET3, _pin(canvas, tech.MET3, tech.MET3_PIN, tech.MET3_LABEL, "out", out_pin))
 
-    # comp: Rz's a head up to met4, across under Cc and up into its top plate's arm
-    a_x, a_y = _middle(rz_a)
-    stack(canvas, a_x, [a_y], tech.MET4)
+    # comp on met4, Rz to Cc's top plate
+    comp_x, comp_y = _middle(rz_a)
+    stack(canvas, comp_x, [comp_y], tech.MET4)
     arm = track["cc", "comp"][0]
     arm_x = _middle(arm)[0]
-    canvas.box(tech.MET4, a_x - UPPER_PAD, a_y - UPPER_PAD, arm_x + UPPER_PAD, a_y + UPPER_PAD)
-    canvas.box(tech.MET4, arm[0], a_y - UPPER_PAD, arm[2], arm[1] + UPPER_PAD)
+    canvas.box(tech.MET4, comp_x - UPPER_PAD, comp_y - UPPER_PAD, arm_x + UPPER_PAD, comp_y + UPPER_PAD)
+    canvas.box(tech.MET4, arm[0], comp_y - UPPER_PAD, arm[2], arm[1] + UPPER_PAD)
 
-    # ibias down to its pin
+    # ibias pin
     pin_bottom = -RING_MARGIN
     ibias_x = sinks_ibias_gate[2] - 2 * MET1_ALONG
     jumper(canvas, [ibias_x], pin_bottom, y_of(sinks_ibias_gate), land_low=False)
     ports.add("ibias", tech.MET2, _pin(canvas, tech.MET2, tech.MET2_PIN, tech.MET2_LABEL, "ibias",
                                        (ibias_x - MET2_ACROSS, pin_bottom, ibias_x + MET2_ACROSS, pin_bottom + PIN)))
 
-    # the block's ring, tied on both bars to the rings of the primitives
+    # block ring and its ties
     outer, bars = draw_ring(canvas, "p", inner)
     bottom_strip = tie_strip(canvas, bars["bottom"], "vss").first("vss").box
     top_strip = tie_strip(canvas, bars["top"], "vss", label=False).first("vss").box
@@ -375,7 +374,7 @@ def _spread(box, count, avoid=(), clearance=2 * VIA1_PITCH):
     step = (right - left) // (count + 1)
     chosen = []
     for index in range(1, count + 1):
-        x = (left + index * step) // 5 * 5
+        x = snap(left + index * step)
         while any(abs(x - other) < clearance for other in list(avoid) + chosen):
             x += VIA1_PITCH
         chosen.append(min(x, right))

@@ -48,27 +48,27 @@ def hand_estimate(layout, cell, layer, point):
     def region(layer_pair):
         return db.Region(cell.begin_shapes_rec(layout.layer(*layer_pair)))
 
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    made = {name: l2n.make_layer(layout.layer(*pair), name) for name, pair in LAYERS.items() if name != "poly"}
+    extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    made = {name: extraction.make_layer(layout.layer(*pair), name) for name, pair in LAYERS.items() if name != "poly"}
     wire_poly = region(tech.POLY) - region(tech.DIFF) - region(tech.POLY_RES)
-    l2n.register(wire_poly, "poly")
+    extraction.register(wire_poly, "poly")
     made["poly"] = wire_poly
-    nwell = l2n.make_layer(layout.layer(*tech.NWELL), "nwell")
-    tap = l2n.make_layer(layout.layer(*tech.TAP), "tap")
+    nwell = extraction.make_layer(layout.layer(*tech.NWELL), "nwell")
+    tap = extraction.make_layer(layout.layer(*tech.TAP), "tap")
     for name in CHAIN:
-        l2n.connect(made[name])
+        extraction.connect(made[name])
     for lower, upper in zip(CHAIN, CHAIN[1:]):
-        l2n.connect(made[lower], made[upper])
-    l2n.connect(nwell)
-    l2n.connect(tap)
-    l2n.connect(tap, nwell)
-    l2n.connect(tap, made["licon"])
-    l2n.extract_netlist()
+        extraction.connect(made[lower], made[upper])
+    extraction.connect(nwell)
+    extraction.connect(tap)
+    extraction.connect(tap, nwell)
+    extraction.connect(tap, made["licon"])
+    extraction.extract_netlist()
 
-    net = l2n.probe_net(made[layer], db.DPoint(point[0] * layout.dbu, point[1] * layout.dbu))
+    net = extraction.probe_net(made[layer], db.DPoint(point[0] * layout.dbu, point[1] * layout.dbu))
     if net is None:
         raise CapacitanceError(f"nothing on {layer} at {point}")
-    mine = {name: l2n.shapes_of_net(net, made[name], True).merged() for name in AREA}
+    mine = {name: extraction.shapes_of_net(net, made[name], True).merged() for name in AREA}
 
     area = sum(mine[name].area() * 1e-6 * AREA[name] + mine[name].perimeter() * 1e-3 * FRINGE[name]
                for name in AREA)
@@ -80,7 +80,7 @@ def hand_estimate(layout, cell, layer, point):
         for pair in mine[name].separation_check(others[name], SIDE_REACH, False, db.Metrics.Projection).each():
             facing = (pair.first.length() + pair.second.length()) / 2 * 1e-3
             side_walls += facing * cap / (pair.distance() * 1e-3 + offset)
-    well = l2n.shapes_of_net(net, nwell, True).merged().area() * 1e-6 * NWELL_AREA
+    well = extraction.shapes_of_net(net, nwell, True).merged().area() * 1e-6 * NWELL_AREA
     return Estimate(area * 1e-18, crossings * 1e-18, side_walls * 1e-18, well * 1e-18)
 
 

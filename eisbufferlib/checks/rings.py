@@ -1,9 +1,4 @@
-"""Guard-ring check of built GDS files against the rings each cell's plan asks for.
-
-LVS cannot see a ring that is gone when the well or substrate is tied elsewhere, so this
-reads the layout file and looks for every planned ring: a closed loop of tap with one hole,
-the implant of its kind, an n-tap ring inside its n-well, licons along every bar, what it
-guards inside the hole, and a label of its net, on met1, met2 or met3, reaching it."""
+"""Guard-ring check: every ring of each cell's plan, looked for in its built GDS."""
 
 import argparse
 import sys
@@ -76,7 +71,7 @@ def check_cell(layout, cell, plan):
     li = region(tech.LI1)
     diffusion = region(tech.DIFF)
     try:
-        l2n, layers, names = labelled_taps(layout, cell)
+        extraction, layers, names = labelled_taps(layout, cell)
     except ConnectivityError as error:
         raise RingCheckError(f"{cell.name}: {error}") from None
 
@@ -84,7 +79,8 @@ def check_cell(layout, cell, plan):
     for polygon in taps.each():
         shape = db.Region(polygon)
         kinds = [kind for kind, implant in implants.items() if (shape - implant).is_empty()]
-        drawn.append(Drawn(polygon, kinds[0] if len(kinds) == 1 else "", labels_at(layout, l2n, layers, names, polygon)))
+        nets = labels_at(layout, extraction, layers, names, polygon)
+        drawn.append(Drawn(polygon, kinds[0] if len(kinds) == 1 else "", nets))
     n_rings = db.Region()
     for ring in drawn:
         if ring.kind == "n" and ring.polygon.holes() == 1:

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from .. import tech
 from ..errors import DesignRuleError
-from ..layout import Canvas, Ports, cut_positions
+from ..layout import Canvas, Ports, cut_positions, snap
 from ..netlist import Subckt
 
 VIA3 = tech.dbu(tech.VIA3_1_SIZE)
@@ -72,7 +72,7 @@ def label_plates(canvas, unit):
     ports = Ports()
     canvas.box(tech.MET4_PIN, *unit.vertical)
     # between the first two vias of the arm, on met4 alone
-    canvas.label(tech.MET4_LABEL, "top", unit.x, (unit.via_y[0] + unit.via_y[1]) // 2 // 5 * 5)
+    canvas.label(tech.MET4_LABEL, "top", unit.x, snap((unit.via_y[0] + unit.via_y[1]) // 2))
     ports.add("top", tech.MET4, unit.vertical)
 
     box = (0, 0, BOTTOM_PIN, BOTTOM_PIN)

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from .. import tech
 from ..errors import DesignRuleError
-from ..layout import LI_END, LICON, LICON_SPACE, MCON, MET1_END, MET1_SIDE, Canvas, Ports, cut_positions
+from ..layout import LI_END, LICON, LICON_SPACE, MCON, MET1_END, MET1_SIDE, Canvas, Ports, cut_positions, snap, snap_up
 
 TRACK_PITCH = 400
 TRACK_HALF = MCON // 2 + MET1_SIDE
@@ -111,7 +111,7 @@ def row_geometry(plan):
     pad = max(l, LICON + 2 * tech.dbu(tech.LICON_8_POLY_ENCLOSE))
     gap = max(2 * tech.dbu(tech.LICON_11_GATE_SPACE) + LICON,
               pad + tech.dbu(tech.POLY_2_SPACE) - l)
-    gap += gap % 10
+    gap = 2 * snap_up((gap + 1) // 2)  # even, so the contacts between gates stay on the grid
     pitch = l + gap
     count = len(plan.gates)
     gate_x = tuple(outer + index * pitch for index in range(count))
@@ -167,7 +167,7 @@ def draw_row(layout, name, plan):
     pad_bottom = pad_cut[0] - poly_end
     npc_left = npc_right = None
     for x, net in zip(geometry.gate_x, plan.gates):
-        cut_left = x + (l - LICON) // 2 // 5 * 5
+        cut_left = x + snap((l - LICON) // 2)
         canvas.box(tech.POLY, x, pad_bottom, x + l, w + tech.dbu(tech.POLY_8_ENDCAP))
         if l < LICON + 2 * poly_side:
             canvas.box(tech.POLY, cut_left - poly_side, pad_bottom, cut_left + LICON + poly_side, pad_cut[1] + poly_end)
@@ -201,8 +201,8 @@ def draw_row(layout, name, plan):
         left, right = min(xs) - reach, max(xs) + reach
         short = MIN_TRACK_LENGTH - (right - left)
         if short > 0:
-            left -= (short + 9) // 10 * 5
-            right += (short + 9) // 10 * 5
+            extension = snap_up((short + 1) // 2)
+            left, right = left - extension, right + extension
         if net in joints:
             left, right = min(left, joints[net] - PAD_ALONG), max(right, joints[net] + PAD_ALONG)
         box = (left, y - TRACK_HALF, right, y + TRACK_HALF)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from .. import tech
 from ..errors import DesignRuleError
-from ..layout import MCON, MCON_SPACE, MET1_END, Canvas, Ports, cut_positions
+from ..layout import MCON, MCON_SPACE, MET1_END, Canvas, Ports, cut_positions, snap_up
 
 SLOT = tech.dbu(tech.LICON_1B_SLOT_WIDTH)
 SLOT_LENGTH = tech.dbu(tech.LICON_1C_SLOT_LENGTH)
@@ -74,8 +74,8 @@ def draw_implants(canvas, poly):
     grow = tech.dbu(tech.RPM_3_ENCLOSE)
     minimum = tech.dbu(tech.RPM_1A_WIDTH)
     left, bottom, right, top = poly
-    across = max(grow, (minimum - (right - left) + 9) // 10 * 5)
-    along = max(grow, (minimum - (top - bottom) + 9) // 10 * 5)
+    across = max(grow, snap_up((minimum - (right - left) + 1) // 2))
+    along = max(grow, snap_up((minimum - (top - bottom) + 1) // 2))
     canvas.box(tech.URPM, left - across, bottom - along, right + across, top + along)
     for layer, rule in ((tech.PSDM, tech.RPM_4_PSDM_ENCLOSE), (tech.NPC, tech.RPM_5_NPC_ENCLOSE)):
         grow = tech.dbu(rule)

@@ -2,7 +2,7 @@
 
 from .. import tech
 from ..errors import DesignRuleError
-from ..layout import LICON, LICON_SPACE, MCON, MCON_SPACE, MET1_END, MET1_SIDE, Canvas, Ports, cut_positions
+from ..layout import LICON, LICON_SPACE, MCON, MCON_SPACE, MET1_END, MET1_SIDE, Canvas, Ports, cut_positions, snap_up
 
 MIN_SIDE = 0.41  # licon with licon.7 on both sides
 
@@ -25,7 +25,7 @@ def tap(layout, name, kind, width, height, kit=tech.KIT, net=None):
     if kind == "n":
         grow = tech.dbu(tech.DIFFTAP_10_NWELL_ENCLOSE_NTAP)
         well = max(grow, (tech.dbu(tech.NWELL_1_WIDTH) - min(w, h) + 1) // 2)
-        well += well % 5
+        well = snap_up(well)
         canvas.box(tech.NWELL, -well, -well, w + well, h + well)
 
     enclose = tech.dbu(tech.LICON_7_TAP_ENCLOSE_ONE_WAY)

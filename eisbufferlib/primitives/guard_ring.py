@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from .. import tech
 from ..devices.mos import draw_row, plan_device
 from ..errors import DesignRuleError
-from ..layout import LICON, LICON_SPACE, MCON, MCON_SPACE, MET1_END, MET1_SIDE, Canvas, Ports, cut_positions, new_layout
+from ..layout import LICON, LICON_SPACE, MCON, MCON_SPACE, MET1_END, MET1_SIDE, Canvas, Ports, cut_positions, new_layout, snap
 from ..netlist import Subckt
 
 RING_WIDTH = 340
@@ -166,8 +166,8 @@ def nested_rings(layout, name, width, height, kit=tech.KIT, gap=0.45, device=Non
     # the row in the middle of the opening, kept on the 5 nm grid
     row_cell, row_ports, _ = draw_row(layout, name + "_device", plan)
     left, bottom, right, top = extent
-    dx = (opening[0] - (right - left)) // 10 * 5 - left
-    dy = (opening[1] - (top - bottom)) // 10 * 5 - bottom
+    dx = snap((opening[0] - (right - left)) // 2) - left
+    dy = snap((opening[1] - (top - bottom)) // 2) - bottom
     canvas.place(row_cell, dx, dy)
     for port in row_ports.items:
         box = (port.box[0] + dx, port.box[1] + dy, port.box[2] + dx, port.box[3] + dy)

@@ -5,17 +5,23 @@ import os
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
-from .ssf import (CAPACITOR, GM_COLUMNS, GM_TABLE_PATH, PASSIVE_COLUMNS, PASSIVES_PATH, RESISTOR, RESISTOR_WIDTH,
-                  SIGNOFF_PATH, SIZES_PATH, SizingError, load_corners, load_sizes)
+from .ssf import (CAPACITOR, GM_COLUMNS, GM_TABLE_PATH, PASSIVE_COLUMNS, PASSIVES_PATH, REFERENCE_PATH, RESISTOR,
+                  RESISTOR_WIDTH, SIGNOFF_PATH, SIZES_PATH, GmTable, OutOfTable, Passives, SizingError, load_corners,
+                  load_sizes, load_specification, mirror_currents, operating_point)
 
 # Steps of 50 mV up to 1 V, where M1, M3 and the quarter-width M2 sit near the edge of saturation
 DRAIN_VOLTAGES = tuple(round(0.05 * step, 2) for step in range(1, 21)) + (1.2, 1.4, 1.6, 1.8)
 GATE_STOP = 2.0
 GATE_STEP = 0.02
 GATE_POINTS = round(GATE_STOP / GATE_STEP) + 1
-MIN_CURRENT = 1e-7
+
+# Half way between the rows, for the grid's own interpolation error
+MIDDLE_DRAINS = tuple(round((low + high) / 2, 3) for low, high in zip(DRAIN_VOLTAGES, DRAIN_VOLTAGES[1:]))
+MIDDLE_GATE_STEP = GATE_STEP / 2
+
 PASSIVE_SECTIONS = {"low": "ll", "typical": "tt", "high": "hh"}
 RESISTOR_BIAS = 0.5
 RESISTOR_STEP = 1e-3
@@ -33,11 +39,26 @@ def model_library():
     return library
 
 
-def devices(sizes):
-    quarter = (sizes.m2.kind, sizes.m2.w / 4, sizes.m2.l)
-    found = [(sizes.m1.kind, sizes.m1.w, sizes.m1.l), (sizes.m2.kind, sizes.m2.w, sizes.m2.l), quarter,
-             (sizes.unit.kind, sizes.unit.w, sizes.unit.l)]
-    return list(dict.fromkeys(found))
+def finger_currents(sizes, specification):
+    """Lowest and highest current of one finger of each device, M2 at a quarter width too, over the reference scales."""
+    quarter = replace(sizes.m2, w=sizes.m2.w / 4)
+    bands = {}
+    for scale in specification.scales:
+        unit, i1, i3 = mirror_currents(sizes, specification.iref * scale)
+        for device, current in ((sizes.m1, i1 / sizes.m1.count), (sizes.m2, (i1 + i3) / sizes.m2.count),
+                                (quarter, (i1 + i3) / quarter.count), (sizes.unit, unit)):
+            key = (device.kind, device.w, device.l)
+            low, high = bands.get(key, (current, current))
+            bands[key] = (min(low, current), max(high, current))
+    return bands
+
+
+def bracket(rows, low, high):
+    """The rows of a gate sweep from the last at or below low to the first at or above high."""
+    currents = [row["id"] for row in rows]
+    start = max((index for index, current in enumerate(currents) if current <= low), default=0)
+    stop = min((index for index, current in enumerate(currents) if current >= high), default=len(rows) - 1)
+    return rows[start:stop + 1]
 
 
 def process_temps(corners):
@@ -48,7 +69,7 @@ def passive_temps(corners):
     return sorted({corner.temp for corner in corners.values()} | {27.0})
 
 
-def fet_deck(library, device, w, l, process, temp):
+def fet_deck(library, device, w, l, process, temp, drains=DRAIN_VOLTAGES, gate_step=GATE_STEP):
     sign = "-" if device.startswith("pfet") else ""
     instance = f"@m.xm1.msky130_fd_pr__{device}"
     saved = " ".join(f"{instance}[{name}]" for name in ("id", "gm", "gds", "vdsat", "vth"))
@@ -65,9 +86,9 @@ set width=400
 set height=100000
 set nobreak
 save v(g) {saved}
-foreach vds {' '.join(f'{vds:g}' for vds in DRAIN_VOLTAGES)}
+foreach vds {' '.join(f'{vds:g}' for vds in drains)}
 alter vd dc = {sign}$vds
-dc vg 0 {sign}{GATE_STOP:g} {sign}{GATE_STEP:g}
+dc vg 0 {sign}{GATE_STOP:g} {sign}{gate_step:g}
 let vgs = abs(v(g))
 let id = abs({instance}[id])
 let gm = abs({instance}[gm])
@@ -119,7 +140,7 @@ def run(deck_path):
     return text
 
 
-def parse_sweeps(text, source):
+def parse_sweeps(text, source, drains=DRAIN_VOLTAGES, gate_step=GATE_STEP):
     """Rows of each `vds = ...` block printed by a fet deck, keyed by drain voltage."""
     sweeps = {}
     current = None
@@ -146,12 +167,13 @@ def parse_sweeps(text, source):
                 raise SizingError(f"{source}: row {line.strip()!r} is not numeric") from None
             sweeps[current].append({name: values[name] for name in PRINTED})
 
-    expected = {float(f"{vds:g}") for vds in DRAIN_VOLTAGES}
+    expected = {float(f"{vds:g}") for vds in drains}
+    points = round(GATE_STOP / gate_step) + 1
     if set(sweeps) != expected:
         raise SizingError(f"{source}: printed |Vds| {sorted(sweeps)}, expected {sorted(expected)}")
     for vds, rows in sweeps.items():
-        if len(rows) != GATE_POINTS:
-            raise SizingError(f"{source}: {len(rows)} gate points at |Vds| {vds:g} V, expected {GATE_POINTS}")
+        if len(rows) != points:
+            raise SizingError(f"{source}: {len(rows)} gate points at |Vds| {vds:g} V, expected {points}")
     return sweeps
 
 
@@ -174,26 +196,28 @@ def number(value):
     return f"{value:.6g}"
 
 
-def build(work, out, passives_out, sizes_path=SIZES_PATH, config_path=SIGNOFF_PATH):
+def build(work, out, passives_out, sizes_path=SIZES_PATH, config_path=SIGNOFF_PATH, reference_path=REFERENCE_PATH):
     if shutil.which("ngspice") is None:
         raise SizingError("ngspice not found on PATH")
     library = model_library()
     sizes = load_sizes(sizes_path)
     corners = load_corners(config_path)
+    specification = load_specification(config_path, reference_path)
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
 
-    transistor_lines = transistor_table(work, library, sizes, corners)
+    transistor_lines = transistor_table(work, library, sizes, corners, specification)
     passive_lines = passive_table(work, library, sizes, corners)
     out.write_text("\n".join(transistor_lines) + "\n")
     passives_out.write_text("\n".join(passive_lines) + "\n")
     print(f"wrote {out} and {passives_out}")
 
 
-def transistor_table(work, library, sizes, corners):
+def transistor_table(work, library, sizes, corners, specification):
     lines = [f"# Written by `{COMMAND}` from ngspice runs of the sky130A models, magnitudes in SI units",
+             "# Each gate sweep keeps only the points around the currents the sizing code asks of its device",
              ",".join(GM_COLUMNS)]
-    for device, w, l in devices(sizes):
+    for (device, w, l), (low, high) in finger_currents(sizes, specification).items():
         for process, temp in process_temps(corners):
             name = f"{device}_{w:g}_{l:g}_{process}_{temp:g}".replace(".", "p").replace("-", "m")
             deck = work / f"{name}.sp"
@@ -201,11 +225,7 @@ def transistor_table(work, library, sizes, corners):
             sweeps = parse_sweeps(run(deck), deck)
             kept = 0
             for vds, rows in sweeps.items():
-                for row in rows:
-                    # Points under 1 nA are left out to keep the file small; every finger of the SSF
-                    # carries 1 uA or more.
-                    if row["id"] < MIN_CURRENT:
-                        continue
+                for row in bracket(rows, low, high):
                     kept += 1
                     lines.append(",".join([device, f"{w:g}", f"{l:g}", process, f"{temp:g}", f"{vds:g}"]
                                           + [number(row[column]) for column in GM_COLUMNS[6:]]))
@@ -230,13 +250,82 @@ def passive_table(work, library, sizes, corners):
     return lines
 
 
+def drain_ranges(points, sizes):
+    """Lowest and highest |Vds| at which the sizing code reads each device, over the given operating points."""
+    ranges = {}
+    for point in points:
+        for device, vds in ((sizes.m2, point.below), (sizes.m1, point.vsg2 - point.below), (sizes.unit, point.x),
+                            (sizes.unit, point.corner.vdd - point.below)):
+            key = (device.kind, device.w, device.l)
+            low, high = ranges.get(key, (vds, vds))
+            ranges[key] = (min(low, vds), max(high, vds))
+    return ranges
+
+
+def grid_error(work, table_path=GM_TABLE_PATH, sizes_path=SIZES_PATH, config_path=SIGNOFF_PATH,
+               reference_path=REFERENCE_PATH):
+    """Worst difference between the table's interpolation and ngspice half way between its rows, over the currents
+    and drain voltages that the sizing code reads at every corner, window end and reference scale."""
+    if shutil.which("ngspice") is None:
+        raise SizingError("ngspice not found on PATH")
+    library = model_library()
+    sizes = load_sizes(sizes_path)
+    corners = load_corners(config_path)
+    specification = load_specification(config_path, reference_path)
+    table = GmTable.read(table_path)
+    passives = Passives.read()
+    points = [operating_point(table, passives, sizes, specification, corner, below, scale)
+              for corner in corners.values() for below in specification.window for scale in specification.scales]
+    ranges = drain_ranges(points, sizes)
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+
+    worst = {"gm": (0.0, ""), "gds": (0.0, ""), "vgs": (0.0, ""), "vdsat": (0.0, "")}
+    count = 0
+    for (device, w, l), (low, high) in finger_currents(sizes, specification).items():
+        if (device, w, l) not in ranges:
+            continue
+        first, last = ranges[(device, w, l)]
+        drains = tuple(vds for vds in MIDDLE_DRAINS if first - 0.05 <= vds <= last + 0.05)
+        for process, temp in process_temps(corners):
+            name = f"middle_{device}_{w:g}_{l:g}_{process}_{temp:g}".replace(".", "p").replace("-", "m")
+            deck = work / f"{name}.sp"
+            deck.write_text(fet_deck(library, device, w, l, process, temp, drains, MIDDLE_GATE_STEP))
+            for vds, rows in parse_sweeps(run(deck), deck, drains, MIDDLE_GATE_STEP).items():
+                for row in rows:
+                    if not low <= row["id"] <= high:
+                        continue
+                    try:
+                        bias = table.at_current(device, w, l, process, temp, vds, row["id"])
+                    except OutOfTable:
+                        continue
+                    count += 1
+                    where = f"{device} {w:g}/{l:g} at {process} {temp:g} C, |Vds| {vds:g} V, {row['id'] * 1e6:.3g} uA"
+                    for name, error in (("gm", abs(bias.gm / row["gm"] - 1)), ("gds", abs(bias.gds / row["gds"] - 1)),
+                                        ("vgs", abs(bias.vgs - row["vgs"])), ("vdsat", abs(bias.vdsat - row["vdsat"]))):
+                        if error > worst[name][0]:
+                            worst[name] = (error, where)
+    if not count:
+        raise SizingError("no point half way between rows fell inside the table")
+    print(f"{count} points half way between rows, drain voltages the sizing code reads within 50 mV")
+    for name, scale, unit in (("gm", 100, "%"), ("gds", 100, "%"), ("vgs", 1000, "mV"), ("vdsat", 1000, "mV")):
+        error, where = worst[name]
+        print(f"  {name:<6} {error * scale:7.2f} {unit:<3} at {where}")
+    return worst
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Tabulate kit device operating points with ngspice.")
     parser.add_argument("--out", type=Path, default=GM_TABLE_PATH, help="transistor table to write")
     parser.add_argument("--passives", type=Path, default=PASSIVES_PATH, help="Cc and Rz table to write")
     parser.add_argument("--work", type=Path, default=Path("build/gm_table"), help="folder for decks and logs")
+    parser.add_argument("--grid-error", action="store_true",
+                        help="compare the committed table with ngspice half way between its rows, and write nothing")
     args = parser.parse_args(argv)
     try:
+        if args.grid_error:
+            grid_error(args.work / "grid_error")
+            return 0
         build(args.work, args.out, args.passives)
     except SizingError as error:
         print(f"error: {error}", file=sys.stderr)

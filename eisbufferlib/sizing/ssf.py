@@ -3,6 +3,7 @@
 import argparse
 import bisect
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass, replace
@@ -17,14 +18,16 @@ SIZES_PATH = PACKAGE / "ssf_sizes.toml"
 GM_TABLE_PATH = PACKAGE / "gm_table.csv"
 PASSIVES_PATH = PACKAGE / "passives.csv"
 SIGNOFF_PATH = ROOT / "signoff" / "ssf.toml"
+REFERENCE_PATH = ROOT / "benches" / "ssf" / "reference.inc"
 
-IREF = 5e-6
-IBIAS_SCALES = (0.8, 1.2)
-WINDOW = (0.4, 0.7)
-CLOAD = 2e-12
-INPUT_FLOOR = 0.1
+# Compensation ratio that the first design review set for Cc (finding F6). It is our own
+# choice, not a row of the specification, so it stays here.
 RATIO_RANGE = (1.5, 2.2)
-ROUT_LIMIT = 100.0
+
+# Rows whose conditions the sizing code evaluates, and the rows that give its two limits
+PREDICTED_ROWS = ("gain", "rout", "pm", "bw", "idd", "input_level")
+ROUT_ROW = "rout"
+INPUT_ROW = "input_level"
 
 GM_COLUMNS = ("device", "w", "l", "process", "temp", "vds", "id", "vgs", "gm", "gds", "vdsat", "vth")
 PASSIVE_COLUMNS = ("device", "w", "l", "corner", "temp", "value")
@@ -215,14 +218,18 @@ def corner_from(entry, path):
     return Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]), res, cap)
 
 
+def limits_path(path, config):
+    # The include is relative to the checkout, one level above signoff/.
+    return path.parent.parent / config["include"]
+
+
 def load_corners(path=SIGNOFF_PATH):
     path = Path(path)
     config = read_toml(path, "sign-off configuration")
     entries = []
     if "include" in config:
-        # The include is relative to the checkout, one level above signoff/.
-        limits_path = path.parent.parent / config["include"]
-        entries += [(entry, limits_path) for entry in read_toml(limits_path, "limits file").get("corner", [])]
+        limits = limits_path(path, config)
+        entries += [(entry, limits) for entry in read_toml(limits, "limits file").get("corner", [])]
     entries += [(entry, path) for entry in config.get("corner", [])]
     if not entries:
         raise SizingError(f"{path}: no [[corner]] entries")
@@ -240,6 +247,117 @@ def find_corner(corners, name):
     if name not in corners:
         raise SizingError(f"unknown corner {name!r}; known corners are {', '.join(corners)}")
     return corners[name]
+
+
+# Specification
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
+
+
+def spice_number(text, what):
+    """A SPICE number such as 2p or 5u, with no unit letters after the suffix."""
+    if isinstance(text, (int, float)) and not isinstance(text, bool):
+        return float(text)
+    match = SPICE_NUMBER.fullmatch(text.strip()) if isinstance(text, str) else None
+    if not match:
+        raise SizingError(f"{what} = {text!r} is not a number")
+    value = float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+    if not math.isfinite(value):
+        raise SizingError(f"{what} = {text!r} is not finite")
+    return value
+
+
+def read_reference(path=REFERENCE_PATH):
+    """The reference current of the benches, from its one `.param iref = ...` line."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise SizingError(f"reference file {path} not found") from None
+    found = [(number, line) for number, line in enumerate(lines, 1)
+             if re.match(r"\s*\.param\s+iref\b", line, re.IGNORECASE)]
+    if len(found) != 1:
+        raise SizingError(f"{path}: {len(found)} lines set iref, expected one `.param iref = value`")
+    number, line = found[0]
+    match = re.fullmatch(r"\s*\.param\s+iref\s*=\s*(\S+)\s*", line, re.IGNORECASE)
+    if not match:
+        raise SizingError(f"{path} line {number}: {line.strip()!r} is not `.param iref = value`")
+    value = spice_number(match.group(1), f"{path} line {number}: iref")
+    if value <= 0:
+        raise SizingError(f"{path} line {number}: iref must be positive")
+    return value
+
+
+@dataclass(frozen=True)
+class Specification:
+    iref: float
+    window: tuple
+    scales: tuple
+    cload: float
+    input_floor: float
+    rout_limit: float
+
+
+def spec_rows(path):
+    rows = {}
+    for entry in read_toml(path, "limits file").get("spec", []):
+        if not isinstance(entry, dict) or "name" not in entry:
+            raise SizingError(f"{path}: a [[spec]] has no name")
+        rows[entry["name"]] = entry
+    return rows
+
+
+def spec_row(rows, name, path):
+    if name not in rows:
+        raise SizingError(f"{path}: no [[spec]] row {name}")
+    return rows[name]
+
+
+def spec_bound(rows, name, key, path):
+    row = spec_row(rows, name, path)
+    if key not in row:
+        raise SizingError(f"{path}: row {name} has no {key}")
+    return spice_number(row[key], f"{path}: row {name} {key}")
+
+
+def condition(rows, key, path):
+    """The values of one `at` key, the same in every row that the sizing code evaluates."""
+    found = {}
+    for name in PREDICTED_ROWS:
+        at = spec_row(rows, name, path).get("at")
+        if not isinstance(at, dict) or key not in at:
+            raise SizingError(f"{path}: row {name} has no {key} in its at table")
+        values = at[key] if isinstance(at[key], list) else [at[key]]
+        if not values:
+            raise SizingError(f"{path}: row {name} has an empty {key}")
+        found[name] = tuple(spice_number(value, f"{path}: row {name} {key}") for value in values)
+    first = found[PREDICTED_ROWS[0]]
+    for name, values in found.items():
+        if values != first:
+            raise SizingError(f"{path}: rows {PREDICTED_ROWS[0]} and {name} differ in {key}")
+    return first
+
+
+def load_specification(path=SIGNOFF_PATH, reference=REFERENCE_PATH):
+    """Reference current, window, reference scales, load and limits, each from the file that sets it."""
+    path = Path(path)
+    config = read_toml(path, "sign-off configuration")
+    if "include" not in config:
+        raise SizingError(f"{path}: no include of the limits file")
+    limits = limits_path(path, config)
+    rows = spec_rows(limits)
+    loads = condition(rows, "cload", limits)
+    if len(loads) != 1:
+        raise SizingError(f"{limits}: the sizing code takes one cload, the rows give {len(loads)}")
+    return Specification(
+        iref=read_reference(reference),
+        window=condition(rows, "below_vdd", limits),
+        scales=condition(rows, "ibias_scale", limits),
+        cload=loads[0],
+        input_floor=spec_bound(rows, INPUT_ROW, "min", limits),
+        rout_limit=spec_bound(rows, ROUT_ROW, "max", limits),
+    )
 
 
 # CSV tables
@@ -417,7 +535,7 @@ def rout_eq8(gm1, ro1, gm2, ro2):
     return 1 / (1 / ro2 + gm2 + gm1 * gm2 * ro1)
 
 
-def solve2(matrix, rhs):
+def solve_nodes(matrix, rhs):
     (a, b), (c, d) = matrix
     det = a * d - b * c
     if det == 0:
@@ -435,12 +553,12 @@ def node_matrix(gm1, gds1, gm2, gds2, g_x, g_out):
 
 
 def gain_nodal(gm1, gds1, gm2, gds2, g_x=0.0, g_out=0.0):
-    out, _ = solve2(node_matrix(gm1, gds1, gm2, gds2, g_x, g_out), (gm1, -gm1))
+    out, _ = solve_nodes(node_matrix(gm1, gds1, gm2, gds2, g_x, g_out), (gm1, -gm1))
     return out
 
 
 def rout_nodal(gm1, gds1, gm2, gds2, g_x=0.0, g_out=0.0):
-    out, _ = solve2(node_matrix(gm1, gds1, gm2, gds2, g_x, g_out), (1.0, 0.0))
+    out, _ = solve_nodes(node_matrix(gm1, gds1, gm2, gds2, g_x, g_out), (1.0, 0.0))
     return out
 
 
@@ -461,13 +579,13 @@ class Compensation:
     bw: float
 
 
-def compensation(gm1, gm2, cc, cl=CLOAD):
+def compensation(gm1, gm2, cc, cl):
     ratio = gm2 * cc / (gm1 * cl)
     ugf = gm1 / (2 * math.pi * cc)
     return Compensation(ratio, math.degrees(math.atan(ratio)), ugf, bandwidth_factor(ratio) * ugf)
 
 
-def cc_range(points, passives, sizes, low=RATIO_RANGE[0], high=RATIO_RANGE[1], cl=CLOAD):
+def cc_range(points, passives, sizes, cl, low=RATIO_RANGE[0], high=RATIO_RANGE[1]):
     """Typical Cc (27 C) that holds gm2 Cc / (gm1 CL) within low to high at every point."""
     typical = passives.capacitance(sizes, "typical", 27)
     smallest, largest = 0.0, math.inf
@@ -480,7 +598,7 @@ def cc_range(points, passives, sizes, low=RATIO_RANGE[0], high=RATIO_RANGE[1], c
 
 # Headroom
 
-def input_margin(input_level, floor=INPUT_FLOOR):
+def input_margin(input_level, floor):
     return input_level - floor
 
 
@@ -517,53 +635,59 @@ class Point:
     gds4: float
     cc: float
     rz: float
+    cload: float
 
 
 def lookup(table, device, corner, vds, current):
     return table.at_current(device.kind, device.w, device.l, corner.process, corner.temp, vds, current)
 
 
-def operating_point(table, passives, sizes, corner, below, scale, m2_width=None):
-    m2 = sizes.m2 if m2_width is None else replace(sizes.m2, w=m2_width)
-    iref = IREF * scale
+def mirror_currents(sizes, iref):
+    """Currents of one sink unit, of M1 (the sink at x) and of the sink at out."""
     unit_current = iref / sizes.reference_units
-    i1 = sizes.x_units * unit_current
-    i3 = sizes.out_units * unit_current
+    return unit_current, sizes.x_units * unit_current, sizes.out_units * unit_current
+
+
+def operating_point(table, passives, sizes, specification, corner, below, scale, m2_width=None):
+    m2 = sizes.m2 if m2_width is None else replace(sizes.m2, w=m2_width)
+    iref = specification.iref * scale
+    unit_current, i1, i3 = mirror_currents(sizes, iref)
     label = f"{corner.name}, {below:g} V below VDD, {scale:g} of the reference, M2 {m2.w:g}/{m2.l:g}"
 
     # M2 sets x
     try:
-        b2 = lookup(table, m2, corner, below, (i1 + i3) / m2.count)
+        feedback = lookup(table, m2, corner, below, (i1 + i3) / m2.count)
     except OutOfTable as error:
         if error.quantity == "current" and error.value > error.high:
             raise NoOperatingPoint(f"{label}: M2 cannot carry {(i1 + i3) * 1e6:.1f} uA within "
                                    f"the table's gate sweep") from None
         raise
-    x = corner.vdd - b2.vgs
+    x = corner.vdd - feedback.vgs
     if x <= 0:
-        raise NoOperatingPoint(f"{label}: M2 needs Vsg {b2.vgs:.3f} V, above VDD")
-    if b2.vgs <= below:
-        raise NoOperatingPoint(f"{label}: Vsg2 {b2.vgs:.3f} V leaves M1 no drain voltage")
+        raise NoOperatingPoint(f"{label}: M2 needs Vsg {feedback.vgs:.3f} V, above VDD")
+    if feedback.vgs <= below:
+        raise NoOperatingPoint(f"{label}: Vsg2 {feedback.vgs:.3f} V leaves M1 no drain voltage")
 
     # M1 and the sinks
-    b1 = lookup(table, sizes.m1, corner, b2.vgs - below, i1 / sizes.m1.count)
+    follower = lookup(table, sizes.m1, corner, feedback.vgs - below, i1 / sizes.m1.count)
     try:
-        b3 = lookup(table, sizes.unit, corner, x, unit_current)
+        sink_x = lookup(table, sizes.unit, corner, x, unit_current)
     except OutOfTable as error:
         if error.quantity == "|Vds|" and error.value < error.low:
             raise NoOperatingPoint(f"{label}: x at {x:.3f} V is below the table's {error.low:g} V, "
                                    f"so the sink at x is in triode") from None
         raise
-    b4 = lookup(table, sizes.unit, corner, corner.vdd - below, unit_current)
+    sink_out = lookup(table, sizes.unit, corner, corner.vdd - below, unit_current)
 
     return Point(
         corner=corner, below=below, scale=scale, m2_width=m2.w, iref=iref, i1=i1, i3=i3,
-        vsg2=b2.vgs, x=x, vsg1=b1.vgs, input_level=corner.vdd - below - b1.vgs,
-        gm1=sizes.m1.count * b1.gm, gds1=sizes.m1.count * b1.gds, vdsat1=b1.vdsat,
-        gm2=m2.count * b2.gm, gds2=m2.count * b2.gds,
-        gds3=sizes.x_units * b3.gds, vdsat3=b3.vdsat, gds4=sizes.out_units * b4.gds,
+        vsg2=feedback.vgs, x=x, vsg1=follower.vgs, input_level=corner.vdd - below - follower.vgs,
+        gm1=sizes.m1.count * follower.gm, gds1=sizes.m1.count * follower.gds, vdsat1=follower.vdsat,
+        gm2=m2.count * feedback.gm, gds2=m2.count * feedback.gds,
+        gds3=sizes.x_units * sink_x.gds, vdsat3=sink_x.vdsat, gds4=sizes.out_units * sink_out.gds,
         cc=passives.capacitance(sizes, corner.cap, corner.temp),
         rz=passives.resistance(sizes, corner.res, corner.temp),
+        cload=specification.cload,
     )
 
 
@@ -581,18 +705,18 @@ class Figures:
     idd: float
 
 
-def figures(point):
+def figures(point, specification):
     p = point
     return Figures(
         point=p,
-        input_margin=input_margin(p.input_level),
+        input_margin=input_margin(p.input_level, specification.input_floor),
         m1_margin=m1_margin(p.vsg2, p.below, p.vdsat1),
         sink_margin=sink_margin(p.vsg2, p.corner.vdd, p.vdsat3),
         gain_ideal=gain_eq5(p.gm1, 1 / p.gds1, p.gm2, 1 / p.gds2),
         gain_sinks=gain_nodal(p.gm1, p.gds1, p.gm2, p.gds2, p.gds3, p.gds4),
         rout_ideal=rout_eq8(p.gm1, 1 / p.gds1, p.gm2, 1 / p.gds2),
         rout_sinks=rout_nodal(p.gm1, p.gds1, p.gm2, p.gds2, p.gds3, p.gds4),
-        compensation=compensation(p.gm1, p.gm2, p.cc),
+        compensation=compensation(p.gm1, p.gm2, p.cc, p.cload),
         idd=p.i1 + p.i3 + p.iref,
     )
 
@@ -603,16 +727,17 @@ class Row:
     quarter: object
 
 
-def evaluate(table, passives, sizes, corners, names=None):
+def evaluate(table, passives, sizes, specification, corners, names=None):
     rows = []
     for name in names or list(corners):
         corner = find_corner(corners, name)
-        for below in WINDOW:
-            for scale in IBIAS_SCALES:
-                nominal = figures(operating_point(table, passives, sizes, corner, below, scale))
+        for below in specification.window:
+            for scale in specification.scales:
+                nominal = figures(operating_point(table, passives, sizes, specification, corner, below, scale),
+                                  specification)
                 try:
-                    quarter = figures(operating_point(table, passives, sizes, corner, below, scale,
-                                                      m2_width=sizes.m2.w / 4))
+                    quarter = figures(operating_point(table, passives, sizes, specification, corner, below, scale,
+                                                      m2_width=sizes.m2.w / 4), specification)
                 except NoOperatingPoint as error:
                     quarter = error
                 rows.append(Row(nominal, quarter))
@@ -668,7 +793,7 @@ def quarter_text(quarter):
     return "none" if isinstance(quarter, NoOperatingPoint) else f"{quarter.rout_sinks:.1f}"
 
 
-def report(rows, passives, sizes, out=sys.stdout):
+def report(rows, passives, sizes, specification, out=sys.stdout):
     print(table_line([name for name, _, _, _ in COLUMNS] + [QUARTER_COLUMN[0]]), file=out)
     print(table_line([unit for _, unit, _, _ in COLUMNS] + [QUARTER_COLUMN[1]]), file=out)
     for row in rows:
@@ -694,7 +819,7 @@ def report(rows, passives, sizes, out=sys.stdout):
         print(f"  {label:<22} {value(pick) * factor:10.4g} {unit:<4} at {p.corner.name}, "
               f"{p.below:g} V below VDD, {p.scale:g} of the reference", file=out)
 
-    smallest, largest, typical = cc_range([f.point for f in nominal], passives, sizes)
+    smallest, largest, typical = cc_range([f.point for f in nominal], passives, sizes, specification.cload)
     low, high = RATIO_RANGE
     if smallest <= largest:
         print(f"\nCc for r within {low:g} to {high:g} at every point: {smallest * 1e12:.3f} pF to "
@@ -714,8 +839,9 @@ def report(rows, passives, sizes, out=sys.stdout):
     quarters = [row.quarter for row in rows]
     failed = [q for q in quarters if isinstance(q, NoOperatingPoint)]
     solved = [q for q in quarters if not isinstance(q, NoOperatingPoint)]
-    over = [q for q in solved if q.rout_sinks > ROUT_LIMIT]
-    print(f"\nM2 at a quarter width ({sizes.m2.w / 4:g} um a finger): rout above {ROUT_LIMIT:g} ohm at "
+    limit = specification.rout_limit
+    over = [q for q in solved if q.rout_sinks > limit]
+    print(f"\nM2 at a quarter width ({sizes.m2.w / 4:g} um a finger): rout above {limit:g} ohm at "
           f"{len(over)} of {len(quarters)} points, no operating point at {len(failed)}", file=out)
     if solved:
         pick = worst(solved, lambda f: f.rout_sinks, lowest=False)
@@ -732,7 +858,9 @@ def main(argv=None):
     parser.add_argument("--sizes", default=SIZES_PATH, help="size table to read")
     parser.add_argument("--table", default=GM_TABLE_PATH, help="gm table to read")
     parser.add_argument("--passives", default=PASSIVES_PATH, help="passive table to read")
-    parser.add_argument("--config", default=SIGNOFF_PATH, help="sign-off configuration with the corners")
+    parser.add_argument("--config", default=SIGNOFF_PATH,
+                        help="sign-off configuration with the corners and the limits file")
+    parser.add_argument("--reference", default=REFERENCE_PATH, help="bench file that sets the reference current")
     parser.add_argument("--corner", action="append", help="corner to evaluate (default: all)")
     parser.add_argument("--write", nargs="?", const=SIZES_PATH, metavar="PATH",
                         help="write the size table from the design constants and stop")
@@ -746,13 +874,14 @@ def main(argv=None):
     try:
         sizes = load_sizes(args.sizes)
         corners = load_corners(args.config)
+        specification = load_specification(args.config, args.reference)
         table = GmTable.read(args.table)
         passives = Passives.read(args.passives)
-        rows = evaluate(table, passives, sizes, corners, args.corner)
+        rows = evaluate(table, passives, sizes, specification, corners, args.corner)
     except SizingError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    report(rows, passives, sizes)
+    report(rows, passives, sizes, specification)
     return 0
 
 

@@ -22,6 +22,7 @@ cp xschem/eis_ssf.sym build/xschem/
 xschem -n -s -q -x --rcfile "$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc" --tcl 'set top_is_subckt 1' \
     -o build/xschem -N eis_ssf.spice build/xschem/eis_ssf.sch > xschem.log 2>&1
 cp build/xschem/eis_ssf.spice build/spice/eis_ssf.spice
+cp eisbufferlib/sizing/ssf_sizes.toml build/spice/eis_ssf.sizes.toml
 
 # A missed row makes signoff sim exit 1; the figures are still printed.
 for bench in loop zout ac; do

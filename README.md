@@ -48,7 +48,7 @@ python -m eisbufferlib rings my_rings --width 3 --height 4 --gap 0.5 --device pf
 python -m eisbufferlib.checks.rings --gds build/gds my_mirror my_rings
 ```
 
-The sub-commands are `array`, `mirror`, `diffpair`, `matched-pair`, `rings`, `mim`, `resistor` and `pnp`, and `python -m eisbufferlib KIND --help` lists the options of each. `doc/primitives.rst` has an example of each and the Python calls behind them.
+The sub-commands are `array`, `mirror`, `diffpair`, `matched-pair`, `rings`, `mim`, `resistor` and `pnp`, and `python -m eisbufferlib KIND --help` lists the options of each. The datasheet in `doc/` (Primitives, section Python API and command line) has an example of each and the Python calls behind them.
 
 ## Signed-off cells
 
@@ -69,11 +69,11 @@ The sub-commands are `array`, `mirror`, `diffpair`, `matched-pair`, `rings`, `mi
 | `eis_res_string_4` | four res_xhigh_po segments of 0.35 x 5 um joined end to end on met1, p-tap ring | a b t1 t2 t3 vss |
 | `eis_ssf_rz` | the follower's Rz, one res_xhigh_po segment of 0.35 um at the size table's length, p-tap ring | a b vss |
 
-The cells are listed in `eisbufferlib/cells.py` and signed off by `signoff/primitives.toml`. M1 and M2 take their sizes from the follower's size table. `doc/primitives.rst` describes how they are drawn and how their rings are checked.
+The cells are listed in `eisbufferlib/cells.py` and signed off by `signoff/primitives.toml`. M1 and M2 take their sizes from the follower's size table. Primitives, the datasheet in `doc/`, describes how they are drawn and how their rings are checked.
 
 ## Super source follower
 
-`eis_ssf` is laid out whole from the primitives by `eisbufferlib/blocks/ssf.py` and signed off by `signoff/ssf.toml` on its extracted netlist, with wire resistance, at every corner of its specification. Its size table is `eisbufferlib/sizing/ssf_sizes.toml`, which the layout, the subcircuit `build/spice/eis_ssf.spice` and the xschem schematic all read. `make` netlists the schematic into `build/schematic/eis_ssf.spice`, and a test holds its devices equal to the subcircuit's. The benches are in `benches/ssf/`, and the loop bench `benches/ssf/probe.py` breaks the loop at every finger of M2 with a Tian probe. `python -m eisbufferlib.sizing.ssf` prints the predicted figures at every corner, and `make gm-table` remakes the device table it reads (about 90 s, outside CI).
+`eis_ssf` is laid out whole from the primitives by `eisbufferlib/blocks/ssf.py` and signed off by `signoff/ssf.toml` on its extracted netlist, with wire resistance, at every corner of its specification. Its size table is `eisbufferlib/sizing/ssf_sizes.toml`, which the layout, the subcircuit `build/spice/eis_ssf.spice` and the xschem schematic all read. `make` netlists the schematic into `build/schematic/eis_ssf.spice`, and a test holds its devices equal to the subcircuit's. The benches are in `benches/ssf/`, and the loop bench `benches/ssf/probe.py` breaks the loop at every finger of M2 with a Tian probe. `python -m eisbufferlib.sizing.ssf` prints the predicted figures at every corner, and `make gm-table` remakes the device table it reads (a few minutes, outside CI).
 
 | pin | direction | |
 |---|---|---|
@@ -83,13 +83,13 @@ The cells are listed in `eisbufferlib/cells.py` and signed off by `signoff/primi
 | `out` | output | 0.4 to 0.7 V below VDD, into 2 pF |
 | `ibias` | input | 5 uA reference current |
 
-`signoff run signoff/ssf.toml` takes 4 min 17 s with its processes held to two cores (`taskset -c 0,1`, at commit 2c10903), mismatch samples and faults included. `doc/ssf_schematic.rst` gives the schematic-level design and the size study, and `doc/ssf_layout.rst` the floorplan and the results after extraction. `python doc/ssf_floorplan.py` draws the floorplan picture from the built GDS into `build/doc/ssf_floorplan.png`, with the checkout's commit printed on it.
+`signoff run signoff/ssf.toml` takes 4 min 17 s with its processes held to two cores (`taskset -c 0,1`, at commit 2c10903), mismatch samples and faults included. In `doc/`, Super source follower, schematic level gives the schematic-level design, the budgets and the size study, and Super source follower, layout gives the floorplan and the results after extraction. `python doc/ssf_floorplan.py` draws the floorplan picture from the built GDS into `build/doc/ssf_floorplan.png`, with the checkout's commit printed on it.
 
 ## Repository
 
 | folder | contents |
 |---|---|
-| `eisbufferlib/` | `tech.py` (layers and rules), `views.py` (each primitive drawn from its parameters, and a cell's views written together), `devices/` (MOS rows, taps, pnp, MIM, poly resistor), `primitives/` (guard rings, device arrays, mirrors and pairs, MIM arrays, resistor strings), `blocks/` (the follower), `checks/` (the ring check and the hand estimate of wiring capacitance), `sizing/` (the follower's size table, sizing code and device tables), the netlist writer and the command line |
+| `eisbufferlib/` | `tech.py` (layers and rules), `views.py` (each primitive drawn from its parameters, and a cell's views written together), `devices/` (MOS rows, taps, the pnp device, MIM, poly resistor), `primitives/` (guard rings, device arrays, mirrors and pairs, MIM arrays, resistor strings, the pnp cell), `blocks/` (the follower), `checks/` (the ring check and the hand estimate of wiring capacitance), `sizing/` (the follower's size table, sizing code and device tables), the netlist writer and the command line |
 | `xschem/` | the follower's schematic, its generator and its symbol |
 | `benches/` | `ssf/` (the follower's testbenches and its size study), `primitives/` (the primitives' benches), `review/` (device-level runs of the second review) |
 | `signoff/` | the three configurations, the locked specifications they include, and `pending` |
