@@ -95,6 +95,11 @@ Each case was reasoned from the architecture and the specification. Neither bloc
      - The probe and the LC break of its test agreed only within 6 degrees, while the lowest margin is 6.7 degrees above the 45 degree row. The LC break left the load of M2's gates off ``x``, and no view from the output stood behind either.
      - The LC break puts a replica of M2's fingers on ``x``, with its drain on a copy of ``out``, and is held to the probe within 2 degrees and 5 % of the crossing. ``benches/ssf/zpeak.sp`` reads the loop gain from the output impedance, held within 2 degrees and 15 %. Both are held at tt, 0.55 V below VDD, and at ff_cold_rhigh, 0.7 V below VDD and 1.2 of the reference, where the margin is lowest after extraction.
      - ``tests/test_probe.py`` on the schematic, from ``.venv/bin/python -m pytest -q -rA tests/test_probe.py`` in the uncommitted tree over commit 16228cd: probe, LC break and output view give 56.70, 56.68 and 57.46 degrees at tt and 52.07, 52.03 and 52.23 degrees at ff_cold_rhigh. On the extracted block of ``signoff run signoff/ssf.toml`` in the same tree, the same test with ``SSF_NETLIST`` on its netlist gives 56.14, 56.04 and 57.77 degrees and 51.72, 51.55 and 52.67 degrees (Super source follower, layout, section Results). The two-pole reading of the closed-loop peaking, 47.8 degrees at tt, is a listed miss (Listed misses, section "The probe's margin against the closed-loop peaking at tt").
+   * - R5
+     - medium
+     - ``idd_ss_cold_high`` holds the supply current with mismatch at ss_cold_high, on the premise of R3 that the mirror outputs carry the most current there. The corner table of the run at commit 2c10903 puts ff_cold and ff_cold_rhigh higher (80.7 against 80.4 uA at 0.4 V below VDD and 1.2 of the reference). The supply sets the peak, and the passives do not move the DC figures.
+     - Row ``idd_ff_cold`` of ``signoff/ssf.toml`` holds the supply current with 30 mismatch samples at ff_cold, both window ends and 1.2 of the reference. ``idd_ss_cold_high`` stays, with its reason corrected.
+     - ``idd_ff_cold`` in the ``signoff run signoff/ssf.toml`` of ``.ci/run`` at commit 76e18dd: 84.2 uA at ff_cold, 0.4 V below VDD (sample 3), against 83.8 uA for ``idd_ss_cold_high`` in the same run. ``idd_corners`` of that run gives 80.66 uA at ff_cold and ff_cold_rhigh and 80.39 uA at ss_cold_high.
 
 Device-level runs
 ~~~~~~~~~~~~~~~~~

@@ -123,6 +123,11 @@ Results
      - 80.7 uA
      - 80.5 uA
      - ff_cold, 0.4 V below VDD, 1.2 of the reference
+   * - idd_ff_cold (30 samples)
+     - at most 100 uA
+     - 84.2 uA
+     -
+     - ff_cold, 0.4 V below VDD, 1.2 of the reference
    * - idd_ss_cold_high (30 samples)
      - at most 100 uA
      - 83.8 uA
@@ -149,7 +154,7 @@ Results
      - 25.5 dB
      - ff_hot_low_chigh, 0.7 V below VDD, 0.8 of the reference
 
-Every budget holds after extraction (Super source follower, schematic level, section Budgets). The output resistance is 78.0 ohm against 80 ohm, the margin 51.7 degrees against 50 degrees, the bandwidth at ff_hot_low_chigh 22.2 MHz against 22 MHz, the supply current with mismatch 83.8 uA at ss_cold_high against 90 uA, and the gain 0.982 against 0.97. The stretch row psrr is missed and stays on ``signoff/pending``.
+Every budget holds after extraction (Super source follower, schematic level, section Budgets). The output resistance is 78.0 ohm against 80 ohm, the margin 51.7 degrees against 50 degrees, the bandwidth at ff_hot_low_chigh 22.2 MHz against 22 MHz, the supply current with mismatch 84.2 uA at ff_cold against 90 uA (row ``idd_ff_cold``, added after the table's run, in the ``.ci/run`` at commit 76e18dd), and the gain 0.982 against 0.97. The stretch row psrr is missed and stays on ``signoff/pending``.
 
 By corner, each figure the worst over both window ends and both reference levels, without mismatch:
 
