@@ -310,6 +310,136 @@ Extracted capacitance
 
 Half of ``out`` is the n-well of M1, which sits on ``out`` because M1's body is tied to its source. Most of the rest is Cc's bottom plate to the substrate. Both are small beside the 2 pF load.
 
+Supply rejection
+----------------
+
+At 1 MHz the supply reaches ``out`` almost only through M2's source. A supply step raises M2's source-gate voltage, and the loop can cancel the extra current only by lifting ``x`` with the supply. ``x`` moves only as fast as M1 charges Cc (``x`` to ``out``, and ``out`` barely moves), so M1 must carry a current of about jωCc times the ripple. That current needs a ripple of jωCc/gm1 on M1's source, which is ``out``. The rejection is therefore close to gm1/(ωCc), and M2's own gm drops out.
+
+``benches/ssf/study/psrr/paths.py`` is a command bench that splits the supply inside a copy of the block's netlist. M2's diffusions on ``vdd`` go to a port ``m2_source``, M2's body (its n-well) to ``m2_well``, and every capacitor from a piece of ``vdd`` to another net to ``vdd_wires``. The rest stays on ``vdd``, which is the dummies and, after extraction, the resistance of the ``vdd`` wires. The deck applies the AC supply to all of them and then to one at a time, so each path is open alone while the others see a clean supply. It stops with the device named when a device touches ``vdd`` in any other way, and when it finds no finger of M1 or M2. It also checks that every pfet_01v8_lvt device has its body on ``out``, so M1's well is on ``out`` and is no path from the supply. Its configuration ``benches/ssf/study/psrr/paths.toml`` is ``signoff/ssf.toml`` with this bench added. The run with every port driven gives exactly the figures of the ``psrr`` bench on the schematic. After extraction it reads up to 0.1 dB lower, because the split ties M2's sources straight to their port and drops the ``vdd`` wire between them and the pin. The parts add up to the whole within 2e-6 of its magnitude.
+
+The reference is an ideal current source from ``vdd`` in every bench, so it adds nothing there. On the chip the reference current will move with the supply through its own output conductance. The bench therefore also drives an AC current into ``ibias`` and prints the transresistance to ``out``.
+
+The figures below are from ``signoff sim benches/ssf/study/psrr/paths.toml paths --corner tt,fs_hot_1v62_rhigh --samples 0 -j 2 --at below_vdd=0.4,0.7 --at ibias_scale=0.8,1.2 --at cload=2p``, with and without ``--schematic``, on the uncommitted tree over commit f7805f4. Each point is 0.7 V below VDD at 0.8 of the reference, the worst of the four window points at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - tt, schematic
+     - tt, extracted
+     - fs_hot_1v62_rhigh, schematic
+     - fs_hot_1v62_rhigh, extracted
+   * - every path (the ``psrr`` bench)
+     - 28.82 dB
+     - 28.38 dB
+     - 24.89 dB
+     - 24.57 dB
+   * - M2's source alone
+     - 26.85 dB
+     - 26.39 dB
+     - 22.84 dB
+     - 22.50 dB
+   * - M2's n-well alone
+     - 40.69 dB
+     - 40.25 dB
+     - 36.37 dB
+     - 36.04 dB
+   * - the rest of ``vdd`` and the wire capacitance to it
+     - none
+     - 79.9 dB
+     - none
+     - 78.2 dB
+   * - M1's n-well
+     - on ``out``
+     - on ``out``
+     - on ``out``
+     - on ``out``
+   * - reference current into ``ibias``
+     - 18.6 kohm
+     - 18.7 kohm
+     - 22.1 kohm
+     - 22.2 kohm
+
+M2's source alone is about 2 dB worse than every path together. With the well held, a rise of the source also forward-biases M2's source against its body, and the body effect (gmbs2 of 84 uS beside gm2 of 321 uS at fs_hot_1v62_rhigh) adds to the current. The well path takes that share back, since the well and the source move together on the chip. The sinks sit between ``x`` or ``out`` and ``vss``, which carries no ripple in these benches. The extraction has no substrate resistance, so coupling through the substrate was not examined.
+
+For the reference, 22.1 kohm means that a reference whose current moves by 1.43 uA per volt of supply would by itself bring the rejection to 30 dB at fs_hot_1v62_rhigh. A reference for this block should therefore have an output resistance above about 700 kohm towards ``vdd`` at 1 MHz, or a filter to the same effect.
+
+Hand figure
+~~~~~~~~~~~
+
+The estimate gm1/(ωCc) takes gm1 from the bench's operating point (the sum over M1's fingers) and Cc from the passive corners of the sizing code (0.522 pF typical and 0.588 pF with high passives).
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - gm1
+     - Cc
+     - gm1/(ωCc) at 1 MHz
+     - run, schematic
+     - ratio
+   * - tt, 0.7 V, 0.8
+     - 102.7 uS
+     - 0.522 pF
+     - 29.91 dB
+     - 28.82 dB
+     - 1.13
+   * - fs_hot_1v62_rhigh, 0.7 V, 0.8
+     - 82.4 uS
+     - 0.588 pF
+     - 26.96 dB
+     - 24.89 dB
+     - 1.27
+
+The estimate reads high by 13 % and 27 %, well inside a factor of 2. It leaves out the rest of the capacitance at ``x`` that M1 must also charge (Cgd of M2, and the drains of M1 and of the sink at ``x``). The worst point is the one with the least gm1, which is M1 at 0.8 of the reference and hot.
+
+Attempt on the stretch row
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Following the estimate, we moved Cc's terminal from ``out`` to ``vdd``, so that Cc itself pulls ``x`` along with the supply and M1 no longer has to. ``benches/ssf/study/psrr/cc_to_vdd.sh`` builds a scratch copy of the project, moves that terminal in the schematic netlist (the layout is not redrawn), and runs the loop, zout, ac, op, psrr and startup benches with ``signoff sim signoff/ssf.toml BENCH -j 2 --schematic --samples 0`` at every corner of ``signoff/ssf.toml``. The block as it stands was run with the same commands. Both runs are on the uncommitted tree over commit f7805f4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - block as it stands
+     - Cc to ``vdd``
+   * - psrr
+     - 30 dB (stretch)
+     - 24.89 dB at fs_hot_1v62_rhigh, 0.7 V, 0.8
+     - 29.22 dB at sf_cold_1v62_rhigh, 0.4 V, 1.2
+   * - pm
+     - 45 deg
+     - 52.60 deg at fs_cold_1v98_rhigh, 0.7 V, 1.2
+     - 35.01 deg at ff_hot_low, 0.7 V, 0.8
+   * - rout_corners
+     - 100 ohm
+     - 100.22 ohm at fs_hot_1v62_rhigh, 0.7 V, 0.8
+     - 100.22 ohm at the same point
+   * - bw
+     - 20 MHz
+     - 22.24 MHz at fs_hot_1v62_rhigh, 0.4 V, 0.8
+     - 42.76 MHz at ff_hot_low, 0.4 V, 0.8
+   * - gain
+     - 0.85
+     - 0.9737 at fs_hot_1v62_rhigh, 0.7 V, 0.8
+     - 0.9737 at the same point
+   * - input_level
+     - 0.1 V
+     - 0.1151 V at sf_cold_1v62_rhigh, 0.7 V, 1.2
+     - 0.1151 V at the same point
+   * - idd_corners
+     - 100 uA
+     - 80.55 uA at ff_cold, 0.4 V, 1.2
+     - 80.55 uA at the same point
+   * - startup
+     - 10 us
+     - 112.5 ns at sf_cold_1v62_rhigh
+     - 116.4 ns at sf_cold_1v62_rhigh
+
+The change raises the worst rejection by 4.3 dB, and 2 of the 48 points stay under 30 dB (29.83 dB remains at fs_hot_1v62_rhigh, 0.7 V, 0.8). It costs the loop its margin with low passives. Ten points fall under 45 degrees, all at ff_cold, ff_hot_low and ss_hot_rlow, so the attempt does not keep every binding row and is not adopted. No Rz was tried with Cc on ``vdd``. The three corners that the attempt was first tried on (fs_hot_1v62_rhigh, fs_cold_1v98_rhigh and ff_hot_low_chigh) all have high passives and kept 47.7 degrees or more. Note that the block as it stands also misses rout_corners by 0.22 ohm on the schematic.
+
 Rings and faults
 ----------------
 

@@ -356,9 +356,13 @@ Sizing code
 
 ``python -m eisbufferlib.sizing.ssf`` finds the operating point of every corner, window end and reference level from ``eisbufferlib/sizing/gm_table.csv``. It reads the corners from ``signoff/ssf.toml`` and the locked limits file, the reference current from ``benches/ssf/reference.inc``, and the window (``below_vdd``), the reference scales (``ibias_scale``), the load (``cload``) and its two limits from the rows of the limits file. The limits are the maximum of ``rout`` and the minimum of ``input_level``. The rows whose conditions the code evaluates must agree on the window, scales and load, and a missing or garbled value stops the code with the file and row named. Only the rule that r stays within 1.5 to 2.2 is the code's own, a design choice from finding F6 (Design review, section First review). The code then evaluates equations (5) and (8) of the super source follower analysis (Design and Analysis of Super Source Follower, section "Analysis of super source follower"), the same two-node equations with the sinks' output conductance kept, the compensation ratio r = gm2 Cc / (gm1 CL), and the three headroom inequalities of section Budgets.
 
-The paper's equations assume ideal sinks, and at tt the sink at ``x`` loads M1's drain about as much as M1's own output conductance does. Equation (8) alone gives 16 ohm at tt with the output 0.4 V below VDD and 19 ohm at 0.7 V below, about half of the simulated figure, so the figures we compare are those with the sinks kept. ``tests/test_ssf_prediction.py`` runs the ``ac`` and ``zout`` decks at tt on the built netlist and holds the prediction to 0.02 of gain and 30 % of output resistance. The predictions at the nominal reference are those that the test computes from the sizing code's functions, and no command prints them. The simulated figures come from ``signoff sim signoff/ssf.toml ac zout --corner tt --schematic --at below_vdd=0.4,0.7 --at ibias_scale=1 --samples 0`` on the uncommitted tree over commit 16228cd. An earlier run of the two decks, which was not kept, gave 34.1 and 31.5 ohm.
+The paper's equations assume ideal sinks, and at tt the sink at ``x`` loads M1's drain about as much as M1's own output conductance does. Equation (8) alone gives 16 ohm at tt with the output 0.4 V below VDD and 19 ohm at 0.7 V below, about half of the simulated figure, so the figures we compare are those with the sinks kept. ``tests/test_ssf_prediction.py`` runs the ``ac``, ``zout`` and ``op`` decks on the built netlist at tt and at the three skewed corners (fs_hot_1v62_rhigh, sf_cold_1v62_rhigh and fs_cold_1v98_rhigh), at both window ends and the nominal reference, and at the two points where the crossings run found the output resistance and the input level worst. It holds the prediction to 0.02 of gain, 30 % of output resistance and 10 mV of input level. The decks take the process section with its nominal passives, because Cc and Rz do not enter these three predictions and barely move the simulated figures at DC and 100 kHz. The predictions at the nominal reference are those that the test computes from the sizing code's functions, and no command prints them. The simulated figures at tt come from ``signoff sim signoff/ssf.toml ac zout --corner tt --schematic --at below_vdd=0.4,0.7 --at ibias_scale=1 --samples 0`` on the uncommitted tree over commit 16228cd. An earlier run of the two decks, which was not kept, gave 34.1 and 31.5 ohm.
 
-The gm table holds ngspice gate sweeps of each finger size at every process and temperature that the corners use, 20 mV of gate apart at 24 drain voltages (50 mV apart up to 1 V). ``make gm-table`` writes it and ``passives.csv`` (Cc and Rz at each passive corner) in about 2 minutes, outside CI. Of each sweep the generator keeps only the points around the currents that the sizing code asks of that device over the reference scales, one gate point beyond either end. That leaves 2791 rows and 241 kB of the 32827 rows and 2.8 MB of the full sweeps. Every kept row equals its row in the full table, and the sizing code prints the same report from either, so the pruning adds no error. The grid itself does add some. ``python -m eisbufferlib.sizing.gm_table --grid-error`` runs ngspice half way between the rows, over the drain voltages that the sizing code reads at the nominal sizes, and compares the table's interpolation with it. The worst differences are 1.4 % in gm, 5.9 % in gds, 1.4 mV in Vdsat and 1.8 mV in Vgs, all for the sink at ``x`` with 0.225 V across it. These figures are from the uncommitted tree over commit 16228cd. The check leaves out the quarter-width fault, which puts ``x`` near 0.09 V, deep in triode, where the drain step is coarse for the curves, so those predictions are rougher.
+The gm table holds ngspice gate sweeps of each finger size at every process and temperature that the corners use, 20 mV of gate apart. The kit's sf and fs sections set both device types, so the skewed corners need no more than their own section name (sf has the fast NMOS and the slow PMOS). Of each sweep the generator keeps only the points around the currents that the sizing code asks of that device over the reference scales, one gate point beyond either end. It also keeps only the drain voltages at which the code can read the device. M2 sits across the output window at either width, so its rows run from 0.4 to 0.7 V. M1 and the sinks sit below ``out``, so theirs run from 0.05 V to one row above the highest VDD less 0.4 V, which is 1.6 V. The drain rows are 50 mV apart up to 1 V and 0.2 V apart above. Both cuts follow from the size table, the corners and the rows of the limits file alone, and every kept row equals its row in a full sweep. With the eight process and temperature pairs of the present corners that leaves 2305 rows and 199 kB. The committed table must stay under 300 kB, and ``tests/test_sizing.py`` holds it there. Without the drain cut the five pairs of the earlier corners already took 241 kB, and the sizing code prints the same report at those corners from either table.
+
+``make gm-table`` writes the table and ``passives.csv`` (Cc and Rz at each passive corner) in about 3 minutes, outside CI. It reads ``eisbufferlib/sizing/ssf_sizes.toml``, ``signoff/ssf.toml`` and the limits file, so after any change to the size table (more M1 fingers, another M2 width or finger count, another mirror ratio), to the corners or to the window, we run ``make gm-table`` again and commit both tables with the change. ``python -m eisbufferlib.sizing.gm_table --sizes FILE --config FILE`` tabulates another size table or configuration. A table that lacks a device, a current or a corner of the sizes fails ``tests/test_sizing.py``, because the sizing code then stops with the device and corner named.
+
+The grid itself adds some error. ``python -m eisbufferlib.sizing.gm_table --grid-error`` runs ngspice half way between the rows, over the drain voltages that the sizing code reads at the nominal sizes and at every corner, and compares the table's interpolation with it. Over 1364 such points the worst differences are 2.0 % in gm, 6.4 % in gds, 4.3 mV in Vgs and 3.2 mV in Vdsat, all for the sink at ``x`` with 0.175 V across it. sf_cold_1v62_rhigh puts ``x`` as low as 0.22 V, so the check now reaches that row. The check leaves out the quarter-width fault, which puts ``x`` near 0.06 to 0.09 V, deep in triode, where the drain step is coarse for the curves, so those predictions are rougher. These figures, and those in the tables below for the skewed corners, are from the uncommitted tree over commit f7805f4.
 
 .. list-table::
    :header-rows: 1
@@ -379,7 +383,71 @@ The gm table holds ngspice gate sweeps of each finger size at every process and 
      - 30.3 ohm
      - 31.1 ohm
 
-``python -m eisbufferlib.sizing.ssf`` prints the worst points, and the figures below are those it gives on the uncommitted tree over commit 16228cd. At the worst points the code predicts 77.3 ohm at ff_hot_low (simulated 76.6 ohm) and an input level of 0.163 V at ss_cold (simulated 0.167 V), both with the output 0.7 V below VDD, and a margin of 0.089 V for the sink at ``x`` at ss_cold with the output 0.4 V below VDD. Its margin and bandwidth estimates come from a two-pole loop without Rz. They give 34.7 degrees at worst against the 52.1 degrees simulated, and 30.3 MHz at ff_hot_low_chigh against the 22.65 MHz simulated, so they should be read as trends only.
+At the skewed corners the table below compares the report of ``python -m eisbufferlib.sizing.ssf`` with ``signoff sim signoff/ssf.toml zout ac op --corner fs_hot_1v62_rhigh,sf_cold_1v62_rhigh,fs_cold_1v98_rhigh --schematic --samples 0 -j 2``, which runs every window end and reference level with the corners' own passives. Each point with the output 0.7 V below VDD is listed, together with sf_cold_1v62_rhigh 0.4 V below VDD at 1.2 of the reference, where the output resistance prediction is furthest off. Over all 12 points the gain agrees within 0.0006, the output resistance within 9.4 % and the input level within 4.3 mV, and the code predicts a slightly lower input level than the simulation everywhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, below VDD, reference
+     - predicted gain
+     - simulated gain
+     - predicted rout
+     - simulated rout
+     - predicted vin
+     - simulated vin
+   * - fs_hot_1v62_rhigh, 0.7 V, 0.8
+     - 0.9731
+     - 0.9737
+     - 100.4 ohm
+     - 100.2 ohm
+     - 0.687 V
+     - 0.688 V
+   * - fs_hot_1v62_rhigh, 0.7 V, 1.2
+     - 0.9801
+     - 0.9806
+     - 67.7 ohm
+     - 67.5 ohm
+     - 0.647 V
+     - 0.649 V
+   * - sf_cold_1v62_rhigh, 0.7 V, 0.8
+     - 0.9925
+     - 0.9925
+     - 42.7 ohm
+     - 42.7 ohm
+     - 0.137 V
+     - 0.140 V
+   * - sf_cold_1v62_rhigh, 0.7 V, 1.2
+     - 0.9925
+     - 0.9925
+     - 67.4 ohm
+     - 61.6 ohm
+     - 0.111 V
+     - 0.115 V
+   * - sf_cold_1v62_rhigh, 0.4 V, 1.2
+     - 0.9924
+     - 0.9925
+     - 73.9 ohm
+     - 68.4 ohm
+     - 0.413 V
+     - 0.417 V
+   * - fs_cold_1v98_rhigh, 0.7 V, 0.8
+     - 0.9923
+     - 0.9924
+     - 29.7 ohm
+     - 30.7 ohm
+     - 0.768 V
+     - 0.769 V
+   * - fs_cold_1v98_rhigh, 0.7 V, 1.2
+     - 0.9927
+     - 0.9927
+     - 23.9 ohm
+     - 24.5 ohm
+     - 0.738 V
+     - 0.739 V
+
+At sf_cold_1v62_rhigh with 1.2 of the reference the sink at ``x`` is close to triode (0.059 V of margin with the output 0.4 V below VDD and 0.065 V at 0.7 V below), and the output resistance there rises with the reference current instead of falling. The code follows that trend but overstates the output resistance by 8.1 and 9.4 %. The grid's largest gds error is also for the sink at a low drain voltage, but no run has shown how much of the difference it accounts for.
+
+``python -m eisbufferlib.sizing.ssf`` prints the worst points. With the skewed corners, on the uncommitted tree over commit f7805f4, it predicts 100.4 ohm at fs_hot_1v62_rhigh with the output 0.7 V below VDD and 0.8 of the reference (simulated 100.2 ohm), an input level of 0.111 V at sf_cold_1v62_rhigh with the output 0.7 V below VDD and 1.2 of the reference (simulated 0.115 V), and a margin of 0.059 V for the sink at ``x`` at sf_cold_1v62_rhigh with the output 0.4 V below VDD and 1.2 of the reference. Its margin and bandwidth estimates come from a two-pole loop without Rz. They give 34.7 degrees at worst (at ss_hot_rlow) against the 52.1 degrees simulated at commit 16228cd, and 29.4 MHz at fs_hot_1v62_rhigh against the 22.2 MHz that the ``signoff sim`` run above gives there, so they should be read as trends only.
 
 Size study
 ----------

@@ -173,6 +173,30 @@ def test_corners_include_the_limits_and_the_extra_entries():
     assert corners["ss_cold_high"] == ssf.Corner("ss_cold_high", "ss", 1.98, -40.0, "high", "high")
 
 
+def test_skewed_corners_read_with_their_processes():
+    corners = ssf.load_corners()
+    assert corners["fs_hot_1v62_rhigh"] == ssf.Corner("fs_hot_1v62_rhigh", "fs", 1.62, 125.0, "high", "high")
+    assert corners["sf_cold_1v62_rhigh"] == ssf.Corner("sf_cold_1v62_rhigh", "sf", 1.62, -40.0, "high", "high")
+    assert corners["fs_cold_1v98_rhigh"].process == "fs"
+
+
+def corner_file(tmp_path, process):
+    path = tmp_path / "corners.toml"
+    path.write_text(f'[[corner]]\nname = "odd"\nprocess = "{process}"\nvdd = 1.8\ntemp = 27\n')
+    return path
+
+
+@pytest.mark.parametrize("process", ["tt", "ss", "ff", "sf", "fs"])
+def test_every_kit_process_is_accepted(tmp_path, process):
+    assert ssf.load_corners(corner_file(tmp_path, process))["odd"].process == process
+
+
+@pytest.mark.parametrize("process", ["xx", "SF", ""])
+def test_unknown_process_fails(tmp_path, process):
+    with pytest.raises(SizingError, match=f"corner odd has process '{process}', not one of"):
+        ssf.load_corners(corner_file(tmp_path, process))
+
+
 def test_unknown_corner_fails():
     with pytest.raises(SizingError, match="unknown corner 'ss_warm'"):
         ssf.find_corner(ssf.load_corners(), "ss_warm")
@@ -534,7 +558,15 @@ def test_committed_tables_cover_every_corner():
 
 
 def test_committed_gm_table_stays_small():
-    assert ssf.GM_TABLE_PATH.stat().st_size < 300_000
+    size = ssf.GM_TABLE_PATH.stat().st_size
+    assert size < 300_000, f"{size} bytes"
+
+
+def test_committed_gm_table_holds_every_process_and_temperature_of_the_corners():
+    table = ssf.GmTable.read()
+    pairs = {(process, temp) for (*_, process, temp) in table.curves}
+    assert pairs == {(corner.process, corner.temp) for corner in ssf.load_corners().values()}
+    assert {"sf", "fs"} <= {process for process, _ in pairs}
 
 
 # Pruning of the gate sweeps
@@ -569,6 +601,88 @@ def test_finger_currents_span_the_scales_in_either_order():
         assert bands[("pfet_01v8", 0.75, 0.5)] == bands[("pfet_01v8", 3.0, 0.5)]
         m1 = sizes.x_units * unit / sizes.m1.count
         assert bands[("pfet_01v8_lvt", 5.0, 2.0)] == pytest.approx((0.5 * m1, 2.0 * m1))
+
+
+# Drain voltages kept of each device
+
+def test_drain_bands_put_m2_on_the_window_and_the_rest_under_the_highest_supply():
+    sizes = ssf.load_sizes()
+    low = ssf.Corner("low", "tt", 1.62, 27.0, "typical", "typical")
+    high = ssf.Corner("high", "ff", 1.98, 27.0, "typical", "typical")
+    specification = ssf.Specification(5e-6, (0.4, 0.7), (0.8, 1.2), 2e-12, 0.1, 100.0)
+    for corners, window in (([low, high], (0.4, 0.7)), ([high, low], (0.7, 0.4))):
+        bands = gm_table.drain_bands(sizes, {corner.name: corner for corner in corners},
+                                     replace(specification, window=window))
+        assert bands[("pfet_01v8", 3.0, 0.5)] == pytest.approx((0.4, 0.7))
+        assert bands[("pfet_01v8", 0.75, 0.5)] == pytest.approx((0.4, 0.7))
+        assert bands[("pfet_01v8_lvt", 5.0, 2.0)] == pytest.approx((0.0, 1.58))
+        assert bands[("nfet_01v8", 2.0, 2.0)] == pytest.approx((0.0, 1.58))
+
+
+def test_drain_bands_merge_devices_of_one_size():
+    sizes = ssf.load_sizes()
+    same = replace(sizes, m1=replace(sizes.m2, count=12))
+    corners = {"tt": ssf.Corner("tt", "tt", 1.8, 27.0, "typical", "typical")}
+    bands = gm_table.drain_bands(same, corners, ssf.Specification(5e-6, (0.4, 0.7), (1.0,), 2e-12, 0.1, 100.0))
+    assert bands[("pfet_01v8", 3.0, 0.5)] == pytest.approx((0.0, 1.4))
+
+
+def test_drain_bands_without_corners_fail():
+    with pytest.raises(SizingError, match="no corners"):
+        gm_table.drain_bands(ssf.load_sizes(), {}, ssf.load_specification())
+
+
+@pytest.mark.parametrize("low, high, first, last", [
+    (0.4, 0.7, 0.4, 0.7),
+    (0.401, 0.699, 0.4, 0.7),
+    (0.399, 0.701, 0.35, 0.75),
+    (0.0, 1.58, 0.05, 1.6),
+    (0.0, 1.6, 0.05, 1.6),
+    (0.0, 1.601, 0.05, 1.8),
+    (0.0, 2.5, 0.05, 1.8),
+])
+def test_kept_drains_reach_one_row_past_either_end(low, high, first, last):
+    kept = gm_table.kept_drains(low, high)
+    assert (kept[0], kept[-1]) == (first, last)
+    assert kept == tuple(vds for vds in gm_table.DRAIN_VOLTAGES if first <= vds <= last)
+
+
+def fake_ngspice(deck_path):
+    """Printed output of a deck, currents rising 10 % a gate step from 10 nA, read from the deck's own sweep."""
+    text = deck_path.read_text()
+    if "foreach vds" not in text:
+        return "rz = 1.2e+04\ncc = 5.2e-13\n"
+    drains = [float(word) for word in text.split("foreach vds ")[1].splitlines()[0].split()]
+    sweep = [(index * gm_table.GATE_STEP, 1e-8 * 1.1 ** index) for index in range(gm_table.GATE_POINTS)]
+    return "\n".join(printed_block(vds, sweep) for vds in drains)
+
+
+def test_regeneration_reads_the_given_size_table(monkeypatch, tmp_path):
+    variant = ssf.sizes_text().replace("w = 3.0\nl = 0.5\nfingers = 4", "w = 2.0\nl = 0.5\nfingers = 6")
+    variant = variant.replace("fingers = 12", "fingers = 16")
+    sizes_path = tmp_path / "sizes.toml"
+    sizes_path.write_text(variant)
+    monkeypatch.setattr(gm_table, "run", fake_ngspice)
+    monkeypatch.setattr(gm_table, "model_library", lambda: tmp_path / "kit.lib.spice")
+    monkeypatch.setattr(gm_table.shutil, "which", lambda name: "ngspice")
+    out, passives = tmp_path / "gm_table.csv", tmp_path / "passives.csv"
+    assert gm_table.main(["--sizes", str(sizes_path), "--out", str(out), "--passives", str(passives),
+                          "--work", str(tmp_path / "work")]) == 0
+
+    table = ssf.GmTable.read(out)
+    sizes = {key[:3] for key in table.curves}
+    assert sizes == {("pfet_01v8_lvt", 5.0, 2.0), ("pfet_01v8", 2.0, 0.5), ("pfet_01v8", 0.5, 0.5),
+                     ("nfet_01v8", 2.0, 2.0)}
+    for key, by_vds in table.curves.items():
+        if key[0] == "pfet_01v8":
+            assert list(by_vds) == [0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7]
+        else:
+            assert list(by_vds)[-1] == 1.6
+
+    # M1 at 16 fingers carries 10 uA over 16, 0.5 to 0.75 uA a finger over the reference scales
+    m1 = table.curves[("pfet_01v8_lvt", 5.0, 2.0, "tt", 27.0)][0.4]
+    assert m1[0]["id"] <= 0.5e-6 < m1[1]["id"]
+    assert m1[-2]["id"] < 0.75e-6 <= m1[-1]["id"]
 
 
 # ngspice output parsing of the table generator

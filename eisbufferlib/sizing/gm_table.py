@@ -53,12 +53,41 @@ def finger_currents(sizes, specification):
     return bands
 
 
+def span(values, low, high):
+    """First and last index from the last value at or below low to the first at or above high."""
+    start = max((index for index, value in enumerate(values) if value <= low), default=0)
+    stop = min((index for index, value in enumerate(values) if value >= high), default=len(values) - 1)
+    return start, stop
+
+
 def bracket(rows, low, high):
     """The rows of a gate sweep from the last at or below low to the first at or above high."""
-    currents = [row["id"] for row in rows]
-    start = max((index for index, current in enumerate(currents) if current <= low), default=0)
-    stop = min((index for index, current in enumerate(currents) if current >= high), default=len(rows) - 1)
+    start, stop = span([row["id"] for row in rows], low, high)
     return rows[start:stop + 1]
+
+
+def drain_bands(sizes, corners, specification):
+    """Lowest and highest |Vds| at which the sizing code can read each device, before any operating point is known.
+
+    M2 sits across the output window at either width. M1 and the sinks sit between out and x or ground, and x
+    lies below out, so none has more across it than the highest VDD less the near end of the window."""
+    if not corners:
+        raise SizingError("no corners to tabulate")
+    near, far = min(specification.window), max(specification.window)
+    top = max(corner.vdd for corner in corners.values()) - near
+    quarter = replace(sizes.m2, w=sizes.m2.w / 4)
+    bands = {}
+    for device, low, high in ((sizes.m1, 0.0, top), (sizes.unit, 0.0, top), (sizes.m2, near, far),
+                              (quarter, near, far)):
+        key = (device.kind, device.w, device.l)
+        before = bands.get(key, (low, high))
+        bands[key] = (min(before[0], low), max(before[1], high))
+    return bands
+
+
+def kept_drains(low, high, drains=DRAIN_VOLTAGES):
+    start, stop = span(drains, low, high)
+    return drains[start:stop + 1]
 
 
 def process_temps(corners):
@@ -215,14 +244,17 @@ def build(work, out, passives_out, sizes_path=SIZES_PATH, config_path=SIGNOFF_PA
 
 def transistor_table(work, library, sizes, corners, specification):
     lines = [f"# Written by `{COMMAND}` from ngspice runs of the sky130A models, magnitudes in SI units",
-             "# Each gate sweep keeps only the points around the currents the sizing code asks of its device",
+             "# Each device keeps only the drain voltages, and each gate sweep only the currents, "
+             "that the sizing code can ask of it",
              ",".join(GM_COLUMNS)]
+    drains = drain_bands(sizes, corners, specification)
     for (device, w, l), (low, high) in finger_currents(sizes, specification).items():
+        kept_vds = kept_drains(*drains[(device, w, l)])
         for process, temp in process_temps(corners):
             name = f"{device}_{w:g}_{l:g}_{process}_{temp:g}".replace(".", "p").replace("-", "m")
             deck = work / f"{name}.sp"
-            deck.write_text(fet_deck(library, device, w, l, process, temp))
-            sweeps = parse_sweeps(run(deck), deck)
+            deck.write_text(fet_deck(library, device, w, l, process, temp, kept_vds))
+            sweeps = parse_sweeps(run(deck), deck, kept_vds)
             kept = 0
             for vds, rows in sweeps.items():
                 for row in bracket(rows, low, high):
@@ -262,8 +294,8 @@ def drain_ranges(points, sizes):
     return ranges
 
 
-def grid_error(work, table_path=GM_TABLE_PATH, sizes_path=SIZES_PATH, config_path=SIGNOFF_PATH,
-               reference_path=REFERENCE_PATH):
+def grid_error(work, table_path=GM_TABLE_PATH, passives_path=PASSIVES_PATH, sizes_path=SIZES_PATH,
+               config_path=SIGNOFF_PATH, reference_path=REFERENCE_PATH):
     """Worst difference between the table's interpolation and ngspice half way between its rows, over the currents
     and drain voltages that the sizing code reads at every corner, window end and reference scale."""
     if shutil.which("ngspice") is None:
@@ -273,7 +305,7 @@ def grid_error(work, table_path=GM_TABLE_PATH, sizes_path=SIZES_PATH, config_pat
     corners = load_corners(config_path)
     specification = load_specification(config_path, reference_path)
     table = GmTable.read(table_path)
-    passives = Passives.read()
+    passives = Passives.read(passives_path)
     points = [operating_point(table, passives, sizes, specification, corner, below, scale)
               for corner in corners.values() for below in specification.window for scale in specification.scales]
     ranges = drain_ranges(points, sizes)
@@ -316,17 +348,20 @@ def grid_error(work, table_path=GM_TABLE_PATH, sizes_path=SIZES_PATH, config_pat
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Tabulate kit device operating points with ngspice.")
-    parser.add_argument("--out", type=Path, default=GM_TABLE_PATH, help="transistor table to write")
-    parser.add_argument("--passives", type=Path, default=PASSIVES_PATH, help="Cc and Rz table to write")
+    parser.add_argument("--out", type=Path, default=GM_TABLE_PATH, help="transistor table to write, or to compare")
+    parser.add_argument("--passives", type=Path, default=PASSIVES_PATH, help="Cc and Rz table to write, or to read")
     parser.add_argument("--work", type=Path, default=Path("build/gm_table"), help="folder for decks and logs")
+    parser.add_argument("--sizes", type=Path, default=SIZES_PATH, help="size table whose devices are tabulated")
+    parser.add_argument("--config", type=Path, default=SIGNOFF_PATH,
+                        help="sign-off configuration with the corners and the limits file")
     parser.add_argument("--grid-error", action="store_true",
                         help="compare the committed table with ngspice half way between its rows, and write nothing")
     args = parser.parse_args(argv)
     try:
         if args.grid_error:
-            grid_error(args.work / "grid_error")
+            grid_error(args.work / "grid_error", args.out, args.passives, args.sizes, args.config)
             return 0
-        build(args.work, args.out, args.passives)
+        build(args.work, args.out, args.passives, args.sizes, args.config)
     except SizingError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -33,7 +33,9 @@ GM_COLUMNS = ("device", "w", "l", "process", "temp", "vds", "id", "vgs", "gm", "
 PASSIVE_COLUMNS = ("device", "w", "l", "corner", "temp", "value")
 TEXT_COLUMNS = {"device", "process", "corner"}
 PASSIVE_CORNERS = ("low", "typical", "high")
-PROCESSES = ("tt", "ss", "ff")
+# Each kit section sets both device types, so a section name is all a table row needs. In sky130
+# sf is the fast NMOS with the slow PMOS, and fs the other way round.
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 CAPACITOR = "cap_mim_m3_1"
 RESISTOR = "res_xhigh_po_0p35"
