@@ -22,7 +22,7 @@ def test_subckt_matches_hand_written_case():
     assert text == (CASES / "eis_m2_feedback.spice").read_text()
 
 
-@pytest.mark.parametrize("name, total_w, fingers", [("eis_m1_follower", 60, 12), ("eis_m2_feedback", 12, 4)])
+@pytest.mark.parametrize("name, total_w, fingers", [("eis_m1_follower", 140, 20), ("eis_m2_feedback", 12, 4)])
 def test_feedback_and_follower_sizes(name, total_w, fingers):
     plan = cells.plan(name)
     active = [gate for gate in plan.row.gates if gate is not None]

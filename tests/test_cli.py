@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -44,19 +45,20 @@ def one_error_line(result):
     return error_lines(result)[0]
 
 
-def table_with(tmp_path, old, new):
-    text = TABLE.read_text()
-    assert old in text
+def table_with(tmp_path, section, key, value):
+    """The committed size table with one entry changed."""
+    text, count = re.subn(rf"(\[{section}\][^\[]*?^{key} = )[^\n]*", rf"\g<1>{value}", TABLE.read_text(), flags=re.M)
+    assert count == 1
     path = tmp_path / "tables" / "sizes.toml"
     path.parent.mkdir(exist_ok=True)
-    path.write_text(text.replace(old, new))
+    path.write_text(text)
     return path
 
 
 # Errors on one line
 
 def test_bad_size_table_stops_only_the_cells_that_read_it(tmp_path):
-    table = table_with(tmp_path, "fingers = 12", "fingers = 2.5")
+    table = table_with(tmp_path, "m1", "fingers", "2.5")
     result = run(*outputs(tmp_path), "--sizes", table, "eis_nfet_min", "eis_m1_follower")
     assert result.returncode != 0
     line = one_error_line(result)
@@ -65,7 +67,7 @@ def test_bad_size_table_stops_only_the_cells_that_read_it(tmp_path):
 
 
 def test_size_below_the_kit_minimum_names_the_limit(tmp_path):
-    table = table_with(tmp_path, "l = 1.5", "l = 0.5")
+    table = table_with(tmp_path, "rz", "l", "0.5")
     result = run(*outputs(tmp_path), "--sizes", table, "eis_ssf_rz")
     assert result.returncode != 0
     assert "[rz] l = 0.5 um is below the minimum of 0.51 um" in one_error_line(result)
@@ -138,7 +140,7 @@ def test_unknown_kit(tmp_path):
 def test_failure_after_the_first_cell_leaves_no_view_of_the_failed_cell(tmp_path):
     first = run(*outputs(tmp_path), "eis_nfet_min", "eis_m2_feedback", "eis_ssf")
     assert first.returncode == 0, first.stderr
-    table = table_with(tmp_path, 'kind = "res_xhigh_po_0p35"\nl = 1.5', 'kind = "res_xhigh_po_0p35"\nl = 0.5')
+    table = table_with(tmp_path, "rz", "l", "0.5")
     second = run(*outputs(tmp_path), "--sizes", table, "eis_nfet_min", "eis_m2_feedback", "eis_ssf")
     assert second.returncode != 0
     failed = error_lines(second, 2)

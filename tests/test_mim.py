@@ -14,6 +14,7 @@ from eisbufferlib.devices import mim
 from eisbufferlib.layout import new_layout
 from eisbufferlib.primitives import mim_array
 from eisbufferlib.primitives.mim_array import KitValueError
+from eisbufferlib.sizing.ssf import load_sizes
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parents[1]
@@ -122,7 +123,8 @@ def test_kit_without_the_parameter_file_writes_nothing(tmp_path, monkeypatch):
 
 def bench(tmp_path, array_factor, cc_factor, with_design=True):
     array = mim_array.plan_mim_array("eis_mim_2x2", 10, 10, rows=2, columns=2)
-    cc = mim_array.plan_mim_array("eis_ssf_cc", 16, 16)
+    sizes = load_sizes()
+    cc = mim_array.plan_mim_array("eis_ssf_cc", sizes.cc_w, sizes.cc_l)
     lines = []
     for plan, factor in ((array, array_factor), (cc, cc_factor)):
         value = factor * mim_array.design_capacitance(plan)
@@ -289,8 +291,8 @@ def test_follower_cc_from_the_size_table():
     with open(ROOT / "eisbufferlib" / "sizing" / "ssf_sizes.toml", "rb") as handle:
         cc = tomllib.load(handle)["cc"]
     plan = mim_array.plan_mim_array("eis_ssf_cc", cc["w"], cc["l"])
-    assert (plan.w, plan.l, plan.units) == (16.0, 16.0, 1)
-    assert mim_array.design_capacitance(plan) == pytest.approx(2e-15 * 16.15 * 16.15, rel=1e-9)
+    assert (plan.w, plan.l, plan.units) == (17.0, 17.0, 1)
+    assert mim_array.design_capacitance(plan) == pytest.approx(2e-15 * 17.15 * 17.15, rel=1e-9)
 
 
 # Same parameters, same bytes

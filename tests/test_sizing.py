@@ -139,7 +139,7 @@ def test_write_equals_the_committed_size_table(tmp_path):
 
 def test_size_table_reads():
     sizes = ssf.load_sizes()
-    assert sizes.m1 == ssf.Device("pfet_01v8_lvt", 5.0, 2.0, 12)
+    assert sizes.m1 == ssf.Device("pfet_01v8_lvt", 7.0, 1.5, 20)
     assert sizes.m2 == ssf.Device("pfet_01v8", 3.0, 0.5, 4)
     assert (sizes.reference_units, sizes.x_units, sizes.out_units) == (1, 2, 10)
 
@@ -494,10 +494,10 @@ def line_rows(device, w, l, vgs_at_1u, vdsat=0.1):
 
 @pytest.fixture
 def line_inputs(tmp_path):
-    rows = (line_rows("pfet_01v8_lvt", 5, 2, 0.4) + line_rows("pfet_01v8", 3, 0.5, 1.0)
-            + line_rows("pfet_01v8", 0.75, 0.5, 1.7) + line_rows("nfet_01v8", 2, 2, 0.6))
-    table = ssf.GmTable.read(write_table(tmp_path / "gm_table.csv", rows))
     sizes = ssf.load_sizes()
+    rows = (line_rows("pfet_01v8_lvt", sizes.m1.w, sizes.m1.l, 0.4) + line_rows("pfet_01v8", 3, 0.5, 1.0)
+            + line_rows("pfet_01v8", 0.75, 0.5, 1.7) + line_rows("nfet_01v8", sizes.unit.w, sizes.unit.l, 0.6))
+    table = ssf.GmTable.read(write_table(tmp_path / "gm_table.csv", rows))
     path = tmp_path / "passives.csv"
     path.write_text("# test\n" + ",".join(ssf.PASSIVE_COLUMNS)
                     + f"\ncap_mim_m3_1,{sizes.cc_w:g},{sizes.cc_l:g},typical,27,5e-13"
@@ -519,9 +519,9 @@ def test_operating_point_from_the_table(line_inputs):
     assert point.vsg2 == pytest.approx(1.0 + 0.1 * math.log10(12))
     assert point.x == pytest.approx(1.8 - point.vsg2)
     assert point.gm2 == pytest.approx(4 * 12e-6 * 20)
-    # M1 carries 8 uA over twelve fingers
-    assert sizes.m1.count == 12
-    assert point.input_level == pytest.approx(1.8 - 0.7 - (0.4 + 0.1 * math.log10(8 / 12)))
+    # M1 carries 8 uA over twenty fingers
+    assert sizes.m1.count == 20
+    assert point.input_level == pytest.approx(1.8 - 0.7 - (0.4 + 0.1 * math.log10(8 / 20)))
     assert point.gds1 == pytest.approx(8e-6 * 0.01)
     assert point.gds3 == pytest.approx(2 * 4e-6 * 0.01)
     assert point.gds4 == pytest.approx(10 * 4e-6 * 0.01)
@@ -595,12 +595,12 @@ def test_finger_currents_span_the_scales_in_either_order():
     for specification in (low_first, high_first):
         bands = gm_table.finger_currents(sizes, specification)
         unit = 4e-6 / sizes.reference_units
-        assert bands[("nfet_01v8", 2.0, 2.0)] == pytest.approx((0.5 * unit, 2.0 * unit))
+        assert bands[("nfet_01v8", sizes.unit.w, sizes.unit.l)] == pytest.approx((0.5 * unit, 2.0 * unit))
         m2 = (sizes.x_units + sizes.out_units) * unit / sizes.m2.count
         assert bands[("pfet_01v8", 3.0, 0.5)] == pytest.approx((0.5 * m2, 2.0 * m2))
         assert bands[("pfet_01v8", 0.75, 0.5)] == bands[("pfet_01v8", 3.0, 0.5)]
         m1 = sizes.x_units * unit / sizes.m1.count
-        assert bands[("pfet_01v8_lvt", 5.0, 2.0)] == pytest.approx((0.5 * m1, 2.0 * m1))
+        assert bands[("pfet_01v8_lvt", sizes.m1.w, sizes.m1.l)] == pytest.approx((0.5 * m1, 2.0 * m1))
 
 
 # Drain voltages kept of each device
@@ -615,8 +615,8 @@ def test_drain_bands_put_m2_on_the_window_and_the_rest_under_the_highest_supply(
                                      replace(specification, window=window))
         assert bands[("pfet_01v8", 3.0, 0.5)] == pytest.approx((0.4, 0.7))
         assert bands[("pfet_01v8", 0.75, 0.5)] == pytest.approx((0.4, 0.7))
-        assert bands[("pfet_01v8_lvt", 5.0, 2.0)] == pytest.approx((0.0, 1.58))
-        assert bands[("nfet_01v8", 2.0, 2.0)] == pytest.approx((0.0, 1.58))
+        assert bands[("pfet_01v8_lvt", sizes.m1.w, sizes.m1.l)] == pytest.approx((0.0, 1.58))
+        assert bands[("nfet_01v8", sizes.unit.w, sizes.unit.l)] == pytest.approx((0.0, 1.58))
 
 
 def test_drain_bands_merge_devices_of_one_size():
@@ -659,7 +659,10 @@ def fake_ngspice(deck_path):
 
 def test_regeneration_reads_the_given_size_table(monkeypatch, tmp_path):
     variant = ssf.sizes_text().replace("w = 3.0\nl = 0.5\nfingers = 4", "w = 2.0\nl = 0.5\nfingers = 6")
-    variant = variant.replace("fingers = 12", "fingers = 16")
+    variant = variant.replace("[m1]\nkind = \"pfet_01v8_lvt\"\nw = 7.0\nl = 1.5\nfingers = 20",
+                              "[m1]\nkind = \"pfet_01v8_lvt\"\nw = 5.0\nl = 2.0\nfingers = 16")
+    variant = variant.replace("[mirror]\nkind = \"nfet_01v8\"\nw = 3.0", "[mirror]\nkind = \"nfet_01v8\"\nw = 2.0")
+    assert "fingers = 16" in variant and "fingers = 6" in variant and "w = 2.0\nl = 2.0" in variant
     sizes_path = tmp_path / "sizes.toml"
     sizes_path.write_text(variant)
     monkeypatch.setattr(gm_table, "run", fake_ngspice)
@@ -784,5 +787,5 @@ def test_drain_ranges_take_the_extremes_in_either_order():
     for points in ([low, high], [high, low]):
         ranges = gm_table.drain_ranges(points, sizes)
         assert ranges[("pfet_01v8", 3.0, 0.5)] == pytest.approx((0.4, 0.7))
-        assert ranges[("pfet_01v8_lvt", 5.0, 2.0)] == pytest.approx((0.5, 0.6))
-        assert ranges[("nfet_01v8", 2.0, 2.0)] == pytest.approx((0.3, 1.28))
+        assert ranges[("pfet_01v8_lvt", sizes.m1.w, sizes.m1.l)] == pytest.approx((0.5, 0.6))
+        assert ranges[("nfet_01v8", sizes.unit.w, sizes.unit.l)] == pytest.approx((0.3, 1.28))

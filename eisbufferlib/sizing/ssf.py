@@ -69,10 +69,10 @@ SIZES_HEADER = (
 )
 
 DESIGN = {
-    "m1": {"kind": "pfet_01v8_lvt", "w": 5.0, "l": 2.0, "fingers": 12},
+    "m1": {"kind": "pfet_01v8_lvt", "w": 7.0, "l": 1.5, "fingers": 20},
     "m2": {"kind": "pfet_01v8", "w": 3.0, "l": 0.5, "fingers": 4},
-    "mirror": {"kind": "nfet_01v8", "w": 2.0, "l": 2.0, "reference": 1, "x": 2, "out": 10},
-    "cc": {"kind": CAPACITOR, "w": 16.0, "l": 16.0},
+    "mirror": {"kind": "nfet_01v8", "w": 3.0, "l": 2.0, "reference": 1, "x": 2, "out": 10},
+    "cc": {"kind": CAPACITOR, "w": 17.0, "l": 17.0},
     "rz": {"kind": RESISTOR, "l": 1.5},
 }
 

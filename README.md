@@ -54,7 +54,7 @@ The sub-commands are `array`, `mirror`, `diffpair`, `matched-pair`, `rings`, `mi
 
 | cell | contents | ports |
 |---|---|---|
-| `eis_m1_follower` | follower M1, pfet_01v8_lvt 12 x 5/2 um with a dummy at each end, n-well and n-tap ring on its source, p-tap ring outside | d g s vss |
+| `eis_m1_follower` | follower M1, pfet_01v8_lvt 24 x 5/1.5 um with a dummy at each end, n-well and n-tap ring on its source, p-tap ring outside | d g s vss |
 | `eis_m2_feedback` | feedback M2, pfet_01v8 4 x 3/0.5 um, built the same way | d g s vss |
 | `eis_nfet_array_1x4` | four nfet_01v8 units of 2 x 2/1 um on a common source, a dummy at each end, p-tap ring | d1..d4 g1..g4 s vss |
 | `eis_nmirror_1_2_10` | NMOS mirror 1:2:10, 13 units of two nfet_01v8 fingers of 2/6 um, interdigitated B B A B B B R B B B A B B, dummies, p-tap ring | ref out1 out2 s vss |
@@ -65,7 +65,7 @@ The sub-commands are `array`, `mirror`, `diffpair`, `matched-pair`, `rings`, `mi
 | `eis_guard_rings` | an n-tap ring in its n-well inside a p-tap ring | vdd vss |
 | `eis_pnp` | vertical pnp_05v5 drawn from layers, emitter 0.68 x 0.68 um, base n-well with its n-tap ring, collector p-tap ring | c b e |
 | `eis_mim_2x2` | 2 x 2 cap_mim_m3_1 units of 10 x 10 um, bottom plates joined on met3, top plates on met4 | top bottom |
-| `eis_ssf_cc` | the follower's Cc, one cap_mim_m3_1 unit at the size table's 16 x 16 um | top bottom |
+| `eis_ssf_cc` | the follower's Cc, one cap_mim_m3_1 unit at the size table's 17 x 17 um | top bottom |
 | `eis_res_string_4` | four res_xhigh_po segments of 0.35 x 5 um joined end to end on met1, p-tap ring | a b t1 t2 t3 vss |
 | `eis_ssf_rz` | the follower's Rz, one res_xhigh_po segment of 0.35 um at the size table's length, p-tap ring | a b vss |
 
