@@ -19,12 +19,12 @@ First review
      - high
      - A pfet_01v8 follower needs about 1.07 V of Vsg at tt and 1.22 V at ss_cold, so with the output 0.7 V below VDD the input would have to sit at 0.03 V and -0.30 V. The input level row fails at six of the seven corners.
      - M1 is a pfet_01v8_lvt of 2 um length. The sizing code checks the input level at every corner and both ends of the window.
-     - ``eis_m1_follower`` is drawn from the size table as pfet_01v8_lvt 60/2 (12 fingers of 5/2 um) and passes drc and lvs in the run of the primitives configuration at commit 867710f. In the run of record of the follower at the same commit, ``spec:input_level`` on the schematic is 0.167 V at worst, at ss_cold, 0.7 V below VDD, 1.2 of the reference (Super source follower, schematic level, section Results). The sizing code predicts 0.163 V there, and ``tests/test_sizing.py`` probes its input-margin function on both sides of 0.1 V.
+     - ``eis_m1_follower`` is drawn from the size table as pfet_01v8_lvt 60/2 (12 fingers of 5/2 um) and passes drc and lvs in the run of the primitives configuration at commit 867710f. In the run of record of the follower at the same commit, ``spec:input_level`` on the schematic is 0.167 V at worst, at ss_cold, 0.7 V below VDD, 1.2 of the reference (Super source follower, schematic level, section Results). The sizing code predicts 0.163 V there, and ``tests/test_sizing.py`` probes its input-margin function on both sides of 0.1 V. Since the crossings M1 is 140/1.5 (20 fingers of 7/1.5 um), which passes drc and lvs in ``signoff run -j 2 signoff/primitives.toml`` on the tree of commit 7d8a469, and the input level is 0.165 V at worst, at sf_cold_1v62_rhigh (C2 below).
    * - F2
      - high
      - With M2 at 40/0.5, ``x`` rises to 0.68 to 0.71 V at ff_hot_low and ss_hot, leaving M1 0.21 to 0.24 V of drain room. The output resistance reached 120 to 212 ohm and the gain 0.89.
      - M2 is 12/0.5 (4 fingers of 3/0.5 um), and the sizing code checks Vsg2 against 0.7 V plus Vdsat1 and against VDD minus Vdsat3 at every corner. The fix also meant M2 to sit near its zero-temperature-coefficient point, which it does not. In the report of the sizing code Vsg2 falls by about 1.4 mV/K from ss_cold to ss_hot.
-     - ``eis_m2_feedback`` is drawn at 12/0.5 and signed off. In the run of record at commit 867710f, ``spec:rout_corners`` on the schematic gives 76.6 ohm at ff_hot_low and 63.1 ohm at ss_hot, and ``spec:gain`` 0.981 and 0.987, all at 0.7 V below VDD (Super source follower, schematic level, section Results). The worst output resistance, 77.2 ohm at ff_hot_low_chigh, is within the 80 ohm budget since M1 was widened to 12 fingers. The sizing code checks both inequalities at every point, and ``tests/test_sizing.py`` probes each on both sides of its limit. On the uncommitted tree over commit 16228cd, ``python -m eisbufferlib.sizing.ssf`` leaves M1 0.18 V of saturation margin at worst (ff_hot_low, 0.7 V below VDD, 0.8 of the reference) and the sink at ``x`` 0.089 V (ss_cold, 0.4 V below VDD, 1.2 of the reference), after the temperature coefficient of Vsg2 (Super source follower, schematic level, section Budgets).
+     - ``eis_m2_feedback`` is drawn at 12/0.5 and signed off. In the run of record at commit 867710f, ``spec:rout_corners`` on the schematic gives 76.6 ohm at ff_hot_low and 63.1 ohm at ss_hot, and ``spec:gain`` 0.981 and 0.987, all at 0.7 V below VDD (Super source follower, schematic level, section Results). The worst output resistance, 77.2 ohm at ff_hot_low_chigh, is within the 80 ohm budget since M1 was widened to 12 fingers. After the crossings and the resize it is 71.5 ohm on the extracted block, at fs_hot_1v62_rhigh (C1 below). The sizing code checks both inequalities at every point, and ``tests/test_sizing.py`` probes each on both sides of its limit. On the uncommitted tree over commit 16228cd, ``python -m eisbufferlib.sizing.ssf`` leaves M1 0.18 V of saturation margin at worst (ff_hot_low, 0.7 V below VDD, 0.8 of the reference) and the sink at ``x`` 0.089 V (ss_cold, 0.4 V below VDD, 1.2 of the reference), after the temperature coefficient of Vsg2 (Super source follower, schematic level, section Budgets).
    * - F3
      - high
      - Mirror units of 2/1 at 5 uA spread the ratio by 3 to 4 % over 30 samples, against 1 % for ``mirror_match``.
@@ -44,12 +44,12 @@ First review
      - medium
      - With gm1 near 0.12 mS, gm2 near 0.62 mS, 0.5 pF and 2 pF, the two-pole loop gives 50 to 52 degrees, not 60. Past r of about 2.4 the bandwidth at ss_hot with 0.8 of the reference drops under 20 MHz.
      - Cc keeps r between 1.5 and 2.2 at the worst corners, and the sizing code prints its predicted margin and bandwidth. The budget is 50 degrees.
-     - The sizing code prints r, the predicted margin and bandwidth, and the Cc range. With M1 at 12 fingers it finds r of 0.69 to 1.11 and no Cc that keeps r within 1.5 to 2.2 at every point, so the rule of the fix does not hold (Super source follower, schematic level, section Findings). The margin is set with Rz instead, 1.5 um long after the size study (Super source follower, schematic level, section Size study). In the run of record at commit 867710f on the schematic, ``spec:pm`` is 52.1 degrees at worst, at ff_cold_rhigh, which meets the 50 degree budget, and ``spec:bw`` is 22.65 MHz at ff_hot_low_chigh. ``tests/test_ssf_prediction.py`` holds the predicted gain and output resistance to the simulation at tt.
+     - The sizing code prints r, the predicted margin and bandwidth, and the Cc range. With M1 at 12 fingers it finds r of 0.69 to 1.11 and no Cc that keeps r within 1.5 to 2.2 at every point, so the rule of the fix does not hold (Super source follower, schematic level, section Findings). The margin is set with Rz instead, 1.5 um long after the size study (Super source follower, schematic level, section Size study). In the run of record at commit 867710f on the schematic, ``spec:pm`` is 52.1 degrees at worst, at ff_cold_rhigh, which meets the 50 degree budget, and ``spec:bw`` is 22.65 MHz at ff_hot_low_chigh. ``tests/test_ssf_prediction.py`` holds the predicted gain and output resistance to the simulation at tt. With M1 at 20 fingers of 7/1.5 um the sizing code at commit 7d8a469 finds r of 0.58 to 0.94, and the margin after extraction is 51.7 degrees at worst, at fs_cold_1v98_rhigh (C5 below).
    * - F7
      - medium
      - With the first sizes, a quarter-width M2 only halves gm2 and the output resistance stays at 25 to 80 ohm, so the fault is missed.
      - The sizing code predicts the faulty output resistance everywhere and the fault runs at schematic level as soon as the benches exist. A miss is listed with its numbers, never fixed by weakening the design.
-     - ``[[fault]]`` quarter_feedback (``spec:rout``, caught at tt with 1.32 kohm) and quarter_feedback_corners (``spec:rout_corners``, over 100 ohm at 21 of 36 points on the schematic and no figure at one), both in the run of record at commit 867710f (Super source follower, schematic level, section Quarter-width feedback device). The sizing code predicts 19 of 36 and 3 points with no operating point. On the extracted block at commit 2c10903 both entries are caught again, ``spec:rout`` with 1551.5 ohm (Super source follower, layout, section Rings and faults).
+     - ``[[fault]]`` quarter_feedback (``spec:rout``, caught at tt with 1.32 kohm) and quarter_feedback_corners (``spec:rout_corners``, over 100 ohm at 21 of 36 points on the schematic and no figure at one), both in the run of record at commit 867710f. The sizing code then predicted 19 of 36 and 3 points with no operating point. On the extracted block at commit 2c10903 both entries were caught again, ``spec:rout`` with 1551.5 ohm. After the resize the run of record catches them with 1161 ohm and at 35 of 48 points, with no figure at 2 more, where the sizing code predicts 28 of 48 and 5 (Super source follower, schematic level, section Quarter-width feedback device, and Super source follower, layout, section Rings and faults).
    * - F8
      - medium
      - Because the window follows VDD, the slowest fast-end delay over the fastest slow-end delay is 0.86 to 0.92, so both reach rows cannot hold at every corner. The tuning ceiling at ss_hot_rlow is near 1.72.
@@ -59,7 +59,7 @@ First review
      - medium
      - A falling input step of more than about 70 mV cuts M2 off, so the overshoot shows slewing, not phase margin.
      - The overshoot cross-check of the probe steps the input by 10 mV or less.
-     - ``benches/ssf/step.sp`` steps the input down by 10 mV. Since the resize of the follower the overshoot check of ``tests/test_probe.py`` fails and is kept as a listed miss, marked xfail (Listed misses, section "The probe's margin against the step overshoot at tt"). On the netlist of the run of record at tt, 0.55 V below VDD, the probe gives 56.7 degrees and the step overshoots by 0.22 %, which a two-pole loop would show at 73.2 degrees. The probe is held instead against an LC break of the same loop at M2's gates and against the loop gain read from the output impedance (R4 below, and Super source follower, schematic level, section Phase margin).
+     - ``benches/ssf/step.sp`` steps the input down by 10 mV. Since the resize of the follower the overshoot check of ``tests/test_probe.py`` fails and is kept as a listed miss, marked xfail (Listed misses, section "The probe's margin against the step overshoot at tt"). On the netlist of the run of record at commit 867710f, at tt, 0.55 V below VDD, the probe gives 56.7 degrees and the step overshoots by 0.22 %, which a two-pole loop would show at 73.2 degrees. The probe is held instead against an LC break of the same loop at M2's gates and against the loop gain read from the output impedance (R4 below, and Super source follower, schematic level, section Phase margin).
 
 Second review
 -------------
@@ -84,7 +84,7 @@ Each case was reasoned from the architecture and the specification. Neither bloc
      - high
      - Bandwidth is worst with fast, hot transistors at 1.62 V, but that corner only runs with low passives. High capacitance raises Cc by about 22 % and cuts the bandwidth by about 15 %, so 22 MHz at ff_hot_low becomes about 18.5 MHz.
      - Corner ``ff_hot_low_chigh`` (ff, 1.62 V, 125 C, high passives) is added to ``signoff/ssf.toml``, and the 22 MHz budget is to be held there.
-     - ``spec:bw`` at ff_hot_low_chigh: 22.2 MHz on the extracted block in ``signoff run signoff/ssf.toml`` at commit 2c10903, which holds the 22 MHz budget (Super source follower, layout, section Results).
+     - ``spec:bw`` at ff_hot_low_chigh: 22.2 MHz on the extracted block in ``signoff run signoff/ssf.toml`` at commit 2c10903, which holds the 22 MHz budget. In the run of record after the resize it is 24.0 MHz there, and the goal on ``spec.bw`` holds 22 MHz at every corner (Super source follower, layout, section Results).
    * - R3
      - high
      - The supply current is only run slow and cold at 1.62 V. At 1.98 V both mirror drains rise by 0.36 V, and an extra 7 % in M4 adds about 5 uA to the study's 89 uA, which leaves the 90 uA budget with mismatch still to come.
@@ -93,8 +93,8 @@ Each case was reasoned from the architecture and the specification. Neither bloc
    * - R4
      - medium
      - The probe and the LC break of its test agreed only within 6 degrees, while the lowest margin is 6.7 degrees above the 45 degree row. The LC break left the load of M2's gates off ``x``, and no view from the output stood behind either.
-     - The LC break puts a replica of M2's fingers on ``x``, with its drain on a copy of ``out``, and is held to the probe within 2 degrees and 5 % of the crossing. ``benches/ssf/zpeak.sp`` reads the loop gain from the output impedance, held within 2 degrees and 15 %. Both are held at tt, 0.55 V below VDD, and at ff_cold_rhigh, 0.7 V below VDD and 1.2 of the reference, where the margin is lowest after extraction.
-     - ``tests/test_probe.py`` on the schematic, from ``.venv/bin/python -m pytest -q -rA tests/test_probe.py`` in the uncommitted tree over commit 16228cd: probe, LC break and output view give 56.70, 56.68 and 57.46 degrees at tt and 52.07, 52.03 and 52.23 degrees at ff_cold_rhigh. On the extracted block of ``signoff run signoff/ssf.toml`` in the same tree, the same test with ``SSF_NETLIST`` on its netlist gives 56.14, 56.04 and 57.77 degrees and 51.72, 51.55 and 52.67 degrees (Super source follower, layout, section Results). The two-pole reading of the closed-loop peaking, 47.8 degrees at tt, is a listed miss (Listed misses, section "The probe's margin against the closed-loop peaking at tt").
+     - The LC break puts a replica of M2's fingers on ``x``, with its drain on a copy of ``out``, and is held to the probe within 2 degrees and 5 % of the crossing. ``benches/ssf/zpeak.sp`` reads the loop gain from the output impedance, held within 2 degrees and 15 %. Both are held at tt, 0.55 V below VDD, and at the point of the lowest margin after extraction, 0.7 V below VDD and 1.2 of the reference: ff_cold_rhigh until the resize for the crossings, fs_cold_1v98_rhigh since.
+     - ``tests/test_probe.py`` on the schematic, from ``.venv/bin/python -m pytest -q -rA tests/test_probe.py`` in the uncommitted tree over commit 16228cd: probe, LC break and output view give 56.70, 56.68 and 57.46 degrees at tt and 52.07, 52.03 and 52.23 degrees at ff_cold_rhigh. On the extracted block of ``signoff run signoff/ssf.toml`` in the same tree, the same test with ``SSF_NETLIST`` on its netlist gives 56.14, 56.04 and 57.77 degrees and 51.72, 51.55 and 52.67 degrees. After the resize, in the uncommitted tree over commit 7d8a469, the schematic gives 57.14, 57.12 and 57.32 degrees at tt and 51.99, 51.95 and 51.73 degrees at ff_cold_rhigh, and the extracted block of the run of record gives 56.91, 56.82 and 58.57 degrees and 52.02, 51.87 and 53.16 degrees. With the test's worst point moved to fs_cold_1v98_rhigh in the same tree, the schematic gives 51.63, 51.59 and 51.40 degrees there, and the extracted block 51.66, 51.52 and 52.84 degrees (Super source follower, schematic level, section Phase margin, and Super source follower, layout, section Results). The two-pole reading of the closed-loop peaking, 47.8 degrees at tt before the resize and 48.6 degrees after, is a listed miss (Listed misses, section "The probe's margin against the closed-loop peaking at tt").
    * - R5
      - medium
      - ``idd_ss_cold_high`` holds the supply current with mismatch at ss_cold_high, on the premise of R3 that the mirror outputs carry the most current there. The corner table of the run at commit 2c10903 puts ff_cold and ff_cold_rhigh higher (80.7 against 80.4 uA at 0.4 V below VDD and 1.2 of the reference). The supply sets the peak, and the passives do not move the DC figures.
@@ -127,6 +127,56 @@ Device-level runs
      - the sinks and the reference draw 78.6 uA at 1.62 V and 80.3 uA at 1.98 V
      - the current does rise with the supply, by about 2 % rather than 7 %, and these devices do not reach the 89 uA of the study
 
+Crossings
+---------
+
+The third reading ran the follower at every crossing of its specification's ranges (Super source follower, layout, section Crossings). Each case below comes from a run, and its figures are the run's own. The run of record is ``signoff run -j 5 signoff/ssf.toml`` on the tree of commit 7d8a469, made just before the commit with the same design files, and the crossings run after the resize is ``signoff run -j 4 signoff/ssf_crossings.toml`` on the same tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - C1
+     - high
+     - ``rout_corners`` reached 100.5 ohm after extraction at fs_hot_1v62_rhigh (fast PMOS, slow NMOS, 125 C, 1.62 V, high passives), with the output 0.7 V below VDD and 0.8 of the reference, and 100.02 ohm with low passives. The nine corners of the time had given 78.0 ohm at worst. M2's Vsg is lowest there, which leaves M1 the least drain room.
+     - The resize of C5, and fs_hot_1v62_rhigh a corner of ``signoff/ssf.toml``.
+     - ``signoff run -j 4 signoff/ssf_crossings.toml`` on the tree of commit f7805f4 ended ``SIGNOFF FAIL`` on this row, and ``quarter_feedback_corners`` could not be judged. After the resize, ``rout_corners`` is 71.5 ohm at the same point in the run of record, and that is the worst over all 43 corners of the crossings run, which ended ``SIGNOFF PASS`` with its faults. The goal on ``spec.rout_corners`` holds 80 ohm.
+   * - C2
+     - high
+     - The input level reached 0.115 V at sf_cold_1v62 (slow PMOS, -40 C, 1.62 V), with the output 0.7 V below VDD and 1.2 of the reference. That is 15 mV over the 0.1 V row, against the 50 mV that the project asks. The kit's sf section has the slowest PMOS, so M1 needs the most Vsg there.
+     - The resize of C5, a goal of 0.15 V on ``spec.input_level``, and sf_cold_1v62_rhigh a corner of ``signoff/ssf.toml``.
+     - 0.165 V at sf_cold_1v62_rhigh in the run of record, the lowest of all crossings in the crossings run. ``benches/ssf/study/m1_threshold.sh`` on the uncommitted tree over commit 7d8a469 reads M1 alone within 3 mV of the crossings at each process, -40 C and 1.62 V, and puts the input 0.19 to 0.27 V below ground with a pfet_01v8 M1 (Super source follower, schematic level, section Input level and M1's threshold).
+   * - C3
+     - medium
+     - With M1 at 24 fingers of 5/1.5 um, Cc of 17 x 17 um and sink units of 2/2 um, the output resistance after extraction reached 80.68 ohm at sf_cold_1v62_rhigh, 0.4 V below VDD and 1.2 of the reference, over the 80 ohm goal. The schematic gave 68.6 ohm there. The sizing code left the sink at ``x`` 0.059 V of saturation margin at that point, so it is close to triode.
+     - Sink units of 3/2 um.
+     - Size study variant f24mw3 gives 53.7 ohm there on the schematic (Super source follower, schematic level, section Crossings study). With the present sizes the sizing code at commit 7d8a469 leaves the sink 0.090 V, and the run of record gives 62.3 ohm at that point after extraction.
+   * - C4
+     - medium
+     - Variant A (28 fingers of 5/1.5 um, Cc of 17 x 17 um, sink units of 3/2 um) held every goal on the schematic, but ``signoff run signoff/ssf.toml`` on its layout gave 2033 um2, over the 2000 um2 area goal.
+     - M1 as 20 fingers of 7/1.5 um, the same total width in a shorter row (variant F).
+     - ``spec.area`` is 1755.2 um2 in the run of record, and the goal on ``spec.area`` holds 2000 um2.
+   * - C5
+     - high
+     - C1 and C2 both call for a wider M1, which costs phase margin and area, and C3 and C4 ruled out the first choices.
+     - M1 20 fingers of 7/1.5 um, sink units of 3/2 um, Cc of 17 x 17 um, with M2 and Rz kept, chosen from 21 variants of the size study on the schematic and signed off on the extracted block at commit 7d8a469.
+     - The run of record ended ``SIGNOFF PASS`` with 7 checks and 8 of 8 goals passed, and the worst margin is 51.7 degrees at fs_cold_1v98_rhigh. ``signoff run -j 2 signoff/primitives.toml`` on the same tree ends ``SIGNOFF OPEN`` with only the ``eis_guard_rings`` tool row pending. The sizing code at commit 7d8a469 predicts 69.6 ohm and 0.163 V at the worst points, against 70.6 ohm and 0.166 V for variant F on the schematic (Super source follower, schematic level, section Sizing code).
+   * - C6
+     - medium
+     - The budgets of the size study lived only in the documents, so a change that ate a margin passed CI until it broke a limit. The crossings run found the bandwidth at 21.6 MHz at fs_hot_1v62_rhigh, under the 22 MHz budget, and no check failed.
+     - Eight ``[[goal]]`` rows in ``signoff/ssf.toml``: ``rout_corners`` 80 ohm, ``pm`` 50 deg, ``bw`` 22 MHz, ``idd_ff_cold`` and ``idd_corners`` 90 uA, ``gain`` 0.97, ``input_level`` 0.15 V and ``area`` 2000 um2.
+     - 8 of 8 goals in the run of record and in the crossings run after the resize. The sign-off runs of C3 and C4 failed on ``spec.rout_corners`` (80.678 ohm) and ``spec.area`` (2033 um2) while every row passed, so the goals do catch a change that eats a budget.
+   * - C7
+     - low
+     - The stretch row psrr was 24.6 dB at fs_hot_1v62_rhigh in the crossings run, against 30 dB, and nothing said which path set it.
+     - A bench that opens each supply path on its own, a hand figure, and one recorded attempt that keeps every binding row.
+     - ``benches/ssf/study/psrr/paths.py`` on the uncommitted tree over commit f7805f4: M2's source alone gives 22.5 dB after extraction at fs_hot_1v62_rhigh, its n-well 36.0 dB, and M1's well is on ``out``. gm1/(ωCc) reads 27 % high there. The attempt, Cc to ``vdd``, reached 29.2 dB but took the margin to 35.0 degrees at ff_hot_low, so it was not adopted. After the resize the run of record gives 26.3 dB, up 1.8 dB as the hand figure predicts (Super source follower, layout, section Supply rejection). The row stays on ``signoff/pending`` as ``project:ssf:psrr_stretch``.
+
 Layout faults that drc and lvs miss
 -----------------------------------
 
@@ -153,4 +203,4 @@ Faults were planted in copies of the built step-1 cells and judged with ``signof
      - the top bar of the n-tap ring of ``eis_m2_feedback`` deleted
      - the ring check and the fault ``ring_bar_removed``
 
-Findings not yet reached by any review are the delay line's first stage in ``stage_spread``, the sizing of ``pair_offset``, the delay line's PMOS mirror, how the zout and psrr benches hold ``in`` in AC, and PSRR.
+Findings not yet reached by any review are the delay line's first stage in ``stage_spread``, the sizing of ``pair_offset``, the delay line's PMOS mirror, and how the zout and psrr benches hold ``in`` in AC.

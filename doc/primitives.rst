@@ -114,9 +114,9 @@ Sizes are the drawn bounding boxes, and every figure comes from ``signoff run si
      - 470.9
      - cap_error +1.92 % at tt
    * - ``eis_ssf_cc``
-     - 16.86 x 16.86
-     - 284.3
-     - cap_error +1.16 % at tt
+     - 17.86 x 17.86
+     - 319.0
+     - cap_error +1.09 % at tt, in ``signoff run -j 2 signoff/primitives.toml`` on the tree of commit 7d8a469
    * - ``eis_res_string_4``
      - 4.73 x 11.05
      - 52.3
@@ -126,9 +126,9 @@ Sizes are the drawn bounding boxes, and every figure comes from ``signoff run si
      - 16.9
      - r_error -0.0025 % at tt
    * - ``eis_m1_follower``
-     - 35.52 x 9.94
-     - 353.1
-     - drc, lvs and pex only
+     - 42.76 x 11.94
+     - 510.6
+     - drc, lvs and pex only, in the same run at 7d8a469
    * - ``eis_m2_feedback``
      - 8.28 x 7.94
      - 65.7
@@ -235,9 +235,9 @@ The design value comes from ``design_capacitance``. It reads ``sw_cap_mim_ca`` a
      - 21.70 x 21.70
      - 470.89
    * - ``eis_ssf_cc``
-     - the follower's Cc, one unit of the size table's 16 x 16 um
-     - 16.86 x 16.86
-     - 284.26
+     - the follower's Cc, one unit of the size table's 17 x 17 um
+     - 17.86 x 17.86
+     - 318.98
 
 Sign-off
 --------

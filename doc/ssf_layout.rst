@@ -1,12 +1,12 @@
 Super source follower, layout
 =============================
 
-The block ``eis_ssf`` is drawn by ``eisbufferlib/blocks/ssf.py`` from the library's primitives, with every size taken from the size table that the schematic reads. ``make`` writes it to ``build/gds/eis_ssf.gds`` as one flat cell, and its subcircuit to ``build/spice/eis_ssf.spice``, written from the size table and never from the layout. The block measures 64.93 x 22.26 um, 1445.2 um2 against the 2500 um2 of the area row.
+The block ``eis_ssf`` is drawn by ``eisbufferlib/blocks/ssf.py`` from the library's primitives, with every size taken from the size table that the schematic reads. ``make`` writes it to ``build/gds/eis_ssf.gds`` as one flat cell, and its subcircuit to ``build/spice/eis_ssf.spice``, written from the size table and never from the layout. The block measures 73.17 x 23.99 um, 1755.2 um2 against the 2500 um2 of the area row and the 2000 um2 goal.
 
 .. image:: ssf_floorplan.png
    :alt: Floorplan of eis_ssf
 
-The picture was drawn from the GDS of commit 485d721 by ``python doc/ssf_floorplan.py``, which names each part from the block's own placement and prints the commit below the block. The script writes ``build/doc/ssf_floorplan.png``, and that file is copied over this one when the layout changes. It stops with an error when the GDS is not the one that the checkout draws, to avoid names placed on the wrong shapes.
+The picture was drawn from the GDS of commit 7d8a469 by ``python doc/ssf_floorplan.py --commit 7d8a469 build/gds/eis_ssf.gds doc/ssf_floorplan.png``, which names each part from the block's own placement and prints the commit below the block. Without arguments the script writes ``build/doc/ssf_floorplan.png``, and the picture here is drawn again whenever the layout changes. It stops with an error when the GDS is not the one that the checkout draws, to avoid names placed on the wrong shapes.
 
 Floorplan
 ---------
@@ -21,21 +21,21 @@ M1 and M2 sit side by side in the top row. Both are flipped, so their drain and 
      - contents
    * - M1
      - device array
-     - pfet_01v8_lvt, 12 fingers of 5/2 um and a dummy at each end, in its own n-well with its n-tap ring on ``out`` and a p-tap ring outside
+     - pfet_01v8_lvt, 20 fingers of 7/1.5 um and a dummy at each end, in its own n-well with its n-tap ring on ``out`` and a p-tap ring outside
    * - M2
      - device array
      - pfet_01v8, 4 fingers of 3/0.5 um and a dummy at each end, in its own n-well with its n-tap ring on ``vdd`` and a p-tap ring outside
    * - sinks
      - single-finger mirror
-     - nfet_01v8 of 2/2 um, the diode M5, the two fingers of M3 and the ten of M4 in one row, with a dummy at each end and a p-tap ring
+     - nfet_01v8 of 3/2 um, the diode M5, the two fingers of M3 and the ten of M4 in one row, with a dummy at each end and a p-tap ring
    * - Cc
      - MIM array
-     - one cap_mim_m3_1 of 16 x 16 um, bottom plate on ``out``
+     - one cap_mim_m3_1 of 17 x 17 um, bottom plate on ``out``
    * - Rz
      - resistor string
      - one res_xhigh_po of 0.35 x 1.5 um in a p-tap ring, from ``x`` to the top plate of Cc
 
-The sink mirror uses units of one finger, because the size table gives the diode a single 2/2 um device and the schematic draws every unit as one. ``plan_finger_mirror`` pairs the units of each output around a shared drain, so M3 is one pair and M4 five, and interdigitates the pairs. The diode is the one odd unit, and it stands at the left end with its drain outwards. The dummy beside it has that drain on both sides, so it is shorted and carries no current.
+The sink mirror uses units of one finger, because the size table gives the diode a single 3/2 um device and the schematic draws every unit as one. ``plan_finger_mirror`` pairs the units of each output around a shared drain, so M3 is one pair and M4 five, and interdigitates the pairs. The diode is the one odd unit, and it stands at the left end with its drain outwards. The dummy beside it has that drain on both sides, so it is shorted and carries no current.
 
 Pins
 ----
@@ -78,181 +78,222 @@ The output resistance row is 100 ohm, so the configuration extracts wire resista
 Results
 -------
 
-``signoff run signoff/ssf.toml`` at commit 2c10903 ends with ``SIGNOFF PASS``. drc, lvs and pex pass, and every row was measured on the extracted netlist at every corner, window point and reference level, with the mismatch samples that the specification asks for. The run took 4 min 17 s with its processes held to two cores.
+The run of record is ``signoff run -j 5 signoff/ssf.toml``, made on the tree of commit 7d8a469 just before it was committed, with the same design files. It ends with ``SIGNOFF PASS``. drc, lvs and pex pass, all eight goals and the four faults pass, and every row was measured on the extracted netlist at each of the 12 corners, both window ends and both reference levels, with the mismatch samples that the specification asks for. The run took 3 min 51 s on five processes. The schematic column is variant F of the size study (Super source follower, schematic level, section Crossings study), which has the same sizes and ran the loop, zout, ac and op benches at the same 12 corners.
 
 .. list-table::
    :header-rows: 1
 
    * - row
      - limit
+     - goal
      - extracted
-     - schematic (867710f)
+     - schematic (variant F)
      - where, on the extracted netlist
    * - gain
      - at least 0.85
-     - 0.982
-     - 0.981
-     - ff_hot_low_chigh, 0.7 V below VDD, 0.8 of the reference
+     - 0.97
+     - 0.9823
+     - 0.9821
+     - fs_hot_1v62_rhigh, 0.7 V below VDD, 0.8 of the reference
    * - rout (30 samples at tt)
      - at most 100 ohm
-     - 40.3 ohm
-     - 39.6 ohm
+     -
+     - 49.6 ohm
+     -
      - tt, 0.7 V below VDD, 0.8 of the reference
    * - rout_corners
      - at most 100 ohm
-     - 78.0 ohm
-     - 77.2 ohm
-     - ff_hot_low_chigh, 0.7 V below VDD, 0.8 of the reference
+     - 80 ohm
+     - 71.5 ohm
+     - 70.6 ohm
+     - fs_hot_1v62_rhigh, 0.7 V below VDD, 0.8 of the reference
    * - pm
      - at least 45 deg
+     - 50 deg
      - 51.7 deg
-     - 52.1 deg
-     - ff_cold_rhigh, 0.7 V below VDD, 1.2 of the reference
+     - 51.6 deg
+     - fs_cold_1v98_rhigh, 0.7 V below VDD, 1.2 of the reference
    * - bw
      - at least 20 MHz
-     - 22.2 MHz
-     - 22.7 MHz
-     - ff_hot_low_chigh, 0.4 V below VDD, 0.8 of the reference
+     - 22 MHz
+     - 23.6 MHz
+     - 24.0 MHz
+     - fs_hot_1v62_rhigh, 0.4 V below VDD, 0.8 of the reference
    * - idd (30 samples at tt)
      - at most 100 uA
-     - 82.7 uA
-     - 81.6 uA
+     -
+     - 82.0 uA
+     -
      - tt, 0.4 V below VDD, 1.2 of the reference
    * - idd_corners
      - at most 100 uA
-     - 80.7 uA
-     - 80.5 uA
-     - ff_cold, 0.4 V below VDD, 1.2 of the reference
+     - 90 uA
+     - 81.2 uA
+     - 81.1 uA
+     - ff_cold and ff_cold_rhigh, 0.4 V below VDD, 1.2 of the reference
    * - idd_ff_cold (30 samples)
      - at most 100 uA
-     - 84.2 uA
+     - 90 uA
+     - 83.5 uA
      -
      - ff_cold, 0.4 V below VDD, 1.2 of the reference
    * - idd_ss_cold_high (30 samples)
      - at most 100 uA
-     - 83.8 uA
-     - 82.6 uA
+     -
+     - 83.1 uA
+     -
      - ss_cold_high, 0.4 V below VDD, 1.2 of the reference
    * - input_level
      - at least 0.1 V
-     - 0.167 V
-     - 0.167 V
-     - ss_cold, 0.7 V below VDD, 1.2 of the reference
+     - 0.15 V
+     - 0.165 V
+     - 0.166 V
+     - sf_cold_1v62_rhigh, 0.7 V below VDD, 1.2 of the reference
    * - startup
      - at most 10 us
-     - 0.10 us
-     - 0.10 us
-     - ss_hot, 0.8 of the reference
+     -
+     - 0.15 us
+     -
+     - sf_cold_1v62_rhigh, 0.55 V below VDD, 0.8 of the reference
    * - area
      - at most 2500 um2
-     - 1445.2 um2
-     - 
+     - 2000 um2
+     - 1755.2 um2
+     -
      - the bounding box
    * - psrr (stretch)
      - at least 30 dB
-     - 25.4 dB
-     - 25.5 dB
-     - ff_hot_low_chigh, 0.7 V below VDD, 0.8 of the reference
+     -
+     - 26.3 dB
+     -
+     - fs_hot_1v62_rhigh, 0.7 V below VDD, 0.8 of the reference
 
-Every budget holds after extraction (Super source follower, schematic level, section Budgets). The output resistance is 78.0 ohm against 80 ohm, the margin 51.7 degrees against 50 degrees, the bandwidth at ff_hot_low_chigh 22.2 MHz against 22 MHz, the supply current with mismatch 84.2 uA at ff_cold against 90 uA (row ``idd_ff_cold``, added after the table's run, in the ``.ci/run`` at commit 76e18dd), and the gain 0.982 against 0.97. The stretch row psrr is missed and stays on ``signoff/pending``.
+The goals are the budgets of the size study (Super source follower, schematic level, section Budgets), held as ``[[goal]]`` rows of ``signoff/ssf.toml``. The closest are the phase margin, 1.7 degrees over its goal, and the bandwidth, 1.6 MHz over. At the worst points extraction adds 0.9 ohm of output resistance and takes 0.4 MHz of bandwidth. It adds most where the sink at ``x`` is close to triode, 7.1 ohm at sf_cold_1v62_rhigh with the output 0.4 V below VDD and 1.2 of the reference (62.3 against 55.1 ohm). The stretch row psrr is missed and stays on ``signoff/pending`` (section Supply rejection).
 
-By corner, each figure the worst over both window ends and both reference levels, without mismatch:
+By corner, each figure the worst over both window ends and both reference levels, without mismatch, from the same run:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - gain
-     - bw (MHz)
      - rout (ohm)
+     - pm (deg)
+     - bw (MHz)
      - idd (uA)
      - input (V)
-     - pm (deg)
-     - settle (us)
+     - startup (us)
      - psrr (dB)
-   * - tt
-     - 0.992
-     - 29.3
-     - 39.5
-     - 79.7
-     - 0.535
-     - 54.5
-     - 0.00
-     - 28.4
-   * - ss_hot
-     - 0.987
-     - 22.9
-     - 64.2
-     - 79.0
-     - 0.434
-     - 55.9
-     - 0.10
-     - 26.1
-   * - ss_cold
-     - 0.993
-     - 34.9
-     - 59.5
-     - 78.8
-     - 0.167
-     - 55.6
-     - 0.05
-     - 28.3
    * - ff_cold
-     - 0.993
-     - 37.3
-     - 30.3
-     - 80.7
-     - 0.683
-     - 52.9
-     - 0.00
-     - 30.5
-   * - ff_hot_low
-     - 0.982
-     - 26.6
-     - 77.4
-     - 79.2
-     - 0.594
-     - 52.3
-     - 0.00
-     - 26.9
-   * - ss_hot_rlow
-     - 0.987
-     - 27.4
-     - 56.2
-     - 80.1
-     - 0.791
-     - 52.2
-     - 0.00
-     - 28.1
+     - 0.9875
+     - 40.3
+     - 54.6
+     - 37.5
+     - 81.2
+     - 0.744
+     - 0.000
+     - 30.4
    * - ff_cold_rhigh
-     - 0.993
-     - 34.7
-     - 30.8
-     - 80.7
-     - 0.683
-     - 51.7
-     - 0.00
-     - 28.7
+     - 0.9875
+     - 40.6
+     - 52.0
+     - 38.7
+     - 81.2
+     - 0.744
+     - 0.000
+     - 28.9
+   * - ff_hot_low
+     - 0.9842
+     - 64.8
+     - 52.5
+     - 26.8
+     - 79.5
+     - 0.687
+     - 0.046
+     - 28.1
    * - ff_hot_low_chigh
-     - 0.982
-     - 22.2
-     - 78.0
+     - 0.9841
+     - 65.3
+     - 53.7
+     - 24.0
+     - 79.5
+     - 0.687
+     - 0.041
+     - 26.6
+   * - fs_cold_1v98_rhigh
+     - 0.9877
+     - 40.6
+     - 51.7
+     - 37.7
+     - 81.0
+     - 0.803
+     - 0.000
+     - 28.9
+   * - fs_hot_1v62_rhigh
+     - 0.9823
+     - 71.5
+     - 53.5
+     - 23.6
+     - 79.3
+     - 0.745
+     - 0.031
+     - 26.3
+   * - sf_cold_1v62_rhigh
+     - 0.9866
+     - 62.3
+     - 55.9
+     - 36.4
+     - 79.4
+     - 0.165
+     - 0.147
+     - 28.2
+   * - ss_cold
+     - 0.9870
+     - 50.5
+     - 54.8
+     - 36.2
      - 79.2
-     - 0.594
-     - 55.2
-     - 0.10
-     - 25.4
+     - 0.219
+     - 0.128
+     - 28.4
    * - ss_cold_high
-     - 0.993
-     - 36.8
-     - 30.8
-     - 80.4
-     - 0.524
-     - 53.4
-     - 0.00
-     - 29.2
+     - 0.9871
+     - 42.7
+     - 53.1
+     - 38.5
+     - 80.9
+     - 0.577
+     - 0.000
+     - 29.0
+   * - ss_hot
+     - 0.9858
+     - 62.8
+     - 54.5
+     - 24.0
+     - 79.3
+     - 0.519
+     - 0.051
+     - 26.8
+   * - ss_hot_rlow
+     - 0.9859
+     - 57.3
+     - 52.6
+     - 27.2
+     - 80.5
+     - 0.877
+     - 0.000
+     - 28.6
+   * - tt
+     - 0.9870
+     - 48.8
+     - 54.8
+     - 30.0
+     - 80.1
+     - 0.608
+     - 0.000
+     - 28.6
 
-The probe was checked on the extracted block by the two other views of the same loop (Super source follower, schematic level, section Phase margin). ``signoff run signoff/ssf.toml``, in the uncommitted tree over commit 16228cd, ended with ``SIGNOFF PASS`` and gave the lowest margin, 51.74 degrees, at ff_cold_rhigh with the output 0.7 V below VDD and 1.2 of the reference. On the extracted netlist that this run left in ``build/signoff/ssf/netlists``, ``SSF_NETLIST=build/signoff/ssf/netlists/eis_ssf.spice .venv/bin/python -m pytest -q -rA tests/test_probe.py -k agrees`` passed and printed the figures below. The replica of the LC break sits on the piece of ``x`` under the first finger, as the probe's ``x`` side does.
+The probe was checked on the extracted block by the two other views of the same loop (Super source follower, schematic level, section Phase margin). On the extracted netlist that the run of record left in ``build/signoff/ssf/netlists``, ``SSF_NETLIST=build/signoff/ssf/netlists/eis_ssf.spice .venv/bin/python -m pytest -q -rA tests/test_probe.py -k agrees`` passed on the uncommitted tree over commit 7d8a469 and printed the figures below. The tests still hold ff_cold_rhigh, which had the lowest margin before the crossings became corners. It is now 0.4 degree above the lowest point, fs_cold_1v98_rhigh. The replica of the LC break sits on the piece of ``x`` under the first finger, as the probe's ``x`` side does.
 
 .. list-table::
    :header-rows: 1
@@ -261,27 +302,46 @@ The probe was checked on the extracted block by the two other views of the same 
      - tt, 0.55 V below VDD
      - ff_cold_rhigh, 0.7 V below VDD, 1.2 of the reference
    * - Tian probe
-     - 56.14 deg at 48.91 MHz
-     - 51.72 deg at 74.30 MHz
+     - 56.91 deg at 51.59 MHz
+     - 52.02 deg at 79.66 MHz
    * - LC break with the replica
-     - 56.04 deg at 48.85 MHz
-     - 51.55 deg at 74.11 MHz
+     - 56.82 deg at 51.52 MHz
+     - 51.87 deg at 79.43 MHz
    * - output impedance
-     - 57.77 deg at 52.21 MHz
-     - 52.67 deg at 79.16 MHz
+     - 58.57 deg at 55.44 MHz
+     - 53.16 deg at 85.23 MHz
    * - peak of the output impedance
-     - 1431 ohm
-     - 944 ohm
+     - 1241 ohm
+     - 828 ohm
    * - closed-loop peaking, read as two-pole
-     - 1.243, so 47.66 deg
-     - 1.192, so 49.99 deg
+     - 1.219, so 48.72 deg
+     - 1.184, so 50.36 deg
 
-The LC break stays within 0.2 degree and 0.3 % of the crossing. The output view reads 1.6 and 1.0 degrees high and 6.7 % and 6.5 % of the crossing high, inside the 2 degrees and 15 % that the tests hold on the schematic. As on the schematic, the two-pole reading of the peaking falls short of the probe at tt.
+The LC break stays within 0.2 degree and 0.3 % of the crossing. The output view reads 1.7 and 1.1 degrees high and 7.5 % and 7.0 % of the crossing high, inside the 2 degrees and 15 % that the tests hold on the schematic. As on the schematic, the two-pole reading of the peaking falls short of the probe at tt.
+
+Crossings
+---------
+
+The specification's ranges allow more combinations than the corners of ``signoff/ssf.toml``. ``signoff/ssf_crossings.toml``, written by ``tools/crossings.py`` and run outside CI, includes the follower's configuration and adds every crossing of process (tt, ss, ff, sf, fs), junction temperature (-40 and 125 C), supply (1.62 and 1.98 V) and passives (low and high) that it lacks, and sf and fs at 27 C and 1.8 V (``sf_typical`` and ``fs_typical``), which makes 43 corners in all. Note that the kit's ``sf`` section has the slow PMOS and the fast NMOS, and ``fs`` the fast PMOS and the slow NMOS. The configuration is run whole, with the mismatch rows and the faults. ``tools/crossings_table.py`` writes the tables below from the run's ``spec/values.csv``, each figure the worst of its row over both window ends and both reference levels, without mismatch.
+
+The first run, ``signoff run -j 4 signoff/ssf_crossings.toml`` on the tree of commit f7805f4, ended with ``SIGNOFF FAIL``. ``rout_corners`` reached 100.5 ohm at fs_hot_1v62_rhigh with the output 0.7 V below VDD and 0.8 of the reference, over the 100 ohm row, and 100.02 ohm at fs_hot_1v62_rlow. Because that row failed without any fault, the fault ``quarter_feedback_corners`` could not be judged. The input level fell to 0.115 V at sf_cold_1v62_rhigh and sf_cold_1v62_rlow, with the output 0.7 V below VDD and 1.2 of the reference. That is above the 0.1 V row but under the 0.15 V that keeps 50 mV over it. The bandwidth fell to 21.6 MHz at fs_hot_1v62_rhigh, under its 22 MHz budget, and the phase margin to 51.3 degrees at fs_cold_1v98_rhigh.
+
+Three crossings set every worst figure that the existing corners did not: fs_hot_1v62_rhigh (output resistance, gain, bandwidth and supply rejection), sf_cold_1v62_rhigh (input level and start-up) and fs_cold_1v98_rhigh (phase margin). The supply current was still worst at ff_cold and ff_cold_rhigh. The three crossings are now corners of ``signoff/ssf.toml``, so CI holds them.
+
+The follower was then resized on the evidence of the size study (Super source follower, schematic level, section Crossings study). M1 went from 12 fingers of 5/2 um to 20 fingers of 7/1.5 um, the sink units from 2/2 to 3/2 um and Cc from 16 x 16 to 17 x 17 um, and M2 and Rz were kept. The second run, ``signoff run -j 4 signoff/ssf_crossings.toml`` on the tree of commit 7d8a469 (the same design files, run before the commit), ended with ``SIGNOFF PASS``, with the four faults and all eight goals passed. Every binding row holds at every crossing, and so does every goal. The worst figures all fall on corners of ``signoff/ssf.toml`` and equal those of the run of record (section Results): 71.5 ohm and 23.6 MHz at fs_hot_1v62_rhigh, 51.7 degrees at fs_cold_1v98_rhigh and 0.165 V at sf_cold_1v62_rhigh. The stretch row psrr is still missed, 26.3 dB at worst at fs_hot_1v62_rhigh.
+
+After the resize:
+
+.. include:: ssf_crossings.rst
+
+Before the resize:
+
+.. include:: ssf_crossings_before.rst
 
 Extracted capacitance
 ---------------------
 
-``eisbufferlib/checks/capacitance.py`` works out the wiring capacitance of a net by hand from its drawn shapes: area and fringe to the substrate, crossings over and under other nets, side walls beside them, and the n-well under the net, each with the typical unit value of the kit's Magic technology file. ``tests/test_ssf_block.py`` holds Magic's extraction (``signoff extract``) of ``x`` and ``out`` to that estimate within 25 %, which a factor of 2 would break. The figures below came from a call of the same functions on the layout of commit 2c10903. No command prints them and that call was not kept, so they have not been reproduced.
+``eisbufferlib/checks/capacitance.py`` works out the wiring capacitance of a net by hand from its drawn shapes: area and fringe to the substrate, crossings over and under other nets, side walls beside them, and the n-well under the net, each with the typical unit value of the kit's Magic technology file. ``tests/test_ssf_block.py`` holds Magic's extraction (``signoff extract``) of ``x`` and ``out`` to that estimate within 25 %, which a factor of 2 would break. The figures below came from a call of the same functions on the layout of commit 2c10903, before the resize. No command prints them and that call was not kept, so they have not been reproduced.
 
 .. list-table::
    :header-rows: 1
@@ -440,6 +500,8 @@ Following the estimate, we moved Cc's terminal from ``out`` to ``vdd``, so that 
 
 The change raises the worst rejection by 4.3 dB, and 2 of the 48 points stay under 30 dB (29.83 dB remains at fs_hot_1v62_rhigh, 0.7 V, 0.8). It costs the loop its margin with low passives. Ten points fall under 45 degrees, all at ff_cold, ff_hot_low and ss_hot_rlow, so the attempt does not keep every binding row and is not adopted. No Rz was tried with Cc on ``vdd``. The three corners that the attempt was first tried on (fs_hot_1v62_rhigh, fs_cold_1v98_rhigh and ff_hot_low_chigh) all have high passives and kept 47.7 degrees or more. Note that the block as it stands also misses rout_corners by 0.22 ohm on the schematic.
 
+The resize raised the rejection as the hand figure predicts. At fs_hot_1v62_rhigh, 0.7 V below VDD and 0.8 of the reference, gm1 rose from 82.4 to 112.1 uS and Cc with high passives from 0.588 to 0.663 pF, so gm1/(ωCc) rises by 1.6 dB, to 28.60 dB. The schematic rose by 1.9 dB, to 26.77 dB, in ``signoff sim benches/ssf/study/psrr/paths.toml paths --corner fs_hot_1v62_rhigh,tt --samples 0 -j 2 --at below_vdd=0.7 --at ibias_scale=0.8 --at cload=2p --schematic`` on the uncommitted tree over commit 7d8a469, and the extracted block by 1.8 dB, to 26.34 dB in the run of record (section Results).
+
 Rings and faults
 ----------------
 
@@ -450,13 +512,13 @@ The ring check reads ``build/gds/eis_ssf.gds`` and finds seven rings: the n-tap 
 
    * - fault
      - planted as
-     - caught by, in the run at 2c10903
+     - caught by, in the run of record
    * - ``quarter_feedback``
      - M2 at a quarter of its width in the size table
-     - ``spec:rout``, 1551.5 ohm at tt, 0.4 V below VDD, 1.2 of the reference, with 90 of 120 samples over the limit
+     - ``spec:rout``, 1161.3 ohm at tt, 0.4 V below VDD, 1.2 of the reference, with all 120 samples over the limit
    * - ``quarter_feedback_corners``
      - the same patch
-     - ``spec:rout_corners``
+     - ``spec:rout_corners``, over 100 ohm at 35 of the 48 points and no figure at 2 more
    * - ``guard_ring_removed``
      - M1's n-tap ring dropped, in the M1 cell and in the block
      - ``lvs:eis_ssf``, where M1's well floats with three bodies on it
@@ -464,4 +526,9 @@ The ring check reads ``build/gds/eis_ssf.gds`` and finds seven rings: the n-tap 
      - the block's ring not drawn
      - the ring check, which prints ``FAIL eis_ssf p-tap ring (vss) of the block``
 
-With the quarter-width fault the servo of the ``zout`` bench cannot bring the output into the window at ss_cold, 0.4 V below VDD and 1.2 of the reference, so that point prints no figure.
+With the quarter-width fault the servo of the ``zout`` bench cannot bring the output into the window at ss_cold and at sf_cold_1v62_rhigh, both 0.4 V below VDD and 1.2 of the reference, so those points print no figure. The sizing code finds no operating point for M2 there either (Super source follower, schematic level, section Quarter-width feedback device).
+
+LEF
+---
+
+``make all`` writes the block's LEF, ``build/lef/eis_ssf.lef``, from the built GDS with Magic's ``lef write -pinonly -nomaster`` (``tools/lef.tcl``). Each pin is the pin shape drawn for it (``vss`` on met1, ``in``, ``vdd`` and ``ibias`` on met2, ``out`` on met3), and the rest of every net is written as obstruction. The wells are left out. Magic draws pwell 130 nm around the p-taps of a GDS it reads, so its own box of the cell reaches 5 nm past the drawn one on the left. The Makefile therefore hands the script the box that KLayout reads from the GDS, and the LEF is exactly as large as the layout, 73.165 by 23.99 um in ``signoff run -j 2 signoff/ssf.toml`` on the uncommitted tree over commit 7d8a469. The committed copy ``lef/eis_ssf.lef`` must equal a fresh one (signoff's rebuilt check), and signoff's lef check holds its size, each pin on its own net's metal and all metal under a pin or an obstruction. ``tests/test_lef.py`` reads the committed LEF into OpenROAD with the kit's technology LEF, as a place-and-route user would. ``tools/place_ssf.tcl`` places the macro in a die with a 10 um margin and reports its size and pins, and the test holds that size to the GDS within 1 nm and checks that the five pins are there.

@@ -192,11 +192,12 @@ def test_peaking_margin_refuses_a_loop_without_peaking(peaking):
 # The loop at the points where it is compared
 
 LIMITS = ROOT / "signoff" / "ssf.limits.toml"
+CONFIG = ROOT / "signoff" / "ssf.toml"
 # The schematic netlist of make all, unless SSF_NETLIST names another, such as the extracted
 # one that signoff run leaves in build/signoff/ssf/netlists.
 LOOP_NETLIST = Path(os.environ.get("SSF_NETLIST", NETLIST)).resolve()
 # tt as in the earlier checks, and the lowest margin of the sign-off run on the extracted block
-POINTS = {"tt": ("tt", 0.55, 1.0), "worst": ("ff_cold_rhigh", 0.7, 1.2)}
+POINTS = {"tt": ("tt", 0.55, 1.0), "worst": ("fs_cold_1v98_rhigh", 0.7, 1.2)}
 
 
 def model_section(process, res="typical", cap="typical"):
@@ -216,11 +217,12 @@ def model_section(process, res="typical", cap="typical"):
 
 
 def header_at(folder, name, below, scale):
-    """A header as signoff writes it, at a corner of the specification and a window point."""
+    """A header as signoff writes it, at a corner of the specification or of its configuration and a window point."""
     table = tomllib.loads(LIMITS.read_text())
-    corner = next((corner for corner in table["corner"] if corner["name"] == name), None)
+    corners = table["corner"] + tomllib.loads(CONFIG.read_text()).get("corner", [])
+    corner = next((corner for corner in corners if corner["name"] == name), None)
     if corner is None:
-        raise AssertionError(f"{LIMITS} has no corner {name}")
+        raise AssertionError(f"{LIMITS} and {CONFIG} have no corner {name}")
     load = next(row for row in table["spec"] if row["name"] == "pm")["at"]["cload"]
     header = Path(folder) / "header.spice"
     header.write_text(f"* {name}\n"

@@ -54,7 +54,7 @@ The sub-commands are `array`, `mirror`, `diffpair`, `matched-pair`, `rings`, `mi
 
 | cell | contents | ports |
 |---|---|---|
-| `eis_m1_follower` | follower M1, pfet_01v8_lvt 24 x 5/1.5 um with a dummy at each end, n-well and n-tap ring on its source, p-tap ring outside | d g s vss |
+| `eis_m1_follower` | follower M1, pfet_01v8_lvt 20 x 7/1.5 um with a dummy at each end, n-well and n-tap ring on its source, p-tap ring outside | d g s vss |
 | `eis_m2_feedback` | feedback M2, pfet_01v8 4 x 3/0.5 um, built the same way | d g s vss |
 | `eis_nfet_array_1x4` | four nfet_01v8 units of 2 x 2/1 um on a common source, a dummy at each end, p-tap ring | d1..d4 g1..g4 s vss |
 | `eis_nmirror_1_2_10` | NMOS mirror 1:2:10, 13 units of two nfet_01v8 fingers of 2/6 um, interdigitated B B A B B B R B B B A B B, dummies, p-tap ring | ref out1 out2 s vss |
@@ -75,6 +75,8 @@ The cells are listed in `eisbufferlib/cells.py` and signed off by `signoff/primi
 
 `eis_ssf` is laid out whole from the primitives by `eisbufferlib/blocks/ssf.py` and signed off by `signoff/ssf.toml` on its extracted netlist, with wire resistance, at every corner of its specification. Its size table is `eisbufferlib/sizing/ssf_sizes.toml`, which the layout, the subcircuit `build/spice/eis_ssf.spice` and the xschem schematic all read. `make` netlists the schematic into `build/schematic/eis_ssf.spice`, and a test holds its devices equal to the subcircuit's. The benches are in `benches/ssf/`, and the loop bench `benches/ssf/probe.py` breaks the loop at every finger of M2 with a Tian probe. `python -m eisbufferlib.sizing.ssf` prints the predicted figures at every corner, and `make gm-table` remakes the device table it reads (a few minutes, outside CI).
 
+M1 is 20 fingers of pfet_01v8_lvt 7/1.5 um and M2 4 fingers of pfet_01v8 3/0.5 um. The sinks are nfet_01v8 units of 3/2 um in the ratio 1:2:10, Cc is one 17 x 17 um MIM unit and Rz a 1.5 um res_xhigh_po. The block measures 73.17 x 23.99 um, 1755.2 um2.
+
 | pin | direction | |
 |---|---|---|
 | `vdd` | supply | 1.62 to 1.98 V |
@@ -83,7 +85,7 @@ The cells are listed in `eisbufferlib/cells.py` and signed off by `signoff/primi
 | `out` | output | 0.4 to 0.7 V below VDD, into 2 pF |
 | `ibias` | input | 5 uA reference current |
 
-`signoff run signoff/ssf.toml` takes 4 min 17 s with its processes held to two cores (`taskset -c 0,1`, at commit 2c10903), mismatch samples and faults included. In `doc/`, Super source follower, schematic level gives the schematic-level design, the budgets and the size study, and Super source follower, layout gives the floorplan and the results after extraction. `python doc/ssf_floorplan.py` draws the floorplan picture from the built GDS into `build/doc/ssf_floorplan.png`, with the checkout's commit printed on it.
+In `signoff run -j 5 signoff/ssf.toml` on the tree of commit 7d8a469 the worst figures after extraction are 71.5 ohm of output resistance, 51.7 degrees of phase margin, 23.6 MHz of bandwidth, an input level of 0.165 V and 83.5 uA of supply current with mismatch. That run took 3 min 51 s on five processes. The last run held to two cores (`taskset -c 0,1`, at commit 2c10903) took 4 min 17 s, with nine corners where there are now 12, mismatch samples and faults included. In `doc/`, Super source follower, schematic level gives the schematic-level design, the budgets and the size study, and Super source follower, layout gives the floorplan and the results after extraction. `python doc/ssf_floorplan.py` draws the floorplan picture from the built GDS into `build/doc/ssf_floorplan.png`, with the checkout's commit printed on it.
 
 ## Repository
 
@@ -91,6 +93,8 @@ The cells are listed in `eisbufferlib/cells.py` and signed off by `signoff/primi
 |---|---|
 | `eisbufferlib/` | `tech.py` (layers and rules), `views.py` (each primitive drawn from its parameters, and a cell's views written together), `devices/` (MOS rows, taps, the pnp device, MIM, poly resistor), `primitives/` (guard rings, device arrays, mirrors and pairs, MIM arrays, resistor strings, the pnp cell), `blocks/` (the follower), `checks/` (the ring check and the hand estimate of wiring capacitance), `sizing/` (the follower's size table, sizing code and device tables), the netlist writer and the command line |
 | `xschem/` | the follower's schematic, its generator and its symbol |
+| `models/` | the follower's Verilog-A model for system simulation and the `eis_ssf` subcircuit around it, compiled by OpenVAF into `build/models/ssf.osdi` (`make model`) |
+| `lef/` | the follower's LEF, written by Magic from its GDS (`make lef`) and held equal to a fresh one by signoff |
 | `benches/` | `ssf/` (the follower's testbenches and its size study), `primitives/` (the primitives' benches), `review/` (device-level runs of the second review) |
 | `signoff/` | the three configurations, the locked specifications they include, and `pending` |
 | `doc/` | the primitives' datasheet, the follower's schematic and layout notes with the floorplan and its generator, and the design review table |
