@@ -7,9 +7,13 @@ BUILD ?= build
 SSF_SIZES ?= eisbufferlib/sizing/ssf_sizes.toml
 SCHEMATIC_BUILD ?= $(BUILD)/xschem
 SSF_NETLIST ?= $(BUILD)/schematic/eis_ssf.spice
+TB_NETLIST ?= $(BUILD)/schematic/tb_eis_ssf.spice
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SSF_MODEL ?= $(BUILD)/models/ssf.osdi
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SSF_LEF ?= $(BUILD)/lef/eis_ssf.lef
 
-all: $(BUILD)/cells.stamp $(BUILD)/sizes.stamp $(SSF_NETLIST)
+all: $(BUILD)/cells.stamp $(BUILD)/sizes.stamp $(SSF_NETLIST) $(TB_NETLIST) $(SSF_LEF) $(SSF_MODEL)
 
 # Every GDS and subcircuit comes from one run, so a changed generator rebuilds them all.
 # SSF_SIZES reaches the follower's cells, the block, its schematic and, through the copy
@@ -68,9 +72,46 @@ $(SSF_NETLIST): xschem/make_eis_ssf.py xschem/eis_ssf.sym $(SSF_SIZES) | $(VENV)
 	@grep -qxF '.ends' $(SCHEMATIC_BUILD)/eis_ssf.spice || { echo "netlist has no .ends line"; exit 1; }
 	mv $(SCHEMATIC_BUILD)/eis_ssf.spice $@
 
-schematic: $(SSF_NETLIST)
+# The testbench descends into the follower's schematic drawn above. xschem finds a symbol of
+# our own only in the folder it runs in, so it runs there, beside that schematic and its symbol.
+$(TB_NETLIST): xschem/tb_eis_ssf.sch $(SSF_NETLIST)
+	mkdir -p "$$HOME/.xschem" $(SCHEMATIC_BUILD) $(dir $@)
+	rm -f $@ $(SCHEMATIC_BUILD)/tb_eis_ssf.spice
+	cp xschem/tb_eis_ssf.sch $(SCHEMATIC_BUILD)/tb_eis_ssf.sch
+	cd $(SCHEMATIC_BUILD) && xschem -n -s -q -x --rcfile "$(abspath $(XSCHEMRC))" -o . -N tb_eis_ssf.spice tb_eis_ssf.sch
+	@test -s $(SCHEMATIC_BUILD)/tb_eis_ssf.spice || { echo "xschem wrote no testbench netlist"; exit 1; }
+	@! grep -n 'IS MISSING' $(SCHEMATIC_BUILD)/tb_eis_ssf.spice || { echo "xschem did not find these symbols"; exit 1; }
+	@grep -qxF '.subckt eis_ssf vdd vss in out ibias' $(SCHEMATIC_BUILD)/tb_eis_ssf.spice || { echo "testbench netlist has no .subckt eis_ssf vdd vss in out ibias line"; exit 1; }
+	@grep -qxF '.end' $(SCHEMATIC_BUILD)/tb_eis_ssf.spice || { echo "testbench netlist has no .end line"; exit 1; }
+	mv $(SCHEMATIC_BUILD)/tb_eis_ssf.spice $@
 
-test: $(VENV)/.installed $(BUILD)/cells.stamp $(SSF_NETLIST)
+schematic: $(SSF_NETLIST) $(TB_NETLIST)
+
+# Magic's own box of a GDS it reads takes in the pwell it draws around p-taps, so the box that
+# KLayout reads is handed to the script. Magic reads /dev/null so that an error in the script
+# ends it rather than leaving it at its prompt.
+GDS_BOX := import sys, klayout.db as db; layout = db.Layout(); layout.read(sys.argv[1]); \
+	box = layout.top_cell().dbbox(); print(*(round(value, 6) for value in (box.left, box.bottom, box.right, box.top)))
+
+$(SSF_LEF): tools/lef.tcl $(BUILD)/cells.stamp
+	@test -f "$(MAGICRC)" || { echo "magicrc not found: $(MAGICRC) (is PDK_ROOT set?)"; exit 1; }
+	mkdir -p $(dir $@)
+	rm -f $@
+	LEF_GDS=$(BUILD)/gds/eis_ssf.gds LEF_OUT=$@ LEF_BBOX="$$($(PYTHON) -c '$(GDS_BOX)' $(BUILD)/gds/eis_ssf.gds)" \
+		magic -dnull -noconsole -rcfile "$(MAGICRC)" tools/lef.tcl < /dev/null
+	@test -s $@ || { echo "Magic wrote no $@"; exit 1; }
+
+lef: $(SSF_LEF)
+
+# The follower's Verilog-A model, which ngspice loads with pre_osdi
+$(SSF_MODEL): models/ssf.va
+	mkdir -p $(dir $@)
+	rm -f $@
+	openvaf models/ssf.va -o $@
+
+model: $(SSF_MODEL)
+
+test: $(VENV)/.installed $(BUILD)/cells.stamp $(SSF_NETLIST) $(TB_NETLIST) $(SSF_MODEL)
 	$(PYTHON) -m pytest -q
 
 # Every planned guard ring of every built cell, read back from its GDS
@@ -93,4 +134,4 @@ gm-table: $(VENV)/.installed
 review:
 	bash benches/review/run.sh build/review
 
-.PHONY: all schematic test check-rings gm-table signoff review clean
+.PHONY: all schematic lef model test check-rings gm-table signoff review clean

@@ -1,0 +1,281 @@
+Super source follower, datasheet
+================================
+
+``eis_ssf`` is a unity-gain PMOS buffer for a slow analog node, such as the control voltage of a DLL, that must drive a few picofarads at a low output impedance. A PMOS follower M1 takes the input on its gate, and the feedback device M2 from ``vdd`` closes a local loop on the output, so the output impedance is M1's 1/gm divided by the loop gain. An NMOS mirror from the 5 uA reference at ``ibias`` biases both devices, and Rz and Cc in series compensate the loop. The output sits one source-gate drop above the input, and the block is specified with the output 0.4 to 0.7 V below VDD.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - ``vdd``
+     - supply
+     - 1.62 to 1.98 V
+   * - ``vss``
+     - supply
+     - ground and substrate
+   * - ``in``
+     - input
+     - gate of M1, high impedance
+   * - ``out``
+     - output
+     - 0.4 to 0.7 V below VDD, into 2 pF
+   * - ``ibias``
+     - input
+     - reference current into the block, 5 uA nominal and 4 to 6 uA in the specification
+
+Operating conditions
+--------------------
+
+Every figure below holds with the output anywhere in its window, 2 pF on ``out`` and the reference at 0.8 and 1.2 of its 5 uA. The reference is a current source from ``vdd`` into ``ibias``, and it is counted in the supply current. The input level is the one that puts the output at its window point, so the input must sit roughly 0.6 to 1.2 V below the output level it wants. The figures are signed off at the corners below, on the extracted netlist with wire resistance. Corners that are not in the locked specification were added where a crossing of process, supply and temperature gave a worse figure.
+
+.. generated corners begin
+.. Written by python doc/ssf_datasheet.py; edit the script, not this block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VDD
+     - temperature
+     - resistors
+     - capacitors
+   * - ``tt``
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+     - typical
+   * - ``ss_hot``
+     - ss
+     - 1.62 V
+     - 125 C
+     - high
+     - high
+   * - ``ss_cold``
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+     - high
+   * - ``ff_cold``
+     - ff
+     - 1.98 V
+     - -40 C
+     - low
+     - low
+   * - ``ff_hot_low``
+     - ff
+     - 1.62 V
+     - 125 C
+     - low
+     - low
+   * - ``ss_hot_rlow``
+     - ss
+     - 1.98 V
+     - 125 C
+     - low
+     - low
+   * - ``ff_cold_rhigh``
+     - ff
+     - 1.98 V
+     - -40 C
+     - high
+     - high
+   * - ``ff_hot_low_chigh``
+     - ff
+     - 1.62 V
+     - 125 C
+     - high
+     - high
+   * - ``ss_cold_high``
+     - ss
+     - 1.98 V
+     - -40 C
+     - high
+     - high
+   * - ``fs_hot_1v62_rhigh``
+     - fs
+     - 1.62 V
+     - 125 C
+     - high
+     - high
+   * - ``sf_cold_1v62_rhigh``
+     - sf
+     - 1.62 V
+     - -40 C
+     - high
+     - high
+   * - ``fs_cold_1v98_rhigh``
+     - fs
+     - 1.98 V
+     - -40 C
+     - high
+     - high
+
+.. generated corners end
+
+Specification
+-------------
+
+Each row gives the worst value over every corner, window point and reference level of the row, and where it was found. The supply rejection row is a stretch goal and gates nothing. Its miss is explained in Super source follower, layout, section Supply rejection.
+
+.. generated specification begin
+.. Written by python doc/ssf_datasheet.py; edit the script, not this block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - worst
+     - corner
+     - point
+     - status
+   * - mid-band gain, at 100 kHz
+     - at least 0.85 V/V
+     - 0.9823 V/V
+     - ``fs_hot_1v62_rhigh``
+     - 0.7 V below VDD, 0.8 of the reference
+     - met
+   * - output impedance magnitude at 100 kHz
+     - at most 100 ohm
+     - 49.62 ohm
+     - ``tt``
+     - 0.7 V below VDD, 0.8 of the reference, sample 23
+     - met
+   * - phase margin of the local feedback loop, broken by a probe
+     - at least 45 deg
+     - 51.66 deg
+     - ``fs_cold_1v98_rhigh``
+     - 0.7 V below VDD, 1.2 of the reference
+     - met
+   * - -3 dB bandwidth from the input to the output
+     - at least 20 MHz
+     - 23.59 MHz
+     - ``fs_hot_1v62_rhigh``
+     - 0.4 V below VDD, 0.8 of the reference
+     - met
+   * - current from VDD plus the reference current
+     - at most 100 uA
+     - 82 uA
+     - ``tt``
+     - 0.4 V below VDD, 1.2 of the reference, sample 2
+     - met
+   * - layout area of the whole block
+     - at most 2500 um2
+     - 1755 um2
+     - 
+     - the bounding box of eis_ssf
+     - met
+   * - input level that holds the output in its window, so the driving stage keeps 0.1 V of headroom
+     - at least 0.1 V
+     - 0.1653 V
+     - ``sf_cold_1v62_rhigh``
+     - 0.7 V below VDD, 1.2 of the reference
+     - met
+   * - from VDD reaching 90 % on a 1 us ramp until the output is within 1 % of its final value
+     - at most 10 us
+     - 0.1475 us
+     - ``sf_cold_1v62_rhigh``
+     - 0.55 V below VDD, 0.8 of the reference
+     - met
+   * - supply rejection at 1 MHz
+     - at least 30 dB
+     - 26.34 dB
+     - ``fs_hot_1v62_rhigh``
+     - 0.7 V below VDD, 0.8 of the reference
+     - missed (stretch row)
+   * - output impedance magnitude at 100 kHz, at every corner
+     - at most 100 ohm
+     - 71.5 ohm
+     - ``fs_hot_1v62_rhigh``
+     - 0.7 V below VDD, 0.8 of the reference
+     - met
+   * - current from VDD plus the reference current, at every corner
+     - at most 100 uA
+     - 81.22 uA
+     - ``ff_cold``
+     - 0.4 V below VDD, 1.2 of the reference
+     - met
+   * - current from VDD plus the reference current, with mismatch at ff, -40 C and 1.98 V
+     - at most 100 uA
+     - 83.46 uA
+     - ``ff_cold``
+     - 0.4 V below VDD, 1.2 of the reference, sample 2
+     - met
+   * - current from VDD plus the reference current, with mismatch at ss, -40 C and 1.98 V
+     - at most 100 uA
+     - 83.11 uA
+     - ``ss_cold_high``
+     - 0.4 V below VDD, 1.2 of the reference, sample 2
+     - met
+
+.. generated specification end
+
+.. generated run begin
+.. Written by python doc/ssf_datasheet.py; edit the script, not this block.
+
+The tables were written by ``python doc/ssf_datasheet.py`` from the ``spec/values.csv`` of ``signoff run signoff/ssf.toml`` at commit 7d8a469, which ended SIGNOFF PASS.
+
+.. generated run end
+
+Plots
+-----
+
+Every plot was simulated on the extracted netlist with the same benches that signoff runs (``benches/ssf``). Each worst corner is taken at the window point and reference level where its row is worst, and tt is shown at the same point.
+
+.. generated figures begin
+.. Written by python doc/ssf_datasheet.py; edit the script, not this block.
+
+.. figure:: ssf_datasheet_ac.png
+   :alt: Gain and phase from ``in`` to ``out``
+
+   Gain and phase from ``in`` to ``out``, at tt and at the corner with the least bandwidth. The dotted lines are -3 dB and the bandwidth limit.
+
+.. figure:: ssf_datasheet_zout.png
+   :alt: Output impedance
+
+   Output impedance, at tt and at the corner with the highest output impedance at 100 kHz.
+
+.. figure:: ssf_datasheet_loop.png
+   :alt: Loop gain seen by the probe at M2's gates
+
+   Loop gain seen by the probe at M2's gates, at tt and at the corner with the least phase margin, with the margin marked at the crossing.
+
+.. figure:: ssf_datasheet_transfer.png
+   :alt: Output against input
+
+   Output against input, at tt and at the corner with the lowest input level. The band of each curve is its output window.
+
+.. figure:: ssf_datasheet_idd.png
+   :alt: Supply current with the reference
+
+   Supply current with the reference, at every corner and window point. The dotted line is the limit.
+
+The plots were drawn by ``python doc/ssf_datasheet.py`` for the sign-off run of ``signoff run signoff/ssf.toml`` at commit 7d8a469. The first four are bench runs of the extracted netlist that the run left, and each of them except the input sweep gives back the sign-off figure at its point within 1 %, or the script stops. The supply current is plotted from the run's own figures.
+
+.. generated figures end
+
+Layout
+------
+
+.. image:: ssf_floorplan.png
+   :alt: Floorplan of eis_ssf
+
+The floorplan picture is drawn from the built GDS by ``python doc/ssf_floorplan.py``, which prints the commit of its GDS below the block. Super source follower, layout describes the floorplan.
+
+Testbench
+---------
+
+``xschem/tb_eis_ssf.sch`` is a testbench to start from. It places the block's symbol with a 1.8 V supply, the 5 uA reference from ``vdd`` into ``ibias``, 2 pF on ``out`` and an input source with an AC stimulus, and it takes the tt models from the kit's corner symbol. Its command block runs an operating point and an AC sweep and prints the output level below VDD, the supply current, the gain at 100 kHz and the bandwidth. With ``vin`` at 0.771 V the output sits 0.55 V below VDD. ``make`` netlists it into ``build/schematic/tb_eis_ssf.spice``, together with the block's schematic, and ``tests/test_testbench.py`` runs that netlist at one point of the sign-off run.
+
+Regenerating this datasheet
+---------------------------
+
+After ``signoff run signoff/ssf.toml`` has ended SIGNOFF PASS, ``python doc/ssf_datasheet.py`` rewrites the tables and the run sentences of this page and draws the plots again (about a minute on two cores). ``--tables-only`` leaves the plots as they are. The script stops when the run did not pass, and when a run at a worst corner does not give back the signed-off figure.

@@ -1,0 +1,117 @@
+Super source follower, Verilog-A model
+======================================
+
+``models/ssf.va`` is a behavioural model of ``eis_ssf`` for system simulation at tt (1.8 V, 27 C). It has the block's pins, ``vdd vss in out ibias``, and gives what a system around the follower needs: the gain and its -3 dB bandwidth, the output resistance, the level shift from ``in`` to ``out``, the supply current, the bias pin and the levels where the output clips. ``make`` compiles it with OpenVAF into ``build/models/ssf.osdi``, which is not committed. ``models/eis_ssf.spice`` wraps the compiled device in a subcircuit ``eis_ssf``, so a deck written for the transistor follower runs on the model unchanged.
+
+Operation
+---------
+
+The model reads the reference current from the voltage on ``ibias`` and scales its figures with it. The output follows the input on a straight line through the two input levels that the sign-off run found at the window ends, so the gain is the slope between them and the level shift holds at both ends. That line passes through one pole, set to the signed-off bandwidth, and then through the output resistance. Between the signed-off points the figures are interpolated, the bandwidth and the output resistance as a power of the reference and the input levels and the supply current linearly. Beyond the window the figures are held at the nearer window end.
+
+The output is linear well beyond its 0.4 to 0.7 V window, as the block is. The extracted follower at tt reaches 0.597 V with its input at 0 V and 1.746 V, 54 mV below VDD, with its input at VDD. The model clips softly to fit, at 0.592 V above ``vss`` with a knee of 50 mV and at 0.057 V below ``vdd`` with a knee of 22 mV. Current sourced into a load is drawn from ``vdd`` and sunk current goes to ``vss``, so the supply current follows a resistive load.
+
+The ``ibias`` pin behaves as the diode-connected NMOS it is in the block: 0.727 V at 5 uA, 0.673 V at 2.5 uA and 0.80 V at 10 uA. A reference that is driven from a mirror therefore sees about the headroom it would see in the real block.
+
+Parameters
+----------
+
+Every window figure below is a tt row of ``signoff run signoff/ssf.toml`` at commit 7d8a469 (``spec/values.csv``, extracted netlist with wire resistance, 2 pF load). The output resistance is the nominal row ``rout_corners``, because the ``rout`` row at tt carries mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 0.4 V below VDD, 0.8 of the reference
+     - 0.4 V below VDD, 1.2 of the reference
+     - 0.7 V below VDD, 0.8 of the reference
+     - 0.7 V below VDD, 1.2 of the reference
+   * - input level (V)
+     - 0.936008
+     - 0.91163
+     - 0.632235
+     - 0.608088
+   * - -3 dB bandwidth (MHz)
+     - 29.985
+     - 48.628
+     - 30.675
+     - 51.069
+   * - output resistance at 100 kHz (ohm)
+     - 46.898
+     - 37.572
+     - 48.763
+     - 38.045
+   * - supply current, reference included (uA)
+     - 53.72
+     - 80.11
+     - 53.02
+     - 79.19
+
+The gain follows from the input levels, 0.9876 at 0.8 of the reference and 0.9883 at 1.2, within 0.06 % of the signed-off ``gain`` rows. The ``ibias`` curve and the clip levels are fitted to dc sweeps of the extracted netlist at tt. Each parameter can be set on the ``.model`` line in ``models/eis_ssf.spice``.
+
+Use
+---
+
+ngspice loads the compiled model before it reads the circuit, either from the deck's ``.control`` section or with an ``osdi`` line in ``.spiceinit``. The model uses no kit device, so the deck needs no ``.lib`` line.
+
+.. code-block:: spice
+
+   * follower model into 2 pF
+   .control
+   pre_osdi build/models/ssf.osdi
+   .endc
+   .include models/eis_ssf.spice
+   Vdd vdd 0 1.8
+   Iref vdd ibias 5u
+   Xbuffer vdd 0 in out ibias eis_ssf
+   Cload out 0 2p
+   Vin in 0 dc 0.77 ac 1
+
+Relative paths in ``pre_osdi`` and ``.include`` are taken from the folder ngspice runs in.
+
+Comparison with the extracted follower
+--------------------------------------
+
+``tests/test_model.py`` runs ``signoff extract signoff/ssf.toml eis_ssf`` and puts the extracted netlist and the model through the same ``op``, ``ac`` and ``zout`` decks of ``benches/ssf/`` at tt, at both window ends and at 0.8, 1.0 and 1.2 of the reference. The test extracts the netlist itself because CI runs the tests before ``signoff run``, so the sign-off run's netlist is not there yet. The model's decks differ only in their header, which loads the model in place of the kit's ``.lib``. Gain, bandwidth, output resistance, level shift and supply current must agree within 5 %. At the four signed-off points they agree to the printed digits, apart from the gain, which is within 0.06 %. The points at the nominal reference are interpolated, and there the largest differences are the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 0.4 V below VDD, model
+     - 0.4 V below VDD, extracted
+     - 0.7 V below VDD, model
+     - 0.7 V below VDD, extracted
+   * - gain
+     - 0.98795
+     - 0.98820
+     - 0.98791
+     - 0.98756
+   * - -3 dB bandwidth (MHz)
+     - 39.12
+     - 38.61
+     - 40.60
+     - 39.93
+   * - output resistance (ohm)
+     - 41.51
+     - 41.17
+     - 42.54
+     - 42.26
+   * - level shift (V)
+     - 0.4762
+     - 0.4773
+     - 0.4798
+     - 0.4809
+   * - supply current (uA)
+     - 66.92
+     - 66.93
+     - 66.11
+     - 66.12
+
+The deck ``tests/cases/ssf_dc.sp`` sweeps the input from 0 to 1.8 V and the reference from 0.4 to 2.2 of its value. The test holds the output at 0, 0.15, 1.25 and 1.8 V of input and the ``ibias`` voltage at half, once and twice the reference within 10 mV of the extracted follower. The largest difference is 2.7 mV, at the top clip. The figures in this section come from ``.venv/bin/python -m pytest -q -rP tests/test_model.py`` on the uncommitted tree over commit 7d8a469.
+
+The test also compiles copies of the model with the pole or the output resistance off by a factor of 2, and each must miss in exactly that figure at every point. A model that is missing, that does not compile or that is older than its source fails, and so does a deck that cannot load it.
+
+What the model leaves out
+-------------------------
+
+The model holds at tt only, with no process, temperature or mismatch spread. The worst figures over the corners are in the specification table of the sign-off run. Supply rejection is not modelled, so the output does not move with ``vdd`` inside the window, whereas the block rejects 28.6 to 30.9 dB at 1 MHz at tt. The input draws no current and has no capacitance, and the output current is not limited. One pole matches the gain up to the bandwidth. Above it the block does not follow a single pole. An ac sweep of the extracted netlist at tt with the input at 0.77 V, not kept as a deck, fell faster than one pole above the bandwidth, had a notch near 160 MHz and passed about 0.18 of the input through above that. Noise and start-up are not modelled either.

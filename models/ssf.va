@@ -1,0 +1,127 @@
+// Behavioural model of eis_ssf, the super source follower, at tt (1.8 V, 27 C)
+//
+// The window figures are the tt rows of `signoff run signoff/ssf.toml` at commit 7d8a469
+// (spec/values.csv, extracted netlist with wire resistance, 2 pF load), each at both window
+// ends and at 0.8 and 1.2 of the 5 uA reference. The ibias pin and the clip levels are fitted
+// to dc sweeps of the same extracted netlist at tt, and tests/test_model.py holds them with
+// the deck tests/cases/ssf_dc.sp.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module eis_ssf_va(vdd, vss, in, out, ibias);
+    inout vdd, vss, in, out, ibias;
+    electrical vdd, vss, in, out, ibias;
+    electrical pole;
+
+    // window and reference of the benches
+    parameter real vdd_nominal = 1.8 from (0:inf);
+    parameter real near = 0.4 from (0:inf);
+    parameter real far = 0.7 from (near:inf);
+    parameter real iref = 5e-6 from (0:inf);
+    parameter real scale_low = 0.8 from (0:inf);
+    parameter real scale_high = 1.2 from (scale_low:inf);
+
+    // input level holding out at each window end
+    parameter real vin_near_low = 0.936008;
+    parameter real vin_near_high = 0.91163;
+    parameter real vin_far_low = 0.632235;
+    parameter real vin_far_high = 0.608088;
+
+    // -3 dB bandwidth
+    parameter real bw_near_low = 29.985e6 from (0:inf);
+    parameter real bw_near_high = 48.6282e6 from (0:inf);
+    parameter real bw_far_low = 30.6753e6 from (0:inf);
+    parameter real bw_far_high = 51.0687e6 from (0:inf);
+
+    // output resistance at 100 kHz
+    parameter real rout_near_low = 46.8976 from (0:inf);
+    parameter real rout_near_high = 37.572 from (0:inf);
+    parameter real rout_far_low = 48.7634 from (0:inf);
+    parameter real rout_far_high = 38.045 from (0:inf);
+
+    // current from vdd, reference included
+    parameter real idd_near_low = 53.7246e-6 from (0:inf);
+    parameter real idd_near_high = 80.1098e-6 from (0:inf);
+    parameter real idd_far_low = 53.0211e-6 from (0:inf);
+    parameter real idd_far_high = 79.1941e-6 from (0:inf);
+
+    // ibias pin, a diode-connected NMOS
+    parameter real vbias = 0.7268 from (0:inf);
+    parameter real vbias_threshold = 0.564 from [0:vbias);
+    parameter real vbias_slope = 0.062 from (0:inf);
+
+    // clip levels
+    parameter real clip_low = 0.592 from (0:inf);
+    parameter real clip_low_knee = 0.05 from (0:inf);
+    parameter real clip_high = 0.057 from (0:inf);
+    parameter real clip_high_knee = 0.022 from (0:inf);
+
+    // output current split between the rails
+    parameter real isplit = 1e-6 from (0:inf);
+
+    analog function real softplus;
+        input x;
+        real x;
+        begin
+            if (x > 40)
+                softplus = x;
+            else
+                softplus = ln(1 + exp(x));
+        end
+    endfunction
+
+    analog function real power_law;
+        input low, high, scale, scale_low, scale_high;
+        real low, high, scale, scale_low, scale_high;
+        begin
+            power_law = low * pow(scale / scale_low, ln(high / low) / ln(scale_high / scale_low));
+        end
+    endfunction
+
+    real ibias_current, scale, along, vin_near, vin_far, gain, linear, d, t;
+    real bw, rout, idd, lower, upper, target, iout, share;
+
+    analog begin
+        // reference current and its scale
+        ibias_current = iref * pow(softplus((V(ibias, vss) - vbias_threshold) / vbias_slope)
+                                   / softplus((vbias - vbias_threshold) / vbias_slope), 2);
+        scale = max(ibias_current / iref, 0.05);
+        along = (scale - scale_low) / (scale_high - scale_low);
+
+        // unclipped transfer through both input levels
+        vin_near = vin_near_low + along * (vin_near_high - vin_near_low);
+        vin_far = vin_far_low + along * (vin_far_high - vin_far_low);
+        gain = (far - near) / (vin_near - vin_far);
+        linear = vdd_nominal - far + gain * (V(in, vss) - vin_far);
+
+        // figures held at the window end beyond it
+        d = min(max(V(vdd, vss) - linear, near), far);
+        t = (d - near) / (far - near);
+        bw = (1 - t) * power_law(bw_near_low, bw_near_high, scale, scale_low, scale_high)
+             + t * power_law(bw_far_low, bw_far_high, scale, scale_low, scale_high);
+        rout = (1 - t) * power_law(rout_near_low, rout_near_high, scale, scale_low, scale_high)
+               + t * power_law(rout_far_low, rout_far_high, scale, scale_low, scale_high);
+        idd = (1 - t) * (idd_near_low + along * (idd_near_high - idd_near_low))
+              + t * (idd_far_low + along * (idd_far_high - idd_far_low));
+
+        // soft clip, low then high
+        lower = clip_low_knee * softplus((linear - clip_low) / clip_low_knee) + clip_low;
+        upper = V(vdd, vss) - clip_high;
+        target = upper - clip_high_knee * softplus((upper - lower) / clip_high_knee);
+
+        // one pole, then the output resistance
+        I(pole, vss) <+ 1e-3 * (V(pole, vss) - target);
+        I(pole, vss) <+ 1e-3 * ddt(V(pole, vss)) / (`M_TWO_PI * bw);
+        iout = (V(pole, vss) - V(out, vss)) / rout;
+
+        // Sourced current comes from vdd and sunk current goes to vss, so idd follows a load.
+        share = 0.5 * (1 + tanh(iout / isplit));
+        I(vdd, out) <+ share * iout;
+        I(vss, out) <+ (1 - share) * iout;
+
+        // bias and supply
+        I(ibias, vss) <+ ibias_current;
+        I(vdd, vss) <+ idd - ibias_current;
+    end
+endmodule
