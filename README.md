@@ -24,7 +24,7 @@ Two commands, run from the checkout:
 
 A set-up that is broken shows otherwise: `make` stops with an error, or a run ends `SIGNOFF FAIL` (a check failed that `signoff/pending` does not list) or `SIGNOFF ERROR` (a configuration that cannot be read). `make signoff` exits 1 when any configuration fails, so it exits 0 today only if every run ends PASS or OPEN.
 
-The package runs from the checkout, so `.venv` holds only its requirements (klayout and pytest). `.ci/run` does both, runs `make check-rings` (every planned guard ring of every built cell, read back from its GDS) and prints the pending list. On a clean clone with an empty HOME, `.ci/run` took 6 min 27 s with its processes held to two cores (`taskset -c 0,1`, at commit ca90ff5). `make review` runs the device-level decks behind the second design review, outside CI.
+The package runs from the checkout, so `.venv` holds only its requirements (klayout, matplotlib and pytest). `.ci/run` does both, runs `make check-rings` (every planned guard ring of every built cell, read back from its GDS) and prints the pending list. On a clean clone with an empty HOME, `.ci/run` took 6 min 27 s with its processes held to two cores (`taskset -c 0,1`, at commit ca90ff5). `make review` runs the device-level decks behind the second design review, outside CI.
 
 ## Tools
 
@@ -32,6 +32,7 @@ The project needs these on the machine:
 
 - `signoff`, the sign-off command. It runs the kit's DRC, LVS and extraction and holds the benches to the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is listed in `signoff/pending`.
 - The sky130A kit under `$PDK_ROOT`, with KLayout, Magic, Netgen and ngspice, which `signoff` calls, and xschem, which netlists the follower's schematic with the kit's xschemrc.
+- OpenVAF, which compiles the follower's Verilog-A model, and OpenROAD, which a test uses to place the follower from its LEF.
 - Python 3.11 or newer and GNU make.
 
 numpy is left out of the requirements until the sizing code imports it.
@@ -86,6 +87,18 @@ M1 is 20 fingers of pfet_01v8_lvt 7/1.5 um and M2 4 fingers of pfet_01v8 3/0.5 u
 | `ibias` | input | 5 uA reference current |
 
 In `signoff run -j 5 signoff/ssf.toml` on the tree of commit 7d8a469 the worst figures after extraction are 71.5 ohm of output resistance, 51.7 degrees of phase margin, 23.6 MHz of bandwidth, an input level of 0.165 V and 83.5 uA of supply current with mismatch. That run took 3 min 51 s on five processes. The last run held to two cores (`taskset -c 0,1`, at commit 2c10903) took 4 min 17 s, with nine corners where there are now 12, mismatch samples and faults included. In `doc/`, Super source follower, schematic level gives the schematic-level design, the budgets and the size study, and Super source follower, layout gives the floorplan and the results after extraction. `python doc/ssf_floorplan.py` draws the floorplan picture from the built GDS into `build/doc/ssf_floorplan.png`, with the checkout's commit printed on it.
+
+### Views
+
+| view | file | made and checked by |
+|---|---|---|
+| symbol | `xschem/eis_ssf.sym` | the schematic and the testbench use it |
+| schematic | `xschem/eis_ssf.sch` | `xschem/make_eis_ssf.py` from the size table; a test holds its devices to the subcircuit's |
+| testbench schematic | `xschem/tb_eis_ssf.sch` | `make` netlists it, and a test simulates it at tt |
+| layout | `build/gds/eis_ssf.gds` | `make`; signed off by `signoff/ssf.toml` |
+| LEF | `lef/eis_ssf.lef` | Magic (`make lef`); signoff's lef and rebuilt checks, and an OpenROAD placement in a test |
+| Verilog-A model | `models/ssf.va` | OpenVAF (`make model`); a test holds it to the extracted block at tt (Super source follower, Verilog-A model) |
+| datasheet | `doc/ssf_datasheet.rst` | `doc/ssf_datasheet.py` from a sign-off run's figures |
 
 ## Repository
 
