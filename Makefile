@@ -12,8 +12,12 @@ XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SSF_MODEL ?= $(BUILD)/models/ssf.osdi
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SSF_LEF ?= $(BUILD)/lef/eis_ssf.lef
+DL_SIZES ?= eisbufferlib/sizing/delay_line_sizes.toml
+DL_NETLIST ?= $(BUILD)/schematic/eis_delay_line.spice
+DL_SPICE ?= $(BUILD)/spice/eis_delay_line.spice
 
-all: $(BUILD)/cells.stamp $(BUILD)/sizes.stamp $(SSF_NETLIST) $(TB_NETLIST) $(SSF_LEF) $(SSF_MODEL)
+all: $(BUILD)/cells.stamp $(BUILD)/sizes.stamp $(SSF_NETLIST) $(TB_NETLIST) $(SSF_LEF) $(SSF_MODEL) \
+	$(DL_NETLIST) $(DL_SPICE)
 
 # Every GDS and subcircuit comes from one run, so a changed generator rebuilds them all.
 # SSF_SIZES reaches the follower's cells, the block, its schematic and, through the copy
@@ -85,7 +89,32 @@ $(TB_NETLIST): xschem/tb_eis_ssf.sch $(SSF_NETLIST)
 	@grep -qxF '.end' $(SCHEMATIC_BUILD)/tb_eis_ssf.spice || { echo "testbench netlist has no .end line"; exit 1; }
 	mv $(SCHEMATIC_BUILD)/tb_eis_ssf.spice $@
 
-schematic: $(SSF_NETLIST) $(TB_NETLIST)
+# The delay line's two schematics and symbols are all drawn again from its size table. xschem
+# runs beside them because it finds the stage's symbol only in the folder it runs in.
+DL_GENERATOR := xschem/make_eis_delay_line.py xschem/make_eis_ssf.py eisbufferlib/blocks/delay_line.py \
+	eisbufferlib/sizing/ssf.py eisbufferlib/tech.py
+
+$(DL_NETLIST): $(DL_GENERATOR) $(DL_SIZES) | $(VENV)/.installed
+	@test -f "$(XSCHEMRC)" || { echo "xschemrc not found: $(XSCHEMRC) (is PDK_ROOT set?)"; exit 1; }
+	mkdir -p "$$HOME/.xschem" $(SCHEMATIC_BUILD) $(dir $@)
+	rm -f $@ $(SCHEMATIC_BUILD)/eis_delay_line.spice
+	$(PYTHON) xschem/make_eis_delay_line.py $(DL_SIZES) --out $(SCHEMATIC_BUILD)
+	cd $(SCHEMATIC_BUILD) && xschem -n -s -q -x --rcfile "$(abspath $(XSCHEMRC))" --tcl 'set top_is_subckt 1' \
+		-o . -N eis_delay_line.spice eis_delay_line.sch
+	@test -s $(SCHEMATIC_BUILD)/eis_delay_line.spice || { echo "xschem wrote no netlist"; exit 1; }
+	@! grep -n 'IS MISSING' $(SCHEMATIC_BUILD)/eis_delay_line.spice || { echo "xschem did not find these symbols"; exit 1; }
+	@grep -qxF '.subckt eis_delay_line vdd vss in vctrl t1 t2 t3 t4 t5 t6 t7 t8' $(SCHEMATIC_BUILD)/eis_delay_line.spice \
+		|| { echo "netlist has no .subckt eis_delay_line vdd vss in vctrl t1 t2 t3 t4 t5 t6 t7 t8 line"; exit 1; }
+	@grep -qxF '.subckt eis_dl_stage a y vctrl vbp vdd vss' $(SCHEMATIC_BUILD)/eis_delay_line.spice \
+		|| { echo "netlist has no .subckt eis_dl_stage a y vctrl vbp vdd vss line"; exit 1; }
+	@test "$$(grep -cxF '.ends' $(SCHEMATIC_BUILD)/eis_delay_line.spice)" = 2 || { echo "netlist does not end both subcircuits"; exit 1; }
+	mv $(SCHEMATIC_BUILD)/eis_delay_line.spice $@
+
+# The flat subcircuit that the layout will be held to, and the stage alone for the benches
+$(DL_SPICE): $(SOURCES) $(DL_SIZES) | $(VENV)/.installed
+	$(PYTHON) -m eisbufferlib.blocks.delay_line --spice $(dir $@) --sizes $(DL_SIZES)
+
+schematic: $(SSF_NETLIST) $(TB_NETLIST) $(DL_NETLIST)
 
 # Magic's own box of a GDS it reads takes in the pwell it draws around p-taps, so the box that
 # KLayout reads is handed to the script. Magic reads /dev/null so that an error in the script
@@ -126,9 +155,10 @@ clean:
 	rm -rf $(BUILD)
 
 
-# Operating points of the follower's kit devices, committed with their generator
+# Operating points of the follower's and the delay line's kit devices, committed with their generator
 gm-table: $(VENV)/.installed
-	$(PYTHON) -m eisbufferlib.sizing.gm_table --work build/gm_table
+	$(PYTHON) -m eisbufferlib.sizing.gm_table --work build/gm_table \
+		--line-sizes eisbufferlib/sizing/delay_line_sizes.toml --line-config signoff/delay_line.toml
 
 # Device-level runs for the second review, outside CI
 review:

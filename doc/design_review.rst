@@ -203,4 +203,46 @@ Faults were planted in copies of the built step-1 cells and judged with ``signof
      - the top bar of the n-tap ring of ``eis_m2_feedback`` deleted
      - the ring check and the fault ``ring_bar_removed``
 
-Findings not yet reached by any review are the delay line's first stage in ``stage_spread``, the sizing of ``pair_offset``, the delay line's PMOS mirror, and how the zout and psrr benches hold ``in`` in AC.
+Findings not yet reached by any review are the sizing of ``pair_offset`` and how the zout and psrr benches hold ``in`` in AC. The delay line's first stage and its PMOS mirror are reached by D3 and D2 in the delay line review below.
+
+Delay line review
+-----------------
+
+Before the delay line was designed, its part of the plan was read again against the specification by one reviewer who had taken no part in it. The cases were worked out by hand and with single-device ngspice runs on the kit's models, so their whole-stage figures are estimates. Each fix changed the plan, and no limit was eased. The run of record is ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1, with the line on its schematic and the follower extracted (Delay line, schematic level, section Results).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - D1
+     - high
+     - At ff, 125 C and 1.98 V a starving nfet_01v8 gives a current ratio r of 1.62 to 1.74 between the window ends (1/0.15 to 1/0.5). The line's ratio is 1 + s (r - 1), so a starved share s of 70 % gives 1.43 to 1.52, and the share falls by about 4 points from tt to that corner. The plan's tightest corner, ss_hot_rlow, gives 1.81 for 1/0.5 and is not the tightest.
+     - The starved share is at least 80 % at the fast end of ff_hot_high, where the tuning row is checked first.
+     - ``tuning_ff_hot_high`` and ``tuning`` in the run of record: 1.581 at ff_hot_high, the lowest of all corners, and 1.590 at ss_hot_rlow. The device-level study puts the share there at 84.5 % (Delay line, schematic level, section Device-level study), and the sizing code's share and ratio are compared with it in the same document.
+   * - D2
+     - high
+     - A pfet_01v8 diode for ``vbp`` needs about 1.23 V of Vsg at ss_cold, so the replica NMOS on ``vctrl`` runs in triode at the fast end, at 0.76 to 0.88 of its saturated current. The rising half of the line then tunes less, and rise and fall delays drift 5 to 14 % apart between the window ends.
+     - The diode and the starving PMOS are pfet_01v8_lvt, which gives 0.94 to 0.97 of saturation in the same case.
+     - ``replica_fast`` in the run of record: Vds exceeds Vdsat by 0.189 V at worst, at ss_cold, and by 0.338 V at ff_hot_high (``benches/delay_line/replica.py``). The rise over fall ratio moves by 6 % at most between the window ends, at ss_cold (1.28 to 1.36), and by 2 % at ff_hot_high. The ratio itself lies between 0.66 and 1.36 over the corners, and it sets the spread at the corners (D3).
+   * - D3
+     - high
+     - The eighth tap carries only its 10 fF while taps 1 to 7 also carry the next stage's input, so the last stage is 10 to 20 % faster before any mismatch, and the first stage sees the bench's ideal edge. ``stage_spread`` allows 15 %.
+     - A dummy ninth stage loads ``t8`` inside the line, and every bench drives ``in`` through a replica stage.
+     - ``stage_spread_nominal`` in the run of record: 0.024 at the fast end and 0.038 at the slow end at tt, and stage 8 is within 1.3 % of stage 6 at both ends. ``stage_spread`` over its 30 samples: 0.109 at worst, at the slow end. Without mismatch the stretch row ``stage_spread_corners`` reaches 0.207 at ff_hot_low, from the imbalance of rise and fall, and stays on ``signoff/pending``.
+   * - D4
+     - medium
+     - Starved delay scales as VDD over the starving current, so ss_cold at the slow end is about 6 times slower than ff_cold. A line with a 2 ns slow end at ff_cold has tap ramps near 2.2 ns at ss_cold, against the 1 ns half period of a 500 MHz clock, so the taps never reach the rails and the measured crossings follow the clock.
+     - The delay rows use isolated edges, or a clock whose half period exceeds the slowest tap ramp, with edges paired by count, and every tap must swing rail to rail. 500 MHz drives the ripple row only.
+     - ``benches/delay_line/delay.sp`` times one rising and one falling edge 40 ns apart at each end, and prints no figure unless every tap crosses mid-rail exactly twice and reaches its rail before each edge and at the end. At ss_cold, slow end, it gives 23.4 ns in the run of record, against 4.24 ns at ff_cold. ``tests/test_delay_line_benches.py`` checks that a tap short of its rail, a tap that never switches and edges too close to settle each leave the run with no figure.
+   * - D5
+     - medium
+     - At 500 MHz the follower's loop no longer holds ``vctrl`` (its bandwidth is 22 to 39 MHz), so only its 2 pF load does. Each starving gate moves about 1 fC between idle and switching, about 0.6 mV per event with the 2 pF but 11 to 22 mV on the line's own 0.05 to 0.1 pF.
+     - The follower's 2 pF load stays on ``vctrl`` in every bench.
+     - ``ripple`` at every corner and both window ends in the run of record: 2.67 mV at worst, at ff_cold_rhigh, against the 5 mV stretch row.
+
+The reviewer also found two premises that hold. The starving NMOS stays saturated from VDD to VDD/2, and mismatch of 1/0.5 starving devices alone stays well inside 15 %.

@@ -1,4 +1,4 @@
-"""ngspice operating points of the super source follower's kit devices, written to gm_table.csv."""
+"""ngspice operating points of the kit devices of the super source follower and the delay line, written to gm_table.csv."""
 
 import argparse
 import os
@@ -11,6 +11,7 @@ from pathlib import Path
 from .ssf import (CAPACITOR, GM_COLUMNS, GM_TABLE_PATH, PASSIVE_COLUMNS, PASSIVES_PATH, REFERENCE_PATH, RESISTOR,
                   RESISTOR_WIDTH, SIGNOFF_PATH, SIZES_PATH, GmTable, OutOfTable, Passives, SizingError, load_corners,
                   load_sizes, load_specification, mirror_currents, operating_point)
+from . import delay_line
 
 # Steps of 50 mV up to 1 V, where M1, M3 and the quarter-width M2 sit near the edge of saturation
 DRAIN_VOLTAGES = tuple(round(0.05 * step, 2) for step in range(1, 21)) + (1.2, 1.4, 1.6, 1.8)
@@ -27,6 +28,12 @@ RESISTOR_BIAS = 0.5
 RESISTOR_STEP = 1e-3
 PRINTED = ("vgs", "id", "gm", "gds", "vdsat", "vth")
 COMMAND = "python -m eisbufferlib.sizing.gm_table"
+
+# The line's devices take a coarser gate step and a few drain voltages each, to keep the table small
+LINE_GATE_STEP = 0.04
+LINE_STARVING_DRAINS = (0.6, 0.8, 1.0, 1.6)
+LINE_DIODE_DRAINS = (0.4, 0.6, 0.8, 1.0, 1.2)
+LINE_INVERTER_DRAINS = (delay_line.INVERTER_DRAIN,)
 
 
 def model_library():
@@ -88,6 +95,57 @@ def drain_bands(sizes, corners, specification):
 def kept_drains(low, high, drains=DRAIN_VOLTAGES):
     start, stop = span(drains, low, high)
     return drains[start:stop + 1]
+
+
+def line_sweeps(sizes, corners):
+    """Drain voltages and gate range of each of the line's device sizes, for the look-ups of its sizing code.
+
+    The starving and replica NMOS sit between the two ends of the window below the lowest and highest VDD,
+    the diode near its own threshold, and the inverter devices fully on."""
+    if not corners:
+        raise SizingError("no corners to tabulate")
+    lowest = min(corner.vdd for corner in corners.values())
+    highest = max(corner.vdd for corner in corners.values())
+    near, far = min(delay_line.WINDOW), max(delay_line.WINDOW)
+    margin = 2 * LINE_GATE_STEP
+    sweeps = {}
+    for device, drains, low, high in (
+            (sizes.starve_n, LINE_STARVING_DRAINS, lowest - far - margin, highest - near + margin),
+            (sizes.replica_n, LINE_STARVING_DRAINS, lowest - far - margin, highest - near + margin),
+            (sizes.starve_p, LINE_DIODE_DRAINS, 0.3, 1.3),
+            (sizes.diode_p, LINE_DIODE_DRAINS, 0.3, 1.3),
+            (sizes.inverter_n, LINE_INVERTER_DRAINS, lowest - margin, highest + margin),
+            (sizes.inverter_p, LINE_INVERTER_DRAINS, lowest - margin, highest + margin)):
+        key = (device.kind, device.w, device.l)
+        before = sweeps.get(key, (drains, low, high))
+        sweeps[key] = (tuple(sorted(set(before[0]) | set(drains))), min(before[1], low), max(before[2], high))
+    return sweeps
+
+
+def line_table(work, library, sizes, corners, known=()):
+    """Rows of the line's devices, gate points between the low and high Vgs of each, at the line's corners."""
+    sweeps = line_sweeps(sizes, corners)
+
+    # Two sets of rows of one size would interleave in the table's gate sweeps
+    for device, w, l in sweeps:
+        if any(key[:3] == (device, w, l) for key in known):
+            raise SizingError(f"the delay line's {device} {w:g}/{l:g} is a size of the follower too")
+
+    lines = []
+    for (device, w, l), (drains, low, high) in sweeps.items():
+        for process, temp in process_temps(corners):
+            name = f"line_{device}_{w:g}_{l:g}_{process}_{temp:g}".replace(".", "p").replace("-", "m")
+            deck = work / f"{name}.sp"
+            deck.write_text(fet_deck(library, device, w, l, process, temp, drains, LINE_GATE_STEP))
+            kept = 0
+            for vds, rows in parse_sweeps(run(deck), deck, drains, LINE_GATE_STEP).items():
+                for row in rows:
+                    if low <= row["vgs"] <= high and row["id"] > 0:
+                        kept += 1
+                        lines.append(",".join([device, f"{w:g}", f"{l:g}", process, f"{temp:g}", f"{vds:g}"]
+                                              + [number(row[column]) for column in GM_COLUMNS[6:]]))
+            print(f"{name}: {kept} points")
+    return lines
 
 
 def process_temps(corners):
@@ -225,7 +283,8 @@ def number(value):
     return f"{value:.6g}"
 
 
-def build(work, out, passives_out, sizes_path=SIZES_PATH, config_path=SIGNOFF_PATH, reference_path=REFERENCE_PATH):
+def build(work, out, passives_out, sizes_path=SIZES_PATH, config_path=SIGNOFF_PATH, reference_path=REFERENCE_PATH,
+          line_sizes_path=None, line_config_path=delay_line.SIGNOFF_PATH):
     if shutil.which("ngspice") is None:
         raise SizingError("ngspice not found on PATH")
     library = model_library()
@@ -236,6 +295,11 @@ def build(work, out, passives_out, sizes_path=SIZES_PATH, config_path=SIGNOFF_PA
     (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
 
     transistor_lines = transistor_table(work, library, sizes, corners, specification)
+    if line_sizes_path:
+        known = {(device, w, l, process, temp) for device, w, l in finger_currents(sizes, specification)
+                 for process, temp in process_temps(corners)}
+        transistor_lines += line_table(work, library, delay_line.load_sizes(line_sizes_path),
+                                       load_corners(line_config_path), known)
     passive_lines = passive_table(work, library, sizes, corners)
     out.write_text("\n".join(transistor_lines) + "\n")
     passives_out.write_text("\n".join(passive_lines) + "\n")
@@ -354,6 +418,10 @@ def main(argv=None):
     parser.add_argument("--sizes", type=Path, default=SIZES_PATH, help="size table whose devices are tabulated")
     parser.add_argument("--config", type=Path, default=SIGNOFF_PATH,
                         help="sign-off configuration with the corners and the limits file")
+    parser.add_argument("--line-sizes", type=Path,
+                        help="the delay line's size table, whose devices are tabulated too (default: none)")
+    parser.add_argument("--line-config", type=Path, default=delay_line.SIGNOFF_PATH,
+                        help="the delay line's sign-off configuration, with its corners")
     parser.add_argument("--grid-error", action="store_true",
                         help="compare the committed table with ngspice half way between its rows, and write nothing")
     args = parser.parse_args(argv)
@@ -361,7 +429,8 @@ def main(argv=None):
         if args.grid_error:
             grid_error(args.work / "grid_error", args.out, args.passives, args.sizes, args.config)
             return 0
-        build(args.work, args.out, args.passives, args.sizes, args.config)
+        build(args.work, args.out, args.passives, args.sizes, args.config, line_sizes_path=args.line_sizes,
+              line_config_path=args.line_config)
     except SizingError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,59 @@
+* Delay line, delay: isolated edges from in to every tap, and the ripple on vctrl, at both ends of the control window
+.param edge_gap = 40n
+.csparam edge_gap = {edge_gap}
+.csparam supply = {vdd}
+Vdrive drive 0 pulse({vdd} 0 1n 20p 20p {edge_gap} {4*edge_gap})
+.include $ROOT/benches/ssf/reference.inc
+.include $ROOT/benches/delay_line/line.inc
+
+* Fast end
+.control
+set window = fast
+.endc
+.include $ROOT/benches/ssf/servo.inc
+.include $ROOT/benches/delay_line/window.inc
+
+* Slow end
+.control
+let slow_target = supply - 0.7
+alter Vtarget dc = $&slow_target
+set window = slow
+.endc
+.include $ROOT/benches/ssf/servo.inc
+.include $ROOT/benches/delay_line/window.inc
+
+.control
+setplot $plot_slow
+let slow = total
+set slow_total = "$&slow"
+setplot $plot_fast
+let ratio = $slow_total / total
+echo "fast = $&total"
+echo "slow = $slow_total"
+echo "ratio = $&ratio"
+
+* stage_spread and ripple are printed at both ends, and each value is judged
+echo "stage_spread = $&spread"
+echo "ripple = $ripple_fast"
+echo "fast_spread = $&spread"
+echo "fast_ripple = $ripple_fast"
+echo "fast_rise = $&rising"
+echo "fast_fall = $&falling"
+foreach k 1 2 3 4 5 6 7 8
+  let value = stage[$k - 1]
+  echo "fast_stage$k = $&value"
+end
+
+setplot $plot_slow
+echo "stage_spread = $&spread"
+echo "ripple = $ripple_slow"
+echo "slow_spread = $&spread"
+echo "slow_ripple = $ripple_slow"
+echo "slow_rise = $&rising"
+echo "slow_fall = $&falling"
+foreach k 1 2 3 4 5 6 7 8
+  let value = stage[$k - 1]
+  echo "slow_stage$k = $&value"
+end
+.endc
+.end

@@ -1,0 +1,556 @@
+Delay line, schematic level
+===========================
+
+The delay line of the DLL is eight current-starved inverters driven at ``vctrl`` by the super source follower. A starving NMOS with its gate on ``vctrl`` sits below each inverter and a starving PMOS on ``vbp`` above it. A replica NMOS on ``vctrl`` feeds a pfet_01v8_lvt diode that sets ``vbp``, so the starving PMOS carries the replica's current and rising and falling edges are starved alike. The plan of the line is given in eisbufferlib architecture, section Delay line, and what its review changed in Design review of the plan, section Delay line review (D1 to D5).
+
+Circuit
+-------
+
+The line is the subcircuit ``eis_delay_line vdd vss in vctrl t1 t2 t3 t4 t5 t6 t7 t8``. Stages 1 to 8 run from ``in`` to ``t8``, and a ninth stage, a dummy, has its input on ``t8`` and its output on the internal net ``dummy``, so the last tap carries the same gate load as the others (D3).
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - use
+   * - ``vdd``, ``vss``
+     - supply, 1.62 V to 1.98 V
+   * - ``in``
+     - input edge, driven through a replica stage in the benches
+   * - ``vctrl``
+     - control, 0.4 V (fast) to 0.7 V (slow) below ``vdd``, from the follower with its 2 pF
+   * - ``t1`` to ``t8``
+     - taps, each loaded with 10 fF in the benches
+
+Each stage ``eis_dl_stage a y vctrl vbp vdd vss`` is a stack of four devices. Every device is repeated once per finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - drain
+     - gate
+     - source
+     - body
+   * - starve_p
+     - ``sp``
+     - ``vbp``
+     - ``vdd``
+     - ``vdd``
+   * - inverter_p
+     - ``y``
+     - ``a``
+     - ``sp``
+     - ``vdd``
+   * - inverter_n
+     - ``y``
+     - ``a``
+     - ``sn``
+     - ``vss``
+   * - starve_n
+     - ``sn``
+     - ``vctrl``
+     - ``vss``
+     - ``vss``
+
+The bias of ``vbp`` is shared by every stage. The replica_n (drain ``vbp``, gate ``vctrl``) pulls its current out of the diode_p (drain and gate ``vbp``, source ``vdd``). Because starve_p has the same W/L as the diode, it carries the replica's current, and the replica has the same size as starve_n. The diode and the starving PMOS are pfet_01v8_lvt, because the diode's lower Vsg keeps the replica saturated at the fast end (D2).
+
+Sizing
+------
+
+Every size lives in ``eisbufferlib/sizing/delay_line_sizes.toml``. Widths are per finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - kind
+     - W/L (um)
+     - fingers
+   * - starve_n, replica_n
+     - nfet_01v8
+     - 1/2
+     - 1
+   * - starve_p, diode_p
+     - pfet_01v8_lvt
+     - 2/0.5
+     - 1
+   * - inverter_n
+     - nfet_01v8
+     - 1/0.15
+     - 1
+   * - inverter_p
+     - pfet_01v8
+     - 4/0.15
+     - 1
+
+The tuning row asks for a total delay ratio of at least 1.5 between the window ends. The line's ratio is 1 + s (r - 1), where r is the ratio of the starving currents at the two ends and s is the share of the stage delay that the starving devices set. At ff_hot_high (ff, 125 C, 1.98 V) r is only about 1.7, so s must be at least 80 % there (D1). We get that share by starving hard. starve_n is long (L = 2 um), which keeps its current near 34 uA at the fast end at tt and also raises r a little against a short device. The inverter devices are short and wide, so their own delay stays small. A long starving device also matches well, which leaves room in ``stage_spread`` for the rise and fall imbalance described below.
+
+The diode and starve_p run at a low current density (W/L = 4 against 0.5 for the replica), so the diode's Vsg stays near its threshold and ``vbp`` sits high enough for the replica to stay saturated at every corner. inverter_p is a pfet_01v8 rather than an lvt device, because with an lvt inverter the last tap stopped 10 to 15 mV short of a rail at ff_hot_high. It is wide (4 um) so that it still passes the starving current at ss_cold, where its threshold is highest.
+
+Delay model
+^^^^^^^^^^^
+
+The sizing code (``python -m eisbufferlib.sizing.delay_line``) takes a stage delay of
+
+.. math::
+
+   t = \frac{C V_{DD}}{2 I_s} + \frac{C V_{DD}}{2 I_{inv}}
+
+The first term is the starved part, with I_s the harmonic mean of the starving NMOS current (at Vgs = ``vctrl``, Vds = VDD/2) and the mirrored PMOS current. The second is the intrinsic part, with I_inv the harmonic mean of the inverter devices' currents fully on at Vds = VDD/2. C is the tap load plus twice the gate capacitance of the next stage's inverter devices, taken as Cox W L with Cox = 8.3 fF/um², the second copy standing for the stage's own drains. The replica's operating point is found where its current and the diode's agree, and its saturation margin is ``vbp`` less its Vdsat. Every current comes from the gm table (``eisbufferlib/sizing/gm_table.csv``), which ``make gm-table`` now also sweeps for the line's devices at the line's corners.
+
+The report of ``python -m eisbufferlib.sizing.delay_line``, run on the uncommitted tree over commit 970d8d1 with the size table and gm table of this section, is below. I is the starving NMOS current, t the stage delay, share the starved part at the fast end, and margin the replica's saturation margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - I fast (uA)
+     - I slow (uA)
+     - r
+     - t fast (ps)
+     - t slow (ps)
+     - share (%)
+     - tuning
+     - margin fast (mV)
+     - margin slow (mV)
+   * - tt
+     - 33.68
+     - 15.01
+     - 2.243
+     - 642.6
+     - 1383.6
+     - 93.5
+     - 2.153
+     - 236
+     - 617
+   * - ss_hot
+     - 16.43
+     - 6.26
+     - 2.626
+     - 1162.1
+     - 2948.8
+     - 95.1
+     - 2.538
+     - 311
+     - 692
+   * - ss_cold
+     - 23.42
+     - 5.70
+     - 4.110
+     - 837.5
+     - 3244.8
+     - 93.4
+     - 3.875
+     - 193
+     - 599
+   * - ff_cold
+     - 67.34
+     - 35.22
+     - 1.912
+     - 364.6
+     - 663.3
+     - 90.9
+     - 1.819
+     - 210
+     - 569
+   * - ff_hot_low
+     - 20.16
+     - 8.25
+     - 2.444
+     - 939.8
+     - 2231.5
+     - 95.4
+     - 2.374
+     - 399
+     - 787
+   * - ss_hot_rlow
+     - 33.01
+     - 19.10
+     - 1.729
+     - 719.4
+     - 1207.2
+     - 93.4
+     - 1.678
+     - 262
+     - 597
+   * - ff_cold_rhigh
+     - 67.34
+     - 35.22
+     - 1.912
+     - 364.6
+     - 663.3
+     - 90.9
+     - 1.819
+     - 210
+     - 569
+   * - ff_hot_high
+     - 39.26
+     - 23.29
+     - 1.686
+     - 601.0
+     - 986.7
+     - 93.8
+     - 1.642
+     - 344
+     - 683
+
+The currents and margins agree with the study's replica within 1.5 %. The stage delay at tt is 11 % above the simulated one at the fast end and 22 % above it at the slow end.
+
+The model gives the starved part well but underrates the intrinsic part. In the simulated chain each inverter switches on a slow, starved input ramp, so part of the stage delay is the time the input needs to reach the inverter's threshold, and that time does not follow the starving current. The model's share is therefore an upper bound, and we hold the tuning row with the share measured in the device-level study below.
+
+Hand calculation at tt
+^^^^^^^^^^^^^^^^^^^^^^
+
+At tt with ``vctrl`` 0.4 V below 1.8 V, the study's replica carries 33.7 uA. The next stage's inverter gates are 1 x 0.15 + 4 x 0.15 = 0.75 um², or 6.2 fF, so C = 10 + 2 x 6.2 = 22.5 fF. The starved part is then 22.5 fF x 1.8 V / (2 x 33.7 uA) = 0.60 ns, against 0.58 ns for the mean simulated stage delay (4.634 ns over eight stages). At the slow end the replica carries 15.1 uA, so the starved part is 1.34 ns, against 1.13 ns simulated. The sizing code's stage delay must come within 35 % of the simulated chain at both ends at tt (``tests/test_delay_line_sizing.py``), which a model off by a factor of 2 either way misses.
+
+Device-level study
+^^^^^^^^^^^^^^^^^^
+
+``benches/delay_line/study/chain.sp`` is a chain of the size table's stages with an ideal ``vctrl`` and ``vbp`` from the replica and diode. The input edge passes through two replica stages and ``in`` carries 10 fF like every tap. Without that load on ``in`` the first stage came out 18 % faster than the others at tt, fast end, so the delay bench must load ``in`` the same way. Each run gives one isolated rising edge and one falling edge through the eight stages and the dummy. ``python -m benches.delay_line.study.study`` runs it at every corner of ``signoff/delay_line.toml`` and at the skewed processes at the supply and temperature of ff_hot_high and of ss_cold.
+
+Figures of the size table above from ``python -m benches.delay_line.study.study`` on the uncommitted tree over commit 970d8d1 with the size table of this section. I is the replica current, share is (ratio - 1) / (r - 1), margin is the replica's saturation margin at the fast end, r/f is the mean rising stage delay over the mean falling one, and spread is ``stage_spread`` of the rising input edge without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - I fast (uA)
+     - I slow (uA)
+     - r
+     - fast (ns)
+     - slow (ns)
+     - ratio
+     - share (%)
+     - margin (mV)
+     - r/f fast
+     - r/f slow
+     - spread fast (%)
+     - spread slow (%)
+   * - tt
+     - 33.66
+     - 15.13
+     - 2.224
+     - 4.634
+     - 9.061
+     - 1.955
+     - 78.0
+     - 236
+     - 1.029
+     - 1.054
+     - 2.4
+     - 3.7
+   * - ss_hot
+     - 16.52
+     - 6.32
+     - 2.612
+     - 8.463
+     - 19.478
+     - 2.302
+     - 80.8
+     - 311
+     - 0.857
+     - 0.846
+     - 8.1
+     - 8.7
+   * - ss_cold
+     - 23.14
+     - 5.71
+     - 4.056
+     - 6.930
+     - 23.366
+     - 3.372
+     - 77.6
+     - 193
+     - 1.281
+     - 1.359
+     - 12.5
+     - 15.8
+   * - ff_cold
+     - 66.94
+     - 35.34
+     - 1.894
+     - 2.515
+     - 4.247
+     - 1.688
+     - 77.0
+     - 209
+     - 1.110
+     - 1.142
+     - 6.6
+     - 8.1
+   * - ff_hot_low
+     - 20.41
+     - 8.38
+     - 2.436
+     - 6.494
+     - 14.325
+     - 2.206
+     - 83.9
+     - 400
+     - 0.699
+     - 0.662
+     - 18.2
+     - 20.8
+   * - ss_hot_rlow
+     - 33.21
+     - 19.27
+     - 1.724
+     - 5.096
+     - 8.101
+     - 1.590
+     - 81.5
+     - 262
+     - 0.849
+     - 0.852
+     - 8.7
+     - 8.5
+   * - ff_cold_rhigh
+     - 66.94
+     - 35.34
+     - 1.894
+     - 2.515
+     - 4.247
+     - 1.688
+     - 77.0
+     - 209
+     - 1.110
+     - 1.142
+     - 6.6
+     - 8.1
+   * - ff_hot_high
+     - 39.79
+     - 23.59
+     - 1.687
+     - 4.101
+     - 6.482
+     - 1.581
+     - 84.5
+     - 344
+     - 0.717
+     - 0.704
+     - 17.2
+     - 18.0
+   * - sf_hot_high
+     - 38.32
+     - 23.11
+     - 1.658
+     - 4.345
+     - 6.729
+     - 1.549
+     - 83.3
+     - 160
+     - 0.955
+     - 0.947
+     - 3.0
+     - 3.4
+   * - fs_hot_high
+     - 34.35
+     - 19.64
+     - 1.749
+     - 4.834
+     - 7.780
+     - 1.609
+     - 81.4
+     - 444
+     - 0.654
+     - 0.645
+     - 21.4
+     - 22.1
+   * - sf_cold_low
+     - 28.54
+     - 8.44
+     - 3.384
+     - 5.487
+     - 15.688
+     - 2.859
+     - 78.0
+     - 77
+     - 1.498
+     - 1.584
+     - 20.8
+     - 24.3
+   * - fs_cold_low
+     - 23.39
+     - 5.46
+     - 4.285
+     - 6.354
+     - 22.223
+     - 3.498
+     - 76.0
+     - 407
+     - 1.022
+     - 1.045
+     - 1.3
+     - 2.7
+
+The ratio stays at 1.549 or more at every point, and the share at ff_hot_high is 84.5 %. The replica keeps at least 77 mV of saturation margin. The rising and falling stage delays are close at tt, but they drift apart with temperature: the rising edge is 30 % faster than the falling one at 125 C and up to 58 % slower at -40 C. Because the delay bench times a rising input edge, the stage delays alternate fall and rise, and that imbalance alone sets ``stage_spread`` between 15.8 % and 20.8 % at ss_cold, ff_hot_high and ff_hot_low, above the row's 15 %. At tt the imbalance is under 6 % and leaves most of the 15 % to mismatch. With the kit's mismatch models (section tt_mm, seeds 1 to 30, ``python -m benches.delay_line.study.study --samples 30``) the worst ``stage_spread`` at tt was 9.2 % at the fast end and 9.5 % at the slow end. Eighteen other sets of sizes were run at tt, ff_hot_high and ss_cold, with lvt and regular inverter PMOS, starving NMOS of 0.5 to 2 um length and several PMOS mirror sizes. Each moved the rise over fall ratio at both temperatures together, and none brought its difference between ff_hot_high and ss_cold below 0.28. The imbalance is left for the benches to measure and for the next sizing step.
+
+Benches
+-------
+
+The line has one deck, ``benches/delay_line/delay.sp``, because every locked row reads the ``delay`` bench. The follower drives ``vctrl`` from its extracted layout with its 2 pF load and the 5 uA reference of ``benches/ssf/reference.inc``, and the follower's servo (``benches/ssf/servo.inc``) sets ``vctrl`` first 0.4 V and then 0.7 V below VDD. The servo reads the follower's output as ``out``, so that is the name of ``vctrl`` in the bench. An ideal pulse drives ``in`` through an ``eis_dl_stage`` of the bench, biased from the line's own ``vbp`` (``xdut.vbp``), and ``in`` carries the same ``{tap_load}`` as every tap. The first stage then sees the same edge as the others (D3). The circuit common to both ends is ``benches/delay_line/line.inc``, and ``benches/delay_line/window.inc`` does the work at each end.
+
+At each end the line gets one rising and one falling input edge, 40 ns apart (``edge_gap``), with nothing else moving. Edges are paired by count (D4). Before anything is timed, every tap and ``in`` must cross mid-rail exactly twice, and each must be within 5 % of VDD of its rail at the start, just before the falling edge and at the end. Otherwise the deck prints which tap failed and no figure at all, so every row fails. At ss_cold, where the line is slowest, the slow end takes 23.4 ns from ``in`` to ``t8``, which leaves the last tap about 16 ns to settle. A line twice as slow would fail this check rather than give a wrong delay.
+
+Delays are taken between mid-rail crossings. The total delay and the stage delays are those of the rising input edge, as the specification reads them, so the stages alternate between falling and rising outputs. The rise and fall figures are the mean stage delays with a rising and with a falling output, over both edges.
+
+Then the pulse becomes a 500 MHz clock for 60 ns, and the ripple is the peak-to-peak of ``vctrl`` from 40 to 60 ns. In a one-off run at tt with the first sizes of the table, the peak-to-peak over 20 ns windows from 40 ns on agreed within 0.3 %, so the follower has settled by then. That run was not kept.
+
+``stage_spread`` and ``ripple`` are printed at both ends under the same name, and signoff judges every value. The specification does not name an end, and the lock point can lie anywhere in the window. On the schematic the slow end gives the larger spread without mismatch at every corner but ss_hot_rlow, and with mismatch too, where the starving devices have less overdrive (0.109 against 0.064 over the 30 samples at tt). We judge both ends rather than pick one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - printed
+     - meaning
+   * - ``fast``, ``slow``
+     - delay from ``in`` to ``t8`` on the rising input edge, with ``vctrl`` 0.4 V and 0.7 V below VDD
+   * - ``ratio``
+     - ``slow`` over ``fast``
+   * - ``stage_spread``
+     - largest deviation of a stage delay from the mean stage delay, over the mean, once for each end
+   * - ``ripple``
+     - peak-to-peak of ``vctrl`` with the 500 MHz clock, once for each end
+   * - ``fast_stage1`` to ``fast_stage8``, ``slow_stage1`` to ``slow_stage8``
+     - stage delays, from tap to tap
+   * - ``fast_rise``, ``fast_fall``, ``slow_rise``, ``slow_fall``
+     - mean stage delay with a rising and with a falling output (D2)
+   * - ``fast_spread``, ``slow_spread``, ``fast_ripple``, ``slow_ripple``
+     - the same figures under the name of their end
+
+The replica is measured by a second bench, ``benches/delay_line/replica.py``, which signoff runs for each corner with the line's netlist. It finds every NMOS of ``eis_delay_line`` with its drain on ``vbp``, its gate on ``vctrl`` and its source on ``vss``, and fails if there is none. It then solves the operating point with ``vctrl`` from a source at each end of the window and prints ``fast_margin`` and ``slow_margin``, Vds less Vdsat of each finger, and ``fast_current`` and ``slow_current``, their total current. The stretch rows ``replica_fast`` and ``replica_slow`` print the least margin at every corner. The script finds the fingers by their nets, so at step 10 ``vbp`` must keep its name after extraction. The delay deck reaches ``xdut.vbp`` the same way.
+
+``signoff/delay_line.toml`` holds the line on its schematic (``build/spice/eis_delay_line.spice``) until it is laid out, so each row has an item ROW/schematic that judges it there. The follower is its signed-off layout, extracted with capacitance only. Its wire resistance is signed off in its own configuration. With it, a run at tt with the first sizes of the table took 75 s against 17 s, for the same delays to five digits and 9 % more ripple (0.389 against 0.357 mV). Besides the locked rows, ``tuning_ff_hot_high`` judges the corner where the share was sized, ``stage_spread_nominal`` the spread at tt without mismatch, and the stretch row ``stage_spread_corners`` prints the spread without mismatch at every corner.
+
+``tests/test_delay_line_benches.py`` runs the deck in ngspice at tt with the follower's subcircuit and an ideal line of known delay, ``tests/cases/delay_line_ideal.spice``. Each ideal stage pulls its output toward the opposite rail through a conductance that scales as 1 / (VDD - ``vctrl``), so a stage takes ln 2 x 100 fF / 100 uS = 0.693 ns at the fast end and 1.75 times that at the slow end. The tests read back ``fast``, ``slow``, ``ratio`` and the first stage against that figure. They check ``stage_spread`` with one slow and one fast stage in both orders, with the worst deviation a slow stage in two cases and a fast one in the other two. A tap held at 0.8 of VDD, a tap that never switches, edges too close for the taps to settle, and a line without its stage must each end the run with no figure. The replica script is tested on its finger search, on netlists without a replica and with a garbled device line, and on the schematic at tt.
+
+Results
+-------
+
+The run of record is ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1, with the size table of section Sizing. The line ran on its schematic and the follower on its extracted layout, at 8 corners and with 30 mismatch samples at tt, in 5 min 10 s on two processes. It ended ``SIGNOFF OPEN``, because each row of the line still lacks its layout and stands on ``signoff/pending`` until step 10. Every binding row is met on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst on the schematic
+     - where
+   * - tuning
+     - at least 1.5
+     - 1.581
+     - ff_hot_high
+   * - stage_spread, 30 samples
+     - at most 0.15
+     - 0.109
+     - tt, sample 2, slow end
+   * - stage_spread_nominal
+     - at most 0.15
+     - 0.038
+     - tt, slow end
+   * - ripple (stretch)
+     - at most 5 mV
+     - 2.67 mV
+     - ff_cold_rhigh, fast end
+   * - reach_fast (stretch)
+     - at most 2 ns
+     - 8.47 ns
+     - ss_hot
+   * - reach_slow (stretch)
+     - at least 2 ns
+     - 4.24 ns
+     - ff_cold
+
+By corner, without mismatch, from the same run. The spread and the ripple are the worse of the two window ends. The current ratio r is that of the replica between the window ends, from ``fast_current`` and ``slow_current`` of the replica bench, and the share is (ratio - 1) / (r - 1). The margin is the replica's Vds less its Vdsat at the fast end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fast (ns)
+     - slow (ns)
+     - ratio
+     - spread
+     - ripple (mV)
+     - r
+     - share (%)
+     - margin (mV)
+   * - tt
+     - 4.635
+     - 9.060
+     - 1.955
+     - 0.038
+     - 1.47
+     - 2.224
+     - 78.0
+     - 231
+   * - ss_hot
+     - 8.466
+     - 19.484
+     - 2.302
+     - 0.087
+     - 1.67
+     - 2.612
+     - 80.8
+     - 309
+   * - ss_cold
+     - 6.929
+     - 23.361
+     - 3.371
+     - 0.158
+     - 1.55
+     - 4.056
+     - 77.6
+     - 189
+   * - ff_cold
+     - 2.515
+     - 4.244
+     - 1.687
+     - 0.081
+     - 2.66
+     - 1.894
+     - 76.9
+     - 199
+   * - ff_hot_low
+     - 6.490
+     - 14.324
+     - 2.207
+     - 0.207
+     - 1.90
+     - 2.436
+     - 84.0
+     - 397
+   * - ss_hot_rlow
+     - 5.094
+     - 8.098
+     - 1.590
+     - 0.087
+     - 2.29
+     - 1.724
+     - 81.5
+     - 257
+   * - ff_cold_rhigh
+     - 2.515
+     - 4.244
+     - 1.687
+     - 0.081
+     - 2.67
+     - 1.894
+     - 76.9
+     - 199
+   * - ff_hot_high
+     - 4.096
+     - 6.474
+     - 1.581
+     - 0.179
+     - 1.99
+     - 1.687
+     - 84.5
+     - 338
+
+Over the 30 samples at tt the ratio stays between 1.928 and 1.999.
+
+The ratio is lowest at ff_hot_high, as the review expected, with the share at 84.5 %. The spread without mismatch is over 0.15 at ff_hot_low (0.207), ff_hot_high (0.179) and ss_cold (0.158). There a stage with a falling output is up to 1.43 times slower than one with a rising output, or the other way round when cold, and the deck times the stages of one edge, so they alternate. The locked row holds the spread at tt only, and the stretch row ``stage_spread_corners`` keeps the corners in view (section Device-level study gives the sizes that were tried).
+
+The two reach rows cannot both hold at every corner (first review, F8). The fast end is over 2 ns at every corner, 8.47 ns at ss_hot, and the slow end is 4.24 ns at its fastest, at ff_cold. A line that met ``reach_fast`` at ss_hot would be at most 2 / 8.47 x 4.24 = 1.0 ns at the slow end at ff_cold, because the quotient of the two does not change with the stage delay. Both stay stretch rows, recorded on ``signoff/pending``.

@@ -20,7 +20,7 @@ Two commands, run from the checkout:
 | `signoff/primitives.toml` | `SIGNOFF OPEN` | lvs of `eis_guard_rings` is a 'tool:' row on `signoff/pending`, because signoff's lvs refuses a schematic that holds no device |
 | `signoff/ssf.toml` | `SIGNOFF PASS` | |
 | `signoff/sizes.toml` | `SIGNOFF PASS` | |
-| `signoff/delay_line.toml` | `SIGNOFF OPEN` | the delay line is not built yet, and its rows are on `signoff/pending` |
+| `signoff/delay_line.toml` | `SIGNOFF OPEN` | the delay line is held on its schematic until it is laid out, so each of its rows is on `signoff/pending` with its schematic figure |
 
 A set-up that is broken shows otherwise: `make` stops with an error, or a run ends `SIGNOFF FAIL` (a check failed that `signoff/pending` does not list) or `SIGNOFF ERROR` (a configuration that cannot be read). `make signoff` exits 1 when any configuration fails, so it exits 0 today only if every run ends PASS or OPEN.
 
