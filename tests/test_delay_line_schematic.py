@@ -1,4 +1,3 @@
-import json
 import os
 import re
 import shlex
@@ -9,6 +8,8 @@ from collections import Counter
 from pathlib import Path
 
 import pytest
+
+from tables import write_table
 
 from eisbufferlib import tech
 from eisbufferlib.blocks.delay_line import line_subckt, load_sizes, stage_subckt
@@ -123,16 +124,6 @@ def expected_devices(sizes):
 
 
 # Tables
-
-def write_table(path, sizes):
-    lines = []
-    for section, entries in sizes.items():
-        lines.append(f"[{section}]")
-        lines += [f"{key} = {json.dumps(value)}" for key, value in entries.items()]
-        lines.append("")
-    path.write_text("\n".join(lines))
-    return path
-
 
 def patched_table(tmp_path, change):
     sizes = tomllib.loads(TABLE.read_text())

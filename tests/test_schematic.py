@@ -1,4 +1,3 @@
-import json
 import os
 import re
 import shlex
@@ -8,6 +7,8 @@ import tomllib
 from pathlib import Path
 
 import pytest
+
+from tables import write_table
 
 ROOT = Path(__file__).parent.parent
 GENERATOR = ROOT / "xschem" / "make_eis_ssf.py"
@@ -119,16 +120,6 @@ def check_netlist(text, table):
     assert float(rz["parameters"]["L"]) == pytest.approx(sizes["rz"]["l"])
     assert (rz["parameters"]["mult"], rz["parameters"]["m"]) == ("1", "1")
     return roles
-
-
-def write_table(path, sizes):
-    lines = []
-    for section, entries in sizes.items():
-        lines.append(f"[{section}]")
-        lines += [f"{key} = {json.dumps(value)}" for key, value in entries.items()]
-        lines.append("")
-    path.write_text("\n".join(lines))
-    return path
 
 
 def patched_table(tmp_path, change):
