@@ -24,7 +24,7 @@ Two commands, run from the checkout:
 
 A set-up that is broken shows otherwise: `make` stops with an error, or a run ends `SIGNOFF FAIL` (a check failed that `signoff/pending` does not list) or `SIGNOFF ERROR` (a configuration that cannot be read). `make signoff` exits 1 when any configuration fails, so it exits 0 today only if every run ends PASS or OPEN.
 
-The package runs from the checkout, so `.venv` holds only its requirements (klayout, matplotlib and pytest). `.ci/run` does both, runs `make check-rings` (every planned guard ring of every built cell, read back from its GDS) and prints the pending list. On a clean clone with an empty HOME, `.ci/run` took 14 min 43 s with its processes held to two cores (`taskset -c 0,1`, at commit 970d8d1, while other jobs ran on the machine's other cores). `make review` runs the device-level decks behind the second design review, outside CI.
+The package runs from the checkout, so `.venv` holds only its requirements (klayout, matplotlib and pytest). `.ci/run` does both, runs `make check-rings` (every planned guard ring of every built cell, read back from its GDS) and prints the pending list. On a clean clone with an empty HOME, `.ci/run` took 21 min 49 s with its processes held to two cores (`taskset -c 0,1`, at commit 5da9c24, while other jobs ran on the machine's other cores). `make review` runs the device-level decks behind the second design review, outside CI.
 
 ## Tools
 
