@@ -131,6 +131,12 @@ def test_replica_fingers_are_the_nfets_from_vbp_on_vctrl():
     assert replica.replica_fingers(REPLICAS) == [("xm0", "sky130_fd_pr__nfet_01v8"), ("x7", "sky130_fd_pr__nfet_01v8")]
 
 
+def test_replica_fingers_on_the_pieces_of_extracted_nets():
+    pieces = REPLICAS.replace("XM0 vbp vctrl vss", "XM0 vbp__3 vctrl__1 vss__label0xt2")
+    assert replica.replica_fingers(pieces) == [("xm0", "sky130_fd_pr__nfet_01v8"), ("x7", "sky130_fd_pr__nfet_01v8")]
+    assert replica.replica_fingers(REPLICAS.replace("XM0 vbp", "XM0 vbpx")) == [("x7", "sky130_fd_pr__nfet_01v8")]
+
+
 @pytest.mark.parametrize("text, message", [
     (REPLICAS.replace("eis_delay_line", "eis_other"), "no subcircuit eis_delay_line"),
     (REPLICAS.replace("XM0 vbp", "XM0 vbq").replace("X7 vbp", "X7 vbq"), "no NMOS of the line"),

@@ -1,10 +1,18 @@
 """Saturation margin and current of the line's replica NMOS at both ends of the control window."""
 
+import importlib.util
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+# The follower's probe reads a netlist as this script needs: continuations, the cell and the
+# pieces that resistance extraction makes of a net (vbp__0).
+ROOT = Path(__file__).resolve().parents[2]
+_spec = importlib.util.spec_from_file_location("probe", ROOT / "benches" / "ssf" / "probe.py")
+probe = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(probe)
 
 CELL = "eis_delay_line"
 TIMEOUT = 300
@@ -29,37 +37,24 @@ class ReplicaError(Exception):
     pass
 
 
-def statements(text):
-    """The netlist's lines with continuations joined."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return joined
-
-
 def replica_fingers(text):
     """Names and models of every NMOS of the line with its drain on vbp, gate on vctrl and source on vss."""
-    fingers, inside, seen = [], False, False
-    for line in statements(text):
+    try:
+        lines = probe.logical_lines(text)
+        start, end = probe.find_cell(lines, CELL)
+    except probe.ProbeError as error:
+        raise ReplicaError(f"no subcircuit {CELL} in the netlist ({error})") from None
+    fingers = []
+    for _, line in lines[start + 1:end]:
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("*") or words[0][0].lower() not in "xm":
             continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == CELL
-            seen = seen or inside
-        elif keyword.startswith(".ends"):
-            inside = False
-        elif inside and keyword[0] in "xm":
-            if len(words) < 6 or "=" in "".join(words[1:6]):
-                raise ReplicaError(f"device line without four nets and a model: {line.strip()}")
-            if words[1:4] == ["vbp", "vctrl", "vss"] and "nfet" in words[5]:
-                fingers.append((keyword, words[5].lower()))
-    if not seen:
-        raise ReplicaError(f"no subcircuit {CELL} in the netlist")
+        if len(words) < 6 or "=" in "".join(words[1:6]):
+            raise ReplicaError(f"device line without four nets and a model: {line.strip()}")
+        drain, gate, source = words[1:4]
+        if (probe.on_net(drain, "vbp") and probe.on_net(gate, "vctrl") and probe.on_net(source, "vss")
+                and "nfet" in words[5].lower()):
+            fingers.append((words[0].lower(), words[5].lower()))
     if not fingers:
         raise ReplicaError("no NMOS of the line has its drain on vbp, gate on vctrl and source on vss")
     return fingers

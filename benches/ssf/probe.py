@@ -72,17 +72,17 @@ def device_width(params, number):
     return width * next(iter(multipliers.values()), 1.0)
 
 
-def find_cell(lines):
+def find_cell(lines, cell=CELL):
     start = end = None
     for index, (number, line) in enumerate(lines):
         words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == CELL:
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
             start = index
         elif start is not None and words and words[0].lower() == ".ends":
             end = index
             break
     if start is None or end is None:
-        raise ProbeError(f"the netlist has no complete .subckt {CELL}")
+        raise ProbeError(f"the netlist has no complete .subckt {cell}")
     return start, end
 
 
