@@ -419,7 +419,7 @@ Then the pulse becomes a 500 MHz clock for 60 ns, and the ripple is the peak-to-
    * - ``fast_spread``, ``slow_spread``, ``fast_ripple``, ``slow_ripple``
      - the same figures under the name of their end
 
-The replica is measured by a second bench, ``benches/delay_line/replica.py``, which signoff runs for each corner with the line's netlist. It finds every NMOS of ``eis_delay_line`` with its drain on ``vbp``, its gate on ``vctrl`` and its source on ``vss``, and fails if there is none. It then solves the operating point with ``vctrl`` from a source at each end of the window and prints ``fast_margin`` and ``slow_margin``, Vds less Vdsat of each finger, and ``fast_current`` and ``slow_current``, their total current. The stretch rows ``replica_fast`` and ``replica_slow`` print the least margin at every corner. The script finds the fingers by their nets with the follower's probe reader, which also takes the pieces that resistance extraction makes of a net (``vbp__3``), so at step 10 ``vbp`` must keep its label. The delay deck reaches ``xdut.vbp`` by name, which holds only without resistance extraction of the line or with ``vbp`` labelled.
+The replica is measured by a second bench, ``benches/delay_line/replica.py``, which signoff runs for each corner with the line's netlist. It finds every NMOS of ``eis_delay_line`` with its drain on ``vbp``, its gate on ``vctrl`` and its source on ``vss``, and fails if there is none. It then solves the operating point with ``vctrl`` from a source at each end of the window and prints ``fast_margin`` and ``slow_margin``, Vds less Vdsat of each finger, and ``fast_current`` and ``slow_current``, their total current. The stretch rows ``replica_fast`` and ``replica_slow`` print the least margin at every corner. The script finds the fingers by their nets with the follower's probe reader, which also takes the pieces that resistance extraction makes of a net (``vbp__3``), so at step 10 ``vbp`` must keep its label. The delay deck reaches ``xdut.vbp`` by name, so ``vbp`` must also be labelled in the line's layout.
 
 ``signoff/delay_line.toml`` holds the line on its schematic (``build/spice/eis_delay_line.spice``) until it is laid out, so each row has an item ROW/schematic that judges it there. The follower is its signed-off layout, extracted with capacitance only. Its wire resistance is signed off in its own configuration. With it, a run at tt with the first sizes of the table took 75 s against 17 s, for the same delays to five digits and 9 % more ripple (0.389 against 0.357 mV). Besides the locked rows, ``tuning_ff_hot_high`` judges the corner where the share was sized, ``stage_spread_nominal`` the spread at tt without mismatch, and the stretch row ``stage_spread_corners`` prints the spread without mismatch at every corner.
 
