@@ -14,17 +14,17 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SSF_LEF ?= $(BUILD)/lef/eis_ssf.lef
 DL_SIZES ?= eisbufferlib/sizing/delay_line_sizes.toml
 DL_NETLIST ?= $(BUILD)/schematic/eis_delay_line.spice
-DL_SPICE ?= $(BUILD)/spice/eis_delay_line.spice
 
 all: $(BUILD)/cells.stamp $(BUILD)/sizes.stamp $(SSF_NETLIST) $(TB_NETLIST) $(SSF_LEF) $(SSF_MODEL) \
-	$(DL_NETLIST) $(DL_SPICE)
+	$(DL_NETLIST)
 
 # Every GDS and subcircuit comes from one run, so a changed generator rebuilds them all.
 # SSF_SIZES reaches the follower's cells, the block, its schematic and, through the copy
-# written beside the block's subcircuit, the loop probe.
-$(BUILD)/cells.stamp: $(SOURCES) $(SSF_SIZES) $(VENV)/.installed
+# written beside the block's subcircuit, the loop probe. DL_SIZES reaches the delay line's
+# and its stage's layouts and the flat subcircuits they are held to.
+$(BUILD)/cells.stamp: $(SOURCES) $(SSF_SIZES) $(DL_SIZES) $(VENV)/.installed
 	rm -f $@ $(SSF_NETLIST)
-	$(PYTHON) -m eisbufferlib --gds $(BUILD)/gds --spice $(BUILD)/spice --sizes $(SSF_SIZES)
+	$(PYTHON) -m eisbufferlib --gds $(BUILD)/gds --spice $(BUILD)/spice --sizes $(SSF_SIZES) --line-sizes $(DL_SIZES)
 	touch $@
 
 # Every primitive at its smallest size and at a large one, signed off in signoff/sizes.toml.
@@ -109,10 +109,6 @@ $(DL_NETLIST): $(DL_GENERATOR) $(DL_SIZES) | $(VENV)/.installed
 		|| { echo "netlist has no .subckt eis_dl_stage a y vctrl vbp vdd vss line"; exit 1; }
 	@test "$$(grep -cxF '.ends' $(SCHEMATIC_BUILD)/eis_delay_line.spice)" = 2 || { echo "netlist does not end both subcircuits"; exit 1; }
 	mv $(SCHEMATIC_BUILD)/eis_delay_line.spice $@
-
-# The flat subcircuit that the layout will be held to, and the stage alone for the benches
-$(DL_SPICE): $(SOURCES) $(DL_SIZES) | $(VENV)/.installed
-	$(PYTHON) -m eisbufferlib.blocks.delay_line --spice $(dir $@) --sizes $(DL_SIZES)
 
 schematic: $(SSF_NETLIST) $(TB_NETLIST) $(DL_NETLIST)
 

@@ -6,6 +6,7 @@ from . import cells, tech, views
 from .primitives.mim_array import KitValueError
 from .devices.resistor import KitModelError
 from .errors import DesignRuleError
+from .sizing.delay_line import SIZES_PATH as LINE_SIZES_PATH
 from .sizing.ssf import SIZES_PATH, SizingError
 
 # Errors that stop one cell and are reported on one line
@@ -57,7 +58,9 @@ def cells_parser():
                                 f"({', '.join(views.PRIMITIVES)}; 'python -m eisbufferlib KIND --help').")
     add_outputs(parser)
     parser.add_argument("--sizes", type=Path, default=SIZES_PATH,
-                        help="the follower's size table, read by M1, M2, Cc, Rz and the block")
+                        help="the follower's size table, read by M1, M2, Cc, Rz and the follower")
+    parser.add_argument("--line-sizes", type=Path, default=LINE_SIZES_PATH,
+                        help="the delay line's size table, read by the line")
     parser.add_argument("--list", action="store_true", help="print the signed-off cells and stop")
     parser.add_argument("names", nargs="*", help="cells to build (default: all)")
     return parser
@@ -147,7 +150,9 @@ def build_cells(args):
     failed = 0
     for name in args.names or known:
         try:
-            drawn = cells.views(name, args.sizes if name in cells.SIZE_TABLE_CELLS else None)
+            table = (args.sizes if name in cells.SIZE_TABLE_CELLS
+                     else args.line_sizes if name in cells.LINE_TABLE_CELLS else None)
+            drawn = cells.views(name, table)
             views.write(drawn, args.gds, args.spice)
         except CELL_ERRORS as error:
             views.remove(name, args.gds, args.spice)

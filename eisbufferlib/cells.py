@@ -4,7 +4,9 @@ from pathlib import Path
 
 from . import views as primitives
 from .layout import new_layout
+from .blocks import delay_line as line_block
 from .blocks import ssf as ssf_block
+from .sizing import delay_line as line_sizing
 from .sizing.ssf import SIZES_PATH, load_sizes
 
 # Fixed cells: the primitive that draws each one and its parameters
@@ -37,8 +39,13 @@ ORDER = ["eis_m1_follower", "eis_m2_feedback", "eis_nfet_array_1x4", "eis_nfet_m
          "eis_guard_rings", "eis_pnp", "eis_mim_2x2", "eis_ssf_cc", "eis_res_string_4", "eis_ssf_rz"]
 CELLS = list(ORDER)
 # blocks, signed off in their own configurations
-BLOCKS = [ssf_block.NAME]
-SIZE_TABLE_CELLS = set(FOLLOWER) | set(BLOCKS)
+BLOCKS = [ssf_block.NAME, line_block.NAME, line_block.STAGE]
+# cells that read the follower's size table, and the one that reads the line's
+SIZE_TABLE_CELLS = set(FOLLOWER) | {ssf_block.NAME}
+LINE_TABLE_CELLS = {line_block.NAME, line_block.STAGE}
+# the line and the stage that drives it in the benches, drawn by one module from one table
+LINE_DRAWINGS = {line_block.NAME: (line_block.draw_line, line_block.line_subckt),
+                 line_block.STAGE: (line_block.draw_stage, line_block.stage_subckt)}
 
 
 def primitive(name, sizes_path=None):
@@ -58,8 +65,17 @@ def plan(name, sizes_path=None):
 
 
 def views(name, sizes_path=None):
-    """Every view of a signed-off cell or block. Only M1, M2, Cc, Rz and the block read the size table."""
-    if name in BLOCKS:
+    """Every view of a signed-off cell or block. M1, M2, Cc, Rz and the follower read the
+    follower's size table, and the delay line its own, each from sizes_path if it is given."""
+    if name in LINE_DRAWINGS:
+        draw, subckt = LINE_DRAWINGS[name]
+        path = Path(sizes_path or line_sizing.SIZES_PATH)
+        sizes = line_sizing.load_sizes(path)
+        layout = new_layout()
+        drawing = draw(layout, sizes)
+        return primitives.Views(name, layout, drawing.cell, drawing.ports, subckt(sizes).text(),
+                                drawing.rings, "the size table", {".sizes.toml": path.read_text()})
+    if name == ssf_block.NAME:
         path = Path(sizes_path or SIZES_PATH)
         sizes = load_sizes(path)
         layout = new_layout()

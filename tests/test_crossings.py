@@ -74,10 +74,11 @@ def test_missing_values_fail(tmp_path):
     assert not (tmp_path / "t.rst").exists()
 
 
-def test_crossings_cover_every_combination_once():
-    config = tomllib.loads((ROOT / "signoff" / "ssf_crossings.toml").read_text())
-    assert config["include"] == "signoff/ssf.toml"
-    run = [crossings.conditions(corner) for corner in crossings.existing("signoff/ssf_crossings.toml")]
+@pytest.mark.parametrize("name", ["ssf", "delay_line"])
+def test_crossings_cover_every_combination_once(name):
+    config = tomllib.loads((ROOT / "signoff" / f"{name}_crossings.toml").read_text())
+    assert config["include"] == f"signoff/{name}.toml"
+    run = [crossings.conditions(corner) for corner in crossings.existing(f"signoff/{name}_crossings.toml")]
     assert len(run) == len(set(run))
     wanted = {(process, vdd, temp, passives, passives)
               for process, temp, vdd, passives in itertools.product(("tt", "ss", "ff", "sf", "fs"), (-40, 125),
@@ -86,5 +87,12 @@ def test_crossings_cover_every_combination_once():
     assert wanted <= set(run)
 
 
-def test_committed_crossings_configuration_is_the_generated_one():
-    assert (ROOT / "signoff" / "ssf_crossings.toml").read_text() == crossings.text()
+@pytest.mark.parametrize("name", ["ssf", "delay_line"])
+def test_committed_crossings_configuration_is_the_generated_one(name):
+    assert (ROOT / "signoff" / f"{name}_crossings.toml").read_text() == crossings.text(name)
+
+
+@pytest.mark.parametrize("argv", [["x", "nokit_block"], ["x", "ssf", "delay_line"]])
+def test_crossings_refuse_an_unknown_or_second_block(argv, capsys):
+    assert crossings.main(argv) == 2
+    assert "usage" in capsys.readouterr().err

@@ -15,7 +15,11 @@ FOLLOWER = decks.ROOT / "build" / "spice" / "eis_ssf.spice"
 LINE = decks.ROOT / "build" / "spice" / "eis_delay_line.spice"
 IDEAL = decks.ROOT / "tests" / "cases" / "delay_line_ideal.spice"
 PARAMS = dict(vdd=1.8, tap_load="10f")
-GAP_LINE = ".param edge_gap = 40n"
+GAP_LINE = ".param edge_gap = 60n"
+# An ideal stage switches as a step when its input crosses mid-rail, which a 100 ps time step
+# places up to a step late, so these runs hold the step to 10 ps. The transistor line's edges
+# are smooth, and delay.sp gives the comparison of its 100 ps limit with 10 ps.
+STEP_LINE = ".param step_limit = 100p"
 
 # An ideal stage settles toward its rail with a time constant of 100 fF / 100 uS at the fast end
 STAGE = math.log(2) * 100e-15 / 100e-6
@@ -31,6 +35,8 @@ def run(tmp_path, line=None, gap="20n"):
     text = decks.deck("delay_line/delay.sp", cells, params=PARAMS)
     assert text.count(GAP_LINE) == 1
     text = text.replace(GAP_LINE, f".param edge_gap = {gap}")
+    assert text.count(STEP_LINE) == 1
+    text = text.replace(STEP_LINE, ".param step_limit = 10p")
     (tmp_path / "deck.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=300)

@@ -106,6 +106,15 @@ def flatten(subckts, top):
     return ports, devices
 
 
+def working(devices):
+    """The devices that carry the line's current: a dummy finger has its drain on its source."""
+    return Counter({key: count for key, count in devices.items() if key[1] != key[3]})
+
+
+def dummies(devices):
+    return Counter({key: count for key, count in devices.items() if key[1] == key[3]})
+
+
 def expected_devices(sizes):
     """The line's devices straight from the table and the interface."""
     def key(role, nets):
@@ -138,10 +147,13 @@ def smallest(sizes):
 
 
 def larger(sizes):
+    """Larger devices. The replica and the diode stay the devices they stand beside in the layout."""
     sizes["inverter_p"]["fingers"] += 1
     sizes["starve_n"]["w"] = round(sizes["starve_n"]["w"] + 0.5, 3)
-    sizes["diode_p"]["l"] = round(sizes["diode_p"]["l"] + 0.25, 3)
-    sizes["replica_n"]["fingers"] += 2
+    sizes["starve_n"]["fingers"] += 2
+    sizes["starve_p"]["l"] = round(sizes["starve_p"]["l"] + 0.25, 3)
+    sizes["replica_n"] = dict(sizes["starve_n"])
+    sizes["diode_p"] = dict(sizes["starve_p"])
 
 
 # Tools
@@ -152,16 +164,20 @@ def generate(table, out):
 
 
 def write_spice(table, out):
-    return subprocess.run([sys.executable, "-m", "eisbufferlib.blocks.delay_line", "--spice", str(out),
-                           "--sizes", str(table)], capture_output=True, text=True, timeout=60, cwd=ROOT)
+    """Build the line and its stage from a table with the cells command, both views into out."""
+    return subprocess.run([sys.executable, "-m", "eisbufferlib", "--gds", str(out), "--spice", str(out),
+                           "--line-sizes", str(table), "eis_delay_line", "eis_dl_stage"],
+                          capture_output=True, text=True, timeout=120, cwd=ROOT)
 
 
 def make(tmp_path, target, table=TABLE, env=None, *options):
     variables = {"DL_SIZES": table, "SCHEMATIC_BUILD": tmp_path / "xschem",
                  "DL_NETLIST": tmp_path / "schematic" / "eis_delay_line.spice",
-                 "DL_SPICE": tmp_path / "spice" / "eis_delay_line.spice", "PYTHON": sys.executable}
+                 "BUILD": tmp_path / "build", "STAMP": tmp_path / "build" / "cells.stamp",
+                 "PYTHON": sys.executable}
     path = variables[target]
-    command = ["make", "-C", str(ROOT), *options, *(f"{name}={value}" for name, value in variables.items()), str(path)]
+    command = ["make", "-C", str(ROOT), *options,
+               *(f"{name}={value}" for name, value in variables.items() if name != "STAMP"), str(path)]
     return subprocess.run(command, capture_output=True, text=True, timeout=120, env=env), path
 
 
@@ -177,13 +193,23 @@ def test_flat_subcircuit_holds_the_table_devices():
     sizes = tomllib.loads(TABLE.read_text())
     ports, devices = flatten(read_subckts(line_subckt(load_sizes(TABLE)).text()), "eis_delay_line")
     assert ports == LINE_PORTS
-    assert devices == expected_devices(sizes)
+    assert working(devices) == expected_devices(sizes)
+
+
+def test_flat_subcircuit_has_two_dummies_in_every_row():
+    """The layout draws each device of each column in its own row, with a dummy finger at each
+    end on the array's rail: 4 rows in each of the 9 stage columns and 2 in the bias column."""
+    _, devices = flatten(read_subckts(line_subckt(load_sizes(TABLE)).text()), "eis_delay_line")
+    extra = dummies(devices)
+    assert sum(extra.values()) == 2 * (4 * 9 + 2)
+    for model, drain, gate, source, body, _, _ in extra:
+        assert gate == body == ("vdd" if "pfet" in model else "vss")
 
 
 def test_flat_subcircuit_follows_a_patched_table(tmp_path):
     table = patched_table(tmp_path, larger)
     _, devices = flatten(read_subckts(line_subckt(load_sizes(table)).text()), "eis_delay_line")
-    assert devices == expected_devices(tomllib.loads(table.read_text()))
+    assert working(devices) == expected_devices(tomllib.loads(table.read_text()))
 
 
 def test_stage_subcircuit_holds_one_stage():
@@ -196,7 +222,7 @@ def test_stage_subcircuit_holds_one_stage():
         entry = sizes[role]
         expected[(tech.DEVICES[entry["kind"]]["model"], *nets, round(entry["w"] * 1000),
                   round(entry["l"] * 1000))] += entry["fingers"]
-    assert Counter(device(words) for words in elements) == expected
+    assert working(Counter(device(words) for words in elements)) == expected
 
 
 def test_flat_subcircuit_has_no_multiplier():
@@ -204,18 +230,47 @@ def test_flat_subcircuit_has_no_multiplier():
         assert not re.search(r"\b(m|mult|nf)=", line, re.IGNORECASE), line
 
 
-def test_command_line_writes_both_subcircuits(tmp_path):
+def test_cells_command_writes_the_stage(tmp_path):
+    """The stage as it is laid out, with its dummies, beside the line."""
     run = write_spice(TABLE, tmp_path)
     assert run.returncode == 0, run.stderr
-    sizes = load_sizes(TABLE)
-    assert (tmp_path / "eis_delay_line.spice").read_text().endswith(line_subckt(sizes).text())
-    assert (tmp_path / "eis_dl_stage.spice").read_text().endswith(stage_subckt(sizes).text())
+    assert (tmp_path / "eis_dl_stage.spice").read_text().endswith(stage_subckt(load_sizes(TABLE)).text())
+    assert (tmp_path / "eis_dl_stage.gds").stat().st_size > 0
 
 
-def test_make_writes_the_flat_subcircuit(tmp_path):
-    text = built(tmp_path, "DL_SPICE")
-    assert text.endswith(line_subckt(load_sizes(TABLE)).text())
-    assert (tmp_path / "spice" / "eis_dl_stage.spice").exists()
+def test_make_writes_the_line_and_the_stage_from_dl_sizes(tmp_path):
+    table = patched_table(tmp_path, larger)
+    built(tmp_path, "STAMP", table)
+    sizes = load_sizes(table)
+    spice = tmp_path / "build" / "spice"
+    assert (spice / "eis_delay_line.spice").read_text().endswith(line_subckt(sizes).text())
+    assert (spice / "eis_dl_stage.spice").read_text().endswith(stage_subckt(sizes).text())
+
+
+def test_cells_command_writes_the_line_from_its_table(tmp_path):
+    table = patched_table(tmp_path, larger)
+    run = subprocess.run([sys.executable, "-m", "eisbufferlib", "--gds", str(tmp_path / "gds"), "--spice",
+                          str(tmp_path / "spice"), "--line-sizes", str(table), "eis_delay_line"],
+                         capture_output=True, text=True, timeout=120, cwd=ROOT)
+    assert run.returncode == 0, run.stderr
+    text = (tmp_path / "spice" / "eis_delay_line.spice").read_text()
+    assert text.endswith(line_subckt(load_sizes(table)).text())
+    assert (tmp_path / "spice" / "eis_delay_line.sizes.toml").read_text() == table.read_text()
+    assert (tmp_path / "gds" / "eis_delay_line.gds").stat().st_size > 0
+    assert (tmp_path / "gds" / "eis_delay_line.rings.json").exists()
+
+
+@pytest.mark.parametrize("change, message", [(lambda sizes: sizes["starve_n"].update(w=0.415), "below the minimum"),
+                                             (lambda sizes: sizes.pop("diode_p"), "no [diode_p] section")])
+def test_cells_command_refuses_a_bad_line_table_and_clears_old_views(tmp_path, change, message):
+    outputs = ["--gds", str(tmp_path / "gds"), "--spice", str(tmp_path / "spice")]
+    command = [sys.executable, "-m", "eisbufferlib", *outputs, "eis_delay_line", "--line-sizes"]
+    assert subprocess.run(command + [str(TABLE)], capture_output=True, timeout=120, cwd=ROOT).returncode == 0
+    run = subprocess.run(command + [str(patched_table(tmp_path, change))], capture_output=True, text=True,
+                         timeout=120, cwd=ROOT)
+    assert run.returncode != 0
+    assert message in run.stderr
+    assert not any((tmp_path / "gds").iterdir()) and not any((tmp_path / "spice").iterdir())
 
 
 # Committed schematics and symbols
@@ -257,7 +312,7 @@ def test_netlist_equals_the_flat_subcircuit(tmp_path):
     assert subckts["eis_dl_stage"][0] == STAGE_PORTS
     ports, devices = flatten(subckts, "eis_delay_line")
     assert ports == LINE_PORTS
-    assert devices == flatten(read_subckts(line_subckt(load_sizes(TABLE)).text()), "eis_delay_line")[1]
+    assert devices == working(flatten(read_subckts(line_subckt(load_sizes(TABLE)).text()), "eis_delay_line")[1])
 
 
 @pytest.mark.parametrize("change", [larger, smallest,
@@ -266,7 +321,7 @@ def test_netlist_equals_the_flat_subcircuit(tmp_path):
 def test_netlist_follows_a_patched_table(tmp_path, change):
     table = patched_table(tmp_path, change)
     ports, devices = flatten(read_subckts(built(tmp_path, "DL_NETLIST", table)), "eis_delay_line")
-    assert devices == flatten(read_subckts(line_subckt(load_sizes(table)).text()), "eis_delay_line")[1]
+    assert devices == working(flatten(read_subckts(line_subckt(load_sizes(table)).text()), "eis_delay_line")[1])
     assert devices == expected_devices(tomllib.loads(table.read_text()))
 
 
@@ -342,7 +397,7 @@ def test_missing_kit_fails_make(tmp_path):
     assert not target.exists()
 
 
-@pytest.mark.parametrize("target", ["DL_NETLIST", "DL_SPICE"])
+@pytest.mark.parametrize("target", ["DL_NETLIST", "STAMP"])
 def test_garbled_table_fails_make(tmp_path, target):
     table = tmp_path / "delay_line_sizes.toml"
     table.write_text("[stages\ncount = 8\n")

@@ -1,4 +1,7 @@
-"""Write signoff/ssf_crossings.toml, the follower at every crossing of its specification's ranges."""
+"""Write signoff/NAME_crossings.toml, a block at every crossing of its specification's ranges.
+
+    python tools/crossings.py [ssf|delay_line]       (default: ssf)
+"""
 
 import sys
 import tomllib
@@ -12,9 +15,11 @@ SUPPLIES = {"1v62": 1.62, "1v98": 1.98}
 PASSIVES = ("low", "high")
 SKEWED_TYPICAL = ("sf", "fs")
 
-HEADER = """# The follower at every crossing of its specification's ranges, run once outside CI.
-# Written by tools/crossings.py; the corners that signoff/ssf.toml runs already are left out.
-include = "signoff/ssf.toml"
+# Both blocks' specifications span 1.62 to 1.98 V, -40 to 125 C and both passive corners.
+BLOCKS = {"ssf": "The follower", "delay_line": "The delay line"}
+HEADER = """# {title} at every crossing of its specification's ranges, run once outside CI.
+# Written by tools/crossings.py; the corners that signoff/{name}.toml runs already are left out.
+include = "signoff/{name}.toml"
 """
 
 
@@ -44,9 +49,9 @@ def value(item):
     return f'"{item}"' if isinstance(item, str) else repr(item)
 
 
-def text():
-    have = {conditions(corner) for corner in existing("signoff/ssf.toml")}
-    out = HEADER
+def text(name="ssf"):
+    have = {conditions(corner) for corner in existing(f"signoff/{name}.toml")}
+    out = HEADER.format(title=BLOCKS[name], name=name)
     for corner in crossings():
         if conditions(corner) not in have:
             out += "\n[[corner]]\n" + "".join(f"{key} = {value(item)}\n" for key, item in corner.items())
@@ -54,8 +59,12 @@ def text():
 
 
 def main(argv):
-    target = ROOT / "signoff" / "ssf_crossings.toml"
-    target.write_text(text())
+    names = argv[1:] or ["ssf"]
+    if len(names) != 1 or names[0] not in BLOCKS:
+        print(f"usage: python tools/crossings.py [{'|'.join(BLOCKS)}]", file=sys.stderr)
+        return 2
+    target = ROOT / "signoff" / f"{names[0]}_crossings.toml"
+    target.write_text(text(names[0]))
     print(f"wrote {target.relative_to(ROOT)}")
     return 0
 

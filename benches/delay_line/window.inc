@@ -9,7 +9,8 @@ let period = 4 * edge_gap
 set stop_time = "$&stop"
 set gap_time = "$&edge_gap"
 set period_time = "$&period"
-tran 5p $stop_time 0 10p
+set step_time = "$&step_limit"
+tran 5p $stop_time 0 $step_time
 let half = supply / 2
 let band = 0.05 * supply
 
@@ -80,7 +81,7 @@ set plot_$window = "$curplot"
 
 * Ripple on vctrl over 10 clock periods, once the follower has settled
 alter @Vdrive[pulse] = [ $&supply 0 1n 50p 50p 950p 2n ]
-tran 5p 60n 0 10p
+tran 5p 60n 0 $step_time
 meas tran swing pp v(out) from=40n to=60n
 set ripple_$window = "$&swing"
 alter @Vdrive[pulse] = [ $&supply 0 1n 20p 20p $gap_time $period_time ]

@@ -76,7 +76,11 @@ def plan_array(name, kind, w, l, units=1, fingers=2, dummies=1, body=None, kit=t
     return ArrayPlan(name, row, units, body, well)
 
 
-def draw_array(layout, plan):
+def draw_array(layout, plan, tie_body=False):
+    """Draw the array in its rings. A p-type array's n-tap ring is tied to its body: through
+    the body's track where the row has that net, or else through a met1 tie strip on the
+    ring's top bar, named after the body. With `tie_body`, an n-type array whose row has a
+    vss diffusion also ties that track to its p-tap ring."""
     row_cell, row_ports, geometry = draw_row(layout, plan.name + "_row", plan.row)
     canvas = Canvas(layout, plan.name)
     canvas.place(row_cell, 0, 0)
@@ -97,11 +101,15 @@ def draw_array(layout, plan):
         _, substrate = draw_ring(canvas, "p", ring)
         ports.items += tie_strip(canvas, substrate["bottom"], "vss").items
         body = row_ports.named(plan.body)
-        if not body:
-            raise DesignRuleError("body", plan.body, "the well tie needs a net of the row")
-        _tie_track_to_ring(canvas, body[0], bars)
+        if body:
+            _tie_track_to_ring(canvas, body[0], bars)
+        else:
+            ports.items += tie_strip(canvas, bars["top"], plan.body).items
     else:
         ports.items += tie_strip(canvas, bars["bottom"], "vss").items
+        body = row_ports.named(plan.body)
+        if tie_body and body:
+            _tie_track_to_ring(canvas, body[0], bars)
 
     for port in row_ports.items:
         if port.name == "dummy":

@@ -1,0 +1,98 @@
+"""Draw the floorplan picture of eis_delay_line from the built GDS.
+
+    python doc/delay_line_floorplan.py [build/gds/eis_delay_line.gds] [build/doc/delay_line_floorplan.png] [--commit REV]
+
+The column and row names come from the line's own placement, drawn again from its size table."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import klayout.lay as lay
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "doc"))
+
+from eisbufferlib.blocks import delay_line  # noqa: E402
+from eisbufferlib.layout import new_layout  # noqa: E402
+from ssf_floorplan import differing_layers, head_commit, label  # noqa: E402
+
+WIDTH, HEIGHT = 1800, 640
+MARGIN = 4.0  # um around the block, room for the names and the commit line
+
+
+def columns(parts):
+    """The box of each column, named 'bias' or by its stage, from the boxes of its arrays."""
+    boxes = {}
+    for name, box in parts.items():
+        words = name.split()
+        key = f"stage {words[1]}" if words[0] == "stage" else "bias"
+        old = boxes.get(key, box)
+        boxes[key] = (min(old[0], box[0]), min(old[1], box[1]), max(old[2], box[2]), max(old[3], box[3]))
+    return boxes
+
+
+def rows(parts):
+    """The box of each row of arrays in the first stage's column, by the role's name."""
+    return {name.split()[2]: box for name, box in parts.items() if name.startswith("stage 1 ")}
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Draw the floorplan picture of eis_delay_line from the built GDS.")
+    parser.add_argument("gds", nargs="?", type=Path, default=ROOT / "build" / "gds" / "eis_delay_line.gds")
+    parser.add_argument("png", nargs="?", type=Path, default=ROOT / "build" / "doc" / "delay_line_floorplan.png")
+    parser.add_argument("--commit", metavar="REV", help="commit named on the picture (default: the checkout's HEAD)")
+    args = parser.parse_args(argv[1:])
+
+    if not args.gds.is_file():
+        sys.exit(f"{args.gds} is not there (make all)")
+    commit = args.commit or head_commit()
+    if not commit:
+        sys.exit(f"git gives no commit for {ROOT}, name one with --commit REV")
+
+    gds = db.Layout()
+    try:
+        gds.read(str(args.gds))
+    except RuntimeError as error:
+        reason = str(error).strip().splitlines() or ["no reason given"]
+        sys.exit(f"{args.gds} is not a readable GDS: {reason[0]}")
+    top = gds.cell(delay_line.NAME)
+    if top is None:
+        sys.exit(f"{args.gds} has no cell {delay_line.NAME}")
+
+    # The names come from this checkout, so a GDS that it would not draw gets wrong names.
+    layout = new_layout()
+    drawing = delay_line.draw_line(layout)
+    changed = differing_layers(top, drawing.cell)
+    if changed:
+        sys.exit(f"{args.gds} is not the {delay_line.NAME} of this checkout (layers {', '.join(changed)} differ), "
+                 "run make")
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(str(args.gds))
+    view.max_hier()
+
+    box = top.dbbox()
+    for name, (left, bottom, right, _) in columns(drawing.parts).items():
+        y = box.bottom - MARGIN / 4
+        label(view, db.DPoint(left / 1000, y), db.DPoint(right / 1000, y), name.replace("stage ", ""))
+    for name, (_, bottom, _, top_edge) in rows(drawing.parts).items():
+        x = box.left - MARGIN / 4
+        label(view, db.DPoint(x, bottom / 1000), db.DPoint(x, top_edge / 1000), name)
+
+    corner = db.DPoint(box.left, box.top + MARGIN / 2)
+    label(view, corner, corner, f"{delay_line.NAME} at {commit}: the bias column, then stages 1 to 9 (9 is the dummy)")
+
+    view.zoom_box(db.DBox(box.left - 3 * MARGIN, box.bottom - MARGIN, box.right + MARGIN, box.top + MARGIN))
+    args.png.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(args.png), WIDTH, HEIGHT)
+    print(f"wrote {args.png}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
