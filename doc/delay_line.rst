@@ -1,5 +1,5 @@
-Delay line, schematic level
-===========================
+Delay line
+==========
 
 The delay line of the DLL is eight current-starved inverters driven at ``vctrl`` by the super source follower. A starving NMOS with its gate on ``vctrl`` sits below each inverter and a starving PMOS on ``vbp`` above it. A replica NMOS on ``vctrl`` feeds a pfet_01v8_lvt diode that sets ``vbp``, so the starving PMOS carries the replica's current and rising and falling edges are starved alike. The plan of the line is given in eisbufferlib architecture, section Delay line, and what its review changed in Design review of the plan, section Delay line review (D1 to D5).
 
@@ -391,7 +391,7 @@ Benches
 
 The line has one deck, ``benches/delay_line/delay.sp``, because every locked row reads the ``delay`` bench. The follower drives ``vctrl`` from its extracted layout with its 2 pF load and the 5 uA reference of ``benches/ssf/reference.inc``, and the follower's servo (``benches/ssf/servo.inc``) sets ``vctrl`` first 0.4 V and then 0.7 V below VDD. The servo reads the follower's output as ``out``, so that is the name of ``vctrl`` in the bench. An ideal pulse drives ``in`` through an ``eis_dl_stage`` of the bench, biased from the line's own ``vbp`` (``xdut.vbp``), and ``in`` carries the same ``{tap_load}`` as every tap. The first stage then sees the same edge as the others (D3). The circuit common to both ends is ``benches/delay_line/line.inc``, and ``benches/delay_line/window.inc`` does the work at each end.
 
-At each end the line gets one rising and one falling input edge, 40 ns apart (``edge_gap``), with nothing else moving. Edges are paired by count (D4). Before anything is timed, every tap and ``in`` must cross mid-rail exactly twice, and each must be within 5 % of VDD of its rail at the start, just before the falling edge and at the end. Otherwise the deck prints which tap failed and no figure at all, so every row fails. At ss_cold, where the line is slowest, the slow end takes 23.4 ns from ``in`` to ``t8``, which leaves the last tap about 16 ns to settle. A line twice as slow would fail this check rather than give a wrong delay.
+At each end the line gets one rising and one falling input edge, 60 ns apart (``edge_gap``), with nothing else moving. Edges are paired by count (D4). Before anything is timed, every tap and ``in`` must cross mid-rail exactly twice, and each must be within 5 % of VDD of its rail at the start, just before the falling edge and at the end. Otherwise the deck prints which tap failed and no figure at all, so every row fails. At ss_cold, where the line is slowest, the slow end took 23.4 ns from ``in`` to ``t8`` on the schematic and takes 36.8 ns after extraction, which leaves the last tap about 23 ns to settle. The gap was 40 ns on the schematic, and the first run on the extracted line stopped at this check at ss_cold (``t8`` had not reached its rail before the falling edge), so it is now 60 ns. A line much slower still would fail the check rather than give a wrong delay.
 
 Delays are taken between mid-rail crossings. The total delay and the stage delays are those of the rising input edge, as the specification reads them, so the stages alternate between falling and rising outputs. The rise and fall figures are the mean stage delays with a rising and with a falling output, over both edges.
 
@@ -425,8 +425,8 @@ The replica is measured by a second bench, ``benches/delay_line/replica.py``, wh
 
 ``tests/test_delay_line_benches.py`` runs the deck in ngspice at tt with the follower's subcircuit and an ideal line of known delay, ``tests/cases/delay_line_ideal.spice``. Each ideal stage pulls its output toward the opposite rail through a conductance that scales as 1 / (VDD - ``vctrl``), so a stage takes ln 2 x 100 fF / 100 uS = 0.693 ns at the fast end and 1.75 times that at the slow end. The tests read back ``fast``, ``slow``, ``ratio`` and the first stage against that figure. They check ``stage_spread`` with one slow and one fast stage in both orders, with the worst deviation a slow stage in two cases and a fast one in the other two. A tap held at 0.8 of VDD, a tap that never switches, edges too close for the taps to settle, and a line without its stage must each end the run with no figure. The replica script is tested on its finger search, on netlists without a replica and with a garbled device line, and on the schematic at tt.
 
-Results
--------
+Results on the schematic
+------------------------
 
 The run of record is ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1, with the size table of section Sizing. The line ran on its schematic and the follower on its extracted layout, at 8 corners and with 30 mismatch samples at tt, in 5 min 10 s on two processes. It ended ``SIGNOFF OPEN``, because each row of the line still lacks its layout and stands on ``signoff/pending`` until step 10. Every binding row is met on the schematic.
 
@@ -554,3 +554,18 @@ Over the 30 samples at tt the ratio stays between 1.928 and 1.999.
 The ratio is lowest at ff_hot_high, as the review expected, with the share at 84.5 %. The spread without mismatch is over 0.15 at ff_hot_low (0.207), ff_hot_high (0.179) and ss_cold (0.158). There a stage with a falling output is up to 1.43 times slower than one with a rising output, or the other way round when cold, and the deck times the stages of one edge, so they alternate. The locked row holds the spread at tt only, and the stretch row ``stage_spread_corners`` keeps the corners in view (section Device-level study gives the sizes that were tried).
 
 The two reach rows cannot both hold at every corner (first review, F8). The fast end is over 2 ns at every corner, 8.47 ns at ss_hot, and the slow end is 4.24 ns at its fastest, at ff_cold. A line that met ``reach_fast`` at ss_hot would be at most 2 / 8.47 x 4.24 = 1.0 ns at the slow end at ff_cold, because the quotient of the two does not change with the stage delay. Both stay stretch rows, recorded on ``signoff/pending``.
+
+Layout
+------
+
+``eisbufferlib/blocks/delay_line.py`` draws ``eis_delay_line`` whole from the library's device arrays and guard rings, from the same size table as the schematic. Each stage is a column of four arrays, each a row of one device with a dummy finger at each end, in its own rings: from the bottom the starving NMOS and the inverter's NMOS, each in a p-tap ring, then the inverter's PMOS and the starving PMOS, each in its n-well with an n-tap ring and a p-tap ring outside. A bias column at the left holds the replica in the place of the starving NMOS and the ``vbp`` diode in the place of the starving PMOS, so the layout requires each to be the same device as the one beside it, as the 1:1 mirror does. The nine stage columns, the dummy ninth included, are one drawing placed nine times, and a test compares every layer of columns 1 to 8 shape by shape, and of column 9 on every layer but met3, which carries no tap for the dummy.
+
+.. figure:: delay_line_floorplan.png
+
+   ``eis_delay_line``, 107.9 x 30.5 um, drawn by ``doc/delay_line_floorplan.py`` from the built GDS (see the commit printed on the picture). From the left: the vdd strap, the bias column, stages 1 to 9, the vss strap.
+
+Nets that run along the line are met1 rails through the same track or tie strip of every column: ``vctrl`` through the gate tracks of the starving NMOS (and the replica), ``vbp`` through those of the starving PMOS (and the diode), ``vss`` through the NMOS source tracks and the bottom bar of every p-tap ring, ``vdd`` through the PMOS source tracks and the top bar of the inverter PMOS's n-tap rings. A met2 strap at each end joins the rails of one supply. Inside a column four met2 jumpers join ``sn``, ``y``, ``a`` and ``sp`` between the arrays. Each stage's output crosses to the next stage's input on met3 at one height, between the inverter rows, and each tap runs up on met3 to its pin on the top edge. ``in`` and ``vctrl`` enter at the left edge, ``vdd`` at the top left and ``vss`` on the bottom bar of the block's p-tap ring, which surrounds everything. ``vbp`` carries a label but no pin, so that the benches can reach ``xdut.vbp``.
+
+The stage that drives ``in`` in the benches is the cell ``eis_dl_stage``, one stage column drawn by the same code in a ring of its own, with ``vbp`` as a pin at the left edge. Its subcircuit, like the line's, holds the dummy fingers that the layout draws, and both are held to the xschem schematic without them. ``signoff/delay_line.toml`` signs off the line, the stage and the follower on their layouts, each extracted with wire resistance.
+
+The extracted line has about 13,000 resistors, 12,240 of them on ``vss``, in the mesh of the rings' taps and local interconnect. With ngspice's default solver a run of the delay bench at tt took 205 s with a 100 ps step limit; with KLU, which the configuration selects, 40 s, for the same figures to four digits. The edge runs of the delay bench take steps of up to 100 ps (they took 10 ps on the schematic). In one-off runs at tt on the extracted netlists, the 100 ps limit gave the delays of a 10 ps limit within 0.11 %, the ratio within 0.08 % and the spread within 0.6 %, in a fifth of the time. Neither comparison run was kept. The tests run the deck on the ideal line with a 10 ps limit, because an ideal stage switches as a step, which a 100 ps step places late.

@@ -208,7 +208,7 @@ Findings not yet reached by any review are the sizing of ``pair_offset`` and how
 Delay line review
 -----------------
 
-Before the delay line was designed, its part of the plan was read again against the specification by one reviewer who had taken no part in it. The cases were worked out by hand and with single-device ngspice runs on the kit's models, so their whole-stage figures are estimates. Each fix changed the plan, and no limit was eased. The run of record is ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1, with the line on its schematic and the follower extracted (Delay line, schematic level, section Results).
+Before the delay line was designed, its part of the plan was read again against the specification by one reviewer who had taken no part in it. The cases were worked out by hand and with single-device ngspice runs on the kit's models, so their whole-stage figures are estimates. Each fix changed the plan, and no limit was eased. The run of record is ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1, with the line on its schematic and the follower extracted (Delay line, section Results on the schematic).
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +223,7 @@ Before the delay line was designed, its part of the plan was read again against 
      - high
      - At ff, 125 C and 1.98 V a starving nfet_01v8 gives a current ratio r of 1.62 to 1.74 between the window ends (1/0.15 to 1/0.5). The line's ratio is 1 + s (r - 1), so a starved share s of 70 % gives 1.43 to 1.52, and the share falls by about 4 points from tt to that corner. The plan's tightest corner, ss_hot_rlow, gives 1.81 for 1/0.5 and is not the tightest.
      - The starved share is at least 80 % at the fast end of ff_hot_high, where the tuning row is checked first.
-     - ``tuning_ff_hot_high`` and ``tuning`` in the run of record: 1.581 at ff_hot_high, the lowest of all corners, and 1.590 at ss_hot_rlow. The device-level study puts the share there at 84.5 % (Delay line, schematic level, section Device-level study), and the sizing code's share and ratio are compared with it in the same document.
+     - ``tuning_ff_hot_high`` and ``tuning`` in the run of record: 1.581 at ff_hot_high, the lowest of all corners, and 1.590 at ss_hot_rlow. The device-level study puts the share there at 84.5 % (Delay line, section Device-level study), and the sizing code's share and ratio are compared with it in the same document.
    * - D2
      - high
      - A pfet_01v8 diode for ``vbp`` needs about 1.23 V of Vsg at ss_cold, so the replica NMOS on ``vctrl`` runs in triode at the fast end, at 0.76 to 0.88 of its saturated current. The rising half of the line then tunes less, and rise and fall delays drift 5 to 14 % apart between the window ends.

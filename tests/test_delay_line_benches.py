@@ -133,6 +133,47 @@ XM3 sn1 vctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2
 """
 
 
+# The tuning curve, outside CI through signoff/delay_line_curve.toml
+
+spec_curve = importlib.util.spec_from_file_location("make_curve", decks.ROOT / "benches" / "delay_line" / "make_curve.py")
+make_curve = importlib.util.module_from_spec(spec_curve)
+spec_curve.loader.exec_module(make_curve)
+
+
+def test_committed_curve_deck_is_the_generated_one():
+    assert (decks.ROOT / "benches" / "delay_line" / "curve.sp").read_text() == make_curve.text()
+
+
+def run_curve(tmp_path, line=None):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(FOLLOWER.read_text() + (IDEAL.read_text() if line is None else line))
+    text = decks.deck("delay_line/curve.sp", cells, params=PARAMS)
+    assert text.count(STEP_LINE) == 1
+    text = text.replace(STEP_LINE, ".param step_limit = 10p")
+    (tmp_path / "deck.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    output = result.stdout + result.stderr
+    found = {}
+    for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", output, re.MULTILINE):
+        found.setdefault(name, []).append(float(value))
+    return found, output
+
+
+def test_curve_of_a_known_line_by_hand(tmp_path):
+    """An ideal stage's conductance falls as 1 / (VDD - vctrl), so the line's delay at each point
+    is 8 x ln 2 x 100 fF / 100 uS x (VDD - vctrl) / 0.4 V: 5.55 ns at 0.4 V, 9.70 ns at 0.7 V."""
+    found, output = run_curve(tmp_path)
+    assert found.get("below_vdd") == pytest.approx([0.40, 0.45, 0.50, 0.55, 0.60, 0.65, 0.70]), output[-2000:]
+    expected = [8 * STAGE * below / 0.4 for below in found["below_vdd"]]
+    assert found["delay"] == [pytest.approx(value, rel=0.02) for value in expected]
+
+
+def test_curve_of_a_line_that_never_switches_prints_no_delay(tmp_path):
+    found, output = run_curve(tmp_path, ideal_line(level4=0.3))
+    assert "delay" not in found, output[-2000:]
+    assert "curve: t8 does not follow the input at 0.4 V below VDD" in output
+
+
 def test_replica_fingers_are_the_nfets_from_vbp_on_vctrl():
     assert replica.replica_fingers(REPLICAS) == [("xm0", "sky130_fd_pr__nfet_01v8"), ("x7", "sky130_fd_pr__nfet_01v8")]
 
