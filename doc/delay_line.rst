@@ -395,7 +395,7 @@ At each end the line gets one rising and one falling input edge, 60 ns apart (``
 
 Delays are taken between mid-rail crossings. The total delay and the stage delays are those of the rising input edge, as the specification reads them, so the stages alternate between falling and rising outputs. The rise and fall figures are the mean stage delays with a rising and with a falling output, over both edges.
 
-Then the pulse becomes a 500 MHz clock for 60 ns, and the ripple is the peak-to-peak of ``vctrl`` from 40 to 60 ns. In a one-off run at tt with the first sizes of the table, the peak-to-peak over 20 ns windows from 40 ns on agreed within 0.3 %, so the follower has settled by then. That run was not kept.
+Then the pulse becomes a 500 MHz clock for 60 ns, and the ripple is the peak-to-peak of ``vctrl`` from 40 to 60 ns. A mismatch sample skips this part and prints no ripple, since only ``stage_spread`` reads the samples and the ripple row is judged at the corners; the deck knows a sample by the kit's ``MC_MM_SWITCH``, which is 1 in the mismatch sections. On the extracted netlists the ripple run takes half the deck's time (51 against 25 s at tt in a one-off run, not kept). In a one-off run at tt with the first sizes of the table, the peak-to-peak over 20 ns windows from 40 ns on agreed within 0.3 %, so the follower has settled by then. That run was not kept.
 
 ``stage_spread`` and ``ripple`` are printed at both ends under the same name, and signoff judges every value. The specification does not name an end, and the lock point can lie anywhere in the window. On the schematic the slow end gives the larger spread without mismatch at every corner but ss_hot_rlow, and with mismatch too, where the starving devices have less overdrive (0.109 against 0.064 over the 30 samples at tt). We judge both ends rather than pick one.
 

@@ -26,13 +26,13 @@ STAGE = math.log(2) * 100e-15 / 100e-6
 SLOW_OVER_FAST = 0.7 / 0.4
 
 
-def run(tmp_path, line=None, gap="20n"):
-    """The delay bench at tt on the follower and the ideal line, with its printed figures and log."""
+def run(tmp_path, line=None, gap="20n", section="tt"):
+    """The delay bench on the follower and the ideal line, with its printed figures and log."""
     if not FOLLOWER.is_file():
         raise AssertionError(f"{FOLLOWER} is not there (make all)")
     cells = tmp_path / "cells.spice"
     cells.write_text(FOLLOWER.read_text() + (IDEAL.read_text() if line is None else line))
-    text = decks.deck("delay_line/delay.sp", cells, params=PARAMS)
+    text = decks.deck("delay_line/delay.sp", cells, section=section, params=PARAMS)
     assert text.count(GAP_LINE) == 1
     text = text.replace(GAP_LINE, f".param edge_gap = {gap}")
     assert text.count(STEP_LINE) == 1
@@ -72,6 +72,15 @@ def test_fast_slow_and_ratio_of_a_known_line(tmp_path):
     assert max(found["stage_spread"]) < 0.01
     assert found["fast_rise"][0] == pytest.approx(found["fast_fall"][0], rel=0.01)
     assert len(found["ripple"]) == 2
+
+
+def test_a_mismatch_sample_prints_the_spread_and_no_ripple(tmp_path):
+    """Under the kit's mismatch section the deck skips the ripple run: the spread row alone reads samples."""
+    found, output, code = run(tmp_path, section="tt_mm")
+    assert code == 0, output[-2000:]
+    assert len(found["stage_spread"]) == 2 and max(found["stage_spread"]) < 0.01
+    assert "ripple" not in found and "fast_ripple" not in found
+    assert found["ratio"] == [pytest.approx(SLOW_OVER_FAST, rel=0.005)]
 
 
 def test_first_stage_by_hand(tmp_path):

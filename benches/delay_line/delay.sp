@@ -6,6 +6,8 @@
 * in a fifth of the time.
 .param step_limit = 100p
 .csparam step_limit = {step_limit}
+* 1 in a mismatch sample, from the kit's model files
+.csparam mismatch_run = {MC_MM_SWITCH}
 .csparam supply = {vdd}
 Vdrive drive 0 pulse({vdd} 0 1n 20p 20p {edge_gap} {4*edge_gap})
 .include $ROOT/benches/ssf/reference.inc
@@ -37,11 +39,14 @@ echo "fast = $&total"
 echo "slow = $slow_total"
 echo "ratio = $&ratio"
 
-* stage_spread and ripple are printed at both ends, and each value is judged
+* stage_spread and ripple are printed at both ends, and each value is judged; a mismatch
+* sample prints no ripple (window.inc)
 echo "stage_spread = $&spread"
-echo "ripple = $ripple_fast"
 echo "fast_spread = $&spread"
-echo "fast_ripple = $ripple_fast"
+if mismatch_run = 0
+  echo "ripple = $ripple_fast"
+  echo "fast_ripple = $ripple_fast"
+end
 echo "fast_rise = $&rising"
 echo "fast_fall = $&falling"
 foreach k 1 2 3 4 5 6 7 8
@@ -51,9 +56,11 @@ end
 
 setplot $plot_slow
 echo "stage_spread = $&spread"
-echo "ripple = $ripple_slow"
 echo "slow_spread = $&spread"
-echo "slow_ripple = $ripple_slow"
+if mismatch_run = 0
+  echo "ripple = $ripple_slow"
+  echo "slow_ripple = $ripple_slow"
+end
 echo "slow_rise = $&rising"
 echo "slow_fall = $&falling"
 foreach k 1 2 3 4 5 6 7 8

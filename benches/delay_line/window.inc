@@ -79,10 +79,14 @@ let rising = mean(stage * (1 - odd) + stage_down * odd)
 let falling = mean(stage * odd + stage_down * (1 - odd))
 set plot_$window = "$curplot"
 
-* Ripple on vctrl over 10 clock periods, once the follower has settled
-alter @Vdrive[pulse] = [ $&supply 0 1n 50p 50p 950p 2n ]
-tran 5p 60n 0 $step_time
-meas tran swing pp v(out) from=40n to=60n
-set ripple_$window = "$&swing"
-alter @Vdrive[pulse] = [ $&supply 0 1n 20p 20p $gap_time $period_time ]
+* Ripple on vctrl over 10 clock periods, once the follower has settled. A mismatch sample
+* (the kit's MC_MM_SWITCH = 1) feeds only stage_spread, since the ripple row is judged at the
+* corners alone, so it skips this run, which takes half the deck's time.
+if mismatch_run = 0
+  alter @Vdrive[pulse] = [ $&supply 0 1n 50p 50p 950p 2n ]
+  tran 5p 60n 0 $step_time
+  meas tran swing pp v(out) from=40n to=60n
+  set ripple_$window = "$&swing"
+  alter @Vdrive[pulse] = [ $&supply 0 1n 20p 20p $gap_time $period_time ]
+end
 .endc
