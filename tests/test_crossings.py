@@ -96,3 +96,41 @@ def test_committed_crossings_configuration_is_the_generated_one(name):
 def test_crossings_refuse_an_unknown_or_second_block(argv, capsys):
     assert crossings.main(argv) == 2
     assert "usage" in capsys.readouterr().err
+
+
+# The delay line's table
+
+LINE_VALUES = {"reach_fast": 4e-9, "reach_slow": 8e-9, "tuning": 2.0, "stage_spread_corners": 0.05, "ripple": 2e-3,
+               "replica_fast": 0.2}
+
+
+def line_values_file(tmp_path, order=1):
+    """Two corners; the spread, ripple and replica margin come twice, 10 % apart: the least margin is worst."""
+    lines = []
+    for corner in ("tt", "ss_cold"):
+        for row, value in LINE_VALUES.items():
+            ends = (value, value * 1.1) if row in ("stage_spread_corners", "ripple", "replica_fast") else (value,)
+            for end in ends[::order]:
+                lines.append(f"{row},{corner} tap_load=10f,{end!r},x,layout")
+    lines.append("stage_spread_corners,tt tap_load=10f sample 4,0.9,1,layout")
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join([HEADER] + lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_line_table_by_hand_in_either_order(tmp_path, order):
+    columns = crossings_table.LINE_COLUMNS
+    text = crossings_table.table(crossings_table.worst_by_corner(line_values_file(tmp_path, order), columns),
+                                 "a run", columns)
+    lines = text.splitlines()
+    tt = lines.index("   * - tt")
+    assert lines[tt + 1:tt + 7] == ["     - 4.000", "     - 8.000", "     - 2.000", "     - 0.055", "     - 2.20",
+                                    "     - 200"]
+
+
+def test_line_table_command_writes_its_own_file(tmp_path):
+    out = tmp_path / "t.rst"
+    assert crossings_table.main([str(line_values_file(tmp_path)), "--run", "x", "--block", "delay_line",
+                                 "--out", str(out)]) == 0
+    assert "     - ratio" in out.read_text()

@@ -1,4 +1,4 @@
-"""Write the per-crossing table of the follower from a crossings run's spec/values.csv."""
+"""Write the per-crossing table of the follower or the delay line from a run's spec/values.csv."""
 
 import argparse
 import csv
@@ -18,11 +18,25 @@ COLUMNS = (
 )
 
 
+# The delay line: the reach rows print the two window ends, stage_spread_corners the
+# spread without mismatch at every corner (the worse window end), and replica_fast the
+# replica's saturation margin at the fast end
+LINE_COLUMNS = (
+    ("reach_fast", "fast (ns)", 1e9, "{:.3f}", False),
+    ("reach_slow", "slow (ns)", 1e9, "{:.3f}", True),
+    ("tuning", "ratio", 1, "{:.3f}", True),
+    ("stage_spread_corners", "spread", 1, "{:.3f}", False),
+    ("ripple", "ripple (mV)", 1e3, "{:.2f}", False),
+    ("replica_fast", "replica margin (mV)", 1e3, "{:.0f}", True),
+)
+BLOCKS = {"ssf": (COLUMNS, "doc/ssf_crossings.rst"), "delay_line": (LINE_COLUMNS, "doc/delay_line_crossings.rst")}
+
+
 class TableError(Exception):
     pass
 
 
-def worst_by_corner(path):
+def worst_by_corner(path, columns=COLUMNS):
     """{row: {corner: worst value}} over window ends and reference levels, samples left out."""
     path = Path(path)
     try:
@@ -30,7 +44,7 @@ def worst_by_corner(path):
     except OSError as error:
         raise TableError(f"cannot read {path}: {error.strerror or error}") from None
     worst = {}
-    lowest = {row: low for row, _, _, _, low in COLUMNS}
+    lowest = {row: low for row, _, _, _, low in columns}
     with handle:
         reader = csv.DictReader(handle)
         if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
@@ -46,35 +60,38 @@ def worst_by_corner(path):
             found = worst.setdefault(record["row"], {})
             if corner not in found or (value < found[corner] if lowest[record["row"]] else value > found[corner]):
                 found[corner] = value
-    missing = [row for row, *_ in COLUMNS if row not in worst]
+    missing = [row for row, *_ in columns if row not in worst]
     if missing:
         raise TableError(f"{path}: no values of {', '.join(missing)}")
     return worst
 
 
-def table(worst, run):
+def table(worst, run, columns=COLUMNS):
     corners = sorted({corner for values in worst.values() for corner in values})
-    for row, *_ in COLUMNS:
+    for row, *_ in columns:
         absent = [corner for corner in corners if corner not in worst[row]]
         if absent:
             raise TableError(f"row {row} has no value at {', '.join(absent)}")
     lines = [f".. Written by tools/crossings_table.py from {run}; do not edit.", "", ".. list-table::",
              "   :header-rows: 1", "", "   * - crossing"]
-    lines += [f"     - {heading}" for _, heading, *_ in COLUMNS]
+    lines += [f"     - {heading}" for _, heading, *_ in columns]
     for corner in corners:
         lines.append(f"   * - {corner}")
-        lines += [f"     - {form.format(worst[row][corner] * scale)}" for row, _, scale, form, _ in COLUMNS]
+        lines += [f"     - {form.format(worst[row][corner] * scale)}" for row, _, scale, form, _ in columns]
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Per-crossing table of the follower, worst of each row.")
-    parser.add_argument("values", help="spec/values.csv of a signoff run of signoff/ssf_crossings.toml")
+    parser = argparse.ArgumentParser(description="Per-crossing table of a block, worst of each row.")
+    parser.add_argument("values", help="spec/values.csv of a signoff run of signoff/BLOCK_crossings.toml")
     parser.add_argument("--run", required=True, help="the run named in the table, e.g. 'signoff run ... at commit X'")
-    parser.add_argument("--out", default="doc/ssf_crossings.rst")
+    parser.add_argument("--block", choices=sorted(BLOCKS), default="ssf")
+    parser.add_argument("--out", help="default: doc/BLOCK_crossings.rst")
     args = parser.parse_args(argv)
+    columns, default_out = BLOCKS[args.block]
+    args.out = args.out or default_out
     try:
-        text = table(worst_by_corner(args.values), args.run)
+        text = table(worst_by_corner(args.values, columns), args.run, columns)
     except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,6 @@
 # eisbufferlib
 
-eisbufferlib is a Python library of SKY130 layout primitives and the analog blocks we build from them. Every layout is drawn by our own generators with `klayout.db`, because the kit's KLayout PCells do not load, and every subcircuit is written from the same parameters without reading the layout back. The first block is a super source follower that buffers the control node of a DLL, and the second will be the eight-stage current-starved delay line it drives.
+eisbufferlib is a Python library of SKY130 layout primitives and the analog blocks we build from them. Every layout is drawn by our own generators with `klayout.db`, because the kit's KLayout PCells do not load, and every subcircuit is written from the same parameters without reading the layout back. The first block is a super source follower that buffers the control node of a DLL, and the second is the eight-stage current-starved delay line it drives.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ Two commands, run from the checkout:
 | `make signoff` | creates `.venv`, builds every GDS and subcircuit into `build/`, and runs `signoff run` on each configuration in `signoff/` |
 | `make test` | creates `.venv` and runs the tests with pytest |
 
-`make SSF_SIZES=FILE` builds the follower from another size table. The table reaches M1, M2, Cc, Rz, the block's GDS and subcircuit, the schematic netlist and, through the copy `build/spice/eis_ssf.sizes.toml` written with the block, the loop probe. `make BUILD=DIR` builds into another folder.
+`make SSF_SIZES=FILE` builds the follower from another size table, and `make DL_SIZES=FILE` the delay line and its stage. The table reaches M1, M2, Cc, Rz, the block's GDS and subcircuit, the schematic netlist and, through the copy `build/spice/eis_ssf.sizes.toml` written with the block, the loop probe. `make BUILD=DIR` builds into another folder.
 
 ### Verdicts of `make signoff` today
 
@@ -20,7 +20,7 @@ Two commands, run from the checkout:
 | `signoff/primitives.toml` | `SIGNOFF OPEN` | lvs of `eis_guard_rings` is a 'tool:' row on `signoff/pending`, because signoff's lvs refuses a schematic that holds no device |
 | `signoff/ssf.toml` | `SIGNOFF PASS` | |
 | `signoff/sizes.toml` | `SIGNOFF PASS` | |
-| `signoff/delay_line.toml` | `SIGNOFF OPEN` | the delay line is held on its schematic until it is laid out, so each of its rows is on `signoff/pending` with its schematic figure |
+| `signoff/delay_line.toml` | `SIGNOFF OPEN` | every binding row is met after extraction; the rows on `signoff/pending` are the stretch rows `reach_fast`, `reach_slow` and `stage_spread_corners`, which it prints and does not gate on |
 
 A set-up that is broken shows otherwise: `make` stops with an error, or a run ends `SIGNOFF FAIL` (a check failed that `signoff/pending` does not list) or `SIGNOFF ERROR` (a configuration that cannot be read). `make signoff` exits 1 when any configuration fails, so it exits 0 today only if every run ends PASS or OPEN.
 
@@ -100,16 +100,29 @@ In `signoff run -j 5 signoff/ssf.toml` on the tree of commit 7d8a469 the worst f
 | Verilog-A model | `models/ssf.va` | OpenVAF (`make model`); a test holds it to the extracted block at tt (Super source follower, Verilog-A model) |
 | datasheet | `doc/ssf_datasheet.rst` | `doc/ssf_datasheet.py` from a sign-off run's figures |
 
+## Delay line
+
+`eis_delay_line` is laid out whole from the primitives by `eisbufferlib/blocks/delay_line.py`: a bias column with the replica NMOS and the `vbp` diode, then nine stage columns (the ninth a dummy that loads `t8` like every other tap), each of four device arrays with dummies in their own rings, all inside the block's p-tap ring. Its size table is `eisbufferlib/sizing/delay_line_sizes.toml`, which the layout, the subcircuits and the xschem schematics read. The stage that drives `in` in the benches is `eis_dl_stage`, one stage column laid out alone. `signoff/delay_line.toml` signs off both and the follower that drives `vctrl`, each extracted with wire resistance, at the specification's corners and ff_hot_high, with 30 mismatch samples for `stage_spread`. The line measures 107.9 x 30.5 um, 3287 um2, and the stage 583.6 um2.
+
+| pin | direction | |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.62 to 1.98 V |
+| `in` | input | edge into the first stage, on met3 at the left edge |
+| `vctrl` | input | 0.4 V (fast) to 0.7 V (slow) below VDD, from the follower; met1 at the left edge |
+| `t1` to `t8` | output | taps, on met3 at the top edge, left to right |
+
+The results after extraction, beside the schematic figures, the floorplan and the tuning curve are in `doc/delay_line.rst` (Delay line, sections Layout and Results after extraction). `python doc/delay_line_floorplan.py` draws the floorplan picture from the built GDS, and `python doc/delay_line_curve.py` runs and plots the delay against `vctrl` at tt and at the extreme corners (outside CI). `python tools/crossings.py delay_line` writes `signoff/delay_line_crossings.toml`, the line at every crossing of its specification's ranges, which is run once outside CI.
+
 ## Repository
 
 | folder | contents |
 |---|---|
-| `eisbufferlib/` | `tech.py` (layers and rules), `views.py` (each primitive drawn from its parameters, and a cell's views written together), `devices/` (MOS rows, taps, the pnp device, MIM, poly resistor), `primitives/` (guard rings, device arrays, mirrors and pairs, MIM arrays, resistor strings, the pnp cell), `blocks/` (the follower), `checks/` (the ring check and the hand estimate of wiring capacitance), `sizing/` (the follower's size table, sizing code and device tables), the netlist writer and the command line |
-| `xschem/` | the follower's schematic, its generator and its symbol |
+| `eisbufferlib/` | `tech.py` (layers and rules), `views.py` (each primitive drawn from its parameters, and a cell's views written together), `devices/` (MOS rows, taps, the pnp device, MIM, poly resistor), `primitives/` (guard rings, device arrays, mirrors and pairs, MIM arrays, resistor strings, the pnp cell), `blocks/` (the follower, the delay line and its stage), `checks/` (the ring check and the hand estimate of wiring capacitance), `sizing/` (the size tables and sizing code of both blocks, and the device tables), the netlist writer and the command line |
+| `xschem/` | the schematics of the follower, the delay line and its stage, their generators and their symbols |
 | `models/` | the follower's Verilog-A model for system simulation and the `eis_ssf` subcircuit around it, compiled by OpenVAF into `build/models/ssf.osdi` (`make model`) |
 | `lef/` | the follower's LEF, written by Magic from its GDS (`make lef`) and held equal to a fresh one by signoff |
-| `benches/` | `ssf/` (the follower's testbenches and its size study), `primitives/` (the primitives' benches), `review/` (device-level runs of the second review) |
-| `signoff/` | the three configurations, the locked specifications they include, and `pending` |
-| `doc/` | the primitives' datasheet, the follower's schematic and layout notes with the floorplan and its generator, and the design review table |
+| `benches/` | `ssf/` (the follower's testbenches and its size study), `delay_line/` (the line's delay, replica and tuning-curve benches and its device-level study), `primitives/` (the primitives' benches), `review/` (device-level runs of the second review) |
+| `signoff/` | the four configurations that CI runs, the crossings and tuning-curve configurations run outside it, the locked specifications they include, and `pending` |
+| `doc/` | the primitives' datasheet, the follower's schematic and layout notes, the delay line's document, the floorplans and plots with their generators, and the design review table |
 | `tests/` | pytest; `tests/cases/` holds our own inputs, `tests/faults/` the planted faults |
 | `tools/` | small helpers of the build |
