@@ -419,9 +419,9 @@ Then the pulse becomes a 500 MHz clock for 60 ns, and the ripple is the peak-to-
    * - ``fast_spread``, ``slow_spread``, ``fast_ripple``, ``slow_ripple``
      - the same figures under the name of their end
 
-The replica is measured by a second bench, ``benches/delay_line/replica.py``, which signoff runs for each corner with the line's netlist. It finds every NMOS of ``eis_delay_line`` with its drain on ``vbp``, its gate on ``vctrl`` and its source on ``vss``, and fails if there is none. It then solves the operating point with ``vctrl`` from a source at each end of the window and prints ``fast_margin`` and ``slow_margin``, Vds less Vdsat of each finger, and ``fast_current`` and ``slow_current``, their total current. The stretch rows ``replica_fast`` and ``replica_slow`` print the least margin at every corner. The script finds the fingers by their nets with the follower's probe reader, which also takes the pieces that resistance extraction makes of a net (``vbp__3``), so at step 10 ``vbp`` must keep its label. The delay deck reaches ``xdut.vbp`` by name, so ``vbp`` must also be labelled in the line's layout.
+The replica is measured by a second bench, ``benches/delay_line/replica.py``, which signoff runs for each corner with the line's netlist. It finds every NMOS of ``eis_delay_line`` with its drain on ``vbp``, its gate on ``vctrl`` and its source on ``vss``, and fails if there is none. It then solves the operating point with ``vctrl`` from a source at each end of the window and prints ``fast_margin`` and ``slow_margin``, Vds less Vdsat of each finger, and ``fast_current`` and ``slow_current``, their total current. The stretch rows ``replica_fast`` and ``replica_slow`` print the least margin at every corner. The script finds the fingers by their nets with the follower's probe reader, which also takes the pieces that resistance extraction makes of a net (``vbp__3``). The delay deck reaches ``xdut.vbp`` by name, so ``vbp`` is labelled in the line's layout (section Layout), and the extracted netlist keeps the name.
 
-``signoff/delay_line.toml`` holds the line on its schematic (``build/spice/eis_delay_line.spice``) until it is laid out, so each row has an item ROW/schematic that judges it there. The follower is its signed-off layout, extracted with capacitance only. Its wire resistance is signed off in its own configuration. With it, a run at tt with the first sizes of the table took 75 s against 17 s, for the same delays to five digits and 9 % more ripple (0.389 against 0.357 mV). Besides the locked rows, ``tuning_ff_hot_high`` judges the corner where the share was sized, ``stage_spread_nominal`` the spread at tt without mismatch, and the stretch row ``stage_spread_corners`` prints the spread without mismatch at every corner.
+In step 9 ``signoff/delay_line.toml`` held the line on its schematic (``build/spice/eis_delay_line.spice``), with the follower extracted with capacitance only: with its wire resistance too, a run at tt with the first sizes of the table took 75 s against 17 s, for the same delays to five digits and 9 % more ripple (0.389 against 0.357 mV). Since the line is laid out (section Layout) the configuration signs off the line, the stage that drives it and the follower on their layouts, all three extracted with wire resistance. Besides the locked rows, ``tuning_ff_hot_high`` judges the corner where the share was sized, ``stage_spread_nominal`` the spread at tt without mismatch, and the stretch row ``stage_spread_corners`` prints the spread without mismatch at every corner.
 
 ``tests/test_delay_line_benches.py`` runs the deck in ngspice at tt with the follower's subcircuit and an ideal line of known delay, ``tests/cases/delay_line_ideal.spice``. Each ideal stage pulls its output toward the opposite rail through a conductance that scales as 1 / (VDD - ``vctrl``), so a stage takes ln 2 x 100 fF / 100 uS = 0.693 ns at the fast end and 1.75 times that at the slow end. The tests read back ``fast``, ``slow``, ``ratio`` and the first stage against that figure. They check ``stage_spread`` with one slow and one fast stage in both orders, with the worst deviation a slow stage in two cases and a fast one in the other two. A tap held at 0.8 of VDD, a tap that never switches, edges too close for the taps to settle, and a line without its stage must each end the run with no figure. The replica script is tested on its finger search, on netlists without a replica and with a garbled device line, and on the schematic at tt.
 
@@ -568,4 +568,163 @@ Nets that run along the line are met1 rails through the same track or tie strip 
 
 The stage that drives ``in`` in the benches is the cell ``eis_dl_stage``, one stage column drawn by the same code in a ring of its own, with ``vbp`` as a pin at the left edge. Its subcircuit, like the line's, holds the dummy fingers that the layout draws, and both are held to the xschem schematic without them. ``signoff/delay_line.toml`` signs off the line, the stage and the follower on their layouts, each extracted with wire resistance.
 
-The extracted line has about 13,000 resistors, 12,240 of them on ``vss``, in the mesh of the rings' taps and local interconnect. With ngspice's default solver a run of the delay bench at tt took 205 s with a 100 ps step limit; with KLU, which the configuration selects, 40 s, for the same figures to four digits. The edge runs of the delay bench take steps of up to 100 ps (they took 10 ps on the schematic). In one-off runs at tt on the extracted netlists, the 100 ps limit gave the delays of a 10 ps limit within 0.11 %, the ratio within 0.08 % and the spread within 0.6 %, in a fifth of the time. Neither comparison run was kept. The tests run the deck on the ideal line with a 10 ps limit, because an ideal stage switches as a step, which a 100 ps step places late.
+The extracted line has about 13,000 resistors, 12,240 of them on ``vss``, in the mesh of the rings' taps and local interconnect. With ngspice's default solver a run of the delay bench at tt took 205 s with a 100 ps step limit; with KLU, which the configuration selects, 40 s, for the same figures to four digits. The edge runs of the delay bench take steps of up to 100 ps (they took 10 ps on the schematic). In one-off runs at tt on the extracted netlists, the 100 ps limit gave the delays of a 10 ps limit within 0.11 %, the ratio within 0.08 % and the spread within 0.6 %, in a fifth of the time. Neither comparison run was kept. The tests run the deck on the ideal line with a 10 ps limit, because an ideal stage switches as a step, which a 100 ps step places late. The comparison runs of this paragraph had the follower extracted with capacitance only and the edges 40 ns apart, as the configuration then had them.
+
+Results after extraction
+------------------------
+
+The run of record is ``signoff run signoff/delay_line.toml`` as ``.ci/run`` runs it, on a clean clone of commit 499708c with an empty HOME, with the line, its stage and the follower extracted with wire resistance. It ended ``SIGNOFF PASS``: drc, lvs and pex of the three cells, every binding row at 8 corners and with 30 mismatch samples at tt, and both faults (section Faults). The three corners that the crossings added later (section Crossings) come from the crossings run, on the tree of the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - on the schematic
+     - after extraction
+     - where, after extraction
+   * - tuning
+     - at least 1.5
+     - 1.581
+     - 1.542 (1.508 in the crossings)
+     - ff_hot_high (sf_hot_1v98_rlow)
+   * - stage_spread, 30 samples
+     - at most 0.15
+     - 0.109
+     - 0.122
+     - tt, sample 11
+   * - stage_spread_nominal
+     - at most 0.15
+     - 0.038
+     - 0.065
+     - tt, fast end
+   * - ripple (stretch)
+     - at most 5 mV
+     - 2.67 mV
+     - 2.45 mV
+     - ff_hot_high
+   * - reach_fast (stretch)
+     - at most 2 ns
+     - 8.47 ns
+     - 13.49 ns
+     - ss_hot
+   * - reach_slow (stretch)
+     - at least 2 ns
+     - 4.24 ns
+     - 6.62 ns
+     - ff_cold
+   * - stage_spread_corners (stretch)
+     - at most 0.15
+     - 0.207
+     - 0.286 (0.359 in the crossings)
+     - ff_hot_low (fs_hot_1v62_rhigh)
+   * - replica_fast (stretch)
+     - at least 0
+     - 189 mV
+     - 181 mV (-21 mV in the crossings)
+     - ff_cold (sf_cold_1v98)
+
+By corner, without mismatch, schematic and extracted figures side by side (schematic / extracted). The spread and the ripple are the worse of the two window ends, and the margin is the replica's at the fast end. The schematic figures are those of section Results on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fast (ns)
+     - slow (ns)
+     - ratio
+     - spread
+     - ripple (mV)
+     - margin (mV)
+   * - tt
+     - 4.635 / 7.439
+     - 9.060 / 13.988
+     - 1.955 / 1.880
+     - 0.038 / 0.065
+     - 1.47 / 2.03
+     - 231 / 222
+   * - ss_hot
+     - 8.466 / 13.485
+     - 19.484 / 29.970
+     - 2.302 / 2.222
+     - 0.087 / 0.178
+     - 1.67 / 1.20
+     - 309 / 304
+   * - ss_cold
+     - 6.929 / 11.444
+     - 23.361 / 36.753
+     - 3.371 / 3.211
+     - 0.158 / 0.099
+     - 1.55 / 1.25
+     - 189 / 183
+   * - ff_cold
+     - 2.515 / 4.087
+     - 4.244 / 6.621
+     - 1.687 / 1.620
+     - 0.081 / 0.023
+     - 2.66 / 1.57
+     - 199 / 181
+   * - ff_hot_low
+     - 6.490 / 10.171
+     - 14.324 / 21.826
+     - 2.207 / 2.146
+     - 0.207 / 0.286
+     - 1.90 / 1.45
+     - 397 / 391
+   * - ss_hot_rlow
+     - 5.094 / 8.072
+     - 8.098 / 12.483
+     - 1.590 / 1.546
+     - 0.087 / 0.177
+     - 2.29 / 2.16
+     - 257 / 247
+   * - ff_cold_rhigh
+     - 2.515 / 4.087
+     - 4.244 / 6.621
+     - 1.687 / 1.620
+     - 0.081 / 0.023
+     - 2.67 / 1.49
+     - 199 / 181
+   * - ff_hot_high
+     - 4.096 / 6.410
+     - 6.474 / 9.887
+     - 1.581 / 1.542
+     - 0.179 / 0.250
+     - 1.99 / 2.45
+     - 338 / 326
+
+Extraction makes the line about 1.6 times slower at every corner. The cause is the wiring on the taps: each tap carries 7.7 fF of extracted wiring (``t1``, ``t4`` and ``t8`` alike), most of it the met3 line up to its pin on the top edge, beside the bench's 10 fF and the next stage's gates. A run of the schematic at tt with 17.7 fF on every tap (``signoff sim signoff/delay_line.toml delay --corner tt --schematic --samples 0 --at tap_load=17.7f`` on the tree of commit e514265) gives 7.187 ns at the fast end against 7.439 ns extracted, so the tap wiring accounts for 91 % of the added delay. The rest, and the fall of the ratio from 1.932 in that run to 1.880, we put down to the drain junctions, which the schematic's devices lack, and to the 2 to 3 fF of wiring on each stage's ``sn`` and ``sp``; that part is reasoned and was not run apart. At ff_hot_high, where the schematic held the row with the least room (0.081), the ratio fell by 0.039, and the tuning row holds at every corner and crossing; its least room is now 0.008, at sf_hot_1v98_rlow.
+
+The nominal spread at tt rose from 0.038 to 0.065. In the extracted run at tt the stages with a falling output take 0.959 ns at the fast end and those with a rising one 0.890 ns, and stage 1 takes 0.990 ns: its input ``in`` carries the driving stage's own tap line as well as its 10 fF. Without mismatch the spread is now lower cold (0.099 at ss_cold against 0.158) and higher hot, and over 0.15 at ff_hot_high, ff_hot_low, ss_hot and ss_hot_rlow, and at 19 of the 43 crossings, all at 125 C but fs_typical and sf_cold_1v62 at both passive corners (section Crossings). The locked row judges tt only and holds there, with mismatch, at 0.122. The spread at the corners stays a listed stretch miss (``project:delay_line:spread_corners``).
+
+The reach rows still cannot both hold, now further apart: 13.49 ns at the fast end at ss_hot against 6.62 ns at the slow end at ff_cold, a quotient of 2.04 (``project:delay_line:reach_stretch``).
+
+Tuning curve
+------------
+
+.. figure:: delay_line_curve.png
+
+   Delay from ``in`` to ``t8`` against VDD less ``vctrl``, after extraction, at tt and at the extreme corners, drawn by ``doc/delay_line_curve.py`` (see the commit printed on the plot).
+
+``python doc/delay_line_curve.py`` runs ``benches/delay_line/curve.sp`` through ``signoff sim signoff/delay_line_curve.toml curve`` on the extracted line, stage and follower, at tt, ss_cold, ff_cold and ff_hot_high, and plots the delay at seven points of the window, 0.40 to 0.70 V below VDD. The deck has the delay bench's circuit and servo and times the rising input edge alone. The plot above is from ``python doc/delay_line_curve.py --jobs 2`` on the tree of commit e514265, which took 2 min 43 s. Its end points equal ``fast`` and ``slow`` of the run of record at each of the four corners to four digits (7.439 and 13.988 ns at tt, 11.444 and 36.753 ns at ss_cold), so the two decks agree. The delay rises faster than linearly toward the slow end, most at ss_cold, where the starving NMOS nears its threshold: there the last 0.05 V of the window adds 9.1 ns, the first 1.5 ns. ``tests/test_delay_line_benches.py`` runs it on the ideal line, whose delay at each point is 8 x ln 2 x 100 fF / 100 uS x (VDD - ``vctrl``) / 0.4 V, and holds every point to that within 2 %.
+
+Faults
+------
+
+Two planted faults are entries of ``signoff/delay_line.toml``, each a patch of ``eisbufferlib/blocks/delay_line.py`` that CI applies to a copy.
+
+- ``line_ring_removed`` draws the block's p-tap ring into a cell that is never placed. Every array keeps its own rings, so drc and lvs pass, and the entry's command, ``make check-rings``, must print ``FAIL eis_delay_line p-tap ring (vss) of the block``. In the run of record it did.
+- ``dummy_stage_removed`` leaves out the ninth stage, in the layout and in the subcircuit alike, so drc and lvs pass. The eighth stage then drives only its tap, and ``spec:stage_spread`` must fail. In the run of record every one of the 30 samples failed it, with spreads from 0.225 to 0.317 against 0.15.
+
+Crossings
+---------
+
+``signoff/delay_line_crossings.toml``, written by ``python tools/crossings.py delay_line``, holds the line at every crossing of its specification's ranges: five processes, -40 and 125 C, 1.62 and 1.98 V and both passive corners, with sf and fs at 1.8 V and 27 C, 43 points with the corners of ``signoff/delay_line.toml``. It was run once outside CI, ``signoff run -j 4 signoff/delay_line_crossings.toml`` on the tree of commit 499708c. Every binding row holds at every crossing. The table below is written by ``python tools/crossings_table.py --block delay_line`` from that run.
+
+.. include:: delay_line_crossings.rst
+
+The crossings set three new worst figures, and each became a corner of ``signoff/delay_line.toml``:
+
+- the tuning ratio is lowest at sf_hot_1v98_rlow, 1.508, below ff_hot_high's 1.542: slow PMOS, fast NMOS, hot, at 1.98 V;
+- the spread without mismatch is largest at fs_hot_1v62_rhigh, 0.359, where a stage with a falling output takes 4.77 ns at the slow end against 2.37 ns for a rising one;
+- the replica leaves saturation at the fast end at sf_cold_1v98 (both passive corners), by 21 mV. Its diode is a slow PMOS there, so ``vbp`` sits low, while the fast NMOS wants little drain voltage. The tuning ratio there is 1.567 and holds. A wider diode would lower its Vsg and give the replica room, and the layout ties the diode to the starving PMOS, so both would widen; that has not been tried. The stretch row stays a listed miss (``project:delay_line:replica_margin``).
