@@ -719,7 +719,7 @@ Two planted faults are entries of ``signoff/delay_line.toml``, each a patch of `
 Crossings
 ---------
 
-``signoff/delay_line_crossings.toml``, written by ``python tools/crossings.py delay_line``, holds the line at every crossing of its specification's ranges: five processes, -40 and 125 C, 1.62 and 1.98 V and both passive corners, with sf and fs at 1.8 V and 27 C, 43 points with the corners of ``signoff/delay_line.toml``. It was run once outside CI, ``signoff run -j 4 signoff/delay_line_crossings.toml`` on the tree of commit 499708c. Every binding row holds at every crossing. The table below is written by ``python tools/crossings_table.py --block delay_line`` from that run.
+``signoff/delay_line_crossings.toml``, written by ``python tools/crossings.py delay_line``, holds the line at every crossing of its specification's ranges: five processes, -40 and 125 C, 1.62 and 1.98 V and both passive corners, with sf and fs at 1.8 V and 27 C, 43 points with the corners of ``signoff/delay_line.toml``. It was run once outside CI, ``signoff run -j 4 signoff/delay_line_crossings.toml`` on the tree of commit 499708c, and ended ``SIGNOFF PASS`` in 28 min on four processes (other runs shared the machine), its 30 mismatch samples and both faults included. Every binding row holds at every crossing. The table below is written by ``python tools/crossings_table.py --block delay_line`` from that run.
 
 .. include:: delay_line_crossings.rst
 
@@ -727,4 +727,30 @@ The crossings set three new worst figures, and each became a corner of ``signoff
 
 - the tuning ratio is lowest at sf_hot_1v98_rlow, 1.508, below ff_hot_high's 1.542: slow PMOS, fast NMOS, hot, at 1.98 V;
 - the spread without mismatch is largest at fs_hot_1v62_rhigh, 0.359, where a stage with a falling output takes 4.77 ns at the slow end against 2.37 ns for a rising one;
-- the replica leaves saturation at the fast end at sf_cold_1v98 (both passive corners), by 21 mV. Its diode is a slow PMOS there, so ``vbp`` sits low, while the fast NMOS wants little drain voltage. The tuning ratio there is 1.567 and holds. A wider diode would lower its Vsg and give the replica room, and the layout ties the diode to the starving PMOS, so both would widen; that has not been tried. The stretch row stays a listed miss (``project:delay_line:replica_margin``).
+- the replica leaves saturation at the fast end at sf_cold_1v98 (both passive corners), by 21 mV. Its diode is a slow PMOS there, so ``vbp`` sits low, while the fast NMOS wants little drain voltage. The tuning ratio there is 1.567 and holds. A wider diode lowers its Vsg and gives the replica room, and the layout ties the diode to the starving PMOS, so both widen. One attempt tried 3 and 4 um for both (2 um now), with ``signoff sim`` of the replica and delay benches on the extracted netlists at sf_cold_1v98_rlow, sf_hot_1v98_rlow, ff_hot_high and tt (size tables patched in scratch copies of the tree of commit e514265, not kept):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - diode and starve_p W
+       - replica margin at sf_cold_1v98_rlow
+       - tuning at sf_hot_1v98_rlow
+       - spread at tt, no mismatch
+       - spread at ff_hot_high
+     * - 2 um (the table)
+       - -21 mV
+       - 1.508
+       - 0.065
+       - 0.250
+     * - 3 um
+       - +74 mV
+       - 1.528
+       - 0.094
+       - 0.298
+     * - 4 um
+       - +136 mV
+       - 1.540
+       - 0.119
+       - 0.337
+
+  A wider starving PMOS speeds the rising outputs against the falling ones, so the spread grows with it. At 3 um the spread at tt without mismatch leaves 0.056 under the locked 0.15 for mismatch, where the 30 samples took 0.057 over the nominal figure at 2 um (0.122 against 0.065). The attempt was not adopted, and the stretch row stays a listed miss (``project:delay_line:replica_margin``).
