@@ -214,3 +214,46 @@ def test_tie_body_ties_an_nmos_source_track_to_its_ring():
         cell, _ = draw_array(layout, plan, tie_body=tie)
         counts.append(db.Region(cell.begin_shapes_rec(layout.layer(*tech.MCON))).count())
     assert counts[1] == counts[0] + 2
+
+
+# The stage alone, which drives the line in the benches
+
+@pytest.fixture(scope="module")
+def stage_drawn():
+    layout = new_layout()
+    return layout, line.draw_stage(layout, load_sizes(TABLE))
+
+
+def test_the_stage_has_its_ports_as_pins_at_the_edge(stage_drawn):
+    _, drawing = stage_drawn
+    box = drawing.cell.bbox()
+    assert sorted(drawing.ports.names()) == sorted(line.STAGE_PORTS)
+    for port in drawing.ports.items:
+        left, bottom, right, top = port.box
+        assert min(left - box.left, bottom - box.bottom, box.right - right, box.top - top) <= EDGE, port
+
+
+def test_the_stage_gates_are_its_subcircuit_devices(stage_drawn):
+    _, drawing = stage_drawn
+    assert gates(drawing.cell) == subckt_gates(line.stage_subckt(load_sizes(TABLE)))
+
+
+def test_the_stage_is_drawn_as_a_column_of_the_line(drawn, stage_drawn):
+    """The stage cell's arrays and jumpers are those of the line's first stage column."""
+    _, line_drawing = drawn
+    _, stage_drawing = stage_drawn
+    line_parts = {name.replace("stage 1 ", ""): box for name, box in line_drawing.parts.items()
+                  if name.startswith("stage 1 ")}
+    assert set(line_parts) == set(stage_drawing.parts)
+    dx = line_parts["starve_n"][0] - stage_drawing.parts["starve_n"][0]
+    for name, box in stage_drawing.parts.items():
+        assert line_parts[name] == (box[0] + dx, box[1], box[2] + dx, box[3])
+
+
+def test_the_stage_passes_the_ring_check(stage_drawn, tmp_path):
+    layout, drawing = stage_drawn
+    path = tmp_path / "eis_dl_stage.gds"
+    write_gds(layout, drawing.cell, path)
+    results = check_file(path, line.STAGE, drawing.rings)
+    assert len(results) == 6 + 1
+    assert all(result.passed for result in results), [result.line() for result in results if not result.passed]
