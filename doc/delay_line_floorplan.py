@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "doc"))
 
 from eisbufferlib.blocks import delay_line  # noqa: E402
 from eisbufferlib.layout import new_layout  # noqa: E402
-from ssf_floorplan import differing_layers, head_commit, label  # noqa: E402
+from ssf_floorplan import label, open_block  # noqa: E402
 
 WIDTH, HEIGHT = 1800, 640
 MARGIN = 4.0  # um around the block, room for the names and the commit line
@@ -46,29 +46,10 @@ def main(argv):
     parser.add_argument("--commit", metavar="REV", help="commit named on the picture (default: the checkout's HEAD)")
     args = parser.parse_args(argv[1:])
 
-    if not args.gds.is_file():
-        sys.exit(f"{args.gds} is not there (make all)")
-    commit = args.commit or head_commit()
-    if not commit:
-        sys.exit(f"git gives no commit for {ROOT}, name one with --commit REV")
-
-    gds = db.Layout()
-    try:
-        gds.read(str(args.gds))
-    except RuntimeError as error:
-        reason = str(error).strip().splitlines() or ["no reason given"]
-        sys.exit(f"{args.gds} is not a readable GDS: {reason[0]}")
-    top = gds.cell(delay_line.NAME)
-    if top is None:
-        sys.exit(f"{args.gds} has no cell {delay_line.NAME}")
-
     # The names come from this checkout, so a GDS that it would not draw gets wrong names.
     layout = new_layout()
     drawing = delay_line.draw_line(layout)
-    changed = differing_layers(top, drawing.cell)
-    if changed:
-        sys.exit(f"{args.gds} is not the {delay_line.NAME} of this checkout (layers {', '.join(changed)} differ), "
-                 "run make")
+    gds, top, commit = open_block(args, delay_line.NAME, drawing.cell)
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")

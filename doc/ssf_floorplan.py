@@ -47,6 +47,29 @@ def differing_layers(gds_cell, drawn_cell):
     return found
 
 
+def open_block(args, name, drawn_cell):
+    """The built GDS, its top cell `name` and the commit to print, once the GDS is readable, has
+    that cell and equals drawn_cell, the block as this checkout draws it. Exits with one line else."""
+    if not args.gds.is_file():
+        sys.exit(f"{args.gds} is not there (make all)")
+    commit = args.commit or head_commit()
+    if not commit:
+        sys.exit(f"git gives no commit for {ROOT}, name one with --commit REV")
+    gds = db.Layout()
+    try:
+        gds.read(str(args.gds))
+    except RuntimeError as error:
+        reason = str(error).strip().splitlines() or ["no reason given"]
+        sys.exit(f"{args.gds} is not a readable GDS: {reason[0]}")
+    top = gds.cell(name)
+    if top is None:
+        sys.exit(f"{args.gds} has no cell {name}")
+    changed = differing_layers(top, drawn_cell)
+    if changed:
+        sys.exit(f"{args.gds} is not the {name} of this checkout (layers {', '.join(changed)} differ), run make")
+    return gds, top, commit
+
+
 def label(view, p1, p2, text):
     note = lay.Annotation()
     note.p1 = p1
@@ -65,28 +88,10 @@ def main(argv):
     parser.add_argument("--commit", metavar="REV", help="commit named on the picture (default: the checkout's HEAD)")
     args = parser.parse_args(argv[1:])
 
-    if not args.gds.is_file():
-        sys.exit(f"{args.gds} is not there (make all)")
-    commit = args.commit or head_commit()
-    if not commit:
-        sys.exit(f"git gives no commit for {ROOT}, name one with --commit REV")
-
-    gds = db.Layout()
-    try:
-        gds.read(str(args.gds))
-    except RuntimeError as error:
-        reason = str(error).strip().splitlines() or ["no reason given"]
-        sys.exit(f"{args.gds} is not a readable GDS: {reason[0]}")
-    top = gds.cell("eis_ssf")
-    if top is None:
-        sys.exit(f"{args.gds} has no cell eis_ssf")
-
     # The part boxes come from this checkout, so a GDS that it would not draw gets wrong names.
     layout = new_layout()
     drawing = ssf.draw_block(layout)
-    changed = differing_layers(top, drawing.cell)
-    if changed:
-        sys.exit(f"{args.gds} is not the eis_ssf of this checkout (layers {', '.join(changed)} differ), run make")
+    gds, top, commit = open_block(args, "eis_ssf", drawing.cell)
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")

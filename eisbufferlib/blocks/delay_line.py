@@ -40,21 +40,10 @@ BIAS_DEVICES = (
 )
 
 
-def _devices(subckt, device, nets):
-    """One instance per finger."""
-    for _ in range(device.fingers):
-        subckt.device(tech.DEVICES[device.kind]["model"], *nets, w=device.w, l=device.l)
-
-
 def stage_subckt(sizes=None):
     """One stage as it is laid out, each device with a dummy finger at each end of its row.
     The benches drive the line through it."""
-    sizes = sizes or load_sizes()
-    subckt = Subckt(STAGE, STAGE_PORTS)
-    for column in stage_columns(sizes):
-        for role, plan in column.plans.items():
-            _row_devices(subckt, plan.row, column.nets, ROLE_NETS[role][0])
-    return subckt
+    return _columns_subckt(STAGE, STAGE_PORTS, stage_columns(sizes or load_sizes()))
 
 
 def stage_nets(index):
@@ -65,9 +54,12 @@ def stage_nets(index):
 def line_subckt(sizes=None):
     """The whole line flat, as it is laid out: the bias column first and then the stages from in
     to the dummy, each device with the dummy finger the layout draws at each end of its row."""
-    sizes = sizes or load_sizes()
-    subckt = Subckt(NAME, PORTS)
-    for column in line_columns(sizes):
+    return _columns_subckt(NAME, PORTS, line_columns(sizes or load_sizes()))
+
+
+def _columns_subckt(name, ports, columns):
+    subckt = Subckt(name, ports)
+    for column in columns:
         for role, plan in column.plans.items():
             _row_devices(subckt, plan.row, column.nets, ROLE_NETS[role][0])
     return subckt
