@@ -97,7 +97,7 @@ The sizing code (``python -m eisbufferlib.sizing.delay_line``) takes a stage del
 
    t = \frac{C V_{DD}}{2 I_s} + \frac{C V_{DD}}{2 I_{inv}}
 
-The first term is the starved part, with I_s the harmonic mean of the starving NMOS current (at Vgs = ``vctrl``, Vds = VDD/2) and the mirrored PMOS current. The second is the intrinsic part, with I_inv the harmonic mean of the inverter devices' currents fully on at Vds = VDD/2. C is the tap load plus twice the gate capacitance of the next stage's inverter devices, taken as Cox W L with Cox = 8.3 fF/um², the second copy standing for the stage's own drains. The replica's operating point is found where its current and the diode's agree, and its saturation margin is ``vbp`` less its Vdsat. Every current comes from the gm table (``eisbufferlib/sizing/gm_table.csv``), which ``make gm-table`` now also sweeps for the line's devices at the line's corners.
+The first term is the starved part, with I_s the harmonic mean of the starving NMOS current (at Vgs = ``vctrl``, Vds = VDD/2) and the mirrored PMOS current. The second is the intrinsic part, with I_inv the harmonic mean of the inverter devices' currents fully on at Vds = VDD/2. C is the tap load plus twice the gate capacitance of the next stage's inverter devices, taken as Cox W L with Cox = 8.3 fF/um², the second copy standing for the stage's own drains. The replica's operating point is found where its current and the diode's agree, and its saturation margin is ``vbp`` less its Vdsat. Every current comes from the gm table (``eisbufferlib/sizing/gm_table.csv``), which ``make gm-table`` also sweeps for the line's devices at the line's corners. Since the crossings added three corners (section Crossings) the diode is swept over gate voltages of 0.2 to 2.0 V and drain voltages of 0.3 to 1.6 V, because its search for the replica's current asks for both at sf_cold_1v98_rlow and fs_hot_1v62_rhigh, and then each of the line's sweeps keeps only the currents that the sizing code asks of it, with one point more on each side. The sizing code's figures with the kept rows must equal those with the whole sweeps, or the generator stops. The table stays under the 300 kB that a test holds it to.
 
 The report of ``python -m eisbufferlib.sizing.delay_line``, run on the uncommitted tree over commit 970d8d1 with the size table and gm table of this section, is below. I is the starving NMOS current, t the stage delay, share the starved part at the fast end, and margin the replica's saturation margin.
 

@@ -150,3 +150,41 @@ def test_line_device_of_a_follower_size_fails(tmp_path):
     known = {(sizes.inverter_n.kind, sizes.inverter_n.w, sizes.inverter_n.l, "tt", 27.0)}
     with pytest.raises(SizingError, match="size of the follower"):
         gm_table.line_table(tmp_path, tmp_path / "kit.lib.spice", sizes, corners, known)
+
+
+# The line's rows of the gm table, pruned to what the sizing code asks
+
+LINE_KEYS = {("nfet_01v8", "1", "2"), ("pfet_01v8_lvt", "2", "0.5"), ("nfet_01v8", "1", "0.15"),
+             ("pfet_01v8", "4", "0.15")}
+
+
+def committed_line_rows():
+    lines = ssf.GM_TABLE_PATH.read_text().splitlines()
+    return [line for line in lines if tuple(line.split(",")[:3]) in LINE_KEYS]
+
+
+def prune(lines):
+    sizes = delay_line.load_sizes()
+    return gm_table.prune_line_rows(lines, sizes, ssf.load_corners(delay_line.SIGNOFF_PATH),
+                                    delay_line.load_tap_load())
+
+
+def test_committed_line_rows_are_already_pruned():
+    lines = committed_line_rows()
+    assert lines
+    assert prune(lines) == lines
+
+
+def test_line_rows_short_of_a_corner_fail():
+    lines = [line for line in committed_line_rows() if not line.startswith("pfet_01v8_lvt,2,0.5,sf,125,")]
+    with pytest.raises(ssf.SizingError, match="no rows for pfet_01v8_lvt 2/0.5"):
+        prune(lines)
+
+
+@pytest.mark.parametrize("damage, message", [(lambda line: line + ",1", "fields"),
+                                             (lambda line: line.replace(",", ",x", 1), "is not a number")])
+def test_garbled_line_row_fails(damage, message):
+    lines = committed_line_rows()
+    lines[3] = damage(lines[3])
+    with pytest.raises(ssf.SizingError, match=message):
+        prune(lines)

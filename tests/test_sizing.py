@@ -563,9 +563,12 @@ def test_committed_gm_table_stays_small():
 
 
 def test_committed_gm_table_holds_every_process_and_temperature_of_the_corners():
+    """The follower's and the delay line's corners, and no other."""
     table = ssf.GmTable.read()
     pairs = {(process, temp) for (*_, process, temp) in table.curves}
-    assert pairs == {(corner.process, corner.temp) for corner in ssf.load_corners().values()}
+    line_corners = ssf.load_corners(ssf.ROOT / "signoff" / "delay_line.toml")
+    assert pairs == {(corner.process, corner.temp) for corners in (ssf.load_corners(), line_corners)
+                     for corner in corners.values()}
     assert {"sf", "fs"} <= {process for process, _ in pairs}
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from .ssf import (CAPACITOR, GM_COLUMNS, GM_TABLE_PATH, PASSIVE_COLUMNS, PASSIVES_PATH, REFERENCE_PATH, RESISTOR,
                   RESISTOR_WIDTH, SIGNOFF_PATH, SIZES_PATH, GmTable, OutOfTable, Passives, SizingError, load_corners,
-                  load_sizes, load_specification, mirror_currents, operating_point)
+                  load_sizes, load_specification, mirror_currents, neighbours, operating_point, size_key)
 from . import delay_line
 
 # Steps of 50 mV up to 1 V, where M1, M3 and the quarter-width M2 sit near the edge of saturation
@@ -32,7 +32,7 @@ COMMAND = "python -m eisbufferlib.sizing.gm_table"
 # The line's devices take a coarser gate step and a few drain voltages each, to keep the table small
 LINE_GATE_STEP = 0.04
 LINE_STARVING_DRAINS = (0.6, 0.8, 1.0, 1.6)
-LINE_DIODE_DRAINS = (0.4, 0.6, 0.8, 1.0, 1.2)
+LINE_DIODE_DRAINS = (0.3, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4, 1.6)
 LINE_INVERTER_DRAINS = (delay_line.INVERTER_DRAIN,)
 
 
@@ -101,7 +101,9 @@ def line_sweeps(sizes, corners):
     """Drain voltages and gate range of each of the line's device sizes, for the look-ups of its sizing code.
 
     The starving and replica NMOS sit between the two ends of the window below the lowest and highest VDD,
-    the diode near its own threshold, and the inverter devices fully on."""
+    and the inverter devices fully on. The diode's search for its common current with the replica asks
+    it for any gate voltage up to VDD, at 0.4 V of drain and less where the PMOS is fast and hot; the
+    rows that no look-up needs are pruned afterwards (prune_line_rows)."""
     if not corners:
         raise SizingError("no corners to tabulate")
     lowest = min(corner.vdd for corner in corners.values())
@@ -112,8 +114,8 @@ def line_sweeps(sizes, corners):
     for device, drains, low, high in (
             (sizes.starve_n, LINE_STARVING_DRAINS, lowest - far - margin, highest - near + margin),
             (sizes.replica_n, LINE_STARVING_DRAINS, lowest - far - margin, highest - near + margin),
-            (sizes.starve_p, LINE_DIODE_DRAINS, 0.3, 1.3),
-            (sizes.diode_p, LINE_DIODE_DRAINS, 0.3, 1.3),
+            (sizes.starve_p, LINE_DIODE_DRAINS, 0.2, 2.0),
+            (sizes.diode_p, LINE_DIODE_DRAINS, 0.2, 2.0),
             (sizes.inverter_n, LINE_INVERTER_DRAINS, lowest - margin, highest + margin),
             (sizes.inverter_p, LINE_INVERTER_DRAINS, lowest - margin, highest + margin)):
         key = (device.kind, device.w, device.l)
@@ -146,6 +148,83 @@ def line_table(work, library, sizes, corners, known=()):
                                               + [number(row[column]) for column in GM_COLUMNS[6:]]))
             print(f"{name}: {kept} points")
     return lines
+
+
+class _Recorder(GmTable):
+    """A gm table that notes the current of every look-up the line's sizing code makes, leaving
+    out those inside current_at's bisection, which walk the whole sweep."""
+
+    def __init__(self, rows):
+        super().__init__(rows, "the line's rows")
+        self.asked = []
+        self.inside = False
+
+    def at_current(self, device, w, l, process, temp, vds, current):
+        if not self.inside:
+            self.asked.append(((*size_key(device, w, l), process, round(temp, 6)), vds, current))
+        return super().at_current(device, w, l, process, temp, vds, current)
+
+
+def _figures(rows):
+    return [(point.corner.name, point.below, point.starving, point.replica, point.vbp, point.margin,
+             point.delay) for figures in rows for point in (figures.fast, figures.slow)]
+
+
+def prune_line_rows(lines, sizes, corners, tap_load):
+    """Keep of each of the line's gate sweeps only the currents that its sizing code asks of it,
+    with one more point on each side, as the follower's sweeps keep theirs. The sizing code's
+    figures with the kept rows must equal those with all of them, or nothing is pruned."""
+    rows = []
+    for number, line in enumerate(lines):
+        fields = line.split(",")
+        if len(fields) != len(GM_COLUMNS):
+            raise SizingError(f"the line's row {line!r} has {len(fields)} fields, not {len(GM_COLUMNS)}")
+        row = {"line": number}
+        for column, value in zip(GM_COLUMNS, fields):
+            try:
+                row[column] = value if column in ("device", "process") else float(value)
+            except ValueError:
+                raise SizingError(f"the line's row {line!r}: {column} = {value!r} is not a number") from None
+        rows.append(row)
+
+    table = _Recorder(rows)
+    original = delay_line.current_at
+
+    def recorded(table_, device, corner, vds, vgs):
+        table_.inside = True
+        try:
+            current = original(table_, device, corner, vds, vgs)
+        finally:
+            table_.inside = False
+        table_.asked.append(((*size_key(device.kind, device.w, device.l), corner.process, round(corner.temp, 6)),
+                             vds, current))
+        return current
+
+    delay_line.current_at = recorded
+    try:
+        before = _figures(delay_line.evaluate(table, sizes, corners, tap_load))
+    finally:
+        delay_line.current_at = original
+
+    wanted = {}
+    for key, vds, current in table.asked:
+        grid = list(table.curves[key])
+        for index in set(neighbours(grid, vds)):
+            low, high = wanted.get((key, grid[index]), (current, current))
+            wanted[(key, grid[index])] = (min(low, current), max(high, current))
+    # A drain voltage that no look-up falls beside keeps only the ends of its sweep, so that the
+    # grid of drain voltages, and with it every interpolation, stays as it was.
+    kept = []
+    for key, by_vds in table.curves.items():
+        for vds, points in by_vds.items():
+            kept += bracket(points, *wanted[(key, vds)]) if (key, vds) in wanted else [points[0], points[-1]]
+    kept.sort(key=lambda row: row["line"])
+
+    after = _figures(delay_line.evaluate(GmTable(kept, "the line's pruned rows"), sizes, corners, tap_load))
+    for old, new in zip(before, after):
+        if any(abs(a - b) > 1e-6 * max(abs(a), abs(b), 1e-12) for a, b in zip(old[1:], new[1:])):
+            raise SizingError(f"pruning the line's rows moved its figures at {old[0]}: {old[1:]} against {new[1:]}")
+    return [lines[row["line"]] for row in kept]
 
 
 def process_temps(corners):
@@ -298,8 +377,10 @@ def build(work, out, passives_out, sizes_path=SIZES_PATH, config_path=SIGNOFF_PA
     if line_sizes_path:
         known = {(device, w, l, process, temp) for device, w, l in finger_currents(sizes, specification)
                  for process, temp in process_temps(corners)}
-        transistor_lines += line_table(work, library, delay_line.load_sizes(line_sizes_path),
-                                       load_corners(line_config_path), known)
+        line_sizes, line_corners = delay_line.load_sizes(line_sizes_path), load_corners(line_config_path)
+        line_lines = line_table(work, library, line_sizes, line_corners, known)
+        transistor_lines += prune_line_rows(line_lines, line_sizes, line_corners,
+                                            delay_line.load_tap_load(line_config_path))
     passive_lines = passive_table(work, library, sizes, corners)
     out.write_text("\n".join(transistor_lines) + "\n")
     passives_out.write_text("\n".join(passive_lines) + "\n")
