@@ -20,11 +20,11 @@ Two commands, run from the checkout:
 | `signoff/primitives.toml` | `SIGNOFF OPEN` | lvs of `eis_guard_rings` is a 'tool:' row on `signoff/pending`, because signoff's lvs refuses a schematic that holds no device |
 | `signoff/ssf.toml` | `SIGNOFF PASS` | |
 | `signoff/sizes.toml` | `SIGNOFF PASS` | |
-| `signoff/delay_line.toml` | `SIGNOFF OPEN` | every binding row is met after extraction; the rows on `signoff/pending` are the stretch rows `reach_fast`, `reach_slow` and `stage_spread_corners`, which it prints and does not gate on |
+| `signoff/delay_line.toml` | `SIGNOFF PASS` | every binding row is met after extraction; the stretch rows it prints and misses (`reach_fast`, `stage_spread_corners`, and `replica_fast` at two crossings) are the project's rows on `signoff/pending` |
 
 A set-up that is broken shows otherwise: `make` stops with an error, or a run ends `SIGNOFF FAIL` (a check failed that `signoff/pending` does not list) or `SIGNOFF ERROR` (a configuration that cannot be read). `make signoff` exits 1 when any configuration fails, so it exits 0 today only if every run ends PASS or OPEN.
 
-The package runs from the checkout, so `.venv` holds only its requirements (klayout, matplotlib and pytest). `.ci/run` does both, runs `make check-rings` (every planned guard ring of every built cell, read back from its GDS) and prints the pending list. On a clean clone with an empty HOME, `.ci/run` took 21 min 49 s with its processes held to two cores (`taskset -c 0,1`, at commit 5da9c24, while other jobs ran on the machine's other cores). `make review` runs the device-level decks behind the second design review, outside CI.
+The package runs from the checkout, so `.venv` holds only its requirements (klayout, matplotlib and pytest). `.ci/run` does both, runs `make check-rings` (every planned guard ring of every built cell, read back from its GDS) and prints the pending list. On a clean clone with an empty HOME, `.ci/run` took 46 min 38 s with its processes held to two cores (`taskset -c 0,1`, at commit e514265, while other jobs ran on the machine's other cores). Of that, the tests took 10 min 40 s and the delay line's sign-off 29 min, of which 16 min 25 s were its faults, the dummy-stage fault running its 30 mismatch samples. `make review` runs the device-level decks behind the second design review, outside CI.
 
 ## Tools
 
