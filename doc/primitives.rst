@@ -19,7 +19,7 @@ The generators ``nfet_01v8``, ``pfet_01v8`` and ``pfet_01v8_lvt`` in ``eisbuffer
 Arrays and rings
 ----------------
 
-``plan_array`` lays out units of an even finger count on a common source ``s``. One unit has nets ``d`` and ``g``. More units have ``d1``, ``g1`` and so on. An n-type array sits in a p-tap ring, which is its body and the ``vss`` pin. A p-type array sits in its own n-well with an n-tap ring, and the ring is tied to the body net (the source by default) by running that net's track out over the ring. A p-tap ring 0.45 um outside the n-tap ring carries ``vss``.
+``plan_array`` lays out units of an even finger count on a common source ``s``. One unit has nets ``d`` and ``g``. More units have ``d1``, ``g1`` and so on. An n-type array sits in a p-tap ring, which is its body and the ``vss`` pin. A p-type array sits in its own n-well with an n-tap ring, and the ring is tied to the body net (the source by default) by running that net's track out over the ring. A body net that the row does not have, such as ``vdd`` under an inverter's PMOS whose source is a starved node, gets a met1 tie strip on the ring's top bar, named after it. A p-tap ring 0.45 um outside the n-tap ring carries ``vss``. ``draw_array(..., tie_body=True)`` also ties an n-type row's ``vss`` track to its p-tap ring, as the delay line draws its starving NMOS.
 
 Rings are 0.34 um of tap and li, with licons on the grid and kept 0.12 um from each bar end, and their implant extends 0.125 um on both sides. ``ptap_ring``, ``ntap_ring`` and ``nested_rings`` draw them alone around an opening of any width and height from 1 um.
 

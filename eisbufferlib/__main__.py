@@ -60,7 +60,7 @@ def cells_parser():
     parser.add_argument("--sizes", type=Path, default=SIZES_PATH,
                         help="the follower's size table, read by M1, M2, Cc, Rz and the follower")
     parser.add_argument("--line-sizes", type=Path, default=LINE_SIZES_PATH,
-                        help="the delay line's size table, read by the line")
+                        help="the delay line's size table, read by the line and its stage")
     parser.add_argument("--list", action="store_true", help="print the signed-off cells and stop")
     parser.add_argument("names", nargs="*", help="cells to build (default: all)")
     return parser
