@@ -154,13 +154,14 @@ def test_line_device_of_a_follower_size_fails(tmp_path):
 
 # The line's rows of the gm table, pruned to what the sizing code asks
 
-LINE_KEYS = {("nfet_01v8", "1", "2"), ("pfet_01v8_lvt", "2", "0.5"), ("nfet_01v8", "1", "0.15"),
-             ("pfet_01v8", "4", "0.15")}
-
-
 def committed_line_rows():
+    """The committed table's rows of the line's device sizes, which the follower does not share."""
+    sizes = delay_line.load_sizes()
+    keys = {(device.kind, f"{device.w:g}", f"{device.l:g}")
+            for device in (sizes.starve_n, sizes.starve_p, sizes.inverter_n, sizes.inverter_p, sizes.replica_n,
+                           sizes.diode_p)}
     lines = ssf.GM_TABLE_PATH.read_text().splitlines()
-    return [line for line in lines if tuple(line.split(",")[:3]) in LINE_KEYS]
+    return [line for line in lines if tuple(line.split(",")[:3]) in keys]
 
 
 def prune(lines):
