@@ -4,12 +4,10 @@
 
 The column and row names come from the line's own placement, drawn again from its size table."""
 
-import argparse
 import sys
 from pathlib import Path
 
 import klayout.db as db
-import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -17,7 +15,7 @@ sys.path.insert(0, str(ROOT / "doc"))
 
 from eisbufferlib.blocks import delay_line  # noqa: E402
 from eisbufferlib.layout import new_layout  # noqa: E402
-from ssf_floorplan import label, open_block  # noqa: E402
+from ssf_floorplan import arguments, label, layout_view, open_block  # noqa: E402
 
 WIDTH, HEIGHT = 1800, 640
 MARGIN = 4.0  # um around the block, room for the names and the commit line
@@ -40,22 +38,14 @@ def rows(parts):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="Draw the floorplan picture of eis_delay_line from the built GDS.")
-    parser.add_argument("gds", nargs="?", type=Path, default=ROOT / "build" / "gds" / "eis_delay_line.gds")
-    parser.add_argument("png", nargs="?", type=Path, default=ROOT / "build" / "doc" / "delay_line_floorplan.png")
-    parser.add_argument("--commit", metavar="REV", help="commit named on the picture (default: the checkout's HEAD)")
-    args = parser.parse_args(argv[1:])
+    args = arguments(argv, delay_line.NAME, "delay_line_floorplan.png")
 
     # The names come from this checkout, so a GDS that it would not draw gets wrong names.
     layout = new_layout()
     drawing = delay_line.draw_line(layout)
     gds, top, commit = open_block(args, delay_line.NAME, drawing.cell)
 
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.load_layout(str(args.gds))
-    view.max_hier()
+    view = layout_view(args.gds)
 
     box = top.dbbox()
     for name, (left, bottom, right, _) in columns(drawing.parts).items():

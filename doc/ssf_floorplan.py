@@ -47,6 +47,25 @@ def differing_layers(gds_cell, drawn_cell):
     return found
 
 
+def arguments(argv, name, picture):
+    """The command line of a floorplan script: the built GDS of `name`, the picture and the commit."""
+    parser = argparse.ArgumentParser(description=f"Draw the floorplan picture of {name} from the built GDS.")
+    parser.add_argument("gds", nargs="?", type=Path, default=ROOT / "build" / "gds" / f"{name}.gds")
+    parser.add_argument("png", nargs="?", type=Path, default=ROOT / "build" / "doc" / picture)
+    parser.add_argument("--commit", metavar="REV", help="commit named on the picture (default: the checkout's HEAD)")
+    return parser.parse_args(argv[1:])
+
+
+def layout_view(gds):
+    """A white view of the GDS with every level of its hierarchy shown."""
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(str(gds))
+    view.max_hier()
+    return view
+
+
 def open_block(args, name, drawn_cell):
     """The built GDS, its top cell `name` and the commit to print, once the GDS is readable, has
     that cell and equals drawn_cell, the block as this checkout draws it. Exits with one line else."""
@@ -82,22 +101,14 @@ def label(view, p1, p2, text):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="Draw the floorplan picture of eis_ssf from the built GDS.")
-    parser.add_argument("gds", nargs="?", type=Path, default=ROOT / "build" / "gds" / "eis_ssf.gds")
-    parser.add_argument("png", nargs="?", type=Path, default=ROOT / "build" / "doc" / "ssf_floorplan.png")
-    parser.add_argument("--commit", metavar="REV", help="commit named on the picture (default: the checkout's HEAD)")
-    args = parser.parse_args(argv[1:])
+    args = arguments(argv, "eis_ssf", "ssf_floorplan.png")
 
     # The part boxes come from this checkout, so a GDS that it would not draw gets wrong names.
     layout = new_layout()
     drawing = ssf.draw_block(layout)
     gds, top, commit = open_block(args, "eis_ssf", drawing.cell)
 
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.load_layout(str(args.gds))
-    view.max_hier()
+    view = layout_view(args.gds)
 
     # part names
     for name, (left, bottom, right, top_edge) in drawing.parts.items():

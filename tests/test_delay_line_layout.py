@@ -48,13 +48,16 @@ def two_fingers(tmp_path):
 
 # Pins
 
-def test_every_port_is_a_pin_at_the_edge(drawn):
-    _, drawing = drawn
+def assert_pins_at_the_edge(drawing, names):
     box = drawing.cell.bbox()
-    assert sorted(drawing.ports.names()) == sorted(line.PORTS)
+    assert sorted(drawing.ports.names()) == sorted(names)
     for port in drawing.ports.items:
         left, bottom, right, top = port.box
         assert min(left - box.left, bottom - box.bottom, box.right - right, box.top - top) <= EDGE, port
+
+
+def test_every_port_is_a_pin_at_the_edge(drawn):
+    assert_pins_at_the_edge(drawn[1], line.PORTS)
 
 
 def test_taps_leave_at_the_top_edge_in_order(drawn):
@@ -225,12 +228,7 @@ def stage_drawn():
 
 
 def test_the_stage_has_its_ports_as_pins_at_the_edge(stage_drawn):
-    _, drawing = stage_drawn
-    box = drawing.cell.bbox()
-    assert sorted(drawing.ports.names()) == sorted(line.STAGE_PORTS)
-    for port in drawing.ports.items:
-        left, bottom, right, top = port.box
-        assert min(left - box.left, bottom - box.bottom, box.right - right, box.top - top) <= EDGE, port
+    assert_pins_at_the_edge(stage_drawn[1], line.STAGE_PORTS)
 
 
 def test_the_stage_gates_are_its_subcircuit_devices(stage_drawn):
