@@ -24,7 +24,7 @@ Two commands, run from the checkout:
 
 A set-up that is broken shows otherwise: `make` stops with an error, or a run ends `SIGNOFF FAIL` (a check failed that `signoff/pending` does not list) or `SIGNOFF ERROR` (a configuration that cannot be read). `make signoff` exits 1 when any configuration fails, so it exits 0 today only if every run ends PASS or OPEN.
 
-The package runs from the checkout, so `.venv` holds only its requirements (klayout, matplotlib and pytest). `.ci/run` does both, runs `make check-rings` (every planned guard ring of every built cell, read back from its GDS) and prints the pending list. On a clean clone with an empty HOME, `.ci/run` took 46 min 38 s with its processes held to two cores (`taskset -c 0,1`, at commit e514265, while other jobs ran on the machine's other cores). Of that, the tests took 10 min 40 s and the delay line's sign-off 29 min, of which 16 min 25 s were its faults, the dummy-stage fault running its 30 mismatch samples. `make review` runs the device-level decks behind the second design review, outside CI.
+The package runs from the checkout, so `.venv` holds only its requirements (klayout, matplotlib and pytest). `.ci/run` does both, runs `make check-rings` (every planned guard ring of every built cell, read back from its GDS) and prints the pending list. On a clean clone with an empty HOME, `.ci/run` took 42 min 35 s with its processes held to two cores (`taskset -c 0,1`, at commit 56c9d18, with nothing else running). Of that, the tests took 9 min 16 s and the delay line's sign-off 26 min, of which 14 min 32 s were its faults, the dummy-stage fault running its 30 mismatch samples. `make review` runs the device-level decks behind the second design review, outside CI.
 
 ## Tools
 
