@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "doc"))
 
 from eisbufferlib.blocks import delay_line  # noqa: E402
 from eisbufferlib.layout import new_layout  # noqa: E402
-from ssf_floorplan import arguments, label, layout_view, open_block  # noqa: E402
+from ssf_floorplan import arguments, label, layout_view, open_block, save_picture  # noqa: E402
 
 WIDTH, HEIGHT = 1800, 640
 MARGIN = 4.0  # um around the block, room for the names and the commit line
@@ -58,11 +58,8 @@ def main(argv):
     corner = db.DPoint(box.left, box.top + MARGIN / 2)
     label(view, corner, corner, f"{delay_line.NAME} at {commit}: the bias column, then stages 1 to 9 (9 is the dummy)")
 
-    view.zoom_box(db.DBox(box.left - 3 * MARGIN, box.bottom - MARGIN, box.right + MARGIN, box.top + MARGIN))
-    args.png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(args.png), WIDTH, HEIGHT)
-    print(f"wrote {args.png}")
-    return 0
+    zoom = db.DBox(box.left - 3 * MARGIN, box.bottom - MARGIN, box.right + MARGIN, box.top + MARGIN)
+    return save_picture(view, zoom, args.png, WIDTH, HEIGHT)
 
 
 if __name__ == "__main__":

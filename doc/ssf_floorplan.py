@@ -66,6 +66,15 @@ def layout_view(gds):
     return view
 
 
+def save_picture(view, box, png, width, height):
+    """Write the view of box to png; 0 for main to return."""
+    view.zoom_box(box)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(png), width, height)
+    print(f"wrote {png}")
+    return 0
+
+
 def open_block(args, name, drawn_cell):
     """The built GDS, its top cell `name` and the commit to print, once the GDS is readable, has
     that cell and equals drawn_cell, the block as this checkout draws it. Exits with one line else."""
@@ -119,11 +128,7 @@ def main(argv):
     corner = db.DPoint(box.left, box.bottom - MARGIN / 2)
     label(view, corner, corner, f"eis_ssf at {commit}")
 
-    view.zoom_box(box.enlarged(MARGIN, MARGIN))
-    args.png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(args.png), WIDTH, HEIGHT)
-    print(f"wrote {args.png}")
-    return 0
+    return save_picture(view, box.enlarged(MARGIN, MARGIN), args.png, WIDTH, HEIGHT)
 
 
 if __name__ == "__main__":

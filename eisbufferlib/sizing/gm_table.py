@@ -173,7 +173,10 @@ def _figures(rows):
 def prune_line_rows(lines, sizes, corners, tap_load):
     """Keep of each of the line's gate sweeps only the currents that its sizing code asks of it,
     with one more point on each side, as the follower's sweeps keep theirs. The sizing code's
-    figures with the kept rows must equal those with all of them, or nothing is pruned."""
+    figures with the kept rows must equal those with all of them, or SizingError stops the build.
+
+    The sizing code's own bisection in current_at walks each sweep from end to end, so the
+    look-ups are taken from current_at's answers, with current_at wrapped for the one run."""
     rows = []
     for number, line in enumerate(lines):
         fields = line.split(",")
