@@ -1,4 +1,5 @@
 import argparse
+import inspect
 import sys
 from pathlib import Path
 
@@ -12,6 +13,26 @@ from .sizing.ssf import SIZES_PATH, SizingError
 # Errors that stop one cell and are reported on one line
 CELL_ERRORS = (DesignRuleError, SizingError, KitValueError, KitModelError)
 
+ROOT = Path(__file__).resolve().parent.parent
+
+TITLES = {
+    "array": "an array of MOS devices",
+    "mirror": "a current mirror",
+    "diffpair": "a differential pair",
+    "matched-pair": "a matched pair",
+    "rings": "an n-tap ring inside a p-tap ring",
+    "mim": "an array of MIM capacitors",
+    "resistor": "a string of resistors in series",
+    "pnp": "a pnp transistor",
+}
+
+UNITS_HELP = {
+    "array": "devices in the array, each with its own drain and gate",
+    "mirror": "unit devices at a ratio of 1",
+    "diffpair": "unit devices on each side",
+    "matched-pair": "unit devices on each side",
+}
+
 
 class UsageError(Exception):
     pass
@@ -20,8 +41,42 @@ class UsageError(Exception):
 class Parser(argparse.ArgumentParser):
     """argparse that reports a usage error on one line instead of exiting with the usage text."""
 
+    def __init__(self, **keywords):
+        super().__init__(formatter_class=HelpFormatter, **keywords)
+
     def error(self, message):
         raise UsageError(message)
+
+
+class HelpFormatter(argparse.HelpFormatter):
+    """Every option's help ends with its default, or says that the option is required."""
+
+    def _get_help_string(self, action):
+        text = action.help or ""
+        if not action.option_strings or action.default is argparse.SUPPRESS or "default" in text:
+            return text
+        if action.required:
+            return f"{text} (required)"
+        value = {None: "none", False: "off"}.get(action.default, action.default)
+        return f"{text} (default: {shown_path(value)})".replace("%", "%%")
+
+
+def shown_path(value):
+    """A path inside the repository, relative to its top."""
+    if not isinstance(value, Path) or not value.is_absolute():
+        return value
+    try:
+        return value.relative_to(ROOT)
+    except ValueError:
+        return value
+
+
+def shown(name):
+    """A name as given, quoted where it is empty or has odd characters."""
+    try:
+        return views.check_name(name)
+    except views.CellNameError:
+        return repr(name)
 
 
 def folder(text):
@@ -54,8 +109,9 @@ def add_outputs(parser):
 
 def cells_parser():
     parser = Parser(prog="python -m eisbufferlib",
-                    description="Build the library's signed-off cells, or one primitive at any size "
-                                f"({', '.join(views.PRIMITIVES)}; 'python -m eisbufferlib KIND --help').")
+                    description="Build the library's signed-off cells, or draw one primitive at any size with "
+                                f"a sub-command ({', '.join(views.PRIMITIVES)}). "
+                                "'python -m eisbufferlib KIND --help' gives the options of each.")
     add_outputs(parser)
     parser.add_argument("--sizes", type=Path, default=SIZES_PATH,
                         help="the follower's size table, read by M1, M2, Cc, Rz and the follower")
@@ -66,40 +122,47 @@ def cells_parser():
     return parser
 
 
+def generator_defaults(kind):
+    generator = views.ROW_PLANNERS.get(kind, views.PRIMITIVES[kind])
+    return {name: parameter.default for name, parameter in inspect.signature(generator).parameters.items()
+            if parameter.default is not inspect.Parameter.empty}
+
+
 def primitive_parser(kind):
-    parser = Parser(prog=f"python -m eisbufferlib {kind}", description=f"Draw a {kind} primitive at any size.")
-    parser.add_argument("name", help="cell name")
+    parser = Parser(prog=f"python -m eisbufferlib {kind}",
+                    description=f"Draw {TITLES[kind]} at any size. Every size is in um.")
+    parser.add_argument("name", help=f"cell name: {views.NAME_RULE}")
     add_outputs(parser)
-    parser.add_argument("--kit", default=tech.KIT)
-    mos = kind in ("array", "mirror", "diffpair", "matched-pair")
-    if mos:
-        parser.add_argument("--kind", required=True, help=", ".join(tech.DEVICES))
+    defaults = generator_defaults(kind)
+    parser.add_argument("--kit", default=defaults["kit"], help="process design kit")
+    if kind in UNITS_HELP:
+        parser.add_argument("--kind", required=True, help="device, one of " + ", ".join(tech.DEVICES))
         parser.add_argument("--w", type=number, required=True, help="finger width, um")
         parser.add_argument("--l", type=number, required=True, help="gate length, um")
-        parser.add_argument("--fingers", type=number, help="fingers of each unit")
-        parser.add_argument("--units", type=number, help="units of each device")
-        parser.add_argument("--dummies", type=number, help="dummy fingers at each end")
+        parser.add_argument("--fingers", type=number, default=defaults["fingers"], help="fingers of each unit")
+        parser.add_argument("--units", type=number, default=defaults["units"], help=UNITS_HELP[kind])
+        parser.add_argument("--dummies", type=number, default=defaults["dummies"], help="dummy fingers at each end")
     if kind == "array":
         parser.add_argument("--body", help="body net of a p-type array (default: s)")
     if kind == "mirror":
-        parser.add_argument("--ratios", type=numbers, required=True, help="ratios, the reference first: 1,2,10")
+        parser.add_argument("--ratios", type=numbers, required=True, help="ratios, the reference first, as in 1,2,10")
     if kind == "rings":
         parser.add_argument("--width", type=number, required=True, help="inner opening, um")
         parser.add_argument("--height", type=number, required=True, help="inner opening, um")
-        parser.add_argument("--gap", type=number, help="n-tap ring to p-tap ring, um")
-        parser.add_argument("--device", help="a p-type device inside: KIND,W,L,FINGERS (pfet_01v8,1,0.5,2)")
+        parser.add_argument("--gap", type=number, default=defaults["gap"], help="n-tap ring to p-tap ring, um")
+        parser.add_argument("--device", help="a p-type device inside, KIND,W,L,FINGERS as in pfet_01v8,1,0.5,2")
     if kind == "mim":
         parser.add_argument("--w", type=number, required=True, help="unit width, um")
         parser.add_argument("--l", type=number, required=True, help="unit length, um")
-        parser.add_argument("--rows", type=number)
-        parser.add_argument("--columns", type=number)
+        parser.add_argument("--rows", type=number, default=defaults["rows"], help="rows of units")
+        parser.add_argument("--columns", type=number, default=defaults["columns"], help="columns of units")
         parser.add_argument("--dummy-ring", action="store_true", help="a ring of dummy units around the array")
     if kind == "resistor":
         parser.add_argument("--w", type=number, required=True, help="segment width, um")
         parser.add_argument("--l", type=number, required=True, help="segment length, um")
-        parser.add_argument("--segments", type=number)
+        parser.add_argument("--segments", type=number, default=defaults["segments"], help="segments in series")
     if kind == "pnp":
-        parser.add_argument("--emitter", type=number, help="emitter side, um")
+        parser.add_argument("--emitter", type=number, default=defaults["emitter"], help="emitter side, um")
     return parser
 
 
@@ -131,9 +194,20 @@ def make_folders(*folders):
             raise UsageError(f"cannot make the output folder {path}: {error.strerror or error}") from None
 
 
-def build_cells(args):
+def build_cells(argv):
+    args, extra = cells_parser().parse_known_args(argv)
+    known = cells.CELLS + cells.BLOCKS
+    if args.names and args.names[0] not in known:
+        first = args.names[0]
+        if first in views.PRIMITIVES:
+            raise UsageError(f"{first}: the sub-command must come first")
+        what = "sub-command" if extra else "cell or sub-command"
+        raise UsageError(f"{shown(first)}: unknown {what} (sub-commands: {', '.join(views.PRIMITIVES)}; "
+                         "cells: python -m eisbufferlib --list)")
+    if extra:
+        raise UsageError(f"unrecognized arguments: {' '.join(extra)}")
     if args.list:
-        for name in cells.CELLS + cells.BLOCKS:
+        for name in known:
             if name in cells.BLOCKS:
                 print(f"{name}  block")
             elif name in cells.FOLLOWER:
@@ -141,10 +215,9 @@ def build_cells(args):
             else:
                 print(f"{name}  {cells.FIXED[name][0]}")
         return 0
-    known = cells.CELLS + cells.BLOCKS
-    unknown = [name for name in args.names if name not in known]
+    unknown = [shown(name) for name in args.names if name not in known]
     if unknown:
-        raise UsageError(f"unknown cell {', '.join(unknown)} (python -m eisbufferlib --list)")
+        raise UsageError(f"{', '.join(unknown)}: unknown cell (cells: python -m eisbufferlib --list)")
     make_folders(args.gds, args.spice)
 
     failed = 0
@@ -165,6 +238,10 @@ def build_cells(args):
 
 def build_primitive(kind, argv):
     args = primitive_parser(kind).parse_args(argv)
+    try:
+        views.check_name(args.name)
+    except views.CellNameError as error:
+        raise UsageError(error) from None
     make_folders(args.gds, args.spice)
     try:
         drawn = primitive_views(kind, args)
@@ -182,7 +259,7 @@ def main(argv=None):
     try:
         if argv and argv[0] in views.PRIMITIVES:
             return build_primitive(argv[0], argv[1:])
-        return build_cells(cells_parser().parse_args(argv))
+        return build_cells(argv)
     except UsageError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

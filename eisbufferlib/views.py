@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -18,6 +19,21 @@ from .primitives.pnp import PNP_RINGS, pnp_05v5, pnp_subckt
 
 GDS_SUFFIXES = (".gds", ".rings.json")
 SPICE_SUFFIXES = (".spice", ".param", ".sizes.toml")
+
+# A subcell is named NAME_row or NAME_device, so a name of 25 characters keeps every
+# structure within the 32 characters that GDSII allows.
+NAME_LIMIT = 25
+NAME_RULE = f"a letter, then letters, digits and underscores, at most {NAME_LIMIT} characters"
+
+
+class CellNameError(ValueError):
+    """A cell name that SPICE or GDSII would not take, or that would leave the output folder."""
+
+
+def check_name(name):
+    if not isinstance(name, str) or len(name) > NAME_LIMIT or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name):
+        raise CellNameError(f"{name!r}: a cell name is {NAME_RULE}")
+    return name
 
 
 @dataclass
@@ -147,6 +163,7 @@ def read_rings_text(text):
 # Writing
 
 def paths(name, gds_dir, spice_dir):
+    check_name(name)
     return ([Path(gds_dir) / (name + suffix) for suffix in GDS_SUFFIXES]
             + [Path(spice_dir) / (name + suffix) for suffix in SPICE_SUFFIXES])
 
@@ -159,18 +176,19 @@ def remove(name, gds_dir, spice_dir):
 
 def write(views, gds_dir, spice_dir):
     """Write the cell's views to temporary names and rename them together. A failure on the
-    way leaves no view of the cell, neither new nor old."""
+    way leaves no view of the cell, neither new nor old, and a name that breaks the rule of
+    check_name is refused before anything is written."""
     gds_dir, spice_dir = Path(gds_dir), Path(spice_dir)
+    gds, plan_path, spice = paths(views.name, gds_dir, spice_dir)[:3]
+    check_name(views.cell.name)
     texts = {
-        spice_dir / f"{views.name}.spice": f"* {views.cell.name}, written by eisbufferlib from {views.source}\n"
-                                          + views.spice,
-        gds_dir / f"{views.name}.rings.json": rings_text(views.rings),
+        spice: f"* {views.cell.name}, written by eisbufferlib from {views.source}\n" + views.spice,
+        plan_path: rings_text(views.rings),
     }
     for suffix, text in views.extra.items():
         if suffix not in SPICE_SUFFIXES:
             raise ValueError(f"{views.name}: no view has the suffix {suffix}")
         texts[spice_dir / f"{views.name}{suffix}"] = text
-    gds = gds_dir / f"{views.name}.gds"
     staged = {}
     try:
         for path, text in texts.items():

@@ -3,7 +3,9 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
+import klayout.db as db
 import pytest
 
 from eisbufferlib import __main__ as cli
@@ -43,6 +45,13 @@ def error_lines(result, count=1):
 
 def one_error_line(result):
     return error_lines(result)[0]
+
+
+def main(capsys, *arguments):
+    """The command line in this process, which is quicker than a new one."""
+    code = cli.main(list(map(str, arguments)))
+    captured = capsys.readouterr()
+    return SimpleNamespace(returncode=code, stdout=captured.out, stderr=captured.err)
 
 
 def table_with(tmp_path, section, key, value):
@@ -133,6 +142,106 @@ def test_unknown_kit(tmp_path):
     result = run("pnp", "dut", "--kit", "nokit", *outputs(tmp_path))
     assert result.returncode != 0
     assert "nokit" in one_error_line(result)
+
+
+# Cell names
+
+ARRAY = ["--kind", "nfet_01v8", "--w", "1", "--l", "0.5"]
+LONGEST = "long_name_" + "x" * (views.NAME_LIMIT - 10)
+BAD_NAMES = ["has space", "", "../escape", "a/b", "1st", LONGEST + "x"]
+
+
+@pytest.mark.parametrize("name", BAD_NAMES)
+def test_bad_cell_name_is_refused_before_anything_is_written(tmp_path, capsys, name):
+    out = tmp_path / "out"
+    result = main(capsys, "array", name, *ARRAY, "--gds", out / "gds", "--spice", out / "spice")
+    assert result.returncode == 2
+    assert one_error_line(result) == f"error: {name!r}: a cell name is {views.NAME_RULE}"
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("kind", ["array", "rings"])
+def test_longest_name_is_drawn_and_read_back(tmp_path, capsys, kind):
+    assert len(LONGEST) == views.NAME_LIMIT
+    result = main(capsys, kind, LONGEST, *outputs(tmp_path), *PRIMITIVE_CASES[kind])
+    assert result.returncode == 0, result.stderr
+    layout = db.Layout()
+    layout.read(str(tmp_path / "gds" / f"{LONGEST}.gds"))
+    names = [cell.name for cell in layout.each_cell()]
+    assert LONGEST in names and len(names) == 2
+    assert max(map(len, names)) <= 32
+    assert f".subckt {LONGEST} " in (tmp_path / "spice" / f"{LONGEST}.spice").read_text()
+
+
+@pytest.mark.parametrize("name", BAD_NAMES)
+def test_write_refuses_a_bad_name(tmp_path, name):
+    gds, spice = tmp_path / "out" / "gds", tmp_path / "out" / "spice"
+    gds.mkdir(parents=True)
+    spice.mkdir()
+    drawn = views.PRIMITIVES["pnp"]("dut")
+    drawn.name = name
+    with pytest.raises(views.CellNameError):
+        views.write(drawn, gds, spice)
+    assert files(tmp_path) == []
+
+
+def test_write_refuses_a_bad_name_inside_the_gds(tmp_path):
+    drawn = views.PRIMITIVES["pnp"]("has space")
+    drawn.name = "dut"
+    with pytest.raises(views.CellNameError, match="'has space'"):
+        views.write(drawn, tmp_path, tmp_path)
+    assert files(tmp_path) == []
+
+
+def test_remove_refuses_a_name_outside_the_folder(tmp_path):
+    (tmp_path / "gds").mkdir()
+    above = tmp_path / "escape.gds"
+    above.write_text("")
+    with pytest.raises(views.CellNameError):
+        views.remove("../escape", tmp_path / "gds", tmp_path / "gds")
+    assert above.exists()
+
+
+@pytest.mark.parametrize("arguments", [["nokit", "x1", "--w", "1"], ["mirrors", "x", "--ratios", "1,2"]])
+def test_unknown_sub_command_lists_the_known_ones(tmp_path, capsys, arguments):
+    result = main(capsys, *arguments, *outputs(tmp_path))
+    assert result.returncode == 2
+    line = one_error_line(result)
+    assert line.startswith(f"error: {arguments[0]}: unknown sub-command ")
+    assert all(kind in line for kind in views.PRIMITIVES)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_sub_command_after_an_option_is_refused(tmp_path, capsys):
+    result = main(capsys, *outputs(tmp_path), "pnp", "dut")
+    assert result.returncode == 2
+    assert one_error_line(result) == "error: pnp: the sub-command must come first"
+
+
+@pytest.mark.parametrize("names, message", [
+    (["eis_nfet_mi"], "error: eis_nfet_mi: unknown cell or sub-command "),
+    (["eis_nfet_min", "../escape"], "error: '../escape': unknown cell "),
+])
+def test_unknown_cell_writes_nothing(tmp_path, capsys, names, message):
+    out = tmp_path / "out"
+    result = main(capsys, "--gds", out / "gds", "--spice", out / "spice", *names)
+    assert result.returncode == 2
+    assert one_error_line(result).startswith(message)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("kind", [None, *views.PRIMITIVES])
+def test_help_gives_every_default(capsys, kind):
+    with pytest.raises(SystemExit) as exit:
+        cli.main([kind, "--help"] if kind else ["--help"])
+    assert exit.value.code == 0
+    text = capsys.readouterr().out
+    assert not re.search(r"\ba [aeio]", text)
+    entries = re.split(r"\n  (?=-)", text.split("\noptions:\n")[1])
+    options = [" ".join(entry.split()) for entry in entries if not entry.lstrip().startswith("-h")]
+    assert len(options) >= 3
+    for option in options:
+        assert "(default: " in option or option.endswith("(required)"), option
 
 
 # No partial or mixed output
