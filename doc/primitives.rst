@@ -51,7 +51,7 @@ Every primitive is drawn from its parameters by one function in ``eisbufferlib.v
    drawn = views.PRIMITIVES["mirror"]("my_mirror", kind="nfet_01v8", w=2, l=4, ratios=(1, 4))
    views.write(drawn, "build/gds", "build/spice")
 
-The command line takes the same parameters in micrometres, one sub-command for each primitive. ``python -m eisbufferlib KIND --help`` lists the options of each.
+The command line takes the same parameters in micrometres, one sub-command for each primitive. ``python -m eisbufferlib KIND --help`` lists the options of each with its default. ``views.write`` and the command line refuse a cell name that breaks the rule in the README (section Command line) before anything is written. The rule's length bound leaves room for the subcells ``NAME_row`` and ``NAME_device`` within the 32 characters that GDSII allows.
 
 .. list-table::
    :header-rows: 1

@@ -49,7 +49,7 @@ python -m eisbufferlib rings my_rings --width 3 --height 4 --gap 0.5 --device pf
 python -m eisbufferlib.checks.rings --gds build/gds my_mirror my_rings
 ```
 
-The sub-commands are `array`, `mirror`, `diffpair`, `matched-pair`, `rings`, `mim`, `resistor` and `pnp`, and `python -m eisbufferlib KIND --help` lists the options of each. The datasheet in `doc/` (Primitives, section Python API and command line) has an example of each and the Python calls behind them.
+The sub-commands are `array`, `mirror`, `diffpair`, `matched-pair`, `rings`, `mim`, `resistor` and `pnp`, and `python -m eisbufferlib KIND --help` lists the options of each with its default. A cell name must begin with a letter and contain only letters, digits and underscores, at most 25 characters, and any other name is refused before anything is written. The datasheet in `doc/` (Primitives, section Python API and command line) has an example of each and the Python calls behind them.
 
 ## Signed-off cells
 
