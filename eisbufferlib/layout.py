@@ -1,11 +1,28 @@
 """Drawing helpers shared by the generators. Coordinates are integer nanometres."""
 
+import re
 from pathlib import Path
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
 from . import tech
+
+# A subcell is named NAME_row or NAME_device, so a name of 25 characters keeps every
+# structure within the 32 characters that GDSII allows.
+NAME_LIMIT = 25
+NAME_RULE = f"a letter, then letters, digits and underscores, at most {NAME_LIMIT} characters"
+
+
+class CellNameError(ValueError):
+    """A cell name that SPICE or GDSII would not take, or that would leave the output folder."""
+
+
+def check_name(name):
+    if not isinstance(name, str) or len(name) > NAME_LIMIT or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name):
+        raise CellNameError(f"{name!r}: a cell name is {NAME_RULE}")
+    return name
+
 
 # cuts and their enclosures in nm
 LICON = tech.dbu(tech.LICON_1_SIZE)
@@ -120,6 +137,7 @@ def write_gds(layout, cell, path):
 
 def write_views(layout, cell, gds_path, spice_path, spice, source="its parameters", design_path=None, design=""):
     """The GDS, the subcircuit and, for a passive, the design value that its bench reads."""
+    check_name(cell.name)
     write_gds(layout, cell, gds_path)
     Path(spice_path).write_text(f"* {cell.name}, written by eisbufferlib from {source}\n" + spice)
     if design_path is not None:

@@ -2,14 +2,13 @@
 
 import json
 import os
-import re
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
 from . import tech
-from .layout import Ports, new_layout, write_gds
+from .layout import NAME_LIMIT, NAME_RULE, CellNameError, Ports, check_name, new_layout, write_gds
 from .primitives import mim_array, resistor_string
 from .primitives.current_mirror import plan_mirror
 from .primitives.device_array import array_subckt, draw_array, plan_array, ring_plan
@@ -19,22 +18,6 @@ from .primitives.pnp import PNP_RINGS, pnp_05v5, pnp_subckt
 
 GDS_SUFFIXES = (".gds", ".rings.json")
 SPICE_SUFFIXES = (".spice", ".param", ".sizes.toml")
-
-# A subcell is named NAME_row or NAME_device, so a name of 25 characters keeps every
-# structure within the 32 characters that GDSII allows.
-NAME_LIMIT = 25
-NAME_RULE = f"a letter, then letters, digits and underscores, at most {NAME_LIMIT} characters"
-
-
-class CellNameError(ValueError):
-    """A cell name that SPICE or GDSII would not take, or that would leave the output folder."""
-
-
-def check_name(name):
-    if not isinstance(name, str) or len(name) > NAME_LIMIT or not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", name):
-        raise CellNameError(f"{name!r}: a cell name is {NAME_RULE}")
-    return name
-
 
 @dataclass
 class Views:

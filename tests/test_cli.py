@@ -10,6 +10,7 @@ import pytest
 
 from eisbufferlib import __main__ as cli
 from eisbufferlib import cells, views
+from eisbufferlib.primitives import mim_array, resistor_string
 from eisbufferlib.checks import rings
 
 ROOT = Path(__file__).parent.parent
@@ -190,6 +191,16 @@ def test_write_refuses_a_bad_name_inside_the_gds(tmp_path):
     drawn.name = "dut"
     with pytest.raises(views.CellNameError, match="'has space'"):
         views.write(drawn, tmp_path, tmp_path)
+    assert files(tmp_path) == []
+
+
+@pytest.mark.parametrize("build, parameters", [
+    (mim_array.build, dict(w=10, l=10)),
+    (resistor_string.build, dict(w=0.35, l=5)),
+])
+def test_passive_builders_refuse_a_bad_name(tmp_path, build, parameters):
+    with pytest.raises(views.CellNameError, match="'has space'"):
+        build("has space", tmp_path / "dut.gds", tmp_path / "dut.spice", tmp_path / "dut.param", **parameters)
     assert files(tmp_path) == []
 
 
