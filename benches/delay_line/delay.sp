@@ -1,12 +1,11 @@
-* Delay line, delay: isolated edges from in to every tap, and the ripple on vctrl, at both ends of the control window
+* Delay line, delay
 .param edge_gap = 60n
 .csparam edge_gap = {edge_gap}
-* Longest time step of the edge runs. In one-off runs at tt on the extracted line and follower
-* (not kept), 100 ps gave the delays of a 10 ps limit within 0.11 % and the spread within 0.6 %,
+* The edge runs step at most 100 ps. In one-off runs at tt on the extracted line and follower
+* (not kept), this gave the delays of a 10 ps step within 0.11 % and the spread within 0.6 %,
 * in a fifth of the time.
 .param step_limit = 100p
 .csparam step_limit = {step_limit}
-* 1 in a mismatch sample, from the kit's model files
 .csparam mismatch_run = {MC_MM_SWITCH}
 .csparam supply = {vdd}
 Vdrive drive 0 pulse({vdd} 0 1n 20p 20p {edge_gap} {4*edge_gap})
@@ -29,6 +28,7 @@ set window = slow
 .include $ROOT/benches/ssf/servo.inc
 .include $ROOT/benches/delay_line/window.inc
 
+* Figures
 .control
 setplot $plot_slow
 let slow = total
@@ -39,8 +39,7 @@ echo "fast = $&total"
 echo "slow = $slow_total"
 echo "ratio = $&ratio"
 
-* stage_spread and ripple are printed at both ends, and each value is judged; a mismatch
-* sample prints no ripple (window.inc)
+* Both ends print stage_spread and ripple, and each value is judged.
 echo "stage_spread = $&spread"
 echo "fast_spread = $&spread"
 if mismatch_run = 0

@@ -1,4 +1,4 @@
-* Delay line at the servo's window point: one rising and one falling input edge, then a 500 MHz clock
+* One end of the control window
 .control
 if $?servo_failed
   quit
@@ -14,7 +14,7 @@ tran 5p $stop_time 0 $step_time
 let half = supply / 2
 let band = 0.05 * supply
 
-* Exactly two crossings at in and at every tap, so edges pair by count
+* Two crossings per node
 foreach node t1 t2 t3 t4 t5 t6 t7 t8 in
   let high = v($node) gt half
   let last = length(high) - 1
@@ -27,7 +27,7 @@ foreach node t1 t2 t3 t4 t5 t6 t7 t8 in
   end
 end
 
-* Rail to rail before each edge and at the end
+* Rail-to-rail swing
 let settled = 1n + edge_gap
 foreach node t2 t4 t6 t8 in
   meas tran low_first find v($node) at=1n
@@ -48,7 +48,7 @@ foreach node t1 t3 t5 t7
   end
 end
 
-* Crossing times, in first, of the rising and the falling input edge
+* Crossing times
 let up = vector(9)
 let down = vector(9)
 meas tran crossing when v(in)=$&half rise=1
@@ -68,7 +68,7 @@ foreach k 2 4 6 8
   let down[$k] = crossing
 end
 
-* Stage delays; odd stages fall on the rising input edge
+* Stage delays
 let stage = up[1,8] - up[0,7]
 let stage_down = down[1,8] - down[0,7]
 let total = up[8] - up[0]
@@ -79,9 +79,9 @@ let rising = mean(stage * (1 - odd) + stage_down * odd)
 let falling = mean(stage * odd + stage_down * (1 - odd))
 set plot_$window = "$curplot"
 
-* Ripple on vctrl over 10 clock periods, once the follower has settled. A mismatch sample
-* (the kit's MC_MM_SWITCH = 1) feeds only stage_spread, since the ripple row is judged at the
-* corners alone, so it skips this run, which takes half the deck's time.
+* Ripple on vctrl
+* A mismatch sample skips this run, which takes half the deck's time, because ripple is
+* judged at the corners only.
 if mismatch_run = 0
   alter @Vdrive[pulse] = [ $&supply 0 1n 50p 50p 950p 2n ]
   tran 5p 60n 0 $step_time
