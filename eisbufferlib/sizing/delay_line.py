@@ -26,11 +26,11 @@ ALLOWED_KINDS = {
     "diode_p": ("pfet_01v8_lvt",),
 }
 
-# Rows whose conditions the sizing code reads, and the window of the control node below VDD
+# Tuning row, and the vctrl window below VDD
 TUNING_ROW = "tuning"
 WINDOW = (0.4, 0.7)
 
-# The inverter devices are read fully on at half the lowest supply, a row of the gm table
+# Inverter |Vds|, half the lowest supply and a row of the gm table
 INVERTER_DRAIN = 0.8
 
 
@@ -118,7 +118,10 @@ def agrees(predicted, simulated, tolerance=DELAY_TOLERANCE):
 
 # Gate capacitance of the 1.8 V devices, from the kit's 4.15 nm gate oxide
 OXIDE_CAPACITANCE = 8.3e-3  # F/m^2
+
+# Loop counts
 BISECTIONS = 60
+BIAS_ITERATIONS = 60
 
 
 def current_at(table, device, corner, vds, vgs):
@@ -187,7 +190,7 @@ def end_point(table, sizes, corner, below, tap_load):
 
     # The replica and the diode settle where they carry the same current
     vbp = vdd / 2
-    for _ in range(BISECTIONS):
+    for _ in range(BIAS_ITERATIONS):
         replica = sizes.replica_n.fingers * current_at(table, sizes.replica_n, corner, vbp, vctrl)
         diode = table.at_current(sizes.diode_p.kind, sizes.diode_p.w, sizes.diode_p.l, corner.process,
                                  corner.temp, vdd - vbp, replica / sizes.diode_p.fingers)
