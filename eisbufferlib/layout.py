@@ -16,6 +16,10 @@ LI_END = tech.dbu(tech.LI_5_ENCLOSE_ONE_WAY)
 MET1_SIDE = tech.dbu(tech.MET1_4_ENCLOSE)
 MET1_END = tech.dbu(tech.MET1_5_ENCLOSE_ONE_WAY)
 
+# device row to its tap ring
+RING_GAP = 400      # at the sides
+TRACK_GAP = 300     # above and below
+
 
 @dataclass(frozen=True)
 class Port:

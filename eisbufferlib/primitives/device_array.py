@@ -5,13 +5,11 @@ from dataclasses import dataclass
 from .. import tech
 from ..devices.mos import check_fingers, draw_row, plan_row
 from ..errors import DesignRuleError
-from ..layout import MCON, MET1_END, Canvas, Ports
+from ..layout import MCON, MET1_END, RING_GAP, TRACK_GAP, Canvas, Ports
 from ..netlist import Subckt
 from .guard_ring import RingPlan, draw_ring, tie_strip
 
-RING_GAP = 400      # diffusion or track edge to the inner ring
-TRACK_GAP = 300
-WELL_GAP = 450      # n-tap ring to the p-tap ring outside its well
+WELL_GAP = 450      # n-tap ring to the p-tap ring around it
 
 
 @dataclass(frozen=True)

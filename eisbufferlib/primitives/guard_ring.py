@@ -5,12 +5,13 @@ from dataclasses import dataclass
 from .. import tech
 from ..devices.mos import draw_row, plan_device
 from ..errors import DesignRuleError
-from ..layout import LICON, LICON_SPACE, MCON, MCON_SPACE, MET1_END, MET1_SIDE, Canvas, Ports, cut_positions, new_layout, snap
+from ..layout import (LICON, LICON_SPACE, MCON, MCON_SPACE, MET1_END, MET1_SIDE, RING_GAP, TRACK_GAP, Canvas, Ports,
+                      cut_positions, new_layout, snap)
 from ..netlist import Subckt
 
 RING_WIDTH = 340
 MIN_INNER = 1000
-STRIP_END_GAP = 400  # a tie strip keeps clear of the ring's corners
+STRIP_END_GAP = 400  # tie strip to the ring's corners
 
 # The n-well's edge runs between the two taps of nested rings. The implants (0.125 um each
 # side), difftap.3, li.3 and the met1 tie strips all need less room than the well does.
@@ -50,7 +51,7 @@ def draw_ring(canvas, kind, inner, width=RING_WIDTH):
         canvas.box(tech.TAP, *box)
         canvas.box(tech.LI1, *box)
 
-    # licons, kept clear of the corners so the two directions never crowd each other
+    # licons, clear of the corners
     enclose = tech.dbu(tech.LICON_7_TAP_ENCLOSE_ONE_WAY)
     for name in ("bottom", "top"):
         box = bars[name]
@@ -163,7 +164,7 @@ def nested_rings(layout, name, width, height, kit=tech.KIT, gap=0.45, device=Non
     if plan is None:
         return canvas.cell, ports
 
-    # the row in the middle of the opening, kept on the 5 nm grid
+    # row centred in the opening
     row_cell, row_ports, _ = draw_row(layout, name + "_device", plan)
     left, bottom, right, top = extent
     dx = snap((opening[0] - (right - left)) // 2) - left
@@ -212,9 +213,6 @@ def _row_extent(plan):
 
 
 def _check_opening(width, height, extent):
-    # Same margins as draw_array, imported here because device_array imports this module.
-    from .device_array import RING_GAP, TRACK_GAP
-
     left, bottom, right, top = extent
     least = (max(MIN_INNER, right - left + 2 * RING_GAP), max(MIN_INNER, top - bottom + 2 * TRACK_GAP))
     if tech.nm(width) < least[0] or tech.nm(height) < least[1]:
