@@ -1,5 +1,4 @@
-"""The current-starved delay line eis_delay_line and its stage eis_dl_stage, written from the
-size table: the layouts of both and the subcircuits they are held to."""
+"""The delay line eis_delay_line and its stage eis_dl_stage, from the size table."""
 
 from dataclasses import dataclass, replace
 
@@ -14,8 +13,8 @@ from ..primitives.device_array import ArrayPlan, draw_array, ring_plan
 from ..primitives.guard_ring import RingPlan, draw_ring, tie_strip
 from ..sizing.delay_line import STAGES, load_sizes
 from ..sizing.ssf import SizingError
-from .ssf import (MET1_ACROSS, MET1_ALONG, MET2_ACROSS, MET2_VIA2, UPPER_PAD, VIA2,
-                  _landing, _strip_labels, jumper)
+from .common import MET1_ACROSS, MET1_ALONG, MET2_ACROSS, jumper, landing, strip_labels
+from .ssf import MET2_VIA2, UPPER_PAD, VIA2
 
 NAME = "eis_delay_line"
 STAGE = "eis_dl_stage"
@@ -23,11 +22,11 @@ TAPS = tuple(f"t{index}" for index in range(1, STAGES + 1))
 PORTS = ("vdd", "vss", "in", "vctrl", *TAPS)
 STAGE_PORTS = ("a", "y", "vctrl", "vbp", "vdd", "vss")
 
-# stage inputs and outputs along the line, the dummy last
+# stage inputs and outputs
 INPUTS = ("in", *TAPS)
 OUTPUTS = (*TAPS, "dummy")
 
-# drain, gate, source and body of each device
+# drain, gate, source, body
 STAGE_DEVICES = (
     ("starve_p", ("sp", "vbp", "vdd", "vdd")),
     ("inverter_p", ("y", "a", "sp", "vdd")),
@@ -41,19 +40,17 @@ BIAS_DEVICES = (
 
 
 def stage_subckt(sizes=None):
-    """One stage as it is laid out, each device with a dummy finger at each end of its row.
-    The benches drive the line through it."""
+    """One stage as it is laid out, dummy fingers included."""
     return _columns_subckt(STAGE, STAGE_PORTS, stage_columns(sizes or load_sizes()))
 
 
 def stage_nets(index):
-    """The line's nets of the stage at `index` (1 to 9), whose own sp and sn become sp1, sn1 and so on."""
+    """The line's nets for stage `index` (1 to 9), with sp and sn numbered after it."""
     return {"a": INPUTS[index - 1], "y": OUTPUTS[index - 1], "sp": f"sp{index}", "sn": f"sn{index}"}
 
 
 def line_subckt(sizes=None):
-    """The whole line flat, as it is laid out: the bias column first and then the stages from in
-    to the dummy, each device with the dummy finger the layout draws at each end of its row."""
+    """The whole line flat, as it is laid out, dummy fingers included."""
     return _columns_subckt(NAME, PORTS, line_columns(sizes or load_sizes()))
 
 
@@ -76,19 +73,14 @@ def _row_devices(subckt, row, nets, source):
 
 
 # Layout
-#
-# Each stage is a column of four device arrays, each in its own rings: from the bottom the
-# starving NMOS, the inverter's NMOS, the inverter's PMOS and the starving PMOS. A bias column
-# at the left holds the replica NMOS in the starving NMOS's place and the vbp diode in the
-# starving PMOS's. Every stage column is the same cell placed again, so every stage has the
-# same wiring. Nets that run along the line are met1 rails through the arrays' own tracks and
-# tie strips; a met3 link at one height joins each stage's output to the next stage's input,
-# and a met3 line takes each tap up to the top edge.
 
+# rows from the bottom
 ROWS = ("starve_n", "inverter_n", "inverter_p", "starve_p")
+
+# bias devices in the starving rows
 BIAS_ROLES = {"starve_n": "replica_n", "starve_p": "diode_p"}
 
-# source, gate and drain of each role, in the names of the array's tracks
+# source, gate and drain tracks
 ROLE_NETS = {
     "starve_n": ("vss", "vctrl", "sn"),
     "inverter_n": ("sn", "a", "y"),
@@ -98,13 +90,15 @@ ROLE_NETS = {
     "diode_p": ("vdd", "vbp", "vbp"),
 }
 
-CELL_GAP = 1000       # between the rings of neighbouring arrays
+# spacing
+CELL_GAP = 1000
 ROW_GAP = 1000
-LINK_GAP = 1600       # between the inverter rows, where the met3 links run
+LINK_GAP = 1600       # room for the met3 links
 RING_MARGIN = 600
-STRAP_MARGIN = 800    # from the block's ring to the vdd or vss strap
+STRAP_MARGIN = 800    # block ring to supply strap
 PIN = 600
-# jumper places from the middle of a column
+
+# jumper offsets in a column
 A_X, Y_X, S_X = -1000, 0, 1000
 TAP_HALF = 250
 
@@ -112,7 +106,7 @@ TAP_HALF = 250
 @dataclass(frozen=True)
 class Column:
     """One column of the line: its stage (0 for the bias column), its place along the row,
-    its array plans by role and its track names mapped to the cell's nets."""
+    its array plans by role and its track names mapped to the line's nets."""
 
     index: int
     position: int
@@ -122,9 +116,7 @@ class Column:
 
 def role_plan(name, device, role, kit=tech.KIT):
     """An array of one device of the size table, with a dummy finger at each end of its row.
-
-    Fingers alternate source and drain from the left. A dummy's gate is on the array's rail
-    (vss under an NMOS, vdd under a PMOS), which its ring carries."""
+    A dummy's gate is on the array's rail (vss or vdd), which its ring carries."""
     source, gate, drain = ROLE_NETS[role]
     well = tech.DEVICES[device.kind]["polarity"] == "p"
     rail = "vdd" if well else "vss"
@@ -136,11 +128,9 @@ def role_plan(name, device, role, kit=tech.KIT):
 
 
 def line_columns(sizes=None):
-    """The bias column and one column for each stage, dummy stage included.
-
-    The replica stands in the starving NMOS's row and the diode in the starving PMOS's, so
-    that the rails of vctrl, vbp and the supplies run straight through them. Each must
-    therefore be the same device as the one it stands beside, as a 1:1 mirror wants anyway."""
+    """The bias column and one column for each stage, the dummy included. The replica and the
+    diode sit in the starving devices' rows, where the rails run straight through them, so each
+    must be the same device as its row's."""
     sizes = sizes or load_sizes()
     for role, bias in BIAS_ROLES.items():
         if getattr(sizes, bias) != getattr(sizes, role):
@@ -161,14 +151,14 @@ def stage_plans(sizes, prefix):
 
 
 def stage_columns(sizes=None):
-    """The stage alone: one column, its nets named as its ports."""
+    """The stage alone, its nets named as its ports."""
     sizes = sizes or load_sizes()
     return [Column(1, 0, stage_plans(sizes, STAGE), {})]
 
 
 @dataclass(frozen=True)
 class Drawing:
-    """The drawn line: its flat cell, its pins, the rings the ring check asks of it and the box of each array."""
+    """The drawn line: its flat cell, pins, the rings the ring check asks for and each array's box."""
 
     cell: db.Cell
     ports: Ports
@@ -190,27 +180,25 @@ def draw_line(layout, sizes=None):
 
 
 def draw_stage(layout, sizes=None):
-    """Draw eis_dl_stage flat: one stage column as the line has it, in a ring of its own, with
-    vbp a pin too. The benches drive the line's input through it."""
+    """Draw eis_dl_stage flat, one stage column in a ring of its own, with vbp as a pin."""
     return _draw(layout, STAGE, stage_columns(sizes or load_sizes()))
 
 
 def _draw(layout, name, columns):
     canvas = Canvas(layout, name)
-    alone = columns[0].index != 0  # the stage cell: no bias column, and vbp is a pin
+    alone = columns[0].index != 0  # the stage cell
     stage = next(column for column in columns if column.index != 0)
 
-    # one cell for each array plan, drawn once and placed in every column that uses it
+    # one cell per array plan
     drawn = {}
     for column in columns:
         for plan in column.plans.values():
             if plan.name not in drawn:
                 cell, ports = draw_array(layout, plan, tie_body=True)
-                _strip_labels(layout, cell)
+                strip_labels(layout, cell)
                 drawn[plan.name] = (cell, ports)
 
-    # rows: the stage arrays set the height and the width, and a bias array, the same device
-    # as the stage array in its row, takes the same place in its column
+    # row heights and column pitch
     boxes = {role: drawn[stage.plans[role].name][0].bbox() for role in ROWS}
     width = max(box.width() for box in boxes.values())
     pitch = width + CELL_GAP
@@ -221,7 +209,7 @@ def _draw(layout, name, columns):
         y += boxes[role].height() + (LINK_GAP if role == "inverter_n" else ROW_GAP)
     rows_top = y - ROW_GAP
 
-    # place every array with the middle of its box on the column's middle
+    # arrays centred in their columns
     placed = []  # (column, role, offset, ports)
     parts = {}
     for column in columns:
@@ -251,7 +239,7 @@ def _draw(layout, name, columns):
     inner = (0, 0, right, top)
     ports = Ports()
 
-    # rails along the line, each through the same track or tie strip of every column
+    # rails along the line
     def rail(box, left, right_end):
         canvas.box(tech.MET1, left, box[1], right_end, box[3])
         return (box[1] + box[3]) // 2
@@ -273,10 +261,10 @@ def _draw(layout, name, columns):
                                          (-RING_MARGIN, vbp_box[1], -RING_MARGIN + PIN, vbp_box[3])))
     else:
         vbp_y = rail(vbp_box, x_first - pitch // 2, x_first + last.position * pitch + pitch // 2)
-        # vbp is no pin, but the benches reach it by name
+        # vbp gets a label but no pin, because the benches reach it by name.
         canvas.label(tech.MET1_LABEL, "vbp", x_first + pitch // 2, vbp_y)
 
-        # the bias column: the replica's drain up to the diode's gate on vbp
+        # replica drain to vbp
         x = x_first + A_X
         jumper(canvas, [x], _middle_y(track(first, "starve_n", "vbp")), vbp_y)
         for box in (track(first, "starve_n", "vbp"), vbp_box):
@@ -299,7 +287,7 @@ def _draw(layout, name, columns):
                 _reach(canvas, box, x)
             jumper(canvas, [x], _middle_y(low_box), _middle_y(high_box))
 
-        # output to the next stage's input on met3, and the tap up to the top edge
+        # met3 link and tap
         y_x, next_a = middle + Y_X, middle + pitch + A_X
         _via2(canvas, y_x, link_y)
         if column is not last:
@@ -311,7 +299,7 @@ def _draw(layout, name, columns):
             ports.add(net, tech.MET3, _pin(canvas, tech.MET3, tech.MET3_PIN, tech.MET3_LABEL, net,
                                            (y_x - TAP_HALF, top + RING_MARGIN - PIN, y_x + TAP_HALF, top + RING_MARGIN)))
 
-    # the input from the left edge to the first stage
+    # input from the left edge
     a_x = x_first + stage.position * pitch + A_X
     a_net = stage.nets.get("a", "a")
     _via2(canvas, a_x, link_y)
@@ -319,14 +307,14 @@ def _draw(layout, name, columns):
     ports.add(a_net, tech.MET3, _pin(canvas, tech.MET3, tech.MET3_PIN, tech.MET3_LABEL, a_net,
                                      (-RING_MARGIN, link_y - UPPER_PAD, -RING_MARGIN + PIN, link_y + UPPER_PAD)))
 
-    # vdd: a met2 strap at the left over both vdd rails, up to its pin on the top edge
+    # vdd strap and pin
     jumper(canvas, [x_vdd], min(vdd_rails), max(vdd_rails))
     canvas.box(tech.MET2, x_vdd - MET2_ACROSS, max(vdd_rails), x_vdd + MET2_ACROSS, top + RING_MARGIN)
     ports.add("vdd", tech.MET2, _pin(canvas, tech.MET2, tech.MET2_PIN, tech.MET2_LABEL, "vdd",
                                      (x_vdd - MET2_ACROSS, top + RING_MARGIN - PIN, x_vdd + MET2_ACROSS,
                                       top + RING_MARGIN)))
 
-    # the block's ring, and a met2 strap at the right over every vss rail and both of its tie strips
+    # block ring and vss strap
     _, bars = draw_ring(canvas, "p", inner)
     bottom_strip = tie_strip(canvas, bars["bottom"], "vss").first("vss").box
     top_strip = tie_strip(canvas, bars["top"], "vss", label=False).first("vss").box
@@ -336,7 +324,7 @@ def _draw(layout, name, columns):
         canvas.box(tech.MET1, x_vss - MET1_ALONG, y - MET1_ACROSS, x_vss + MET1_ALONG, y + MET1_ACROSS)
     jumper(canvas, [x_vss], strap_ys[0], strap_ys[-1])
     for y in strap_ys[1:-1]:
-        _landing(canvas, [x_vss], y)
+        landing(canvas, [x_vss], y)
 
     layout.flatten(canvas.cell.cell_index(), -1, True)
 

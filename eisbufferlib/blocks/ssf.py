@@ -12,17 +12,12 @@ from ..primitives.current_mirror import plan_finger_mirror
 from ..primitives.device_array import draw_array, plan_array, ring_plan
 from ..primitives.guard_ring import RingPlan, draw_ring, tie_strip
 from ..sizing.ssf import RESISTOR_WIDTH, load_sizes
+from .common import MET1_ALONG, MET2_ACROSS, VIA1, jumper, landing, strip_labels
 
 NAME = "eis_ssf"
 PORTS = ("vdd", "vss", "in", "out", "ibias")
 
-# via1 landings on met1
-VIA1 = tech.dbu(tech.VIA_1A_SIZE)
 VIA1_PITCH = 400
-MET1_ALONG = VIA1 // 2 + tech.dbu(tech.VIA_5A_MET1_ENCLOSE_ONE_WAY)
-MET1_ACROSS = VIA1 // 2 + tech.dbu(tech.VIA_4A_MET1_ENCLOSE)
-MET2_ACROSS = VIA1 // 2 + tech.dbu(tech.MET2_4_ENCLOSE)
-MET2_END = VIA1 // 2 + tech.dbu(tech.MET2_5_ENCLOSE_ONE_WAY)
 
 # via2 and via3 stacks
 VIA2 = tech.dbu(tech.VIA2_1A_SIZE)
@@ -129,21 +124,6 @@ def _row_devices(subckt, row, nets, body, source=None):
 
 # Drawing
 
-def _strip_labels(layout, cell):
-    """Take the pins and labels off a primitive, so that only the block's own pins name nets."""
-    purposes = {tech.MET1_PIN, tech.MET2_PIN, tech.MET3_PIN, tech.MET4_PIN,
-                tech.MET1_LABEL, tech.MET2_LABEL, tech.MET3_LABEL, tech.MET4_LABEL, tech.LI1_LABEL}
-    for child in [cell] + [layout.cell(index) for index in cell.called_cells()]:
-        for info in layout.layer_infos():
-            index = layout.layer(info)
-            if (info.layer, info.datatype) in purposes:
-                child.shapes(index).clear()
-            else:
-                texts = [shape for shape in child.shapes(index).each() if shape.is_text()]
-                for shape in texts:
-                    child.shapes(index).erase(shape)
-
-
 def _place(canvas, cell, ports, trans, nets):
     canvas.cell.insert(db.CellInstArray(cell.cell_index(), trans))
     placed = Ports()
@@ -153,25 +133,6 @@ def _place(canvas, cell, ports, trans, nets):
         box = trans * db.Box(*port.box)
         placed.add(nets.get(port.name, port.name), port.layer, (box.left, box.bottom, box.right, box.top))
     return Placed(trans * cell.bbox(), placed)
-
-
-def _landing(canvas, xs, y):
-    """via1s along a horizontal met1 track at height y, under one met1 pad."""
-    canvas.box(tech.MET1, min(xs) - MET1_ALONG, y - MET1_ACROSS, max(xs) + MET1_ALONG, y + MET1_ACROSS)
-    for x in xs:
-        canvas.cut(tech.VIA, x, y, VIA1)
-
-
-def jumper(canvas, xs, low, high, land_low=True, land_high=True):
-    """A met2 jumper between two horizontal met1 tracks, at the heights low and high, with a
-    via1 onto each track at every x of xs. A side with no landing ends the met2 there."""
-    if land_low:
-        _landing(canvas, xs, low)
-    if land_high:
-        _landing(canvas, xs, high)
-    bottom = low - (MET2_END if land_low else 0)
-    top = high + (MET2_END if land_high else 0)
-    return canvas.box(tech.MET2, min(xs) - MET2_ACROSS, bottom, max(xs) + MET2_ACROSS, top)
 
 
 def stack(canvas, x, ys, top_layer):
@@ -212,7 +173,7 @@ def draw_block(layout, sizes=None):
     cc_cell, cc_ports = mim_array.draw_mim_array(layout, cc_plan)
     rz_cell, rz_ports = resistor_string.draw_string(layout, rz_plan)
     for cell in (m1_cell, m2_cell, sinks_cell, cc_cell, rz_cell):
-        _strip_labels(layout, cell)
+        strip_labels(layout, cell)
 
     # bottom row, sinks and Rz
     sinks_box, rz_box = sinks_cell.bbox(), rz_cell.bbox()
@@ -300,7 +261,7 @@ def _route(canvas, inner, m1, m2, sinks, rz, cc, out_bus_y, x_bus_y):
     # out bus. The wire from M2 to the plate then lies inside the loop, out of the output resistance.
     sense_x = m1_source[2] - 2 * MET1_ALONG
     sense_y = y_of(m1_source)
-    _landing(canvas, [sense_x], sense_y)
+    landing(canvas, [sense_x], sense_y)
     canvas.box(tech.MET2, sense_x - MET2_VIA2, sense_y - MET2_VIA2, sense_x + MET2_VIA2, sense_y + MET2_VIA2)
     canvas.cut(tech.VIA2, sense_x, sense_y, VIA2)
     canvas.box(tech.MET3, sense_x - UPPER_PAD, sense_y - UPPER_PAD, cc.bbox.left + UPPER_PAD, sense_y + UPPER_PAD)
