@@ -60,20 +60,26 @@ initialize_floorplan -site unithd \
 make_tracks
 place_macro -macro_name ssf -location [list [um $margin] [um $margin]] -orientation R0
 
-# report, pins where they landed in the die
+# report, pins with their use and direction, and every pin shape where it landed in the die
 puts "macro eis_ssf size [um $width] by [um $height]"
 set placed [$inst getBBox]
 puts "placed ssf [um [$placed xMin]] [um [$placed yMin]] [um [$placed xMax]] [um [$placed yMax]]\
     [$inst getPlacementStatus] in die 0 0 [um $die_width] [um $die_height]"
 foreach iterm [$inst getITerms] {
     set mterm [$iterm getMTerm]
+    set name [$mterm getName]
     set layers {}
-    foreach mpin [$mterm getMPins] {
-        foreach box [$mpin getGeometry] {
-            lappend layers [[$box getTechLayer] getName]
-        }
+    set shapes {}
+    foreach shape [$iterm getGeometries] {
+        lassign $shape layer rect
+        lappend layers [$layer getName]
+        lappend shapes "shape $name [$layer getName]\
+            [um [$rect xMin]] [um [$rect yMin]] [um [$rect xMax]] [um [$rect yMax]]"
     }
     set box [$iterm getBBox]
-    puts "pin [$mterm getName] [join [lsort -unique $layers] ,]\
+    puts "pin $name [$mterm getSigType] [$mterm getIoType] [join [lsort -unique $layers] ,]\
         [um [$box xMin]] [um [$box yMin]] [um [$box xMax]] [um [$box yMax]]"
+    foreach line $shapes {
+        puts $line
+    }
 }

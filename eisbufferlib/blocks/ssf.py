@@ -39,6 +39,14 @@ CC_LIFT = 3000   # room under Cc for the met4 that reaches its top plate
 CC_STACK_SPACE = tech.dbu(tech.CAPM_11_MET3_SPACE) + 200
 PIN = 600
 
+# The supplies are met3 stripes on the top and bottom edges. The block's 100 uA would fit in
+# far less than met3's 0.3 um minimum (6.8 mA/um at 90 C in the kit's technology LEF), so the
+# width is set for the router instead. At 2 um the 1.6 um met4 strap of a usual sky130 power
+# grid lands an array of via3s on the stripe, which stays under the 3 um where met3's wider
+# spacing begins.
+SUPPLY_PIN = 2000
+SUPPLY_CLEARANCE = 1000  # from a signal pin on the same edge, for the router's access to it
+
 
 @dataclass(frozen=True)
 class Drawing:
@@ -317,10 +325,17 @@ def _route(canvas, inner, m1, m2, sinks, rz, cc, out_bus_y, x_bus_y):
     jumper(canvas, _span_xs(m2_drain, 4), out_y, y_of(m2_drain))
     gate_x = m2_gate[2] - MET1_ALONG
     jumper(canvas, [gate_x], x_y, y_of(m2_gate))
+
+    # vdd stripe on the top edge, from past the in pin to short of Cc
+    vdd_pin = (in_x + MET2_ACROSS + SUPPLY_CLEARANCE, pin_top - SUPPLY_PIN, cc.bbox.left - CC_STACK_SPACE, pin_top)
+    ports.add("vdd", tech.MET3, _pin(canvas, tech.MET3, tech.MET3_PIN, tech.MET3_LABEL, "vdd", vdd_pin))
     vdd_xs = [m2_source[0] + MET1_ALONG, m2_source[0] + MET1_ALONG + VIA1_PITCH]
-    jumper(canvas, vdd_xs, y_of(m2_source), pin_top, land_high=False)
-    ports.add("vdd", tech.MET2, _pin(canvas, tech.MET2, tech.MET2_PIN, tech.MET2_LABEL, "vdd",
-                                     (vdd_xs[0] - MET2_ACROSS, pin_top - PIN, vdd_xs[-1] + MET2_ACROSS, pin_top)))
+    vdd_ys = [pin_top - SUPPLY_PIN // 2 - VIA1_PITCH // 2, pin_top - SUPPLY_PIN // 2 + VIA1_PITCH // 2]
+    jumper(canvas, vdd_xs, y_of(m2_source), vdd_ys[-1], land_high=False)
+    canvas.box(tech.MET2, vdd_xs[0] - MET2_VIA2, vdd_ys[0] - MET2_VIA2, vdd_xs[-1] + MET2_VIA2, vdd_ys[-1] + MET2_VIA2)
+    for x in vdd_xs:
+        for y in vdd_ys:
+            canvas.cut(tech.VIA2, x, y, VIA2)
 
     # buses
     out_left = min(out_xs) - MET1_ALONG
@@ -355,9 +370,16 @@ def _route(canvas, inner, m1, m2, sinks, rz, cc, out_bus_y, x_bus_y):
 
     # block ring and its ties
     outer, bars = draw_ring(canvas, "p", inner)
-    bottom_strip = tie_strip(canvas, bars["bottom"], "vss").first("vss").box
+    bottom_strip = tie_strip(canvas, bars["bottom"], "vss", label=False).first("vss").box
     top_strip = tie_strip(canvas, bars["top"], "vss", label=False).first("vss").box
-    ports.add("vss", tech.MET1, bottom_strip)
+
+    # vss stripe on the bottom edge, short of the ibias pin, on stacks from the bottom tie strip
+    vss_pin = (outer[0], pin_bottom, ibias_x - MET2_ACROSS - SUPPLY_CLEARANCE, pin_bottom + SUPPLY_PIN)
+    ports.add("vss", tech.MET3, _pin(canvas, tech.MET3, tech.MET3_PIN, tech.MET3_LABEL, "vss", vss_pin))
+    strip_y = y_of(bottom_strip)
+    reach = (vss_pin[0] + UPPER_PAD, strip_y, vss_pin[2] - UPPER_PAD, strip_y)
+    for x in _spread(reach, 4, avoid=[sinks_strip[0] + MET1_ALONG]):
+        stack(canvas, x, [strip_y], tech.MET3)
     for strip in (sinks_strip, track["rz", "vss"][0]):
         x = strip[0] + MET1_ALONG
         canvas.box(tech.MET1, x - MET1_ALONG, bottom_strip[1], x + MET1_ALONG, strip[3])
