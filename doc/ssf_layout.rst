@@ -6,7 +6,7 @@ The block ``eis_ssf`` is drawn by ``eisbufferlib/blocks/ssf.py`` from the librar
 .. image:: ssf_floorplan.png
    :alt: Floorplan of eis_ssf
 
-The picture was drawn from the GDS of commit 7d8a469 by ``python doc/ssf_floorplan.py --commit 7d8a469 build/gds/eis_ssf.gds doc/ssf_floorplan.png``, which names each part from the block's own placement and prints the commit below the block. Without arguments the script writes ``build/doc/ssf_floorplan.png``, and the picture here is drawn again whenever the layout changes. It stops with an error when the GDS is not the one that the checkout draws, to avoid names placed on the wrong shapes.
+The picture was drawn from the GDS of commit 21756fd by ``python doc/ssf_floorplan.py --commit 21756fd build/gds/eis_ssf.gds doc/ssf_floorplan.png``, which names each part from the block's own placement and prints the commit below the block. Without arguments the script writes ``build/doc/ssf_floorplan.png``, and the picture here is drawn again whenever the layout changes. It stops with an error when the GDS is not the one that the checkout draws, to avoid names placed on the wrong shapes.
 
 Floorplan
 ---------
@@ -49,8 +49,8 @@ Every pin is labelled on metal at the edge of the block.
      - metal
      - edge
    * - ``vdd``
-     - met2
-     - top, above M2
+     - met3
+     - top, a stripe over M1 and M2 from beside ``in`` to short of Cc
    * - ``in``
      - met2
      - top, above the left end of M1
@@ -58,8 +58,8 @@ Every pin is labelled on metal at the edge of the block.
      - met2
      - bottom, below the sinks
    * - ``vss``
-     - met1
-     - bottom, the tie strip of the block's ring
+     - met3
+     - bottom, a stripe from the left end to short of ``ibias``, on via stacks from the tie strip of the block's ring
    * - ``out``
      - met3
      - right, on the bottom plate of Cc
@@ -531,4 +531,44 @@ With the quarter-width fault the servo of the ``zout`` bench cannot bring the ou
 LEF
 ---
 
-``make all`` writes the block's LEF, ``build/lef/eis_ssf.lef``, from the built GDS with Magic's ``lef write -pinonly -nomaster`` (``tools/lef.tcl``). Each pin is the pin shape drawn for it (``vss`` on met1, ``in``, ``vdd`` and ``ibias`` on met2, ``out`` on met3), and the rest of every net is written as obstruction. The wells are left out. Magic draws pwell 130 nm around the p-taps of a GDS it reads, so its own box of the cell reaches 5 nm past the drawn one on the left. The Makefile therefore hands the script the box that KLayout reads from the GDS, and the LEF is exactly as large as the layout, 73.165 by 23.99 um in ``signoff run -j 2 signoff/ssf.toml`` on the uncommitted tree over commit 7d8a469. The committed copy ``lef/eis_ssf.lef`` must equal a fresh one (signoff's rebuilt check), and signoff's lef check holds its size, each pin on its own net's metal and all metal under a pin or an obstruction. ``tests/test_lef.py`` reads the committed LEF into OpenROAD with the kit's technology LEF, as a place-and-route user would. ``tools/place_ssf.tcl`` places the macro in a die with a 10 um margin and reports its size and pins, and the test holds that size to the GDS within 1 nm and checks that the five pins are there.
+``make all`` writes the block's LEF, ``build/lef/eis_ssf.lef``, from the built GDS with Magic's ``lef write -pinonly -nomaster`` (``tools/lef.tcl``). Each pin is the pin shape drawn for it, and the rest of every net is written as obstruction. The wells are left out. The script first sets each port's class and use, which Magic writes as the pin's DIRECTION and USE, and then heads the file with a comment that says it is generated. Positions below are from the macro's lower-left corner, as OpenROAD places it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - shape
+     - direction
+     - use
+   * - ``vdd``
+     - met3
+     - 45.725 x 2 um on the top edge, x from 6.84 to 52.565 um
+     - INOUT
+     - POWER
+   * - ``vss``
+     - met3
+     - 31.425 x 2 um on the bottom edge, x from 0.125 to 31.55 um
+     - INOUT
+     - GROUND
+   * - ``in``
+     - met2
+     - 0.26 x 0.6 um on the top edge, x from 5.58 um
+     - INPUT
+     - ANALOG
+   * - ``out``
+     - met3
+     - 1.4 x 1 um on the right edge, y from 8.95 um
+     - OUTPUT
+     - ANALOG
+   * - ``ibias``
+     - met2
+     - 0.26 x 0.6 um on the bottom edge, x from 32.55 um
+     - INPUT
+     - ANALOG
+
+The supply stripes are sized for a router's straps, not for the current. The block draws at most about 100 uA, which met3 would carry in a small fraction of its 0.3 um minimum width. At 2 um, a 1.6 um met4 strap, as in the usual sky130 power grid, lands an array of via3s where it crosses a stripe, and the stripe stays under the 3 um at which met3 needs its wider spacing. A met3 strap can also join a stripe along the edge. The block has no met4 left of x = 39 um, so a vertical met4 strap between x = 6.84 and 31.55 um crosses both stripes. Note that such a strap passes over M1 and the sinks. Each stripe ends 1 um short of the signal pin beside it, to leave the router room to reach that pin.
+
+Magic draws pwell 130 nm around the p-taps of a GDS it reads, so its own box of the cell reaches 5 nm past the drawn one on the left. The Makefile therefore hands the script the box that KLayout reads from the GDS, and the LEF is exactly as large as the layout, 73.165 by 23.99 um in ``signoff run -j 2 signoff/ssf.toml`` at commit 21756fd. The committed copy ``lef/eis_ssf.lef`` must equal a fresh one (signoff's rebuilt check), and signoff's lef check holds its size, each pin on its own net's metal and all metal under a pin or an obstruction.
+
+``tests/test_lef.py`` reads the committed LEF into OpenROAD with the kit's technology LEF, as a place-and-route user would. ``tools/place_ssf.tcl`` places the macro in a die with a 10 um margin and reports its size and, for each pin, the use and direction that OpenROAD read and every shape where it landed. The test holds the size to the GDS within 1 nm, the five pins to the uses and directions of the table, and every shape of ``vdd`` and ``vss`` to the macro's edge (within the same 1 nm) and to a width of at least 2 um. It also reads ``tests/cases/eis_ssf_vss_without_use.lef``, the committed LEF with the USE line of ``vss`` left out, and the check must report ``vss`` as a SIGNAL pin.
