@@ -1,5 +1,6 @@
 """Every planted fault is a patch that still applies to the tree, says first that it is a
-deliberate test bug, and is named by a configuration."""
+deliberate test bug, and is named by a configuration. Study variants are patches too, and
+must still apply."""
 
 import subprocess
 import tomllib
@@ -9,6 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
+STUDY_PATCHES = sorted((ROOT / "benches").rglob("*.patch"))
 
 
 def configured():
@@ -21,9 +23,10 @@ def configured():
 
 def test_there_are_patches():
     assert len(PATCHES) >= 7
+    assert STUDY_PATCHES
 
 
-@pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.name)
+@pytest.mark.parametrize("patch", PATCHES + STUDY_PATCHES, ids=lambda path: path.name)
 def test_patch_applies_to_the_tree(patch):
     run = subprocess.run(["git", "apply", "--check", str(patch)], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
