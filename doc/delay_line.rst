@@ -1,92 +1,50 @@
 Delay line
 ==========
 
-The delay line of the DLL is eight current-starved inverters driven at ``vctrl`` by the super source follower. A starving NMOS with its gate on ``vctrl`` sits below each inverter and a starving PMOS on ``vbp`` above it. A replica NMOS on ``vctrl`` feeds a pfet_01v8_lvt diode that sets ``vbp``, so the starving PMOS carries the replica's current and rising and falling edges are starved alike. The plan of the line is given in eisbufferlib architecture, section Delay line, and what its review changed in Design review of the plan, section Delay line review (D1 to D5).
+The delay line of the DLL is eight current-starved inverters, driven at ``vctrl`` by the super source follower. Below each inverter a starving NMOS has its gate on ``vctrl``, and above it a starving PMOS has its gate on ``vbp``. A replica NMOS on ``vctrl`` feeds a pfet_01v8_lvt diode that sets ``vbp``, so the starving PMOS carries the replica's current and rising and falling edges are starved alike. The plan of the line is given in eisbufferlib architecture, section Delay line, and what its review changed in Design review of the plan, section Delay line review (D1 to D5).
 
 Circuit
 -------
 
-The line is the subcircuit ``eis_delay_line vdd vss in vctrl t1 t2 t3 t4 t5 t6 t7 t8``. Stages 1 to 8 run from ``in`` to ``t8``, and a ninth stage, a dummy, has its input on ``t8`` and its output on the internal net ``dummy``, so the last tap carries the same gate load as the others (D3).
+The line is the subcircuit ``eis_delay_line vdd vss in vctrl t1 t2 t3 t4 t5 t6 t7 t8``. Stages 1 to 8 run from ``in`` to ``t8``, and a ninth, dummy stage has its input on ``t8`` and its output on the internal net ``dummy``, so the last tap carries the same gate load as the others (D3).
 
-.. list-table::
-   :header-rows: 1
+================  ============================================================================================
+pin               use
+================  ============================================================================================
+``vdd``, ``vss``  supply, 1.62 V to 1.98 V
+``in``            input edge, driven through a replica stage in the benches
+``vctrl``         control, 0.4 V (fast end) to 0.7 V (slow end) below ``vdd``, from the follower with its 2 pF
+``t1`` to ``t8``  taps, each loaded with 10 fF in the benches
+================  ============================================================================================
 
-   * - pin
-     - use
-   * - ``vdd``, ``vss``
-     - supply, 1.62 V to 1.98 V
-   * - ``in``
-     - input edge, driven through a replica stage in the benches
-   * - ``vctrl``
-     - control, 0.4 V (fast) to 0.7 V (slow) below ``vdd``, from the follower with its 2 pF
-   * - ``t1`` to ``t8``
-     - taps, each loaded with 10 fF in the benches
+Each stage ``eis_dl_stage a y vctrl vbp vdd vss`` is a stack of four devices, each repeated once per finger.
 
-Each stage ``eis_dl_stage a y vctrl vbp vdd vss`` is a stack of four devices. Every device is repeated once per finger.
+==========  ======  =========  =======  =======
+device      drain   gate       source   body
+==========  ======  =========  =======  =======
+starve_p    ``sp``  ``vbp``    ``vdd``  ``vdd``
+inverter_p  ``y``   ``a``      ``sp``   ``vdd``
+inverter_n  ``y``   ``a``      ``sn``   ``vss``
+starve_n    ``sn``  ``vctrl``  ``vss``  ``vss``
+==========  ======  =========  =======  =======
 
-.. list-table::
-   :header-rows: 1
-
-   * - device
-     - drain
-     - gate
-     - source
-     - body
-   * - starve_p
-     - ``sp``
-     - ``vbp``
-     - ``vdd``
-     - ``vdd``
-   * - inverter_p
-     - ``y``
-     - ``a``
-     - ``sp``
-     - ``vdd``
-   * - inverter_n
-     - ``y``
-     - ``a``
-     - ``sn``
-     - ``vss``
-   * - starve_n
-     - ``sn``
-     - ``vctrl``
-     - ``vss``
-     - ``vss``
-
-The bias of ``vbp`` is shared by every stage. The replica_n (drain ``vbp``, gate ``vctrl``) pulls its current out of the diode_p (drain and gate ``vbp``, source ``vdd``). Because starve_p has the same W/L as the diode, it carries the replica's current, and the replica has the same size as starve_n. The diode and the starving PMOS are pfet_01v8_lvt, because the diode's lower Vsg keeps the replica saturated at the fast end (D2).
+Every stage shares ``vbp``. The replica_n (drain ``vbp``, gate ``vctrl``) has the size of starve_n and pulls its current out of the diode_p (drain and gate ``vbp``, source ``vdd``), whose W/L starve_p repeats, so starve_p carries the replica's current. The diode and the starving PMOS are pfet_01v8_lvt, because the diode's lower Vsg keeps the replica saturated at the fast end (D2).
 
 Sizing
 ------
 
 Every size lives in ``eisbufferlib/sizing/delay_line_sizes.toml``. Widths are per finger.
 
-.. list-table::
-   :header-rows: 1
+===================  =============  ========  =======
+device               kind           W/L (um)  fingers
+===================  =============  ========  =======
+starve_n, replica_n  nfet_01v8      1/2       1
+starve_p, diode_p    pfet_01v8_lvt  2/0.5     1
+inverter_n           nfet_01v8      1/0.15    1
+inverter_p           pfet_01v8      4/0.15    1
+===================  =============  ========  =======
 
-   * - device
-     - kind
-     - W/L (um)
-     - fingers
-   * - starve_n, replica_n
-     - nfet_01v8
-     - 1/2
-     - 1
-   * - starve_p, diode_p
-     - pfet_01v8_lvt
-     - 2/0.5
-     - 1
-   * - inverter_n
-     - nfet_01v8
-     - 1/0.15
-     - 1
-   * - inverter_p
-     - pfet_01v8
-     - 4/0.15
-     - 1
-
-The tuning row asks for a total delay ratio of at least 1.5 between the window ends. The line's ratio is 1 + s (r - 1), where r is the ratio of the starving currents at the two ends and s is the share of the stage delay that the starving devices set. At ff_hot_high (ff, 125 C, 1.98 V) r is only about 1.7, so s must be at least 80 % there (D1). We get that share by starving hard. starve_n is long (L = 2 um), which keeps its current near 34 uA at the fast end at tt and also raises r a little against a short device. The inverter devices are short and wide, so their own delay stays small. A long starving device also matches well, which leaves room in ``stage_spread`` for the rise and fall imbalance described below.
-
-The diode and starve_p run at a low current density (W/L = 4 against 0.5 for the replica), so the diode's Vsg stays near its threshold and ``vbp`` sits high enough for the replica to stay saturated at every corner. inverter_p is a pfet_01v8 rather than an lvt device, because with an lvt inverter the last tap stopped 10 to 15 mV short of a rail at ff_hot_high. It is wide (4 um) so that it still passes the starving current at ss_cold, where its threshold is highest.
+The tuning row asks for a delay ratio of at least 1.5 between the window ends. The line's ratio is 1 + s (r - 1), where r is the ratio of the starving currents at the two ends and s is the share of the stage delay that the starving devices set. At ff_hot_high (ff, 125 C, 1.98 V) r is only about 1.7, so s must be at least 80 % there (D1), and we get that share by starving hard. starve_n is long, which keeps its current near 34 uA at the fast end at tt, raises r a little and matches well, leaving room in ``stage_spread`` for the rise and fall imbalance described below. The inverter devices are short and wide, so their own delay stays small. inverter_p is a pfet_01v8, because with an lvt inverter the last tap stopped 10 to 15 mV short of a rail at ff_hot_high (no run is named for this), and its 4 um still pass the starving current at ss_cold, where its threshold is highest. The diode and starve_p run at a low current density (W/L = 4, against 0.5 for the replica), so the diode's Vsg stays near its threshold and ``vbp`` sits high enough for the replica to stay saturated.
 
 Delay model
 ^^^^^^^^^^^
@@ -97,107 +55,29 @@ The sizing code (``python -m eisbufferlib.sizing.delay_line``) takes a stage del
 
    t = \frac{C V_{DD}}{2 I_s} + \frac{C V_{DD}}{2 I_{inv}}
 
-The first term is the starved part, with I_s the harmonic mean of the starving NMOS current (at Vgs = ``vctrl``, Vds = VDD/2) and the mirrored PMOS current. The second is the intrinsic part, with I_inv the harmonic mean of the inverter devices' currents fully on at Vds = VDD/2. C is the tap load plus twice the gate capacitance of the next stage's inverter devices, taken as Cox W L with Cox = 8.3 fF/um², the second copy standing for the stage's own drains. The replica's operating point is found where its current and the diode's agree, and its saturation margin is ``vbp`` less its Vdsat. Every current comes from the gm table (``eisbufferlib/sizing/gm_table.csv``), which ``make gm-table`` also sweeps for the line's devices at the line's corners. Since the crossings added three corners (section Crossings) the diode is swept over gate voltages of 0.2 to 2.0 V and drain voltages of 0.3 to 1.6 V, because its search for the replica's current asks for both at sf_cold_1v98_rlow and fs_hot_1v62_rhigh, and then each of the line's sweeps keeps only the currents that the sizing code asks of it, with one point more on each side. The sizing code's figures with the kept rows must equal those with the whole sweeps, or the generator stops. The table stays under the 300 kB that a test holds it to.
+The first term is the starved part, with I_s the harmonic mean of the starving NMOS current (at Vgs = ``vctrl``, Vds = VDD/2) and the mirrored PMOS current. The second is the intrinsic part, with I_inv the harmonic mean of the inverter devices' currents fully on at Vds = VDD/2. C is the tap load plus twice the gate capacitance (Cox W L, Cox = 8.3 fF/um²) of the next stage's inverter devices, the second copy standing for the stage's own drains. The replica sits where its current and the diode's agree, and its margin is ``vbp`` less its Vdsat.
 
-The report of ``python -m eisbufferlib.sizing.delay_line``, run on the uncommitted tree over commit 970d8d1 with the size table and gm table of this section, is below. I is the starving NMOS current, t the stage delay, share the starved part at the fast end, and margin the replica's saturation margin.
+The currents come from the gm table (``eisbufferlib/sizing/gm_table.csv``), which ``make gm-table`` also sweeps for the line's devices at the line's corners. Each sweep keeps only the currents that the code asks of it, with one point more on each side, and the generator stops unless the code's figures are the same with the whole sweeps. The diode's search needs gate voltages of 0.2 to 2.0 V and drain voltages of 0.3 to 1.6 V at sf_cold_1v98_rlow and fs_hot_1v62_rhigh, so the diode is swept that far.
 
-.. list-table::
-   :header-rows: 1
+The report of ``python -m eisbufferlib.sizing.delay_line`` at commit af13eb9 follows. I is the starving NMOS current, t the stage delay, share the starved part of it at the fast end, m the replica's saturation margin, and fast and slow are 8 stage delays.
 
-   * - corner
-     - I fast (uA)
-     - I slow (uA)
-     - r
-     - t fast (ps)
-     - t slow (ps)
-     - share (%)
-     - tuning
-     - margin fast (mV)
-     - margin slow (mV)
-   * - tt
-     - 33.68
-     - 15.01
-     - 2.243
-     - 642.6
-     - 1383.6
-     - 93.5
-     - 2.153
-     - 236
-     - 617
-   * - ss_hot
-     - 16.43
-     - 6.26
-     - 2.626
-     - 1162.1
-     - 2948.8
-     - 95.1
-     - 2.538
-     - 311
-     - 692
-   * - ss_cold
-     - 23.42
-     - 5.70
-     - 4.110
-     - 837.5
-     - 3244.8
-     - 93.4
-     - 3.875
-     - 193
-     - 599
-   * - ff_cold
-     - 67.34
-     - 35.22
-     - 1.912
-     - 364.6
-     - 663.3
-     - 90.9
-     - 1.819
-     - 210
-     - 569
-   * - ff_hot_low
-     - 20.16
-     - 8.25
-     - 2.444
-     - 939.8
-     - 2231.5
-     - 95.4
-     - 2.374
-     - 399
-     - 787
-   * - ss_hot_rlow
-     - 33.01
-     - 19.10
-     - 1.729
-     - 719.4
-     - 1207.2
-     - 93.4
-     - 1.678
-     - 262
-     - 597
-   * - ff_cold_rhigh
-     - 67.34
-     - 35.22
-     - 1.912
-     - 364.6
-     - 663.3
-     - 90.9
-     - 1.819
-     - 210
-     - 569
-   * - ff_hot_high
-     - 39.26
-     - 23.29
-     - 1.686
-     - 601.0
-     - 986.7
-     - 93.8
-     - 1.642
-     - 344
-     - 683
+=================  ===========  ===========  =====  ===========  ===========  =========  ======  ===========  ===========  =========  =========
+corner             I fast (uA)  I slow (uA)  r      t fast (ps)  t slow (ps)  share (%)  tuning  m fast (mV)  m slow (mV)  fast (ns)  slow (ns)
+=================  ===========  ===========  =====  ===========  ===========  =========  ======  ===========  ===========  =========  =========
+tt                 33.68        15.01        2.243  642.6        1383.6       93.5       2.153   236          617          5.141      11.069
+ss_hot             16.43        6.26         2.626  1162.1       2948.8       95.1       2.538   311          692          9.297      23.590
+ss_cold            23.42        5.70         4.110  837.5        3244.8       93.4       3.875   193          599          6.700      25.958
+ff_cold            67.34        35.22        1.912  364.6        663.3        90.9       1.819   210          569          2.917      5.306
+ff_hot_low         20.16        8.25         2.444  939.8        2231.5       95.4       2.374   399          787          7.518      17.852
+ss_hot_rlow        33.01        19.10        1.729  719.4        1207.2       93.4       1.678   262          597          5.755      9.658
+ff_cold_rhigh      67.34        35.22        1.912  364.6        663.3        90.9       1.819   210          569          2.917      5.306
+ff_hot_high        39.26        23.29        1.686  601.0        986.7        93.8       1.642   344          683          4.808      7.894
+sf_hot_1v98_rlow   38.33        22.96        1.669  622.4        1007.4       93.3       1.618   161          487          4.979      8.059
+fs_hot_1v62_rhigh  16.61        6.14         2.707  1139.0       2989.5       95.5       2.625   508          913          9.112      23.916
+sf_cold_1v98_rlow  66.29        35.11        1.888  383.4        672.9        90.2       1.755   10           355          3.067      5.383
+=================  ===========  ===========  =====  ===========  ===========  =========  ======  ===========  ===========  =========  =========
 
-The currents and margins agree with the study's replica within 1.5 %. The stage delay at tt is 11 % above the simulated one at the fast end and 22 % above it at the slow end.
-
-The model gives the starved part well but underrates the intrinsic part. In the simulated chain each inverter switches on a slow, starved input ramp, so part of the stage delay is the time the input needs to reach the inverter's threshold, and that time does not follow the starving current. The model's share is therefore an upper bound, and we hold the tuning row with the share measured in the device-level study below.
+The currents and margins agree with the replica of the device-level study within 1.6 %. At tt the model's stage delay is 11 % above the simulated one at the fast end and 22 % above it at the slow end, because it underrates the intrinsic part. In the chain each inverter switches on a slow, starved input ramp, and the time that ramp needs to reach the inverter's threshold does not follow the starving current. The model's share is therefore an upper bound, and we hold the tuning row with the share measured in the device-level study. The model also shows the replica's margin shrinking to 10 mV at sf_cold_1v98_rlow, where the replica bench finds it out of saturation after extraction (section Crossings).
 
 Hand calculation at tt
 ^^^^^^^^^^^^^^^^^^^^^^
@@ -207,497 +87,153 @@ At tt with ``vctrl`` 0.4 V below 1.8 V, the study's replica carries 33.7 uA. The
 Device-level study
 ^^^^^^^^^^^^^^^^^^
 
-``benches/delay_line/study/chain.sp`` is a chain of the size table's stages with an ideal ``vctrl`` and ``vbp`` from the replica and diode. The input edge passes through two replica stages and ``in`` carries 10 fF like every tap. Without that load on ``in`` the first stage came out 18 % faster than the others at tt, fast end, so the delay bench must load ``in`` the same way. Each run gives one isolated rising edge and one falling edge through the eight stages and the dummy. ``python -m benches.delay_line.study.study`` runs it at every corner of ``signoff/delay_line.toml`` and at the skewed processes at the supply and temperature of ff_hot_high and of ss_cold.
+``benches/delay_line/study/chain.sp`` is a chain of the size table's stages with an ideal ``vctrl`` and with ``vbp`` from the replica and diode. The input edge passes through two replica stages, and ``in`` carries 10 fF like every tap. Each run sends one rising and one falling edge through the eight stages and the dummy. ``python -m benches.delay_line.study.study`` runs it at the corners of ``signoff/delay_line.toml`` of the time and at the skewed processes at the supply and temperature of ff_hot_high and of ss_cold. Its figures are from the uncommitted tree over commit 970d8d1 with the present size table, and were not reproduced at a commit. I is the replica current, share is (ratio - 1) / (r - 1), margin is the replica's at the fast end, r/f is the mean rising stage delay over the mean falling one, and spread is ``stage_spread`` of the rising input edge without mismatch.
 
-Figures of the size table above from ``python -m benches.delay_line.study.study`` on the uncommitted tree over commit 970d8d1 with the size table of this section. I is the replica current, share is (ratio - 1) / (r - 1), margin is the replica's saturation margin at the fast end, r/f is the mean rising stage delay over the mean falling one, and spread is ``stage_spread`` of the rising input edge without mismatch.
+=============  ===========  ===========  =====  =========  =========  =====  =========  ===========  ========  ========  ===============  ===============
+point          I fast (uA)  I slow (uA)  r      fast (ns)  slow (ns)  ratio  share (%)  margin (mV)  r/f fast  r/f slow  spread fast (%)  spread slow (%)
+=============  ===========  ===========  =====  =========  =========  =====  =========  ===========  ========  ========  ===============  ===============
+tt             33.66        15.13        2.224  4.634      9.061      1.955  78.0       236          1.029     1.054     2.4              3.7
+ss_hot         16.52        6.32         2.612  8.463      19.478     2.302  80.8       311          0.857     0.846     8.1              8.7
+ss_cold        23.14        5.71         4.056  6.930      23.366     3.372  77.6       193          1.281     1.359     12.5             15.8
+ff_cold        66.94        35.34        1.894  2.515      4.247      1.688  77.0       209          1.110     1.142     6.6              8.1
+ff_hot_low     20.41        8.38         2.436  6.494      14.325     2.206  83.9       400          0.699     0.662     18.2             20.8
+ss_hot_rlow    33.21        19.27        1.724  5.096      8.101      1.590  81.5       262          0.849     0.852     8.7              8.5
+ff_cold_rhigh  66.94        35.34        1.894  2.515      4.247      1.688  77.0       209          1.110     1.142     6.6              8.1
+ff_hot_high    39.79        23.59        1.687  4.101      6.482      1.581  84.5       344          0.717     0.704     17.2             18.0
+sf_hot_high    38.32        23.11        1.658  4.345      6.729      1.549  83.3       160          0.955     0.947     3.0              3.4
+fs_hot_high    34.35        19.64        1.749  4.834      7.780      1.609  81.4       444          0.654     0.645     21.4             22.1
+sf_cold_low    28.54        8.44         3.384  5.487      15.688     2.859  78.0       77           1.498     1.584     20.8             24.3
+fs_cold_low    23.39        5.46         4.285  6.354      22.223     3.498  76.0       407          1.022     1.045     1.3              2.7
+=============  ===========  ===========  =====  =========  =========  =====  =========  ===========  ========  ========  ===============  ===============
 
-.. list-table::
-   :header-rows: 1
-
-   * - point
-     - I fast (uA)
-     - I slow (uA)
-     - r
-     - fast (ns)
-     - slow (ns)
-     - ratio
-     - share (%)
-     - margin (mV)
-     - r/f fast
-     - r/f slow
-     - spread fast (%)
-     - spread slow (%)
-   * - tt
-     - 33.66
-     - 15.13
-     - 2.224
-     - 4.634
-     - 9.061
-     - 1.955
-     - 78.0
-     - 236
-     - 1.029
-     - 1.054
-     - 2.4
-     - 3.7
-   * - ss_hot
-     - 16.52
-     - 6.32
-     - 2.612
-     - 8.463
-     - 19.478
-     - 2.302
-     - 80.8
-     - 311
-     - 0.857
-     - 0.846
-     - 8.1
-     - 8.7
-   * - ss_cold
-     - 23.14
-     - 5.71
-     - 4.056
-     - 6.930
-     - 23.366
-     - 3.372
-     - 77.6
-     - 193
-     - 1.281
-     - 1.359
-     - 12.5
-     - 15.8
-   * - ff_cold
-     - 66.94
-     - 35.34
-     - 1.894
-     - 2.515
-     - 4.247
-     - 1.688
-     - 77.0
-     - 209
-     - 1.110
-     - 1.142
-     - 6.6
-     - 8.1
-   * - ff_hot_low
-     - 20.41
-     - 8.38
-     - 2.436
-     - 6.494
-     - 14.325
-     - 2.206
-     - 83.9
-     - 400
-     - 0.699
-     - 0.662
-     - 18.2
-     - 20.8
-   * - ss_hot_rlow
-     - 33.21
-     - 19.27
-     - 1.724
-     - 5.096
-     - 8.101
-     - 1.590
-     - 81.5
-     - 262
-     - 0.849
-     - 0.852
-     - 8.7
-     - 8.5
-   * - ff_cold_rhigh
-     - 66.94
-     - 35.34
-     - 1.894
-     - 2.515
-     - 4.247
-     - 1.688
-     - 77.0
-     - 209
-     - 1.110
-     - 1.142
-     - 6.6
-     - 8.1
-   * - ff_hot_high
-     - 39.79
-     - 23.59
-     - 1.687
-     - 4.101
-     - 6.482
-     - 1.581
-     - 84.5
-     - 344
-     - 0.717
-     - 0.704
-     - 17.2
-     - 18.0
-   * - sf_hot_high
-     - 38.32
-     - 23.11
-     - 1.658
-     - 4.345
-     - 6.729
-     - 1.549
-     - 83.3
-     - 160
-     - 0.955
-     - 0.947
-     - 3.0
-     - 3.4
-   * - fs_hot_high
-     - 34.35
-     - 19.64
-     - 1.749
-     - 4.834
-     - 7.780
-     - 1.609
-     - 81.4
-     - 444
-     - 0.654
-     - 0.645
-     - 21.4
-     - 22.1
-   * - sf_cold_low
-     - 28.54
-     - 8.44
-     - 3.384
-     - 5.487
-     - 15.688
-     - 2.859
-     - 78.0
-     - 77
-     - 1.498
-     - 1.584
-     - 20.8
-     - 24.3
-   * - fs_cold_low
-     - 23.39
-     - 5.46
-     - 4.285
-     - 6.354
-     - 22.223
-     - 3.498
-     - 76.0
-     - 407
-     - 1.022
-     - 1.045
-     - 1.3
-     - 2.7
-
-The ratio stays at 1.549 or more at every point, and the share at ff_hot_high is 84.5 %. The replica keeps at least 77 mV of saturation margin. The rising and falling stage delays are close at tt, but they drift apart with temperature: the rising edge is 30 % faster than the falling one at 125 C and up to 58 % slower at -40 C. Because the delay bench times a rising input edge, the stage delays alternate fall and rise, and that imbalance alone sets ``stage_spread`` between 15.8 % and 20.8 % at ss_cold, ff_hot_high and ff_hot_low, above the row's 15 %. At tt the imbalance is under 6 % and leaves most of the 15 % to mismatch. With the kit's mismatch models (section tt_mm, seeds 1 to 30, ``python -m benches.delay_line.study.study --samples 30``) the worst ``stage_spread`` at tt was 9.2 % at the fast end and 9.5 % at the slow end. Eighteen other sets of sizes were run at tt, ff_hot_high and ss_cold, with lvt and regular inverter PMOS, starving NMOS of 0.5 to 2 um length and several PMOS mirror sizes. Each moved the rise over fall ratio at both temperatures together, and none brought its difference between ff_hot_high and ss_cold below 0.28. The imbalance is left for the benches to measure and for the next sizing step.
+The ratio stays at 1.549 or more, and the replica keeps at least 77 mV. The rising and falling stage delays are close at tt but drift apart with temperature, the rising edge 30 % faster than the falling one at 125 C and up to 58 % slower at -40 C. The delay bench times a rising input edge, so its stage delays alternate fall and rise, and the imbalance alone sets ``stage_spread`` between 15.8 % and 20.8 % at ss_cold, ff_hot_high and ff_hot_low, above the row's 15 %. At tt it is under 6 % and leaves most of the 15 % to mismatch. With the kit's mismatch models (section tt_mm, seeds 1 to 30, ``python -m benches.delay_line.study.study --samples 30`` on the same tree, also not reproduced) the worst ``stage_spread`` at tt was 9.2 % at the fast end and 9.5 % at the slow end. Eighteen other sets of sizes (lvt and regular inverter PMOS, starving NMOS of 0.5 to 2 um length, several PMOS mirror sizes) were run at tt, ff_hot_high and ss_cold. Each moved the rise over fall ratio at both temperatures together, and none brought its difference between ff_hot_high and ss_cold below 0.28.
 
 Benches
 -------
 
-The line has one deck, ``benches/delay_line/delay.sp``, because every locked row reads the ``delay`` bench. The follower drives ``vctrl`` from its extracted layout with its 2 pF load and the 5 uA reference of ``benches/ssf/reference.inc``, and the follower's servo (``benches/ssf/servo.inc``) sets ``vctrl`` first 0.4 V and then 0.7 V below VDD. The servo reads the follower's output as ``out``, so that is the name of ``vctrl`` in the bench. An ideal pulse drives ``in`` through an ``eis_dl_stage`` of the bench, biased from the line's own ``vbp`` (``xdut.vbp``), and ``in`` carries the same ``{tap_load}`` as every tap. The first stage then sees the same edge as the others (D3). The circuit common to both ends is ``benches/delay_line/line.inc``, and ``benches/delay_line/window.inc`` does the work at each end.
+Every locked row reads one deck, ``benches/delay_line/delay.sp``. The follower drives ``vctrl`` (its ``out``) from its extracted layout, with its 2 pF load and the reference of ``benches/ssf/reference.inc``, and its servo (``benches/ssf/servo.inc``) sets ``vctrl`` first 0.4 V and then 0.7 V below VDD. An ideal pulse drives ``in`` through a bench ``eis_dl_stage`` biased from the line's own ``vbp`` (``xdut.vbp``), and ``in`` carries the same ``{tap_load}`` as every tap, so the first stage sees the same edge as the others (D3). ``benches/delay_line/line.inc`` holds the circuit, and ``benches/delay_line/window.inc`` does the work at each end.
 
-At each end the line gets one rising and one falling input edge, 60 ns apart (``edge_gap``), with nothing else moving. Edges are paired by count (D4). Before anything is timed, every tap and ``in`` must cross mid-rail exactly twice, and each must be within 5 % of VDD of its rail at the start, just before the falling edge and at the end. Otherwise the deck prints which tap failed and no figure at all, so every row fails. At ss_cold, where the line is slowest, the slow end took 23.4 ns from ``in`` to ``t8`` on the schematic and takes 36.8 ns after extraction, which leaves the last tap about 23 ns to settle. The gap was 40 ns on the schematic, and the first run on the extracted line stopped at this check at ss_cold (``t8`` had not reached its rail before the falling edge), so it is now 60 ns. A line much slower still would fail the check rather than give a wrong delay.
+At each end the line gets one rising and one falling input edge, ``edge_gap`` (60 ns) apart, paired by count (D4). Every tap and ``in`` must cross mid-rail exactly twice and be within 5 % of VDD of its rail at the start, just before the falling edge and at the end. Otherwise the deck names the tap and prints no figure, so every row fails, and a much slower line fails here rather than give a wrong delay. At ss_cold the slow end takes 36.8 ns from ``in`` to ``t8`` after extraction, which leaves the last tap about 23 ns to settle. Delays are taken between mid-rail crossings on the rising input edge, as the specification reads them, so the stages alternate between falling and rising outputs. The rise and fall figures are mean stage delays with a rising and a falling output over both edges. Then the pulse becomes a 500 MHz clock for 60 ns, and the ripple is the peak-to-peak of ``vctrl`` from 40 to 60 ns. A mismatch sample skips the clock and prints no ripple, because only ``stage_spread`` reads the samples and the ripple row is judged at the corners. The deck knows a sample by the kit's ``MC_MM_SWITCH``, which is 1 in the mismatch sections.
 
-Delays are taken between mid-rail crossings. The total delay and the stage delays are those of the rising input edge, as the specification reads them, so the stages alternate between falling and rising outputs. The rise and fall figures are the mean stage delays with a rising and with a falling output, over both edges.
+The specification names no end, and the lock point can lie anywhere in the window, so ``stage_spread`` and ``ripple`` are printed at both ends under the same name and signoff judges every value. On the schematic the slow end, with less overdrive on the starving devices, gave the larger spread at every corner but ss_hot_rlow, and with mismatch too (0.109 against 0.064 over the 30 samples at tt).
 
-Then the pulse becomes a 500 MHz clock for 60 ns, and the ripple is the peak-to-peak of ``vctrl`` from 40 to 60 ns. A mismatch sample skips this part and prints no ripple, since only ``stage_spread`` reads the samples and the ripple row is judged at the corners; the deck knows a sample by the kit's ``MC_MM_SWITCH``, which is 1 in the mismatch sections. On the extracted netlists the ripple run takes half the deck's time (51 against 25 s at tt in a one-off run, not kept). In a one-off run at tt with the first sizes of the table, the peak-to-peak over 20 ns windows from 40 ns on agreed within 0.3 %, so the follower has settled by then. That run was not kept.
+======================================================================  ==============================================================================================
+printed                                                                 meaning
+======================================================================  ==============================================================================================
+``fast``, ``slow``                                                      delay from ``in`` to ``t8`` on the rising input edge, with ``vctrl`` 0.4 V and 0.7 V below VDD
+``ratio``                                                               ``slow`` over ``fast``
+``stage_spread``                                                        largest deviation of a stage delay from the mean stage delay, over the mean, once for each end
+``ripple``                                                              peak-to-peak of ``vctrl`` with the 500 MHz clock, once for each end
+``fast_stage1`` to ``fast_stage8``, ``slow_stage1`` to ``slow_stage8``  stage delays, from tap to tap
+``fast_rise``, ``fast_fall``, ``slow_rise``, ``slow_fall``              mean stage delay with a rising and with a falling output (D2)
+``fast_spread``, ``slow_spread``, ``fast_ripple``, ``slow_ripple``      the same figures under the name of their end
+======================================================================  ==============================================================================================
 
-``stage_spread`` and ``ripple`` are printed at both ends under the same name, and signoff judges every value. The specification does not name an end, and the lock point can lie anywhere in the window. On the schematic the slow end gives the larger spread without mismatch at every corner but ss_hot_rlow, and with mismatch too, where the starving devices have less overdrive (0.109 against 0.064 over the 30 samples at tt). We judge both ends rather than pick one.
+The replica bench, ``benches/delay_line/replica.py``, runs for each corner on the line's netlist. It finds every NMOS of ``eis_delay_line`` with its drain on ``vbp``, its gate on ``vctrl`` and its source on ``vss`` (with the follower's probe reader, which also takes pieces such as ``vbp__3``), and fails if there is none. It solves the operating point at each end of the window and prints ``fast_margin`` and ``slow_margin`` (Vds less Vdsat of each finger) and ``fast_current`` and ``slow_current`` (their total). The stretch rows ``replica_fast`` and ``replica_slow`` judge the least margin.
+
+``signoff/delay_line.toml`` signs off the line, its driving stage and the follower on their layouts, all extracted with wire resistance. Besides the locked rows, ``tuning_ff_hot_high`` judges the corner where the share was sized, ``stage_spread_nominal`` the spread at tt without mismatch, and the stretch row ``stage_spread_corners`` the spread without mismatch at every corner.
+
+``tests/test_delay_line_benches.py`` runs the deck at tt with the follower and an ideal line (``tests/cases/delay_line_ideal.spice``) whose stages pull toward the opposite rail through a conductance that scales as 1 / (VDD - ``vctrl``), so a stage takes ln 2 x 100 fF / 100 uS = 0.693 ns at the fast end and 1.75 times that at the slow end. The tests hold ``fast``, ``slow``, ``ratio`` and the first stage to that, and check ``stage_spread`` with one slow and one fast stage in both orders. A tap held at 0.8 of VDD, a tap that never switches, edges too close to settle and a line without its stage must each give no figure. The replica script is tested on its finger search, on netlists without a replica or with a garbled device line, and on the schematic at tt. The ideal line runs with a 10 ps step limit, because its stages switch as a step, which a 100 ps step places late.
+
+The bench's settings rest on the runs below. The last two had the follower extracted with capacitance only and the edges 40 ns apart, as the configuration then had them.
 
 .. list-table::
    :header-rows: 1
 
-   * - printed
-     - meaning
-   * - ``fast``, ``slow``
-     - delay from ``in`` to ``t8`` on the rising input edge, with ``vctrl`` 0.4 V and 0.7 V below VDD
-   * - ``ratio``
-     - ``slow`` over ``fast``
-   * - ``stage_spread``
-     - largest deviation of a stage delay from the mean stage delay, over the mean, once for each end
-   * - ``ripple``
-     - peak-to-peak of ``vctrl`` with the 500 MHz clock, once for each end
-   * - ``fast_stage1`` to ``fast_stage8``, ``slow_stage1`` to ``slow_stage8``
-     - stage delays, from tap to tap
-   * - ``fast_rise``, ``fast_fall``, ``slow_rise``, ``slow_fall``
-     - mean stage delay with a rising and with a falling output (D2)
-   * - ``fast_spread``, ``slow_spread``, ``fast_ripple``, ``slow_ripple``
-     - the same figures under the name of their end
-
-The replica is measured by a second bench, ``benches/delay_line/replica.py``, which signoff runs for each corner with the line's netlist. It finds every NMOS of ``eis_delay_line`` with its drain on ``vbp``, its gate on ``vctrl`` and its source on ``vss``, and fails if there is none. It then solves the operating point with ``vctrl`` from a source at each end of the window and prints ``fast_margin`` and ``slow_margin``, Vds less Vdsat of each finger, and ``fast_current`` and ``slow_current``, their total current. The stretch rows ``replica_fast`` and ``replica_slow`` print the least margin at every corner. The script finds the fingers by their nets with the follower's probe reader, which also takes the pieces that resistance extraction makes of a net (``vbp__3``). The delay deck reaches ``xdut.vbp`` by name, so ``vbp`` is labelled in the line's layout (section Layout), and the extracted netlist keeps the name.
-
-In step 9 ``signoff/delay_line.toml`` held the line on its schematic (``build/spice/eis_delay_line.spice``), with the follower extracted with capacitance only: with its wire resistance too, a run at tt with the first sizes of the table took 75 s against 17 s, for the same delays to five digits and 9 % more ripple (0.389 against 0.357 mV). Since the line is laid out (section Layout) the configuration signs off the line, the stage that drives it and the follower on their layouts, all three extracted with wire resistance. Besides the locked rows, ``tuning_ff_hot_high`` judges the corner where the share was sized, ``stage_spread_nominal`` the spread at tt without mismatch, and the stretch row ``stage_spread_corners`` prints the spread without mismatch at every corner.
-
-``tests/test_delay_line_benches.py`` runs the deck in ngspice at tt with the follower's subcircuit and an ideal line of known delay, ``tests/cases/delay_line_ideal.spice``. Each ideal stage pulls its output toward the opposite rail through a conductance that scales as 1 / (VDD - ``vctrl``), so a stage takes ln 2 x 100 fF / 100 uS = 0.693 ns at the fast end and 1.75 times that at the slow end. The tests read back ``fast``, ``slow``, ``ratio`` and the first stage against that figure. They check ``stage_spread`` with one slow and one fast stage in both orders, with the worst deviation a slow stage in two cases and a fast one in the other two. A tap held at 0.8 of VDD, a tap that never switches, edges too close for the taps to settle, and a line without its stage must each end the run with no figure. The replica script is tested on its finger search, on netlists without a replica and with a garbled device line, and on the schematic at tt.
+   * - setting
+     - run
+     - result
+   * - ``in`` loaded like every tap
+     - the chain of the device-level study at tt, fast end (no commit recorded)
+     - without the load the first stage came out 18 % faster than the others
+   * - ``edge_gap`` of 60 ns, 40 ns on the schematic
+     - the first run on the extracted line (no commit recorded)
+     - stopped at the settling check at ss_cold, with ``t8`` short of its rail before the falling edge. The slow end there took 23.4 ns on the schematic
+   * - ripple read from 40 ns on
+     - one-off run at tt with the first sizes, not kept
+     - the peak-to-peak over 20 ns windows from 40 ns on agreed within 0.3 %, so the follower has settled
+   * - no ripple in a mismatch sample
+     - one-off run at tt on the extracted netlists, not kept
+     - 51 s for the deck against 25 s without the ripple run
+   * - follower with its wire resistance, once the line was laid out
+     - run at tt with the first sizes, line on its schematic (no commit recorded)
+     - 75 s against 17 s with capacitance only, for the same delays to five digits and 9 % more ripple (0.389 against 0.357 mV)
+   * - KLU, which the configuration selects
+     - run of the delay bench at tt on the extracted line with a 100 ps step limit, not kept
+     - 40 s against 205 s with ngspice's default solver, for the same figures to four digits
+   * - 100 ps step limit on the edge runs, 10 ps on the schematic
+     - one-off runs at tt on the extracted netlists, not kept
+     - delays within 0.11 % of those with a 10 ps limit, the ratio within 0.08 % and the spread within 0.6 %, in a fifth of the time
 
 Results on the schematic
 ------------------------
 
-The run of record is ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1, with the size table of section Sizing. The line ran on its schematic and the follower on its extracted layout, at 8 corners and with 30 mismatch samples at tt, in 5 min 10 s on two processes. It ended ``SIGNOFF OPEN``, because each row of the line still lacks its layout and stands on ``signoff/pending`` until step 10. Every binding row is met on the schematic.
+Before the line was laid out, its run of record was ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1, with the present size table, the line on its schematic (``build/spice/eis_delay_line.spice``) and the follower on its extracted layout, at 8 corners and with 30 mismatch samples at tt, in 5 min 10 s on two processes. It was not reproduced at a commit. It ended ``SIGNOFF OPEN``, because every row of the line stood on ``signoff/pending`` until the line had its layout, and met every binding row. Its figures by corner are given beside the extracted ones in section Results after extraction, and its current ratios and shares equal those of the device-level study within 0.001 and 0.1 point.
 
-.. list-table::
-   :header-rows: 1
+========================  =============  ======================  =======================
+row                       limit          worst on the schematic  where
+========================  =============  ======================  =======================
+tuning                    at least 1.5   1.581                   ff_hot_high
+stage_spread, 30 samples  at most 0.15   0.109                   tt, sample 2, slow end
+stage_spread_nominal      at most 0.15   0.038                   tt, slow end
+ripple (stretch)          at most 5 mV   2.67 mV                 ff_cold_rhigh, fast end
+reach_fast (stretch)      at most 2 ns   8.47 ns                 ss_hot
+reach_slow (stretch)      at least 2 ns  4.24 ns                 ff_cold
+========================  =============  ======================  =======================
 
-   * - row
-     - limit
-     - worst on the schematic
-     - where
-   * - tuning
-     - at least 1.5
-     - 1.581
-     - ff_hot_high
-   * - stage_spread, 30 samples
-     - at most 0.15
-     - 0.109
-     - tt, sample 2, slow end
-   * - stage_spread_nominal
-     - at most 0.15
-     - 0.038
-     - tt, slow end
-   * - ripple (stretch)
-     - at most 5 mV
-     - 2.67 mV
-     - ff_cold_rhigh, fast end
-   * - reach_fast (stretch)
-     - at most 2 ns
-     - 8.47 ns
-     - ss_hot
-   * - reach_slow (stretch)
-     - at least 2 ns
-     - 4.24 ns
-     - ff_cold
-
-By corner, without mismatch, from the same run. The spread and the ripple are the worse of the two window ends. The current ratio r is that of the replica between the window ends, from ``fast_current`` and ``slow_current`` of the replica bench, and the share is (ratio - 1) / (r - 1). The margin is the replica's Vds less its Vdsat at the fast end.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - fast (ns)
-     - slow (ns)
-     - ratio
-     - spread
-     - ripple (mV)
-     - r
-     - share (%)
-     - margin (mV)
-   * - tt
-     - 4.635
-     - 9.060
-     - 1.955
-     - 0.038
-     - 1.47
-     - 2.224
-     - 78.0
-     - 231
-   * - ss_hot
-     - 8.466
-     - 19.484
-     - 2.302
-     - 0.087
-     - 1.67
-     - 2.612
-     - 80.8
-     - 309
-   * - ss_cold
-     - 6.929
-     - 23.361
-     - 3.371
-     - 0.158
-     - 1.55
-     - 4.056
-     - 77.6
-     - 189
-   * - ff_cold
-     - 2.515
-     - 4.244
-     - 1.687
-     - 0.081
-     - 2.66
-     - 1.894
-     - 76.9
-     - 199
-   * - ff_hot_low
-     - 6.490
-     - 14.324
-     - 2.207
-     - 0.207
-     - 1.90
-     - 2.436
-     - 84.0
-     - 397
-   * - ss_hot_rlow
-     - 5.094
-     - 8.098
-     - 1.590
-     - 0.087
-     - 2.29
-     - 1.724
-     - 81.5
-     - 257
-   * - ff_cold_rhigh
-     - 2.515
-     - 4.244
-     - 1.687
-     - 0.081
-     - 2.67
-     - 1.894
-     - 76.9
-     - 199
-   * - ff_hot_high
-     - 4.096
-     - 6.474
-     - 1.581
-     - 0.179
-     - 1.99
-     - 1.687
-     - 84.5
-     - 338
-
-Over the 30 samples at tt the ratio stays between 1.928 and 1.999.
-
-The ratio is lowest at ff_hot_high, as the review expected, with the share at 84.5 %. The spread without mismatch is over 0.15 at ff_hot_low (0.207), ff_hot_high (0.179) and ss_cold (0.158). There a stage with a falling output is up to 1.43 times slower than one with a rising output, or the other way round when cold, and the deck times the stages of one edge, so they alternate. The locked row holds the spread at tt only, and the stretch row ``stage_spread_corners`` keeps the corners in view (section Device-level study gives the sizes that were tried).
-
-The two reach rows cannot both hold at every corner (first review, F8). The fast end is over 2 ns at every corner, 8.47 ns at ss_hot, and the slow end is 4.24 ns at its fastest, at ff_cold. A line that met ``reach_fast`` at ss_hot would be at most 2 / 8.47 x 4.24 = 1.0 ns at the slow end at ff_cold, because the quotient of the two does not change with the stage delay. Both stay stretch rows, recorded on ``signoff/pending``.
+Over the 30 samples at tt the ratio stayed between 1.928 and 1.999.
 
 Layout
 ------
 
-``eisbufferlib/blocks/delay_line.py`` draws ``eis_delay_line`` whole from the library's device arrays and guard rings, from the same size table as the schematic. Each stage is a column of four arrays, each a row of one device with a dummy finger at each end, in its own rings: from the bottom the starving NMOS and the inverter's NMOS, each in a p-tap ring, then the inverter's PMOS and the starving PMOS, each in its n-well with an n-tap ring and a p-tap ring outside. A bias column at the left holds the replica in the place of the starving NMOS and the ``vbp`` diode in the place of the starving PMOS, so the layout requires each to be the same device as the one beside it, as the 1:1 mirror does. The nine stage columns, the dummy ninth included, are one drawing placed nine times, and a test compares every layer of columns 1 to 8 shape by shape, and of column 9 on every layer but met3, which carries no tap for the dummy.
+``eisbufferlib/blocks/delay_line.py`` draws ``eis_delay_line`` from the library's device arrays and guard rings and the schematic's size table. Each stage is a column of four arrays, each a row of one device with a dummy finger at each end in its own rings. From the bottom these are the starving NMOS and the inverter's NMOS in p-tap rings, then the inverter's PMOS and the starving PMOS in n-wells with an n-tap ring and a p-tap ring outside. A bias column at the left holds the replica in the place of the starving NMOS and the diode in the place of the starving PMOS, so each must be the same device as its neighbour, as the 1:1 mirror requires. The nine columns are one drawing placed nine times, and a test compares them shape by shape on every layer (the dummy's column but met3, which carries no tap).
 
 .. figure:: delay_line_floorplan.png
 
    ``eis_delay_line``, 107.9 x 30.5 um, drawn by ``doc/delay_line_floorplan.py`` from the built GDS (see the commit printed on the picture). From the left: the vdd strap, the bias column, stages 1 to 9, the vss strap.
 
-Nets that run along the line are met1 rails through the same track or tie strip of every column: ``vctrl`` through the gate tracks of the starving NMOS (and the replica), ``vbp`` through those of the starving PMOS (and the diode), ``vss`` through the NMOS source tracks and the bottom bar of every p-tap ring, ``vdd`` through the PMOS source tracks and the top bar of the inverter PMOS's n-tap rings. A met2 strap at each end joins the rails of one supply. Inside a column four met2 jumpers join ``sn``, ``y``, ``a`` and ``sp`` between the arrays. Each stage's output crosses to the next stage's input on met3 at one height, between the inverter rows, and each tap runs up on met3 to its pin on the top edge. ``in`` and ``vctrl`` enter at the left edge, ``vdd`` at the top left and ``vss`` on the bottom bar of the block's p-tap ring, which surrounds everything. ``vbp`` carries a label but no pin, so that the benches can reach ``xdut.vbp``.
+Nets along the line are met1 rails through the same track or tie strip of every column (``vctrl`` and ``vbp`` through the gate tracks of the starving devices, the supplies through the source tracks and the tap rings), joined by a met2 strap at each end. Four met2 jumpers in each column join ``sn``, ``y``, ``a`` and ``sp``. Each output crosses to the next input on met3 between the inverter rows, and each tap runs up on met3 to its pin on the top edge. ``in`` and ``vctrl`` enter at the left edge, ``vdd`` at the top left and ``vss`` on the bottom bar of the block's p-tap ring, which surrounds everything. ``vbp`` carries a label but no pin, so the benches reach ``xdut.vbp`` by name in the extracted netlist.
 
-The stage that drives ``in`` in the benches is the cell ``eis_dl_stage``, one stage column drawn by the same code in a ring of its own, with ``vbp`` as a pin at the left edge. Its subcircuit, like the line's, holds the dummy fingers that the layout draws, and both are held to the xschem schematic without them. ``signoff/delay_line.toml`` signs off the line, the stage and the follower on their layouts, each extracted with wire resistance.
-
-The extracted line has about 13,000 resistors, 12,240 of them on ``vss``, in the mesh of the rings' taps and local interconnect. With ngspice's default solver a run of the delay bench at tt took 205 s with a 100 ps step limit; with KLU, which the configuration selects, 40 s, for the same figures to four digits. The edge runs of the delay bench take steps of up to 100 ps (they took 10 ps on the schematic). In one-off runs at tt on the extracted netlists, the 100 ps limit gave the delays of a 10 ps limit within 0.11 %, the ratio within 0.08 % and the spread within 0.6 %, in a fifth of the time. Neither comparison run was kept. The tests run the deck on the ideal line with a 10 ps limit, because an ideal stage switches as a step, which a 100 ps step places late. The comparison runs of this paragraph had the follower extracted with capacitance only and the edges 40 ns apart, as the configuration then had them.
+The benches' driving stage is the cell ``eis_dl_stage``, one stage column in a ring of its own with ``vbp`` as a pin. Its subcircuit, like the line's, holds the dummy fingers that the layout draws, and both are held to the xschem schematic without them. The extracted line has about 13,000 resistors, 12,240 of them on ``vss`` in the mesh of the rings' taps and local interconnect, which is why the configuration selects KLU and the edge runs take steps of up to 100 ps (section Benches).
 
 Results after extraction
 ------------------------
 
-The run of record is ``signoff run signoff/delay_line.toml`` as ``.ci/run`` runs it, on a clean clone of commit 499708c with an empty HOME, with the line, its stage and the follower extracted with wire resistance. It ended ``SIGNOFF PASS``: drc, lvs and pex of the three cells, every binding row at 8 corners and with 30 mismatch samples at tt, and both faults (section Faults). The three corners that the crossings added later (section Crossings) come from the crossings run, on the tree of the same commit.
+The run of record is ``signoff run signoff/delay_line.toml`` as ``.ci/run`` runs it, on a clean clone of commit 499708c with an empty HOME, with the line, its stage and the follower extracted with wire resistance. It ended ``SIGNOFF PASS``, with drc, lvs and pex of the three cells, every binding row at 8 corners and with 30 mismatch samples at tt, and both faults (section Faults). The three corners that the crossings added later (section Crossings) come from the crossings run, on the tree of the same commit.
 
-.. list-table::
-   :header-rows: 1
+==============================  =============  ================  =============  ==========================
+row                             limit          after extraction  where          in the crossings
+==============================  =============  ================  =============  ==========================
+tuning                          at least 1.5   1.542             ff_hot_high    1.508 at sf_hot_1v98_rlow
+stage_spread, 30 samples        at most 0.15   0.122             tt, sample 11
+stage_spread_nominal            at most 0.15   0.065             tt, fast end
+ripple (stretch)                at most 5 mV   2.45 mV           ff_hot_high
+reach_fast (stretch)            at most 2 ns   13.49 ns          ss_hot
+reach_slow (stretch)            at least 2 ns  6.62 ns           ff_cold
+stage_spread_corners (stretch)  at most 0.15   0.286             ff_hot_low     0.359 at fs_hot_1v62_rhigh
+replica_fast (stretch)          at least 0     181 mV            ff_cold        -21 mV at sf_cold_1v98
+==============================  =============  ================  =============  ==========================
 
-   * - row
-     - limit
-     - on the schematic
-     - after extraction
-     - where, after extraction
-   * - tuning
-     - at least 1.5
-     - 1.581
-     - 1.542 (1.508 in the crossings)
-     - ff_hot_high (sf_hot_1v98_rlow)
-   * - stage_spread, 30 samples
-     - at most 0.15
-     - 0.109
-     - 0.122
-     - tt, sample 11
-   * - stage_spread_nominal
-     - at most 0.15
-     - 0.038
-     - 0.065
-     - tt, fast end
-   * - ripple (stretch)
-     - at most 5 mV
-     - 2.67 mV
-     - 2.45 mV
-     - ff_hot_high
-   * - reach_fast (stretch)
-     - at most 2 ns
-     - 8.47 ns
-     - 13.49 ns
-     - ss_hot
-   * - reach_slow (stretch)
-     - at least 2 ns
-     - 4.24 ns
-     - 6.62 ns
-     - ff_cold
-   * - stage_spread_corners (stretch)
-     - at most 0.15
-     - 0.207
-     - 0.286 (0.359 in the crossings)
-     - ff_hot_low (fs_hot_1v62_rhigh)
-   * - replica_fast (stretch)
-     - at least 0
-     - 189 mV
-     - 181 mV (-21 mV in the crossings)
-     - ff_cold (sf_cold_1v98)
+By corner, without mismatch, the schematic run of section Results on the schematic and the run of record side by side (schematic / extracted). The spread and the ripple are the worse of the two window ends, and the margin is the replica's at the fast end.
 
-By corner, without mismatch, schematic and extracted figures side by side (schematic / extracted). The spread and the ripple are the worse of the two window ends, and the margin is the replica's at the fast end. The schematic figures are those of section Results on the schematic.
+=============  ==============  ===============  =============  =============  ===========  ===========
+corner         fast (ns)       slow (ns)        ratio          spread         ripple (mV)  margin (mV)
+=============  ==============  ===============  =============  =============  ===========  ===========
+tt             4.635 / 7.439   9.060 / 13.988   1.955 / 1.880  0.038 / 0.065  1.47 / 2.03  231 / 222
+ss_hot         8.466 / 13.485  19.484 / 29.970  2.302 / 2.222  0.087 / 0.178  1.67 / 1.20  309 / 304
+ss_cold        6.929 / 11.444  23.361 / 36.753  3.371 / 3.211  0.158 / 0.099  1.55 / 1.25  189 / 183
+ff_cold        2.515 / 4.087   4.244 / 6.621    1.687 / 1.620  0.081 / 0.023  2.66 / 1.57  199 / 181
+ff_hot_low     6.490 / 10.171  14.324 / 21.826  2.207 / 2.146  0.207 / 0.286  1.90 / 1.45  397 / 391
+ss_hot_rlow    5.094 / 8.072   8.098 / 12.483   1.590 / 1.546  0.087 / 0.177  2.29 / 2.16  257 / 247
+ff_cold_rhigh  2.515 / 4.087   4.244 / 6.621    1.687 / 1.620  0.081 / 0.023  2.67 / 1.49  199 / 181
+ff_hot_high    4.096 / 6.410   6.474 / 9.887    1.581 / 1.542  0.179 / 0.250  1.99 / 2.45  338 / 326
+=============  ==============  ===============  =============  =============  ===========  ===========
 
-.. list-table::
-   :header-rows: 1
+Extraction makes the line about 1.6 times slower at every corner, mostly through the 7.7 fF of extracted wiring on each tap (``t1``, ``t4`` and ``t8`` alike), most of it the met3 line up to the pin. A run of the schematic at tt with 17.7 fF on every tap (``signoff sim signoff/delay_line.toml delay --corner tt --schematic --samples 0 --at tap_load=17.7f`` on the tree of commit e514265) gives 7.187 ns at the fast end against 7.439 ns extracted, so the tap wiring accounts for 91 % of the added delay. We put the rest, and the fall of the ratio from 1.932 in that run to 1.880, down to the drain junctions, which the schematic's devices lack, and to the 2 to 3 fF of wiring on each stage's ``sn`` and ``sp``. That part is reasoned and was not run apart. The tuning row holds at every corner and crossing, with the least room, 0.008, at sf_hot_1v98_rlow.
 
-   * - corner
-     - fast (ns)
-     - slow (ns)
-     - ratio
-     - spread
-     - ripple (mV)
-     - margin (mV)
-   * - tt
-     - 4.635 / 7.439
-     - 9.060 / 13.988
-     - 1.955 / 1.880
-     - 0.038 / 0.065
-     - 1.47 / 2.03
-     - 231 / 222
-   * - ss_hot
-     - 8.466 / 13.485
-     - 19.484 / 29.970
-     - 2.302 / 2.222
-     - 0.087 / 0.178
-     - 1.67 / 1.20
-     - 309 / 304
-   * - ss_cold
-     - 6.929 / 11.444
-     - 23.361 / 36.753
-     - 3.371 / 3.211
-     - 0.158 / 0.099
-     - 1.55 / 1.25
-     - 189 / 183
-   * - ff_cold
-     - 2.515 / 4.087
-     - 4.244 / 6.621
-     - 1.687 / 1.620
-     - 0.081 / 0.023
-     - 2.66 / 1.57
-     - 199 / 181
-   * - ff_hot_low
-     - 6.490 / 10.171
-     - 14.324 / 21.826
-     - 2.207 / 2.146
-     - 0.207 / 0.286
-     - 1.90 / 1.45
-     - 397 / 391
-   * - ss_hot_rlow
-     - 5.094 / 8.072
-     - 8.098 / 12.483
-     - 1.590 / 1.546
-     - 0.087 / 0.177
-     - 2.29 / 2.16
-     - 257 / 247
-   * - ff_cold_rhigh
-     - 2.515 / 4.087
-     - 4.244 / 6.621
-     - 1.687 / 1.620
-     - 0.081 / 0.023
-     - 2.67 / 1.49
-     - 199 / 181
-   * - ff_hot_high
-     - 4.096 / 6.410
-     - 6.474 / 9.887
-     - 1.581 / 1.542
-     - 0.179 / 0.250
-     - 1.99 / 2.45
-     - 338 / 326
+The nominal spread at tt rose from 0.038 to 0.065. In the extracted run at tt the stages with a falling output take 0.959 ns at the fast end, those with a rising one 0.890 ns, and stage 1 0.990 ns, because ``in`` carries the driving stage's own tap line as well as its 10 fF. Without mismatch the spread is now lower cold and higher hot, over 0.15 at ff_hot_high, ff_hot_low, ss_hot and ss_hot_rlow and at 19 of the 43 crossings, all at 125 C but fs_typical and sf_cold_1v62 at both passive corners (section Crossings). The rise and fall imbalance of section Device-level study sets it there. The locked row judges tt only and holds there with mismatch. The spread at the corners stays a listed stretch miss (``project:delay_line:spread_corners``).
 
-Extraction makes the line about 1.6 times slower at every corner. The cause is the wiring on the taps: each tap carries 7.7 fF of extracted wiring (``t1``, ``t4`` and ``t8`` alike), most of it the met3 line up to its pin on the top edge, beside the bench's 10 fF and the next stage's gates. A run of the schematic at tt with 17.7 fF on every tap (``signoff sim signoff/delay_line.toml delay --corner tt --schematic --samples 0 --at tap_load=17.7f`` on the tree of commit e514265) gives 7.187 ns at the fast end against 7.439 ns extracted, so the tap wiring accounts for 91 % of the added delay. The rest, and the fall of the ratio from 1.932 in that run to 1.880, we put down to the drain junctions, which the schematic's devices lack, and to the 2 to 3 fF of wiring on each stage's ``sn`` and ``sp``; that part is reasoned and was not run apart. At ff_hot_high, where the schematic held the row with the least room (0.081), the ratio fell by 0.039, and the tuning row holds at every corner and crossing; its least room is now 0.008, at sf_hot_1v98_rlow.
-
-The nominal spread at tt rose from 0.038 to 0.065. In the extracted run at tt the stages with a falling output take 0.959 ns at the fast end and those with a rising one 0.890 ns, and stage 1 takes 0.990 ns: its input ``in`` carries the driving stage's own tap line as well as its 10 fF. Without mismatch the spread is now lower cold (0.099 at ss_cold against 0.158) and higher hot, and over 0.15 at ff_hot_high, ff_hot_low, ss_hot and ss_hot_rlow, and at 19 of the 43 crossings, all at 125 C but fs_typical and sf_cold_1v62 at both passive corners (section Crossings). The locked row judges tt only and holds there, with mismatch, at 0.122. The spread at the corners stays a listed stretch miss (``project:delay_line:spread_corners``).
-
-The reach rows still cannot both hold, now further apart: 13.49 ns at the fast end at ss_hot against 6.62 ns at the slow end at ff_cold, a quotient of 2.04 (``project:delay_line:reach_stretch``).
+The two reach rows cannot both hold (first review, F8). The fast end is over 2 ns at every corner, and the slow end is 6.62 ns at its fastest, at ff_cold. The quotient of 13.49 ns at ss_hot and 6.62 ns, 2.04, does not change with the stage delay, and the two rows together need it at 1 or less. Both stay stretch rows on ``signoff/pending`` (``project:delay_line:reach_stretch``).
 
 Tuning curve
 ------------
@@ -706,7 +242,7 @@ Tuning curve
 
    Delay from ``in`` to ``t8`` against VDD less ``vctrl``, after extraction, at tt and at the extreme corners, drawn by ``doc/delay_line_curve.py`` (see the commit printed on the plot).
 
-``python doc/delay_line_curve.py`` runs ``benches/delay_line/curve.sp`` through ``signoff sim signoff/delay_line_curve.toml curve`` on the extracted line, stage and follower, at tt, ss_cold, ff_cold and ff_hot_high, and plots the delay at seven points of the window, 0.40 to 0.70 V below VDD. The deck has the delay bench's circuit and servo and times the rising input edge alone. The plot above is from ``python doc/delay_line_curve.py --jobs 2`` on the tree of commit e514265, which took 2 min 43 s. Its end points equal ``fast`` and ``slow`` of the run of record at each of the four corners to four digits (7.439 and 13.988 ns at tt, 11.444 and 36.753 ns at ss_cold), so the two decks agree. The delay rises faster than linearly toward the slow end, most at ss_cold, where the starving NMOS nears its threshold: there the last 0.05 V of the window adds 9.1 ns, the first 1.5 ns. ``tests/test_delay_line_benches.py`` runs it on the ideal line, whose delay at each point is 8 x ln 2 x 100 fF / 100 uS x (VDD - ``vctrl``) / 0.4 V, and holds every point to that within 2 %.
+``python doc/delay_line_curve.py`` runs ``benches/delay_line/curve.sp`` (the delay bench's circuit and servo, rising input edge only) through ``signoff sim signoff/delay_line_curve.toml curve`` on the extracted line, stage and follower, and plots the delay at seven points from 0.40 to 0.70 V below VDD at tt, ss_cold, ff_cold and ff_hot_high. The plot is from ``python doc/delay_line_curve.py --jobs 2`` on the tree of commit e514265, which took 2 min 43 s. Its end points equal ``fast`` and ``slow`` of the run of record at the four corners to four digits, so the two decks agree. The delay rises faster than linearly toward the slow end, most at ss_cold, where the starving NMOS nears its threshold and the last 0.05 V of the window adds 9.1 ns against 1.5 ns for the first. ``tests/test_delay_line_benches.py`` holds every point of the deck on the ideal line within 2 % of 8 x ln 2 x 100 fF / 100 uS x (VDD - ``vctrl``) / 0.4 V.
 
 Faults
 ------
@@ -719,38 +255,24 @@ Two planted faults are entries of ``signoff/delay_line.toml``, each a patch of `
 Crossings
 ---------
 
-``signoff/delay_line_crossings.toml``, written by ``python tools/crossings.py delay_line``, holds the line at every crossing of its specification's ranges: five processes, -40 and 125 C, 1.62 and 1.98 V and both passive corners, with sf and fs at 1.8 V and 27 C, 43 points with the corners of ``signoff/delay_line.toml``. It was run once outside CI, ``signoff run -j 4 signoff/delay_line_crossings.toml`` on the tree of commit 499708c, and ended ``SIGNOFF PASS`` in 28 min on four processes (other runs shared the machine), its 30 mismatch samples and both faults included. Every binding row holds at every crossing. The table below is written by ``python tools/crossings_table.py --block delay_line`` from that run.
+``signoff/delay_line_crossings.toml``, written by ``python tools/crossings.py delay_line``, holds the line at every crossing of its specification's ranges (five processes, -40 and 125 C, 1.62 and 1.98 V and both passive corners, with sf and fs at 1.8 V and 27 C), 43 points with the corners of ``signoff/delay_line.toml``. Its one run, outside CI, was ``signoff run -j 4 signoff/delay_line_crossings.toml`` on the tree of commit 499708c. It ended ``SIGNOFF PASS`` in 28 min on four processes (other runs shared the machine), its 30 mismatch samples and both faults included, and every binding row holds at every crossing. ``python tools/crossings_table.py --block delay_line`` writes the table below from that run.
 
 .. include:: delay_line_crossings.rst
 
-The crossings set three new worst figures, and each became a corner of ``signoff/delay_line.toml``:
+Three crossings set a new worst figure, and each became a corner of ``signoff/delay_line.toml``:
 
-- the tuning ratio is lowest at sf_hot_1v98_rlow, 1.508, below ff_hot_high's 1.542: slow PMOS, fast NMOS, hot, at 1.98 V;
-- the spread without mismatch is largest at fs_hot_1v62_rhigh, 0.359, where a stage with a falling output takes 4.77 ns at the slow end against 2.37 ns for a rising one;
-- the replica leaves saturation at the fast end at sf_cold_1v98 (both passive corners), by 21 mV. Its diode is a slow PMOS there, so ``vbp`` sits low, while the fast NMOS wants little drain voltage. The tuning ratio there is 1.567 and holds. A wider diode lowers its Vsg and gives the replica room, and the layout ties the diode to the starving PMOS, so both widen. One attempt tried 3 and 4 um for both (2 um now), with ``signoff sim`` of the replica and delay benches on the extracted netlists at sf_cold_1v98_rlow, sf_hot_1v98_rlow, ff_hot_high and tt (size tables patched in scratch copies of the tree of commit e514265, not kept):
+- sf_hot_1v98_rlow (slow PMOS, fast NMOS, hot, 1.98 V) has the lowest tuning ratio, 1.508, below ff_hot_high's 1.542.
+- fs_hot_1v62_rhigh has the largest spread without mismatch, 0.359, where a stage with a falling output takes 4.77 ns at the slow end against 2.37 ns for a rising one.
+- sf_cold_1v98, at both passive corners, puts the replica 21 mV out of saturation at the fast end. Its diode is a slow PMOS there, so ``vbp`` sits low, while the fast NMOS wants little drain voltage. The tuning ratio there is 1.567 and holds.
 
-  .. list-table::
-     :header-rows: 1
+A wider diode lowers its Vsg and gives the replica room, and the layout ties the diode to the starving PMOS, so both widen. One attempt ran ``signoff sim`` of the replica and delay benches on the extracted netlists at sf_cold_1v98_rlow, sf_hot_1v98_rlow, ff_hot_high and tt with both at 3 and 4 um, the size tables patched in scratch copies of the tree of commit e514265, and was not kept.
 
-     * - diode and starve_p W
-       - replica margin at sf_cold_1v98_rlow
-       - tuning at sf_hot_1v98_rlow
-       - spread at tt, no mismatch
-       - spread at ff_hot_high
-     * - 2 um (the table)
-       - -21 mV
-       - 1.508
-       - 0.065
-       - 0.250
-     * - 3 um
-       - +74 mV
-       - 1.528
-       - 0.094
-       - 0.298
-     * - 4 um
-       - +136 mV
-       - 1.540
-       - 0.119
-       - 0.337
+====================  ===================================  ==========================  =========================  =====================
+diode and starve_p W  replica margin at sf_cold_1v98_rlow  tuning at sf_hot_1v98_rlow  spread at tt, no mismatch  spread at ff_hot_high
+====================  ===================================  ==========================  =========================  =====================
+2 um (the table)      -21 mV                               1.508                       0.065                      0.250
+3 um                  +74 mV                               1.528                       0.094                      0.298
+4 um                  +136 mV                              1.540                       0.119                      0.337
+====================  ===================================  ==========================  =========================  =====================
 
-  A wider starving PMOS speeds the rising outputs against the falling ones, so the spread grows with it. At 3 um the spread at tt without mismatch leaves 0.056 under the locked 0.15 for mismatch, where the 30 samples took 0.057 over the nominal figure at 2 um (0.122 against 0.065). The attempt was not adopted, and the stretch row stays a listed miss (``project:delay_line:replica_margin``).
+A wider starving PMOS speeds the rising outputs against the falling ones, so the spread grows with it. At 3 um the spread at tt without mismatch leaves 0.056 under the locked 0.15 for mismatch, where the 30 samples took 0.057 over the nominal figure at 2 um (0.122 against 0.065). The attempt was not adopted, and the stretch row stays a listed miss (``project:delay_line:replica_margin``).
