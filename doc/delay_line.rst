@@ -44,7 +44,7 @@ inverter_n           nfet_01v8      1/0.15    1
 inverter_p           pfet_01v8      4/0.15    1
 ===================  =============  ========  =======
 
-The tuning row asks for a delay ratio of at least 1.5 between the window ends. The line's ratio is 1 + s (r - 1), where r is the ratio of the starving currents at the two ends and s is the share of the stage delay that the starving devices set. At ff_hot_high (ff, 125 C, 1.98 V) r is only about 1.7, so s must be at least 80 % there (D1), and we get that share by starving hard. starve_n is long, which keeps its current near 34 uA at the fast end at tt, raises r a little and matches well, leaving room in ``stage_spread`` for the rise and fall imbalance described below. The inverter devices are short and wide, so their own delay stays small. inverter_p is a pfet_01v8, because with an lvt inverter the last tap stopped 10 to 15 mV short of a rail at ff_hot_high (no run is named for this), and its 4 um still pass the starving current at ss_cold, where its threshold is highest. The diode and starve_p run at a low current density (W/L = 4, against 0.5 for the replica), so the diode's Vsg stays near its threshold and ``vbp`` sits high enough for the replica to stay saturated.
+The tuning row asks for a delay ratio of at least 1.5 between the window ends. The line's ratio is 1 + s (r - 1), where r is the ratio of the starving currents at the two ends and s is the share of the stage delay that the starving devices set. At ff_hot_high (ff, 125 C, 1.98 V) r is only about 1.7, so s must be at least 80 % there (D1), and we get that share by starving hard. The long starve_n keeps its current near 34 uA at the fast end at tt, raises r a little and matches well, which leaves room in ``stage_spread`` for the rise and fall imbalance. The short, wide inverter devices add little delay of their own. inverter_p is a pfet_01v8, because with an lvt inverter the last tap stopped 10 to 15 mV short of a rail at ff_hot_high (no run is named for this), and its 4 um pass the starving current at ss_cold, where its threshold is highest. The diode and starve_p run at a low current density (W/L = 4, against 0.5 for the replica), so the diode's Vsg stays near its threshold and ``vbp`` sits high enough for the replica to stay saturated.
 
 Delay model
 ^^^^^^^^^^^
@@ -87,7 +87,7 @@ At tt with ``vctrl`` 0.4 V below 1.8 V, the study's replica carries 33.7 uA. The
 Device-level study
 ^^^^^^^^^^^^^^^^^^
 
-``benches/delay_line/study/chain.sp`` is a chain of the size table's stages with an ideal ``vctrl`` and with ``vbp`` from the replica and diode. The input edge passes through two replica stages, and ``in`` carries 10 fF like every tap. Each run sends one rising and one falling edge through the eight stages and the dummy. ``python -m benches.delay_line.study.study`` runs it at the corners of ``signoff/delay_line.toml`` of the time and at the skewed processes at the supply and temperature of ff_hot_high and of ss_cold. Its figures are from the uncommitted tree over commit 970d8d1 with the present size table, and were not reproduced at a commit. I is the replica current, share is (ratio - 1) / (r - 1), margin is the replica's at the fast end, r/f is the mean rising stage delay over the mean falling one, and spread is ``stage_spread`` of the rising input edge without mismatch.
+``benches/delay_line/study/chain.sp`` is a chain of the size table's stages with an ideal ``vctrl`` and with ``vbp`` from the replica and diode. The input edge passes through two replica stages, and ``in`` carries 10 fF like every tap. Each run sends one rising and one falling edge through the eight stages and the dummy. ``python -m benches.delay_line.study.study`` runs it at the corners of ``signoff/delay_line.toml`` of the time and at the skewed processes at the supply and temperature of ff_hot_high and of ss_cold. Its figures are from the uncommitted tree over commit 970d8d1 with the size table of section Sizing, and were not reproduced at a commit. I is the replica current, share is (ratio - 1) / (r - 1), margin is the replica's at the fast end, r/f is the mean rising stage delay over the mean falling one, and spread is ``stage_spread`` of the rising input edge without mismatch.
 
 =============  ===========  ===========  =====  =========  =========  =====  =========  ===========  ========  ========  ===============  ===============
 point          I fast (uA)  I slow (uA)  r      fast (ns)  slow (ns)  ratio  share (%)  margin (mV)  r/f fast  r/f slow  spread fast (%)  spread slow (%)
@@ -113,7 +113,7 @@ Benches
 
 Every locked row reads one deck, ``benches/delay_line/delay.sp``. The follower drives ``vctrl`` (its ``out``) from its extracted layout, with its 2 pF load and the reference of ``benches/ssf/reference.inc``, and its servo (``benches/ssf/servo.inc``) sets ``vctrl`` first 0.4 V and then 0.7 V below VDD. An ideal pulse drives ``in`` through a bench ``eis_dl_stage`` biased from the line's own ``vbp`` (``xdut.vbp``), and ``in`` carries the same ``{tap_load}`` as every tap, so the first stage sees the same edge as the others (D3). ``benches/delay_line/line.inc`` holds the circuit, and ``benches/delay_line/window.inc`` does the work at each end.
 
-At each end the line gets one rising and one falling input edge, ``edge_gap`` (60 ns) apart, paired by count (D4). Every tap and ``in`` must cross mid-rail exactly twice and be within 5 % of VDD of its rail at the start, just before the falling edge and at the end. Otherwise the deck names the tap and prints no figure, so every row fails, and a much slower line fails here rather than give a wrong delay. At ss_cold the slow end takes 36.8 ns from ``in`` to ``t8`` after extraction, which leaves the last tap about 23 ns to settle. Delays are taken between mid-rail crossings on the rising input edge, as the specification reads them, so the stages alternate between falling and rising outputs. The rise and fall figures are mean stage delays with a rising and a falling output over both edges. Then the pulse becomes a 500 MHz clock for 60 ns, and the ripple is the peak-to-peak of ``vctrl`` from 40 to 60 ns. A mismatch sample skips the clock and prints no ripple, because only ``stage_spread`` reads the samples and the ripple row is judged at the corners. The deck knows a sample by the kit's ``MC_MM_SWITCH``, which is 1 in the mismatch sections.
+At each end the line gets one rising and one falling input edge, ``edge_gap`` (60 ns) apart, paired by count (D4). Every tap and ``in`` must cross mid-rail exactly twice and be within 5 % of VDD of its rail at the start, before the falling edge and at the end, or the deck names the tap and prints no figure, so every row fails. At ss_cold the slow end takes 36.8 ns from ``in`` to ``t8`` after extraction, which leaves the last tap about 23 ns to settle. Delays are taken between mid-rail crossings on the rising input edge, as the specification reads them, so the stages alternate between falling and rising outputs. Then the pulse becomes a 500 MHz clock for 60 ns, and the ripple is the peak-to-peak of ``vctrl`` from 40 to 60 ns. A mismatch sample skips the clock and prints no ripple, because only ``stage_spread`` reads the samples and the ripple row is judged at the corners. The deck knows a sample by the kit's ``MC_MM_SWITCH``, which is 1 in the mismatch sections.
 
 The specification names no end, and the lock point can lie anywhere in the window, so ``stage_spread`` and ``ripple`` are printed at both ends under the same name and signoff judges every value. On the schematic the slow end, with less overdrive on the starving devices, gave the larger spread at every corner but ss_hot_rlow, and with mismatch too (0.109 against 0.064 over the 30 samples at tt).
 
@@ -133,7 +133,7 @@ The replica bench, ``benches/delay_line/replica.py``, runs for each corner on th
 
 ``signoff/delay_line.toml`` signs off the line, its driving stage and the follower on their layouts, all extracted with wire resistance. Besides the locked rows, ``tuning_ff_hot_high`` judges the corner where the share was sized, ``stage_spread_nominal`` the spread at tt without mismatch, and the stretch row ``stage_spread_corners`` the spread without mismatch at every corner.
 
-``tests/test_delay_line_benches.py`` runs the deck at tt with the follower and an ideal line (``tests/cases/delay_line_ideal.spice``) whose stages pull toward the opposite rail through a conductance that scales as 1 / (VDD - ``vctrl``), so a stage takes ln 2 x 100 fF / 100 uS = 0.693 ns at the fast end and 1.75 times that at the slow end. The tests hold ``fast``, ``slow``, ``ratio`` and the first stage to that, and check ``stage_spread`` with one slow and one fast stage in both orders. A tap held at 0.8 of VDD, a tap that never switches, edges too close to settle and a line without its stage must each give no figure. The replica script is tested on its finger search, on netlists without a replica or with a garbled device line, and on the schematic at tt. The ideal line runs with a 10 ps step limit, because its stages switch as a step, which a 100 ps step places late.
+``tests/test_delay_line_benches.py`` runs the deck at tt on an ideal line (``tests/cases/delay_line_ideal.spice``) whose stage takes ln 2 x 100 fF / 100 uS = 0.693 ns at the fast end and 1.75 times that at the slow end, and holds ``fast``, ``slow``, ``ratio`` and the first stage to it. It checks ``stage_spread`` with one slow and one fast stage in both orders, and requires no figure from a tap held at 0.8 of VDD, a tap that never switches, edges too close to settle or a line without its stage. The replica script is tested on its finger search, on netlists without a replica or with a garbled device line, and on the schematic at tt. The ideal line runs with a 10 ps step limit, because its stages switch as a step, which a 100 ps step places late.
 
 The bench's settings rest on the runs below. The last two had the follower extracted with capacitance only and the edges 40 ns apart, as the configuration then had them.
 
@@ -168,7 +168,7 @@ The bench's settings rest on the runs below. The last two had the follower extra
 Results on the schematic
 ------------------------
 
-Before the line was laid out, its run of record was ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1, with the present size table, the line on its schematic (``build/spice/eis_delay_line.spice``) and the follower on its extracted layout, at 8 corners and with 30 mismatch samples at tt, in 5 min 10 s on two processes. It was not reproduced at a commit. It ended ``SIGNOFF OPEN``, because every row of the line stood on ``signoff/pending`` until the line had its layout, and met every binding row. Its figures by corner are given beside the extracted ones in section Results after extraction, and its current ratios and shares equal those of the device-level study within 0.001 and 0.1 point.
+Before the line was laid out, its run of record was ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1, with the size table of section Sizing, the line on its schematic (``build/spice/eis_delay_line.spice``) and the follower on its extracted layout, at 8 corners and with 30 mismatch samples at tt, in 5 min 10 s on two processes. It was not reproduced at a commit. It ended ``SIGNOFF OPEN``, because every row of the line stood on ``signoff/pending`` until the line had its layout, and met every binding row. Its figures by corner are given beside the extracted ones in section Results after extraction, and its current ratios and shares equal those of the device-level study within 0.001 and 0.1 point.
 
 ========================  =============  ======================  =======================
 row                       limit          worst on the schematic  where
@@ -186,15 +186,15 @@ Over the 30 samples at tt the ratio stayed between 1.928 and 1.999.
 Layout
 ------
 
-``eisbufferlib/blocks/delay_line.py`` draws ``eis_delay_line`` from the library's device arrays and guard rings and the schematic's size table. Each stage is a column of four arrays, each a row of one device with a dummy finger at each end in its own rings. From the bottom these are the starving NMOS and the inverter's NMOS in p-tap rings, then the inverter's PMOS and the starving PMOS in n-wells with an n-tap ring and a p-tap ring outside. A bias column at the left holds the replica in the place of the starving NMOS and the diode in the place of the starving PMOS, so each must be the same device as its neighbour, as the 1:1 mirror requires. The nine columns are one drawing placed nine times, and a test compares them shape by shape on every layer (the dummy's column but met3, which carries no tap).
+``eisbufferlib/blocks/delay_line.py`` draws ``eis_delay_line`` from the library's device arrays and guard rings and the schematic's size table. Each stage is a column of four arrays in their own rings, each a row of one device with a dummy finger at each end, from the bottom the starving NMOS, the inverter's NMOS, the inverter's PMOS and the starving PMOS. A bias column at the left holds the replica and the diode in the places of the starving NMOS and PMOS, so each must be the same device as its neighbour, as the 1:1 mirror requires. The nine columns are one drawing placed nine times, and a test compares them shape by shape (the dummy's column on every layer but met3, which carries no tap).
 
 .. figure:: delay_line_floorplan.png
 
    ``eis_delay_line``, 107.9 x 30.5 um, drawn by ``doc/delay_line_floorplan.py`` from the built GDS (see the commit printed on the picture). From the left: the vdd strap, the bias column, stages 1 to 9, the vss strap.
 
-Nets along the line are met1 rails through the same track or tie strip of every column (``vctrl`` and ``vbp`` through the gate tracks of the starving devices, the supplies through the source tracks and the tap rings), joined by a met2 strap at each end. Four met2 jumpers in each column join ``sn``, ``y``, ``a`` and ``sp``. Each output crosses to the next input on met3 between the inverter rows, and each tap runs up on met3 to its pin on the top edge. ``in`` and ``vctrl`` enter at the left edge, ``vdd`` at the top left and ``vss`` on the bottom bar of the block's p-tap ring, which surrounds everything. ``vbp`` carries a label but no pin, so the benches reach ``xdut.vbp`` by name in the extracted netlist.
+Nets along the line are met1 rails through the same track or tie strip of every column, joined by a met2 strap at each end. Each output crosses to the next input on met3 between the inverter rows, and each tap runs up on met3 to its pin on the top edge. ``in`` and ``vctrl`` enter at the left edge, ``vdd`` at the top left and ``vss`` on the bottom bar of the block's p-tap ring. ``vbp`` carries a label but no pin, so the benches reach ``xdut.vbp`` by name in the extracted netlist.
 
-The benches' driving stage is the cell ``eis_dl_stage``, one stage column in a ring of its own with ``vbp`` as a pin. Its subcircuit, like the line's, holds the dummy fingers that the layout draws, and both are held to the xschem schematic without them. The extracted line has about 13,000 resistors, 12,240 of them on ``vss`` in the mesh of the rings' taps and local interconnect, which is why the configuration selects KLU and the edge runs take steps of up to 100 ps (section Benches).
+The benches' driving stage is the cell ``eis_dl_stage``, one stage column in a ring of its own. Its subcircuit, like the line's, holds the dummy fingers that the layout draws, and both are held to the xschem schematic without them. The extracted line has about 13,000 resistors, 12,240 of them on ``vss`` in the mesh of the rings' taps, which is why the configuration selects KLU and the edge runs take steps of up to 100 ps (section Benches).
 
 Results after extraction
 ------------------------
@@ -229,9 +229,9 @@ ff_cold_rhigh  2.515 / 4.087   4.244 / 6.621    1.687 / 1.620  0.081 / 0.023  2.
 ff_hot_high    4.096 / 6.410   6.474 / 9.887    1.581 / 1.542  0.179 / 0.250  1.99 / 2.45  338 / 326
 =============  ==============  ===============  =============  =============  ===========  ===========
 
-Extraction makes the line about 1.6 times slower at every corner, mostly through the 7.7 fF of extracted wiring on each tap (``t1``, ``t4`` and ``t8`` alike), most of it the met3 line up to the pin. A run of the schematic at tt with 17.7 fF on every tap (``signoff sim signoff/delay_line.toml delay --corner tt --schematic --samples 0 --at tap_load=17.7f`` on the tree of commit e514265) gives 7.187 ns at the fast end against 7.439 ns extracted, so the tap wiring accounts for 91 % of the added delay. We put the rest, and the fall of the ratio from 1.932 in that run to 1.880, down to the drain junctions, which the schematic's devices lack, and to the 2 to 3 fF of wiring on each stage's ``sn`` and ``sp``. That part is reasoned and was not run apart. The tuning row holds at every corner and crossing, with the least room, 0.008, at sf_hot_1v98_rlow.
+Extraction makes the line about 1.6 times slower at every corner, mostly through the 7.7 fF of extracted wiring on each tap (``t1``, ``t4`` and ``t8`` alike), most of it the met3 line up to the pin. A run of the schematic at tt with 17.7 fF on every tap (``signoff sim signoff/delay_line.toml delay --corner tt --schematic --samples 0 --at tap_load=17.7f`` on the tree of commit e514265) gives 7.187 ns at the fast end against 7.439 ns extracted, so the tap wiring accounts for 91 % of the added delay. We put the rest, and the fall of the ratio from 1.932 in that run to 1.880, down to the drain junctions, which the schematic lacks, and to the 2 to 3 fF of wiring on each stage's ``sn`` and ``sp``, by reasoning and not by a run. The tuning row holds at every corner and crossing, with the least room, 0.008, at sf_hot_1v98_rlow.
 
-The nominal spread at tt rose from 0.038 to 0.065. In the extracted run at tt the stages with a falling output take 0.959 ns at the fast end, those with a rising one 0.890 ns, and stage 1 0.990 ns, because ``in`` carries the driving stage's own tap line as well as its 10 fF. Without mismatch the spread is now lower cold and higher hot, over 0.15 at ff_hot_high, ff_hot_low, ss_hot and ss_hot_rlow and at 19 of the 43 crossings, all at 125 C but fs_typical and sf_cold_1v62 at both passive corners (section Crossings). The rise and fall imbalance of section Device-level study sets it there. The locked row judges tt only and holds there with mismatch. The spread at the corners stays a listed stretch miss (``project:delay_line:spread_corners``).
+The nominal spread at tt rose from 0.038 to 0.065. In the extracted run at tt the stages with a falling output take 0.959 ns at the fast end, those with a rising one 0.890 ns, and stage 1 0.990 ns, because ``in`` carries the driving stage's own tap line as well as its 10 fF. Without mismatch the spread is now lower cold and higher hot, where the rise and fall imbalance of section Device-level study sets it. It is over 0.15 at ff_hot_high, ff_hot_low, ss_hot and ss_hot_rlow and at 19 of the 43 crossings, all at 125 C but fs_typical and sf_cold_1v62 at both passive corners. The locked row judges tt only and holds there. The spread at the corners stays a listed stretch miss (``project:delay_line:spread_corners``).
 
 The two reach rows cannot both hold (first review, F8). The fast end is over 2 ns at every corner, and the slow end is 6.62 ns at its fastest, at ff_cold. The quotient of 13.49 ns at ss_hot and 6.62 ns, 2.04, does not change with the stage delay, and the two rows together need it at 1 or less. Both stay stretch rows on ``signoff/pending`` (``project:delay_line:reach_stretch``).
 
@@ -242,7 +242,7 @@ Tuning curve
 
    Delay from ``in`` to ``t8`` against VDD less ``vctrl``, after extraction, at tt and at the extreme corners, drawn by ``doc/delay_line_curve.py`` (see the commit printed on the plot).
 
-``python doc/delay_line_curve.py`` runs ``benches/delay_line/curve.sp`` (the delay bench's circuit and servo, rising input edge only) through ``signoff sim signoff/delay_line_curve.toml curve`` on the extracted line, stage and follower, and plots the delay at seven points from 0.40 to 0.70 V below VDD at tt, ss_cold, ff_cold and ff_hot_high. The plot is from ``python doc/delay_line_curve.py --jobs 2`` on the tree of commit e514265, which took 2 min 43 s. Its end points equal ``fast`` and ``slow`` of the run of record at the four corners to four digits, so the two decks agree. The delay rises faster than linearly toward the slow end, most at ss_cold, where the starving NMOS nears its threshold and the last 0.05 V of the window adds 9.1 ns against 1.5 ns for the first. ``tests/test_delay_line_benches.py`` holds every point of the deck on the ideal line within 2 % of 8 x ln 2 x 100 fF / 100 uS x (VDD - ``vctrl``) / 0.4 V.
+``python doc/delay_line_curve.py`` runs ``benches/delay_line/curve.sp`` (the delay bench's circuit and servo, rising edge only) through ``signoff sim signoff/delay_line_curve.toml curve`` on the extracted line, stage and follower at seven points from 0.40 to 0.70 V below VDD, at tt, ss_cold, ff_cold and ff_hot_high. The plot is from ``python doc/delay_line_curve.py --jobs 2`` on the tree of commit e514265, which took 2 min 43 s. Its end points equal ``fast`` and ``slow`` of the run of record at the four corners to four digits. The delay rises faster than linearly toward the slow end, most at ss_cold, where the starving NMOS nears its threshold and the last 0.05 V of the window adds 9.1 ns against 1.5 ns for the first. ``tests/test_delay_line_benches.py`` holds every point of the deck on the ideal line within 2 % of 8 x ln 2 x 100 fF / 100 uS x (VDD - ``vctrl``) / 0.4 V.
 
 Faults
 ------

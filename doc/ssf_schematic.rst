@@ -3,12 +3,12 @@ Super source follower, schematic level
 
 The follower buffers the DLL's control node. A PMOS follower M1 (pfet_01v8_lvt, gate ``in``, source and n-well at ``out``) drives the node ``x`` at its drain, and M2 (pfet_01v8, gate ``x``, source at ``vdd``) closes a local loop back onto ``out``. An NMOS mirror from the ``ibias`` diode sinks I1 = 2 Iref at ``x`` and I3 = 10 Iref at ``out``, so M1 carries I1 and M2 carries I1 + I3. Rz and Cc in series from ``x`` to ``out`` split the two loop poles.
 
-The output works 0.4 to 0.7 V below VDD (the window), with the 5 uA reference scaled by 0.8 to 1.2. We write a point as its corner, its window end and its reference level, for example fs_hot_1v62_rhigh, 0.7 V, 0.8. A worst figure is the worst over both window ends and both reference levels unless a point is named.
+The output works 0.4 to 0.7 V below VDD (the window ends), with the 5 uA reference scaled by 0.8 to 1.2. Each corner thus has four points, written as corner, window end and reference level (fs_hot_1v62_rhigh, 0.7 V, 0.8).
 
 Sizes
 -----
 
-Every size lives in ``eisbufferlib/sizing/ssf_sizes.toml``, written by ``python -m eisbufferlib.sizing.ssf --write`` from the constants of the sizing code. ``xschem/make_eis_ssf.py`` draws ``xschem/eis_ssf.sch`` from it, one instance per finger or mirror unit, and ``make`` draws it again in ``build/xschem`` and netlists it with the kit's xschemrc into ``build/schematic/eis_ssf.spice``. A test fails when the committed schematic or the netlist differs from the table.
+Every size lives in ``eisbufferlib/sizing/ssf_sizes.toml``, written by ``python -m eisbufferlib.sizing.ssf --write``. ``xschem/make_eis_ssf.py`` draws ``xschem/eis_ssf.sch`` from it, one instance per finger or mirror unit, and ``make`` netlists it into ``build/schematic/eis_ssf.spice``. A test fails when the schematic or the netlist differs from the table.
 
 ==========  =================  ===============================
 device      kind               size
@@ -20,12 +20,12 @@ Cc          cap_mim_m3_1       17 x 17 um, 0.588 pF typical
 Rz          res_xhigh_po_0p35  1.5 um long, 10.85 kohm typical
 ==========  =================  ===============================
 
-M1 is an lvt device to keep the input above ground (section Input level and M1's threshold). Rz comes from the first size study, and M1, the sink units and Cc from the crossings study (section Size study). Cc takes 289 um2 of drawn plate, over the 250 um2 that the architecture gave it.
+M1 is an lvt device to keep the input above ground (section Input level and M1's threshold). Rz comes from the first size study, and M1, the sink units and Cc from the crossings study (section Size study). Cc takes 289 um2 of plate, over the 250 um2 that the architecture gave it.
 
 Budgets
 -------
 
-Each binding row has a budget at or inside its limit, to leave the layout room. The architecture set the budgets from a schematic study of the first sizes at the seven corners of the locked table, with ideal passives and no wiring (eisbufferlib architecture, section Budgets), and the study's figures below are quoted from there, repeated by no run kept in this repository. The first design review lowered the margin budget from 60 to 50 degrees (F6), and the second asked for the bandwidth budget to hold at ff_hot_low_chigh too (R2) (Design review, section First review and section Second review). The budgets are ``[[goal]]`` rows of ``signoff/ssf.toml``, which hold at every corner, so a change that eats the margin fails CI before a limit does. The input level's budget was raised from 0.1 to 0.15 V.
+Each binding row has a budget inside its limit, to leave the layout room. The architecture set the budgets from a schematic study of the first sizes at the seven corners of the locked table, with ideal passives and no wiring (eisbufferlib architecture, section Budgets). The study's figures are quoted from there, and no run kept in this repository repeats them. The first design review lowered the margin budget from 60 to 50 degrees (F6), and the second asked for 22 MHz at ff_hot_low_chigh too (R2), as Design review, section First review and section Second review, describes. The budgets are ``[[goal]]`` rows of ``signoff/ssf.toml``, held at every corner, so a change that eats the margin fails CI before a limit does. The input level's budget was raised from 0.1 to 0.15 V.
 
 ============================  ================  ========  ==========================================  ===============================
 figure                        limit             budget    goal                                        first study, worst of 28 points
@@ -50,12 +50,12 @@ Vsg2 >= VDD - V(out) + Vdsat1  M1 saturated                 0.19 V        fs_hot
 Vsg2 <= VDD - Vdsat3           the sink at ``x`` saturated  0.090 V       sf_cold_1v62_rhigh, 0.4 V, 1.2
 =============================  ===========================  ============  ==============================
 
-The architecture meant M2 to sit near its zero-temperature-coefficient point, but the same report shows that it does not. Vsg2, which is VDD less the report's ``x`` column, falls from 1.31 to 1.08 V between ss_cold and ss_hot (both 1.62 V, 0.4 V, 0.8) and from 1.36 to 1.15 V at 1.2 of the reference, -1.30 to -1.41 mV/K at either window end. Vsg2 is then lowest where M1 needs it high (hot) and highest where the sink at ``x`` needs it low (cold), and the margins in the table are what is left after that.
+M2 was meant to sit near its zero-temperature-coefficient point, but it does not. Vsg2 (VDD less the report's ``x`` column) falls from 1.31 to 1.08 V between ss_cold and ss_hot (both 1.62 V, 0.4 V, 0.8) and from 1.36 to 1.15 V at 1.2, -1.30 to -1.41 mV/K at either window end. It is lowest where M1 needs it high (hot) and highest where the sink at ``x`` needs it low (cold), and the margins above are what is left.
 
 Input level and M1's threshold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At the low end of the window the input sits at VDD - 0.7 V - Vsg1, so M1's threshold sets the input level. ``benches/ssf/study/m1_threshold.sh`` runs M1 alone (``benches/ssf/study/m1_threshold.sp``, the table's fingers, source and well at VDD - 0.7 V, drain at 0.25 V as ``x`` is at the cold 1.62 V corners) at -40 C and 1.62 V in each process section, and reads the input level where M1 carries the 12 uA of the sink at ``x`` at 1.2 of the reference. It runs once with pfet_01v8_lvt as drawn and once with pfet_01v8. Its figures are from the uncommitted tree over commit 7d8a469 and were not reproduced at a commit. The crossings column is from the crossings run after the resize (Super source follower, layout, section Crossings), where both passive corners agree.
+At the low end of the window the input sits at VDD - 0.7 V - Vsg1, so M1's threshold sets the input level. ``benches/ssf/study/m1_threshold.sh`` runs ``benches/ssf/study/m1_threshold.sp`` on M1 alone (source and well at VDD - 0.7 V, drain at 0.25 V as ``x`` is at the cold 1.62 V corners) at -40 C and 1.62 V in each process section, as pfet_01v8_lvt and as pfet_01v8, and reads the input level where M1 carries the 12 uA of its sink at 1.2 of the reference. Its figures are from the uncommitted tree over commit 7d8a469 and were not reproduced at a commit. The crossings column is from the crossings run after the resize (Super source follower, layout, section Crossings), where both passive corners agree.
 
 =======  =========  ==========  ======================  ===============  ================
 process  Vsg1, lvt  input, lvt  crossings run           Vsg1, pfet_01v8  input, pfet_01v8
@@ -67,7 +67,7 @@ sf       0.758 V    0.162 V     0.165 V (sf_cold_1v62)  1.188 V          -0.268 
 fs       0.476 V    0.444 V     0.445 V (fs_cold_1v62)  1.106 V          -0.186 V
 =======  =========  ==========  ======================  ===============  ================
 
-M1 alone comes within 3 mV of the whole follower. The kit's sf section has the slowest PMOS, 55 mV above ss, so sf_cold_1v62 rather than ss_cold has the lowest input level. A pfet_01v8 would put the input 0.19 to 0.27 V below ground, which is why M1 is an lvt device (review finding F1). The lvt device spreads more with process (0.28 V from fs to sf, against 0.08 V), so the slow-PMOS crossings have to be run. Widening and shortening M1 for the crossings lowered Vsg1 at sf by about 50 mV and raised the input level by as much, to 15 mV over the goal.
+M1 alone comes within 3 mV of the whole follower. The kit's sf section has the slowest PMOS, 55 mV above ss, so sf_cold_1v62 has the lowest input level. A pfet_01v8 would put the input 0.19 to 0.27 V below ground, which is why M1 is an lvt device (review finding F1). The lvt device also spreads more with process (0.28 V from fs to sf, against 0.08 V), so the slow-PMOS crossings must be run. The resize for the crossings lowered Vsg1 at sf by about 50 mV, and the input level rose by as much, to 15 mV over the goal:
 
 ======================  ==========  ================================  ===========================  ===========================================
 M1                      Vsg1 at sf  run                               input level at sf_cold_1v62  run
@@ -79,7 +79,7 @@ M1                      Vsg1 at sf  run                               input leve
 Testbenches
 -----------
 
-The benches in ``benches/ssf/`` are ngspice decks that read ``{vdd}``, ``{below_vdd}``, ``{cload}`` and ``{ibias_scale}`` and print ``name = value``. The reference is drawn from ``vdd``, so the supply current counts it once, and its 5 uA is set only as ``iref`` in ``benches/ssf/reference.inc``, which every deck includes.
+The benches in ``benches/ssf/`` are ngspice decks that read ``{vdd}``, ``{below_vdd}``, ``{cload}`` and ``{ibias_scale}`` and print ``name = value``. The reference is drawn from ``vdd``, so the supply current counts it once, and its 5 uA is set only as ``iref`` in ``benches/ssf/reference.inc``.
 
 ===========  ==============================================================  ===============================================================================================================================================================================================================
 bench        prints                                                          method
@@ -93,9 +93,9 @@ bench        prints                                                          met
 ``startup``  ``settle``, ``final``                                           servo at the final VDD, then ``in`` held at that level while VDD ramps from 0 in ``ramp`` (1 us), and the time from 0.9 ``ramp`` until ``out`` stays within 1 % of its final value (0 when it is already there)
 ===========  ==============================================================  ===============================================================================================================================================================================================================
 
-Every deck includes the servo ``benches/ssf/servo.inc``, a secant search on the DC level of the input, one operating point a step, until ``out`` sits ``below_vdd`` under VDD within 2 uV. The servo is therefore open in every AC run. A deck that misses the window by more than 0.1 mV prints no figure, so its row fails. The usual VCVS behind an inductor settled on a false operating point in an exploratory run (ff, 125 C, 1.62 V, input near -130 V), whose deck was not kept and which has not been reproduced.
+Every deck sets the input with ``benches/ssf/servo.inc``, a secant search on its DC level, one operating point a step, until ``out`` sits ``below_vdd`` under VDD within 2 uV. The servo is therefore open in every AC run, and a deck that misses the window by more than 0.1 mV prints no figure, so its row fails. The usual VCVS behind an inductor found a false operating point in an exploratory run (ff, 125 C, 1.62 V, input near -130 V), whose deck was not kept and which has not been reproduced.
 
-The loop bench is the command bench ``benches/ssf/probe.py``. It takes the netlist of each run and moves the gate of every PMOS with its gate on ``x`` (or on a piece of it such as ``x__1``) and its diffusions on ``out`` and ``vdd`` onto a new net ``loop_probe``. Magic writes one device per finger, so the script stops unless the moved widths add up to M2's within 1 %. ``benches/ssf/tian.inc`` then breaks the loop between the two nets with a voltage and a current injection (Tian's method) and prints ``pm`` and ``ugf`` from the loop gain (Tv Ti - 1) / (2 + Tv + Ti).
+The loop bench, ``benches/ssf/probe.py``, moves the gate of every PMOS with its gate on ``x`` (or on a piece such as ``x__1``) and its diffusions on ``out`` and ``vdd`` onto a new net ``loop_probe``. Magic writes one device per finger, so the script stops unless the moved widths add up to M2's within 1 %. ``benches/ssf/tian.inc`` breaks the loop between the two nets with a voltage and a current injection (Tian's method) and prints ``pm`` and ``ugf`` from the loop gain (Tv Ti - 1) / (2 + Tv + Ti).
 
 The start-up deck feeds ``ibias`` through a 1:1 mirror of kit pfet_01v8 devices (2/4 um) from ``vdd``, because only a transistor from ``vdd`` stops the current when the supply is too low to carry it. The mirror's input is a sink whose current falls to zero near ground (the tanh of its voltage over 50 mV), so nothing flows before the supply does. signoff notes the two PMOS as kit devices in no layout, as expected for bench devices. ``tests/test_startup.py`` runs the deck at tt on the schematic with 1.2 of the reference and checks that ``ibias`` is at 0 V while VDD is 0 V and that a 10 us ramp reads under 1 us. The deck took this form through these runs:
 
@@ -118,7 +118,7 @@ The start-up deck feeds ``ibias`` through a 1:1 mirror of kit pfet_01v8 devices 
 Results
 -------
 
-Variant F of the size study (section Crossings study), run from commit 3c8eb52, gives the schematic figures of the present sizes. It ran the loop, zout, ac and op benches (``signoff sim signoff/ssf.toml BENCH -j 2 --schematic --samples 0``) at all 12 corners. The psrr, start-up and mismatch rows were not run on this schematic, and the run of record holds them after extraction (Super source follower, layout, section Results). Every binding row and every goal that the four benches measure is met.
+Variant F of the size study (section Crossings study), run from commit 3c8eb52, gives the schematic figures of the present sizes for the loop, zout, ac and op benches (``signoff sim signoff/ssf.toml BENCH -j 2 --schematic --samples 0``) at all 12 corners. The psrr, start-up and mismatch rows were not run on this schematic, and the run of record holds them after extraction (Super source follower, layout, section Results). Every binding row and goal that these benches measure is met.
 
 ============  ===============  ======  ======================  =====================================
 row           limit            goal    worst on the schematic  where
@@ -131,7 +131,7 @@ idd_corners   at most 100 uA   90 uA   81.1 uA                 ff_cold and ff_co
 input_level   at least 0.1 V   0.15 V  0.166 V                 sf_cold_1v62_rhigh, 0.7 V, 1.2
 ============  ===============  ======  ======================  =====================================
 
-By corner, each figure the worst at that corner:
+By corner:
 
 ==================  =====  ========  ==========  ========  =========
 corner              gain   bw (MHz)  rout (ohm)  idd (uA)  input (V)
@@ -152,7 +152,7 @@ fs_cold_1v98_rhigh  0.988  38.6      39.5        80.8      0.803
 
 A locked row with samples runs its mismatch at tt alone, so ``signoff/ssf.toml`` adds ``rout_corners`` and ``idd_corners`` at every corner and ``idd_ss_cold_high`` with mismatch at ss_cold_high.
 
-Before the crossings the run of record was ``signoff run signoff/ssf.toml`` at commit 867710f, on the schematic netlist because the block had no layout yet, at the nine corners of the time and with the sizes of commit 6040e1b (M1 12 x 5/2 um, sink units 2/2 um, Cc 16 x 16 um). It met every binding row but area and missed the stretch row psrr:
+Before the crossings the run of record was ``signoff run signoff/ssf.toml`` at commit 867710f, on the schematic because the block had no layout yet, at the nine corners of the time and with the sizes of commit 6040e1b (M1 12 x 5/2 um, sink units 2/2 um, Cc 16 x 16 um). It met every binding row but area and missed the stretch row psrr:
 
 ============================  =========================================
 row                           worst on the schematic at commit 867710f
@@ -173,7 +173,7 @@ psrr (stretch)                25.5 dB at ff_hot_low_chigh, 0.7 V, 0.8
 Phase margin
 ------------
 
-Variant F measured the margin at every point with the probe of section Testbenches. The worst, 51.6 degrees at fs_cold_1v98_rhigh, 0.7 V, 1.2, meets the row and the goal. By corner, over its four points:
+Variant F's worst margin, 51.6 degrees at fs_cold_1v98_rhigh, 0.7 V, 1.2, meets the row and the goal. By corner, over its four points:
 
 ==================  ==================
 corner              phase margin (deg)
@@ -192,11 +192,15 @@ sf_cold_1v62_rhigh  55.4 to 61.1
 fs_cold_1v98_rhigh  51.6 to 59.1
 ==================  ==================
 
-The margin is lowest cold with high passives, and ss_hot_rlow and ff_hot_low, with low passives, are about 1.2 degrees above. With the 0.5 um Rz before the first study the low passives were lowest (section Size study). The bandwidth is lowest hot with high passives. Over the passive corners Cc moves by about 12 % and Rz by about 15 % either way (0.518 to 0.663 pF and 9.19 to 12.46 kohm at the corners' temperatures, ``eisbufferlib/sizing/passives.csv`` at commit 7d8a469), and both figures depend on the two.
+The margin is lowest cold with high passives, with ss_hot_rlow and ff_hot_low about 1.2 degrees above, and the bandwidth is lowest hot with high passives. With the 0.5 um Rz before the first study the low passives were lowest. Over the passive corners Cc moves by about 12 % and Rz by about 15 % either way (0.518 to 0.663 pF and 9.19 to 12.46 kohm at the corners' temperatures, ``eisbufferlib/sizing/passives.csv`` at commit 7d8a469).
 
-Three checks in ``tests/test_probe.py`` hold the probe. The Tian analysis of ``tian.inc`` must match a two-stage loop of resistors, capacitors and transconductors, whose loop gain the test calculates, within 0.5 degree and 1 % of the crossing. An LC break of the follower's loop at M2's gates (a large inductor closes it at DC for the servo, a large capacitor drives it) must match within 2 degrees and 5 %. There M2's gates sit on the driven side, so the deck loads ``x`` with a replica of M2 whose drain is on a unity VCVS copy of ``out``, which keeps the load and the Cgd swing of ``x`` while the replica's current stays out of ``out``. The output view of ``benches/ssf/zpeak.sp`` must match within 2 degrees and 15 %. It reads the loop gain from the output impedance by Blackman's formula, T = Yout / (s cout) - 1, with ``cout`` the largest capacitance at ``out`` above 500 MHz, where the loop no longer acts. Near the crossing the open-loop capacitance is some 5 % above ``cout``, so this view reads the crossing about 5 % high.
+Three checks in ``tests/test_probe.py`` hold the probe:
 
-The tests run at tt, 0.55 V, and at fs_cold_1v98_rhigh, 0.7 V, 1.2, the lowest margin after extraction (Super source follower, layout, section Results). The margin hardly moves with the loop's gain, but the crossing does, so the LC break also prints the crossings of its loop doubled and halved, and both must fall outside each tolerance. A swapped sense moves the margin by 180 degrees. The figures below are from ``.venv/bin/python -m pytest -q -rA tests/test_probe.py`` on the schematic netlist, on the uncommitted tree over commit 7d8a469 (with the test's point moved for fs_cold_1v98_rhigh), and were not reproduced at a commit.
+- The Tian analysis must match a two-stage loop of resistors, capacitors and transconductors, whose loop gain the test calculates, within 0.5 degree and 1 % of the crossing.
+- An LC break of the follower's loop at M2's gates (a large inductor closes it at DC for the servo, a large capacitor drives it) must match within 2 degrees and 5 %. A replica of M2 on ``x``, its drain on a unity VCVS copy of ``out``, keeps the load and the Cgd swing that the break takes from ``x``, while its current stays out of ``out``.
+- The output view of ``benches/ssf/zpeak.sp`` must match within 2 degrees and 15 %. It reads the loop gain from the output impedance by Blackman's formula, T = Yout / (s cout) - 1, with ``cout`` the largest capacitance at ``out`` above 500 MHz, where the loop no longer acts. Near the crossing the open-loop capacitance is some 5 % above ``cout``, so this view reads the crossing about 5 % high.
+
+The tests run at tt, 0.55 V, and at fs_cold_1v98_rhigh, 0.7 V, 1.2, the lowest margin after extraction. The margin hardly moves with the loop's gain but the crossing does, so the LC break also prints the crossings of its loop doubled and halved, and both must fall outside each tolerance. A swapped sense moves the margin by 180 degrees. The figures are from ``.venv/bin/python -m pytest -q -rA tests/test_probe.py`` on the schematic netlist, on the uncommitted tree over commit 7d8a469 (with the test's point moved for fs_cold_1v98_rhigh), and were not reproduced at a commit.
 
 =====================================  =============================  ==============================
 view                                   tt, 0.55 V below VDD           fs_cold_1v98_rhigh, 0.7 V, 1.2
@@ -209,9 +213,9 @@ peak of the output impedance           1214 ohm                       834 ohm
 closed-loop peaking, read as two-pole  1.222, so 48.58 deg            1.201, so 49.54 deg
 =====================================  =============================  ==============================
 
-Read as a two-pole loop, the same sweep does not agree. The closed loop T / (1 + T) = 1 - s cout Zout peaks by 1.222 at tt, which a two-pole loop (Mp = 1 / (2 zeta sqrt(1 - zeta^2))) reaches at a damping of 0.46, or 48.6 degrees, 8.6 degrees under the probe. That case stays in the suite as a listed miss, marked xfail (Listed misses, section "The probe's margin against the closed-loop peaking at tt").
+Read as a two-pole loop, the same sweep disagrees. T / (1 + T) = 1 - s cout Zout peaks by 1.222 at tt, which a two-pole loop (Mp = 1 / (2 zeta sqrt(1 - zeta^2))) reaches at a damping of 0.46, or 48.6 degrees, 8.6 degrees under the probe. The case stays as a listed miss, marked xfail (Listed misses, section "The probe's margin against the closed-loop peaking at tt").
 
-Two checks stood in an earlier form (table below). The LC break without a replica of M2 read the margin high. The check against the overshoot of a 10 mV falling input step (``step`` bench) no longer holds and stays as a listed miss, marked xfail. The test prints no figure when it fails, so no overshoot was read at the present sizes. We think the zero of Rz and Cc, which the longer Rz brings below the crossing, keeps the loop from overshooting as a two-pole loop would, but no run has shown this. A larger step is not used, because a falling step beyond about 70 mV cuts M2 off and the overshoot then shows slewing.
+Two checks stood in an earlier form (table below). The check against the overshoot of a 10 mV falling input step (``step`` bench) no longer holds and stays as a listed miss, marked xfail. It prints no figure when it fails, so no overshoot was read at the present sizes. We think the zero of Rz and Cc, now below the crossing, keeps the loop from overshooting as a two-pole loop would, but no run has shown this. A larger step is not used, because beyond about 70 mV a falling step cuts M2 off and shows slewing.
 
 .. list-table::
    :header-rows: 1
@@ -229,9 +233,9 @@ Two checks stood in an earlier form (table below). The LC break without a replic
 Sizing code
 -----------
 
-``python -m eisbufferlib.sizing.ssf`` solves the operating point at every point from ``eisbufferlib/sizing/gm_table.csv``. It takes the corners from ``signoff/ssf.toml``, the reference from ``benches/ssf/reference.inc``, and the window, reference scales, load and the limits of ``rout`` and ``input_level`` from the rows of the locked limits file. Those rows must agree, and a missing or garbled value stops the code with the file and row named. It evaluates equations (5) and (8) of the super source follower analysis (Design and Analysis of Super Source Follower, section "Analysis of super source follower"), the same equations with the sinks' output conductance kept, the three inequalities of section Budgets, and the compensation ratio r = gm2 Cc / (gm1 CL) against the window of 1.5 to 2.2 that is the code's own, from finding F6 (Design review, section First review). Its margin and bandwidth come from a two-pole loop without Rz, so we read them as trends only.
+``python -m eisbufferlib.sizing.ssf`` solves the operating point at every point from ``eisbufferlib/sizing/gm_table.csv``, with the corners of ``signoff/ssf.toml``, the reference of ``benches/ssf/reference.inc``, and the window, reference scales, load and the limits of ``rout`` and ``input_level`` from the locked limits file, whose rows must agree. A missing or garbled value stops it with the file and row named. It evaluates equations (5) and (8) of the super source follower analysis (Design and Analysis of Super Source Follower, section "Analysis of super source follower"), the same with the sinks' output conductance kept, the three inequalities of section Budgets, and r = gm2 Cc / (gm1 CL) against the code's own window of 1.5 to 2.2 from finding F6 (Design review, section First review). Its margin and bandwidth come from a two-pole loop without Rz and are trends only.
 
-The paper assumes ideal sinks, but at tt the sink at ``x`` loads M1's drain about as much as M1's own output conductance does. With the sizes before the crossings equation (8) alone gave 16 and 19 ohm at tt at the two window ends, about half the simulated figure (no run is named for these two), so we compare the figures with the sinks kept. ``tests/test_ssf_prediction.py`` simulates the ``ac``, ``zout`` and ``op`` decks with nominal passives, which these figures barely feel, at tt and at the three skewed corners (both window ends, nominal reference) and at the two worst points of the crossings run. It holds the prediction, computed from the sizing code's functions, to 0.02 of gain, 30 % of output resistance and 10 mV of input level. The runs below compare the code with simulation.
+The paper assumes ideal sinks, but at tt the sink at ``x`` loads M1's drain about as much as M1's own output conductance. With the sizes before the crossings equation (8) alone gave 16 and 19 ohm at tt at the two window ends, about half the simulated figure (no run is named for these two), so we use the figures with the sinks kept. ``tests/test_ssf_prediction.py`` holds them to simulation within 0.02 of gain, 30 % of output resistance and 10 mV of input level, at tt and the three skewed corners (both window ends, nominal reference, nominal passives, which these figures barely feel) and at the two worst points of the crossings run. The test computes its predictions from the code's functions, and no command prints them. These runs compare the code with simulation:
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +245,7 @@ The paper assumes ideal sinks, but at tt the sink at ``x`` loads M1's drain abou
      - predicted against simulated
    * - ``signoff sim signoff/ssf.toml ac zout --corner tt --schematic --at below_vdd=0.4,0.7 --at ibias_scale=1 --samples 0``, uncommitted tree over commit 16228cd, not reproduced
      - before the crossings, tt, nominal reference
-     - gain 0.9918 and 0.9931 at 0.7 and 0.4 V on both sides, rout 33.0 against 33.7 ohm and 30.3 against 31.1 ohm. An earlier run of the two decks, not kept, gave 34.1 and 31.5 ohm
+     - gain 0.9918 and 0.9931 at 0.7 and 0.4 V, predicted and simulated alike, rout 33.0 against 33.7 ohm and 30.3 against 31.1 ohm. An earlier run of the two decks, not kept, gave 34.1 and 31.5 ohm
    * - ``signoff sim signoff/ssf.toml zout ac op --corner fs_hot_1v62_rhigh,sf_cold_1v62_rhigh,fs_cold_1v98_rhigh --schematic --samples 0 -j 2`` and ``python -m eisbufferlib.sizing.ssf``, uncommitted tree over commit f7805f4, not reproduced
      - before the crossings, the 12 points of the skewed corners with their own passives
      - gain within 0.0006, rout within 9.4 % and input level within 4.3 mV, always predicted lower. At the worst points 100.4 against 100.2 ohm (fs_hot_1v62_rhigh, 0.7 V, 0.8) and 0.111 against 0.115 V (sf_cold_1v62_rhigh, 0.7 V, 1.2). Two-pole estimates 34.7 deg at ss_hot_rlow, against 52.1 deg at commit 867710f, and 29.4 against 22.2 MHz at fs_hot_1v62_rhigh
@@ -249,11 +253,11 @@ The paper assumes ideal sinks, but at tt the sink at ``x`` loads M1's drain abou
      - present sizes, worst points
      - gain 0.9817 against 0.9821 and rout 69.6 against 70.6 ohm at fs_hot_1v62_rhigh, 0.7 V, 0.8, input level 0.163 against 0.166 V at sf_cold_1v62_rhigh, 0.7 V, 1.2. Two-pole estimates 30.1 deg at ss_hot_rlow and 33.5 MHz at fs_hot_1v62_rhigh, against 51.6 deg and 24.0 MHz
 
-The prediction is furthest off where the sink at ``x`` nears triode. With the sizes before the crossings the sink kept 0.059 to 0.065 V at sf_cold_1v62_rhigh, 1.2, where the output resistance rose with the reference current instead of falling. The code followed that trend but overstated the output resistance by 8.1 and 9.4 % (73.9 against 68.4 ohm at 0.4 V and 67.4 against 61.6 ohm at 0.7 V, in the second run above). How much of that the grid's gds error accounts for, no run has shown.
+The prediction is furthest off where the sink at ``x`` nears triode. With the sizes before the crossings it kept 0.059 to 0.065 V at sf_cold_1v62_rhigh, 1.2, where the output resistance rose with the reference current, and the code overstated it by 8.1 and 9.4 % (73.9 against 68.4 ohm at 0.4 V, 67.4 against 61.6 ohm at 0.7 V, second run above). How much of that the grid's gds error explains, no run has shown.
 
-``make gm-table`` writes the gm table and ``passives.csv`` (Cc and Rz at each passive corner) in about 3 minutes, outside CI, from the size table, ``signoff/ssf.toml`` and the limits file, so after a change to any of them we run it again and commit both tables with the change. The table holds ngspice gate sweeps, 20 mV apart, of each finger size at every process and temperature of the corners (the kit's sf section has the fast NMOS and the slow PMOS, so a skewed corner needs only its section name). Each sweep keeps only the gate points around the currents that the code asks of the device, one more on either side, and the drain voltages that it reads (0.4 to 0.7 V for M2, 0.05 to 1.6 V for M1 and the sinks, 50 mV apart up to 1 V and 0.2 V above). Every kept row equals its row in a full sweep. At commit 7d8a469 that left 2104 rows and 183 kB, where the earlier corners had taken 241 kB without the cut in drain voltage. ``tests/test_sizing.py`` holds the table under 300 kB and fails on a table that lacks a device, current or corner of the sizes.
+``make gm-table`` writes the gm table and ``passives.csv`` in about 3 minutes, outside CI, from the size table, ``signoff/ssf.toml`` and the limits file, and we commit both with any change to those. The table holds ngspice gate sweeps, 20 mV apart, of each finger size at every process and temperature of the corners. It keeps only the gate points around the currents that the code asks of each device, one more on either side, and the drain voltages that it reads (0.4 to 0.7 V for M2, 0.05 to 1.6 V for M1 and the sinks, 50 mV apart up to 1 V and 0.2 V above), each equal to its row in a full sweep. At commit 7d8a469 that left 2104 rows and 183 kB, where the earlier corners had taken 241 kB without the cut in drain voltage. ``tests/test_sizing.py`` holds the table under 300 kB and fails on one that lacks a device, current or corner.
 
-``python -m eisbufferlib.sizing.gm_table --grid-error`` compares the table's interpolation with ngspice half way between the rows, over the drain voltages that the code reads. On the uncommitted tree over commit f7805f4, with the sizes before the crossings, it found over 1364 points at worst 2.0 % in gm, 6.4 % in gds, 4.3 mV in Vgs and 3.2 mV in Vdsat, all for the sink at ``x`` with 0.175 V across it. That run was not reproduced at a commit. The check reaches the 0.22 V that sf_cold_1v62_rhigh puts on ``x``, but it leaves out the quarter-width fault, whose ``x`` sits at 0.06 to 0.09 V, deep in triode, where the drain rows are coarse for the curves, so those predictions are rougher.
+``python -m eisbufferlib.sizing.gm_table --grid-error`` compares the interpolation with ngspice half way between rows. On the uncommitted tree over commit f7805f4, with the sizes before the crossings, it found over 1364 points at worst 2.0 % in gm, 6.4 % in gds, 4.3 mV in Vgs and 3.2 mV in Vdsat, all for the sink at ``x`` with 0.175 V across it, and was not reproduced at a commit. It reaches the 0.22 V that sf_cold_1v62_rhigh puts on ``x`` but not the quarter-width fault, whose ``x`` sits at 0.06 to 0.09 V, deep in triode where the drain rows are coarse, so those predictions are rougher.
 
 Size study
 ----------
@@ -263,7 +267,7 @@ Size study
 First study
 ~~~~~~~~~~~
 
-The first study chose M1 and Rz at the nine corners of the time, with the script as it was then (``benches/ssf/study/variants.sh NAME FINGERS RZ CC``, which ran loop, zout and ac only). It ran from commit 388f9f9, where M1 had 8 fingers, Rz was 0.5 um long and Cc was 16 x 16 um. Every variant but the first was run again on the uncommitted tree over commit 16228cd and printed exactly the figures below, a repeat that is not a run of record. The first row cannot be repeated, because the size table now refuses an Rz shorter than 0.51 um.
+The first study chose M1 and Rz at the nine corners of the time with the script of then (``benches/ssf/study/variants.sh NAME FINGERS RZ CC``, loop, zout and ac only), from commit 388f9f9, where M1 had 8 fingers, Rz was 0.5 um long and Cc was 16 x 16 um. Every variant but the first printed exactly the same figures again on the uncommitted tree over commit 16228cd, a repeat that is not a run of record. The first cannot be repeated, because the size table now refuses an Rz under 0.51 um.
 
 ==========  =======  ============  ========  ==========  ========  ======  ========================
 M1 fingers  Rz (um)  Cc side (um)  pm (deg)  rout (ohm)  bw (MHz)  gain    note
@@ -280,9 +284,9 @@ M1 fingers  Rz (um)  Cc side (um)  pm (deg)  rout (ohm)  bw (MHz)  gain    note
 12          1.5      17            52.88     77.53       19.98     0.9813  misses the 20 MHz row
 ==========  =======  ============  ========  ==========  ========  ======  ========================
 
-Each figure is the worst over the 36 points. In every variant the output resistance and the gain are worst at ff_hot_low_chigh, 0.7 V, 0.8, and the bandwidth at ff_hot_low_chigh, 0.4 V, 0.8.
+Each figure is the worst over the 36 points, in every variant at ff_hot_low_chigh, 0.7 V, 0.8 for the output resistance and gain and at ff_hot_low_chigh, 0.4 V, 0.8 for the bandwidth.
 
-More M1 width raises gm1 and lowers M1's share of the output conductance at ``x``, so the output resistance falls from 95 ohm at 8 fingers to 77 ohm at 12, and Rz barely moves it. A longer Rz moves the zero of Rz and Cc down and raises the margin until the zero comes near the crossing. At 12 fingers the worst point moves from ss_hot_rlow to ff_cold_rhigh between 1.25 and 1.5 um, and past 1.5 um the margin falls again. More M1 width costs margin, and a larger Cc costs bandwidth. We took 12 fingers, the fewest tried that hold the 80 ohm budget, and 1.5 um, the Rz with the highest margin at that width. The 0.5 um Rz was also shorter than the 0.51 um that Magic's DRC accepts for this resistor, so its cell could not have been drawn (Primitives, section Resistors).
+More M1 width raises gm1 and lowers M1's share of the output conductance at ``x``, and Rz barely moves the output resistance. A longer Rz moves the zero of Rz and Cc down and raises the margin until the zero nears the crossing. At 12 fingers the worst point moves from ss_hot_rlow to ff_cold_rhigh between 1.25 and 1.5 um, and the margin falls again beyond. We took 12 fingers, the fewest that hold the 80 ohm budget, and 1.5 um, the best margin at that width. The 0.5 um Rz was also under the 0.51 um that Magic's DRC accepts, so its cell could not have been drawn (Primitives, section Resistors).
 
 Crossings study
 ~~~~~~~~~~~~~~~
@@ -315,9 +319,9 @@ E             3c8eb52  A with Rz 1.4 um                          12       51.91 
 F             3c8eb52  M1 20 x 7/1.5 um, Cc 17 um, units 3/2 um  12       51.63                70.6        24.00     0.9821  0.166
 ============  =======  ========================================  =======  ===================  ==========  ========  ======  =========
 
-Each figure is the worst over the corners run. In every variant the output resistance and the gain are worst at fs_hot_1v62_rhigh, 0.7 V, 0.8, the bandwidth at fs_hot_1v62_rhigh, 0.4 V, 0.8, and the input level at sf_cold_1v62_rhigh, 0.7 V, 1.2. The margin is worst at fs_cold_1v98_rhigh, 0.7 V, 1.2, unless another corner is named.
+Each figure is the worst over the corners run. In every variant the output resistance and gain are worst at fs_hot_1v62_rhigh, 0.7 V, 0.8, the bandwidth at fs_hot_1v62_rhigh, 0.4 V, 0.8, the input level at sf_cold_1v62_rhigh, 0.7 V, 1.2, and the margin at fs_cold_1v98_rhigh, 0.7 V, 1.2 unless another corner is named.
 
-At 2 um length, 20 fingers bring the output resistance under the 80 ohm budget, but the input level reaches only 0.147 V and the margin falls to 47.3 degrees. Rz does not give that margin back (1.0 um leaves 45.0 degrees at ff_hot_low, and 2.0 um takes 16 fingers to 40.7 degrees). A 1.5 um M1 needs less Vsg and costs less margin, and 24 fingers of 5/1.5 um reach 78.7 ohm and 0.166 V. At 1.25 um the input level rises further, but the output resistance goes back to 88 or 89 ohm. Cc of 17 x 17 um gives the wider M1 0.7 degree of margin for 2.5 MHz of bandwidth, which it can spare. Sign-off runs on the layouts of two variants set the rest:
+At 2 um length, 20 fingers meet the 80 ohm budget but reach only 0.147 V and 47.3 degrees, and Rz does not give the margin back. A 1.5 um M1 needs less Vsg and costs less margin, while 1.25 um takes the output resistance back to 88 or 89 ohm. Cc of 17 x 17 um buys the wider M1 0.7 degree for 2.5 MHz, which it can spare. Sign-off runs on the layouts of two variants set the rest:
 
 .. list-table::
    :header-rows: 1
@@ -335,23 +339,23 @@ At 2 um length, 20 fingers bring the output resistance under the 80 ohm budget, 
      - the run of record (Super source follower, layout, section Results)
      - 1755.2 um2, every goal met
 
-At that point of m1f24l15cc17 the sink at ``x`` is close to triode, with 0.059 V of margin in the sizing code. Sink units of 3/2 um bring the schematic figure there to 53.7 ohm (f24mw3). Units of 4/2 um give 49.6 ohm there but raise the worst output resistance and the supply current, so we kept 3/2 um. Variant F keeps A's total M1 width (140 um) in 20 fingers of 7 um, which shortens the M1 row, and has the lowest output resistance of all variants, so F was chosen. Its input level is 8 mV under A's and 16 mV over the goal.
+At that point of m1f24l15cc17 the sink at ``x`` is near triode (0.059 V of margin in the sizing code). Sink units of 3/2 um take the schematic figure there to 53.7 ohm (f24mw3), and 4/2 um to 49.6 ohm but raise the worst output resistance and the supply current. Variant F keeps A's 140 um of M1 in 20 fingers of 7 um, which shortens the M1 row, and has the lowest output resistance of all, so F was chosen, with its input level 8 mV under A's.
 
 Findings
 --------
 
-The phase margin and the bandwidth are now the closest to their goals, on the schematic (section Results) and after extraction (Super source follower, layout, section Results). The output resistance, the tightest row before the resize, is 71.5 ohm after extraction against the 80 ohm goal, and the goal on ``spec.bw`` holds 22 MHz at ff_hot_low_chigh as the second review asked. ``project:ssf:rout_budget``, ``project:ssf:pm_budget`` and ``project:review:ff_hot_low_chigh_bw`` were taken off ``signoff/pending`` with the earlier resize at commit 6040e1b.
+The phase margin and the bandwidth are now the closest to their goals, on the schematic (section Results) and after extraction (Super source follower, layout, section Results), and the goal on ``spec.bw`` holds 22 MHz at ff_hot_low_chigh as the second review asked. The output resistance, the tightest row before the resize, is 71.5 ohm after extraction against the 80 ohm goal. ``project:ssf:rout_budget``, ``project:ssf:pm_budget`` and ``project:review:ff_hot_low_chigh_bw`` left ``signoff/pending`` with the earlier resize at commit 6040e1b.
 
-The rule for Cc from review finding F6 (Design review, section First review) does not hold. With M1 at 20 fingers of 7/1.5 um gm1 is higher than the rule assumed, and the sizing code at commit af13eb9, as at 7d8a469, finds r between 0.58 and 0.94 with the 0.588 pF Cc. r reaches 1.5 at every point only from 1.522 pF typical and stays under 2.2 at every point only below 1.371 pF, so no single Cc meets the rule. We set the margin with Rz instead, and raised Cc to 17 x 17 um only for the margin of the wider M1 (section Crossings study).
+The rule for Cc from review finding F6 (Design review, section First review) does not hold. With the wider M1, gm1 is higher than the rule assumed, and the sizing code at commit af13eb9, as at 7d8a469, finds r of 0.58 to 0.94 with the 0.588 pF Cc. r would reach 1.5 at every point only from 1.522 pF typical and stay under 2.2 only below 1.371 pF, so no Cc meets the rule. We set the margin with Rz and raised Cc only for the margin of the wider M1.
 
-The stretch row psrr is 26.3 dB at worst after extraction, at fs_hot_1v62_rhigh, 0.7 V, 0.8, against 30 dB. What sets it, and one recorded attempt on it, are described in Super source follower, layout, section Supply rejection. It stays on ``signoff/pending`` as ``project:ssf:psrr_stretch``.
+The stretch row psrr is 26.3 dB at worst after extraction (fs_hot_1v62_rhigh, 0.7 V, 0.8) against 30 dB, and stays on ``signoff/pending`` as ``project:ssf:psrr_stretch``. Super source follower, layout, section Supply rejection, gives what sets it and one recorded attempt on it.
 
 Quarter-width feedback device
 -----------------------------
 
-The fault ``quarter_feedback`` patches M2 to a quarter of its width in the size table (``tests/faults/quarter_feedback.patch``), and ``make all`` draws the schematic, the M2 cell and the netlist again from it. With the present sizes the sizing code at commit af13eb9, as at 7d8a469, predicts an output resistance over 100 ohm at 28 of the 48 points and no operating point at 5 more, where M2 would need more Vsg than VDD. The highest prediction is 2.2 kohm at sf_cold_1v62_rhigh, 0.4 V, 0.8, with ``x`` at 0.060 V.
+The fault ``quarter_feedback`` (``tests/faults/quarter_feedback.patch``) cuts M2 to a quarter of its width in the size table, and ``make all`` draws the schematic, the M2 cell and the netlist again. The sizing code at commit af13eb9, as at 7d8a469, predicts over 100 ohm at 28 of the 48 points and no operating point at 5 more, where M2 would need more Vsg than VDD. The highest prediction is 2.2 kohm at sf_cold_1v62_rhigh, 0.4 V, 0.8, with ``x`` at 0.060 V.
 
-The run of record ran the fault twice on the extracted block (Super source follower, layout, sections Results and Rings and faults). Against the locked row ``rout`` (30 mismatch samples at tt) it is caught with 1161 ohm at worst and all 120 values over the limit. Against ``rout_corners`` it is caught at every corner, over 100 ohm at 35 of the 48 points. At ss_cold and sf_cold_1v62_rhigh, both 0.4 V, 1.2, the servo could not bring the output into the window at all, so those points printed no figure. The table gives the output resistance in ohm from the ``zout`` logs of that run.
+The run of record caught the fault on the extracted block (Super source follower, layout, sections Results and Rings and faults), against ``rout`` (30 samples at tt) with 1161 ohm at worst and all 120 values over the limit, and against ``rout_corners`` at every corner, over 100 ohm at 35 of the 48 points. At ss_cold and sf_cold_1v62_rhigh, both 0.4 V, 1.2, the servo could not reach the window, so those points printed no figure. The output resistance in ohm, from the ``zout`` logs of that run:
 
 ==================  ==========  ==========  ==========  ==========
 corner              0.4 V, 0.8  0.4 V, 1.2  0.7 V, 0.8  0.7 V, 1.2
