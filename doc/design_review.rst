@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture went through a design review before design work began, and it was changed as each fix says. A second review read the architecture against the specification and found three corners that the locked table does not run. Those corners are now part of the project's own configurations, and each case stays on ``signoff/pending`` until its block exists. No limit was eased for any finding. Each failing case is the review's own reasoning, and its figures are the reviewers' hand estimates and study runs, which are not kept in this repository. The last column names the run or test that covers the case.
+The architecture was reviewed before design work began, again before the delay line and again before the DLL, and it was changed as each fix says. No limit was eased for any finding. Unless a case says otherwise, its failing case is the review's own reasoning, and its figures are the reviewers' hand estimates and study runs, which are not kept in this repository. The last column names the run or test that covers the case.
 
 First review
 ------------
@@ -24,7 +24,7 @@ First review
      - high
      - With M2 at 40/0.5, ``x`` rises to 0.68 to 0.71 V at ff_hot_low and ss_hot, leaving M1 0.21 to 0.24 V of drain room. The output resistance reached 120 to 212 ohm and the gain 0.89.
      - M2 is 12/0.5 (4 fingers of 3/0.5 um), and the sizing code checks Vsg2 against 0.7 V plus Vdsat1 and against VDD minus Vdsat3 at every corner. The fix also meant M2 to sit near its zero-temperature-coefficient point, which it does not. In the report of the sizing code Vsg2 falls by about 1.4 mV/K from ss_cold to ss_hot.
-     - ``eis_m2_feedback`` is drawn at 12/0.5 and signed off. In the run of record at commit 867710f, ``spec:rout_corners`` on the schematic gives 76.6 ohm at ff_hot_low and 63.1 ohm at ss_hot, and ``spec:gain`` 0.981 and 0.987, all at 0.7 V below VDD (Super source follower, schematic level, section Results). The worst output resistance, 77.2 ohm at ff_hot_low_chigh, is within the 80 ohm budget since M1 was widened to 12 fingers. After the crossings and the resize it is 71.5 ohm on the extracted block, at fs_hot_1v62_rhigh (C1 below). The sizing code checks both inequalities at every point, and ``tests/test_sizing.py`` probes each on both sides of its limit. On the uncommitted tree over commit 16228cd, ``python -m eisbufferlib.sizing.ssf`` leaves M1 0.18 V of saturation margin at worst (ff_hot_low, 0.7 V below VDD, 0.8 of the reference) and the sink at ``x`` 0.089 V (ss_cold, 0.4 V below VDD, 1.2 of the reference), after the temperature coefficient of Vsg2 (Super source follower, schematic level, section Budgets).
+     - ``eis_m2_feedback`` is drawn at 12/0.5 and signed off. In the run of record at commit 867710f, ``spec:rout_corners`` on the schematic gives 76.6 ohm at ff_hot_low and 63.1 ohm at ss_hot, and ``spec:gain`` 0.981 and 0.987, all at 0.7 V below VDD (Super source follower, schematic level, section Results). The worst output resistance, 77.2 ohm at ff_hot_low_chigh, is within the 80 ohm budget since M1 was widened to 12 fingers. After the crossings and the resize it is 71.5 ohm on the extracted block, at fs_hot_1v62_rhigh (C1 below). The sizing code checks both inequalities at every point, and ``tests/test_sizing.py`` probes each on both sides of its limit. At commit af13eb9, ``python -m eisbufferlib.sizing.ssf`` leaves M1 0.194 V of saturation margin at worst (fs_hot_1v62_rhigh, 0.7 V below VDD, 0.8 of the reference) and the sink at ``x`` 0.090 V (sf_cold_1v62_rhigh, 0.4 V below VDD, 1.2 of the reference), after the temperature coefficient of Vsg2 (Super source follower, schematic level, section Budgets).
    * - F3
      - high
      - Mirror units of 2/1 at 5 uA spread the ratio by 3 to 4 % over 30 samples, against 1 % for ``mirror_match``.
@@ -54,7 +54,7 @@ First review
      - medium
      - Because the window follows VDD, the slowest fast-end delay over the fastest slow-end delay is 0.86 to 0.92, so both reach rows cannot hold at every corner. The tuning ceiling at ss_hot_rlow is near 1.72.
      - Reach stays a stretch pair, out of reach until a control path that does not follow VDD is proposed and passes its own design review. The starving devices set at least 70 % of each stage delay.
-     - Not built yet (``spec:tuning``, the printed reach rows).
+     - The delay line prints both reach rows and misses them, as the case says. After extraction the fast end is 13.49 ns at ss_hot and the slow end 6.62 ns at ff_cold, against 2 ns for each (``project:delay_line:reach_stretch`` on ``signoff/pending``). ``spec:tuning`` holds at every corner, 1.542 at worst, at ff_hot_high, in the line's run of record at commit 499708c (Delay line, section Results after extraction). The starved share became at least 80 % after D1 below.
    * - F9
      - medium
      - A falling input step of more than about 70 mV cuts M2 off, so the overshoot shows slewing, not phase margin.
@@ -64,7 +64,7 @@ First review
 Second review
 -------------
 
-Each case was reasoned from the architecture and the specification. Neither block exists yet, so each premise was run at device level instead (see below).
+Each case was reasoned from the architecture and the specification. Neither block existed then, so each premise was also run at device level (section Device-level runs below).
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +79,7 @@ Each case was reasoned from the architecture and the specification. Neither bloc
      - high
      - The tuning ratio is lowest where the starving NMOS has the most overdrive. At ff, 125 C and 1.98 V its threshold is about 0.1 V lower than at ss_hot_rlow, and a 70 % starved share then gives a ratio near 1.44 against the 1.5 row.
      - Corner ``ff_hot_high`` (ff, 1.98 V, 125 C) is added to ``signoff/delay_line.toml``, and the starved share is to be sized there instead of at ss_hot_rlow.
-     - ``spec:tuning`` at ff_hot_high, pending until the line exists.
+     - ``tuning_ff_hot_high`` of ``signoff/delay_line.toml``: 1.542 after extraction in the line's run of record at commit 499708c, against 1.546 at ss_hot_rlow (Delay line, section Results after extraction). The crossings later found 1.508 at sf_hot_1v98_rlow, which is now a corner as well.
    * - R2
      - high
      - Bandwidth is worst with fast, hot transistors at 1.62 V, but that corner only runs with low passives. High capacitance raises Cc by about 22 % and cuts the bandwidth by about 15 %, so 22 MHz at ff_hot_low becomes about 18.5 MHz.
@@ -104,7 +104,7 @@ Each case was reasoned from the architecture and the specification. Neither bloc
 Device-level runs
 ~~~~~~~~~~~~~~~~~
 
-``make review`` runs the decks in ``benches/review/`` with the kit's combined model library, outside CI. They test the premise of each case on kit devices, not the blocks, which are still to be built. The figures below come from ``make review`` on the uncommitted tree over commit 16228cd.
+``make review`` runs the decks in ``benches/review/`` with the kit's combined model library, outside CI. They test the premise of each case on kit devices, because the blocks did not exist at the time. The figures below come from ``make review`` at commit af13eb9.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ The third reading ran the follower at every crossing of its specification's rang
      - high
      - The input level reached 0.115 V at sf_cold_1v62 (slow PMOS, -40 C, 1.62 V), with the output 0.7 V below VDD and 1.2 of the reference. That is 15 mV over the 0.1 V row, against the 50 mV that the project asks. The kit's sf section has the slowest PMOS, so M1 needs the most Vsg there.
      - The resize of C5, a goal of 0.15 V on ``spec.input_level``, and sf_cold_1v62_rhigh a corner of ``signoff/ssf.toml``.
-     - 0.165 V at sf_cold_1v62_rhigh in the run of record, the lowest of all crossings in the crossings run. ``benches/ssf/study/m1_threshold.sh`` on the uncommitted tree over commit 7d8a469 reads M1 alone within 3 mV of the crossings at each process, -40 C and 1.62 V, and puts the input 0.19 to 0.27 V below ground with a pfet_01v8 M1 (Super source follower, schematic level, section Input level and M1's threshold).
+     - 0.165 V at sf_cold_1v62_rhigh in the run of record, the lowest of all crossings in the crossings run. ``benches/ssf/study/m1_threshold.sh`` at commit af13eb9 reads M1 alone within 3 mV of the crossings at each process, -40 C and 1.62 V, and puts the input 0.19 to 0.27 V below ground with a pfet_01v8 M1 (Super source follower, schematic level, section Input level and M1's threshold).
    * - C3
      - medium
      - With M1 at 24 fingers of 5/1.5 um, Cc of 17 x 17 um and sink units of 2/2 um, the output resistance after extraction reached 80.68 ohm at sf_cold_1v62_rhigh, 0.4 V below VDD and 1.2 of the reference, over the 80 ohm goal. The schematic gave 68.6 ohm there. The sizing code left the sink at ``x`` 0.059 V of saturation margin at that point, so it is close to triode.
@@ -180,7 +180,7 @@ The third reading ran the follower at every crossing of its specification's rang
 Layout faults that drc and lvs miss
 -----------------------------------
 
-Faults were planted in copies of the built step-1 cells and judged with ``signoff run signoff/primitives.toml --only drc,lvs``. Each of these passed both checks. No PMOS device of these cells has its body on ``vss``, and a well tied by three bars is still tied, so the netlist does not change.
+Faults were planted in copies of the first built cells and judged with ``signoff run signoff/primitives.toml --only drc,lvs``. Each of these passed both checks. No PMOS device of these cells has its body on ``vss``, and a well tied by three bars is still tied, so the netlist does not change.
 
 .. list-table::
    :header-rows: 1
@@ -246,3 +246,51 @@ Before the delay line was designed, its part of the plan was read again against 
      - ``ripple`` at every corner and both window ends in the run of record: 2.67 mV at worst, at ff_cold_rhigh, against the 5 mV stretch row.
 
 The reviewer also found two premises that hold. The starving NMOS stays saturated from VDD to VDD/2, and mismatch of 1/0.5 starving devices alone stays well inside 15 %.
+
+DLL review
+----------
+
+Before the DLL was designed, its plan (eisbufferlib architecture, section DLL) was read against the statement of work and the figures of the follower and the line after extraction, by one reviewer who had taken no part in it. The cases were worked out by hand and with two small interpolator decks at tt on the kit's models, and those decks are not kept here. Each fix changed the plan, and no limit was eased. None of the new blocks exists yet, so every case is open until the work in its last column is signed off. T is the 10 ns period of the 100 MHz reference, and ``lf`` is the loop filter node that feeds the follower's input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 26 24 20 18
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - open until
+   * - P1
+     - high
+     - The plan took the detector's reference from ``ref``, ahead of the input stage, and that stage inverts. The loop can then settle only where 9/8 of the line delay plus T/2 is a whole number of periods. From the line's fast end at tt (7.44 ns after extraction) the nearest such point is a line delay of 13.33 ns, which puts the taps T/6 apart, a third of T/8 from their places. At a band code whose slow end is under 13.33 ns the loop never locks.
+     - The detector's reference is ``in``, through a buffer matched to the one on ``t8``. Both inputs then have the same sense, and the input stage lies outside the loop.
+     - The loop's lock row (delay from ``in`` to ``t8`` within 1 % of T for 50 periods) at tt.
+     - the detector is laid out and signed off (step 13) and the loop is closed after extraction (step 16)
+   * - P2
+     - high
+     - A tri-state detector keeps the pairing that its first edge sets. Released with the line idle at tt, the detector sets ``up`` on the first ``ref`` edge and ``fb`` clears it 7.44 ns later, so every period adds 74 fC to ``lf`` (37 mV on 2 pF) and the line is driven toward zero delay. With the line running, a quarter of the release phases (26 %) end the same way.
+     - A start flip-flop, clocked by ``fb`` and cleared by ``rst``, holds the reference flip-flop in reset until the first ``fb`` edge, so the first pulse is on ``dn`` whatever the release phase.
+     - The detector's first-pulse row over eight release phases, and the fault that leaves the start flip-flop out.
+     - the detector is laid out and signed off (step 13) and the loop is closed after extraction (step 16)
+   * - P3
+     - high
+     - Charge that the pump puts on ``lf`` at zero phase error must be taken back by a static phase error of Q / I_cp. The 5 fC per cycle of the plan gives 500 ps at 10 uA, or 625 ps with the pump 20 % low, against the loop's 50 ps row.
+     - The pump's rows are set from the loop's: at most 0.4 fC per cycle with mismatch, up against down mismatch within 2 %, and a unity-gain buffer that holds the switched-off current devices at the level of ``lf``.
+     - The pump's charge-per-cycle and mismatch rows, and then the loop's static phase error row.
+     - the pump and its loop capacitor are laid out and signed off (step 14)
+   * - P4
+     - high
+     - With one inverter a stage, the odd taps are timed by falling outputs only. After extraction at fs_hot_1v62_rhigh a stage with a falling output takes 4.77 ns and one with a rising output 2.37 ns (Delay line, section Crossings), so at lock each odd tap sits 0.42 ns, a third of T/8, from its place, against the 10 % row. None of the 18 size sets tried for the first release brought the two edges together both hot and cold.
+     - Each of the eight stages of the DLL's line is two starved inverters on the same bias, so every tap is timed by one falling and one rising transition and has the sense of ``in``. The line's area and supply current about double.
+     - The line's rows at every band code, and the loop's tap-spacing row at every corner of the line.
+     - the non-inverting stages are signed off (step 15) and the loop's tap-spacing row runs after extraction (step 16)
+   * - P5
+     - high
+     - The plan drove the interpolator's units from the taps through inverters. The mixing node then switches in 38 ps and follows the earlier input alone. A deck at tt with 2.5 ns tap ramps 1.25 ns apart gave output delays of 269, 279, 294, 320, 381, 1426, 1487 and 1501 ps for codes 0 to 7, a DNL of 5.7 LSB of T/64.
+     - Each input reaches the units through a slew stage, a copy of the line's stage on the line's own ``vctrl`` and ``vbp``. Its ramp tracks T/8 at every corner, and it loads every tap alike.
+     - The interpolator's DNL and INL rows, through the slew stages on the extracted taps, at every corner.
+     - the interpolator is laid out and signed off on the extracted taps (step 17)
+
+The review also checked four parts of the plan and found that they close. The band rule fits the measured ends of the line: at least four codes are needed, in narrow windows, with the slowest about 1.7 times slower than the first release's line, and the plan uses eight. At lock the pump leaves the follower's input near or above 0.2 V. The loop gain at lock is at most about 0.3 with 2 pF, and the loop locks in under 200 periods even with 5 pF. The review also found CI short of time. The loop's bench from reset needs about 35 more minutes on two cores at every corner of the line, beside the 42 minutes that CI takes now, so the plan makes room first (eisbufferlib architecture, section CI budget).

@@ -61,8 +61,10 @@ The sub-commands are `array`, `mirror`, `diffpair`, `matched-pair`, `rings`, `mi
 | `eis_nmirror_1_2_10` | NMOS mirror 1:2:10, 13 units of two nfet_01v8 fingers of 2/6 um, interdigitated B B A B B B R B B B A B B, dummies, p-tap ring | ref out1 out2 s vss |
 | `eis_pmirror_1_1` | PMOS mirror 1:1, two units a side of two pfet_01v8 fingers of 2/8 um, R O O R, dummies, n-tap ring on s, p-tap ring outside | ref out1 s vss |
 | `eis_nfet_diffpair` | NMOS pair in common centroid A B B A, each device two units of two nfet_01v8 fingers of 4/1 um, dummies, p-tap ring | ga gb da db tail vss |
-| `eis_pfet_matched_pair` | PMOS pair interdigitated A B A B, each device two units of two pfet_01v8 fingers of 4/2 um, dummies, shared n-well, p-tap ring | ga gb da db s vss |
-| `eis_nfet_min`, `eis_pfet_min`, `eis_pfet_lvt_min` | the same generators at the smallest widths and lengths they take | as above |
+| `eis_pfet_matched_pair` | PMOS pair interdigitated A B A B, each device two units of two pfet_01v8 fingers of 4/2 um, dummies, shared n-well with its n-tap ring on s, p-tap ring outside | ga gb da db s vss |
+| `eis_nfet_min` | two nfet_01v8 units of two fingers at the smallest size, 0.42/0.15 um, on a common source, a dummy at each end, p-tap ring | d1 d2 g1 g2 s vss |
+| `eis_pfet_min` | one pfet_01v8 unit of three fingers at the smallest size, 0.42/0.15 um, two dummies at each end, n-tap ring on s, p-tap ring outside | d g s vss |
+| `eis_pfet_lvt_min` | one pfet_01v8_lvt finger at the smallest size, 0.42/0.35 um, without dummies, n-tap ring on s, p-tap ring outside | d g s vss |
 | `eis_guard_rings` | an n-tap ring in its n-well inside a p-tap ring | vdd vss |
 | `eis_pnp` | vertical pnp_05v5 drawn from layers, emitter 0.68 x 0.68 um, base n-well with its n-tap ring, collector p-tap ring | c b e |
 | `eis_mim_2x2` | 2 x 2 cap_mim_m3_1 units of 10 x 10 um, bottom plates joined on met3, top plates on met4 | top bottom |
