@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work began, again before the delay line and again before the DLL, and it was changed as each fix says. No limit was eased for any finding. Unless a case says otherwise, its failing case is the review's own reasoning, and its figures are the reviewers' hand estimates and study runs, which are not kept in this repository. The last column names the run or test that covers the case.
+The architecture was reviewed before design work began and at later stages, and it was changed as each fix says. No limit was eased for any finding. Unless a case says otherwise, its failing case is the review's own reasoning, and its figures are the reviewers' hand estimates and study runs, which are not kept in this repository. The last column names the run or test that covers the case.
 
 First review
 ------------
@@ -54,7 +54,7 @@ First review
      - medium
      - Because the window follows VDD, the slowest fast-end delay over the fastest slow-end delay is 0.86 to 0.92, so both reach rows cannot hold at every corner. The tuning ceiling at ss_hot_rlow is near 1.72.
      - Reach stays a stretch pair, out of reach until a control path that does not follow VDD is proposed and passes its own design review. The starving devices set at least 70 % of each stage delay.
-     - The delay line prints both reach rows and misses them, as the case says. After extraction the fast end is 13.49 ns at ss_hot and the slow end 6.62 ns at ff_cold, against 2 ns for each (``project:delay_line:reach_stretch`` on ``signoff/pending``). ``spec:tuning`` holds at every corner, 1.542 at worst, at ff_hot_high, in the line's run of record at commit 499708c (Delay line, section Results after extraction). The starved share became at least 80 % after D1 below.
+     - The delay line prints both reach rows and misses them, as the case says. After extraction the fast end is 13.49 ns at ss_hot and the slow end 6.62 ns at ff_cold, against 2 ns for each (``project:delay_line:reach_stretch`` on ``signoff/pending``). ``spec:tuning`` holds at every corner and crossing, 1.508 at worst, at sf_hot_1v98_rlow, in the line's runs on the tree of commit 499708c (Delay line, sections Results after extraction and Crossings). The starved share became at least 80 % after D1 below.
    * - F9
      - medium
      - A falling input step of more than about 70 mV cuts M2 off, so the overshoot shows slewing, not phase margin.
@@ -64,7 +64,7 @@ First review
 Second review
 -------------
 
-Each case was reasoned from the architecture and the specification. Neither block existed then, so each premise was also run at device level (section Device-level runs below).
+This review read the architecture against the specification and found three corners that the locked table does not run. Those corners are now part of the project's own configurations. Each case was reasoned from the architecture and the specification. Neither block existed then, so each premise was also run at device level (section Device-level runs below).
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +94,7 @@ Each case was reasoned from the architecture and the specification. Neither bloc
      - medium
      - The probe and the LC break of its test agreed only within 6 degrees, while the lowest margin is 6.7 degrees above the 45 degree row. The LC break left the load of M2's gates off ``x``, and no view from the output stood behind either.
      - The LC break puts a replica of M2's fingers on ``x``, with its drain on a copy of ``out``, and is held to the probe within 2 degrees and 5 % of the crossing. ``benches/ssf/zpeak.sp`` reads the loop gain from the output impedance, held within 2 degrees and 15 %. Both are held at tt, 0.55 V below VDD, and at the point of the lowest margin after extraction, 0.7 V below VDD and 1.2 of the reference: ff_cold_rhigh until the resize for the crossings, fs_cold_1v98_rhigh since.
-     - ``tests/test_probe.py`` on the schematic, from ``.venv/bin/python -m pytest -q -rA tests/test_probe.py`` in the uncommitted tree over commit 16228cd: probe, LC break and output view give 56.70, 56.68 and 57.46 degrees at tt and 52.07, 52.03 and 52.23 degrees at ff_cold_rhigh. On the extracted block of ``signoff run signoff/ssf.toml`` in the same tree, the same test with ``SSF_NETLIST`` on its netlist gives 56.14, 56.04 and 57.77 degrees and 51.72, 51.55 and 52.67 degrees. After the resize, in the uncommitted tree over commit 7d8a469, the schematic gives 57.14, 57.12 and 57.32 degrees at tt and 51.99, 51.95 and 51.73 degrees at ff_cold_rhigh, and the extracted block of the run of record gives 56.91, 56.82 and 58.57 degrees and 52.02, 51.87 and 53.16 degrees. With the test's worst point moved to fs_cold_1v98_rhigh in the same tree, the schematic gives 51.63, 51.59 and 51.40 degrees there, and the extracted block 51.66, 51.52 and 52.84 degrees (Super source follower, schematic level, section Phase margin, and Super source follower, layout, section Results). The two-pole reading of the closed-loop peaking, 47.8 degrees at tt before the resize and 48.6 degrees after, is a listed miss (Listed misses, section "The probe's margin against the closed-loop peaking at tt").
+     - ``tests/test_probe.py`` holds both views at tt and at fs_cold_1v98_rhigh. At commit af13eb9, ``.venv/bin/python -m pytest -q -rA tests/test_probe.py`` gives 57.14, 57.12 and 57.32 degrees for the probe, the LC break and the output view at tt and 51.63, 51.59 and 51.40 degrees at fs_cold_1v98_rhigh on the schematic. With ``SSF_NETLIST`` on the extracted netlist of ``signoff run -j 2 signoff/ssf.toml`` at commit 788a1b6, the same test at that commit gives 56.91, 56.82 and 58.57 degrees and 51.66, 51.52 and 52.84 degrees (Super source follower, schematic level, section Phase margin, and Super source follower, layout, section Results). Earlier runs on uncommitted trees have not been reproduced. Before the resize, over commit 16228cd, the schematic gave 56.70, 56.68 and 57.46 degrees at tt and 52.07, 52.03 and 52.23 degrees at ff_cold_rhigh, and the extracted block 56.14, 56.04 and 57.77 degrees and 51.72, 51.55 and 52.67 degrees. After it, over commit 7d8a469, ff_cold_rhigh gave 51.99, 51.95 and 51.73 degrees on the schematic and 52.02, 51.87 and 53.16 degrees extracted. The two-pole reading of the closed-loop peaking at tt, 48.58 degrees on the schematic at commit af13eb9 (47.8 degrees before the resize, not reproduced), is a listed miss (Listed misses, section "The probe's margin against the closed-loop peaking at tt").
    * - R5
      - medium
      - ``idd_ss_cold_high`` holds the supply current with mismatch at ss_cold_high, on the premise of R3 that the mirror outputs carry the most current there. The corner table of the run at commit 2c10903 puts ff_cold and ff_cold_rhigh higher (80.7 against 80.4 uA at 0.4 V below VDD and 1.2 of the reference). The supply sets the peak, and the passives do not move the DC figures.
@@ -175,7 +175,7 @@ The third reading ran the follower at every crossing of its specification's rang
      - low
      - The stretch row psrr was 24.6 dB at fs_hot_1v62_rhigh in the crossings run, against 30 dB, and nothing said which path set it.
      - A bench that opens each supply path on its own, a hand figure, and one recorded attempt that keeps every binding row.
-     - ``benches/ssf/study/psrr/paths.py`` on the uncommitted tree over commit f7805f4: M2's source alone gives 22.5 dB after extraction at fs_hot_1v62_rhigh, its n-well 36.0 dB, and M1's well is on ``out``. gm1/(ωCc) reads 27 % high there. The attempt, Cc to ``vdd``, reached 29.2 dB but took the margin to 35.0 degrees at ff_hot_low, so it was not adopted. After the resize the run of record gives 26.3 dB, up 1.8 dB as the hand figure predicts (Super source follower, layout, section Supply rejection). The row stays on ``signoff/pending`` as ``project:ssf:psrr_stretch``.
+     - ``benches/ssf/study/psrr/paths.py`` at commit 788a1b6: every path gives 26.31 dB after extraction at fs_hot_1v62_rhigh, M2's source alone 24.25 dB and its n-well 37.80 dB, and M1's well is on ``out``. gm1/(ωCc) reads 23 % high there. Before the resize the same bench gave 24.57 dB and 22.50 dB, and the attempt, Cc to ``vdd``, reached 29.2 dB on the schematic but took the margin to 35.0 degrees at ff_hot_low, so it was not adopted. Those runs, on the uncommitted tree over commit f7805f4, have not been reproduced (Super source follower, layout, section Supply rejection). The row stays on ``signoff/pending`` as ``project:ssf:psrr_stretch``.
 
 Layout faults that drc and lvs miss
 -----------------------------------
@@ -208,7 +208,9 @@ Findings not yet reached by any review are the sizing of ``pair_offset`` and how
 Delay line review
 -----------------
 
-Before the delay line was designed, its part of the plan was read again against the specification by one reviewer who had taken no part in it. The cases were worked out by hand and with single-device ngspice runs on the kit's models, so their whole-stage figures are estimates. Each fix changed the plan, and no limit was eased. The run of record is ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1, with the line on its schematic and the follower extracted (Delay line, section Results on the schematic).
+Before the delay line was designed, its part of the plan was read again against the specification by one reviewer who had taken no part in it. The cases were worked out by hand and with single-device ngspice runs on the kit's models, so their whole-stage figures are estimates. Each fix changed the plan, and no limit was eased.
+
+The line is now laid out, extracted and signed off. The last column gives its figures after extraction from the line's run of record, ``signoff run signoff/delay_line.toml`` as CI runs it on a clean clone of commit 499708c (Delay line, section Results after extraction), or, where it says so, from ``signoff sim signoff/delay_line.toml delay --corner tt,ss_cold,ff_hot_high --samples 0 -j 2`` at commit 788a1b6, whose delays equal the run of record's at those corners to four digits. The schematic figures in parentheses come from the run that first covered the cases, ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1 with the line on its schematic, which has not been reproduced (Delay line, section Results on the schematic).
 
 .. list-table::
    :header-rows: 1
@@ -223,27 +225,27 @@ Before the delay line was designed, its part of the plan was read again against 
      - high
      - At ff, 125 C and 1.98 V a starving nfet_01v8 gives a current ratio r of 1.62 to 1.74 between the window ends (1/0.15 to 1/0.5). The line's ratio is 1 + s (r - 1), so a starved share s of 70 % gives 1.43 to 1.52, and the share falls by about 4 points from tt to that corner. The plan's tightest corner, ss_hot_rlow, gives 1.81 for 1/0.5 and is not the tightest.
      - The starved share is at least 80 % at the fast end of ff_hot_high, where the tuning row is checked first.
-     - ``tuning_ff_hot_high`` and ``tuning`` in the run of record: 1.581 at ff_hot_high, the lowest of all corners, and 1.590 at ss_hot_rlow. The device-level study puts the share there at 84.5 % (Delay line, section Device-level study), and the sizing code's share and ratio are compared with it in the same document.
+     - ``tuning_ff_hot_high`` and ``tuning``: 1.542 at ff_hot_high, the lowest of the eight corners, and 1.546 at ss_hot_rlow (1.581 and 1.590). The crossings found 1.508 at sf_hot_1v98_rlow, which is now a corner as well. The device-level study puts the share there at 84.5 % (Delay line, section Device-level study), and the sizing code's share and ratio are compared with it in the same document.
    * - D2
      - high
      - A pfet_01v8 diode for ``vbp`` needs about 1.23 V of Vsg at ss_cold, so the replica NMOS on ``vctrl`` runs in triode at the fast end, at 0.76 to 0.88 of its saturated current. The rising half of the line then tunes less, and rise and fall delays drift 5 to 14 % apart between the window ends.
      - The diode and the starving PMOS are pfet_01v8_lvt, which gives 0.94 to 0.97 of saturation in the same case.
-     - ``replica_fast`` in the run of record: Vds exceeds Vdsat by 0.189 V at worst, at ss_cold, and by 0.338 V at ff_hot_high (``benches/delay_line/replica.py``). The rise over fall ratio moves by 6 % at most between the window ends, at ss_cold (1.28 to 1.36), and by 2 % at ff_hot_high. The ratio itself lies between 0.66 and 1.36 over the corners, and it sets the spread at the corners (D3).
+     - ``replica_fast`` (``benches/delay_line/replica.py``): Vds exceeds Vdsat by 181 mV at worst, at ff_cold, by 183 mV at ss_cold and by 326 mV at ff_hot_high (189 and 338 mV at those two corners). At the crossing sf_cold_1v98 the replica is 21 mV short, a stretch miss on ``signoff/pending``. In the ``signoff sim`` run the rise over fall ratio goes from 1.16 at the fast end to 1.22 at the slow end at ss_cold (1.28 to 1.36) and from 0.630 to 0.617 at ff_hot_high, so it moves by 5 % and 2 % across the window. Hot, the ratio itself is far from 1, and that sets the spread at the corners (D3).
    * - D3
      - high
      - The eighth tap carries only its 10 fF while taps 1 to 7 also carry the next stage's input, so the last stage is 10 to 20 % faster before any mismatch, and the first stage sees the bench's ideal edge. ``stage_spread`` allows 15 %.
      - A dummy ninth stage loads ``t8`` inside the line, and every bench drives ``in`` through a replica stage.
-     - ``stage_spread_nominal`` in the run of record: 0.024 at the fast end and 0.038 at the slow end at tt, and stage 8 is within 1.3 % of stage 6 at both ends. ``stage_spread`` over its 30 samples: 0.109 at worst, at the slow end. Without mismatch the stretch row ``stage_spread_corners`` reaches 0.207 at ff_hot_low, from the imbalance of rise and fall, and stays on ``signoff/pending``.
+     - ``stage_spread_nominal``: 0.065 at tt, at the fast end (0.038, at the slow end). In the ``signoff sim`` run stage 8 is within 0.5 % of stage 6 at both ends at tt (1.3 %). ``stage_spread`` over its 30 samples: 0.122 at worst (0.109). The fault ``dummy_stage_removed`` fails ``stage_spread`` in every sample. Without mismatch the stretch row ``stage_spread_corners`` reaches 0.286 at ff_hot_low (0.207) and 0.359 at fs_hot_1v62_rhigh in the crossings, from the imbalance of rise and fall, and stays on ``signoff/pending``.
    * - D4
      - medium
      - Starved delay scales as VDD over the starving current, so ss_cold at the slow end is about 6 times slower than ff_cold. A line with a 2 ns slow end at ff_cold has tap ramps near 2.2 ns at ss_cold, against the 1 ns half period of a 500 MHz clock, so the taps never reach the rails and the measured crossings follow the clock.
      - The delay rows use isolated edges, or a clock whose half period exceeds the slowest tap ramp, with edges paired by count, and every tap must swing rail to rail. 500 MHz drives the ripple row only.
-     - ``benches/delay_line/delay.sp`` times one rising and one falling edge 40 ns apart at each end, and prints no figure unless every tap crosses mid-rail exactly twice and reaches its rail before each edge and at the end. At ss_cold, slow end, it gives 23.4 ns in the run of record, against 4.24 ns at ff_cold. ``tests/test_delay_line_benches.py`` checks that a tap short of its rail, a tap that never switches and edges too close to settle each leave the run with no figure.
+     - ``benches/delay_line/delay.sp`` times one rising and one falling edge 60 ns apart at each end, and prints no figure unless every tap crosses mid-rail exactly twice and reaches its rail before each edge and at the end. At ss_cold, slow end, the line takes 36.75 ns (23.4 ns), against 6.62 ns at ff_cold (4.24 ns). The edges were 40 ns apart until the first run on the extracted line stopped at this check at ss_cold. ``tests/test_delay_line_benches.py`` checks that a tap short of its rail, a tap that never switches and edges too close to settle each leave the run with no figure.
    * - D5
      - medium
      - At 500 MHz the follower's loop no longer holds ``vctrl`` (its bandwidth is 22 to 39 MHz), so only its 2 pF load does. Each starving gate moves about 1 fC between idle and switching, about 0.6 mV per event with the 2 pF but 11 to 22 mV on the line's own 0.05 to 0.1 pF.
      - The follower's 2 pF load stays on ``vctrl`` in every bench.
-     - ``ripple`` at every corner and both window ends in the run of record: 2.67 mV at worst, at ff_cold_rhigh, against the 5 mV stretch row.
+     - ``ripple`` at every corner and both window ends: 2.45 mV at worst, at ff_hot_high (2.67 mV, at ff_cold_rhigh), against the 5 mV stretch row.
 
 The reviewer also found two premises that hold. The starving NMOS stays saturated from VDD to VDD/2, and mismatch of 1/0.5 starving devices alone stays well inside 15 %.
 

@@ -19,7 +19,7 @@ The generators ``nfet_01v8``, ``pfet_01v8`` and ``pfet_01v8_lvt`` in ``eisbuffer
 Arrays and rings
 ----------------
 
-``plan_array`` lays out units of an even finger count on a common source ``s``. One unit has nets ``d`` and ``g``. More units have ``d1``, ``g1`` and so on. An n-type array sits in a p-tap ring, which is its body and the ``vss`` pin. A p-type array sits in its own n-well with an n-tap ring, and the ring is tied to the body net (the source by default) by running that net's track out over the ring. A body net that the row does not have, such as ``vdd`` under an inverter's PMOS whose source is a starved node, gets a met1 tie strip on the ring's top bar, named after it. A p-tap ring 0.45 um outside the n-tap ring carries ``vss``. ``draw_array(..., tie_body=True)`` also ties an n-type row's ``vss`` track to its p-tap ring, as the delay line draws its starving NMOS.
+``plan_array`` lays out one or more units on a common source ``s``. One unit has nets ``d`` and ``g`` and any finger count (``eis_pfet_min`` has three). More units have ``d1``, ``g1`` and so on, and each needs an even finger count. An n-type array sits in a p-tap ring, which is its body and the ``vss`` pin. A p-type array sits in its own n-well with an n-tap ring, and the ring is tied to the body net (the source by default) by running that net's track out over the ring. A body net that the row does not have, such as ``vdd`` under an inverter's PMOS whose source is a starved node, gets a met1 tie strip on the ring's top bar, named after it. A p-tap ring 0.45 um outside the n-tap ring carries ``vss``. ``draw_array(..., tie_body=True)`` also ties an n-type row's ``vss`` track to its p-tap ring, as the delay line draws its starving NMOS.
 
 Rings are 0.34 um of tap and li, with licons on the grid and kept 0.12 um from each bar end, and their implant extends 0.125 um on both sides. ``ptap_ring``, ``ntap_ring`` and ``nested_rings`` draw them alone around an opening of any width and height from 1 um.
 
@@ -221,7 +221,7 @@ The subcircuit has one kit device per unit, top plate first, as in ``XC0 top bot
 
 The design value comes from ``design_capacitance``. It reads ``sw_cap_mim_ca`` and ``sw_cap_mim_dw`` from ``parameters_cap_nom.spice`` under ``$PDK_ROOT``, and checks that ``models_capacitors.spice`` still gives each unit ca (w + dw) (l + dw). The typical values are 2 fF/um2 and 0.15 um, so a unit has an area term of 2 fF/um2, a perimeter term of 0.15 fF for each um of edge and a corner term of 0.045 fF. A 10 x 10 um unit is 206.045 fF and the 2 x 2 array 824.18 fF. A missing file or value raises ``KitValueError`` with the file and the name.
 
-``benches/primitives/mim.sp`` drives 1 V at 1 MHz into ``top`` of ``eis_mim_2x2`` and of ``eis_ssf_cc``, with ``bottom`` grounded, and prints ``cap_error``, the measured capacitance over the design value, minus 1, for each. A deck cannot call Python, so ``mim_array.build`` writes the design value beside each subcircuit (``build/spice/eis_mim_2x2.param``) from the same parameters as the layout, and the deck includes it. Row ``mim_value`` holds ``cap_error`` within 5 % at tt only. ``signoff run signoff/primitives.toml`` at commit 867710f gives +1.92 % for the array and +1.16 % for Cc at tt on the extracted netlists. In that run's extraction Magic adds 13.0 fF between the plates of the array, where met4 lies over met3, and 2.9 fF from the top plate to the substrate. ``signoff sim signoff/primitives.toml mim --corner tt,ss_hot,ff_cold`` on the uncommitted tree over commit 16228cd also measures the two cells at ss_hot and ff_cold, corners this row does not hold, and gives +15.5 % and +14.0 % at ss_hot and -10.7 % and -10.9 % at ff_cold. Those figures show the spread of the kit's capacitor corners. ``tests/test_mim.py`` runs the bench on ideal capacitors 4.9 % and 5.1 % above and below the design value and must read each one back.
+``benches/primitives/mim.sp`` drives 1 V at 1 MHz into ``top`` of ``eis_mim_2x2`` and of ``eis_ssf_cc``, with ``bottom`` grounded, and prints ``cap_error``, the measured capacitance over the design value, minus 1, for each. A deck cannot call Python, so ``mim_array.build`` writes the design value beside each subcircuit (``build/spice/eis_mim_2x2.param``) from the same parameters as the layout, and the deck includes it. Row ``mim_value`` holds ``cap_error`` within 5 % at tt only. ``signoff run signoff/primitives.toml`` at commit 867710f gives +1.92 % for the array and +1.16 % for Cc at tt on the extracted netlists. In that run's extraction Magic adds 13.0 fF between the plates of the array, where met4 lies over met3, and 2.9 fF from the top plate to the substrate. ``signoff sim signoff/primitives.toml mim --corner tt,ss_hot,ff_cold -j 2`` at commit af13eb9 also measures the two cells at ss_hot and ff_cold, corners this row does not hold. With Cc at its present 17 x 17 um it gives +1.92 % and +1.09 % at tt, +15.5 % and +13.8 % at ss_hot and -10.7 % and -10.9 % at ff_cold, which is the spread of the kit's capacitor corners. ``tests/test_mim.py`` runs the bench on ideal capacitors 4.9 % and 5.1 % above and below the design value and must read each one back.
 
 .. list-table::
    :header-rows: 1

@@ -71,7 +71,7 @@ Two met1 buses cross the channel, ``out`` below ``x``. Every track of a device r
 
 M1's source does not join the ``out`` bus. It senses ``out`` on a met3 line of its own, which joins the bottom plate of Cc beside the ``out`` pin. The loop then holds the voltage at the plate, and the wire from M2's drain to the plate lies inside the loop.
 
-The block was first drawn with M1's source on the bus near M2. That connection is kept as a study variant, ``benches/ssf/study/sense_on_bus.patch``, and ``benches/ssf/study/sense_on_bus.sh`` applies it to a scratch copy of the project, builds the copy and the unpatched project, and runs ``signoff sim signoff/ssf.toml zout --samples 0`` on both. On the uncommitted tree over commit 16228cd the worst output resistance after extraction is 82.5 ohm with the bus connection and 78.0 ohm (77.97) with the sense line, both at ff_hot_low_chigh with the output 0.7 V below VDD and 0.8 of the reference. The schematic gives 77.2 ohm there, so the bus connection would miss the 80 ohm budget (Super source follower, schematic level, section Budgets), which the sense line holds.
+The block was first drawn with M1's source on the bus near M2. That connection is kept as a study variant, ``benches/ssf/study/sense_on_bus.patch``, and ``benches/ssf/study/sense_on_bus.sh`` applies it to a scratch copy of the project, builds the copy and the unpatched project, and runs ``signoff sim signoff/ssf.toml zout --samples 0`` on both. Before the resize, on the uncommitted tree over commit 16228cd, the worst output resistance after extraction was 82.5 ohm with the bus connection and 78.0 ohm (77.97) with the sense line, both at ff_hot_low_chigh with the output 0.7 V below VDD and 0.8 of the reference. The schematic gave 77.2 ohm there, so the bus connection would have missed the 80 ohm budget (Super source follower, schematic level, section Budgets), which the sense line held. Those figures have not been reproduced. The script builds two copies of the project and runs each sweep at signoff's own job count, which is more than a rerun here may take, and it was not repeated on the resized block.
 
 The output resistance row is 100 ohm, so the configuration extracts wire resistance (``parasitics = "rc"``), and every bench runs on that netlist. Magic then names each net only by its located pieces, such as ``x__a_1364_2544t15``. The probe takes every such piece of ``x`` as ``x``, moves all four fingers of M2 onto the probe net, and joins the probe's ``x`` side to the piece under the first finger. The other pieces still reach it through the extracted wires.
 
@@ -293,31 +293,31 @@ By corner, each figure the worst over both window ends and both reference levels
      - 0.000
      - 28.6
 
-The probe was checked on the extracted block by the two other views of the same loop (Super source follower, schematic level, section Phase margin). On the extracted netlist that the run of record left in ``build/signoff/ssf/netlists``, ``SSF_NETLIST=build/signoff/ssf/netlists/eis_ssf.spice .venv/bin/python -m pytest -q -rA tests/test_probe.py -k agrees`` passed on the uncommitted tree over commit 7d8a469 and printed the figures below. The tests still hold ff_cold_rhigh, which had the lowest margin before the crossings became corners. It is now 0.4 degree above the lowest point, fs_cold_1v98_rhigh. The replica of the LC break sits on the piece of ``x`` under the first finger, as the probe's ``x`` side does.
+The probe was checked on the extracted block by the two other views of the same loop (Super source follower, schematic level, section Phase margin). The tests hold tt and fs_cold_1v98_rhigh, the point of the lowest margin. ``signoff run -j 2 signoff/ssf.toml`` at commit 788a1b6 ended ``SIGNOFF PASS``, and on the netlist it left in ``build/signoff/ssf/netlists``, ``SSF_NETLIST=build/signoff/ssf/netlists/eis_ssf.spice .venv/bin/python -m pytest -q -rA tests/test_probe.py`` passed at the same commit and printed the figures below. The replica of the LC break sits on the piece of ``x`` under the first finger, as the probe's ``x`` side does.
 
 .. list-table::
    :header-rows: 1
 
    * - view
      - tt, 0.55 V below VDD
-     - ff_cold_rhigh, 0.7 V below VDD, 1.2 of the reference
+     - fs_cold_1v98_rhigh, 0.7 V below VDD, 1.2 of the reference
    * - Tian probe
      - 56.91 deg at 51.59 MHz
-     - 52.02 deg at 79.66 MHz
+     - 51.66 deg at 77.39 MHz
    * - LC break with the replica
      - 56.82 deg at 51.52 MHz
-     - 51.87 deg at 79.43 MHz
+     - 51.52 deg at 77.18 MHz
    * - output impedance
      - 58.57 deg at 55.44 MHz
-     - 53.16 deg at 85.23 MHz
+     - 52.84 deg at 82.74 MHz
    * - peak of the output impedance
      - 1241 ohm
-     - 828 ohm
+     - 852 ohm
    * - closed-loop peaking, read as two-pole
      - 1.219, so 48.72 deg
-     - 1.184, so 50.36 deg
+     - 1.188, so 50.14 deg
 
-The LC break stays within 0.2 degree and 0.3 % of the crossing. The output view reads 1.7 and 1.1 degrees high and 7.5 % and 7.0 % of the crossing high, inside the 2 degrees and 15 % that the tests hold on the schematic. As on the schematic, the two-pole reading of the peaking falls short of the probe at tt.
+The LC break stays within 0.2 degree and 0.3 % of the crossing. The output view reads 1.7 and 1.2 degrees high and 7.5 % and 6.9 % of the crossing high, inside the 2 degrees and 15 % that the tests hold. As on the schematic, the two-pole reading of the peaking falls short of the probe at tt.
 
 Crossings
 ---------
@@ -375,11 +375,11 @@ Supply rejection
 
 At 1 MHz the supply reaches ``out`` almost only through M2's source. A supply step raises M2's source-gate voltage, and the loop can cancel the extra current only by lifting ``x`` with the supply. ``x`` moves only as fast as M1 charges Cc (``x`` to ``out``, and ``out`` barely moves), so M1 must carry a current of about jωCc times the ripple. That current needs a ripple of jωCc/gm1 on M1's source, which is ``out``. The rejection is therefore close to gm1/(ωCc), and M2's own gm drops out.
 
-``benches/ssf/study/psrr/paths.py`` is a command bench that splits the supply inside a copy of the block's netlist. M2's diffusions on ``vdd`` go to a port ``m2_source``, M2's body (its n-well) to ``m2_well``, and every capacitor from a piece of ``vdd`` to another net to ``vdd_wires``. The rest stays on ``vdd``, which is the dummies and, after extraction, the resistance of the ``vdd`` wires. The deck applies the AC supply to all of them and then to one at a time, so each path is open alone while the others see a clean supply. It stops with the device named when a device touches ``vdd`` in any other way, and when it finds no finger of M1 or M2. It also checks that every pfet_01v8_lvt device has its body on ``out``, so M1's well is on ``out`` and is no path from the supply. Its configuration ``benches/ssf/study/psrr/paths.toml`` is ``signoff/ssf.toml`` with this bench added. The run with every port driven gives exactly the figures of the ``psrr`` bench on the schematic. After extraction it reads up to 0.1 dB lower, because the split ties M2's sources straight to their port and drops the ``vdd`` wire between them and the pin. The parts add up to the whole within 2e-6 of its magnitude.
+``benches/ssf/study/psrr/paths.py`` is a command bench that splits the supply inside a copy of the block's netlist. M2's diffusions on ``vdd`` go to a port ``m2_source``, M2's body (its n-well) to ``m2_well``, and every capacitor from a piece of ``vdd`` to another net to ``vdd_wires``. The rest stays on ``vdd``, which is the dummies and, after extraction, the resistance of the ``vdd`` wires. The deck applies the AC supply to all of them and then to one at a time, so each path is open alone while the others see a clean supply. It stops with the device named when a device touches ``vdd`` in any other way, and when it finds no finger of M1 or M2. It also checks that every pfet_01v8_lvt device has its body on ``out``, so M1's well is on ``out`` and is no path from the supply. Its configuration ``benches/ssf/study/psrr/paths.toml`` is ``signoff/ssf.toml`` with this bench added. The run with every port driven gives exactly the figures of the ``psrr`` bench on the schematic. After extraction it differs by up to 0.04 dB, because the split ties M2's sources straight to their port and drops the ``vdd`` wire between them and the pin. The parts add up to the whole within 3e-6 of its magnitude.
 
 The reference is an ideal current source from ``vdd`` in every bench, so it adds nothing there. On the chip the reference current will move with the supply through its own output conductance. The bench therefore also drives an AC current into ``ibias`` and prints the transresistance to ``out``.
 
-The figures below are from ``signoff sim benches/ssf/study/psrr/paths.toml paths --corner tt,fs_hot_1v62_rhigh --samples 0 -j 2 --at below_vdd=0.4,0.7 --at ibias_scale=0.8,1.2 --at cload=2p``, with and without ``--schematic``, on the uncommitted tree over commit f7805f4. Each point is 0.7 V below VDD at 0.8 of the reference, the worst of the four window points at both corners.
+The figures below are from ``signoff sim benches/ssf/study/psrr/paths.toml paths --corner tt,fs_hot_1v62_rhigh --samples 0 -j 2 --at below_vdd=0.4,0.7 --at ibias_scale=0.8,1.2 --at cload=2p``, with and without ``--schematic``, at commit 788a1b6. ``signoff sim signoff/ssf.toml psrr`` with the same options and ``--schematic`` gives the same figures to five digits, and the ``psrr`` figures of ``signoff run -j 2 signoff/ssf.toml`` at that commit lie within 0.04 dB of the extracted ones. Each point is 0.7 V below VDD at 0.8 of the reference, the worst of the four window points at fs_hot_1v62_rhigh. At tt the two window ends at 0.8 of the reference lie within 0.02 dB of each other.
 
 .. list-table::
    :header-rows: 1
@@ -390,44 +390,46 @@ The figures below are from ``signoff sim benches/ssf/study/psrr/paths.toml paths
      - fs_hot_1v62_rhigh, schematic
      - fs_hot_1v62_rhigh, extracted
    * - every path (the ``psrr`` bench)
-     - 28.82 dB
-     - 28.38 dB
-     - 24.89 dB
-     - 24.57 dB
+     - 29.16 dB
+     - 28.65 dB
+     - 26.77 dB
+     - 26.31 dB
    * - M2's source alone
-     - 26.85 dB
-     - 26.39 dB
-     - 22.84 dB
-     - 22.50 dB
+     - 27.21 dB
+     - 26.69 dB
+     - 24.72 dB
+     - 24.25 dB
    * - M2's n-well alone
-     - 40.69 dB
-     - 40.25 dB
-     - 36.37 dB
-     - 36.04 dB
+     - 41.16 dB
+     - 40.65 dB
+     - 38.26 dB
+     - 37.80 dB
    * - the rest of ``vdd`` and the wire capacitance to it
      - none
-     - 79.9 dB
+     - 82.2 dB
      - none
-     - 78.2 dB
+     - 80.8 dB
    * - M1's n-well
      - on ``out``
      - on ``out``
      - on ``out``
      - on ``out``
    * - reference current into ``ibias``
-     - 18.6 kohm
-     - 18.7 kohm
-     - 22.1 kohm
-     - 22.2 kohm
+     - 14.2 kohm
+     - 14.3 kohm
+     - 16.5 kohm
+     - 16.6 kohm
 
-M2's source alone is about 2 dB worse than every path together. With the well held, a rise of the source also forward-biases M2's source against its body, and the body effect (gmbs2 of 84 uS beside gm2 of 321 uS at fs_hot_1v62_rhigh) adds to the current. The well path takes that share back, since the well and the source move together on the chip. The sinks sit between ``x`` or ``out`` and ``vss``, which carries no ripple in these benches. The extraction has no substrate resistance, so coupling through the substrate was not examined.
+M2's source alone is about 2 dB worse than every path together. With the well held, a rise of the source also forward-biases M2's source against its body, and the body effect (gmbs2 of 84 uS beside gm2 of 322 uS at fs_hot_1v62_rhigh) adds to the current. The well path takes that share back, since the well and the source move together on the chip. The sinks sit between ``x`` or ``out`` and ``vss``, which carries no ripple in these benches. The extraction has no substrate resistance, so coupling through the substrate was not examined.
 
-For the reference, 22.1 kohm means that a reference whose current moves by 1.43 uA per volt of supply would by itself bring the rejection to 30 dB at fs_hot_1v62_rhigh. A reference for this block should therefore have an output resistance above about 700 kohm towards ``vdd`` at 1 MHz, or a filter to the same effect.
+For the reference, 16.5 kohm means that a reference whose current moves by 1.9 uA per volt of supply would by itself bring the rejection to 30 dB at fs_hot_1v62_rhigh. A reference for this block should therefore have an output resistance above about 520 kohm towards ``vdd`` at 1 MHz, or a filter to the same effect.
+
+Before the resize the same command, on the uncommitted tree over commit f7805f4, gave 24.89 dB on the schematic and 24.57 dB after extraction at fs_hot_1v62_rhigh, with M2's source alone at 22.50 dB and its n-well at 36.04 dB after extraction. That run has not been reproduced. The resize raised gm1 there from 82.4 to 112.1 uS and Cc with high passives from 0.588 to 0.663 pF, so the hand figure below rose by 1.6 dB, and the schematic rose by 1.9 dB.
 
 Hand figure
 ~~~~~~~~~~~
 
-The estimate gm1/(ωCc) takes gm1 from the bench's operating point (the sum over M1's fingers) and Cc from the passive corners of the sizing code (0.522 pF typical and 0.588 pF with high passives).
+The estimate gm1/(ωCc) takes gm1 from the bench's operating point (the sum over M1's fingers) and Cc from the passive corners of the sizing code (0.588 pF typical and 0.663 pF with high passives).
 
 .. list-table::
    :header-rows: 1
@@ -439,31 +441,31 @@ The estimate gm1/(ωCc) takes gm1 from the bench's operating point (the sum over
      - run, schematic
      - ratio
    * - tt, 0.7 V, 0.8
-     - 102.7 uS
-     - 0.522 pF
-     - 29.91 dB
-     - 28.82 dB
-     - 1.13
-   * - fs_hot_1v62_rhigh, 0.7 V, 0.8
-     - 82.4 uS
+     - 131.9 uS
      - 0.588 pF
-     - 26.96 dB
-     - 24.89 dB
-     - 1.27
+     - 31.05 dB
+     - 29.16 dB
+     - 1.24
+   * - fs_hot_1v62_rhigh, 0.7 V, 0.8
+     - 112.1 uS
+     - 0.663 pF
+     - 28.60 dB
+     - 26.77 dB
+     - 1.23
 
-The estimate reads high by 13 % and 27 %, well inside a factor of 2. It leaves out the rest of the capacitance at ``x`` that M1 must also charge (Cgd of M2, and the drains of M1 and of the sink at ``x``). The worst point is the one with the least gm1, which is M1 at 0.8 of the reference and hot.
+The estimate reads high by 24 % and 23 %, well inside a factor of 2. It leaves out the rest of the capacitance at ``x`` that M1 must also charge (Cgd of M2, and the drains of M1 and of the sink at ``x``). The worst point is the one with the least gm1, which is M1 at 0.8 of the reference and hot.
 
 Attempt on the stretch row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Following the estimate, we moved Cc's terminal from ``out`` to ``vdd``, so that Cc itself pulls ``x`` along with the supply and M1 no longer has to. ``benches/ssf/study/psrr/cc_to_vdd.sh`` builds a scratch copy of the project, moves that terminal in the schematic netlist (the layout is not redrawn), and runs the loop, zout, ac, op, psrr and startup benches with ``signoff sim signoff/ssf.toml BENCH -j 2 --schematic --samples 0`` at every corner of ``signoff/ssf.toml``. The block as it stands was run with the same commands. Both runs are on the uncommitted tree over commit f7805f4.
+Before the resize, following the estimate, we moved Cc's terminal from ``out`` to ``vdd``, so that Cc itself pulls ``x`` along with the supply and M1 no longer has to. ``benches/ssf/study/psrr/cc_to_vdd.sh`` builds a scratch copy of the project, moves that terminal in the schematic netlist (the layout is not redrawn), and runs the loop, zout, ac, op, psrr and startup benches with ``signoff sim signoff/ssf.toml BENCH -j 2 --schematic --samples 0`` at every corner of ``signoff/ssf.toml``. The block as it then stood was run with the same commands. Both runs were on the uncommitted tree over commit f7805f4 and have not been reproduced. The study rebuilds a copy of the project and runs six benches at every corner on it and on the block, more than a short rerun, and the attempt was not repeated on the resized block.
 
 .. list-table::
    :header-rows: 1
 
    * - row
      - limit
-     - block as it stands
+     - block before the resize
      - Cc to ``vdd``
    * - psrr
      - 30 dB (stretch)
@@ -498,9 +500,7 @@ Following the estimate, we moved Cc's terminal from ``out`` to ``vdd``, so that 
      - 112.5 ns at sf_cold_1v62_rhigh
      - 116.4 ns at sf_cold_1v62_rhigh
 
-The change raises the worst rejection by 4.3 dB, and 2 of the 48 points stay under 30 dB (29.83 dB remains at fs_hot_1v62_rhigh, 0.7 V, 0.8). It costs the loop its margin with low passives. Ten points fall under 45 degrees, all at ff_cold, ff_hot_low and ss_hot_rlow, so the attempt does not keep every binding row and is not adopted. No Rz was tried with Cc on ``vdd``. The three corners that the attempt was first tried on (fs_hot_1v62_rhigh, fs_cold_1v98_rhigh and ff_hot_low_chigh) all have high passives and kept 47.7 degrees or more. Note that the block as it stands also misses rout_corners by 0.22 ohm on the schematic.
-
-The resize raised the rejection as the hand figure predicts. At fs_hot_1v62_rhigh, 0.7 V below VDD and 0.8 of the reference, gm1 rose from 82.4 to 112.1 uS and Cc with high passives from 0.588 to 0.663 pF, so gm1/(ωCc) rises by 1.6 dB, to 28.60 dB. The schematic rose by 1.9 dB, to 26.77 dB, in ``signoff sim benches/ssf/study/psrr/paths.toml paths --corner fs_hot_1v62_rhigh,tt --samples 0 -j 2 --at below_vdd=0.7 --at ibias_scale=0.8 --at cload=2p --schematic`` on the uncommitted tree over commit 7d8a469, and the extracted block by 1.8 dB, to 26.34 dB in the run of record (section Results).
+The change raised the worst rejection by 4.3 dB, and 2 of the 48 points stayed under 30 dB (29.83 dB at fs_hot_1v62_rhigh, 0.7 V, 0.8). It cost the loop its margin with low passives. Ten points fell under 45 degrees, all at ff_cold, ff_hot_low and ss_hot_rlow, so the attempt did not keep every binding row and was not adopted. No Rz was tried with Cc on ``vdd``. The three corners that the attempt was first tried on (fs_hot_1v62_rhigh, fs_cold_1v98_rhigh and ff_hot_low_chigh) all have high passives and kept 47.7 degrees or more. Note that the block before the resize also missed rout_corners by 0.22 ohm on the schematic.
 
 Rings and faults
 ----------------
