@@ -71,7 +71,7 @@ Two met1 buses cross the channel, ``out`` below ``x``. Every track of a device r
 
 M1's source does not join the ``out`` bus. It senses ``out`` on a met3 line of its own, which joins the bottom plate of Cc beside the ``out`` pin. The loop then holds the voltage at the plate, and the wire from M2's drain to the plate lies inside the loop.
 
-The block was first drawn with M1's source on the bus near M2. That connection is kept as a study variant, ``benches/ssf/study/sense_on_bus.patch``, and ``benches/ssf/study/sense_on_bus.sh`` applies it to a scratch copy of the project, builds the copy and the unpatched project, and runs ``signoff sim signoff/ssf.toml zout --samples 0`` on both. Before the resize, on the uncommitted tree over commit 16228cd, the worst output resistance after extraction was 82.5 ohm with the bus connection and 78.0 ohm (77.97) with the sense line, both at ff_hot_low_chigh with the output 0.7 V below VDD and 0.8 of the reference. The schematic gave 77.2 ohm there, so the bus connection would have missed the 80 ohm budget (Super source follower, schematic level, section Budgets), which the sense line held. Those figures have not been reproduced. The script builds two copies of the project and runs each sweep at signoff's own job count, which is more than a rerun here may take, and it was not repeated on the resized block.
+The block was first drawn with M1's source on the bus near M2. That connection is kept as a study variant, ``benches/ssf/study/sense_on_bus.patch``, and ``benches/ssf/study/sense_on_bus.sh`` applies it to a scratch copy of the project, builds the copy and the unpatched project, and runs ``signoff sim signoff/ssf.toml zout --samples 0`` on both. Before the resize, on the uncommitted tree over commit 16228cd, the worst output resistance after extraction was 82.5 ohm with the bus connection and 78.0 ohm (77.97) with the sense line, both at ff_hot_low_chigh with the output 0.7 V below VDD and 0.8 of the reference. The schematic gave 77.2 ohm there, so the bus connection would have missed the 80 ohm budget (Super source follower, schematic level, section Budgets), which the sense line held. Those figures have not been reproduced. The script builds two copies of the project and sets no job count for its sweeps, and it was not repeated on the resized block.
 
 The output resistance row is 100 ohm, so the configuration extracts wire resistance (``parasitics = "rc"``), and every bench runs on that netlist. Magic then names each net only by its located pieces, such as ``x__a_1364_2544t15``. The probe takes every such piece of ``x`` as ``x``, moves all four fingers of M2 onto the probe net, and joins the probe's ``x`` side to the piece under the first finger. The other pieces still reach it through the extracted wires.
 
@@ -375,11 +375,11 @@ Supply rejection
 
 At 1 MHz the supply reaches ``out`` almost only through M2's source. A supply step raises M2's source-gate voltage, and the loop can cancel the extra current only by lifting ``x`` with the supply. ``x`` moves only as fast as M1 charges Cc (``x`` to ``out``, and ``out`` barely moves), so M1 must carry a current of about jωCc times the ripple. That current needs a ripple of jωCc/gm1 on M1's source, which is ``out``. The rejection is therefore close to gm1/(ωCc), and M2's own gm drops out.
 
-``benches/ssf/study/psrr/paths.py`` is a command bench that splits the supply inside a copy of the block's netlist. M2's diffusions on ``vdd`` go to a port ``m2_source``, M2's body (its n-well) to ``m2_well``, and every capacitor from a piece of ``vdd`` to another net to ``vdd_wires``. The rest stays on ``vdd``, which is the dummies and, after extraction, the resistance of the ``vdd`` wires. The deck applies the AC supply to all of them and then to one at a time, so each path is open alone while the others see a clean supply. It stops with the device named when a device touches ``vdd`` in any other way, and when it finds no finger of M1 or M2. It also checks that every pfet_01v8_lvt device has its body on ``out``, so M1's well is on ``out`` and is no path from the supply. Its configuration ``benches/ssf/study/psrr/paths.toml`` is ``signoff/ssf.toml`` with this bench added. The run with every port driven gives exactly the figures of the ``psrr`` bench on the schematic. After extraction it differs by up to 0.04 dB, because the split ties M2's sources straight to their port and drops the ``vdd`` wire between them and the pin. The parts add up to the whole within 3e-6 of its magnitude.
+``benches/ssf/study/psrr/paths.py`` is a command bench that splits the supply inside a copy of the block's netlist. M2's diffusions on ``vdd`` go to a port ``m2_source``, M2's body (its n-well) to ``m2_well``, and every capacitor from a piece of ``vdd`` to another net to ``vdd_wires``. The rest stays on ``vdd``, which is the dummies and, after extraction, the resistance of the ``vdd`` wires. The deck applies the AC supply to all of them and then to one at a time, so each path is open alone while the others see a clean supply. It stops with the device named when a device touches ``vdd`` in any other way, and when it finds no finger of M1 or M2. It also checks that every pfet_01v8_lvt device has its body on ``out``, so M1's well is on ``out`` and is no path from the supply. Its configuration ``benches/ssf/study/psrr/paths.toml`` is ``signoff/ssf.toml`` with this bench added. The parts add up to the whole within 3e-6 of its magnitude.
 
 The reference is an ideal current source from ``vdd`` in every bench, so it adds nothing there. On the chip the reference current will move with the supply through its own output conductance. The bench therefore also drives an AC current into ``ibias`` and prints the transresistance to ``out``.
 
-The figures below are from ``signoff sim benches/ssf/study/psrr/paths.toml paths --corner tt,fs_hot_1v62_rhigh --samples 0 -j 2 --at below_vdd=0.4,0.7 --at ibias_scale=0.8,1.2 --at cload=2p``, with and without ``--schematic``, at commit 788a1b6. ``signoff sim signoff/ssf.toml psrr`` with the same options and ``--schematic`` gives the same figures to five digits, and the ``psrr`` figures of ``signoff run -j 2 signoff/ssf.toml`` at that commit lie within 0.04 dB of the extracted ones. Each point is 0.7 V below VDD at 0.8 of the reference, the worst of the four window points at fs_hot_1v62_rhigh. At tt the two window ends at 0.8 of the reference lie within 0.02 dB of each other.
+The figures below are from ``signoff sim benches/ssf/study/psrr/paths.toml paths --corner tt,fs_hot_1v62_rhigh --samples 0 -j 2 --at below_vdd=0.4,0.7 --at ibias_scale=0.8,1.2 --at cload=2p``, with and without ``--schematic``, at commit 788a1b6. With every port driven the bench gives the figures of ``signoff sim signoff/ssf.toml psrr`` with the same options on the schematic to five digits. After extraction it lies within 0.04 dB of the ``psrr`` figures of ``signoff run -j 2 signoff/ssf.toml`` at that commit, because the split ties M2's sources straight to their port and drops the ``vdd`` wire between them and the pin. Each point is 0.7 V below VDD at 0.8 of the reference, the worst of the four window points at fs_hot_1v62_rhigh. At tt the two window ends at 0.8 of the reference lie within 0.02 dB of each other.
 
 .. list-table::
    :header-rows: 1
@@ -458,7 +458,7 @@ The estimate reads high by 24 % and 23 %, well inside a factor of 2. It leaves o
 Attempt on the stretch row
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Before the resize, following the estimate, we moved Cc's terminal from ``out`` to ``vdd``, so that Cc itself pulls ``x`` along with the supply and M1 no longer has to. ``benches/ssf/study/psrr/cc_to_vdd.sh`` builds a scratch copy of the project, moves that terminal in the schematic netlist (the layout is not redrawn), and runs the loop, zout, ac, op, psrr and startup benches with ``signoff sim signoff/ssf.toml BENCH -j 2 --schematic --samples 0`` at every corner of ``signoff/ssf.toml``. The block as it then stood was run with the same commands. Both runs were on the uncommitted tree over commit f7805f4 and have not been reproduced. The study rebuilds a copy of the project and runs six benches at every corner on it and on the block, more than a short rerun, and the attempt was not repeated on the resized block.
+Before the resize, following the estimate, we moved Cc's terminal from ``out`` to ``vdd``, so that Cc itself pulls ``x`` along with the supply and M1 no longer has to. ``benches/ssf/study/psrr/cc_to_vdd.sh`` builds a scratch copy of the project, moves that terminal in the schematic netlist (the layout is not redrawn), and runs the loop, zout, ac, op, psrr and startup benches with ``signoff sim signoff/ssf.toml BENCH -j 2 --schematic --samples 0`` at every corner of ``signoff/ssf.toml``. The block as it then stood was run with the same commands. Both runs were on the uncommitted tree over commit f7805f4 and have not been reproduced. The study rebuilds a copy of the project and runs six benches at every corner on it and on the block, a long run that was not repeated, and the attempt was not made again on the resized block.
 
 .. list-table::
    :header-rows: 1
