@@ -24,7 +24,7 @@ First review
      - high
      - With M2 at 40/0.5, ``x`` rises to 0.68 to 0.71 V at ff_hot_low and ss_hot, leaving M1 0.21 to 0.24 V of drain room. The output resistance reached 120 to 212 ohm and the gain 0.89.
      - M2 is 12/0.5 (4 fingers of 3/0.5 um), and the sizing code checks Vsg2 against 0.7 V plus Vdsat1 and against VDD minus Vdsat3 at every corner. The fix also meant M2 to sit near its zero-temperature-coefficient point, which it does not. In the report of the sizing code Vsg2 falls by about 1.4 mV/K from ss_cold to ss_hot.
-     - ``eis_m2_feedback`` is drawn at 12/0.5 and signed off. In the run of record at commit 867710f, ``spec:rout_corners`` on the schematic gives 76.6 ohm at ff_hot_low and 63.1 ohm at ss_hot, and ``spec:gain`` 0.981 and 0.987, all at 0.7 V below VDD (Super source follower, schematic level, section Results). The worst output resistance, 77.2 ohm at ff_hot_low_chigh, is within the 80 ohm budget since M1 was widened to 12 fingers. After the crossings and the resize it is 71.5 ohm on the extracted block, at fs_hot_1v62_rhigh (C1 below). The sizing code checks both inequalities at every point, and ``tests/test_sizing.py`` probes each on both sides of its limit. At commit af13eb9, ``python -m eisbufferlib.sizing.ssf`` leaves M1 0.194 V of saturation margin at worst (fs_hot_1v62_rhigh, 0.7 V below VDD, 0.8 of the reference) and the sink at ``x`` 0.090 V (sf_cold_1v62_rhigh, 0.4 V below VDD, 1.2 of the reference), after the temperature coefficient of Vsg2 (Super source follower, schematic level, section Budgets).
+     - ``eis_m2_feedback`` is drawn at 12/0.5 and signed off. In the run of record at commit 867710f, ``spec:rout_corners`` on the schematic gives 76.6 ohm at ff_hot_low and 63.1 ohm at ss_hot, and ``spec:gain`` 0.981 and 0.987, all at 0.7 V below VDD. The follower's schematic document keeps only the worst row of that run (Super source follower, schematic level, section Results). The worst output resistance, 77.2 ohm at ff_hot_low_chigh, is within the 80 ohm budget since M1 was widened to 12 fingers. After the crossings and the resize it is 71.5 ohm on the extracted block, at fs_hot_1v62_rhigh (C1 below). The sizing code checks both inequalities at every point, and ``tests/test_sizing.py`` probes each on both sides of its limit. At commit af13eb9, ``python -m eisbufferlib.sizing.ssf`` leaves M1 0.194 V of saturation margin at worst (fs_hot_1v62_rhigh, 0.7 V below VDD, 0.8 of the reference) and the sink at ``x`` 0.090 V (sf_cold_1v62_rhigh, 0.4 V below VDD, 1.2 of the reference), after the temperature coefficient of Vsg2 (Super source follower, schematic level, section Budgets).
    * - F3
      - high
      - Mirror units of 2/1 at 5 uA spread the ratio by 3 to 4 % over 30 samples, against 1 % for ``mirror_match``.
@@ -210,7 +210,7 @@ Delay line review
 
 Before the delay line was designed, its part of the plan was read again against the specification by one reviewer who had taken no part in it. The cases were worked out by hand and with single-device ngspice runs on the kit's models, so their whole-stage figures are estimates. Each fix changed the plan, and no limit was eased.
 
-The line is now laid out, extracted and signed off. The last column gives its figures after extraction from the line's run of record, ``signoff run signoff/delay_line.toml`` as CI runs it on a clean clone of commit 499708c (Delay line, section Results after extraction), or, where it says so, from ``signoff sim signoff/delay_line.toml delay --corner tt,ss_cold,ff_hot_high --samples 0 -j 2`` at commit 788a1b6, whose delays equal the run of record's at those corners to four digits. The schematic figures in parentheses come from the run that first covered the cases, ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1 with the line on its schematic, which has not been reproduced (Delay line, section Results on the schematic).
+The line is now laid out, extracted and signed off. The last column gives its figures after extraction from the line's run of record, ``signoff run signoff/delay_line.toml`` as CI runs it on a clean clone of commit 499708c (Delay line, section Results after extraction), or, where it says so, from ``signoff sim signoff/delay_line.toml delay --corner tt,ss_cold,ff_hot_high --samples 0 -j 2`` at commit 788a1b6, whose delays equal the run of record's at those corners to four digits. The schematic figures in parentheses come from the run that first covered the cases, ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1 with the line on its schematic, which has not been reproduced (Delay line, section Results after extraction, where the two runs stand side by side).
 
 .. list-table::
    :header-rows: 1
