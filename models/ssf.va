@@ -60,6 +60,16 @@ module eis_ssf_va(vdd, vss, in, out, ibias);
     // output current split between the rails
     parameter real isplit = 1e-6 from (0:inf);
 
+    // without a reference
+    parameter real on_scale = 0.01 from (0:inf);
+    parameter real scale_floor = 0.05 from (0:inf);
+    parameter real off_drop = 0.419 from (0:inf);
+    parameter real rout_off = 1e9 from (0:inf);
+    parameter real gleak = 1e-12 from [0:inf);
+
+    // input
+    parameter real cin = 17.8e-15 from [0:inf);
+
     analog function real softplus;
         input x;
         real x;
@@ -79,15 +89,23 @@ module eis_ssf_va(vdd, vss, in, out, ibias);
         end
     endfunction
 
-    real ibias_current, scale, along, vin_near, vin_far, gain, linear, d, t;
-    real bw, rout, idd, lower, upper, target, iout, share;
+    real ibias_current, scale, on, held, along, vin_near, vin_far, gain, linear, d, t;
+    real bw, rout, idd, lower, upper, follow, target, conductance, iout, share;
 
     analog begin
         // reference current and its scale
-        ibias_current = iref * pow(softplus((V(ibias, vss) - vbias_threshold) / vbias_slope)
-                                   / softplus((vbias - vbias_threshold) / vbias_slope), 2);
-        scale = max(ibias_current / iref, 0.05);
+        // The pin's current is taken as zero at 0 V, so an open ibias settles there with no reference.
+        ibias_current = iref * (pow(softplus((V(ibias, vss) - vbias_threshold) / vbias_slope), 2)
+                                - pow(softplus(-vbias_threshold / vbias_slope), 2))
+                        / pow(softplus((vbias - vbias_threshold) / vbias_slope), 2);
+        scale = ibias_current / iref;
         along = (scale - scale_low) / (scale_high - scale_low);
+
+        // The follower turns off smoothly as the reference goes to zero. Bandwidth and output
+        // resistance are taken at a softly floored scale, which equals the scale above 0.1 of
+        // the reference, so the pole never reaches zero frequency.
+        on = 1 - exp(-pow(scale / on_scale, 2));
+        held = scale_floor + 0.01 * softplus((scale - scale_floor) / 0.01);
 
         // unclipped transfer through both input levels
         vin_near = vin_near_low + along * (vin_near_high - vin_near_low);
@@ -98,30 +116,37 @@ module eis_ssf_va(vdd, vss, in, out, ibias);
         // figures held at the window end beyond it
         d = min(max(V(vdd, vss) - linear, near), far);
         t = (d - near) / (far - near);
-        bw = (1 - t) * power_law(bw_near_low, bw_near_high, scale, scale_low, scale_high)
-             + t * power_law(bw_far_low, bw_far_high, scale, scale_low, scale_high);
-        rout = (1 - t) * power_law(rout_near_low, rout_near_high, scale, scale_low, scale_high)
-               + t * power_law(rout_far_low, rout_far_high, scale, scale_low, scale_high);
-        idd = (1 - t) * (idd_near_low + along * (idd_near_high - idd_near_low))
-              + t * (idd_far_low + along * (idd_far_high - idd_far_low));
+        bw = (1 - t) * power_law(bw_near_low, bw_near_high, held, scale_low, scale_high)
+             + t * power_law(bw_far_low, bw_far_high, held, scale_low, scale_high);
+        rout = (1 - t) * power_law(rout_near_low, rout_near_high, held, scale_low, scale_high)
+               + t * power_law(rout_far_low, rout_far_high, held, scale_low, scale_high);
+        idd = on * ((1 - t) * (idd_near_low + along * (idd_near_high - idd_near_low))
+                    + t * (idd_far_low + along * (idd_far_high - idd_far_low)))
+              + (1 - on) * ibias_current;
 
         // soft clip, low then high
         lower = clip_low_knee * softplus((linear - clip_low) / clip_low_knee) + clip_low;
         upper = V(vdd, vss) - clip_high;
-        target = upper - clip_high_knee * softplus((upper - lower) / clip_high_knee);
+        follow = upper - clip_high_knee * softplus((upper - lower) / clip_high_knee);
+
+        // With no reference the block's output rises to where M2, its gate joined to out
+        // through M1, carries only leakage, about 0.42 V below vdd at tt whatever the input.
+        target = on * follow + (1 - on) * (V(vdd, vss) - off_drop);
+        conductance = on / rout + (1 - on) / rout_off;
 
         // one pole, then the output resistance
         I(pole, vss) <+ 1e-3 * (V(pole, vss) - target);
         I(pole, vss) <+ 1e-3 * ddt(V(pole, vss)) / (`M_TWO_PI * bw);
-        iout = (V(pole, vss) - V(out, vss)) / rout;
+        iout = (V(pole, vss) - V(out, vss)) * conductance;
 
         // Sourced current comes from vdd and sunk current goes to vss, so idd follows a load.
         share = 0.5 * (1 + tanh(iout / isplit));
         I(vdd, out) <+ share * iout;
         I(vss, out) <+ (1 - share) * iout;
 
-        // bias and supply
-        I(ibias, vss) <+ ibias_current;
+        // bias, supply and input
+        I(ibias, vss) <+ ibias_current + gleak * V(ibias, vss);
         I(vdd, vss) <+ idd - ibias_current;
+        I(in, vss) <+ cin * ddt(V(in, vss));
     end
 endmodule
