@@ -1,10 +1,11 @@
 """Write the tables of the eis_ssf datasheet from a sign-off run, and draw its plots from the extracted netlist.
 
-    python doc/ssf_datasheet.py [--values build/signoff/ssf/spec/values.csv] [--tables-only]
+    python doc/ssf_datasheet.py --commit COMMIT [--run build/signoff/ssf] [--tables-only]
 """
 
 import argparse
 import csv
+import hashlib
 import importlib.util
 import json
 import math
@@ -22,9 +23,9 @@ from eisbufferlib.sizing import ssf  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "ssf.toml"
 SIGNOFF_OUT = ROOT / "build" / "signoff" / "ssf"
-VALUES = SIGNOFF_OUT / "spec" / "values.csv"
-NETLIST = SIGNOFF_OUT / "netlists" / "eis_ssf.spice"
-REPORT = SIGNOFF_OUT / "report.json"
+VALUES = Path("spec") / "values.csv"
+NETLIST = Path("netlists") / "eis_ssf.spice"
+REPORT = Path("report.json")
 DATASHEET = ROOT / "doc" / "ssf_datasheet.rst"
 WORK = ROOT / "build" / "doc" / "datasheet"
 COMMAND = "python doc/ssf_datasheet.py"
@@ -32,7 +33,9 @@ SIGNOFF_COMMAND = "signoff run signoff/ssf.toml"
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 # Shown in a handier unit than the one the benches print
-DISPLAY = {"A": ("uA", 1e6), "Hz": ("MHz", 1e-6), "s": ("us", 1e6)}
+DISPLAY = {"A": ("uA", 1e6), "Hz": ("MHz", 1e-6), "s": ("us", 1e6), "F": ("fF", 1e15), "S": ("uS", 1e6)}
+# Printed rows shown per corner and point in their own table
+INPUT_ROWS = ("cin", "gin")
 # Files whose change would change a figure, for naming the run
 DESIGN_PATHS = ["eisbufferlib", "benches/ssf", "signoff/ssf.toml", "signoff/ssf.limits.toml"]
 # A plot is of the signed-off run only if its bench gives the signed-off figure back
@@ -73,8 +76,9 @@ def read_values(path):
     return rows
 
 
-def spec_rows(config=CONFIG):
-    """Every [[spec]] row of the limits file and then of the configuration, in that order."""
+def all_spec_rows(config=CONFIG):
+    """Every [[spec]] row of the limits file and then of the configuration, in that order. A row
+    without a limit must be a stretch row, which signoff only prints."""
     config = Path(config)
     table = ssf.read_toml(config, "sign-off configuration")
     rows = []
@@ -82,11 +86,21 @@ def spec_rows(config=CONFIG):
         rows += ssf.read_toml(ssf.limits_path(config, table), "limits file").get("spec", [])
     rows += table.get("spec", [])
     for row in rows:
-        if "name" not in row or not ({"min", "max"} & row.keys()):
+        if "name" not in row or not ({"min", "max"} & row.keys() or row.get("stretch")):
             raise DatasheetError(f"{config}: spec row {row.get('name', '?')} has no name or no limit")
         if "statistic" in row:
             raise DatasheetError(f"{config}: spec row {row['name']} judges a statistic, which the table cannot show")
     return rows
+
+
+def spec_rows(config=CONFIG):
+    """The rows with a limit, for the specification table."""
+    return [row for row in all_spec_rows(config) if {"min", "max"} & row.keys()]
+
+
+def printed_rows(config=CONFIG):
+    """The rows without a limit, by name."""
+    return {row["name"]: row for row in all_spec_rows(config) if not {"min", "max"} & row.keys()}
 
 
 def worst(row, values):
@@ -212,33 +226,130 @@ def replace_block(text, name, body):
     return pattern.sub(lambda _: f"{start}\n{note}\n\n{body}\n\n{end}", text)
 
 
+def input_values(row, values, corners):
+    """The row's value at every corner, window end and reference level of its conditions, as
+    {(corner, below_vdd, ibias_scale): value}. A point the run lacks fails."""
+    at = row.get("at", {})
+    windows = [float(value) for value in listed(at.get("below_vdd"))]
+    scales = [float(value) for value in listed(at.get("ibias_scale"))]
+    if not windows or not scales:
+        raise DatasheetError(f"row {row['name']} names no window or no reference level")
+    found = {}
+    for name, where, value, _ in values:
+        if name != row["name"]:
+            continue
+        words = where.split()
+        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        if len(params) != len(words) - 1 or not {"below_vdd", "ibias_scale"} <= params.keys():
+            raise DatasheetError(f"row {row['name']}: cannot read the point {where!r}")
+        key = (words[0], float(params["below_vdd"]), float(params["ibias_scale"]))
+        if key in found:
+            raise DatasheetError(f"row {row['name']} has two values at {where!r}")
+        found[key] = value
+    for corner in corners:
+        for below in windows:
+            for scale in scales:
+                if (corner, below, scale) not in found:
+                    raise DatasheetError(f"the run has no value of row {row['name']} at {corner}, "
+                                         f"{below:g} V below VDD, {scale:g} of the reference")
+    return found, windows, scales
+
+
+def listed(value):
+    if value is None:
+        return []
+    return value if isinstance(value, list) else [value]
+
+
+def input_table(row, values, corners):
+    """One line per corner, one column per window end and reference level."""
+    found, windows, scales = input_values(row, values, corners)
+    unit = shown(0.0, row.get("unit", ""))[1]
+    header = ["corner"] + [f"{below:g} V below VDD, {scale:g} of the reference ({unit})"
+                           for below in windows for scale in scales]
+    lines = [[f"``{corner}``"] + [shown(found[(corner, below, scale)], row.get("unit", ""))[0]
+                                  for below in windows for scale in scales]
+             for corner in corners]
+    return list_table(header, lines)
+
+
 def tables(values_path, config=CONFIG):
     """The datasheet's generated blocks, by name."""
     values = read_values(values_path)
     rows = spec_rows(config)
-    names = {row["name"] for row in rows}
+    printed = printed_rows(config)
+    names = {row["name"] for row in rows} | printed.keys()
     stray = sorted({name for name, _, _, _ in values} - names)
     if stray:
         raise DatasheetError(f"{values_path} has rows the configuration lacks: {', '.join(stray)}")
-    return {"corners": corner_table(ssf.load_corners(config)),
-            "specification": specification_table(rows, values)}
+    missing = [name for name in INPUT_ROWS if name not in printed]
+    if missing:
+        raise DatasheetError(f"{config} has no printed row {', '.join(missing)}")
+    corners = ssf.load_corners(config)
+    return {"corners": corner_table(corners),
+            "specification": specification_table(rows, values),
+            "input": "\n\n".join(input_table(printed[name], values, corners) for name in INPUT_ROWS)}
 
 
 # Naming the run
 
-def run_name():
-    """'commit 7d8a469', or 'the uncommitted tree over commit 7d8a469' when a design file is changed."""
+def git(*words):
     try:
-        head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
-                              text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--"] + DESIGN_PATHS,
-                                 capture_output=True, text=True, check=True).stdout.strip()
+        return subprocess.run(["git", "-C", str(ROOT), *words], capture_output=True, text=True,
+                              check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
-        raise DatasheetError("cannot read the checkout's commit with git") from None
-    return f"the uncommitted tree over commit {head}" if changed else f"commit {head}"
+        raise DatasheetError(f"git {' '.join(words)} failed") from None
 
 
-def check_report(path=REPORT):
+def committed_digest(commit, path):
+    """SHA-256 of a file as the commit holds it, or None when the commit lacks it."""
+    try:
+        found = subprocess.run(["git", "-C", str(ROOT), "show", f"{commit}:{path}"], capture_output=True)
+    except OSError:
+        raise DatasheetError("cannot run git") from None
+    return hashlib.sha256(found.stdout).hexdigest() if found.returncode == 0 else None
+
+
+def check_inputs(commit, report):
+    """Every committed input that the run's report lists must have the same SHA-256 at the commit.
+    Built files are not committed, so only those under build/ are passed over."""
+    try:
+        inputs = json.loads(Path(report).read_text())["inputs"]
+    except (OSError, ValueError, KeyError, TypeError):
+        raise DatasheetError(f"no inputs in {report}") from None
+    if not isinstance(inputs, dict) or not inputs:
+        raise DatasheetError(f"no inputs in {report}")
+    differ = []
+    for path, digest in sorted(inputs.items()):
+        if path.startswith("build/"):
+            continue
+        if committed_digest(commit, path) != digest:
+            differ.append(path)
+    if differ:
+        raise DatasheetError(f"the run read other files than commit {commit} holds: {', '.join(differ)}")
+
+
+def run_name(commit, report):
+    """'commit 7d8a469' for the commit that the run was made at. The run's committed inputs and the
+    checkout's design files must be those of that commit, and the run must be younger than it."""
+    short = git("rev-parse", "--short", "--verify", f"{commit}^{{commit}}")
+    check_inputs(commit, report)
+    changed = git("diff", "--name-only", commit, "--", *DESIGN_PATHS)
+    untracked = git("ls-files", "--others", "--exclude-standard", "--", *DESIGN_PATHS)
+    if changed or untracked:
+        raise DatasheetError(f"the design files differ from commit {short}: "
+                             f"{', '.join((changed + chr(10) + untracked).split())}")
+    committed = int(git("show", "-s", "--format=%ct", commit))
+    try:
+        made = Path(report).stat().st_mtime
+    except OSError:
+        raise DatasheetError(f"no report {report}; run {SIGNOFF_COMMAND} first") from None
+    if made < committed:
+        raise DatasheetError(f"{report} is older than commit {short}, so the run was not made at it")
+    return f"commit {short}"
+
+
+def check_report(path):
     try:
         verdict = json.loads(Path(path).read_text())["verdict"]
     except (OSError, ValueError, KeyError, TypeError):
@@ -525,22 +636,23 @@ def figures_block(run):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--values", type=Path, default=VALUES)
-    parser.add_argument("--netlist", type=Path, default=NETLIST)
+    parser.add_argument("--run", type=Path, default=SIGNOFF_OUT, help="the sign-off run's folder")
+    parser.add_argument("--commit", required=True, help="the commit that the run was made at")
     parser.add_argument("--tables-only", action="store_true", help="write the tables and leave the plots")
     arguments = parser.parse_args()
+    values_path, netlist = arguments.run / VALUES, arguments.run / NETLIST
     try:
-        check_report()
-        run = run_name()
+        check_report(arguments.run / REPORT)
+        run = run_name(arguments.commit, arguments.run / REPORT)
         text = DATASHEET.read_text()
-        blocks = tables(arguments.values)
+        blocks = tables(values_path)
         blocks["run"] = (f"The tables were written by ``{COMMAND}`` from the ``spec/values.csv`` of "
                          f"``{SIGNOFF_COMMAND}`` at {run}, which ended SIGNOFF PASS.")
         if not arguments.tables_only:
-            values = read_values(arguments.values)
+            values = read_values(values_path)
             rows = spec_rows()
             corners = ssf.load_corners(CONFIG)
-            runs = plot_runs(values, rows, corners, arguments.netlist.resolve())
+            runs = plot_runs(values, rows, corners, netlist.resolve())
             draw(runs, values, rows, corners, run)
             blocks["figures"] = figures_block(run)
         for name, body in blocks.items():

@@ -4,7 +4,9 @@
 // (spec/values.csv, extracted netlist with wire resistance, 2 pF load), each at both window
 // ends and at 0.8 and 1.2 of the 5 uA reference. The ibias pin and the clip levels are fitted
 // to dc sweeps of the same extracted netlist at tt, and tests/test_model.py holds them with
-// the deck tests/cases/ssf_dc.sp.
+// the deck tests/cases/ssf_dc.sp. The input capacitance is the mean of the tt rows of cin in the
+// run at commit b3221a3, and the level with no reference comes from tests/cases/ssf_zero_reference.sp
+// on the same extracted netlist.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -64,7 +66,7 @@ module eis_ssf_va(vdd, vss, in, out, ibias);
     parameter real on_scale = 0.01 from (0:inf);
     parameter real scale_floor = 0.05 from (0:inf);
     parameter real off_drop = 0.419 from (0:inf);
-    parameter real rout_off = 1e9 from (0:inf);
+    parameter real off_resistance = 1e9 from (0:inf);
     parameter real gleak = 1e-12 from [0:inf);
 
     // input
@@ -132,7 +134,7 @@ module eis_ssf_va(vdd, vss, in, out, ibias);
         // With no reference the block's output rises to where M2, its gate joined to out
         // through M1, carries only leakage, about 0.42 V below vdd at tt whatever the input.
         target = on * follow + (1 - on) * (V(vdd, vss) - off_drop);
-        conductance = on / rout + (1 - on) / rout_off;
+        conductance = on / rout + (1 - on) / off_resistance;
 
         // one pole, then the output resistance
         I(pole, vss) <+ 1e-3 * (V(pole, vss) - target);

@@ -13,16 +13,16 @@ def library():
 
 
 def deck(bench, cells, section="tt", temp=27, params=None):
-    """The bench's deck with a model section, temperature, parameters and the cells included."""
-    cells = Path(cells)
-    if not cells.is_file():
+    """The bench's deck with a model section, temperature, parameters and the cells included, if any."""
+    if cells is not None and not Path(cells).is_file():
         raise AssertionError(f"{cells} is not there (make all)")
     title, *body = (ROOT / "benches" / bench).read_text().splitlines()
     values = " ".join(f"{name}={value}" for name, value in (params or {}).items())
     header = [f".lib {library()} {section}", f".temp {temp}"]
     if values:
         header.append(f".param {values}")
-    header.append(f".include {cells}")
+    if cells is not None:
+        header.append(f".include {cells}")
     return "\n".join([title] + header + body).replace("$ROOT", str(ROOT)) + "\n"
 
 

@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import os
 import re
 from pathlib import Path
 
@@ -24,6 +25,10 @@ EXPECTED_WORST = {
     "level": (0.98, "ss_cold below_vdd=0.4 cload=2p ibias_scale=0.8"),
     "psrr": (26.3, "tt below_vdd=0.7 cload=2p ibias_scale=0.8"),
 }
+
+
+CIN = {"name": "cin", "unit": "F", "stretch": True, "at": {"below_vdd": [0.4, 0.7], "cload": "2p",
+                                                           "ibias_scale": [0.8, 1.2]}}
 
 
 def table_rows(text):
@@ -68,6 +73,82 @@ def test_a_row_the_configuration_lacks_fails():
     # The case file's rows are not those of signoff/ssf.toml.
     with pytest.raises(datasheet.DatasheetError, match="rows the configuration lacks: level"):
         datasheet.tables(CASES / "datasheet_values.csv")
+
+
+# Printed rows per corner and point
+
+@pytest.mark.parametrize("case", ["datasheet_values.csv", "datasheet_values_reversed.csv"])
+def test_input_table_in_both_orders(case):
+    values = datasheet.read_values(CASES / case)
+    rows = table_rows(datasheet.input_table(CIN, values, ["tt", "ss_hot"]))
+    assert rows[0] == ["corner", "0.4 V below VDD, 0.8 of the reference (fF)", "0.4 V below VDD, 1.2 of the reference (fF)",
+                       "0.7 V below VDD, 0.8 of the reference (fF)", "0.7 V below VDD, 1.2 of the reference (fF)"]
+    assert rows[1] == ["``tt``", "17.57", "17.66", "18.03", "17.82"]
+    assert rows[2] == ["``ss_hot``", "19", "19.5", "21", "20.5"]
+
+
+def test_input_table_of_a_negative_conductance():
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    rows = table_rows(datasheet.input_table(dict(CIN, name="gin", unit="S"), values, ["tt"]))
+    assert rows[0][1] == "0.4 V below VDD, 0.8 of the reference (uS)"
+    assert rows[1] == ["``tt``", "-0.1054", "-0.106", "-0.1082", "-0.1069"]
+
+
+def test_a_missing_input_figure_fails():
+    values = datasheet.read_values(CASES / "datasheet_values_missing_cin.csv")
+    with pytest.raises(datasheet.DatasheetError,
+                       match="no value of row cin at ss_hot, 0.7 V below VDD, 1.2 of the reference"):
+        datasheet.input_table(CIN, values, ["tt", "ss_hot"])
+
+
+def test_a_corner_the_run_lacks_fails():
+    values = datasheet.read_values(CASES / "datasheet_values.csv")
+    with pytest.raises(datasheet.DatasheetError, match="no value of row cin at ff_cold"):
+        datasheet.input_table(CIN, values, ["tt", "ff_cold"])
+
+
+def test_a_repeated_input_figure_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    lines = (CASES / "datasheet_values.csv").read_text().splitlines()
+    path.write_text("\n".join(lines + [line for line in lines if line.startswith("cin,tt")][:1]) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="two values"):
+        datasheet.input_table(CIN, datasheet.read_values(path), ["tt"])
+
+
+def test_printed_rows_are_kept_out_of_the_specification_table():
+    assert set(datasheet.printed_rows()) == {"cin", "gin"}
+    assert not {"cin", "gin"} & {row["name"] for row in datasheet.spec_rows()}
+
+
+def test_a_row_without_a_limit_must_be_a_stretch_row(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "cin"\nfigure = "cin.cin"\n')
+    with pytest.raises(datasheet.DatasheetError, match="spec row cin has no name or no limit"):
+        datasheet.all_spec_rows(config)
+    config.write_text('[[spec]]\nname = "cin"\nfigure = "cin.cin"\nstretch = true\n')
+    assert list(datasheet.printed_rows(config)) == ["cin"]
+
+
+# Naming the run
+
+def test_an_unknown_commit_fails(tmp_path):
+    report = tmp_path / "report.json"
+    report.write_text("{}")
+    with pytest.raises(datasheet.DatasheetError, match="git rev-parse"):
+        datasheet.run_name("0000000000000000000000000000000000000000", report)
+
+
+def test_a_run_older_than_its_commit_fails(tmp_path):
+    report = tmp_path / "report.json"
+    report.write_text("{}")
+    os.utime(report, (0, 0))
+    with pytest.raises(datasheet.DatasheetError, match="older than commit|design files differ"):
+        datasheet.run_name("HEAD", report)
+
+
+def test_a_missing_report_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no verdict"):
+        datasheet.check_report(tmp_path / "report.json")
 
 
 # Missing and garbled input
@@ -137,9 +218,20 @@ def test_committed_specification_rows_and_limits_are_the_configuration():
     assert [cells[:2] for cells in committed[1:]] == expected
 
 
+def test_committed_input_table_has_every_corner():
+    text = datasheet.DATASHEET.read_text()
+    committed = table_rows(datasheet.read_block(text, "input"))
+    corners = [f"``{name}``" for name in datasheet.ssf.load_corners(datasheet.CONFIG)]
+    headers = [index for index, cells in enumerate(committed) if cells[0] == "corner"]
+    assert len(headers) == len(datasheet.INPUT_ROWS)
+    for start in headers:
+        assert [cells[0] for cells in committed[start + 1:start + 1 + len(corners)]] == corners
+
+
 def test_committed_datasheet_names_its_run():
     text = datasheet.DATASHEET.read_text()
     assert re.search(r"``signoff run signoff/ssf.toml`` at commit [0-9a-f]{7}", datasheet.read_block(text, "run"))
+    assert re.search(r"``signoff run signoff/ssf.toml`` at commit [0-9a-f]{7}", datasheet.read_block(text, "figures"))
     figures = datasheet.read_block(text, "figures")
     for name in ("ac", "zout", "loop", "transfer", "idd"):
         assert f".. figure:: ssf_datasheet_{name}.png" in figures

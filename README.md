@@ -97,8 +97,8 @@ In `signoff run -j 5 signoff/ssf.toml` on the tree of commit 7d8a469 the worst f
 | testbench schematic | `xschem/tb_eis_ssf.sch` | `make` netlists it, and a test simulates it at tt |
 | layout | `build/gds/eis_ssf.gds` | `make`; signed off by `signoff/ssf.toml` |
 | LEF | `lef/eis_ssf.lef` | Magic (`make lef`); signoff's lef and rebuilt checks, and an OpenROAD placement in a test |
-| Verilog-A model | `models/ssf.va` | OpenVAF (`make model`); a test holds it to the extracted block at tt (Super source follower, Verilog-A model) |
-| datasheet | `doc/ssf_datasheet.rst` | `doc/ssf_datasheet.py` from a sign-off run's figures |
+| Verilog-A model | `models/ssf.va` | OpenVAF (`make model`); a test holds it to the extracted block at tt, input capacitance included and with no reference current (Super source follower, Verilog-A model) |
+| datasheet | `doc/ssf_datasheet.rst` | `doc/ssf_datasheet.py --commit COMMIT` from the figures of a sign-off run made at COMMIT |
 
 ## Delay line
 
