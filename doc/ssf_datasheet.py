@@ -159,8 +159,8 @@ def point(where, load=None):
     return corner, ", ".join(parts)
 
 
-def list_table(header, lines):
-    out = [".. list-table::", "   :header-rows: 1", ""]
+def list_table(header, lines, title=""):
+    out = [f".. list-table:: {title}".rstrip(), "   :header-rows: 1", ""]
     for cells in [header] + lines:
         out.append(f"   * - {cells[0]}")
         out += [f"     - {cell}" for cell in cells[1:]]
@@ -270,7 +270,8 @@ def input_table(row, values, corners):
     lines = [[f"``{corner}``"] + [shown(found[(corner, below, scale)], row.get("unit", ""))[0]
                                   for below in windows for scale in scales]
              for corner in corners]
-    return list_table(header, lines)
+    about = row.get("about", row["name"])
+    return list_table(header, lines, about[:1].upper() + about[1:])
 
 
 def tables(values_path, config=CONFIG):

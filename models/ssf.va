@@ -4,9 +4,9 @@
 // (spec/values.csv, extracted netlist with wire resistance, 2 pF load), each at both window
 // ends and at 0.8 and 1.2 of the 5 uA reference. The ibias pin and the clip levels are fitted
 // to dc sweeps of the same extracted netlist at tt, and tests/test_model.py holds them with
-// the deck tests/cases/ssf_dc.sp. The input capacitance is the mean of the tt rows of cin in the
-// run at commit b3221a3, and the level with no reference comes from tests/cases/ssf_zero_reference.sp
-// on the same extracted netlist.
+// the deck tests/cases/ssf_dc.sp. The run at commit b3221a3 gives the same window figures. The
+// input capacitance is the mean of its four tt figures of cin, and the level with no reference
+// comes from tests/cases/ssf_zero_reference.sp on the extracted netlist.
 
 `include "constants.vams"
 `include "disciplines.vams"

@@ -275,6 +275,8 @@ def test_model_stops_buffering_as_the_extracted_follower(block_without_reference
 
 def test_model_with_the_old_floor_still_buffers(block_without_reference, tmp_path):
     ours = zero_figures(tmp_path, WRAPPER, with_the_old_floor(tmp_path))
+    for name in ZERO_FIGURES + ("idd",):
+        print(f"{name} = old model {ours[name]:.6g}, block {block_without_reference[name]:.6g}")
     found = zero_misses(ours, block_without_reference)
     assert any(miss.startswith("model still follows the input") for miss in found), found
     assert any(miss.startswith("out_") for miss in found), found
@@ -296,6 +298,7 @@ def test_input_capacitance_against_the_hand_estimate(block, tmp_path):
     drawing = block_layout.draw_block(layout)
     wiring = capacitance.hand_estimate(layout, drawing.cell, "met2", IN_PIN).total
     estimate = hand_input_capacitance(finger, m1.count, measured["gain"], wiring)
+    print(f"finger: {', '.join(f'{name} = {value:.4g}' for name, value in finger.items())}")
     print(f"cin = {measured['cin']:.4g} F, hand estimate {estimate:.4g} F of which wiring {wiring:.4g} F")
     assert capacitance.agree(measured["cin"], estimate, HAND_TOLERANCE)
 
