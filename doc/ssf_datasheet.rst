@@ -218,10 +218,160 @@ Each row gives the worst value over every corner, window point and reference lev
 
 .. generated specification end
 
+Input admittance
+----------------
+
+The input drives only the gates of M1, so it draws no dc current. At 1 MHz it looks like a small capacitor, mostly the wiring of ``in`` and M1's gate-drain overlap, because the gate's much larger capacitance to M1's source and n-well sits on ``out``, which follows the input. The phase lag of the follower makes the real part negative, so the input also looks like a negative resistance of several megohms. Against the DLL's 2 pF loop capacitor both are under 2 % of its admittance at 1 MHz. The specification sets no limit on either, so signoff prints these two rows (``cin`` and ``gin``) and gates nothing on them. The capacitance is Im(Y) / 2 pi f and the conductance is Re(Y), with Y the admittance into ``in`` at 1 MHz (``benches/ssf/cin.sp``) and the output held at its window point.
+
+A hand estimate at tt, 0.4 V below VDD and 0.8 of the reference, adds M1's gate-drain capacitance, its gate capacitance to source and body times 1 - gain, and the wiring of ``in`` from the drawn shapes, counted in full. The device capacitances come from one finger of M1 at the same pin levels, 25.7 fF to source and body and 0.14 fF to the drain, so the 20 fingers give 9.1 fF, and the wiring adds 11.2 fF. The 20.3 fF this gives is 15 % above the 17.6 fF that the bench measures, mostly because part of the wiring lies over M1's n-well, which is ``out``. ``tests/test_model.py`` holds the two within 30 %, from ``.venv/bin/python -m pytest -q -rP tests/test_model.py`` at commit d954897.
+
+.. generated input begin
+.. Written by python doc/ssf_datasheet.py; edit the script, not this block.
+
+.. list-table:: Input capacitance at 1 MHz, Im(Y) / 2 pi f
+   :header-rows: 1
+
+   * - corner
+     - 0.4 V below VDD, 0.8 of the reference (fF)
+     - 0.4 V below VDD, 1.2 of the reference (fF)
+     - 0.7 V below VDD, 0.8 of the reference (fF)
+     - 0.7 V below VDD, 1.2 of the reference (fF)
+   * - ``tt``
+     - 17.57
+     - 17.66
+     - 18.03
+     - 17.82
+   * - ``ss_hot``
+     - 18.43
+     - 18.74
+     - 19.92
+     - 19.16
+   * - ``ss_cold``
+     - 17.19
+     - 17.12
+     - 17.44
+     - 17.15
+   * - ``ff_cold``
+     - 16.97
+     - 17
+     - 17.27
+     - 17.15
+   * - ``ff_hot_low``
+     - 18.18
+     - 18.59
+     - 20.93
+     - 19.92
+   * - ``ss_hot_rlow``
+     - 17.67
+     - 18.12
+     - 19.15
+     - 18.59
+   * - ``ff_cold_rhigh``
+     - 17.44
+     - 17.33
+     - 17.73
+     - 17.47
+   * - ``ff_hot_low_chigh``
+     - 18.95
+     - 19.15
+     - 21.68
+     - 20.45
+   * - ``ss_cold_high``
+     - 17.11
+     - 16.95
+     - 17.36
+     - 17.04
+   * - ``fs_hot_1v62_rhigh``
+     - 18.92
+     - 19.15
+     - 23.11
+     - 21.2
+   * - ``sf_cold_1v62_rhigh``
+     - 17.37
+     - 17.36
+     - 17.6
+     - 17.34
+   * - ``fs_cold_1v98_rhigh``
+     - 17.32
+     - 17.25
+     - 17.65
+     - 17.42
+
+.. list-table:: Input conductance at 1 MHz, Re(Y)
+   :header-rows: 1
+
+   * - corner
+     - 0.4 V below VDD, 0.8 of the reference (uS)
+     - 0.4 V below VDD, 1.2 of the reference (uS)
+     - 0.7 V below VDD, 0.8 of the reference (uS)
+     - 0.7 V below VDD, 1.2 of the reference (uS)
+   * - ``tt``
+     - -0.1069
+     - -0.08188
+     - -0.1062
+     - -0.08046
+   * - ``ss_hot``
+     - -0.1482
+     - -0.1151
+     - -0.1466
+     - -0.111
+   * - ``ss_cold``
+     - -0.09503
+     - -0.07136
+     - -0.09408
+     - -0.07022
+   * - ``ff_cold``
+     - -0.07805
+     - -0.05933
+     - -0.07753
+     - -0.0587
+   * - ``ff_hot_low``
+     - -0.1247
+     - -0.09733
+     - -0.1239
+     - -0.09463
+   * - ``ss_hot_rlow``
+     - -0.1175
+     - -0.09132
+     - -0.1163
+     - -0.08794
+   * - ``ff_cold_rhigh``
+     - -0.09711
+     - -0.07376
+     - -0.09635
+     - -0.07292
+   * - ``ff_hot_low_chigh``
+     - -0.155
+     - -0.1208
+     - -0.1535
+     - -0.1173
+   * - ``ss_cold_high``
+     - -0.09213
+     - -0.06868
+     - -0.09124
+     - -0.06768
+   * - ``fs_hot_1v62_rhigh``
+     - -0.1597
+     - -0.1253
+     - -0.1583
+     - -0.1215
+   * - ``sf_cold_1v62_rhigh``
+     - -0.09347
+     - -0.07034
+     - -0.09248
+     - -0.06907
+   * - ``fs_cold_1v98_rhigh``
+     - -0.1006
+     - -0.07718
+     - -0.09987
+     - -0.07635
+
+.. generated input end
+
 .. generated run begin
 .. Written by python doc/ssf_datasheet.py; edit the script, not this block.
 
-The tables were written by ``python doc/ssf_datasheet.py`` from the ``spec/values.csv`` of ``signoff run signoff/ssf.toml`` at commit 7d8a469, which ended SIGNOFF PASS.
+The tables were written by ``python doc/ssf_datasheet.py`` from the ``spec/values.csv`` of ``signoff run signoff/ssf.toml`` at commit b3221a3, which ended SIGNOFF PASS.
 
 .. generated run end
 
@@ -258,7 +408,7 @@ Every plot was simulated on the extracted netlist with the same benches that sig
 
    Supply current with the reference, at every corner and window point. The dotted line is the limit.
 
-The plots were drawn by ``python doc/ssf_datasheet.py`` for the sign-off run of ``signoff run signoff/ssf.toml`` at commit 7d8a469. The first four are bench runs of the extracted netlist that the run left, and each of them except the input sweep gives back the sign-off figure at its point within 1 %, or the script stops. The supply current is plotted from the run's own figures.
+The plots were drawn by ``python doc/ssf_datasheet.py`` for the sign-off run of ``signoff run signoff/ssf.toml`` at commit b3221a3. The first four are bench runs of the extracted netlist that the run left, and each of them except the input sweep gives back the sign-off figure at its point within 1 %, or the script stops. The supply current is plotted from the run's own figures.
 
 .. generated figures end
 
@@ -278,4 +428,4 @@ Testbench
 Regenerating this datasheet
 ---------------------------
 
-After ``signoff run signoff/ssf.toml`` has ended SIGNOFF PASS, ``python doc/ssf_datasheet.py`` rewrites the tables and the run sentences of this page and draws the plots again (about a minute on two cores). ``--tables-only`` leaves the plots as they are. The script stops when the run did not pass, and when a run at a worst corner does not give back the signed-off figure.
+After ``signoff run signoff/ssf.toml`` has ended SIGNOFF PASS, ``python doc/ssf_datasheet.py --commit COMMIT`` rewrites the tables and the run sentences of this page and draws the plots again (about a minute on two cores). COMMIT is the commit the run was made at, and ``--run`` takes a run folder other than ``build/signoff/ssf``. ``--tables-only`` leaves the plots as they are. The script stops when the run did not pass, when a figure of a table is missing from the run, when the checkout's design files differ from COMMIT or the run is older than it, and when a run at a worst corner does not give back the signed-off figure.

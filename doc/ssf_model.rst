@@ -1,7 +1,7 @@
 Super source follower, Verilog-A model
 ======================================
 
-``models/ssf.va`` is a behavioural model of ``eis_ssf`` for system simulation at tt (1.8 V, 27 C). It has the block's pins, ``vdd vss in out ibias``, and gives what a system around the follower needs: the gain and its -3 dB bandwidth, the output resistance, the level shift from ``in`` to ``out``, the supply current, the bias pin and the levels where the output clips. ``make`` compiles it with OpenVAF into ``build/models/ssf.osdi``, which is not committed. ``models/eis_ssf.spice`` wraps the compiled device in a subcircuit ``eis_ssf``, so a deck written for the transistor follower runs on the model unchanged.
+``models/ssf.va`` is a behavioural model of ``eis_ssf`` for system simulation at tt (1.8 V, 27 C). It has the block's pins, ``vdd vss in out ibias``, and gives what a system around the follower needs: the gain and its -3 dB bandwidth, the output resistance, the level shift from ``in`` to ``out``, the supply current, the input capacitance, the bias pin, the levels where the output clips and the output with no reference current. ``make`` compiles it with OpenVAF into ``build/models/ssf.osdi``, which is not committed. ``models/eis_ssf.spice`` wraps the compiled device in a subcircuit ``eis_ssf``, so a deck written for the transistor follower runs on the model unchanged.
 
 Operation
 ---------
@@ -12,10 +12,14 @@ The output is linear well beyond its 0.4 to 0.7 V window, as the block is. The e
 
 The ``ibias`` pin behaves as the diode-connected NMOS it is in the block: 0.727 V at 5 uA, 0.673 V at 2.5 uA and 0.80 V at 10 uA. A reference that is driven from a mirror therefore sees about the headroom it would see in the real block.
 
+The input is a capacitor of 17.8 fF to ``vss``, the mean of the four tt figures of the sign-off row ``cin`` (Super source follower, datasheet, section Input admittance).
+
+With no reference current the block stops buffering. Its output rises to about 0.42 V below VDD at tt whatever the input, because M1 is then fully on and ties M2's gate to ``out``, so M2 runs as a diode that carries only leakage. The model does the same. Below about 0.01 of the reference it turns off smoothly, moving its output toward 0.419 V below ``vdd`` through 1 Gohm and its supply current to zero. The turn-off has no division by the reference and no step, so ngspice converges with the reference at zero and on a sweep through it. The pole and the output resistance are taken at a reference softly floored at 0.05 of the nominal, which equals the true reference above 0.1 of it, so the pole never reaches zero frequency. Between zero and 0.8 of the reference the model is not fitted. A dc sweep of the reference on the netlist extracted at commit af13eb9, not kept as a deck, shows the block following down to about 0.01 of the reference with a smaller level shift, whereas the model extrapolates its level shift from the signed-off points, so well below 0.8 of the reference the model's output stands above the block's.
+
 Parameters
 ----------
 
-Every window figure below is a tt row of ``signoff run signoff/ssf.toml`` at commit 7d8a469 (``spec/values.csv``, extracted netlist with wire resistance, 2 pF load). The output resistance is the nominal row ``rout_corners``, because the ``rout`` row at tt carries mismatch samples.
+Every window figure below is a tt row of ``signoff run signoff/ssf.toml`` at commit 7d8a469 (``spec/values.csv``, extracted netlist with wire resistance, 2 pF load), and the run of the same command at commit b3221a3 gives every one of them again to the printed digits. The output resistance is the nominal row ``rout_corners``, because the ``rout`` row at tt carries mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +50,7 @@ Every window figure below is a tt row of ``signoff run signoff/ssf.toml`` at com
      - 53.02
      - 79.19
 
-The gain follows from the input levels, 0.9876 at 0.8 of the reference and 0.9883 at 1.2, within 0.06 % of the signed-off ``gain`` rows. The ``ibias`` curve and the clip levels are fitted to dc sweeps of the extracted netlist at tt. Each parameter can be set on the ``.model`` line in ``models/eis_ssf.spice``.
+The gain follows from the input levels, 0.9876 at 0.8 of the reference and 0.9883 at 1.2, within 0.06 % of the signed-off ``gain`` rows. The ``ibias`` curve, the clip levels and the level with no reference are fitted to dc runs of the extracted netlist at tt. Each parameter can be set on the ``.model`` line in ``models/eis_ssf.spice``.
 
 Use
 ---
@@ -71,7 +75,7 @@ Relative paths in ``pre_osdi`` and ``.include`` are taken from the folder ngspic
 Comparison with the extracted follower
 --------------------------------------
 
-``tests/test_model.py`` runs ``signoff extract signoff/ssf.toml eis_ssf`` and puts the extracted netlist and the model through the same ``op``, ``ac`` and ``zout`` decks of ``benches/ssf/`` at tt, at both window ends and at 0.8, 1.0 and 1.2 of the reference. The test extracts the netlist itself because CI runs the tests before ``signoff run``, so the sign-off run's netlist is not there yet. The model's decks differ only in their header, which loads the model in place of the kit's ``.lib``. Gain, bandwidth, output resistance, level shift and supply current must agree within 5 %. At the four signed-off points they agree to the printed digits, apart from the gain, which is within 0.06 %. The points at the nominal reference are interpolated, and there the largest differences are the following.
+``tests/test_model.py`` runs ``signoff extract signoff/ssf.toml eis_ssf`` and puts the extracted netlist and the model through the same ``op``, ``ac``, ``zout`` and ``cin`` decks of ``benches/ssf/`` at tt, at both window ends and at 0.8, 1.0 and 1.2 of the reference. The test extracts the netlist itself because CI runs the tests before ``signoff run``, so the sign-off run's netlist is not there yet. The model's decks differ only in their header, which loads the model in place of the kit's ``.lib``. Gain, bandwidth, output resistance, level shift, supply current and input capacitance must agree within 5 %. At the four signed-off points the output resistance, the level shift and the supply current agree to the printed digits, the bandwidth within 0.03 %, the gain within 0.06 % and the input capacitance within 1.4 %. The points at the nominal reference are interpolated, and there the largest differences are the following.
 
 .. list-table::
    :header-rows: 1
@@ -106,12 +110,21 @@ Comparison with the extracted follower
      - 66.93
      - 66.11
      - 66.12
+   * - input capacitance at 1 MHz (fF)
+     - 17.80
+     - 17.57
+     - 17.80
+     - 17.89
 
-The deck ``tests/cases/ssf_dc.sp`` sweeps the input from 0 to 1.8 V and the reference from 0.4 to 2.2 of its value. The test holds the output at 0, 0.15, 1.25 and 1.8 V of input and the ``ibias`` voltage at half, once and twice the reference within 10 mV of the extracted follower. The largest difference is 2.7 mV, at the top clip. The figures in this section come from ``.venv/bin/python -m pytest -q -rP tests/test_model.py`` on the uncommitted tree over commit 7d8a469.
+The deck ``tests/cases/ssf_dc.sp`` sweeps the input from 0 to 1.8 V and the reference from 0.4 to 2.2 of its value. The test holds the output at 0, 0.15, 1.25 and 1.8 V of input and the ``ibias`` voltage at half, once and twice the reference within 10 mV of the extracted follower. The largest difference is 2.7 mV, at the top clip.
 
-The test also compiles copies of the model with the pole or the output resistance off by a factor of 2, and each must miss in exactly that figure at every point. A model that is missing, that does not compile or that is older than its source fails, and so does a deck that cannot load it.
+The deck ``tests/cases/ssf_zero_reference.sp`` runs both with no reference current and sweeps the input over 0.6 to 0.95 V, the input levels of the window. Each output must move by less than 0.1 of the input, the two outputs must lie within 10 mV of each other at both ends of the sweep, and neither may draw more than 0.1 uA from ``vdd``. The extracted follower gives 1.38098 and 1.38101 V and 19 pA, and the model 1.381 V at both ends and no current. A copy of the model with the reference floored at 0.05 of its value and never turned off, as the model was before, must fail this comparison, and it does: its output follows the input from 1.024 to 1.369 V and it draws 4.1 uA.
+
+The figures in this section come from ``.venv/bin/python -m pytest -q -rP tests/test_model.py`` at commit d954897.
+
+The test also compiles copies of the model with the pole, the output resistance or the input capacitance off by a factor of 2, and each must miss in exactly that figure at every point. A model that is missing, that does not compile or that is older than its source fails, and so does a deck that cannot load it.
 
 What the model leaves out
 -------------------------
 
-The model holds at tt only, with no process, temperature or mismatch spread. The worst figures over the corners are in the specification table of the sign-off run. Supply rejection is not modelled, so the output does not move with ``vdd`` inside the window, whereas the block rejects 28.6 to 30.9 dB at 1 MHz at tt. The input draws no current and has no capacitance, and the output current is not limited. One pole matches the gain up to the bandwidth. Above it the block does not follow a single pole. An ac sweep of the extracted netlist at tt with the input at 0.77 V, not kept as a deck, fell faster than one pole above the bandwidth, had a notch near 160 MHz and passed about 0.18 of the input through above that. Noise and start-up are not modelled either.
+The model holds at tt only, with no process, temperature or mismatch spread. The worst figures over the corners are in the specification table of the sign-off run. Supply rejection is not modelled, so the output does not move with ``vdd`` inside the window, whereas the block rejects 28.6 to 30.9 dB at 1 MHz at tt. The input draws no dc current, and its admittance is the capacitor alone. The block's negative input conductance at 1 MHz (Super source follower, datasheet, section Input admittance) is not modelled, nor is the coupling through M1's gate with no reference, where the block passes about 0.32 of the input to a 2 pF load at 100 kHz and the model passes none (an ac run of the netlist extracted at commit af13eb9, not kept as a deck). The output current is not limited. One pole matches the gain up to the bandwidth. Above it the block does not follow a single pole. An ac sweep of the extracted netlist at tt with the input at 0.77 V, not kept as a deck, fell faster than one pole above the bandwidth, had a notch near 160 MHz and passed about 0.18 of the input through above that. Noise and start-up are not modelled either.

@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import math
 import os
 import re
@@ -138,11 +139,39 @@ def test_an_unknown_commit_fails(tmp_path):
         datasheet.run_name("0000000000000000000000000000000000000000", report)
 
 
-def test_a_run_older_than_its_commit_fails(tmp_path):
+def report_of(tmp_path, inputs):
     report = tmp_path / "report.json"
-    report.write_text("{}")
+    report.write_text(json.dumps({"verdict": "PASS", "inputs": inputs}))
+    return report
+
+
+BENCH = "benches/ssf/cin.sp"
+
+
+def test_a_run_older_than_its_commit_fails(tmp_path):
+    report = report_of(tmp_path, {BENCH: datasheet.committed_digest("HEAD", BENCH), "build/gds/eis_ssf.gds": "0"})
     os.utime(report, (0, 0))
     with pytest.raises(datasheet.DatasheetError, match="older than commit|design files differ"):
+        datasheet.run_name("HEAD", report)
+
+
+def test_a_run_of_other_files_than_the_commit_fails(tmp_path):
+    report = report_of(tmp_path, {BENCH: "0" * 64})
+    with pytest.raises(datasheet.DatasheetError, match=f"other files than commit HEAD holds: {BENCH}"):
+        datasheet.run_name("HEAD", report)
+
+
+def test_a_run_of_a_file_the_commit_lacks_fails(tmp_path):
+    report = report_of(tmp_path, {"benches/ssf/nothing.sp": "0" * 64})
+    with pytest.raises(datasheet.DatasheetError, match="benches/ssf/nothing.sp"):
+        datasheet.run_name("HEAD", report)
+
+
+@pytest.mark.parametrize("text", ["{}", '{"inputs": {}}', '{"inputs": []}', "garbled"])
+def test_a_report_without_inputs_fails(tmp_path, text):
+    report = tmp_path / "report.json"
+    report.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match="no inputs"):
         datasheet.run_name("HEAD", report)
 
 
