@@ -7,6 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 import decks
+from eisbufferlib import tech
 from eisbufferlib.blocks import ssf as block_layout
 from eisbufferlib.checks import capacitance
 from eisbufferlib.layout import new_layout
@@ -42,9 +43,8 @@ ZERO_FIGURES = ("out_low", "out_high")
 ZERO_GAIN = 0.1
 ZERO_IDD = 1e-7
 
-# Input capacitance against the hand estimate, and where the estimate takes in's wiring (nm, on met2)
+# Input capacitance against the hand estimate
 HAND_TOLERANCE = 0.3
-IN_PIN = (5245, 23090)
 
 
 # compiling
@@ -296,7 +296,10 @@ def test_input_capacitance_against_the_hand_estimate(block, tmp_path):
     assert finger["id"] == pytest.approx(share, rel=0.25), "the finger is not at M1's operating point"
     layout = new_layout()
     drawing = block_layout.draw_block(layout)
-    wiring = capacitance.hand_estimate(layout, drawing.cell, "met2", IN_PIN).total
+    pin = next(port for port in drawing.ports.items if port.name == "in")
+    assert tuple(pin.layer) == tech.MET2, pin
+    left, bottom, right, top = pin.box
+    wiring = capacitance.hand_estimate(layout, drawing.cell, "met2", ((left + right) // 2, (bottom + top) // 2)).total
     estimate = hand_input_capacitance(finger, m1.count, measured["gain"], wiring)
     print(f"finger: {', '.join(f'{name} = {value:.4g}' for name, value in finger.items())}")
     print(f"cin = {measured['cin']:.4g} F, hand estimate {estimate:.4g} F of which wiring {wiring:.4g} F")
