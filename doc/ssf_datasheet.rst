@@ -163,7 +163,7 @@ Each row gives the worst value over every corner, window point and reference lev
      - met
    * - current from VDD plus the reference current
      - at most 100 uA
-     - 82 uA
+     - 82.02 uA
      - ``tt``
      - 0.4 V below VDD, 1.2 of the reference, sample 2
      - met
@@ -175,7 +175,7 @@ Each row gives the worst value over every corner, window point and reference lev
      - met
    * - input level that holds the output in its window, so the driving stage keeps 0.1 V of headroom
      - at least 0.1 V
-     - 0.1653 V
+     - 0.1652 V
      - ``sf_cold_1v62_rhigh``
      - 0.7 V below VDD, 1.2 of the reference
      - met
@@ -193,25 +193,25 @@ Each row gives the worst value over every corner, window point and reference lev
      - missed (stretch row)
    * - output impedance magnitude at 100 kHz, at every corner
      - at most 100 ohm
-     - 71.5 ohm
+     - 71.49 ohm
      - ``fs_hot_1v62_rhigh``
      - 0.7 V below VDD, 0.8 of the reference
      - met
    * - current from VDD plus the reference current, at every corner
      - at most 100 uA
-     - 81.22 uA
+     - 81.24 uA
      - ``ff_cold``
      - 0.4 V below VDD, 1.2 of the reference
      - met
    * - current from VDD plus the reference current, with mismatch at ff, -40 C and 1.98 V
      - at most 100 uA
-     - 83.46 uA
+     - 83.48 uA
      - ``ff_cold``
      - 0.4 V below VDD, 1.2 of the reference, sample 2
      - met
    * - current from VDD plus the reference current, with mismatch at ss, -40 C and 1.98 V
      - at most 100 uA
-     - 83.11 uA
+     - 83.14 uA
      - ``ss_cold_high``
      - 0.4 V below VDD, 1.2 of the reference, sample 2
      - met
@@ -237,65 +237,65 @@ A hand estimate at tt, 0.4 V below VDD and 0.8 of the reference, adds M1's gate-
      - 0.7 V below VDD, 0.8 of the reference (fF)
      - 0.7 V below VDD, 1.2 of the reference (fF)
    * - ``tt``
-     - 17.57
-     - 17.66
-     - 18.03
-     - 17.82
+     - 19.11
+     - 19.2
+     - 19.57
+     - 19.36
    * - ``ss_hot``
-     - 18.43
-     - 18.74
-     - 19.92
-     - 19.16
+     - 19.97
+     - 20.28
+     - 21.46
+     - 20.7
    * - ``ss_cold``
-     - 17.19
-     - 17.12
-     - 17.44
-     - 17.15
+     - 18.73
+     - 18.66
+     - 18.98
+     - 18.69
    * - ``ff_cold``
-     - 16.97
-     - 17
-     - 17.27
-     - 17.15
+     - 18.51
+     - 18.54
+     - 18.81
+     - 18.69
    * - ``ff_hot_low``
-     - 18.18
-     - 18.59
-     - 20.93
-     - 19.92
+     - 19.72
+     - 20.13
+     - 22.47
+     - 21.46
    * - ``ss_hot_rlow``
-     - 17.67
-     - 18.12
-     - 19.15
-     - 18.59
+     - 19.21
+     - 19.66
+     - 20.69
+     - 20.13
    * - ``ff_cold_rhigh``
-     - 17.44
-     - 17.33
-     - 17.73
-     - 17.47
+     - 18.98
+     - 18.87
+     - 19.27
+     - 19.01
    * - ``ff_hot_low_chigh``
-     - 18.95
-     - 19.15
-     - 21.68
-     - 20.45
+     - 20.49
+     - 20.69
+     - 23.22
+     - 21.99
    * - ``ss_cold_high``
-     - 17.11
-     - 16.95
-     - 17.36
-     - 17.04
+     - 18.65
+     - 18.49
+     - 18.9
+     - 18.58
    * - ``fs_hot_1v62_rhigh``
-     - 18.92
-     - 19.15
-     - 23.11
-     - 21.2
+     - 20.46
+     - 20.69
+     - 24.64
+     - 22.73
    * - ``sf_cold_1v62_rhigh``
-     - 17.37
-     - 17.36
-     - 17.6
-     - 17.34
+     - 18.91
+     - 18.9
+     - 19.14
+     - 18.88
    * - ``fs_cold_1v98_rhigh``
-     - 17.32
-     - 17.25
-     - 17.65
-     - 17.42
+     - 18.86
+     - 18.79
+     - 19.19
+     - 18.96
 
 .. list-table:: Input conductance at 1 MHz, Re(Y)
    :header-rows: 1
@@ -307,39 +307,39 @@ A hand estimate at tt, 0.4 V below VDD and 0.8 of the reference, adds M1's gate-
      - 0.7 V below VDD, 1.2 of the reference (uS)
    * - ``tt``
      - -0.1069
-     - -0.08188
+     - -0.08187
      - -0.1062
-     - -0.08046
+     - -0.08045
    * - ``ss_hot``
      - -0.1482
      - -0.1151
      - -0.1466
-     - -0.111
+     - -0.1109
    * - ``ss_cold``
-     - -0.09503
-     - -0.07136
-     - -0.09408
-     - -0.07022
+     - -0.09502
+     - -0.07135
+     - -0.09407
+     - -0.07021
    * - ``ff_cold``
-     - -0.07805
+     - -0.07804
      - -0.05933
-     - -0.07753
+     - -0.07752
      - -0.0587
    * - ``ff_hot_low``
      - -0.1247
      - -0.09733
      - -0.1239
-     - -0.09463
+     - -0.09462
    * - ``ss_hot_rlow``
      - -0.1175
      - -0.09132
      - -0.1163
      - -0.08794
    * - ``ff_cold_rhigh``
-     - -0.09711
+     - -0.0971
      - -0.07376
-     - -0.09635
-     - -0.07292
+     - -0.09634
+     - -0.07291
    * - ``ff_hot_low_chigh``
      - -0.155
      - -0.1208
@@ -356,22 +356,22 @@ A hand estimate at tt, 0.4 V below VDD and 0.8 of the reference, adds M1's gate-
      - -0.1583
      - -0.1215
    * - ``sf_cold_1v62_rhigh``
-     - -0.09347
-     - -0.07034
-     - -0.09248
-     - -0.06907
+     - -0.09346
+     - -0.07032
+     - -0.09247
+     - -0.06905
    * - ``fs_cold_1v98_rhigh``
      - -0.1006
      - -0.07718
-     - -0.09987
-     - -0.07635
+     - -0.09986
+     - -0.07634
 
 .. generated input end
 
 .. generated run begin
 .. Written by python doc/ssf_datasheet.py; edit the script, not this block.
 
-The tables were written by ``python doc/ssf_datasheet.py`` from the ``spec/values.csv`` of ``signoff run signoff/ssf.toml`` at commit b3221a3, which ended SIGNOFF PASS.
+The tables were written by ``python doc/ssf_datasheet.py`` from the ``spec/values.csv`` of ``signoff run signoff/ssf.toml`` at commit a322699, which ended SIGNOFF PASS.
 
 .. generated run end
 
@@ -408,7 +408,7 @@ Every plot was simulated on the extracted netlist with the same benches that sig
 
    Supply current with the reference, at every corner and window point. The dotted line is the limit.
 
-The plots were drawn by ``python doc/ssf_datasheet.py`` for the sign-off run of ``signoff run signoff/ssf.toml`` at commit b3221a3. The first four are bench runs of the extracted netlist that the run left, and each of them except the input sweep gives back the sign-off figure at its point within 1 %, or the script stops. The supply current is plotted from the run's own figures.
+The plots were drawn by ``python doc/ssf_datasheet.py`` for the sign-off run of ``signoff run signoff/ssf.toml`` at commit a322699. The first four are bench runs of the extracted netlist that the run left, and each of them except the input sweep gives back the sign-off figure at its point within 1 %, or the script stops. The supply current is plotted from the run's own figures.
 
 .. generated figures end
 
