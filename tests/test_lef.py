@@ -192,22 +192,18 @@ def test_size_is_held_to_one_database_unit(tmp_path, width_step, height_step, pa
 
 # Uses and directions
 
-@pytest.mark.parametrize("pin, use", [("vdd", "GROUND"), ("vss", "POWER"), ("in", "SIGNAL"), ("out", "POWER"),
-                                      ("ibias", "GROUND")])
-def test_lef_with_a_wrong_use_fails(tmp_path, pin, use):
-    text = edit_pin(LEF.read_text(), pin, lambda block: re.sub(r"USE \w+ ;", f"USE {use} ;", block))
-    box, dbu = gds_box()
-    found = problems(place(edited(tmp_path, text)), box, dbu)
-    assert found == [f"pin {pin} has use {use}, not {PINS[pin][0]}"]
+WRONG_FIELDS = [("USE", "use", 0, pin, value) for pin, value in
+                [("vdd", "GROUND"), ("vss", "POWER"), ("in", "SIGNAL"), ("out", "POWER"), ("ibias", "GROUND")]]
+WRONG_FIELDS += [("DIRECTION", "direction", 1, pin, value) for pin, value in
+                 [("vdd", "INPUT"), ("vss", "OUTPUT"), ("in", "OUTPUT"), ("out", "INPUT"), ("ibias", "INOUT")]]
 
 
-@pytest.mark.parametrize("pin, direction", [("vdd", "INPUT"), ("vss", "OUTPUT"), ("in", "OUTPUT"), ("out", "INPUT"),
-                                            ("ibias", "INOUT")])
-def test_lef_with_a_wrong_direction_fails(tmp_path, pin, direction):
-    text = edit_pin(LEF.read_text(), pin, lambda block: re.sub(r"DIRECTION \w+ ;", f"DIRECTION {direction} ;", block))
+@pytest.mark.parametrize("keyword, field, index, pin, value", WRONG_FIELDS)
+def test_lef_with_a_wrong_use_or_direction_fails(tmp_path, keyword, field, index, pin, value):
+    text = edit_pin(LEF.read_text(), pin, lambda block: re.sub(rf"{keyword} \w+ ;", f"{keyword} {value} ;", block))
     box, dbu = gds_box()
     found = problems(place(edited(tmp_path, text)), box, dbu)
-    assert found == [f"pin {pin} has direction {direction}, not {PINS[pin][1]}"]
+    assert found == [f"pin {pin} has {field} {value}, not {PINS[pin][index]}"]
 
 
 # The committed LEF with the USE line of vss left out, as Magic writes a pin whose use is not set
