@@ -1,0 +1,85 @@
+Delay line, datasheet
+=====================
+
+``eis_delay_line`` is eight current-starved inverters in a row that delay an edge from ``in`` to the taps ``t1`` to ``t8``, with a ninth, dummy stage that loads ``t8`` like every other tap. A starving NMOS with its gate on ``vctrl`` sits below each inverter and a starving PMOS mirrored from a replica sits above it, so both edges are starved alike and the delay falls as ``vctrl`` rises. In the DLL the super source follower drives ``vctrl`` from 0.4 V (fast end) to 0.7 V (slow end) below VDD, with 2 pF on its output. The circuit, its sizing and the rows of the specification are described in Delay line, and the figures here are the ones that a designer of the loop around the line needs besides those rows.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.62 to 1.98 V
+   * - ``in``
+     - input
+     - edge or clock into the first stage
+   * - ``vctrl``
+     - input
+     - 0.4 V (fast) to 0.7 V (slow) below VDD, gates of the starving NMOS and the replica
+   * - ``t1`` to ``t8``
+     - output
+     - taps, inverted at every stage, so ``t8`` follows ``in``
+
+Operating conditions
+--------------------
+
+Every figure is of the line, its input stage and the follower extracted with wire resistance. ``in`` is driven through one ``eis_dl_stage`` biased from the line's own ``vbp``, and ``in`` and every tap carry 10 fF. The follower's servo sets ``vctrl`` at each window point before the transient runs. The figures are given at the corners below, which are those of ``signoff/delay_line.toml``: the specification's seven and four more where a crossing of process, supply and temperature gave a worse figure (Delay line, section Crossings).
+
+.. generated corners begin
+.. generated corners end
+
+Delay and gain
+--------------
+
+Fast and slow are the delays from ``in`` to ``t8`` on a rising input edge with ``vctrl`` 0.4 V and 0.7 V below VDD, and the ratio is slow over fast, as the specification reads them. The gain is the change of that delay per volt of ``vctrl``, d(delay)/d(``vctrl``), in ns/V, where ``vctrl`` is the pin's voltage to ``vss``. It is negative, because a higher ``vctrl`` gives the starving devices more overdrive and so shortens the delay. Per volt of VDD less ``vctrl``, the axis of the tuning curve in Delay line, section Tuning curve, the gain has the same size and the opposite sign. For example, at tt a rise of 10 mV in ``vctrl`` at the fast end takes about 0.11 ns off the delay. The gain is given at both ends of the window and in its middle, 0.55 V below VDD.
+
+.. generated delay begin
+.. generated delay end
+
+The gain of the loop around the line is proportional to this gain, so it changes by the factor between the fast-end and slow-end columns as the lock point moves across the window, and by more between corners. A loop capacitor sized for stability at the slow end of ss_cold sees the least gain at the fast end of ff_cold.
+
+Tap edges
+---------
+
+Each figure is the 10 to 90 % rise time or the 90 to 10 % fall time of a tap on an isolated edge, the slowest of the eight taps. The line gets one rising and one falling input edge 60 ns apart with nothing else moving, as in the delay bench, so every tap swings once each way.
+
+.. generated edges begin
+.. generated edges end
+
+Running at 100 MHz
+------------------
+
+With a 100 MHz square wave on ``in`` (through the input stage) and ``vctrl`` 0.4 V below VDD, the supply current is the average current from the line's own ``vdd`` over ten clock periods, after 100 ns have let the follower and the line settle. The input stage and the follower are on another supply and are not counted. The current is the replica's bias, which flows all the time, plus C V f of the eight taps. At the slow end the taps of the slowest corners take longer than half a period to switch (see Tap edges), so the line cannot pass a 100 MHz clock there. We give both figures at the fast end, where the replica's bias and so the current are greatest.
+
+The capacitance at ``vctrl`` is measured in the same run. A 20 mV sine at 10 MHz is added to the follower's input, and the capacitance is the quadrature part of the current into ``vctrl`` over the sine on ``vctrl``, both over the same ten clock periods, which hold one period of the sine. We measure it on the running line rather than by an AC analysis about an operating point, because the starving NMOS move between triode and saturation as their stages switch, and the loop sees their average. The gates on ``vctrl`` are the nine starving NMOS and the replica, about 166 fF by hand (Testing).
+
+.. generated running begin
+.. generated running end
+
+Runs
+----
+
+.. generated run begin
+.. generated run end
+
+Testing
+-------
+
+The benches are ``benches/delay_line/gain.sp``, ``benches/delay_line/edges.sp`` and ``benches/delay_line/supply.sp``, with the circuit of the delay bench, and ``signoff/delay_line_datasheet.toml`` runs them outside CI. Its rows only print the figures: their bounds state no more than a figure's sign, because the specification sets no limit on them. ``tests/test_delay_line_datasheet.py`` checks each kind of figure against a hand calculation or a second simulation:
+
+- gain: the ideal line of ``tests/cases/delay_line_ideal.spice`` has a delay that is linear in VDD less ``vctrl``, so its gain at every point must equal the slope between the delay bench's fast and slow figures, with the sign of ``vctrl``, within 2 %;
+- edges: on an ideal line whose falling outputs pull with half the conductance of its rising ones, each tap must rise in ln 9 x 1 ns = 2.20 ns and fall in twice that at the fast end, within 1 %, and on the schematic at tt the third tap's edges must equal a direct read of its waveform within 0.5 %;
+- supply current: on the schematic at tt, 20 fF more on every tap must add 8 x 20 fF x 1.8 V x 100 MHz = 28.8 uA within 5 %, and the current must lie between the replica's bias plus C V f of the taps and the next stage's gates (57 uA by hand) and 1.3 times that, the rest being drain and Miller charge;
+- capacitance: the ideal line with 200 fF on ``vctrl`` must read 200 fF within 2 %, and the schematic at tt must come within 15 % of the starving gates by hand, ten of W L = 2 um² at 8.3 fF/um².
+
+A tap that never switches ends the edge and supply runs with no figure. The generator is tested on cut-down runs in ``tests/cases/``, with the slowest tap first and last, and a run with a missing figure, a garbled value, a positive gain or a gain bench that does not give back the delay run's fast and slow figures must stop it.
+
+Regenerating this datasheet
+---------------------------
+
+After ``signoff run signoff/delay_line.toml`` (``--only spec`` is enough) and ``signoff run signoff/delay_line_datasheet.toml`` have run on a committed tree, ``python doc/delay_line_datasheet.py`` rewrites the tables and the run sentences of this page. It stops when the spec check of either run did not pass, when a figure is missing at a corner, and when the gain bench's delays at the window ends are more than 1 % from the delay run's fast and slow figures.

@@ -113,7 +113,7 @@ In `signoff run -j 5 signoff/ssf.toml` on the tree of commit 7d8a469 the worst f
 | `vctrl` | input | 0.4 V (fast) to 0.7 V (slow) below VDD, from the follower; met1 at the left edge |
 | `t1` to `t8` | output | taps, on met3 at the top edge, left to right |
 
-The results after extraction, beside the schematic figures, the floorplan and the tuning curve are in `doc/delay_line.rst` (Delay line, sections Layout and Results after extraction). `python doc/delay_line_floorplan.py` draws the floorplan picture from the built GDS, and `python doc/delay_line_curve.py` runs and plots the delay against `vctrl` at tt and at the extreme corners (outside CI). `python tools/crossings.py delay_line` writes `signoff/delay_line_crossings.toml`, the line at every crossing of its specification's ranges, which is run once outside CI.
+The results after extraction, beside the schematic figures, the floorplan and the tuning curve are in `doc/delay_line.rst` (Delay line, sections Layout and Results after extraction). `python doc/delay_line_floorplan.py` draws the floorplan picture from the built GDS, and `python doc/delay_line_curve.py` runs and plots the delay against `vctrl` at tt and at the extreme corners (outside CI). `python tools/crossings.py delay_line` writes `signoff/delay_line_crossings.toml`, the line at every crossing of its specification's ranges, which is run once outside CI. The datasheet, `doc/delay_line_datasheet.rst`, gives the gain against `vctrl`, the tap edge times, the supply current at 100 MHz and the capacitance at `vctrl` at every corner, written by `python doc/delay_line_datasheet.py` from runs of `signoff/delay_line.toml` and `signoff/delay_line_datasheet.toml`.
 
 ## Repository
 
@@ -125,6 +125,6 @@ The results after extraction, beside the schematic figures, the floorplan and th
 | `lef/` | the follower's LEF, written by Magic from its GDS (`make lef`) and held equal to a fresh one by signoff |
 | `benches/` | `ssf/` (the follower's testbenches and its size study), `delay_line/` (the line's delay, replica and tuning-curve benches and its device-level study), `primitives/` (the primitives' benches), `review/` (device-level runs of the second review) |
 | `signoff/` | the four configurations that CI runs, the crossings and tuning-curve configurations run outside it, the locked specifications they include, and `pending` |
-| `doc/` | the primitives' datasheet, the follower's schematic and layout notes, the delay line's document, the floorplans and plots with their generators, and the design review table |
+| `doc/` | the primitives' datasheet, the follower's schematic and layout notes, the delay line's document and datasheet, the floorplans and plots with their generators, and the design review table |
 | `tests/` | pytest; `tests/cases/` holds our own inputs, `tests/faults/` the planted faults |
 | `tools/` | small helpers of the build |
