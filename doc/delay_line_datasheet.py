@@ -30,7 +30,6 @@ DELAY_COMMAND = "signoff run signoff/delay_line.toml --only spec"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 LOAD = "10f"
 FAST, MIDDLE, SLOW = "0.4", "0.55", "0.7"
-TAPS = 8
 # The gain bench's delay at each end must give back the delay run's figure
 AGREEMENT = 0.01
 
@@ -81,9 +80,9 @@ def parse_point(where):
     return corner, params
 
 
-def pick(values, row, unit, corner, below=None, count=1):
-    """The values of one row at one corner and window point, in the order printed. Mismatch
-    samples are left out; exactly count values must be found."""
+def pick(values, row, unit, corner, below=None):
+    """The value of one row at one corner and window point, as a list of one. Mismatch samples
+    are left out."""
     found = []
     for name, where, value, its_unit in values:
         words = where.split()
@@ -98,8 +97,8 @@ def pick(values, row, unit, corner, below=None, count=1):
             raise DatasheetError(f"row {row} at {where} is in {its_unit!r}, expected {unit!r}")
         found.append(value)
     point = corner if below is None else f"{corner}, {below} V below VDD"
-    if len(found) != count:
-        raise DatasheetError(f"row {row} has {len(found)} values at {point}, expected {count}")
+    if len(found) != 1:
+        raise DatasheetError(f"row {row} has {len(found)} values at {point}, expected one")
     return found
 
 
@@ -115,14 +114,15 @@ def corner_figures(values, delay_values, corner):
     for below in (FAST, MIDDLE, SLOW):
         figures[f"gain {below}"] = pick(values, "gain", "s/V", corner, below)[0]
     for below in (FAST, SLOW):
-        figures[f"rise {below}"] = max(pick(values, "rise", "s", corner, below, TAPS))
-        figures[f"fall {below}"] = max(pick(values, "fall", "s", corner, below, TAPS))
+        figures[f"rise {below}"] = pick(values, "rise", "s", corner, below)[0]
+        figures[f"fall {below}"] = pick(values, "fall", "s", corner, below)[0]
 
-    for below, name in ((FAST, "fast"), (SLOW, "slow")):
-        delay = pick(values, "gain_delay", "s", corner, below)[0]
-        if abs(delay / figures[name] - 1) > AGREEMENT:
-            raise DatasheetError(f"at {corner} the gain bench's delay {below} V below VDD is {delay:.4g} s against "
-                                 f"{figures[name]:.4g} s in the delay run; the runs do not agree")
+    for below, name, row in ((FAST, "fast", "reach_fast"), (SLOW, "slow", "reach_slow")):
+        for what, delay in (("gain bench's delay", pick(values, "gain_delay", "s", corner, below)[0]),
+                            ("delay bench's delay", pick(values, row, "s", corner)[0])):
+            if abs(delay / figures[name] - 1) > AGREEMENT:
+                raise DatasheetError(f"at {corner} the datasheet run's {what} {below} V below VDD is {delay:.4g} s "
+                                     f"against {figures[name]:.4g} s in the delay run; the runs do not agree")
     if not all(figures[f"gain {below}"] < 0 for below in (FAST, MIDDLE, SLOW)):
         raise DatasheetError(f"at {corner} a gain is not negative, so the delay does not fall as vctrl rises")
     for name, value in figures.items():

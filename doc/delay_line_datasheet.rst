@@ -56,7 +56,7 @@ Running at 100 MHz
 
 With a 100 MHz square wave on ``in`` (through the input stage) and ``vctrl`` 0.4 V below VDD, the supply current is the average current from the line's own ``vdd`` over ten clock periods, after 100 ns have let the follower and the line settle. The input stage and the follower are on another supply and are not counted. The current is the replica's bias, which flows all the time, plus C V f of the eight taps. At the slow end the taps of the slowest corners take longer than half a period to switch (see Tap edges), so the line cannot pass a 100 MHz clock there. We give both figures at the fast end, where the replica's bias and so the current are greatest.
 
-The capacitance at ``vctrl`` is measured in the same run. A 20 mV sine at 10 MHz is added to the follower's input, and the capacitance is the quadrature part of the current into ``vctrl`` over the sine on ``vctrl``, both over the same ten clock periods, which hold one period of the sine. We measure it on the running line rather than by an AC analysis about an operating point, because the starving NMOS move between triode and saturation as their stages switch, and the loop sees their average. The gates on ``vctrl`` are the nine starving NMOS and the replica, about 166 fF by hand (Testing).
+The capacitance at ``vctrl`` is measured in the same run. A 20 mV sine at 10 MHz is added to the follower's input, and the capacitance is the quadrature part of the current into ``vctrl`` over the sine on ``vctrl``, both over the same ten clock periods, which hold one period of the sine. We measure it on the running line rather than by an AC analysis about an operating point, because the starving NMOS move between triode and saturation as their stages switch, and the loop sees their average. The gates on ``vctrl`` are those of the nine starving NMOS, the dummy stage's included, and of the replica (Testing gives their sum by hand), and the extracted figure holds the wiring of ``vctrl`` along the line as well.
 
 .. generated running begin
 .. generated running end
@@ -72,10 +72,10 @@ Testing
 
 The benches are ``benches/delay_line/gain.sp``, ``benches/delay_line/edges.sp`` and ``benches/delay_line/supply.sp``, with the circuit of the delay bench, and ``signoff/delay_line_datasheet.toml`` runs them outside CI. Its rows only print the figures: their bounds state no more than a figure's sign, because the specification sets no limit on them. ``tests/test_delay_line_datasheet.py`` checks each kind of figure against a hand calculation or a second simulation:
 
-- gain: the ideal line of ``tests/cases/delay_line_ideal.spice`` has a delay that is linear in VDD less ``vctrl``, so its gain at every point must equal the slope between the delay bench's fast and slow figures, with the sign of ``vctrl``, within 2 %;
-- edges: on an ideal line whose falling outputs pull with half the conductance of its rising ones, each tap must rise in ln 9 x 1 ns = 2.20 ns and fall in twice that at the fast end, within 1 %, and on the schematic at tt the third tap's edges must equal a direct read of its waveform within 0.5 %;
-- supply current: on the schematic at tt, 20 fF more on every tap must add 8 x 20 fF x 1.8 V x 100 MHz = 28.8 uA within 5 %, and the current must lie between the replica's bias plus C V f of the taps and the next stage's gates (57 uA by hand) and 1.3 times that, the rest being drain and Miller charge;
-- capacitance: the ideal line with 200 fF on ``vctrl`` must read 200 fF within 2 %, and the schematic at tt must come within 15 % of the starving gates by hand, ten of W L = 2 um² at 8.3 fF/um².
+- Gain. The ideal line of ``tests/cases/delay_line_ideal.spice`` has a delay that is linear in VDD less ``vctrl``, so its gain at every point must equal the slope between the delay bench's fast and slow figures, with the sign of ``vctrl``, within 2 %.
+- Edges. On an ideal line whose falling outputs pull with half the conductance of its rising ones, each tap must rise in ln 9 x 1 ns = 2.20 ns and fall in twice that at the fast end, within 1 %. On the schematic at tt the third tap's edges must equal a direct read of its waveform within 0.5 %.
+- Supply current. On the schematic at tt, 20 fF more on every tap must add 8 x 20 fF x 1.8 V x 100 MHz = 28.8 uA within 5 % (the run gives 29.4 uA). The current must lie between the replica's bias plus C V f of the taps and the next stage's gates, 57.0 uA by hand, and 1.3 times that, because the drains and the Miller charge come on top (the run gives 67.1 uA).
+- Capacitance. The ideal line with 200 fF on ``vctrl`` must read 200 fF within 2 %. The schematic at tt must come within 15 % of the starving gates by hand, ten of W L = 2 um² at 8.3 fF/um², or 166 fF (the run gives 163 fF).
 
 A tap that never switches ends the edge and supply runs with no figure. The generator is tested on cut-down runs in ``tests/cases/``, with the slowest tap first and last, and a run with a missing figure, a garbled value, a positive gain or a gain bench that does not give back the delay run's fast and slow figures must stop it.
 

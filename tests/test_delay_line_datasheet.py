@@ -50,9 +50,8 @@ def test_tables_of_a_good_run():
     assert "``ss_cold``\n     - ss\n     - 1.62 V\n     - -40 C" in blocks["corners"]
 
 
-@pytest.mark.parametrize("values", [VALUES, CASES / "delay_line_datasheet_values_reversed.csv"])
-def test_edge_times_are_the_slowest_tap_in_either_order(values):
-    edges = sheet.tables(values, DELAY_VALUES, cut_corners("tt", "ss_cold"))["edges"]
+def test_edge_times_of_a_good_run():
+    edges = sheet.tables(VALUES, DELAY_VALUES, cut_corners("tt", "ss_cold"))["edges"]
     assert "   * - ``tt``\n     - 1.83\n     - 1.66\n     - 3.3\n     - 2.95" in edges
     assert "   * - ``ss_cold``\n     - 4.1\n     - 3.3\n     - 12.6\n     - 10.2" in edges
 
@@ -68,7 +67,7 @@ def test_a_corner_that_was_not_run_fails():
 
 
 def test_a_garbled_value_fails():
-    with pytest.raises(sheet.DatasheetError, match=r"line 15: value '1.6587e-O9' is not a number"):
+    with pytest.raises(sheet.DatasheetError, match=r"line 15: value '3.3e-O9' is not a number"):
         sheet.tables(CASES / "delay_line_datasheet_values_garbled.csv", DELAY_VALUES, cut_corners("tt"))
 
 
@@ -79,8 +78,10 @@ def test_a_garbled_value_fails():
     (lambda text: text.replace("-1.2e-08,s/V", "-1.2e-08,s"), "in 's', expected 's/V'"),
     (lambda text: text.replace("-1.2e-08,s/V", "1.2e-08,s/V"), "a gain is not negative"),
     (lambda text: text.replace("gain_delay,tt below_vdd=0.7 tap_load=10f,1.3988e-08", "gain_delay,tt below_vdd=0.7 "
-                               "tap_load=10f,1.42e-08"), "the runs do not agree"),
-    (lambda text: text + "rise,tt below_vdd=0.4 tap_load=10f,1e-09,s,layout\n", "rise has 9 values"),
+                               "tap_load=10f,1.42e-08"), "gain bench's delay 0.7 V below VDD is 1.42e-08 s"),
+    (lambda text: text.replace("reach_fast,tt tap_load=10f,7.439e-09", "reach_fast,tt tap_load=10f,7.3e-09"),
+     "delay bench's delay 0.4 V below VDD is 7.3e-09 s"),
+    (lambda text: text + "rise,tt below_vdd=0.4 tap_load=10f,1e-09,s,layout\n", "rise has 2 values"),
     (lambda text: text.replace("gain,tt below_vdd=0.4 tap_load=10f", "gain,tt below_vdd tap_load=10f"),
      "cannot read 'below_vdd'"),
     (lambda text: "row,where,value,unit,netlist\n", "holds no values"),
@@ -214,8 +215,19 @@ def test_edge_times_of_a_known_line_by_hand(tmp_path, below):
     that when falling, so its 10 to 90 % time is ln 9 times that: 2.20 and 4.39 ns at the fast end."""
     found, output = bench(tmp_path, "edges", ideal_with(*SLOW_FALL), params={"below_vdd": below}, step="10p")
     rise = math.log(9) * TAU * below / 0.4
-    assert found["rise"] == [pytest.approx(rise, rel=0.01)] * 8, output[-2000:]
-    assert found["fall"] == [pytest.approx(2 * rise, rel=0.01)] * 8
+    assert found["rise"] == [pytest.approx(rise, rel=0.01)], output[-2000:]
+    assert found["fall"] == [pytest.approx(2 * rise, rel=0.01)]
+
+
+# One tap 1.3 times slower and one 0.8 times, in both orders
+@pytest.mark.parametrize("slow, fast", [(2, 7), (7, 2)])
+def test_edge_times_are_the_slowest_taps(tmp_path, slow, fast):
+    line = ideal_with(f"scale{slow}=1 ", f"scale{slow}=1.3 ")
+    line = line.replace(f"scale{fast}=1 ", f"scale{fast}=0.8 ", 1)
+    found, output = bench(tmp_path, "edges", line, params={"below_vdd": 0.4}, step="10p")
+    assert found["rise"] == [pytest.approx(1.3 * math.log(9) * TAU, rel=0.01)], output[-2000:]
+    assert found["fall"] == [pytest.approx(1.3 * math.log(9) * TAU, rel=0.01)]
+    assert found["rise_tap"] == found["fall_tap"] == [slow]
 
 
 def crossing(times, volts, level, rising):
@@ -237,8 +249,11 @@ def test_edge_times_against_a_read_of_the_waveform(tmp_path):
     times, volts = [row[0] for row in rows], [row[1] for row in rows]
     rise = crossing(times, volts, 0.9 * 1.8, True) - crossing(times, volts, 0.1 * 1.8, True)
     fall = crossing(times, volts, 0.1 * 1.8, False) - crossing(times, volts, 0.9 * 1.8, False)
-    assert found["rise"][2] == pytest.approx(rise, rel=0.005), output[-2000:]
-    assert found["fall"][2] == pytest.approx(fall, rel=0.005)
+    measured = re.findall(r"^(rise|fall)_time\s+=\s+(\S+)", output, re.MULTILINE)
+    assert len(measured) == 16, output[-2000:]
+    assert float(measured[4][1]) == pytest.approx(rise, rel=0.005)
+    assert float(measured[5][1]) == pytest.approx(fall, rel=0.005)
+    assert found["rise"][0] >= rise and found["fall"][0] >= fall
 
 
 def test_a_tap_that_never_switches_prints_no_edge(tmp_path):

@@ -42,13 +42,21 @@ foreach k 1 2 3 4 5 6 7 8
   let falls[$k - 1] = fall_time
 end
 
+* The slowest tap of each edge. signoff keeps one of equal values printed at one point,
+* so the eight taps are not printed under one name.
+let rise = vecmax(rises)
+let fall = vecmax(falls)
 foreach k 1 2 3 4 5 6 7 8
-  let value = rises[$k - 1]
-  echo "rise = $&value"
+  if rises[$k - 1] = rise
+    set rise_tap = $k
+  end
+  if falls[$k - 1] = fall
+    set fall_tap = $k
+  end
 end
-foreach k 1 2 3 4 5 6 7 8
-  let value = falls[$k - 1]
-  echo "fall = $&value"
-end
+echo "rise = $&rise"
+echo "rise_tap = $rise_tap"
+echo "fall = $&fall"
+echo "fall_tap = $fall_tap"
 .endc
 .end

@@ -55,14 +55,15 @@ set end_time = "$&window_end"
 tran 5p $end_time 0 $step_time
 let half = supply / 2
 
-* The last tap must follow the clock through the window
+* The last tap must follow the clock through the window. A tap that crosses mid-rail right at
+* the window's start crosses again at its end, so 21 crossings pass too.
 let high = v(t8) gt half
 let inside = time ge window_start
 let last = length(high) - 1
 let before = last - 1
 let moved = abs(high[1,last] - high[0,before]) * inside[1,last]
 let crossings = mean(moved) * length(moved)
-if abs(crossings - 20) > 0.5
+if crossings < 19.5 or crossings > 21.5
   echo "supply: t8 crosses mid-rail $&crossings times in the window, not 20, no figure is printed"
   quit
 end
