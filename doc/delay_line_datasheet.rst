@@ -70,16 +70,16 @@ Runs
 Testing
 -------
 
-The benches are ``benches/delay_line/gain.sp``, ``benches/delay_line/edges.sp`` and ``benches/delay_line/supply.sp``, with the circuit of the delay bench, and ``signoff/delay_line_datasheet.toml`` runs them outside CI. Its rows only print the figures: their bounds state no more than a figure's sign, because the specification sets no limit on them. ``tests/test_delay_line_datasheet.py`` checks each kind of figure against a hand calculation or a second simulation:
+The benches are ``benches/delay_line/gain.sp``, ``benches/delay_line/edges.sp`` and ``benches/delay_line/supply.sp``, with the circuit of the delay bench. ``signoff/delay_line_datasheet.toml`` runs them outside CI, at the corners of ``signoff/delay_line.toml``, together with the delay bench that the locked rows it includes read. Its own rows only print the figures. Their bounds state no more than a figure's sign, because the specification sets no limit on them. ``tests/test_delay_line_datasheet.py`` checks each kind of figure against a hand calculation or a second simulation:
 
 - Gain. The ideal line of ``tests/cases/delay_line_ideal.spice`` has a delay that is linear in VDD less ``vctrl``, so its gain at every point must equal the slope between the delay bench's fast and slow figures, with the sign of ``vctrl``, within 2 %.
-- Edges. On an ideal line whose falling outputs pull with half the conductance of its rising ones, each tap must rise in ln 9 x 1 ns = 2.20 ns and fall in twice that at the fast end, within 1 %. On the schematic at tt the third tap's edges must equal a direct read of its waveform within 0.5 %.
-- Supply current. On the schematic at tt, 20 fF more on every tap must add 8 x 20 fF x 1.8 V x 100 MHz = 28.8 uA within 5 % (the run gives 29.4 uA). The current must lie between the replica's bias plus C V f of the taps and the next stage's gates, 57.0 uA by hand, and 1.3 times that, because the drains and the Miller charge come on top (the run gives 67.1 uA).
-- Capacitance. The ideal line with 200 fF on ``vctrl`` must read 200 fF within 2 %. The schematic at tt must come within 15 % of the starving gates by hand, ten of W L = 2 um² at 8.3 fF/um², or 166 fF (the run gives 163 fF).
+- Edges. On an ideal line whose falling outputs pull with half the conductance of its rising ones, each tap must rise in ln 9 x 1 ns = 2.20 ns and fall in twice that at the fast end, within 1 %. With one tap 1.3 times slower and another 0.8 times, in both orders, the bench must give the slow one. On the schematic at tt the third tap's edges must equal a direct read of its waveform within 0.5 %.
+- Supply current. On the schematic at tt, 20 fF more on every tap must add 8 x 20 fF x 1.8 V x 100 MHz = 28.8 uA within 5 %. The current must lie between the replica's bias plus C V f of the taps and the next stage's gates, 57.0 uA by hand, and 1.3 times that, because the drains and the Miller charge come on top.
+- Capacitance. The ideal line with 200 fF on ``vctrl`` must read 200 fF within 2 %. The schematic at tt must come within 15 % of the starving gates by hand, ten of W L = 2 um² at 8.3 fF/um², or 166 fF.
 
-A tap that never switches ends the edge and supply runs with no figure. The generator is tested on cut-down runs in ``tests/cases/``, with the slowest tap first and last, and a run with a missing figure, a garbled value, a positive gain or a gain bench that does not give back the delay run's fast and slow figures must stop it.
+A tap that never switches ends the edge and supply runs with no figure. The supply bench takes 21 crossings of ``t8`` in its window as well as 20, because a crossing that falls within one time step before the window's start is counted there and again at the end. No test places a crossing there. The generator is tested on cut-down runs in ``tests/cases/``, and a run with a missing figure or a garbled value must stop it.
 
 Regenerating this datasheet
 ---------------------------
 
-After ``signoff run signoff/delay_line.toml`` (``--only spec`` is enough) and ``signoff run signoff/delay_line_datasheet.toml`` have run on a committed tree, ``python doc/delay_line_datasheet.py`` rewrites the tables and the run sentences of this page. It stops when the spec check of either run did not pass, when a figure is missing at a corner, and when the gain bench's delays at the window ends are more than 1 % from the delay run's fast and slow figures.
+After ``signoff run signoff/delay_line.toml`` (``--only spec`` is enough) and ``signoff run signoff/delay_line_datasheet.toml`` have run on committed trees, ``python doc/delay_line_datasheet.py --commit REV --delay-commit REV`` rewrites the tables and the run sentences of this page, naming the two commits. A report does not name its commit, so the script holds each named commit to the hashes of the committed files that the report lists as read (the benches), which leaves the built GDS and netlists unchecked. It stops when the spec check of either run did not pass, when a figure is missing at a corner, when a gain is not negative, and when the datasheet run's delays at the window ends, from the gain bench or the delay bench, are more than 1 % from the line's run.
