@@ -12,7 +12,7 @@ The output is linear well beyond its 0.4 to 0.7 V window, as the block is. The e
 
 The ``ibias`` pin behaves as the diode-connected NMOS it is in the block: 0.727 V at 5 uA, 0.673 V at 2.5 uA and 0.80 V at 10 uA. A reference that is driven from a mirror therefore sees about the headroom it would see in the real block.
 
-The input is a capacitor of 17.8 fF to ``vss``, the mean of the four tt figures of the sign-off row ``cin`` (Super source follower, datasheet, section Input admittance).
+The input is a capacitor of 19.3 fF to ``vss``, the mean of the four tt figures of the sign-off row ``cin`` in ``signoff run -j 2 signoff/ssf.toml`` at commit a322699, the block with its supply stripes (Super source follower, datasheet, section Input admittance).
 
 With no reference current the block stops buffering. Its output rises to about 0.42 V below VDD at tt whatever the input, because M1 is then fully on and ties M2's gate to ``out``, so M2 runs as a diode that carries only leakage. The model does the same. Below about 0.01 of the reference it turns off smoothly, moving its output toward 0.419 V below ``vdd`` through 1 Gohm and its supply current to zero. The turn-off has no division by the reference and no step, so ngspice converges with the reference at zero and on a sweep through it. The pole and the output resistance are taken at a reference softly floored at 0.05 of the nominal, which equals the true reference above 0.1 of it, so the pole never reaches zero frequency. Between zero and 0.8 of the reference the model is not fitted. A dc sweep of the reference on the netlist extracted at commit af13eb9, not kept as a deck, shows the block following down to about 0.01 of the reference with a smaller level shift, whereas the model extrapolates its level shift from the signed-off points, so well below 0.8 of the reference the model's output stands above the block's.
 
@@ -111,10 +111,10 @@ Comparison with the extracted follower
      - 66.11
      - 66.12
    * - input capacitance at 1 MHz (fF)
-     - 17.80
-     - 17.57
-     - 17.80
-     - 17.89
+     - 19.30
+     - 19.11
+     - 19.30
+     - 19.43
 
 The deck ``tests/cases/ssf_dc.sp`` sweeps the input from 0 to 1.8 V and the reference from 0.4 to 2.2 of its value. The test holds the output at 0, 0.15, 1.25 and 1.8 V of input and the ``ibias`` voltage at half, once and twice the reference within 10 mV of the extracted follower. The largest difference is 2.7 mV, at the top clip.
 

@@ -5,7 +5,8 @@
 // ends and at 0.8 and 1.2 of the 5 uA reference. The ibias pin and the clip levels are fitted
 // to dc sweeps of the same extracted netlist at tt, and tests/test_model.py holds them with
 // the deck tests/cases/ssf_dc.sp. The run at commit b3221a3 gives the same window figures. The
-// input capacitance is the mean of its four tt figures of cin, and the level with no reference
+// input capacitance is the mean of the four tt figures of cin in the run at commit a322699,
+// the block with its supply stripes, and the level with no reference
 // comes from tests/cases/ssf_zero_reference.sp on the extracted netlist.
 
 `include "constants.vams"
@@ -70,7 +71,7 @@ module eis_ssf_va(vdd, vss, in, out, ibias);
     parameter real gleak = 1e-12 from [0:inf);
 
     // input
-    parameter real cin = 17.8e-15 from [0:inf);
+    parameter real cin = 19.3e-15 from [0:inf);
 
     analog function real softplus;
         input x;
