@@ -120,7 +120,7 @@ The deck ``tests/cases/ssf_dc.sp`` sweeps the input from 0 to 1.8 V and the refe
 
 The deck ``tests/cases/ssf_zero_reference.sp`` runs both with no reference current and sweeps the input over 0.6 to 0.95 V, the input levels of the window. Each output must move by less than 0.1 of the input, the two outputs must lie within 10 mV of each other at both ends of the sweep, and neither may draw more than 0.1 uA from ``vdd``. The extracted follower gives 1.38098 and 1.38101 V and 19 pA, and the model 1.381 V at both ends and no current. A copy of the model with the reference floored at 0.05 of its value and never turned off, as the model was before, must fail this comparison, and it does: its output follows the input from 1.024 to 1.369 V and it draws 4.1 uA.
 
-The figures in this section come from ``.venv/bin/python -m pytest -q -rP tests/test_model.py`` at commit d954897.
+The figures in this section come from ``.venv/bin/python -m pytest -q -rP tests/test_model.py`` at commit ba175a4.
 
 The test also compiles copies of the model with the pole, the output resistance or the input capacitance off by a factor of 2, and each must miss in exactly that figure at every point. A model that is missing, that does not compile or that is older than its source fails, and so does a deck that cannot load it.
 
