@@ -338,6 +338,59 @@ Before the resize:
 
 .. include:: ssf_crossings_before.rst
 
+Mismatch at the tightest points
+-------------------------------
+
+The locked rows without samples are judged on the nominal models, and the two locked rows with samples draw them at tt. Each binding row therefore has a row of its own in ``signoff/ssf.toml`` that draws 30 mismatch samples at the crossing and window point where the crossings run found its least room (section Crossings). Each such row runs at one window point only, to keep CI short. The supply current already had such a row, ``idd_ff_cold``, at ff_cold, and a run of ``signoff sim signoff/ssf_crossings.toml op --samples 0 -j 2`` at commit e0fc665 over the cold corners at 1.98 V confirmed ff_cold as the highest (81.24 uA, against 81.20 uA at sf_cold_1v98). The area has no mismatch.
+
+The figures are from ``signoff run -j 2 signoff/ssf.toml`` at commit e0fc665, which ended ``SIGNOFF PASS``. Each is the worst of the 30 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - corner and point
+     - without mismatch
+     - worst sample
+   * - ``gain_mismatch``
+     - at least 0.85
+     - fs_hot_1v62_rhigh, 0.7 V below VDD, 0.8 of the reference
+     - 0.9823
+     - 0.9817 (sample 21)
+   * - ``rout_mismatch``
+     - at most 100 ohm
+     - fs_hot_1v62_rhigh, 0.7 V below VDD, 0.8 of the reference
+     - 71.5 ohm
+     - 74.0 ohm (sample 21)
+   * - ``pm_mismatch``
+     - at least 45 deg
+     - fs_cold_1v98_rhigh, 0.7 V below VDD, 1.2 of the reference
+     - 51.7 deg
+     - 48.4 deg (sample 19)
+   * - ``bw_mismatch``
+     - at least 20 MHz
+     - fs_hot_1v62_rhigh, 0.4 V below VDD, 0.8 of the reference
+     - 23.6 MHz
+     - 22.3 MHz (sample 24)
+   * - ``idd_ff_cold``
+     - at most 100 uA
+     - ff_cold, 0.4 V below VDD, 1.2 of the reference
+     - 81.2 uA
+     - 83.5 uA (sample 2)
+   * - ``input_level_mismatch``
+     - at least 0.1 V
+     - sf_cold_1v62_rhigh, 0.7 V below VDD, 1.2 of the reference
+     - 0.165 V
+     - 0.163 V (sample 17)
+   * - ``startup_mismatch``
+     - at most 10 us
+     - sf_cold_1v62_rhigh, 0.55 V below VDD, 0.8 of the reference
+     - 0.148 us
+     - 0.153 us (sample 10)
+
+Every row holds. Mismatch moves the phase margin most, from 48.4 to 55.0 degrees over the samples, so the worst sample lies 1.6 degrees under the 50 degree budget of the size study, which is held on the nominal models only.
+
 Extracted capacitance
 ---------------------
 
