@@ -542,10 +542,10 @@ N 4580 -370 4580 -350 {lab=x}
 C {devices/lab_pin.sym} 4580 -350 0 1 {name=l95 sig_type=std_logic lab=x}
 N 4580 -430 4580 -450 {lab=out}
 C {devices/lab_pin.sym} 4580 -450 0 1 {name=l96 sig_type=std_logic lab=out}
-T {mirror  nfet_01v8  units of 3 / 2:  M5 diode 1,  M3 at x 2,  M4 at out 10} -40 -230 0 0 0.3 0.3 {}
+T {mirror  nfet_01v8  units of 4 / 2:  M5 diode 1,  M3 at x 2,  M4 at out 10} -40 -230 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M5_1
 L=2
-W=3
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -567,7 +567,7 @@ N 20 -70 20 -50 {lab=vss}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l100 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -100 0 0 {name=M3_1
 L=2
-W=3
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -589,7 +589,7 @@ N 260 -70 260 -50 {lab=vss}
 C {devices/lab_pin.sym} 260 -50 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -100 0 0 {name=M3_2
 L=2
-W=3
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -611,7 +611,7 @@ N 500 -70 500 -50 {lab=vss}
 C {devices/lab_pin.sym} 500 -50 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 720 -100 0 0 {name=M4_1
 L=2
-W=3
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -633,7 +633,7 @@ N 740 -70 740 -50 {lab=vss}
 C {devices/lab_pin.sym} 740 -50 0 1 {name=l112 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 960 -100 0 0 {name=M4_2
 L=2
-W=3
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -655,7 +655,7 @@ N 980 -70 980 -50 {lab=vss}
 C {devices/lab_pin.sym} 980 -50 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=M4_3
 L=2
-W=3
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -677,7 +677,7 @@ N 1220 -70 1220 -50 {lab=vss}
 C {devices/lab_pin.sym} 1220 -50 0 1 {name=l120 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1440 -100 0 0 {name=M4_4
 L=2
-W=3
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -699,7 +699,7 @@ N 1460 -70 1460 -50 {lab=vss}
 C {devices/lab_pin.sym} 1460 -50 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 -100 0 0 {name=M4_5
 L=2
-W=3
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -721,7 +721,7 @@ N 1700 -70 1700 -50 {lab=vss}
 C {devices/lab_pin.sym} 1700 -50 0 1 {name=l128 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 -100 0 0 {name=M4_6
 L=2
-W=3
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -743,7 +743,7 @@ N 1940 -70 1940 -50 {lab=vss}
 C {devices/lab_pin.sym} 1940 -50 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2160 -100 0 0 {name=M4_7
 L=2
-W=3
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -765,7 +765,7 @@ N 2180 -70 2180 -50 {lab=vss}
 C {devices/lab_pin.sym} 2180 -50 0 1 {name=l136 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -100 0 0 {name=M4_8
 L=2
-W=3
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -787,7 +787,7 @@ N 2420 -70 2420 -50 {lab=vss}
 C {devices/lab_pin.sym} 2420 -50 0 1 {name=l140 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2640 -100 0 0 {name=M4_9
 L=2
-W=3
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -809,7 +809,7 @@ N 2660 -70 2660 -50 {lab=vss}
 C {devices/lab_pin.sym} 2660 -50 0 1 {name=l144 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2880 -100 0 0 {name=M4_10
 L=2
-W=3
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -830,7 +830,7 @@ C {devices/lab_pin.sym} 2900 -150 0 1 {name=l147 sig_type=std_logic lab=out}
 N 2900 -70 2900 -50 {lab=vss}
 C {devices/lab_pin.sym} 2900 -50 0 1 {name=l148 sig_type=std_logic lab=vss}
 T {Rz  res_xhigh_po_0p35  L = 1.5} 1080 -830 0 0 0.3 0.3 {}
-T {Cc  cap_mim_m3_1  17 x 17} 1080 -800 0 0 0.3 0.3 {}
+T {Cc  cap_mim_m3_1  22 x 5.3} 1080 -800 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1120 -700 0 0 {name=Rz
 L=1.5
 model=res_xhigh_po_0p35
@@ -846,10 +846,22 @@ N 1120 -640 1120 -610 {lab=comp}
 C {devices/lab_pin.sym} 1120 -640 0 0 {name=l151 sig_type=std_logic lab=comp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 -580 0 0 {name=Cc
 model=cap_mim_m3_1
-W=17
-L=17
+W=22
+L=5.3
 MF=1
 spiceprefix=X
 }
 N 1120 -550 1120 -530 {lab=out}
 C {devices/lab_pin.sym} 1120 -530 0 1 {name=l152 sig_type=std_logic lab=out}
+T {Cc_vdd  cap_mim_m3_1  22 x 11} 1180 -770 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 -580 0 0 {name=Cc_vdd
+model=cap_mim_m3_1
+W=22
+L=11
+MF=1
+spiceprefix=X
+}
+N 1240 -610 1240 -630 {lab=comp}
+C {devices/lab_pin.sym} 1240 -630 0 1 {name=l153 sig_type=std_logic lab=comp}
+N 1240 -550 1240 -530 {lab=vdd}
+C {devices/lab_pin.sym} 1240 -530 0 1 {name=l154 sig_type=std_logic lab=vdd}

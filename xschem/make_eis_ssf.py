@@ -54,6 +54,7 @@ def read_table(path):
         if device.kind != kind:
             raise SizeTableError(f"size table {path}: [{name}] kind is {device.kind!r}, the schematic draws {kind}")
     table["cc"] = {"w": sizes.cc_w, "l": sizes.cc_l}
+    table["cc_vdd"] = {"w": sizes.cc_vdd_w, "l": sizes.cc_vdd_l}
     table["rz"] = {"l": sizes.rz_l}
     return table
 
@@ -145,6 +146,16 @@ def schematic(sizes, table_name):
                        f"model=cap_mim_m3_1\nW={number(cc['w'])}\nL={number(cc['l'])}\nMF=1\nspiceprefix=X\n}}")
     sheet.wire(x, ROW_M2 + 150, x, ROW_M2 + 170, "out")
     sheet.label(x, ROW_M2 + 170, "out", flip=1)
+
+    # Cc_vdd, comp to vdd
+    cc_vdd = sizes["cc_vdd"]
+    sheet.text(x + 60, ROW_M2 - 70, f"Cc_vdd  cap_mim_m3_1  {number(cc_vdd['w'])} x {number(cc_vdd['l'])}", size=0.3)
+    sheet.lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x + 120} {ROW_M2 + 120} 0 0 {{name=Cc_vdd\n"
+                       f"model=cap_mim_m3_1\nW={number(cc_vdd['w'])}\nL={number(cc_vdd['l'])}\nMF=1\nspiceprefix=X\n}}")
+    sheet.wire(x + 120, ROW_M2 + 90, x + 120, ROW_M2 + 70, "comp")
+    sheet.label(x + 120, ROW_M2 + 70, "comp", flip=1)
+    sheet.wire(x + 120, ROW_M2 + 150, x + 120, ROW_M2 + 170, "vdd")
+    sheet.label(x + 120, ROW_M2 + 170, "vdd", flip=1)
 
     header = ["v {xschem version=3.4.5 file_version=1.2", "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
     return "\n".join(header + sheet.lines) + "\n"

@@ -75,6 +75,7 @@ def part_parameters(sizes=None):
         "eis_m1_follower": array(sizes.m1),
         "eis_m2_feedback": array(sizes.m2),
         "eis_ssf_cc": dict(w=sizes.cc_w, l=sizes.cc_l, rows=1, columns=1, dummy_ring=False),
+        "eis_ssf_cc_vdd": dict(w=sizes.cc_vdd_w, l=sizes.cc_vdd_l, rows=1, columns=1, dummy_ring=False),
         "eis_ssf_rz": dict(w=RESISTOR_WIDTH, l=sizes.rz_l, segments=1),
     }
 
@@ -98,6 +99,14 @@ M1_NETS = {"d": "x", "g": "in", "s": "out", "vss": "vss"}
 M2_NETS = {"d": "out", "g": "x", "s": "vdd", "vss": "vss"}
 RZ_NETS = {"a": "comp", "b": "x", "vss": "vss"}
 CC_NETS = {"top": "comp", "bottom": "out"}
+CC_VDD_NETS = {"top": "comp", "bottom": "vdd"}
+OUT_PIN_HALF = 500
+CC_PLATE_OVER_PIN = 400
+CC_GAP = 1300  # capm.2b and capm.11 between the two capacitors
+
+
+def cc_vdd_plan(sizes=None):
+    return mim_array.plan_mim_array("eis_ssf_cc_vdd", **part_parameters(sizes)["eis_ssf_cc_vdd"])
 
 
 def block_subckt(sizes=None):
@@ -110,10 +119,11 @@ def block_subckt(sizes=None):
     for line in resistor_string.string_subckt(rz).lines:
         words = line.split()
         subckt.lines.append(" ".join([words[0]] + [RZ_NETS[net] for net in words[1:4]] + words[4:]))
-    for line in mim_array.mim_array_subckt(cc).lines:
-        words = line.split()
-        subckt.lines.append(" ".join([words[0].replace("XC", "XCC")] + [CC_NETS[net] for net in words[1:3]]
-                                     + words[3:]))
+    for plan, prefix, nets in ((cc, "XCC", CC_NETS), (cc_vdd_plan(sizes), "XCV", CC_VDD_NETS)):
+        for line in mim_array.mim_array_subckt(plan).lines:
+            words = line.split()
+            subckt.lines.append(" ".join([words[0].replace("XC", prefix)] + [nets[net] for net in words[1:3]]
+                                         + words[3:]))
     return subckt
 
 
@@ -180,7 +190,8 @@ def draw_block(layout, sizes=None):
     sinks_cell, sinks_ports = draw_array(layout, sinks_plan)
     cc_cell, cc_ports = mim_array.draw_mim_array(layout, cc_plan)
     rz_cell, rz_ports = resistor_string.draw_string(layout, rz_plan)
-    for cell in (m1_cell, m2_cell, sinks_cell, cc_cell, rz_cell):
+    cc_vdd_cell, cc_vdd_ports = mim_array.draw_mim_array(layout, cc_vdd_plan(sizes))
+    for cell in (m1_cell, m2_cell, sinks_cell, cc_cell, rz_cell, cc_vdd_cell):
         strip_labels(layout, cell)
 
     # bottom row, sinks and Rz
@@ -208,12 +219,21 @@ def draw_block(layout, sizes=None):
     # Cc at the right
     cc_box = cc_cell.bbox()
     cc_left = max(m2.bbox.right, rz.bbox.right) + CELL_GAP
+    # Cc's bottom plate must still hold the out tab and pin at the height of the out bus.
+    out_reach = (out_bus_y[0] + out_bus_y[1]) // 2 + OUT_PIN_HALF + CC_PLATE_OVER_PIN
+    cc_bottom = max(RING_MARGIN + CC_LIFT, out_reach - cc_box.height())
     cc = _place(canvas, cc_cell, cc_ports,
-                db.Trans(db.Vector(cc_left - cc_box.left, RING_MARGIN + CC_LIFT - cc_box.bottom)), CC_NETS)
+                db.Trans(db.Vector(cc_left - cc_box.left, cc_bottom - cc_box.bottom)), CC_NETS)
 
-    inner = (0, 0, max(m2.bbox.right, cc.bbox.right) + RING_MARGIN,
-             max(m1.bbox.top, m2.bbox.top, cc.bbox.top) + RING_MARGIN)
-    ports, buses = _route(canvas, inner, m1, m2, sinks, rz, cc, out_bus_y, x_bus_y)
+    # Cc_vdd above Cc
+    cc_vdd_box = cc_vdd_cell.bbox()
+    cc_vdd = _place(canvas, cc_vdd_cell, cc_vdd_ports,
+                    db.Trans(db.Vector(cc_left - cc_vdd_box.left, cc.bbox.top + CC_GAP - cc_vdd_box.bottom)),
+                    CC_VDD_NETS)
+
+    inner = (0, 0, max(m2.bbox.right, cc.bbox.right, cc_vdd.bbox.right) + RING_MARGIN,
+             max(m1.bbox.top, m2.bbox.top, cc.bbox.top, cc_vdd.bbox.top) + RING_MARGIN)
+    ports, buses = _route(canvas, inner, m1, m2, sinks, rz, cc, cc_vdd, out_bus_y, x_bus_y)
     layout.flatten(canvas.cell.cell_index(), -1, True)
 
     # ring plan
@@ -224,7 +244,7 @@ def draw_block(layout, sizes=None):
                   for ring in ring_plan(plan)]
     rings += [replace(ring, within=_box(rz.bbox), owner="Rz") for ring in resistor_string.string_rings(rz_plan)]
     rings.append(RingPlan("p", "vss", ("diffusion", "n-tap ring"), owner="the block"))
-    parts = {"M1": m1, "M2": m2, "sinks": sinks, "Rz": rz, "Cc": cc}
+    parts = {"M1": m1, "M2": m2, "sinks": sinks, "Rz": rz, "Cc": cc, "Cc_vdd": cc_vdd}
     return Drawing(canvas.cell, ports, tuple(rings), buses, {name: _box(placed.bbox) for name, placed in parts.items()})
 
 
@@ -232,11 +252,11 @@ def _box(box):
     return (box.left, box.bottom, box.right, box.top)
 
 
-def _route(canvas, inner, m1, m2, sinks, rz, cc, out_bus_y, x_bus_y):
+def _route(canvas, inner, m1, m2, sinks, rz, cc, cc_vdd, out_bus_y, x_bus_y):
     ports = Ports()
     out_y, x_y = (out_bus_y[0] + out_bus_y[1]) // 2, (x_bus_y[0] + x_bus_y[1]) // 2
     track = {}
-    for name, placed in (("m1", m1), ("m2", m2), ("sinks", sinks), ("rz", rz), ("cc", cc)):
+    for name, placed in (("m1", m1), ("m2", m2), ("sinks", sinks), ("rz", rz), ("cc", cc), ("cc_vdd", cc_vdd)):
         for port in placed.ports.items:
             track.setdefault((name, port.name), []).append(port.box)
 
@@ -265,14 +285,17 @@ def _route(canvas, inner, m1, m2, sinks, rz, cc, out_bus_y, x_bus_y):
     m1_drain, m1_source, m1_gate = track["m1", "x"][0], track["m1", "out"][0], track["m1", "in"][0]
     jumper(canvas, [_middle(sinks_x)[0] + 2 * VIA1_PITCH], x_y, y_of(m1_drain))
 
-    # Take M1's source to Cc's bottom plate on a met3 sense line of its own, and keep it off the
-    # out bus. The wire from M2 to the plate then lies inside the loop, out of the output resistance.
+    # Take M1's source to the out tab on Cc's bottom plate on a met3 sense line of its own, and
+    # keep it off the out bus. The wire from M2 to the tab then lies inside the loop, out of the
+    # output resistance. The line drops to the tab beside the capacitors, since Cc_vdd stands above Cc.
     sense_x = m1_source[2] - 2 * MET1_ALONG
     sense_y = y_of(m1_source)
+    sense_drop = cc.bbox.left - CC_STACK_SPACE
     landing(canvas, [sense_x], sense_y)
     canvas.box(tech.MET2, sense_x - MET2_VIA2, sense_y - MET2_VIA2, sense_x + MET2_VIA2, sense_y + MET2_VIA2)
     canvas.cut(tech.VIA2, sense_x, sense_y, VIA2)
-    canvas.box(tech.MET3, sense_x - UPPER_PAD, sense_y - UPPER_PAD, cc.bbox.left + UPPER_PAD, sense_y + UPPER_PAD)
+    canvas.box(tech.MET3, sense_x - UPPER_PAD, sense_y - UPPER_PAD, sense_drop + UPPER_PAD, sense_y + UPPER_PAD)
+    canvas.box(tech.MET3, sense_drop - UPPER_PAD, out_y, sense_drop + UPPER_PAD, sense_y + UPPER_PAD)
 
     # M1 gate to the in pin
     in_x = m1_gate[0] + 2 * MET1_ALONG
@@ -311,7 +334,7 @@ def _route(canvas, inner, m1, m2, sinks, rz, cc, out_bus_y, x_bus_y):
     canvas.box(tech.MET3, tab_x - UPPER_PAD, out_y - VIA1_PITCH // 2 - UPPER_PAD, cc_left + 200,
                out_y + VIA1_PITCH // 2 + UPPER_PAD)
     pin_right = inner[2] + RING_MARGIN
-    out_pin = (cc.bbox.right - 200, out_y - 500, pin_right, out_y + 500)
+    out_pin = (cc.bbox.right - 200, out_y - OUT_PIN_HALF, pin_right, out_y + OUT_PIN_HALF)
     ports.add("out", tech.MET3, _pin(canvas, tech.MET3, tech.MET3_PIN, tech.MET3_LABEL, "out", out_pin))
 
     # comp on met4, Rz to Cc's top plate
@@ -321,6 +344,12 @@ def _route(canvas, inner, m1, m2, sinks, rz, cc, out_bus_y, x_bus_y):
     arm_x = _middle(arm)[0]
     canvas.box(tech.MET4, comp_x - UPPER_PAD, comp_y - UPPER_PAD, arm_x + UPPER_PAD, comp_y + UPPER_PAD)
     canvas.box(tech.MET4, arm[0], comp_y - UPPER_PAD, arm[2], arm[1] + UPPER_PAD)
+    cc_vdd_arm = track["cc_vdd", "comp"][0]
+    canvas.box(tech.MET4, cc_vdd_arm[0], arm[3] - UPPER_PAD, cc_vdd_arm[2], cc_vdd_arm[1] + UPPER_PAD)
+
+    # vdd stripe onto Cc_vdd's bottom plate
+    canvas.box(tech.MET3, vdd_pin[2] - UPPER_PAD, min(vdd_pin[1], cc_vdd.bbox.top - 2 * UPPER_PAD),
+               cc_vdd.bbox.left + 2 * UPPER_PAD, vdd_pin[3])
 
     # ibias pin
     pin_bottom = -RING_MARGIN

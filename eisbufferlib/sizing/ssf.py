@@ -71,8 +71,9 @@ SIZES_HEADER = (
 DESIGN = {
     "m1": {"kind": "pfet_01v8_lvt", "w": 7.0, "l": 1.5, "fingers": 20},
     "m2": {"kind": "pfet_01v8", "w": 3.0, "l": 0.5, "fingers": 4},
-    "mirror": {"kind": "nfet_01v8", "w": 3.0, "l": 2.0, "reference": 1, "x": 2, "out": 10},
-    "cc": {"kind": CAPACITOR, "w": 17.0, "l": 17.0},
+    "mirror": {"kind": "nfet_01v8", "w": 4.0, "l": 2.0, "reference": 1, "x": 2, "out": 10},
+    "cc": {"kind": CAPACITOR, "w": 22.0, "l": 5.3},
+    "cc_vdd": {"kind": CAPACITOR, "w": 22.0, "l": 11.0},
     "rz": {"kind": RESISTOR, "l": 1.5},
 }
 
@@ -112,6 +113,8 @@ class Sizes:
     cc_w: float
     cc_l: float
     rz_l: float
+    cc_vdd_w: float
+    cc_vdd_l: float
 
 
 def read_toml(path, what):
@@ -175,7 +178,7 @@ def load_sizes(path=SIZES_PATH):
                       length(table, section, "l", path, limits["min_l"], "poly.1a"),
                       field(table, section, count_key, int, path) if count_key else 1)
 
-    for section, kind in (("cc", CAPACITOR), ("rz", RESISTOR)):
+    for section, kind in (("cc", CAPACITOR), ("cc_vdd", CAPACITOR), ("rz", RESISTOR)):
         if field(table, section, "kind", str, path) != kind:
             raise SizingError(f"{path}: [{section}] kind must be {kind}")
     return Sizes(
@@ -188,6 +191,8 @@ def load_sizes(path=SIZES_PATH):
         cc_w=length(table, "cc", "w", path, tech.MIM_MIN_SIDE, "cap_mim_m3_1 side", tech.MIM_MAX_SIDE),
         cc_l=length(table, "cc", "l", path, tech.MIM_MIN_SIDE, "cap_mim_m3_1 side", tech.MIM_MAX_SIDE),
         rz_l=length(table, "rz", "l", path, tech.XHIGH_PO_DRAWN_MIN_L, "P+ poly.1a on the body Magic reads"),
+        cc_vdd_w=length(table, "cc_vdd", "w", path, tech.MIM_MIN_SIDE, "cap_mim_m3_1 side", tech.MIM_MAX_SIDE),
+        cc_vdd_l=length(table, "cc_vdd", "l", path, tech.MIM_MIN_SIDE, "cap_mim_m3_1 side", tech.MIM_MAX_SIDE),
     )
 
 
