@@ -1,7 +1,7 @@
 Super source follower, layout
 =============================
 
-The block ``eis_ssf`` is drawn by ``eisbufferlib/blocks/ssf.py`` from the library's primitives, with every size taken from the size table that the schematic reads. ``make`` writes it to ``build/gds/eis_ssf.gds`` as one flat cell, and its subcircuit to ``build/spice/eis_ssf.spice``, written from the size table and never from the layout. The block measures 73.17 x 23.99 um, 1755.2 um2 against the 2500 um2 of the area row and the 2000 um2 goal.
+The block ``eis_ssf`` is drawn by ``eisbufferlib/blocks/ssf.py`` from the library's primitives, with every size taken from the size table that the schematic reads. ``make`` writes it to ``build/gds/eis_ssf.gds`` as one flat cell, and its subcircuit to ``build/spice/eis_ssf.spice``, written from the size table and never from the layout. The block measures 78.17 x 25.32 um, 1979.1 um2 against the 2500 um2 of the area row and the 2000 um2 goal.
 
 .. image:: ssf_floorplan.png
    :alt: Floorplan of eis_ssf
@@ -11,7 +11,7 @@ The picture was drawn from the GDS of commit 21756fd by ``python doc/ssf_floorpl
 Floorplan
 ---------
 
-M1 and M2 sit side by side in the top row. Both are flipped, so their drain and source tracks face a routing channel across the middle of the block and their gate tracks face the top edge. The sink mirror and Rz sit in the bottom row with their drains facing the same channel, and Cc stands at the right, lifted by 3 um so that the met4 from Rz can pass under it to the top plate. A p-tap ring on ``vss`` surrounds the whole block, and the rings of the primitives are tied to it on met1 at its top and bottom bars.
+M1 and M2 sit side by side in the top row. Both are flipped, so their drain and source tracks face a routing channel across the middle of the block and their gate tracks face the top edge. The sink mirror and Rz sit in the bottom row with their drains facing the same channel, and Cc stands at the right, lifted so that the met4 from Rz can pass under it to the top plate and so that its bottom plate reaches the height of the ``out`` bus. Cc_vdd stands above Cc and shares its top plate node ``comp`` through a met4 arm. A p-tap ring on ``vss`` surrounds the whole block, and the rings of the primitives are tied to it on met1 at its top and bottom bars.
 
 .. list-table::
    :header-rows: 1
@@ -27,15 +27,18 @@ M1 and M2 sit side by side in the top row. Both are flipped, so their drain and 
      - pfet_01v8, 4 fingers of 3/0.5 um and a dummy at each end, in its own n-well with its n-tap ring on ``vdd`` and a p-tap ring outside
    * - sinks
      - single-finger mirror
-     - nfet_01v8 of 3/2 um, the diode M5, the two fingers of M3 and the ten of M4 in one row, with a dummy at each end and a p-tap ring
+     - nfet_01v8 of 4/2 um, the diode M5, the two fingers of M3 and the ten of M4 in one row, with a dummy at each end and a p-tap ring
    * - Cc
      - MIM array
-     - one cap_mim_m3_1 of 17 x 17 um, bottom plate on ``out``
+     - one cap_mim_m3_1 of 22 x 5.3 um, bottom plate on ``out``
+   * - Cc_vdd
+     - MIM array
+     - one cap_mim_m3_1 of 22 x 11 um, bottom plate on ``vdd``, top plate on ``comp`` with Cc
    * - Rz
      - resistor string
      - one res_xhigh_po of 0.35 x 1.5 um in a p-tap ring, from ``x`` to the top plate of Cc
 
-The sink mirror uses units of one finger, because the size table gives the diode a single 3/2 um device and the schematic draws every unit as one. ``plan_finger_mirror`` pairs the units of each output around a shared drain, so M3 is one pair and M4 five, and interdigitates the pairs. The diode is the one odd unit, and it stands at the left end with its drain outwards. The dummy beside it has that drain on both sides, so it is shorted and carries no current.
+The sink mirror uses units of one finger, because the size table gives the diode a single 4/2 um device and the schematic draws every unit as one. ``plan_finger_mirror`` pairs the units of each output around a shared drain, so M3 is one pair and M4 five, and interdigitates the pairs. The diode is the one odd unit, and it stands at the left end with its drain outwards. The dummy beside it has that drain on both sides, so it is shorted and carries no current.
 
 Pins
 ----
@@ -50,7 +53,7 @@ Every pin is labelled on metal at the edge of the block.
      - edge
    * - ``vdd``
      - met3
-     - top, a stripe over M1 and M2 from beside ``in`` to short of Cc
+     - top, a stripe over M1 and M2 from beside ``in``, with a met3 strap down onto the bottom plate of Cc_vdd
    * - ``in``
      - met2
      - top, above the left end of M1
@@ -69,7 +72,7 @@ Routing
 
 Two met1 buses cross the channel, ``out`` below ``x``. Every track of a device reaches its bus by a met2 jumper with a via1 at each end, and a jumper may cross any other met1 track on its way. M2's drain reaches the ``out`` bus over four vias, and the bus reaches Cc's bottom plate through a stack of two via1 and two via2 and a met3 tab. Rz's far end climbs a via stack to met4 and runs under Cc into the arm of its top plate.
 
-M1's source does not join the ``out`` bus. It senses ``out`` on a met3 line of its own, which joins the bottom plate of Cc beside the ``out`` pin. The loop then holds the voltage at the plate, and the wire from M2's drain to the plate lies inside the loop.
+M1's source does not join the ``out`` bus. It senses ``out`` on a met3 line of its own, which drops beside the capacitors to the ``out`` tab on the bottom plate of Cc, next to the ``out`` pin. The loop then holds the voltage at the plate, and the wire from M2's drain to the plate lies inside the loop.
 
 The block was first drawn with M1's source on the bus near M2. That connection is kept as a study variant, ``benches/ssf/study/sense_on_bus.patch``, and ``benches/ssf/study/sense_on_bus.sh`` applies it to a scratch copy of the project, builds the copy and the unpatched project, and runs ``signoff sim signoff/ssf.toml zout --samples 0`` on both. Before the resize, on the uncommitted tree over commit 16228cd, the worst output resistance after extraction was 82.5 ohm with the bus connection and 78.0 ohm (77.97) with the sense line, both at ff_hot_low_chigh with the output 0.7 V below VDD and 0.8 of the reference. The schematic gave 77.2 ohm there, so the bus connection would have missed the 80 ohm budget (Super source follower, schematic level, section Budgets), which the sense line held. Those figures have not been reproduced. The script builds two copies of the project and sets no job count for its sweeps, and it was not repeated on the resized block.
 
@@ -78,7 +81,7 @@ The output resistance row is 100 ohm, so the configuration extracts wire resista
 Results
 -------
 
-The run of record is ``signoff run -j 5 signoff/ssf.toml``, made on the tree of commit 7d8a469 just before it was committed, with the same design files. It ends with ``SIGNOFF PASS``. drc, lvs and pex pass, all eight goals and the four faults pass, and every row was measured on the extracted netlist at each of the 12 corners, both window ends and both reference levels, with the mismatch samples that the specification asks for. The run took 3 min 51 s on five processes. The schematic column is variant F of the size study (Super source follower, schematic level, section Crossings study), which has the same sizes and ran the loop, zout, ac and op benches at the same 12 corners.
+The run of record is ``signoff run -j 2 signoff/ssf.toml`` at commit 0e0d2ab, the block with Cc split into Cc and Cc_vdd (section Supply rejection). It ended ``SIGNOFF PASS`` in 9 min 0 s on two processes. drc, lvs, pex and the LEF checks pass, all eight goals and the four faults pass, and every row was measured on the extracted netlist at each of the 12 corners, both window ends and both reference levels, with the mismatch samples that the specification asks for. The schematic column is the same design run on the schematic by ``benches/ssf/study/psrr/attempt.sh`` (section Attempts), which ran the loop, zout, ac, op, psrr and startup benches at the same 12 corners.
 
 .. list-table::
    :header-rows: 1
@@ -87,60 +90,60 @@ The run of record is ``signoff run -j 5 signoff/ssf.toml``, made on the tree of 
      - limit
      - goal
      - extracted
-     - schematic (variant F)
+     - schematic
      - where, on the extracted netlist
    * - gain
      - at least 0.85
      - 0.97
      - 0.9823
-     - 0.9821
+     - 0.9820
      - fs_hot_1v62_rhigh, 0.7 V below VDD, 0.8 of the reference
    * - rout (30 samples at tt)
      - at most 100 ohm
      -
-     - 49.6 ohm
+     - 51.6 ohm
      -
      - tt, 0.7 V below VDD, 0.8 of the reference
    * - rout_corners
      - at most 100 ohm
      - 80 ohm
+     - 73.0 ohm
      - 71.5 ohm
-     - 70.6 ohm
      - fs_hot_1v62_rhigh, 0.7 V below VDD, 0.8 of the reference
    * - pm
      - at least 45 deg
      - 50 deg
-     - 51.7 deg
-     - 51.6 deg
-     - fs_cold_1v98_rhigh, 0.7 V below VDD, 1.2 of the reference
+     - 52.5 deg
+     - 53.8 deg
+     - ff_hot_low, 0.7 V below VDD, 0.8 of the reference
    * - bw
      - at least 20 MHz
      - 22 MHz
-     - 23.6 MHz
-     - 24.0 MHz
-     - fs_hot_1v62_rhigh, 0.4 V below VDD, 0.8 of the reference
+     - 32.3 MHz
+     - 35.5 MHz
+     - ff_hot_low, 0.4 V below VDD, 0.8 of the reference
    * - idd (30 samples at tt)
      - at most 100 uA
      -
-     - 82.0 uA
+     - 82.9 uA
      -
      - tt, 0.4 V below VDD, 1.2 of the reference
    * - idd_corners
      - at most 100 uA
      - 90 uA
-     - 81.2 uA
-     - 81.1 uA
+     - 81.9 uA
+     - 81.7 uA
      - ff_cold and ff_cold_rhigh, 0.4 V below VDD, 1.2 of the reference
    * - idd_ff_cold (30 samples)
      - at most 100 uA
      - 90 uA
-     - 83.5 uA
+     - 84.6 uA
      -
      - ff_cold, 0.4 V below VDD, 1.2 of the reference
    * - idd_ss_cold_high (30 samples)
      - at most 100 uA
      -
-     - 83.1 uA
+     - 84.2 uA
      -
      - ss_cold_high, 0.4 V below VDD, 1.2 of the reference
    * - input_level
@@ -152,25 +155,27 @@ The run of record is ``signoff run -j 5 signoff/ssf.toml``, made on the tree of 
    * - startup
      - at most 10 us
      -
-     - 0.15 us
-     -
+     - 0.21 us
+     - 0.17 us
      - sf_cold_1v62_rhigh, 0.55 V below VDD, 0.8 of the reference
    * - area
      - at most 2500 um2
      - 2000 um2
-     - 1755.2 um2
+     - 1979.1 um2
      -
      - the bounding box
    * - psrr (stretch)
      - at least 30 dB
      -
-     - 26.3 dB
-     -
+     - 30.1 dB
+     - 30.6 dB
      - fs_hot_1v62_rhigh, 0.7 V below VDD, 0.8 of the reference
 
-The goals are the budgets of the size study (Super source follower, schematic level, section Budgets), held as ``[[goal]]`` rows of ``signoff/ssf.toml``. The closest are the phase margin, 1.7 degrees over its goal, and the bandwidth, 1.6 MHz over. At the worst points extraction adds 0.9 ohm of output resistance and takes 0.4 MHz of bandwidth. It adds most where the sink at ``x`` is close to triode, 7.1 ohm at sf_cold_1v62_rhigh with the output 0.4 V below VDD and 1.2 of the reference (62.3 against 55.1 ohm). The stretch row psrr is missed and stays on ``signoff/pending`` (section Supply rejection).
+The goals are the budgets of the size study (Super source follower, schematic level, section Budgets), held as ``[[goal]]`` rows of ``signoff/ssf.toml``. The closest are the area, 20.9 um2 under its goal because Cc_vdd is placed above Cc, and the phase margin, 2.5 degrees over. At the worst points extraction adds 1.6 ohm of output resistance and takes 3.2 MHz of bandwidth and 1.3 degrees of margin. It adds most output resistance where the sink at ``x`` is close to triode, 7.0 ohm at sf_cold_1v62_rhigh with the output 0.4 V below VDD and 1.2 of the reference (57.0 against 50.0 ohm). The stretch row psrr is met with 0.1 dB to spare and has left ``signoff/pending`` (section Supply rejection).
 
-By corner, each figure the worst over both window ends and both reference levels, without mismatch, from the same run:
+Before the split the run of record was ``signoff run -j 2 signoff/ssf.toml`` at commit 7640e55, with Cc of 17 x 17 um to ``out`` and sink units of 3/2 um. It ended ``SIGNOFF PASS`` in 9 min 53 s on two processes. It gave the same figures as the run of record before it, at commit 7d8a469: 0.9823 for the gain, 71.5 ohm, 51.7 degrees at fs_cold_1v98_rhigh, 23.6 MHz, 81.2 uA at ff_cold, 0.165 V, 0.15 us, 1755.2 um2 and 26.3 dB.
+
+By corner, each figure the worst over both window ends and both reference levels, without mismatch, from the run of record:
 
 .. list-table::
    :header-rows: 1
@@ -185,115 +190,115 @@ By corner, each figure the worst over both window ends and both reference levels
      - startup (us)
      - psrr (dB)
    * - ff_cold
-     - 0.9875
-     - 40.3
-     - 54.6
-     - 37.5
-     - 81.2
+     - 0.9874
+     - 41.8
+     - 59.5
+     - 48.4
+     - 81.9
      - 0.744
-     - 0.000
-     - 30.4
+     - 0.006
+     - 33.4
    * - ff_cold_rhigh
-     - 0.9875
-     - 40.6
-     - 52.0
-     - 38.7
-     - 81.2
+     - 0.9874
+     - 42.2
+     - 58.2
+     - 56.7
+     - 81.9
      - 0.744
-     - 0.000
-     - 28.9
+     - 0.026
+     - 32.7
    * - ff_hot_low
      - 0.9842
-     - 64.8
+     - 66.1
      - 52.5
-     - 26.8
-     - 79.5
+     - 32.3
+     - 79.9
      - 0.687
-     - 0.046
-     - 28.1
+     - 0.056
+     - 31.4
    * - ff_hot_low_chigh
-     - 0.9841
-     - 65.3
-     - 53.7
-     - 24.0
-     - 79.5
+     - 0.9842
+     - 66.8
+     - 59.3
+     - 34.8
+     - 79.9
      - 0.687
-     - 0.041
-     - 26.6
+     - 0.056
+     - 30.5
    * - fs_cold_1v98_rhigh
      - 0.9877
-     - 40.6
-     - 51.7
-     - 37.7
-     - 81.0
+     - 42.3
+     - 57.8
+     - 55.4
+     - 81.6
      - 0.803
-     - 0.000
-     - 28.9
+     - 0.016
+     - 32.7
    * - fs_hot_1v62_rhigh
      - 0.9823
-     - 71.5
-     - 53.5
-     - 23.6
-     - 79.3
+     - 73.0
+     - 58.9
+     - 34.1
+     - 79.7
      - 0.745
-     - 0.031
-     - 26.3
+     - 0.046
+     - 30.1
    * - sf_cold_1v62_rhigh
      - 0.9866
-     - 62.3
-     - 55.9
-     - 36.4
-     - 79.4
+     - 57.0
+     - 62.1
+     - 53.0
+     - 79.8
      - 0.165
-     - 0.147
-     - 28.2
+     - 0.207
+     - 30.3
    * - ss_cold
-     - 0.9870
-     - 50.5
-     - 54.8
-     - 36.2
-     - 79.2
+     - 0.9869
+     - 51.3
+     - 61.1
+     - 52.3
+     - 79.6
      - 0.219
-     - 0.128
-     - 28.4
+     - 0.188
+     - 31.7
    * - ss_cold_high
      - 0.9871
-     - 42.7
-     - 53.1
-     - 38.5
-     - 80.9
+     - 44.3
+     - 59.6
+     - 55.1
+     - 81.5
      - 0.577
-     - 0.000
-     - 29.0
+     - 0.046
+     - 32.6
    * - ss_hot
      - 0.9858
-     - 62.8
-     - 54.5
-     - 24.0
-     - 79.3
+     - 64.3
+     - 60.4
+     - 34.1
+     - 79.6
      - 0.519
-     - 0.051
-     - 26.8
+     - 0.066
+     - 30.9
    * - ss_hot_rlow
      - 0.9859
-     - 57.3
-     - 52.6
-     - 27.2
-     - 80.5
+     - 58.9
+     - 53.2
+     - 32.5
+     - 80.9
      - 0.877
      - 0.000
-     - 28.6
+     - 32.2
    * - tt
      - 0.9870
-     - 48.8
-     - 54.8
-     - 30.0
-     - 80.1
+     - 50.4
+     - 60.2
+     - 40.7
+     - 80.6
      - 0.608
-     - 0.000
-     - 28.6
+     - 0.051
+     - 32.3
 
-The probe was checked on the extracted block by the two other views of the same loop (Super source follower, schematic level, section Phase margin). The tests hold tt and fs_cold_1v98_rhigh, the point of the lowest margin. ``signoff run -j 2 signoff/ssf.toml`` at commit 788a1b6 ended ``SIGNOFF PASS``, and on the netlist it left in ``build/signoff/ssf/netlists``, ``SSF_NETLIST=build/signoff/ssf/netlists/eis_ssf.spice .venv/bin/python -m pytest -q -rA tests/test_probe.py`` passed at the same commit and printed the figures below. The replica of the LC break sits on the piece of ``x`` under the first finger, as the probe's ``x`` side does.
+The probe was checked on the extracted block by the two other views of the same loop (Super source follower, schematic level, section Phase margin). The tests hold tt and fs_cold_1v98_rhigh, the point of the lowest margin. ``signoff run -j 2 signoff/ssf.toml`` at commit 788a1b6 ended ``SIGNOFF PASS``, and on the netlist it left in ``build/signoff/ssf/netlists``, ``SSF_NETLIST=build/signoff/ssf/netlists/eis_ssf.spice .venv/bin/python -m pytest -q -rA tests/test_probe.py`` passed at the same commit and printed the figures below. The replica of the LC break sits on the piece of ``x`` under the first finger, as the probe's ``x`` side does. These figures are of the block before Cc was split, and the cross-check was not run again on the split block, whose lowest margin is at ff_hot_low.
 
 .. list-table::
    :header-rows: 1
@@ -428,6 +433,10 @@ Supply rejection
 
 At 1 MHz the supply reaches ``out`` almost only through M2's source. A supply step raises M2's source-gate voltage, and the loop can cancel the extra current only by lifting ``x`` with the supply. ``x`` moves only as fast as M1 charges Cc (``x`` to ``out``, and ``out`` barely moves), so M1 must carry a current of about jωCc times the ripple. That current needs a ripple of jωCc/gm1 on M1's source, which is ``out``. The rejection is therefore close to gm1/(ωCc), and M2's own gm drops out.
 
+The block therefore splits the compensation capacitance. Cc, 22 x 5.3 um, runs from ``comp`` to ``out`` as before, and Cc_vdd, 22 x 11 um, runs from ``comp`` to ``vdd``. Cc_vdd drags ``x`` along with the supply by itself, so M1 has to charge only the smaller Cc. Moving the whole of Cc to ``vdd`` had cost the loop its margin (section Attempts), but with a third of the earlier capacitance still across M2 the split keeps 52.5 degrees. After extraction the split gives 30.1 dB at fs_hot_1v62_rhigh, 0.7 V below VDD and 0.8 of the reference, against 26.3 dB before it, in the run of record (section Results).
+
+The path study and the hand figure below were made on the block before the split, with Cc of 17 x 17 um from ``comp`` to ``out``, and were not run again on the split block. Note that the path bench counts Cc_vdd, a capacitor from ``vdd`` to another net, with the wire capacitance on ``vdd_wires``.
+
 ``benches/ssf/study/psrr/paths.py`` is a command bench that splits the supply inside a copy of the block's netlist. M2's diffusions on ``vdd`` go to a port ``m2_source``, M2's body (its n-well) to ``m2_well``, and every capacitor from a piece of ``vdd`` to another net to ``vdd_wires``. The rest stays on ``vdd``, which is the dummies and, after extraction, the resistance of the ``vdd`` wires. The deck applies the AC supply to all of them and then to one at a time, so each path is open alone while the others see a clean supply. It stops with the device named when a device touches ``vdd`` in any other way, and when it finds no finger of M1 or M2. It also checks that every pfet_01v8_lvt device has its body on ``out``, so M1's well is on ``out`` and is no path from the supply. Its configuration ``benches/ssf/study/psrr/paths.toml`` is ``signoff/ssf.toml`` with this bench added. The parts add up to the whole within 3e-6 of its magnitude.
 
 The reference is an ideal current source from ``vdd`` in every bench, so it adds nothing there. On the chip the reference current will move with the supply through its own output conductance. The bench therefore also drives an AC current into ``ibias`` and prints the transresistance to ``out``.
@@ -508,10 +517,38 @@ The estimate gm1/(ωCc) takes gm1 from the bench's operating point (the sum over
 
 The estimate reads high by 24 % and 23 %, well inside a factor of 2. It leaves out the rest of the capacitance at ``x`` that M1 must also charge (Cgd of M2, and the drains of M1 and of the sink at ``x``). The worst point is the one with the least gm1, which is M1 at 0.8 of the reference and hot.
 
-Attempt on the stretch row
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Attempts
+~~~~~~~~
 
-Before the resize, following the estimate, we moved Cc's terminal from ``out`` to ``vdd``, so that Cc itself pulls ``x`` along with the supply and M1 no longer has to. ``benches/ssf/study/psrr/cc_to_vdd.sh`` builds a scratch copy of the project, moves that terminal in the schematic netlist (the layout is not redrawn), and runs the loop, zout, ac, op, psrr and startup benches with ``signoff sim signoff/ssf.toml BENCH -j 2 --schematic --samples 0`` at every corner of ``signoff/ssf.toml``. The block as it then stood was run with the same commands. Both runs were on the uncommitted tree over commit f7805f4 and have not been reproduced. The study rebuilds a copy of the project and runs six benches at every corner on it and on the block, a long run that was not repeated, and the attempt was not made again on the resized block.
+Two design attempts have been run on the stretch row. The first was made before the resize and on the schematic only, and was not run again on the resized block. The second is the split of Cc, adopted at commit ad83f76.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Change
+     - Reason
+     - Figures
+     - Run
+     - Adopted
+   * - psrr
+     - Cc's bottom plate moved from ``out`` to ``vdd`` in the schematic netlist, on the block before the resize (M1 12 x 5/2 um, Cc 16 x 16 um); the layout was not redrawn
+     - Cc on ``vdd`` pulls ``x`` along with the supply, so M1 no longer charges it
+     - psrr 29.22 dB at worst (sf_cold_1v62_rhigh, 0.4 V, 1.2), pm 35.0 deg at ff_hot_low with ten points under 45 deg, bw 42.8 MHz; rout, gain, input level and idd unchanged
+     - ``benches/ssf/study/psrr/cc_to_vdd.sh``, ``signoff sim signoff/ssf.toml BENCH -j 2 --schematic --samples 0`` at every corner, on the uncommitted tree over commit f7805f4; made before the resize and not run again
+     - no, the phase margin misses its row
+   * - psrr
+     - Cc split into Cc of 22 x 5.3 um to ``out`` and Cc_vdd of 22 x 11 um to ``vdd`` from the same ``comp`` node, laid out with Cc_vdd above Cc; the sink units widened from 3/2 to 4/2 um in the same change (area 1755.2 to 1979.1 um2)
+     - keep enough Miller capacitance on ``out`` for the margin while Cc_vdd moves ``x`` with the supply
+     - after extraction psrr 30.11 dB at fs_hot_1v62_rhigh, 0.7 V, 0.8 (30.56 dB on the schematic); pm 52.5 deg, rout_corners 73.0 ohm, bw 32.3 MHz, gain 0.9823, input level 0.165 V, idd 81.9 uA, startup 0.21 us, all inside their goals
+     - ``benches/ssf/study/psrr/attempt.sh benches/ssf/study/psrr/cc_split.patch`` at commit 682bc48, after extraction and on the schematic at every corner of ``signoff/ssf.toml`` (4 min 31 s on two processes); then ``signoff run -j 2 signoff/ssf.toml`` at commit 0e0d2ab, ``SIGNOFF PASS``
+     - yes, at commit ad83f76
+
+The split meets the row with only 0.1 dB to spare. The hand estimate with Cc alone, about 0.27 pF with high passives (scaled by area and perimeter from the 0.663 pF of 17 x 17 um), and the same gm1 of 112.1 uS gives 36.3 dB, 5.7 dB above the schematic run. With the Miller capacitance down to about a third, the rest of the capacitance at ``x`` and the loop gain left at 1 MHz are no longer small beside it, and the path study was not run on the split block to separate them. The run does not separate the wider sink units from the split either. Across the corners the wider units lowered the output resistance where the sink at ``x`` is close to triode (57.0 against 62.3 ohm at sf_cold_1v62_rhigh, 0.4 V, 1.2) and raised the supply current by 0.7 uA.
+
+``benches/ssf/study/psrr/m1_share.patch`` gives M1 four units of the reference in place of two and the output sink eight in place of ten, so M1 carries twice its current. It was written as the next attempt and follows the split block, but it was not run, since the split met the row.
+
+The first attempt, in detail: before the resize, following the estimate, we moved Cc's terminal from ``out`` to ``vdd``, so that Cc itself pulls ``x`` along with the supply and M1 no longer has to. ``benches/ssf/study/psrr/cc_to_vdd.sh`` builds a scratch copy of the project, moves that terminal in the schematic netlist (the layout is not redrawn), and runs the loop, zout, ac, op, psrr and startup benches with ``signoff sim signoff/ssf.toml BENCH -j 2 --schematic --samples 0`` at every corner of ``signoff/ssf.toml``. The block as it then stood was run with the same commands. Both runs were on the uncommitted tree over commit f7805f4 and have not been reproduced. The study rebuilds a copy of the project and runs six benches at every corner on it and on the block, a long run that was not repeated, and the attempt was not made again on the resized block.
 
 .. list-table::
    :header-rows: 1
@@ -611,7 +648,7 @@ LEF
      - ANALOG
    * - ``out``
      - met3
-     - 1.4 x 1 um on the right edge, y from 8.95 um
+     - 1.4 x 1 um on the right edge, y from 9.56 um
      - OUTPUT
      - ANALOG
    * - ``ibias``
@@ -622,6 +659,6 @@ LEF
 
 The supply stripes are sized for a router's straps, not for the current. The block draws at most about 100 uA, which met3 would carry in a small fraction of its 0.3 um minimum width. At 2 um, a 1.6 um met4 strap, as in the usual sky130 power grid, lands an array of via3s where it crosses a stripe, and the stripe stays under the 3 um at which met3 needs its wider spacing. A met3 strap can also join a stripe along the edge. The block has no met4 left of x = 39 um, so a vertical met4 strap between x = 6.84 and 31.55 um crosses both stripes. Note that such a strap passes over M1 and the sinks. Each stripe ends 1 um short of the signal pin beside it, to leave the router room to reach that pin.
 
-Magic draws pwell 130 nm around the p-taps of a GDS it reads, so its own box of the cell reaches 5 nm past the drawn one on the left. The Makefile therefore hands the script the box that KLayout reads from the GDS, and the LEF is exactly as large as the layout, 73.165 by 23.99 um in ``signoff run -j 2 signoff/ssf.toml`` at commit 21756fd. The committed copy ``lef/eis_ssf.lef`` must equal a fresh one (signoff's rebuilt check), and signoff's lef check holds its size, each pin on its own net's metal and all metal under a pin or an obstruction.
+Magic draws pwell 130 nm around the p-taps of a GDS it reads, so its own box of the cell reaches 5 nm past the drawn one on the left. The Makefile therefore hands the script the box that KLayout reads from the GDS, and the LEF is exactly as large as the layout, 78.165 by 25.32 um in ``signoff run -j 2 signoff/ssf.toml`` at commit 0e0d2ab. The committed copy ``lef/eis_ssf.lef`` must equal a fresh one (signoff's rebuilt check), and signoff's lef check holds its size, each pin on its own net's metal and all metal under a pin or an obstruction.
 
 ``tests/test_lef.py`` reads the committed LEF into OpenROAD with the kit's technology LEF, as a place-and-route user would. ``tools/place_ssf.tcl`` places the macro in a die with a 10 um margin and reports its size and, for each pin, the use and direction that OpenROAD read and every shape where it landed. The test holds the size to the GDS within 1 nm, the five pins to the uses and directions of the table, and every shape of ``vdd`` and ``vss`` to the macro's edge (within the same 1 nm) and to a width of at least 2 um. It also reads ``tests/cases/eis_ssf_vss_without_use.lef``, the committed LEF with the USE line of ``vss`` left out, and the check must report ``vss`` as a SIGNAL pin.

@@ -1,7 +1,7 @@
 Super source follower, schematic level
 ======================================
 
-The follower buffers the DLL's control node. A PMOS follower M1 (pfet_01v8_lvt, gate ``in``, source and n-well at ``out``) drives the node ``x`` at its drain, and M2 (pfet_01v8, gate ``x``, source at ``vdd``) closes a local loop back onto ``out``. An NMOS mirror from the ``ibias`` diode sinks I1 = 2 Iref at ``x`` and I3 = 10 Iref at ``out``, so M1 carries I1 and M2 carries I1 + I3. Rz and Cc in series from ``x`` to ``out`` split the two loop poles.
+The follower buffers the DLL's control node. A PMOS follower M1 (pfet_01v8_lvt, gate ``in``, source and n-well at ``out``) drives the node ``x`` at its drain, and M2 (pfet_01v8, gate ``x``, source at ``vdd``) closes a local loop back onto ``out``. An NMOS mirror from the ``ibias`` diode sinks I1 = 2 Iref at ``x`` and I3 = 10 Iref at ``out``, so M1 carries I1 and M2 carries I1 + I3. Rz and Cc in series from ``x`` to ``out`` split the two loop poles, and Cc_vdd from the node ``comp`` between them to ``vdd`` lets the supply carry ``x`` along, for supply rejection.
 
 The output works 0.4 to 0.7 V below VDD (the window ends), with the 5 uA reference scaled by 0.8 to 1.2. Each corner thus has four points, written as corner, window end and reference level (fs_hot_1v62_rhigh, 0.7 V, 0.8).
 
@@ -15,12 +15,13 @@ device      kind               size
 ==========  =================  ===============================
 M1          pfet_01v8_lvt      20 fingers of 7/1.5 um
 M2          pfet_01v8          4 fingers of 3/0.5 um
-M5, M3, M4  nfet_01v8          1, 2 and 10 units of 3/2 um
-Cc          cap_mim_m3_1       17 x 17 um, 0.588 pF typical
+M5, M3, M4  nfet_01v8          1, 2 and 10 units of 4/2 um
+Cc          cap_mim_m3_1       22 x 5.3 um, ``comp`` to ``out``
+Cc_vdd      cap_mim_m3_1       22 x 11 um, ``comp`` to ``vdd``
 Rz          res_xhigh_po_0p35  1.5 um long, 10.85 kohm typical
 ==========  =================  ===============================
 
-M1 is an lvt device to keep the input above ground (section Input level and M1's threshold). Rz comes from the first size study, and M1, the sink units and Cc from the crossings study (section Size study). Cc takes 289 um2 of plate, over the 250 um2 that the architecture gave it.
+M1 is an lvt device to keep the input above ground (section Input level and M1's threshold). Rz comes from the first size study, and M1 from the crossings study (section Size study). The crossings study set Cc at 17 x 17 um to ``out`` and the sink units at 3/2 um. Cc was then split into Cc and Cc_vdd, and the sink units widened to 4/2 um, to meet the supply rejection row (Super source follower, layout, section Supply rejection). The two capacitors take 358.6 um2 of plate, over the 250 um2 that the architecture gave Cc.
 
 Budgets
 -------
@@ -118,7 +119,7 @@ The start-up deck feeds ``ibias`` through a 1:1 mirror of kit pfet_01v8 devices 
 Results
 -------
 
-Variant F of the size study (section Crossings study), run from commit 3c8eb52, gives the schematic figures of the present sizes for the loop, zout, ac and op benches (``signoff sim signoff/ssf.toml BENCH -j 2 --schematic --samples 0``) at all 12 corners. The psrr, start-up and mismatch rows were not run on this schematic, and the run of record holds them after extraction (Super source follower, layout, section Results). Every binding row and goal that these benches measure is met.
+The present block, with Cc split, was run on the schematic by ``benches/ssf/study/psrr/attempt.sh`` at commit 682bc48, and its figures stand beside the extracted ones in Super source follower, layout, section Results. The rest of this section is of the block before the split. Variant F of the size study (section Crossings study), run from commit 3c8eb52, gives the schematic figures of those sizes for the loop, zout, ac and op benches (``signoff sim signoff/ssf.toml BENCH -j 2 --schematic --samples 0``) at all 12 corners. The psrr, start-up and mismatch rows were not run on this schematic, and the run of record holds them after extraction (Super source follower, layout, section Results). Every binding row and goal that these benches measure is met.
 
 ============  ===============  ======  ======================  =====================================
 row           limit            goal    worst on the schematic  where
@@ -348,7 +349,7 @@ The phase margin and the bandwidth are now the closest to their goals, on the sc
 
 The rule for Cc from review finding F6 (Design review, section First review) does not hold. With the wider M1, gm1 is higher than the rule assumed, and the sizing code at commit af13eb9, as at 7d8a469, finds r of 0.58 to 0.94 with the 0.588 pF Cc. r would reach 1.5 at every point only from 1.522 pF typical and stay under 2.2 only below 1.371 pF, so no Cc meets the rule. We set the margin with Rz and raised Cc only for the margin of the wider M1.
 
-The stretch row psrr is 26.3 dB at worst after extraction (fs_hot_1v62_rhigh, 0.7 V, 0.8) against 30 dB, and stays on ``signoff/pending`` as ``project:ssf:psrr_stretch``. Super source follower, layout, section Supply rejection, gives what sets it and one recorded attempt on it.
+The stretch row psrr was 26.3 dB at worst after extraction (fs_hot_1v62_rhigh, 0.7 V, 0.8) against 30 dB with these sizes. The split of Cc brought it to 30.1 dB, and ``project:ssf:psrr_stretch`` left ``signoff/pending``. Super source follower, layout, section Supply rejection, gives what sets it and the attempts on it.
 
 Quarter-width feedback device
 -----------------------------
