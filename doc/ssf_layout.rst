@@ -335,9 +335,15 @@ Three crossings set every worst figure that the existing corners did not: fs_hot
 
 The follower was then resized on the evidence of the size study (Super source follower, schematic level, section Crossings study). M1 went from 12 fingers of 5/2 um to 20 fingers of 7/1.5 um, the sink units from 2/2 to 3/2 um and Cc from 16 x 16 to 17 x 17 um, and M2 and Rz were kept. The second run, ``signoff run -j 4 signoff/ssf_crossings.toml`` on the tree of commit 7d8a469 (the same design files, run before the commit), ended with ``SIGNOFF PASS``, with the four faults and all eight goals passed. Every binding row holds at every crossing, and so does every goal. The worst figures all fall on corners of ``signoff/ssf.toml`` and equal those of the run of record (section Results): 71.5 ohm and 23.6 MHz at fs_hot_1v62_rhigh, 51.7 degrees at fs_cold_1v98_rhigh and 0.165 V at sf_cold_1v62_rhigh. The stretch row psrr is still missed, 26.3 dB at worst at fs_hot_1v62_rhigh.
 
-After the resize:
+Cc was then split into Cc and Cc_vdd, and the sink units widened to 4/2 um (section Supply rejection). The third run, ``signoff run -j 1 signoff/ssf_crossings.toml`` at commit 0e0d2ab, ended with ``SIGNOFF PASS`` in 34 min 16 s on one process, with the four faults and all eight goals passed. Every binding row and goal holds at every crossing, and psrr is at least 30.1 dB at every crossing. The output resistance (73.0 ohm), the gain (0.9823) and psrr (30.1 dB) are still worst at fs_hot_1v62_rhigh, the input level (0.165 V) and start-up (0.21 us) at sf_cold_1v62_rhigh, and the supply current (81.87 uA) at ff_cold. The phase margin and the bandwidth are now worst at a crossing that ``signoff/ssf.toml`` lacked, fs_hot_1v62_rlow, with 51.85 degrees (0.7 V, 0.8) and 31.7 MHz (0.4 V, 0.8), because the low passives leave the least Cc across M2. That crossing is now a corner of ``signoff/ssf.toml``.
+
+After the split:
 
 .. include:: ssf_crossings.rst
+
+After the resize, before the split:
+
+.. include:: ssf_crossings_unsplit.rst
 
 Before the resize:
 
