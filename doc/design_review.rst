@@ -175,7 +175,7 @@ The third reading ran the follower at every crossing of its specification's rang
      - low
      - The stretch row psrr was 24.6 dB at fs_hot_1v62_rhigh in the crossings run, against 30 dB, and nothing said which path set it.
      - A bench that opens each supply path on its own, a hand figure, and one recorded attempt that keeps every binding row.
-     - ``benches/ssf/study/psrr/paths.py`` at commit 788a1b6: every path gives 26.31 dB after extraction at fs_hot_1v62_rhigh, M2's source alone 24.25 dB and its n-well 37.80 dB, and M1's well is on ``out``. gm1/(ωCc) reads 23 % high there. Before the resize the same bench gave 24.57 dB and 22.50 dB, and the attempt, Cc to ``vdd``, reached 29.2 dB on the schematic but took the margin to 35.0 degrees at ff_hot_low, so it was not adopted. Those runs, on the uncommitted tree over commit f7805f4, have not been reproduced (Super source follower, layout, section Supply rejection). The row stays on ``signoff/pending`` as ``project:ssf:psrr_stretch``.
+     - ``benches/ssf/study/psrr/paths.py`` at commit 788a1b6: every path gives 26.31 dB after extraction at fs_hot_1v62_rhigh, M2's source alone 24.25 dB and its n-well 37.80 dB, and M1's well is on ``out``. gm1/(ωCc) reads 23 % high there. Before the resize the same bench gave 24.57 dB and 22.50 dB, and the attempt, Cc to ``vdd``, reached 29.2 dB on the schematic but took the margin to 35.0 degrees at ff_hot_low, so it was not adopted. Those runs, on the uncommitted tree over commit f7805f4, have not been reproduced (Super source follower, layout, section Supply rejection). A second attempt split Cc into Cc of 22 x 5.3 um to ``out`` and Cc_vdd of 22 x 11 um to ``vdd``, with sink units of 4/2 um. ``signoff run -j 2 signoff/ssf.toml`` at commit 0e0d2ab ended ``SIGNOFF PASS`` with psrr at 30.1 dB at fs_hot_1v62_rhigh and every goal met, so the split was adopted and ``project:ssf:psrr_stretch`` left ``signoff/pending`` (Super source follower, layout, section Attempts).
 
 Layout faults that drc and lvs miss
 -----------------------------------

@@ -81,7 +81,7 @@ The output resistance row is 100 ohm, so the configuration extracts wire resista
 Results
 -------
 
-The run of record is ``signoff run -j 2 signoff/ssf.toml`` at commit 0e0d2ab, the block with Cc split into Cc and Cc_vdd (section Supply rejection). It ended ``SIGNOFF PASS`` in 9 min 0 s on two processes. drc, lvs, pex and the LEF checks pass, all eight goals and the four faults pass, and every row was measured on the extracted netlist at each of the 12 corners, both window ends and both reference levels, with the mismatch samples that the specification asks for. The schematic column is the same design run on the schematic by ``benches/ssf/study/psrr/attempt.sh`` (section Attempts), which ran the loop, zout, ac, op, psrr and startup benches at the same 12 corners.
+The run of record is ``signoff run -j 1 signoff/ssf.toml`` at commit ae7764b, the block with Cc split into Cc and Cc_vdd (section Supply rejection). It ended ``SIGNOFF PASS`` in 16 min 47 s on one process, while the delay line's crossings ran on the other. drc, lvs, pex and the LEF checks pass, all eight goals and the four faults pass, and every row was measured on the extracted netlist at each of the 13 corners, both window ends and both reference levels, with the mismatch samples that the specification asks for. The same block at commit 0e0d2ab, before fs_hot_1v62_rlow was a corner and the mismatch rows of the margin and the bandwidth moved there, ended ``SIGNOFF PASS`` in 8 min 58 s on two processes with the same figures at the other 12 corners. The schematic column is the same design run on the schematic by ``benches/ssf/study/psrr/attempt.sh`` (section Attempts), which ran the loop, zout, ac, op, psrr and startup benches at those 12 corners, so it lacks fs_hot_1v62_rlow.
 
 .. list-table::
    :header-rows: 1
@@ -113,15 +113,15 @@ The run of record is ``signoff run -j 2 signoff/ssf.toml`` at commit 0e0d2ab, th
    * - pm
      - at least 45 deg
      - 50 deg
-     - 52.5 deg
-     - 53.8 deg
-     - ff_hot_low, 0.7 V below VDD, 0.8 of the reference
+     - 51.8 deg
+     - 53.8 deg at ff_hot_low
+     - fs_hot_1v62_rlow, 0.7 V below VDD, 0.8 of the reference
    * - bw
      - at least 20 MHz
      - 22 MHz
-     - 32.3 MHz
-     - 35.5 MHz
-     - ff_hot_low, 0.4 V below VDD, 0.8 of the reference
+     - 31.7 MHz
+     - 35.5 MHz at ff_hot_low
+     - fs_hot_1v62_rlow, 0.4 V below VDD, 0.8 of the reference
    * - idd (30 samples at tt)
      - at most 100 uA
      -
@@ -171,7 +171,7 @@ The run of record is ``signoff run -j 2 signoff/ssf.toml`` at commit 0e0d2ab, th
      - 30.6 dB
      - fs_hot_1v62_rhigh, 0.7 V below VDD, 0.8 of the reference
 
-The goals are the budgets of the size study (Super source follower, schematic level, section Budgets), held as ``[[goal]]`` rows of ``signoff/ssf.toml``. The closest are the area, 20.9 um2 under its goal because Cc_vdd is placed above Cc, and the phase margin, 2.5 degrees over. At the worst points extraction adds 1.6 ohm of output resistance and takes 3.2 MHz of bandwidth and 1.3 degrees of margin. It adds most output resistance where the sink at ``x`` is close to triode, 7.0 ohm at sf_cold_1v62_rhigh with the output 0.4 V below VDD and 1.2 of the reference (57.0 against 50.0 ohm). The stretch row psrr is met with 0.1 dB to spare and has left ``signoff/pending`` (section Supply rejection).
+The goals are the budgets of the size study (Super source follower, schematic level, section Budgets), held as ``[[goal]]`` rows of ``signoff/ssf.toml``. The closest are the area, 20.9 um2 under its goal because Cc_vdd is placed above Cc, and the phase margin, 1.8 degrees over. At ff_hot_low extraction takes 1.3 degrees of margin (52.5 against 53.8 degrees) and 3.2 MHz of bandwidth (32.3 against 35.5 MHz), and at fs_hot_1v62_rhigh it adds 1.6 ohm of output resistance. It adds most output resistance where the sink at ``x`` is close to triode, 7.0 ohm at sf_cold_1v62_rhigh with the output 0.4 V below VDD and 1.2 of the reference (57.0 against 50.0 ohm). The stretch row psrr is met with 0.1 dB to spare and has left ``signoff/pending`` (section Supply rejection).
 
 Before the split the run of record was ``signoff run -j 2 signoff/ssf.toml`` at commit 7640e55, with Cc of 17 x 17 um to ``out`` and sink units of 3/2 um. It ended ``SIGNOFF PASS`` in 9 min 53 s on two processes. It gave the same figures as the run of record before it, at commit 7d8a469: 0.9823 for the gain, 71.5 ohm, 51.7 degrees at fs_cold_1v98_rhigh, 23.6 MHz, 81.2 uA at ff_cold, 0.165 V, 0.15 us, 1755.2 um2 and 26.3 dB.
 
@@ -243,6 +243,15 @@ By corner, each figure the worst over both window ends and both reference levels
      - 0.745
      - 0.046
      - 30.1
+   * - fs_hot_1v62_rlow
+     - 0.9823
+     - 72.3
+     - 51.8
+     - 31.7
+     - 79.7
+     - 0.745
+     - 0.046
+     - 30.9
    * - sf_cold_1v62_rhigh
      - 0.9866
      - 57.0
@@ -352,9 +361,9 @@ Before the resize:
 Mismatch at the tightest points
 -------------------------------
 
-The locked rows without samples are judged on the nominal models, and the two locked rows with samples draw them at tt. Each binding row therefore has a row of its own in ``signoff/ssf.toml`` that draws 30 mismatch samples at the crossing and window point where the crossings run found its least room (section Crossings). Each such row runs at one window point only, to keep CI short. The supply current already had such a row, ``idd_ff_cold``, at ff_cold, and a run of ``signoff sim signoff/ssf_crossings.toml op --samples 0 -j 2`` at commit e0fc665 over the cold corners at 1.98 V confirmed ff_cold as the highest (81.24 uA, against 81.20 uA at sf_cold_1v98). The area has no mismatch.
+The locked rows without samples are judged on the nominal models, and the two locked rows with samples draw them at tt. Each binding row therefore has a row of its own in ``signoff/ssf.toml`` that draws 30 mismatch samples at the crossing and window point where the crossings run found its least room (section Crossings). Each such row runs at one window point only, to keep CI short. The supply current already had such a row, ``idd_ff_cold``, at ff_cold, and the crossings run at commit 0e0d2ab confirmed ff_cold as the highest of every crossing (81.87 uA, against 81.82 uA at sf_cold_1v98_rlow). The area has no mismatch. After the split the phase margin and the bandwidth have least room at fs_hot_1v62_rlow, so their rows moved there from fs_cold_1v98_rhigh and fs_hot_1v62_rhigh.
 
-The figures are from ``signoff run -j 2 signoff/ssf.toml`` at commit e0fc665, which ended ``SIGNOFF PASS``. Each is the worst of the 30 samples.
+The figures are from the run of record, ``signoff run -j 1 signoff/ssf.toml`` at commit ae7764b, which ended ``SIGNOFF PASS`` (section Results). Each is the worst of the 30 samples.
 
 .. list-table::
    :header-rows: 1
@@ -368,39 +377,41 @@ The figures are from ``signoff run -j 2 signoff/ssf.toml`` at commit e0fc665, wh
      - at least 0.85
      - fs_hot_1v62_rhigh, 0.7 V below VDD, 0.8 of the reference
      - 0.9823
-     - 0.9817 (sample 21)
+     - 0.9817 (sample 20)
    * - ``rout_mismatch``
      - at most 100 ohm
      - fs_hot_1v62_rhigh, 0.7 V below VDD, 0.8 of the reference
-     - 71.5 ohm
-     - 74.0 ohm (sample 21)
+     - 73.0 ohm
+     - 76.1 ohm (sample 20)
    * - ``pm_mismatch``
      - at least 45 deg
-     - fs_cold_1v98_rhigh, 0.7 V below VDD, 1.2 of the reference
-     - 51.7 deg
-     - 48.4 deg (sample 19)
+     - fs_hot_1v62_rlow, 0.7 V below VDD, 0.8 of the reference
+     - 51.8 deg
+     - 49.4 deg (sample 25)
    * - ``bw_mismatch``
      - at least 20 MHz
-     - fs_hot_1v62_rhigh, 0.4 V below VDD, 0.8 of the reference
-     - 23.6 MHz
-     - 22.3 MHz (sample 24)
+     - fs_hot_1v62_rlow, 0.4 V below VDD, 0.8 of the reference
+     - 31.7 MHz
+     - 30.0 MHz (sample 25)
    * - ``idd_ff_cold``
      - at most 100 uA
      - ff_cold, 0.4 V below VDD, 1.2 of the reference
-     - 81.2 uA
-     - 83.5 uA (sample 2)
+     - 81.9 uA
+     - 84.6 uA (sample 23)
    * - ``input_level_mismatch``
      - at least 0.1 V
      - sf_cold_1v62_rhigh, 0.7 V below VDD, 1.2 of the reference
      - 0.165 V
-     - 0.163 V (sample 17)
+     - 0.164 V (sample 17)
    * - ``startup_mismatch``
      - at most 10 us
      - sf_cold_1v62_rhigh, 0.55 V below VDD, 0.8 of the reference
-     - 0.148 us
-     - 0.153 us (sample 10)
+     - 0.21 us
+     - 0.22 us (samples 14 and 20)
 
-Every row holds. Mismatch moves the phase margin most, from 48.4 to 55.0 degrees over the samples, so the worst sample lies 1.6 degrees under the 50 degree budget of the size study, which is held on the nominal models only.
+Every row holds. Mismatch moves the phase margin most, from 49.4 to 53.8 degrees over the samples, so the worst sample lies 0.6 degree under the 50 degree budget of the size study, which is held on the nominal models only.
+
+Before the split the same rows, with the margin at fs_cold_1v98_rhigh (0.7 V, 1.2) and the bandwidth at fs_hot_1v62_rhigh (0.4 V, 0.8), were run by ``signoff run -j 2 signoff/ssf.toml`` at commit 7640e55, which ended ``SIGNOFF PASS``. Their worst samples were 0.9817, 74.0 ohm, 48.4 degrees, 22.3 MHz, 83.5 uA, 0.163 V and 0.153 us. The split raised the worst sample of the margin by 1.0 degree and of the bandwidth by 7.7 MHz. On the split block the margin row at its old point gave 53.8 degrees at worst (commit 0e0d2ab).
 
 Extracted capacitance
 ---------------------

@@ -19,7 +19,7 @@ With no reference current the block stops buffering. Its output rises to about 0
 Parameters
 ----------
 
-Every window figure below is a tt row of ``signoff run signoff/ssf.toml`` at commit 7d8a469 (``spec/values.csv``, extracted netlist with wire resistance, 2 pF load), and the run of the same command at commit b3221a3 gives every one of them again to the printed digits. The output resistance is the nominal row ``rout_corners``, because the ``rout`` row at tt carries mismatch samples.
+Every window figure below is a tt row of ``signoff run -j 2 signoff/ssf.toml`` at commit 0e0d2ab (``spec/values.csv``, extracted netlist with wire resistance, 2 pF load), the block with Cc split into Cc and Cc_vdd. The output resistance is the nominal row ``rout_corners``, because the ``rout`` row at tt carries mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -30,25 +30,25 @@ Every window figure below is a tt row of ``signoff run signoff/ssf.toml`` at com
      - 0.7 V below VDD, 0.8 of the reference
      - 0.7 V below VDD, 1.2 of the reference
    * - input level (V)
-     - 0.936008
-     - 0.91163
-     - 0.632235
-     - 0.608088
+     - 0.935936
+     - 0.911564
+     - 0.632157
+     - 0.608016
    * - -3 dB bandwidth (MHz)
-     - 29.985
-     - 48.628
-     - 30.675
-     - 51.069
+     - 40.716
+     - 64.891
+     - 41.466
+     - 67.119
    * - output resistance at 100 kHz (ohm)
-     - 46.898
-     - 37.572
-     - 48.763
-     - 38.045
+     - 48.525
+     - 38.525
+     - 50.363
+     - 38.987
    * - supply current, reference included (uA)
-     - 53.72
-     - 80.11
-     - 53.02
-     - 79.19
+     - 54.06
+     - 80.56
+     - 53.26
+     - 79.52
 
 The gain follows from the input levels, 0.9876 at 0.8 of the reference and 0.9883 at 1.2, within 0.06 % of the signed-off ``gain`` rows. The ``ibias`` curve, the clip levels and the level with no reference are fitted to dc runs of the extracted netlist at tt. Each parameter can be set on the ``.model`` line in ``models/eis_ssf.spice``.
 
@@ -127,4 +127,4 @@ The test also compiles copies of the model with the pole, the output resistance 
 What the model leaves out
 -------------------------
 
-The model holds at tt only, with no process, temperature or mismatch spread. The worst figures over the corners are in the specification table of the sign-off run. Supply rejection is not modelled, so the output does not move with ``vdd`` inside the window, whereas the block rejects 28.6 to 30.9 dB at 1 MHz at tt. The input draws no dc current, and its admittance is the capacitor alone. The block's negative input conductance at 1 MHz (Super source follower, datasheet, section Input admittance) is not modelled, nor is the coupling through M1's gate with no reference, where the block passes about 0.32 of the input to a 2 pF load at 100 kHz and the model passes none (an ac run of the netlist extracted at commit af13eb9, not kept as a deck). The output current is not limited. One pole matches the gain up to the bandwidth. Above it the block does not follow a single pole. An ac sweep of the extracted netlist at tt with the input at 0.77 V, not kept as a deck, fell faster than one pole above the bandwidth, had a notch near 160 MHz and passed about 0.18 of the input through above that. Noise and start-up are not modelled either.
+The model holds at tt only, with no process, temperature or mismatch spread. The worst figures over the corners are in the specification table of the sign-off run. Supply rejection is not modelled, so the output does not move with ``vdd`` inside the window, whereas the block rejects 32.3 to 33.7 dB at 1 MHz at tt after extraction (``signoff run -j 2 signoff/ssf.toml`` at commit 0e0d2ab). The input draws no dc current, and its admittance is the capacitor alone. The block's negative input conductance at 1 MHz (Super source follower, datasheet, section Input admittance) is not modelled, nor is the coupling through M1's gate with no reference, where the block passes about 0.32 of the input to a 2 pF load at 100 kHz and the model passes none (an ac run of the netlist extracted at commit af13eb9, not kept as a deck). The output current is not limited. One pole matches the gain up to the bandwidth. Above it the block does not follow a single pole. An ac sweep of the extracted netlist at tt with the input at 0.77 V, not kept as a deck, fell faster than one pole above the bandwidth, had a notch near 160 MHz and passed about 0.18 of the input through above that. Noise and start-up are not modelled either.
