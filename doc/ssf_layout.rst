@@ -307,7 +307,7 @@ By corner, each figure the worst over both window ends and both reference levels
      - 0.051
      - 32.3
 
-The probe was checked on the extracted block by the two other views of the same loop (Super source follower, schematic level, section Phase margin). The tests hold tt and fs_cold_1v98_rhigh, the point of the lowest margin. ``signoff run -j 2 signoff/ssf.toml`` at commit 788a1b6 ended ``SIGNOFF PASS``, and on the netlist it left in ``build/signoff/ssf/netlists``, ``SSF_NETLIST=build/signoff/ssf/netlists/eis_ssf.spice .venv/bin/python -m pytest -q -rA tests/test_probe.py`` passed at the same commit and printed the figures below. The replica of the LC break sits on the piece of ``x`` under the first finger, as the probe's ``x`` side does. These figures are of the block before Cc was split, and the cross-check was not run again on the split block, whose lowest margin is at ff_hot_low.
+The probe was checked on the extracted block by the two other views of the same loop (Super source follower, schematic level, section Phase margin). The tests hold tt and fs_cold_1v98_rhigh, the point of the lowest margin. ``signoff run -j 2 signoff/ssf.toml`` at commit 788a1b6 ended ``SIGNOFF PASS``, and on the netlist it left in ``build/signoff/ssf/netlists``, ``SSF_NETLIST=build/signoff/ssf/netlists/eis_ssf.spice .venv/bin/python -m pytest -q -rA tests/test_probe.py`` passed at the same commit and printed the figures below. The replica of the LC break sits on the piece of ``x`` under the first finger, as the probe's ``x`` side does. These figures are of the block before Cc was split. On the split block, extracted at commit ae7764b, the probe gives 61.82 degrees at tt and 57.79 degrees at fs_cold_1v98_rhigh, and the output view 4.9 and 5.1 degrees less, outside the 2 degrees that the test holds. The LC break still agrees, and the step overshoot now agrees with the probe within the 6 degrees that its test holds. The output-view test stays in as a listed miss (Listed misses, section The probe's margin against the loop read from the output impedance). If the output view is right, the lowest margin, 51.8 degrees by the probe at fs_hot_1v62_rlow, lies under the 50 degree budget, though above the 45 degree row. The test does not run at fs_hot_1v62_rlow.
 
 .. list-table::
    :header-rows: 1
@@ -537,7 +537,7 @@ The estimate reads high by 24 % and 23 %, well inside a factor of 2. It leaves o
 Attempts
 ~~~~~~~~
 
-Two design attempts have been run on the stretch row. The first was made before the resize and on the schematic only, and was not run again on the resized block. The second is the split of Cc, adopted at commit ad83f76.
+Two design attempts have been run on the stretch row. The first was made before the resize and on the schematic only, and it counts here although it was not run again on the resized block. The second is the split of Cc, adopted at commit ad83f76.
 
 .. list-table::
    :header-rows: 1
@@ -559,9 +559,11 @@ Two design attempts have been run on the stretch row. The first was made before 
      - keep enough Miller capacitance on ``out`` for the margin while Cc_vdd moves ``x`` with the supply
      - after extraction psrr 30.11 dB at fs_hot_1v62_rhigh, 0.7 V, 0.8 (30.56 dB on the schematic); pm 52.5 deg, rout_corners 73.0 ohm, bw 32.3 MHz, gain 0.9823, input level 0.165 V, idd 81.9 uA, startup 0.21 us, all inside their goals
      - ``benches/ssf/study/psrr/attempt.sh benches/ssf/study/psrr/cc_split.patch`` at commit 682bc48, after extraction and on the schematic at every corner of ``signoff/ssf.toml`` (4 min 31 s on two processes); then ``signoff run -j 2 signoff/ssf.toml`` at commit 0e0d2ab, ``SIGNOFF PASS``
-     - yes, at commit ad83f76
+     - yes, at commit ad83f76, with the line's crossings still open (below)
 
 The split meets the row with only 0.1 dB to spare. The hand estimate with Cc alone, about 0.27 pF with high passives (scaled by area and perimeter from the 0.663 pF of 17 x 17 um), and the same gm1 of 112.1 uS gives 36.3 dB, 5.7 dB above the schematic run. With the Miller capacitance down to about a third, the rest of the capacitance at ``x`` and the loop gain left at 1 MHz are no longer small beside it, and the path study was not run on the split block to separate them. The run does not separate the wider sink units from the split either. Across the corners the wider units lowered the output resistance where the sink at ``x`` is close to triode (57.0 against 62.3 ohm at sf_cold_1v62_rhigh, 0.4 V, 1.2) and raised the supply current by 0.7 uA.
+
+The adoption is not complete in one respect. The delay line holds the follower's extracted netlist, so the line's crossings were run again, ``signoff run -j 1 signoff/delay_line_crossings.toml`` at commit 0e0d2ab. It was stopped after 62 min 32 s in its faults, once its spec check had ended with an error: at fs_hot_1v98_rhigh, fs_hot_1v98_rlow and sf_hot_1v98_rhigh ngspice printed ``out of range`` in the body of Rz while the servo searched for the operating point, recovered by gmin stepping and finished, but signoff takes no value from a run with an error. The tuning ratios printed there (1.5080 at worst, at sf_hot_1v98_rhigh) lie within 0.0001 of those of the unsplit follower, which runs clean at the same three crossings (``signoff sim signoff/delay_line_crossings.toml delay --corner fs_hot_1v98_rhigh,fs_hot_1v98_rlow,sf_hot_1v98_rhigh --samples 0 -j 1`` on a copy of commit 7640e55). Every other row of the line that the run judged held, with 30 mismatch samples at tt (stage spread 0.129 at worst). The miss stands on ``signoff/pending`` as ``project:delay_line:crossings_split``.
 
 ``benches/ssf/study/psrr/m1_share.patch`` gives M1 four units of the reference in place of two and the output sink eight in place of ten, so M1 carries twice its current. It was written as the next attempt and follows the split block, but it was not run, since the split met the row.
 

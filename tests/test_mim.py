@@ -287,12 +287,13 @@ def test_dummies_in_the_subckt():
     assert not any(" m=" in line for line in lines)
 
 
-def test_follower_cc_from_the_size_table():
+@pytest.mark.parametrize("section, w, l", [("cc", 22.0, 5.3), ("cc_vdd", 22.0, 11.0)])
+def test_follower_cc_from_the_size_table(section, w, l):
     with open(ROOT / "eisbufferlib" / "sizing" / "ssf_sizes.toml", "rb") as handle:
-        cc = tomllib.load(handle)["cc"]
-    plan = mim_array.plan_mim_array("eis_ssf_cc", cc["w"], cc["l"])
-    assert (plan.w, plan.l, plan.units) == (17.0, 17.0, 1)
-    assert mim_array.design_capacitance(plan) == pytest.approx(2e-15 * 17.15 * 17.15, rel=1e-9)
+        cc = tomllib.load(handle)[section]
+    plan = mim_array.plan_mim_array(f"eis_ssf_{section}", cc["w"], cc["l"])
+    assert (plan.w, plan.l, plan.units) == (w, l, 1)
+    assert mim_array.design_capacitance(plan) == pytest.approx(2e-15 * (w + 0.15) * (l + 0.15), rel=1e-9)
 
 
 # Same parameters, same bytes

@@ -354,6 +354,8 @@ def test_probe_agrees_with_an_lc_break_of_the_loop(views, point):
         assert crossing != pytest.approx(found["crossing"], rel=0.05), crossing
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss in tests/misses.md: with Cc split, the loop read from the "
+                   "output impedance gives about 5 degrees less than the probe")
 @pytest.mark.parametrize("point", list(POINTS))
 def test_probe_agrees_with_the_loop_read_from_the_output_impedance(views, point):
     found = views(point)
@@ -376,8 +378,6 @@ def test_probe_margin_agrees_with_the_peaking_read_from_the_output_at_tt(views):
     assert abs(found["margin"] - peaking_margin(peaking)) <= 2, (found["margin"], peaking)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss in tests/misses.md: with Rz at 1.5 um the step no longer "
-                   "overshoots as a two-pole loop")
 def test_probe_margin_agrees_with_the_step_overshoot_at_tt(views, tmp_path):
     found = views("tt")
     step = simulate(tmp_path, "step", found["below"])

@@ -77,7 +77,7 @@ def parse_netlist(text):
 def by_role(devices):
     roles = {}
     for device in devices:
-        match = re.fullmatch(r"X(M[1-5]|Cc|Rz)(?:_\d+)?", device["name"])
+        match = re.fullmatch(r"X(M[1-5]|Cc_vdd|Cc|Rz)(?:_\d+)?", device["name"])
         assert match, f"device {device['name']} belongs to no role"
         roles.setdefault(match.group(1), []).append(device)
     return roles
@@ -97,7 +97,7 @@ def check_netlist(text, table):
         "M4": (mirror["out"], "nfet_01v8", mirror),
         "M5": (mirror["reference"], "nfet_01v8", mirror),
     }
-    assert sorted(roles) == sorted([*expected, "Cc", "Rz"])
+    assert sorted(roles) == sorted([*expected, "Cc", "Cc_vdd", "Rz"])
     for role, (count, model, size) in expected.items():
         assert len(roles[role]) == count, role
         for device in roles[role]:
@@ -107,12 +107,13 @@ def check_netlist(text, table):
             assert float(device["parameters"]["L"]) == pytest.approx(size["l"]), device["name"]
             assert (device["parameters"]["nf"], device["parameters"]["mult"], device["parameters"]["m"]) == ("1", "1", "1")
 
-    [cc] = roles["Cc"]
-    assert cc["model"] == "sky130_fd_pr__cap_mim_m3_1"
-    assert cc["nets"] == ["comp", "out"]
-    assert float(cc["parameters"]["W"]) == pytest.approx(sizes["cc"]["w"])
-    assert float(cc["parameters"]["L"]) == pytest.approx(sizes["cc"]["l"])
-    assert (cc["parameters"]["MF"], cc["parameters"]["m"]) == ("1", "1")
+    for role, section, nets in (("Cc", "cc", ["comp", "out"]), ("Cc_vdd", "cc_vdd", ["comp", "vdd"])):
+        [cc] = roles[role]
+        assert cc["model"] == "sky130_fd_pr__cap_mim_m3_1"
+        assert cc["nets"] == nets, role
+        assert float(cc["parameters"]["W"]) == pytest.approx(sizes[section]["w"])
+        assert float(cc["parameters"]["L"]) == pytest.approx(sizes[section]["l"])
+        assert (cc["parameters"]["MF"], cc["parameters"]["m"]) == ("1", "1")
 
     [rz] = roles["Rz"]
     assert rz["model"] == "sky130_fd_pr__res_xhigh_po_0p35"

@@ -25,6 +25,11 @@ kind = "cap_mim_m3_1"
 w = 16.0
 l = 16.0
 
+[cc_vdd]
+kind = "cap_mim_m3_1"
+w = 22.0
+l = 11.0
+
 [rz]
 kind = "res_xhigh_po_0p35"
 l = 1.5

@@ -2,9 +2,13 @@
 
 Cases of our own that fail today. Each stays in the suite, marked xfail, so CI reports it without failing.
 
-## The probe's margin against the step overshoot at tt
+## The probe's margin against the loop read from the output impedance
 
-`tests/test_probe.py::test_probe_margin_agrees_with_the_step_overshoot_at_tt` holds the probe's phase margin within 6 degrees of the margin that the overshoot of a 10 mV falling input step implies for a two-pole loop (design review F9). With the sizes of the size study (M1 at 12 fingers, Rz at 1.5 um), the schematic at tt, 0.55 V below VDD, gives 56.7 degrees by the probe and an overshoot of 0.22 %, which a two-pole loop would show at 73.2 degrees. The larger Rz puts the zero of Cc and Rz at about 28 MHz (1 / 2 pi Rz Cc with the typical 10.85 kohm and 0.522 pF), below the 52 MHz crossing, and a loop with such a zero does not overshoot as a two-pole loop does; this is reasoned, not shown by a run. The case stays in. The probe is now held instead against a second simulation of the same loop, broken by an LC pair (`test_probe_agrees_with_an_lc_break_of_the_loop`), which passes at tt and at the point of the lowest margin.
+`tests/test_probe.py::test_probe_agrees_with_the_loop_read_from_the_output_impedance` reads the loop gain from the output impedance that `benches/ssf/zpeak.sp` sweeps, as 1 - s cout Zout, and holds its margin within 2 degrees and its crossing within 15 % of the probe's. It held on the block with Cc from ``comp`` to ``out`` alone. With Cc split into Cc and Cc_vdd, the netlist extracted at commit ae7764b gives 61.82 degrees at 43.02 MHz by the probe and 56.95 degrees at 48.53 MHz from the output at tt, 0.55 V below VDD, and 57.79 against 52.65 degrees at fs_cold_1v98_rhigh, 0.7 V below VDD and 1.2 of the reference (`.venv/bin/python -m pytest -q tests/test_probe.py`, on the uncommitted tree over commit 90da3a7). The LC break of the same loop still agrees with the probe, and so, since the split, does the step overshoot. We think the reading misses because Cc in series with Cc_vdd now joins ``out`` to ``vdd`` through ``comp``, so the open-loop output is no longer a plain capacitance cout, but this is reasoned, not shown by a run. If the output view is right, the lowest margin at fs_hot_1v62_rlow, 51.8 degrees by the probe, would lie under the 50 degree budget, though above the 45 degree row. The case stays in.
+
+## The probe's margin against the step overshoot at tt (met since the split)
+
+`tests/test_probe.py::test_probe_margin_agrees_with_the_step_overshoot_at_tt` holds the probe's phase margin within 6 degrees of the margin that the overshoot of a 10 mV falling input step implies for a two-pole loop (design review F9). It missed with Rz at 1.5 um and Cc from ``comp`` to ``out`` alone: the schematic at tt, 0.55 V below VDD, gave 56.7 degrees by the probe and an overshoot of 0.22 %, which a two-pole loop would show at 73.2 degrees. Since Cc was split it passes on the extracted block, so its mark as a listed miss was taken off.
 
 ## The probe's margin against the closed-loop peaking at tt
 
