@@ -1,7 +1,7 @@
 Super source follower, datasheet
 ================================
 
-``eis_ssf`` is a unity-gain PMOS buffer for a slow analog node, such as the control voltage of a DLL, that must drive a few picofarads at a low output impedance. A PMOS follower M1 takes the input on its gate, and the feedback device M2 from ``vdd`` closes a local loop on the output, so the output impedance is M1's 1/gm divided by the loop gain. An NMOS mirror from the 5 uA reference at ``ibias`` biases both devices, and Rz and Cc in series compensate the loop. The output sits one source-gate drop above the input, and the block is specified with the output 0.4 to 0.7 V below VDD.
+``eis_ssf`` is a unity-gain PMOS buffer for a slow analog node, such as the control voltage of a DLL, that must drive a few picofarads at a low output impedance. A PMOS follower M1 takes the input on its gate, and the feedback device M2 from ``vdd`` closes a local loop on the output, so the output impedance is M1's 1/gm divided by the loop gain. An NMOS mirror from the 5 uA reference at ``ibias`` biases both devices. Rz and Cc in series compensate the loop, and a second capacitor Cc_vdd from the node between them to ``vdd`` carries M2's gate along with the supply. The output sits one source-gate drop above the input, and the block is specified with the output 0.4 to 0.7 V below VDD.
 
 Pins
 ----
@@ -117,13 +117,19 @@ Every figure below holds with the output anywhere in its window, 2 pF on ``out``
      - -40 C
      - high
      - high
+   * - ``fs_hot_1v62_rlow``
+     - fs
+     - 1.62 V
+     - 125 C
+     - low
+     - low
 
 .. generated corners end
 
 Specification
 -------------
 
-Each row gives the worst value over every corner, window point and reference level of the row, and where it was found. The supply rejection row is a stretch goal and gates nothing. Its miss is explained in Super source follower, layout, section Supply rejection.
+Each row gives the worst value over every corner, window point and reference level of the row, and where it was found. The supply rejection row is a stretch goal. It is met since Cc was split, as Super source follower, layout, section Supply rejection, explains.
 
 .. generated specification begin
 .. Written by python doc/ssf_datasheet.py; edit the script, not this block.
@@ -145,31 +151,31 @@ Each row gives the worst value over every corner, window point and reference lev
      - met
    * - output impedance magnitude at 100 kHz
      - at most 100 ohm
-     - 49.62 ohm
+     - 51.56 ohm
      - ``tt``
-     - 0.7 V below VDD, 0.8 of the reference, sample 23
+     - 0.7 V below VDD, 0.8 of the reference, sample 20
      - met
    * - phase margin of the local feedback loop, broken by a probe
      - at least 45 deg
-     - 51.66 deg
-     - ``fs_cold_1v98_rhigh``
-     - 0.7 V below VDD, 1.2 of the reference
+     - 51.85 deg
+     - ``fs_hot_1v62_rlow``
+     - 0.7 V below VDD, 0.8 of the reference
      - met
    * - -3 dB bandwidth from the input to the output
      - at least 20 MHz
-     - 23.59 MHz
-     - ``fs_hot_1v62_rhigh``
+     - 31.67 MHz
+     - ``fs_hot_1v62_rlow``
      - 0.4 V below VDD, 0.8 of the reference
      - met
    * - current from VDD plus the reference current
      - at most 100 uA
-     - 82.02 uA
+     - 82.85 uA
      - ``tt``
-     - 0.4 V below VDD, 1.2 of the reference, sample 2
+     - 0.4 V below VDD, 1.2 of the reference, sample 23
      - met
    * - layout area of the whole block
      - at most 2500 um2
-     - 1755 um2
+     - 1979 um2
      - 
      - the bounding box of eis_ssf
      - met
@@ -181,39 +187,75 @@ Each row gives the worst value over every corner, window point and reference lev
      - met
    * - from VDD reaching 90 % on a 1 us ramp until the output is within 1 % of its final value
      - at most 10 us
-     - 0.1475 us
+     - 0.2075 us
      - ``sf_cold_1v62_rhigh``
      - 0.55 V below VDD, 0.8 of the reference
      - met
    * - supply rejection at 1 MHz
      - at least 30 dB
-     - 26.34 dB
+     - 30.11 dB
      - ``fs_hot_1v62_rhigh``
      - 0.7 V below VDD, 0.8 of the reference
-     - missed (stretch row)
+     - met (stretch row)
    * - output impedance magnitude at 100 kHz, at every corner
      - at most 100 ohm
-     - 71.49 ohm
+     - 73.04 ohm
      - ``fs_hot_1v62_rhigh``
      - 0.7 V below VDD, 0.8 of the reference
      - met
    * - current from VDD plus the reference current, at every corner
      - at most 100 uA
-     - 81.24 uA
+     - 81.87 uA
      - ``ff_cold``
      - 0.4 V below VDD, 1.2 of the reference
      - met
    * - current from VDD plus the reference current, with mismatch at ff, -40 C and 1.98 V
      - at most 100 uA
-     - 83.48 uA
+     - 84.58 uA
      - ``ff_cold``
-     - 0.4 V below VDD, 1.2 of the reference, sample 2
+     - 0.4 V below VDD, 1.2 of the reference, sample 23
      - met
    * - current from VDD plus the reference current, with mismatch at ss, -40 C and 1.98 V
      - at most 100 uA
-     - 83.14 uA
+     - 84.21 uA
      - ``ss_cold_high``
-     - 0.4 V below VDD, 1.2 of the reference, sample 2
+     - 0.4 V below VDD, 1.2 of the reference, sample 23
+     - met
+   * - mid-band gain, at 100 kHz, with mismatch where it is lowest
+     - at least 0.85 V/V
+     - 0.9817 V/V
+     - ``fs_hot_1v62_rhigh``
+     - 0.7 V below VDD, 0.8 of the reference, sample 20
+     - met
+   * - output impedance magnitude at 100 kHz, with mismatch where it is highest
+     - at most 100 ohm
+     - 76.07 ohm
+     - ``fs_hot_1v62_rhigh``
+     - 0.7 V below VDD, 0.8 of the reference, sample 20
+     - met
+   * - phase margin of the local feedback loop, with mismatch where it is lowest
+     - at least 45 deg
+     - 49.44 deg
+     - ``fs_hot_1v62_rlow``
+     - 0.7 V below VDD, 0.8 of the reference, sample 25
+     - met
+   * - -3 dB bandwidth from the input to the output, with mismatch where it is lowest
+     - at least 20 MHz
+     - 29.96 MHz
+     - ``fs_hot_1v62_rlow``
+     - 0.4 V below VDD, 0.8 of the reference, sample 25
+     - met
+   * - input level that holds the output in its window, with mismatch where it is lowest
+     - at least 0.1 V
+     - 0.1636 V
+     - ``sf_cold_1v62_rhigh``
+     - 0.7 V below VDD, 1.2 of the reference, sample 17
+     - met
+   * - from VDD reaching 90 % on a 1 us ramp until the output is within 1 % of its final value, with mismatch where it is slowest
+     - at most 10 us
+     - 0.2175 us
+     - ``sf_cold_1v62_rhigh``
+     - 0.55 V below VDD, 0.8 of the reference, sample 14
      - met
 
 .. generated specification end
@@ -237,65 +279,70 @@ A hand estimate at tt, 0.4 V below VDD and 0.8 of the reference, adds M1's gate-
      - 0.7 V below VDD, 0.8 of the reference (fF)
      - 0.7 V below VDD, 1.2 of the reference (fF)
    * - ``tt``
-     - 19.11
-     - 19.2
-     - 19.57
-     - 19.36
-   * - ``ss_hot``
-     - 19.97
-     - 20.28
-     - 21.46
-     - 20.7
-   * - ``ss_cold``
-     - 18.73
-     - 18.66
-     - 18.98
-     - 18.69
-   * - ``ff_cold``
+     - 17.95
+     - 18.37
+     - 18.41
      - 18.51
-     - 18.54
-     - 18.81
-     - 18.69
+   * - ``ss_hot``
+     - 18.23
+     - 19.07
+     - 19.7
+     - 19.48
+   * - ``ss_cold``
+     - 17.6
+     - 17.82
+     - 17.85
+     - 17.86
+   * - ``ff_cold``
+     - 17.71
+     - 17.92
+     - 18.01
+     - 18.06
    * - ``ff_hot_low``
-     - 19.72
-     - 20.13
-     - 22.47
-     - 21.46
+     - 18.5
+     - 19.26
+     - 21.23
+     - 20.57
    * - ``ss_hot_rlow``
-     - 19.21
-     - 19.66
-     - 20.69
-     - 20.13
+     - 18.06
+     - 18.85
+     - 19.52
+     - 19.29
    * - ``ff_cold_rhigh``
-     - 18.98
-     - 18.87
-     - 19.27
-     - 19.01
+     - 17.85
+     - 18.04
+     - 18.14
+     - 18.17
    * - ``ff_hot_low_chigh``
-     - 20.49
-     - 20.69
-     - 23.22
-     - 21.99
+     - 18.68
+     - 19.44
+     - 21.39
+     - 20.71
    * - ``ss_cold_high``
-     - 18.65
-     - 18.49
-     - 18.9
-     - 18.58
+     - 17.56
+     - 17.7
+     - 17.81
+     - 17.78
    * - ``fs_hot_1v62_rhigh``
-     - 20.46
-     - 20.69
-     - 24.64
-     - 22.73
+     - 18.59
+     - 19.39
+     - 22.75
+     - 21.41
    * - ``sf_cold_1v62_rhigh``
-     - 18.91
-     - 18.9
-     - 19.14
-     - 18.88
+     - 17.79
+     - 18.04
+     - 18.03
+     - 18.05
    * - ``fs_cold_1v98_rhigh``
-     - 18.86
-     - 18.79
-     - 19.19
-     - 18.96
+     - 17.69
+     - 17.93
+     - 18.02
+     - 18.1
+   * - ``fs_hot_1v62_rlow``
+     - 18.41
+     - 19.21
+     - 22.59
+     - 21.26
 
 .. list-table:: Input conductance at 1 MHz, Re(Y)
    :header-rows: 1
@@ -306,72 +353,77 @@ A hand estimate at tt, 0.4 V below VDD and 0.8 of the reference, adds M1's gate-
      - 0.7 V below VDD, 0.8 of the reference (uS)
      - 0.7 V below VDD, 1.2 of the reference (uS)
    * - ``tt``
-     - -0.1069
-     - -0.08187
-     - -0.1062
-     - -0.08045
+     - -0.05283
+     - -0.0415
+     - -0.05194
+     - -0.03963
    * - ``ss_hot``
-     - -0.1482
-     - -0.1151
-     - -0.1466
-     - -0.1109
+     - -0.0746
+     - -0.06059
+     - -0.07256
+     - -0.05523
    * - ``ss_cold``
-     - -0.09502
-     - -0.07135
-     - -0.09407
-     - -0.07021
+     - -0.04703
+     - -0.03609
+     - -0.04621
+     - -0.03483
    * - ``ff_cold``
-     - -0.07804
-     - -0.05933
-     - -0.07752
-     - -0.0587
+     - -0.03822
+     - -0.02962
+     - -0.03771
+     - -0.02879
    * - ``ff_hot_low``
-     - -0.1247
-     - -0.09733
-     - -0.1239
-     - -0.09462
+     - -0.06232
+     - -0.05057
+     - -0.06136
+     - -0.04708
    * - ``ss_hot_rlow``
-     - -0.1175
-     - -0.09132
-     - -0.1163
-     - -0.08794
+     - -0.0594
+     - -0.04842
+     - -0.05796
+     - -0.04407
    * - ``ff_cold_rhigh``
-     - -0.0971
-     - -0.07376
-     - -0.09634
-     - -0.07291
+     - -0.04729
+     - -0.03657
+     - -0.04653
+     - -0.03545
    * - ``ff_hot_low_chigh``
-     - -0.155
-     - -0.1208
-     - -0.1535
-     - -0.1173
+     - -0.07705
+     - -0.0624
+     - -0.07541
+     - -0.05783
    * - ``ss_cold_high``
-     - -0.09213
-     - -0.06868
-     - -0.09124
-     - -0.06768
+     - -0.04537
+     - -0.0345
+     - -0.04455
+     - -0.0333
    * - ``fs_hot_1v62_rhigh``
-     - -0.1597
-     - -0.1253
-     - -0.1583
-     - -0.1215
+     - -0.07942
+     - -0.06487
+     - -0.07793
+     - -0.05995
    * - ``sf_cold_1v62_rhigh``
-     - -0.09346
-     - -0.07032
-     - -0.09247
-     - -0.06905
+     - -0.04631
+     - -0.03568
+     - -0.04548
+     - -0.03437
    * - ``fs_cold_1v98_rhigh``
-     - -0.1006
-     - -0.07718
-     - -0.09986
-     - -0.07634
+     - -0.04894
+     - -0.03825
+     - -0.04819
+     - -0.03707
+   * - ``fs_hot_1v62_rlow``
+     - -0.06421
+     - -0.05255
+     - -0.06347
+     - -0.04882
 
 .. generated input end
 
 .. generated run begin
 .. Written by python doc/ssf_datasheet.py; edit the script, not this block.
 
-The tables were written by ``python doc/ssf_datasheet.py`` from the ``spec/values.csv`` of ``signoff run signoff/ssf.toml`` at commit a322699, which ended SIGNOFF PASS.
+The tables were written by ``python doc/ssf_datasheet.py`` from the ``spec/values.csv`` of ``signoff run signoff/ssf.toml`` at commit ae7764b, which ended SIGNOFF PASS.
 
 .. generated run end
 
@@ -408,7 +460,7 @@ Every plot was simulated on the extracted netlist with the same benches that sig
 
    Supply current with the reference, at every corner and window point. The dotted line is the limit.
 
-The plots were drawn by ``python doc/ssf_datasheet.py`` for the sign-off run of ``signoff run signoff/ssf.toml`` at commit a322699. The first four are bench runs of the extracted netlist that the run left, and each of them except the input sweep gives back the sign-off figure at its point within 1 %, or the script stops. The supply current is plotted from the run's own figures.
+The plots were drawn by ``python doc/ssf_datasheet.py`` for the sign-off run of ``signoff run signoff/ssf.toml`` at commit ae7764b. The first four are bench runs of the extracted netlist that the run left, and each of them except the input sweep gives back the sign-off figure at its point within 1 %, or the script stops. The supply current is plotted from the run's own figures.
 
 .. generated figures end
 

@@ -6,7 +6,7 @@ The block ``eis_ssf`` is drawn by ``eisbufferlib/blocks/ssf.py`` from the librar
 .. image:: ssf_floorplan.png
    :alt: Floorplan of eis_ssf
 
-The picture was drawn from the GDS of commit 21756fd by ``python doc/ssf_floorplan.py --commit 21756fd build/gds/eis_ssf.gds doc/ssf_floorplan.png``, which names each part from the block's own placement and prints the commit below the block. Without arguments the script writes ``build/doc/ssf_floorplan.png``, and the picture here is drawn again whenever the layout changes. It stops with an error when the GDS is not the one that the checkout draws, to avoid names placed on the wrong shapes.
+The picture was drawn from the GDS of commit ad83f76 by ``python doc/ssf_floorplan.py --commit ad83f76 build/gds/eis_ssf.gds doc/ssf_floorplan.png``, which names each part from the block's own placement and prints the commit below the block. Without arguments the script writes ``build/doc/ssf_floorplan.png``, and the picture here is drawn again whenever the layout changes. It stops with an error when the GDS is not the one that the checkout draws, to avoid names placed on the wrong shapes.
 
 Floorplan
 ---------
@@ -563,7 +563,7 @@ Two design attempts have been run on the stretch row. The first was made before 
 
 The split meets the row with only 0.1 dB to spare. The hand estimate with Cc alone, about 0.27 pF with high passives (scaled by area and perimeter from the 0.663 pF of 17 x 17 um), and the same gm1 of 112.1 uS gives 36.3 dB, 5.7 dB above the schematic run. With the Miller capacitance down to about a third, the rest of the capacitance at ``x`` and the loop gain left at 1 MHz are no longer small beside it, and the path study was not run on the split block to separate them. The run does not separate the wider sink units from the split either. Across the corners the wider units lowered the output resistance where the sink at ``x`` is close to triode (57.0 against 62.3 ohm at sf_cold_1v62_rhigh, 0.4 V, 1.2) and raised the supply current by 0.7 uA.
 
-The adoption is not complete in one respect. The delay line holds the follower's extracted netlist, so the line's crossings were run again, ``signoff run -j 1 signoff/delay_line_crossings.toml`` at commit 0e0d2ab. It was stopped after 62 min 32 s in its faults, once its spec check had ended with an error: at fs_hot_1v98_rhigh, fs_hot_1v98_rlow and sf_hot_1v98_rhigh ngspice printed ``out of range`` in the body of Rz while the servo searched for the operating point, recovered by gmin stepping and finished, but signoff takes no value from a run with an error. The tuning ratios printed there (1.5080 at worst, at sf_hot_1v98_rhigh) lie within 0.0001 of those of the unsplit follower, which runs clean at the same three crossings (``signoff sim signoff/delay_line_crossings.toml delay --corner fs_hot_1v98_rhigh,fs_hot_1v98_rlow,sf_hot_1v98_rhigh --samples 0 -j 1`` on a copy of commit 7640e55). Every other row of the line that the run judged held, with 30 mismatch samples at tt (stage spread 0.129 at worst). The miss stands on ``signoff/pending`` as ``project:delay_line:crossings_split``.
+The adoption is not complete in one respect. The delay line holds the follower's extracted netlist, so the line's crossings were run again, ``signoff run -j 1 signoff/delay_line_crossings.toml`` at commit 0e0d2ab. It was stopped after 62 min 32 s in its faults, once its spec check had ended with an error: at fs_hot_1v98_rhigh, fs_hot_1v98_rlow and sf_hot_1v98_rhigh ngspice printed ``out of range`` in the body of Rz while the servo searched for the operating point, recovered by gmin stepping and finished, but signoff takes no value from a run with an error. The tuning ratios printed there (1.5080 at worst, at sf_hot_1v98_rhigh) lie within 0.0001 of those of the unsplit follower, which runs clean at the same three crossings (``signoff sim signoff/delay_line_crossings.toml delay --corner fs_hot_1v98_rhigh,fs_hot_1v98_rlow,sf_hot_1v98_rhigh --samples 0 -j 1`` on a copy of commit 7640e55). Every other row of the line that the run judged held, with 30 mismatch samples at tt (stage spread 0.129 at worst). The miss stands on ``signoff/pending`` as ``project:delay_line:crossings_split``. The same command on a copy of commit 90da3a7 with the sink units set back to 3/2 um in the size table, Cc still split, ran clean at the three crossings, with the same ratios, so the error comes with the wider sink units and the layout they bring, not with the split as such. That variant has not been signed off, and its crossings have not been run.
 
 ``benches/ssf/study/psrr/m1_share.patch`` gives M1 four units of the reference in place of two and the output sink eight in place of ten, so M1 carries twice its current. It was written as the next attempt and follows the split block, but it was not run, since the split met the row.
 
