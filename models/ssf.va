@@ -1,10 +1,11 @@
 // Behavioural model of eis_ssf, the super source follower, at tt (1.8 V, 27 C)
 //
-// The window figures are the tt rows of `signoff run signoff/ssf.toml` at commit 7d8a469
+// The window figures are the tt rows of `signoff run -j 2 signoff/ssf.toml` at commit 0e0d2ab
 // (spec/values.csv, extracted netlist with wire resistance, 2 pF load), each at both window
-// ends and at 0.8 and 1.2 of the 5 uA reference. The ibias pin and the clip levels are fitted
-// to dc sweeps of the same extracted netlist at tt, and tests/test_model.py holds them with
-// the deck tests/cases/ssf_dc.sp. The run at commit b3221a3 gives the same window figures. The
+// ends and at 0.8 and 1.2 of the 5 uA reference, with Cc split into Cc and Cc_vdd. The clip
+// levels were fitted to dc sweeps of the extracted netlist at tt at commit 7d8a469, and the
+// ibias pin to the sweep of the 4/2 um diode at commit 104961f; tests/test_model.py holds
+// them with the deck tests/cases/ssf_dc.sp. The
 // input capacitance is the mean of its four tt figures of cin, and the level with no reference
 // comes from tests/cases/ssf_zero_reference.sp on the extracted netlist.
 
@@ -25,33 +26,33 @@ module eis_ssf_va(vdd, vss, in, out, ibias);
     parameter real scale_high = 1.2 from (scale_low:inf);
 
     // input level holding out at each window end
-    parameter real vin_near_low = 0.936008;
-    parameter real vin_near_high = 0.91163;
-    parameter real vin_far_low = 0.632235;
-    parameter real vin_far_high = 0.608088;
+    parameter real vin_near_low = 0.935936;
+    parameter real vin_near_high = 0.911564;
+    parameter real vin_far_low = 0.632157;
+    parameter real vin_far_high = 0.608016;
 
     // -3 dB bandwidth
-    parameter real bw_near_low = 29.985e6 from (0:inf);
-    parameter real bw_near_high = 48.6282e6 from (0:inf);
-    parameter real bw_far_low = 30.6753e6 from (0:inf);
-    parameter real bw_far_high = 51.0687e6 from (0:inf);
+    parameter real bw_near_low = 40.7159e6 from (0:inf);
+    parameter real bw_near_high = 64.8905e6 from (0:inf);
+    parameter real bw_far_low = 41.4662e6 from (0:inf);
+    parameter real bw_far_high = 67.1186e6 from (0:inf);
 
     // output resistance at 100 kHz
-    parameter real rout_near_low = 46.8976 from (0:inf);
-    parameter real rout_near_high = 37.572 from (0:inf);
-    parameter real rout_far_low = 48.7634 from (0:inf);
-    parameter real rout_far_high = 38.045 from (0:inf);
+    parameter real rout_near_low = 48.525 from (0:inf);
+    parameter real rout_near_high = 38.5254 from (0:inf);
+    parameter real rout_far_low = 50.3631 from (0:inf);
+    parameter real rout_far_high = 38.9865 from (0:inf);
 
     // current from vdd, reference included
-    parameter real idd_near_low = 53.7246e-6 from (0:inf);
-    parameter real idd_near_high = 80.1098e-6 from (0:inf);
-    parameter real idd_far_low = 53.0211e-6 from (0:inf);
-    parameter real idd_far_high = 79.1941e-6 from (0:inf);
+    parameter real idd_near_low = 54.06e-6 from (0:inf);
+    parameter real idd_near_high = 80.5628e-6 from (0:inf);
+    parameter real idd_far_low = 53.2584e-6 from (0:inf);
+    parameter real idd_far_high = 79.5216e-6 from (0:inf);
 
     // ibias pin, a diode-connected NMOS
-    parameter real vbias = 0.7268 from (0:inf);
-    parameter real vbias_threshold = 0.564 from [0:vbias);
-    parameter real vbias_slope = 0.062 from (0:inf);
+    parameter real vbias = 0.6983 from (0:inf);
+    parameter real vbias_threshold = 0.556 from [0:vbias);
+    parameter real vbias_slope = 0.056 from (0:inf);
 
     // clip levels
     parameter real clip_low = 0.592 from (0:inf);
@@ -70,7 +71,7 @@ module eis_ssf_va(vdd, vss, in, out, ibias);
     parameter real gleak = 1e-12 from [0:inf);
 
     // input
-    parameter real cin = 17.8e-15 from [0:inf);
+    parameter real cin = 18.31e-15 from [0:inf);
 
     analog function real softplus;
         input x;
