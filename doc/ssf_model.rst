@@ -75,7 +75,7 @@ Relative paths in ``pre_osdi`` and ``.include`` are taken from the folder ngspic
 Comparison with the extracted follower
 --------------------------------------
 
-``tests/test_model.py`` runs ``signoff extract signoff/ssf.toml eis_ssf`` and puts the extracted netlist and the model through the same ``op``, ``ac``, ``zout`` and ``cin`` decks of ``benches/ssf/`` at tt, at both window ends and at 0.8, 1.0 and 1.2 of the reference. The test extracts the netlist itself because CI runs the tests before ``signoff run``, so the sign-off run's netlist is not there yet. The model's decks differ only in their header, which loads the model in place of the kit's ``.lib``. Gain, bandwidth, output resistance, level shift, supply current and input capacitance must agree within 5 %. At the four signed-off points the output resistance, the level shift and the supply current agree to the printed digits, the bandwidth within 0.03 %, the gain within 0.06 % and the input capacitance within 1.4 %. The points at the nominal reference are interpolated, and there the largest differences are the following.
+``tests/test_model.py`` runs ``signoff extract signoff/ssf.toml eis_ssf`` and puts the extracted netlist and the model through the same ``op``, ``ac``, ``zout`` and ``cin`` decks of ``benches/ssf/`` at tt, at both window ends and at 0.8, 1.0 and 1.2 of the reference. The test extracts the netlist itself because CI runs the tests before ``signoff run``, so the sign-off run's netlist is not there yet. The model's decks differ only in their header, which loads the model in place of the kit's ``.lib``. Gain, bandwidth, output resistance, level shift, supply current and input capacitance must agree within 5 %. At the four signed-off points the output resistance, the level shift and the supply current agree to the printed digits, the bandwidth within 0.1 %, the gain within 0.05 % and the input capacitance within 2.0 %. The points at the nominal reference are interpolated, and there the largest differences are the following.
 
 .. list-table::
    :header-rows: 1
@@ -86,41 +86,41 @@ Comparison with the extracted follower
      - 0.7 V below VDD, model
      - 0.7 V below VDD, extracted
    * - gain
-     - 0.98795
-     - 0.98820
-     - 0.98791
+     - 0.98793
+     - 0.98818
+     - 0.98790
      - 0.98756
    * - -3 dB bandwidth (MHz)
-     - 39.12
-     - 38.61
-     - 40.60
-     - 39.93
+     - 52.59
+     - 52.55
+     - 54.01
+     - 53.91
    * - output resistance (ohm)
-     - 41.51
-     - 41.17
-     - 42.54
-     - 42.26
+     - 42.74
+     - 42.41
+     - 43.74
+     - 43.48
    * - level shift (V)
-     - 0.4762
+     - 0.4763
      - 0.4773
-     - 0.4798
-     - 0.4809
+     - 0.4799
+     - 0.4810
    * - supply current (uA)
-     - 66.92
-     - 66.93
-     - 66.11
-     - 66.12
+     - 67.31
+     - 67.33
+     - 66.39
+     - 66.40
    * - input capacitance at 1 MHz (fF)
-     - 17.80
-     - 17.57
-     - 17.80
-     - 17.89
+     - 18.31
+     - 18.15
+     - 18.31
+     - 18.47
 
-The deck ``tests/cases/ssf_dc.sp`` sweeps the input from 0 to 1.8 V and the reference from 0.4 to 2.2 of its value. The test holds the output at 0, 0.15, 1.25 and 1.8 V of input and the ``ibias`` voltage at half, once and twice the reference within 10 mV of the extracted follower. The largest difference is 2.7 mV, at the top clip.
+The deck ``tests/cases/ssf_dc.sp`` sweeps the input from 0 to 1.8 V and the reference from 0.4 to 2.2 of its value. The test holds the output at 0, 0.15, 1.25 and 1.8 V of input and the ``ibias`` voltage at half, once and twice the reference within 10 mV of the extracted follower. The largest difference is 2.1 mV, at the top clip.
 
-The deck ``tests/cases/ssf_zero_reference.sp`` runs both with no reference current and sweeps the input over 0.6 to 0.95 V, the input levels of the window. Each output must move by less than 0.1 of the input, the two outputs must lie within 10 mV of each other at both ends of the sweep, and neither may draw more than 0.1 uA from ``vdd``. The extracted follower gives 1.38098 and 1.38101 V and 19 pA, and the model 1.381 V at both ends and no current. A copy of the model with the reference floored at 0.05 of its value and never turned off, as the model was before, must fail this comparison, and it does: its output follows the input from 1.024 to 1.369 V and it draws 4.1 uA.
+The deck ``tests/cases/ssf_zero_reference.sp`` runs both with no reference current and sweeps the input over 0.6 to 0.95 V, the input levels of the window. Each output must move by less than 0.1 of the input, the two outputs must lie within 10 mV of each other at both ends of the sweep, and neither may draw more than 0.1 uA from ``vdd``. The extracted follower gives 1.3793 V at both ends and 20 pA, and the model 1.381 V at both ends and no current. A copy of the model with the reference floored at 0.05 of its value and never turned off, as the model was before, must fail this comparison, and it does: its output follows the input from 1.024 to 1.369 V and it draws 4.2 uA.
 
-The figures in this section come from ``.venv/bin/python -m pytest -q -rP tests/test_model.py`` at commit d954897.
+The figures in this section come from ``.venv/bin/python -m pytest -q -rA tests/test_model.py`` at commit 8aad09c, on the follower with Cc split.
 
 The test also compiles copies of the model with the pole, the output resistance or the input capacitance off by a factor of 2, and each must miss in exactly that figure at every point. A model that is missing, that does not compile or that is older than its source fails, and so does a deck that cannot load it.
 
