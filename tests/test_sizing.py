@@ -664,7 +664,7 @@ def test_regeneration_reads_the_given_size_table(monkeypatch, tmp_path):
     variant = ssf.sizes_text().replace("w = 3.0\nl = 0.5\nfingers = 4", "w = 2.0\nl = 0.5\nfingers = 6")
     variant = variant.replace("[m1]\nkind = \"pfet_01v8_lvt\"\nw = 7.0\nl = 1.5\nfingers = 20",
                               "[m1]\nkind = \"pfet_01v8_lvt\"\nw = 5.0\nl = 2.0\nfingers = 16")
-    variant = variant.replace("[mirror]\nkind = \"nfet_01v8\"\nw = 3.0", "[mirror]\nkind = \"nfet_01v8\"\nw = 2.0")
+    variant = variant.replace("[mirror]\nkind = \"nfet_01v8\"\nw = 4.0", "[mirror]\nkind = \"nfet_01v8\"\nw = 2.0")
     assert "fingers = 16" in variant and "fingers = 6" in variant and "w = 2.0\nl = 2.0" in variant
     sizes_path = tmp_path / "sizes.toml"
     sizes_path.write_text(variant)
