@@ -235,9 +235,9 @@ The design value comes from ``design_capacitance``. It reads ``sw_cap_mim_ca`` a
      - 21.70 x 21.70
      - 470.89
    * - ``eis_ssf_cc``
-     - the follower's Cc, one unit of the size table's 17 x 17 um
-     - 17.86 x 17.86
-     - 318.98
+     - the follower's Cc, one unit of the size table's 22 x 5.3 um
+     - 22.86 x 6.16
+     - 140.82
 
 Sign-off
 --------

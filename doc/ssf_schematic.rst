@@ -254,6 +254,8 @@ The paper assumes ideal sinks, but at tt the sink at ``x`` loads M1's drain abou
      - present sizes, worst points
      - gain 0.9817 against 0.9821 and rout 69.6 against 70.6 ohm at fs_hot_1v62_rhigh, 0.7 V, 0.8, input level 0.163 against 0.166 V at sf_cold_1v62_rhigh, 0.7 V, 1.2. Two-pole estimates 30.1 deg at ss_hot_rlow and 33.5 MHz at fs_hot_1v62_rhigh, against 51.6 deg and 24.0 MHz
 
+The code reads Cc_vdd from the size table but leaves it out of its equations. Its two-pole estimates therefore see only the Cc from ``comp`` to ``out``, and with Cc split they are no guide to the margin or to supply rejection. ``make gm-table`` remade both tables for the split sizes (the 4/2 um sink units and the smaller Cc) in 5 min 15 s, committed at 104961f, and ``tests/test_sizing.py`` and ``tests/test_ssf_prediction.py`` pass on the new tables. The predictions were not compared with the split block's schematic beyond those tests.
+
 The prediction is furthest off where the sink at ``x`` nears triode. With the sizes before the crossings it kept 0.059 to 0.065 V at sf_cold_1v62_rhigh, 1.2, where the output resistance rose with the reference current, and the code overstated it by 8.1 and 9.4 % (73.9 against 68.4 ohm at 0.4 V, 67.4 against 61.6 ohm at 0.7 V, second run above). How much of that the grid's gds error explains, no run has shown.
 
 ``make gm-table`` writes the gm table and ``passives.csv`` in about 3 minutes, outside CI, from the size table, ``signoff/ssf.toml`` and the limits file, and we commit both with any change to those. The table holds ngspice gate sweeps, 20 mV apart, of each finger size at every process and temperature of the corners. It keeps only the gate points around the currents that the code asks of each device, one more on either side, and the drain voltages that it reads (0.4 to 0.7 V for M2, 0.05 to 1.6 V for M1 and the sinks, 50 mV apart up to 1 V and 0.2 V above), each equal to its row in a full sweep. At commit 7d8a469 that left 2104 rows and 183 kB, where the earlier corners had taken 241 kB without the cut in drain voltage. ``tests/test_sizing.py`` holds the table under 300 kB and fails on one that lacks a device, current or corner.
@@ -345,7 +347,7 @@ At that point of m1f24l15cc17 the sink at ``x`` is near triode (0.059 V of margi
 Findings
 --------
 
-The phase margin and the bandwidth are now the closest to their goals, on the schematic (section Results) and after extraction (Super source follower, layout, section Results), and the goal on ``spec.bw`` holds 22 MHz at ff_hot_low_chigh as the second review asked. The output resistance, the tightest row before the resize, is 71.5 ohm after extraction against the 80 ohm goal. ``project:ssf:rout_budget``, ``project:ssf:pm_budget`` and ``project:review:ff_hot_low_chigh_bw`` left ``signoff/pending`` with the earlier resize at commit 6040e1b.
+Before the split the phase margin and the bandwidth were the closest to their goals, on the schematic (section Results) and after extraction, and the goal on ``spec.bw`` held 22 MHz at ff_hot_low_chigh as the second review asked. With Cc split the bandwidth has 9.7 MHz to spare, and the area (20.9 um2 under its goal) and the phase margin (1.8 degrees over) are the closest, after extraction (Super source follower, layout, section Results). The output resistance is 73.0 ohm after extraction against the 80 ohm goal. ``project:ssf:rout_budget``, ``project:ssf:pm_budget`` and ``project:review:ff_hot_low_chigh_bw`` left ``signoff/pending`` with the earlier resize at commit 6040e1b.
 
 The rule for Cc from review finding F6 (Design review, section First review) does not hold. With the wider M1, gm1 is higher than the rule assumed, and the sizing code at commit af13eb9, as at 7d8a469, finds r of 0.58 to 0.94 with the 0.588 pF Cc. r would reach 1.5 at every point only from 1.522 pF typical and stay under 2.2 only below 1.371 pF, so no Cc meets the rule. We set the margin with Rz and raised Cc only for the margin of the wider M1.
 
