@@ -114,9 +114,9 @@ Sizes are the drawn bounding boxes, and every figure comes from ``signoff run si
      - 470.9
      - cap_error +1.92 % at tt
    * - ``eis_ssf_cc``
-     - 17.86 x 17.86
-     - 319.0
-     - cap_error +1.09 % at tt, in ``signoff run -j 2 signoff/primitives.toml`` on the tree of commit 7d8a469
+     - 22.86 x 6.16
+     - 140.8
+     - cap_error +2.23 % at tt, in ``signoff run -j 2 signoff/primitives.toml`` at commit 855714b
    * - ``eis_res_string_4``
      - 4.73 x 11.05
      - 52.3
@@ -221,7 +221,7 @@ The subcircuit has one kit device per unit, top plate first, as in ``XC0 top bot
 
 The design value comes from ``design_capacitance``. It reads ``sw_cap_mim_ca`` and ``sw_cap_mim_dw`` from ``parameters_cap_nom.spice`` under ``$PDK_ROOT``, and checks that ``models_capacitors.spice`` still gives each unit ca (w + dw) (l + dw). The typical values are 2 fF/um2 and 0.15 um, so a unit has an area term of 2 fF/um2, a perimeter term of 0.15 fF for each um of edge and a corner term of 0.045 fF. A 10 x 10 um unit is 206.045 fF and the 2 x 2 array 824.18 fF. A missing file or value raises ``KitValueError`` with the file and the name.
 
-``benches/primitives/mim.sp`` drives 1 V at 1 MHz into ``top`` of ``eis_mim_2x2`` and of ``eis_ssf_cc``, with ``bottom`` grounded, and prints ``cap_error``, the measured capacitance over the design value, minus 1, for each. A deck cannot call Python, so ``mim_array.build`` writes the design value beside each subcircuit (``build/spice/eis_mim_2x2.param``) from the same parameters as the layout, and the deck includes it. Row ``mim_value`` holds ``cap_error`` within 5 % at tt only. ``signoff run signoff/primitives.toml`` at commit 867710f gives +1.92 % for the array and +1.16 % for Cc at tt on the extracted netlists. In that run's extraction Magic adds 13.0 fF between the plates of the array, where met4 lies over met3, and 2.9 fF from the top plate to the substrate. ``signoff sim signoff/primitives.toml mim --corner tt,ss_hot,ff_cold -j 2`` at commit af13eb9 also measures the two cells at ss_hot and ff_cold, corners this row does not hold. With Cc at its present 17 x 17 um it gives +1.92 % and +1.09 % at tt, +15.5 % and +13.8 % at ss_hot and -10.7 % and -10.9 % at ff_cold, which is the spread of the kit's capacitor corners. ``tests/test_mim.py`` runs the bench on ideal capacitors 4.9 % and 5.1 % above and below the design value and must read each one back.
+``benches/primitives/mim.sp`` drives 1 V at 1 MHz into ``top`` of ``eis_mim_2x2`` and of ``eis_ssf_cc``, with ``bottom`` grounded, and prints ``cap_error``, the measured capacitance over the design value, minus 1, for each. A deck cannot call Python, so ``mim_array.build`` writes the design value beside each subcircuit (``build/spice/eis_mim_2x2.param``) from the same parameters as the layout, and the deck includes it. Row ``mim_value`` holds ``cap_error`` within 5 % at tt only. ``signoff run signoff/primitives.toml`` at commit 867710f gives +1.92 % for the array and +1.16 % for Cc at tt on the extracted netlists. In that run's extraction Magic adds 13.0 fF between the plates of the array, where met4 lies over met3, and 2.9 fF from the top plate to the substrate. ``signoff sim signoff/primitives.toml mim --corner tt,ss_hot,ff_cold -j 2`` at commit af13eb9 also measures the two cells at ss_hot and ff_cold, corners this row does not hold. With Cc at its earlier 17 x 17 um it gave +1.92 % and +1.09 % at tt, +15.5 % and +13.8 % at ss_hot and -10.7 % and -10.9 % at ff_cold, which is the spread of the kit's capacitor corners. Cc is now 22 x 5.3 um, and ``signoff run -j 2 signoff/primitives.toml`` at commit 855714b, which ended ``SIGNOFF OPEN`` with only the ``eis_guard_rings`` tool row open, gives +2.23 % for it at tt. The other corners were not run on the new size. ``tests/test_mim.py`` runs the bench on ideal capacitors 4.9 % and 5.1 % above and below the design value and must read each one back.
 
 .. list-table::
    :header-rows: 1

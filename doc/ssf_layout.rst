@@ -450,7 +450,7 @@ Supply rejection
 
 At 1 MHz the supply reaches ``out`` almost only through M2's source. A supply step raises M2's source-gate voltage, and the loop can cancel the extra current only by lifting ``x`` with the supply. ``x`` moves only as fast as M1 charges Cc (``x`` to ``out``, and ``out`` barely moves), so M1 must carry a current of about jωCc times the ripple. That current needs a ripple of jωCc/gm1 on M1's source, which is ``out``. The rejection is therefore close to gm1/(ωCc), and M2's own gm drops out.
 
-The block therefore splits the compensation capacitance. Cc, 22 x 5.3 um, runs from ``comp`` to ``out`` as before, and Cc_vdd, 22 x 11 um, runs from ``comp`` to ``vdd``. Cc_vdd drags ``x`` along with the supply by itself, so M1 has to charge only the smaller Cc. Moving the whole of Cc to ``vdd`` had cost the loop its margin (section Attempts), but with a third of the earlier capacitance still across M2 the split keeps 52.5 degrees. After extraction the split gives 30.1 dB at fs_hot_1v62_rhigh, 0.7 V below VDD and 0.8 of the reference, against 26.3 dB before it, in the run of record (section Results).
+The block therefore splits the compensation capacitance. Cc, 22 x 5.3 um, runs from ``comp`` to ``out`` as before, and Cc_vdd, 22 x 11 um, runs from ``comp`` to ``vdd``. Cc_vdd drags ``x`` along with the supply by itself, so M1 has to charge only the smaller Cc. Moving the whole of Cc to ``vdd`` had cost the loop its margin (section Attempts), but with a third of the earlier capacitance still across M2 the split keeps 51.8 degrees at its lowest. After extraction the split gives 30.1 dB at fs_hot_1v62_rhigh, 0.7 V below VDD and 0.8 of the reference, against 26.3 dB before it, in the run of record (section Results).
 
 The path study and the hand figure below were made on the block before the split, with Cc of 17 x 17 um from ``comp`` to ``out``, and were not run again on the split block. Note that the path bench counts Cc_vdd, a capacitor from ``vdd`` to another net, with the wire capacitance on ``vdd_wires``.
 
@@ -501,7 +501,7 @@ The figures below are from ``signoff sim benches/ssf/study/psrr/paths.toml paths
 
 M2's source alone is about 2 dB worse than every path together. With the well held, a rise of the source also forward-biases M2's source against its body, and the body effect (gmbs2 of 84 uS beside gm2 of 322 uS at fs_hot_1v62_rhigh) adds to the current. The well path takes that share back, since the well and the source move together on the chip. The sinks sit between ``x`` or ``out`` and ``vss``, which carries no ripple in these benches. The extraction has no substrate resistance, so coupling through the substrate was not examined.
 
-For the reference, 16.5 kohm means that a reference whose current moves by 1.9 uA per volt of supply would by itself bring the rejection to 30 dB at fs_hot_1v62_rhigh. A reference for this block should therefore have an output resistance above about 520 kohm towards ``vdd`` at 1 MHz, or a filter to the same effect.
+For the reference, 16.5 kohm means that a reference whose current moves by 1.9 uA per volt of supply would by itself bring the rejection to 30 dB at fs_hot_1v62_rhigh. A reference for this block should therefore have an output resistance above about 520 kohm towards ``vdd`` at 1 MHz, or a filter to the same effect. With Cc split the block meets 30 dB with only 0.1 dB to spare, so any supply dependence of the reference takes the figure under 30 dB. The transresistance was not measured on the split block.
 
 Before the resize the same command, on the uncommitted tree over commit f7805f4, gave 24.89 dB on the schematic and 24.57 dB after extraction at fs_hot_1v62_rhigh, with M2's source alone at 22.50 dB and its n-well at 36.04 dB after extraction. That run has not been reproduced. The resize raised gm1 there from 82.4 to 112.1 uS and Cc with high passives from 0.588 to 0.663 pF, so the hand figure below rose by 1.6 dB, and the schematic rose by 1.9 dB.
 
