@@ -565,6 +565,8 @@ The split meets the row with only 0.1 dB to spare. The hand estimate with Cc alo
 
 The adoption is not complete in one respect. The delay line holds the follower's extracted netlist, so the line's crossings were run again, ``signoff run -j 1 signoff/delay_line_crossings.toml`` at commit 0e0d2ab. It was stopped after 62 min 32 s in its faults, once its spec check had ended with an error: at fs_hot_1v98_rhigh, fs_hot_1v98_rlow and sf_hot_1v98_rhigh ngspice printed ``out of range`` in the body of Rz while the servo searched for the operating point, recovered by gmin stepping and finished, but signoff takes no value from a run with an error. The tuning ratios printed there (1.5080 at worst, at sf_hot_1v98_rhigh) lie within 0.0001 of those of the unsplit follower, which runs clean at the same three crossings (``signoff sim signoff/delay_line_crossings.toml delay --corner fs_hot_1v98_rhigh,fs_hot_1v98_rlow,sf_hot_1v98_rhigh --samples 0 -j 1`` on a copy of commit 7640e55). Every other row of the line that the run judged held, with 30 mismatch samples at tt (stage spread 0.129 at worst). The miss stands on ``signoff/pending`` as ``project:delay_line:crossings_split``. The same command on a copy of commit 90da3a7 with the sink units set back to 3/2 um in the size table, Cc still split, ran clean at the three crossings, with the same ratios, so the error comes with the wider sink units and the layout they bring, not with the split as such. That variant has not been signed off, and its crossings have not been run.
 
+The line's own configuration holds with the split follower. ``signoff run -j 2 signoff/delay_line.toml`` at commit 6658d2a ended ``SIGNOFF PASS`` in 28 min 51 s on two processes, with both faults caught, the tuning ratio at least 1.508 (sf_hot_1v98_rlow) and the stage spread with 30 mismatch samples at tt at most 0.129. Its stretch rows print as on ``signoff/pending`` before the split (reach_fast 13.5 ns at ss_hot, stage_spread_corners 0.359 at fs_hot_1v62_rhigh, replica_fast -21 mV at sf_cold_1v98_rlow).
+
 ``benches/ssf/study/psrr/m1_share.patch`` gives M1 four units of the reference in place of two and the output sink eight in place of ten, so M1 carries twice its current. It was written as the next attempt and follows the split block, but it was not run, since the split met the row.
 
 The first attempt, in detail: before the resize, following the estimate, we moved Cc's terminal from ``out`` to ``vdd``, so that Cc itself pulls ``x`` along with the supply and M1 no longer has to. ``benches/ssf/study/psrr/cc_to_vdd.sh`` builds a scratch copy of the project, moves that terminal in the schematic netlist (the layout is not redrawn), and runs the loop, zout, ac, op, psrr and startup benches with ``signoff sim signoff/ssf.toml BENCH -j 2 --schematic --samples 0`` at every corner of ``signoff/ssf.toml``. The block as it then stood was run with the same commands. Both runs were on the uncommitted tree over commit f7805f4 and have not been reproduced. The study rebuilds a copy of the project and runs six benches at every corner on it and on the block, a long run that was not repeated, and the attempt was not made again on the resized block.
