@@ -1,4 +1,4 @@
-.. Written by tools/crossings_table.py from signoff run -j 4 signoff/ssf_crossings.toml on the tree of commit 7d8a469, after the resize; do not edit.
+.. Written by tools/crossings_table.py from signoff run -j 1 signoff/ssf_crossings.toml at commit 0e0d2ab, with Cc split; do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -13,389 +13,389 @@
      - startup (us)
      - psrr (dB)
    * - ff_cold
-     - 0.9875
-     - 40.3
-     - 54.6
-     - 37.5
-     - 81.2
+     - 0.9874
+     - 41.8
+     - 59.5
+     - 48.4
+     - 81.9
      - 0.744
-     - 0.000
-     - 30.4
+     - 0.006
+     - 33.4
    * - ff_cold_1v62_rhigh
      - 0.9873
-     - 46.3
-     - 53.2
-     - 36.5
-     - 79.5
+     - 47.5
+     - 59.3
+     - 54.0
+     - 79.9
      - 0.386
-     - 0.100
-     - 28.5
+     - 0.163
+     - 32.0
    * - ff_cold_1v62_rlow
      - 0.9873
-     - 46.1
-     - 55.5
-     - 36.2
-     - 79.5
+     - 47.1
+     - 59.6
+     - 46.5
+     - 79.9
      - 0.386
-     - 0.086
-     - 29.9
+     - 0.147
+     - 32.7
    * - ff_cold_rhigh
-     - 0.9875
-     - 40.6
-     - 52.0
-     - 38.7
-     - 81.2
+     - 0.9874
+     - 42.2
+     - 58.2
+     - 56.7
+     - 81.9
      - 0.744
-     - 0.000
-     - 28.9
+     - 0.026
+     - 32.7
    * - ff_hot_1v98_rhigh
      - 0.9843
-     - 61.0
-     - 53.3
-     - 24.6
-     - 80.7
+     - 62.7
+     - 58.9
+     - 35.8
+     - 81.1
      - 1.045
      - 0.000
-     - 26.8
+     - 30.8
    * - ff_hot_1v98_rlow
      - 0.9843
-     - 60.4
-     - 52.2
-     - 27.3
-     - 80.7
+     - 61.9
+     - 52.6
+     - 33.0
+     - 81.1
      - 1.045
      - 0.000
-     - 28.3
+     - 31.7
    * - ff_hot_low
      - 0.9842
-     - 64.8
+     - 66.1
      - 52.5
-     - 26.8
-     - 79.5
+     - 32.3
+     - 79.9
      - 0.687
-     - 0.046
-     - 28.1
+     - 0.056
+     - 31.4
    * - ff_hot_low_chigh
-     - 0.9841
-     - 65.3
-     - 53.7
-     - 24.0
-     - 79.5
+     - 0.9842
+     - 66.8
+     - 59.3
+     - 34.8
+     - 79.9
      - 0.687
-     - 0.041
-     - 26.6
+     - 0.056
+     - 30.5
    * - fs_cold_1v62_rhigh
      - 0.9876
-     - 45.4
-     - 52.6
-     - 35.8
-     - 79.3
+     - 46.8
+     - 58.7
+     - 52.9
+     - 79.7
      - 0.445
-     - 0.086
-     - 28.5
+     - 0.143
+     - 32.1
    * - fs_cold_1v62_rlow
      - 0.9876
-     - 45.1
-     - 54.7
-     - 35.7
-     - 79.3
+     - 46.4
+     - 58.8
+     - 45.6
+     - 79.7
      - 0.445
-     - 0.071
-     - 29.9
+     - 0.133
+     - 32.9
    * - fs_cold_1v98_rhigh
      - 0.9877
-     - 40.6
-     - 51.7
-     - 37.7
-     - 81.0
+     - 42.3
+     - 57.8
+     - 55.4
+     - 81.6
      - 0.803
-     - 0.000
-     - 28.9
+     - 0.016
+     - 32.7
    * - fs_cold_1v98_rlow
      - 0.9877
-     - 40.3
-     - 54.1
-     - 36.9
-     - 81.0
+     - 41.8
+     - 58.8
+     - 47.3
+     - 81.6
      - 0.803
      - 0.000
-     - 30.4
+     - 33.5
    * - fs_hot_1v62_rhigh
      - 0.9823
-     - 71.5
-     - 53.5
-     - 23.6
-     - 79.3
+     - 73.0
+     - 58.9
+     - 34.1
+     - 79.7
      - 0.745
-     - 0.031
-     - 26.3
+     - 0.046
+     - 30.1
    * - fs_hot_1v62_rlow
      - 0.9823
-     - 71.0
-     - 52.1
-     - 26.4
-     - 79.3
-     - 0.745
-     - 0.036
-     - 27.8
-   * - fs_hot_1v98_rhigh
-     - 0.9825
-     - 67.2
-     - 53.0
-     - 24.1
-     - 80.5
-     - 1.104
-     - 0.000
-     - 26.6
-   * - fs_hot_1v98_rlow
-     - 0.9825
-     - 66.7
+     - 72.3
      - 51.8
-     - 26.9
-     - 80.5
-     - 1.104
+     - 31.7
+     - 79.7
+     - 0.745
+     - 0.046
+     - 30.9
+   * - fs_hot_1v98_rhigh
+     - 0.9826
+     - 68.9
+     - 58.5
+     - 35.0
+     - 80.9
+     - 1.103
      - 0.000
-     - 28.0
+     - 30.4
+   * - fs_hot_1v98_rlow
+     - 0.9826
+     - 68.2
+     - 52.0
+     - 32.4
+     - 80.9
+     - 1.103
+     - 0.000
+     - 31.2
    * - fs_typical
      - 0.9870
-     - 48.6
-     - 54.0
-     - 29.4
-     - 80.0
+     - 50.3
+     - 59.0
+     - 40.2
+     - 80.5
      - 0.750
-     - 0.000
-     - 28.5
+     - 0.026
+     - 32.2
    * - sf_cold_1v62_rhigh
      - 0.9866
-     - 62.3
-     - 55.9
-     - 36.4
-     - 79.4
+     - 57.0
+     - 62.1
+     - 53.0
+     - 79.8
      - 0.165
-     - 0.147
-     - 28.2
+     - 0.207
+     - 30.3
    * - sf_cold_1v62_rlow
      - 0.9866
-     - 62.2
-     - 57.8
-     - 36.1
-     - 79.4
+     - 56.9
+     - 61.1
+     - 46.0
+     - 79.8
      - 0.165
-     - 0.128
-     - 28.9
+     - 0.193
+     - 30.6
    * - sf_cold_1v98_rhigh
      - 0.9868
-     - 42.9
-     - 53.3
-     - 39.0
-     - 81.2
+     - 44.5
+     - 59.9
+     - 56.0
+     - 81.8
      - 0.523
-     - 0.000
-     - 29.0
+     - 0.061
+     - 32.6
    * - sf_cold_1v98_rlow
      - 0.9868
-     - 42.7
-     - 55.7
-     - 37.8
-     - 81.2
+     - 44.1
+     - 60.9
+     - 48.1
+     - 81.8
      - 0.523
-     - 0.000
-     - 30.4
+     - 0.041
+     - 33.3
    * - sf_hot_1v62_rhigh
      - 0.9862
-     - 61.5
-     - 54.8
-     - 24.3
-     - 79.5
-     - 0.466
-     - 0.056
-     - 26.9
+     - 62.8
+     - 60.8
+     - 34.7
+     - 79.8
+     - 0.465
+     - 0.081
+     - 31.0
    * - sf_hot_1v62_rlow
      - 0.9862
-     - 61.0
-     - 53.5
-     - 27.0
-     - 79.5
-     - 0.466
-     - 0.061
-     - 28.4
+     - 62.0
+     - 53.7
+     - 32.2
+     - 79.8
+     - 0.465
+     - 0.076
+     - 31.9
    * - sf_hot_1v98_rhigh
      - 0.9863
-     - 56.0
-     - 54.1
-     - 25.0
-     - 80.7
+     - 57.8
+     - 60.2
+     - 35.7
+     - 81.1
      - 0.824
      - 0.000
-     - 27.2
+     - 31.4
    * - sf_hot_1v98_rlow
-     - 0.9863
-     - 55.4
-     - 53.0
-     - 27.5
-     - 80.7
+     - 0.9864
+     - 57.0
+     - 53.7
+     - 33.0
+     - 81.1
      - 0.824
      - 0.000
-     - 28.7
+     - 32.4
    * - sf_typical
      - 0.9869
-     - 49.7
-     - 55.5
-     - 30.4
-     - 80.2
-     - 0.471
-     - 0.016
-     - 28.7
+     - 51.2
+     - 61.3
+     - 41.0
+     - 80.7
+     - 0.470
+     - 0.076
+     - 32.3
    * - ss_cold
-     - 0.9870
-     - 50.5
-     - 54.8
-     - 36.2
-     - 79.2
+     - 0.9869
+     - 51.3
+     - 61.1
+     - 52.3
+     - 79.6
      - 0.219
-     - 0.128
-     - 28.4
+     - 0.188
+     - 31.7
    * - ss_cold_1v62_rlow
-     - 0.9870
-     - 50.2
-     - 56.6
-     - 35.9
-     - 79.2
+     - 0.9869
+     - 51.0
+     - 60.4
+     - 45.5
+     - 79.6
      - 0.219
-     - 0.107
-     - 29.7
+     - 0.172
+     - 32.1
    * - ss_cold_1v98_rlow
      - 0.9871
-     - 42.4
-     - 55.3
-     - 37.4
-     - 80.9
+     - 43.9
+     - 60.4
+     - 47.4
+     - 81.5
      - 0.577
-     - 0.000
-     - 30.5
+     - 0.026
+     - 33.4
    * - ss_cold_high
      - 0.9871
-     - 42.7
-     - 53.1
-     - 38.5
-     - 80.9
+     - 44.3
+     - 59.6
+     - 55.1
+     - 81.5
      - 0.577
-     - 0.000
-     - 29.0
+     - 0.046
+     - 32.6
    * - ss_hot
      - 0.9858
-     - 62.8
-     - 54.5
-     - 24.0
-     - 79.3
+     - 64.3
+     - 60.4
+     - 34.1
+     - 79.6
      - 0.519
-     - 0.051
-     - 26.8
+     - 0.066
+     - 30.9
    * - ss_hot_1v62_rlow
      - 0.9858
-     - 62.3
-     - 53.0
-     - 26.7
-     - 79.3
+     - 63.5
+     - 53.1
+     - 31.8
+     - 79.6
      - 0.519
-     - 0.056
-     - 28.3
+     - 0.071
+     - 31.8
    * - ss_hot_1v98_rhigh
      - 0.9859
-     - 57.9
-     - 53.9
-     - 24.6
-     - 80.5
+     - 59.7
+     - 59.9
+     - 35.1
+     - 80.9
      - 0.877
      - 0.000
-     - 27.1
+     - 31.3
    * - ss_hot_rlow
      - 0.9859
-     - 57.3
-     - 52.6
-     - 27.2
-     - 80.5
+     - 58.9
+     - 53.2
+     - 32.5
+     - 80.9
      - 0.877
      - 0.000
-     - 28.6
+     - 32.2
    * - tt
      - 0.9870
-     - 48.8
-     - 54.8
-     - 30.0
-     - 80.1
+     - 50.4
+     - 60.2
+     - 40.7
+     - 80.6
      - 0.608
-     - 0.000
-     - 28.6
+     - 0.051
+     - 32.3
    * - tt_cold_1v62_rhigh
      - 0.9871
-     - 48.2
-     - 54.0
-     - 36.4
-     - 79.4
+     - 49.3
+     - 60.2
+     - 53.2
+     - 79.8
      - 0.303
-     - 0.112
-     - 28.4
+     - 0.172
+     - 31.9
    * - tt_cold_1v62_rlow
-     - 0.9872
-     - 47.9
-     - 56.0
-     - 36.1
-     - 79.4
+     - 0.9871
+     - 48.9
+     - 60.0
+     - 46.0
+     - 79.8
      - 0.303
-     - 0.096
-     - 29.8
+     - 0.158
+     - 32.6
    * - tt_cold_1v98_rhigh
      - 0.9873
-     - 41.6
-     - 52.6
-     - 38.7
-     - 81.1
+     - 43.2
+     - 58.9
+     - 55.9
+     - 81.7
      - 0.661
-     - 0.000
-     - 29.0
+     - 0.036
+     - 32.7
    * - tt_cold_1v98_rlow
      - 0.9873
-     - 41.3
-     - 55.0
-     - 37.5
-     - 81.1
+     - 42.8
+     - 60.0
+     - 47.9
+     - 81.7
      - 0.661
-     - 0.000
-     - 30.4
+     - 0.016
+     - 33.4
    * - tt_hot_1v62_rhigh
      - 0.9851
-     - 63.6
-     - 54.1
-     - 24.0
-     - 79.4
-     - 0.603
-     - 0.046
-     - 26.7
-   * - tt_hot_1v62_rlow
-     - 0.9851
-     - 63.0
-     - 52.8
-     - 26.8
-     - 79.4
+     - 65.1
+     - 59.8
+     - 34.5
+     - 79.7
      - 0.603
      - 0.051
-     - 28.2
+     - 30.7
+   * - tt_hot_1v62_rlow
+     - 0.9851
+     - 64.3
+     - 52.8
+     - 32.0
+     - 79.7
+     - 0.603
+     - 0.061
+     - 31.6
    * - tt_hot_1v98_rhigh
      - 0.9853
-     - 59.0
-     - 53.6
-     - 24.6
-     - 80.6
+     - 60.8
+     - 59.4
+     - 35.4
+     - 81.0
      - 0.961
      - 0.000
-     - 27.0
+     - 31.1
    * - tt_hot_1v98_rlow
      - 0.9853
-     - 58.4
-     - 52.4
-     - 27.3
-     - 80.6
+     - 60.0
+     - 52.9
+     - 32.7
+     - 81.0
      - 0.961
      - 0.000
-     - 28.5
+     - 32.0
