@@ -265,7 +265,7 @@ Input admittance
 
 The input drives only the gates of M1, so it draws no dc current. At 1 MHz it looks like a small capacitor, mostly the wiring of ``in`` and M1's gate-drain overlap, because the gate's much larger capacitance to M1's source and n-well sits on ``out``, which follows the input. The phase lag of the follower makes the real part negative, so the input also looks like a negative resistance of several megohms. Against the DLL's 2 pF loop capacitor both are under 2 % of its admittance at 1 MHz. The specification sets no limit on either, so signoff prints these two rows (``cin`` and ``gin``) and gates nothing on them. The capacitance is Im(Y) / 2 pi f and the conductance is Re(Y), with Y the admittance into ``in`` at 1 MHz (``benches/ssf/cin.sp``) and the output held at its window point.
 
-A hand estimate at tt, 0.4 V below VDD and 0.8 of the reference, adds M1's gate-drain capacitance, its gate capacitance to source and body times 1 - gain, and the wiring of ``in`` from the drawn shapes, counted in full. The device capacitances come from one finger of M1 at the same pin levels, 25.7 fF to source and body and 0.14 fF to the drain, so the 20 fingers give 9.1 fF, and the wiring adds 11.2 fF. The 20.3 fF this gives is 6 % above the 19.1 fF that the bench measures, mostly because part of the wiring lies over M1's n-well, which is ``out``. ``tests/test_model.py`` holds the two within 30 %, from ``.venv/bin/python -m pytest -q -rP tests/test_model.py`` at commit ba175a4.
+A hand estimate at tt, 0.4 V below VDD and 0.8 of the reference, adds M1's gate-drain capacitance, its gate capacitance to source and body times 1 - gain, and the wiring of ``in`` from the drawn shapes, counted in full. The device capacitances come from one finger of M1 at the same pin levels, 25.7 fF to source and body and 0.14 fF to the drain, so the 20 fingers give 9.1 fF, and the wiring adds 11.25 fF. The 20.3 fF this gives is 13 % above the 17.95 fF that the bench measures, mostly because part of the wiring lies over M1's n-well, which is ``out``. ``tests/test_model.py`` holds the two within 30 %, from ``.venv/bin/python -m pytest -q -rP tests/test_model.py -k hand_estimate`` on the merge of the split follower, commit 6e7b603.
 
 .. generated input begin
 .. Written by python doc/ssf_datasheet.py; edit the script, not this block.
