@@ -40,11 +40,11 @@ device               kind           W/L (um)  fingers
 ===================  =============  ========  =======
 starve_n, replica_n  nfet_01v8      1/2       1
 starve_p, diode_p    pfet_01v8_lvt  2/0.5     1
-inverter_n           nfet_01v8      1/0.15    1
+inverter_n           nfet_01v8      2/0.15    1
 inverter_p           pfet_01v8      4/0.15    1
 ===================  =============  ========  =======
 
-The tuning row asks for a delay ratio of at least 1.5 between the window ends. The line's ratio is 1 + s (r - 1), where r is the ratio of the starving currents at the two ends and s is the share of the stage delay that the starving devices set. At ff_hot_high (ff, 125 C, 1.98 V) r is only about 1.7, so s must be at least 80 % there (D1), and we get that share by starving hard. The long starve_n keeps its current near 34 uA at the fast end at tt, raises r a little and matches well, which leaves room in ``stage_spread`` for the rise and fall imbalance. The short, wide inverter devices add little delay of their own. inverter_p is a pfet_01v8, because with an lvt inverter the last tap stopped 10 to 15 mV short of a rail at ff_hot_high (no run is named for this), and its 4 um pass the starving current at ss_cold, where its threshold is highest. The diode and starve_p run at a low current density (W/L = 4, against 0.5 for the replica), so the diode's Vsg stays near its threshold and ``vbp`` sits high enough for the replica to stay saturated.
+The tuning row asks for a delay ratio of at least 1.5 between the window ends. The line's ratio is 1 + s (r - 1), where r is the ratio of the starving currents at the two ends and s is the share of the stage delay that the starving devices set. At ff_hot_high (ff, 125 C, 1.98 V) r is only about 1.7, so s must be at least 80 % there (D1), and we get that share by starving hard. The long starve_n keeps its current near 34 uA at the fast end at tt, raises r a little and matches well, which leaves room in ``stage_spread`` for the rise and fall imbalance. The short, wide inverter devices add little delay of their own. inverter_n was 1 um wide until the mismatch samples at sf_hot_1v98_rlow fell under the tuning limit. At 2 um the intrinsic part shrinks and the nominal ratio there rises from 1.508 to 1.536, and the stronger pull-down also evens the rise and fall of a stage when hot (sections Mismatch where the rows have least room and Attempts). inverter_p is a pfet_01v8, because with an lvt inverter the last tap stopped 10 to 15 mV short of a rail at ff_hot_high (no run is named for this), and its 4 um pass the starving current at ss_cold, where its threshold is highest. The diode and starve_p run at a low current density (W/L = 4, against 0.5 for the replica), so the diode's Vsg stays near its threshold and ``vbp`` sits high enough for the replica to stay saturated.
 
 Delay model
 ^^^^^^^^^^^
