@@ -250,7 +250,7 @@ Faults
 Two planted faults are entries of ``signoff/delay_line.toml``, each a patch of ``eisbufferlib/blocks/delay_line.py`` that CI applies to a copy.
 
 - ``line_ring_removed`` draws the block's p-tap ring into a cell that is never placed. Every array keeps its own rings, so drc and lvs pass, and the entry's command, ``make check-rings``, must print ``FAIL eis_delay_line p-tap ring (vss) of the block``. In the run of record it did.
-- ``dummy_stage_removed`` leaves out the ninth stage, in the layout and in the subcircuit alike, so drc and lvs pass. The eighth stage then drives only its tap, and ``spec:stage_spread`` must fail. In the run of record every one of the 30 samples failed it, with spreads from 0.225 to 0.317 against 0.15.
+- ``dummy_stage_removed`` leaves out the ninth stage, in the layout and in the subcircuit alike, so drc and lvs pass. The eighth stage then drives only its tap, and ``spec:stage_spread_nominal`` must fail. In the run of record every one of the 30 samples failed ``stage_spread``, with spreads from 0.225 to 0.317 against 0.15. The missing load moves every sample alike, so the entry now judges the one nominal run at tt, which saves the 14.5 min that the 30 samples took in CI. In ``signoff run -j 2 signoff/delay_line.toml`` on the tree of commit ec2a4ce the fault gave 0.261 and 0.253 at the two window ends, and both faults together took 75 s.
 
 Crossings
 ---------
@@ -276,3 +276,84 @@ diode and starve_p W  replica margin at sf_cold_1v98_rlow  tuning at sf_hot_1v98
 ====================  ===================================  ==========================  =========================  =====================
 
 A wider starving PMOS speeds the rising outputs against the falling ones, so the spread grows with it. At 3 um the spread at tt without mismatch leaves 0.056 under the locked 0.15 for mismatch, where the 30 samples took 0.057 over the nominal figure at 2 um (0.122 against 0.065). The attempt was not adopted, and the stretch row stays a listed miss (``project:delay_line:replica_margin``).
+
+Mismatch where the rows have least room
+---------------------------------------
+
+The locked tuning row is judged without mismatch, and the crossings put its least room at sf_hot_1v98_rlow (1.508 against 1.5). We hold it with mismatch samples there, and ``tuning_ff_hot_high`` with samples at its one corner, ff_hot_high. A sample of the extracted line takes 26 to 31 s on one process, so ``signoff/delay_line.toml`` draws 10 samples at each corner in CI, and ``signoff/delay_line_mismatch.toml``, which includes it, draws 30 outside CI. The seeds are fixed, so the first 10 of the 30 are the samples of CI. The locked ``stage_spread`` row has its 30 samples at tt, the one corner where it and ``stage_spread_nominal`` are judged, so no row is added for these two.
+
+The runs below were made on two processes, with other sessions sharing the machine.
+
+===  ======================================================  =======  ===========================  ===========
+run  command                                                 commit   verdict                      wall time
+===  ======================================================  =======  ===========================  ===========
+A    ``signoff run -j 2 signoff/delay_line.toml``            ec2a4ce  ``SIGNOFF PASS``             16 min 35 s
+B    ``signoff run -j 2 signoff/delay_line_mismatch.toml``   f5676f1  ``SIGNOFF FAIL``, one row    30 min 10 s
+===  ======================================================  =======  ===========================  ===========
+
+Run A had no ``tuning_ff_hot_high_mismatch`` yet. Run B holds every row of the CI configuration as well, and its figures for the rows that both runs have are those of run A.
+
+==============================  =======  ================  ===============  ========  ===============  ============  ====
+row                             samples  corner            least            greatest  mean (sigma)     limit         run
+==============================  =======  ================  ===============  ========  ===============  ============  ====
+tuning_mismatch                 10       sf_hot_1v98_rlow  1.5009           1.5251                     at least 1.5  A, B
+tuning_ff_hot_high_mismatch     10       ff_hot_high       1.5358           1.5562                     at least 1.5  B
+tuning_mismatch_30              30       sf_hot_1v98_rlow  1.4895 (missed)  1.5251    1.5086 (0.0079)  at least 1.5  B
+tuning_ff_hot_high_mismatch_30  30       ff_hot_high       1.5239           1.5562    1.5427 (0.0069)  at least 1.5  B
+stage_spread (locked)           30       tt                0.0327           0.1225                     at most 0.15  A, B
+==============================  =======  ================  ===============  ========  ===============  ============  ====
+
+Three of the 30 samples at sf_hot_1v98_rlow fall under 1.5, the lowest 1.4895 in sample 11, while all 10 of CI hold. The nominal ratio there leaves 0.008, and the samples scatter 0.019 below their mean, so the nominal ratio at this corner must gain at least 0.011 to hold these 30 samples, and more to leave room. The miss stands on ``signoff/pending`` as ``delay_line_mismatch:spec:tuning_mismatch_30``.
+
+Attempts
+--------
+
+Each attempt changes sizes or topology to meet a stretch row, and is run at that row's worst crossings together with every binding row of the line. It is kept only if every binding row still holds with its budget. The attempts on ``stage_spread_corners`` were built with ``make BUILD=build/aN DL_SIZES=TABLE all`` from the tables in ``benches/delay_line/study/attempts/``, and ``python benches/delay_line/study/attempt.py build/aN --out CONFIG`` wrote ``signoff/delay_line.toml`` with its cells taken from that build. Each ran ``signoff sim -j 2 CONFIG delay --corner fs_hot_1v62_rhigh,ff_hot_low,ss_cold,tt,sf_hot_1v98_rlow,ff_hot_high --samples 0`` on the extracted line, stage and follower, on the tree of commit 2d3e982. The budget of ``stage_spread`` at tt is the nominal spread plus the 0.057 that mismatch added at the first sizes (0.122 against 0.065), so the nominal spread at tt must stay under 0.093.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Change
+     - Reason
+     - Figures
+     - Run
+     - Adopted
+   * - stage_spread_corners
+     - inverter_n 2 um wide, against 1 um
+     - hot, a stage with a falling output is up to 2.0 times slower than one with a rising output, and a stronger pull-down speeds the falling output
+     - spread 0.259 at fs_hot_1v62_rhigh, 0.194 at ff_hot_low, 0.166 at ss_cold, 0.050 at tt; tuning 1.536 at sf_hot_1v98_rlow, 1.575 at ff_hot_high
+     - attempt 1, ``spread_1_inverter_n_2um.toml``, 203 s
+     - yes, as the mend of ``tuning_mismatch_30``, but the row stays unmet
+   * - stage_spread_corners
+     - inverter_p 0.3 um long, against 0.15 um
+     - a weaker pull-up slows the rising output, the other way to even the two
+     - spread 0.052 at fs_hot_1v62_rhigh, 0.095 at ff_hot_low, 0.251 at ss_cold, 0.189 at tt; tuning 1.441 at sf_hot_1v98_rlow, 1.457 at ff_hot_high
+     - attempt 2, ``spread_2_inverter_p_0p3um_long.toml``, 218 s
+     - no, tuning and ``stage_spread_nominal`` fail
+   * - stage_spread_corners
+     - inverter_n 3 um wide, against 1 um
+     - attempt 1 went half way at fs_hot_1v62_rhigh and the device-level study put the balance of fs_hot_1v62_rhigh and ss_cold between 2 and 3 um
+     - spread 0.199 at fs_hot_1v62_rhigh, 0.138 at ff_hot_low, 0.202 at ss_cold, 0.096 at tt; tuning 1.546 at sf_hot_1v98_rlow, 1.588 at ff_hot_high
+     - attempt 3, ``spread_3_inverter_n_3um.toml``, 187 s
+     - no, the row is still missed, and the spread at tt leaves less than the budget for mismatch
+
+The device-level study of the attempts ran ``python -m benches.delay_line.study.study --sizes TABLE`` at fs_hot_1v62_rhigh, sf_hot_1v98_rlow, tt and ss_cold on the tree of commit ec2a4ce, with scratch tables that were not kept. It put the spread at fs_hot_1v62_rhigh and ss_cold at 21.9 % and 19.7 % with inverter_n at 2 um, and at 19.1 % and 21.1 % at 3 um. At tt the extracted line went the other way from that study, because the spread there fell with the wider NMOS where the study had it rise.
+
+The stages alternate between a falling and a rising output, so the spread is about (f - r) / (f + r), where f and r are the mean falling and rising stage delays. A spread of 0.15 allows f / r between 0.74 and 1.35, a range of 1.83. The table gives f / r at the slow end, where the spread is larger, from the same runs.
+
+===================  =============  =========  =========  =========
+corner               table (run A)  attempt 1  attempt 2  attempt 3
+===================  =============  =========  =========  =========
+fs_hot_1v62_rhigh    2.011          1.641      1.070      1.457
+ff_hot_low           1.728          1.444      0.867      1.294
+ff_hot_high          1.622          1.354      0.893      1.215
+sf_hot_1v98_rlow     1.195          1.024      0.765      0.930
+tt                   1.061          0.915      0.688      0.840
+ss_cold              0.819          0.717      0.598      0.667
+greatest over least  2.46           2.29       1.79       2.18
+===================  =============  =========  =========  =========
+
+Every change of the inverters moves f / r at all corners the same way. Hot, the NMOS inverter switches late on a rising input, and cold it switches early, so the falling output is the slow one hot and the fast one cold. The wider NMOS narrows the range only a little (2.29 and 2.18), and the range stays well over 1.83, so no width of inverter_n puts every corner under 0.15. The longer PMOS narrows it to 1.79, but it moves every corner down together, costs 0.067 of tuning ratio at sf_hot_1v98_rlow and leaves the spread at tt at 0.189. A longer PMOS that keeps tuning would need the share of the starved delay restored elsewhere, which the other attempts did not find. Reasoning, not a run, suggests a starving split that gives the pull-down more current than the pull-up would move the switching point with the starving current. The layout ties the replica and the diode to the starving devices, so this is a change of the bias column and was not tried.
+
+Attempt 1 holds every binding row at the six corners with room, raises the tuning ratio where it has least room, and lowers the spread at tt, so it became the line's sizes (section Mismatch where the rows have least room). ``stage_spread_corners`` stays out of reach. Its best figure is 0.202 at ss_cold in attempt 3, which fails the budget at tt, and 0.259 at fs_hot_1v62_rhigh with the adopted sizes. It is listed on ``signoff/pending`` (``project:delay_line:spread_corners``) with ``out_of_reach`` in ``signoff/delay_line.toml``.
