@@ -59,7 +59,7 @@ The first term is the starved part, with I_s the harmonic mean of the starving N
 
 The currents come from the gm table (``eisbufferlib/sizing/gm_table.csv``), which ``make gm-table`` also sweeps for the line's devices at the line's corners. Each sweep keeps only the currents that the code asks of it, with one point more on each side, and the generator stops unless the code's figures are the same with the whole sweeps. The diode's search needs gate voltages of 0.2 to 2.0 V and drain voltages of 0.3 to 1.6 V at sf_cold_1v98_rlow and fs_hot_1v62_rhigh, so the diode is swept that far.
 
-The report of ``python -m eisbufferlib.sizing.delay_line`` at commit af13eb9 follows. I is the starving NMOS current, t the stage delay, share the starved part of it at the fast end, m the replica's saturation margin, and fast and slow are 8 stage delays.
+The report of ``python -m eisbufferlib.sizing.delay_line`` at commit af13eb9, with inverter_n at its first width of 1 um, follows. I is the starving NMOS current, t the stage delay, share the starved part of it at the fast end, m the replica's saturation margin, and fast and slow are 8 stage delays.
 
 =================  ===========  ===========  =====  ===========  ===========  =========  ======  ===========  ===========  =========  =========
 corner             I fast (uA)  I slow (uA)  r      t fast (ps)  t slow (ps)  share (%)  tuning  m fast (mV)  m slow (mV)  fast (ns)  slow (ns)
@@ -77,17 +77,19 @@ fs_hot_1v62_rhigh  16.61        6.14         2.707  1139.0       2989.5       95
 sf_cold_1v98_rlow  66.29        35.11        1.888  383.4        672.9        90.2       1.755   10           355          3.067      5.383
 =================  ===========  ===========  =====  ===========  ===========  =========  ======  ===========  ===========  =========  =========
 
+With inverter_n at 2 um, the same report on the tree of commit 377adeb leaves the currents and margins as they were and gives shares of 92.4 to 97.1 %, with the ratio at 1.631 at sf_hot_1v98_rlow and 1.654 at ff_hot_high, against 1.618 and 1.642 above.
+
 The currents and margins agree with the replica of the device-level study within 1.6 %. At tt the model's stage delay is 11 % above the simulated one at the fast end and 22 % above it at the slow end, because it underrates the intrinsic part. In the chain each inverter switches on a slow, starved input ramp, and the time that ramp needs to reach the inverter's threshold does not follow the starving current. The model's share is therefore an upper bound, and we hold the tuning row with the share measured in the device-level study. The model also shows the replica's margin shrinking to 10 mV at sf_cold_1v98_rlow, where the replica bench finds it out of saturation after extraction (section Crossings).
 
 Hand calculation at tt
 ^^^^^^^^^^^^^^^^^^^^^^
 
-At tt with ``vctrl`` 0.4 V below 1.8 V, the study's replica carries 33.7 uA. The next stage's inverter gates are 1 x 0.15 + 4 x 0.15 = 0.75 um², or 6.2 fF, so C = 10 + 2 x 6.2 = 22.5 fF. The starved part is then 22.5 fF x 1.8 V / (2 x 33.7 uA) = 0.60 ns, against 0.58 ns for the mean simulated stage delay (4.634 ns over eight stages). At the slow end the replica carries 15.1 uA, so the starved part is 1.34 ns, against 1.13 ns simulated. The sizing code's stage delay must come within 35 % of the simulated chain at both ends at tt (``tests/test_delay_line_sizing.py``), which a model off by a factor of 2 either way misses.
+With the first sizes, at tt with ``vctrl`` 0.4 V below 1.8 V, the study's replica carries 33.7 uA. The next stage's inverter gates are 1 x 0.15 + 4 x 0.15 = 0.75 um², or 6.2 fF, so C = 10 + 2 x 6.2 = 22.5 fF. The starved part is then 22.5 fF x 1.8 V / (2 x 33.7 uA) = 0.60 ns, against 0.58 ns for the mean simulated stage delay (4.634 ns over eight stages). At the slow end the replica carries 15.1 uA, so the starved part is 1.34 ns, against 1.13 ns simulated. The sizing code's stage delay must come within 35 % of the simulated chain at both ends at tt (``tests/test_delay_line_sizing.py``), which a model off by a factor of 2 either way misses.
 
 Device-level study
 ^^^^^^^^^^^^^^^^^^
 
-``benches/delay_line/study/chain.sp`` is a chain of the size table's stages with an ideal ``vctrl`` and with ``vbp`` from the replica and diode. The input edge passes through two replica stages, and ``in`` carries 10 fF like every tap. Each run sends one rising and one falling edge through the eight stages and the dummy. ``python -m benches.delay_line.study.study`` runs it at the corners of ``signoff/delay_line.toml`` of the time and at the skewed processes at the supply and temperature of ff_hot_high and of ss_cold. Its figures are from the uncommitted tree over commit 970d8d1 with the size table of section Sizing, and were not reproduced at a commit. I is the replica current, share is (ratio - 1) / (r - 1), margin is the replica's at the fast end, r/f is the mean rising stage delay over the mean falling one, and spread is ``stage_spread`` of the rising input edge without mismatch.
+``benches/delay_line/study/chain.sp`` is a chain of the size table's stages with an ideal ``vctrl`` and with ``vbp`` from the replica and diode. The input edge passes through two replica stages, and ``in`` carries 10 fF like every tap. Each run sends one rising and one falling edge through the eight stages and the dummy. ``python -m benches.delay_line.study.study`` runs it at the corners of ``signoff/delay_line.toml`` of the time and at the skewed processes at the supply and temperature of ff_hot_high and of ss_cold. Its figures are from the uncommitted tree over commit 970d8d1 with the first sizes (inverter_n 1 um wide), and were not reproduced at a commit. I is the replica current, share is (ratio - 1) / (r - 1), margin is the replica's at the fast end, r/f is the mean rising stage delay over the mean falling one, and spread is ``stage_spread`` of the rising input edge without mismatch.
 
 =============  ===========  ===========  =====  =========  =========  =====  =========  ===========  ========  ========  ===============  ===============
 point          I fast (uA)  I slow (uA)  r      fast (ns)  slow (ns)  ratio  share (%)  margin (mV)  r/f fast  r/f slow  spread fast (%)  spread slow (%)
@@ -168,7 +170,7 @@ The bench's settings rest on the runs below. The last two had the follower extra
 Results on the schematic
 ------------------------
 
-Before the line was laid out, its run of record was ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1, with the size table of section Sizing, the line on its schematic (``build/spice/eis_delay_line.spice``) and the follower on its extracted layout, at 8 corners and with 30 mismatch samples at tt, in 5 min 10 s on two processes. It was not reproduced at a commit. It ended ``SIGNOFF OPEN``, because every row of the line stood on ``signoff/pending`` until the line had its layout, and met every binding row. Its figures by corner are given beside the extracted ones in section Results after extraction, and its current ratios and shares equal those of the device-level study within 0.001 and 0.1 point.
+Before the line was laid out, its run of record was ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1, with the first sizes, the line on its schematic (``build/spice/eis_delay_line.spice``) and the follower on its extracted layout, at 8 corners and with 30 mismatch samples at tt, in 5 min 10 s on two processes. It was not reproduced at a commit. It ended ``SIGNOFF OPEN``, because every row of the line stood on ``signoff/pending`` until the line had its layout, and met every binding row. Its figures by corner are given beside the extracted ones in section Results after extraction, and its current ratios and shares equal those of the device-level study within 0.001 and 0.1 point.
 
 ========================  =============  ======================  =======================
 row                       limit          worst on the schematic  where
@@ -190,7 +192,7 @@ Layout
 
 .. figure:: delay_line_floorplan.png
 
-   ``eis_delay_line``, 107.9 x 30.5 um, drawn by ``doc/delay_line_floorplan.py`` from the built GDS (see the commit printed on the picture). From the left: the vdd strap, the bias column, stages 1 to 9, the vss strap.
+   ``eis_delay_line``, 107.9 x 31.5 um, drawn by ``doc/delay_line_floorplan.py`` from the built GDS (see the commit printed on the picture). From the left: the vdd strap, the bias column, stages 1 to 9, the vss strap.
 
 Nets along the line are met1 rails through the same track or tie strip of every column, joined by a met2 strap at each end. Each output crosses to the next input on met3 between the inverter rows, and each tap runs up on met3 to its pin on the top edge. ``in`` and ``vctrl`` enter at the left edge, ``vdd`` at the top left and ``vss`` on the bottom bar of the block's p-tap ring. ``vbp`` carries a label but no pin, so the benches reach ``xdut.vbp`` by name in the extracted netlist.
 
@@ -199,41 +201,48 @@ The benches' driving stage is the cell ``eis_dl_stage``, one stage column in a r
 Results after extraction
 ------------------------
 
-The run of record is ``signoff run signoff/delay_line.toml`` as ``.ci/run`` runs it, on a clean clone of commit 499708c with an empty HOME, with the line, its stage and the follower extracted with wire resistance. It ended ``SIGNOFF PASS``, with drc, lvs and pex of the three cells, every binding row at 8 corners and with 30 mismatch samples at tt, and both faults (section Faults). The three corners that the crossings added later (section Crossings) come from the crossings run, on the tree of the same commit.
+The line was first signed off with inverter_n 1 um wide. Its run of record then was ``signoff run signoff/delay_line.toml`` as ``.ci/run`` runs it, on a clean clone of commit 499708c with an empty HOME, which ended ``SIGNOFF PASS``. Run A (section Mismatch where the rows have least room) gave the same figures on the tree of commit ec2a4ce, with the three corners that the crossings added (section Crossings). With inverter_n 2 um wide, the run of record is run C, ``signoff run -j 2 signoff/delay_line_mismatch.toml`` on the tree of commit bdf2ef9. It holds every row of ``signoff/delay_line.toml`` as well, and ended ``SIGNOFF PASS`` with drc, lvs and pex of the three cells, every binding row at 11 corners, the mismatch rows and both faults (section Faults). ``signoff/delay_line.toml`` alone was not run on the adopted sizes.
 
-==============================  =============  ================  =============  ==========================
-row                             limit          after extraction  where          in the crossings
-==============================  =============  ================  =============  ==========================
-tuning                          at least 1.5   1.542             ff_hot_high    1.508 at sf_hot_1v98_rlow
-stage_spread, 30 samples        at most 0.15   0.122             tt, sample 11
-stage_spread_nominal            at most 0.15   0.065             tt, fast end
-ripple (stretch)                at most 5 mV   2.45 mV           ff_hot_high
-reach_fast (stretch)            at most 2 ns   13.49 ns          ss_hot
-reach_slow (stretch)            at least 2 ns  6.62 ns           ff_cold
-stage_spread_corners (stretch)  at most 0.15   0.286             ff_hot_low     0.359 at fs_hot_1v62_rhigh
-replica_fast (stretch)          at least 0     181 mV            ff_cold        -21 mV at sf_cold_1v98
-==============================  =============  ================  =============  ==========================
+==============================  =============  =============  =================  ===========
+row                             limit          adopted sizes  where              first sizes
+==============================  =============  =============  =================  ===========
+tuning                          at least 1.5   1.536          sf_hot_1v98_rlow   1.508
+tuning_ff_hot_high              at least 1.5   1.575          ff_hot_high        1.542
+stage_spread, 30 samples        at most 0.15   0.135          tt, sample 11      0.122
+stage_spread_nominal            at most 0.15   0.050          tt, fast end       0.065
+ripple (stretch)                at most 5 mV   2.50 mV        ff_hot_high        2.45 mV
+reach_fast (stretch)            at most 2 ns   14.47 ns       ss_hot             13.49 ns
+reach_slow (stretch)            at least 2 ns  7.28 ns        ff_cold            6.62 ns
+stage_spread_corners (stretch)  at most 0.15   0.259          fs_hot_1v62_rhigh  0.359
+replica_fast (stretch)          at least 0     -21 mV         sf_cold_1v98_rlow  -21 mV
+==============================  =============  =============  =================  ===========
 
-By corner, without mismatch, the schematic run of section Results on the schematic and the run of record side by side (schematic / extracted). The spread and the ripple are the worse of the two window ends, and the margin is the replica's at the fast end.
+By corner, without mismatch, runs A and C side by side (first sizes / adopted sizes). The spread and the ripple are the worse of the two window ends, and the margin is the replica's at the fast end.
 
-=============  ==============  ===============  =============  =============  ===========  ===========
-corner         fast (ns)       slow (ns)        ratio          spread         ripple (mV)  margin (mV)
-=============  ==============  ===============  =============  =============  ===========  ===========
-tt             4.635 / 7.439   9.060 / 13.988   1.955 / 1.880  0.038 / 0.065  1.47 / 2.03  231 / 222
-ss_hot         8.466 / 13.485  19.484 / 29.970  2.302 / 2.222  0.087 / 0.178  1.67 / 1.20  309 / 304
-ss_cold        6.929 / 11.444  23.361 / 36.753  3.371 / 3.211  0.158 / 0.099  1.55 / 1.25  189 / 183
-ff_cold        2.515 / 4.087   4.244 / 6.621    1.687 / 1.620  0.081 / 0.023  2.66 / 1.57  199 / 181
-ff_hot_low     6.490 / 10.171  14.324 / 21.826  2.207 / 2.146  0.207 / 0.286  1.90 / 1.45  397 / 391
-ss_hot_rlow    5.094 / 8.072   8.098 / 12.483   1.590 / 1.546  0.087 / 0.177  2.29 / 2.16  257 / 247
-ff_cold_rhigh  2.515 / 4.087   4.244 / 6.621    1.687 / 1.620  0.081 / 0.023  2.67 / 1.49  199 / 181
-ff_hot_high    4.096 / 6.410   6.474 / 9.887    1.581 / 1.542  0.179 / 0.250  1.99 / 2.45  338 / 326
-=============  ==============  ===============  =============  =============  ===========  ===========
+=================  ===============  ===============  =============  =============  ===========  ===========
+corner             fast (ns)        slow (ns)        ratio          spread         ripple (mV)  margin (mV)
+=================  ===============  ===============  =============  =============  ===========  ===========
+tt                 7.439 / 7.988    13.988 / 15.381  1.880 / 1.926  0.065 / 0.050  2.03 / 2.07  222 / 222
+ss_hot             13.485 / 14.473  29.970 / 33.168  2.222 / 2.292  0.178 / 0.087  1.20 / 1.20  304 / 304
+ss_cold            11.444 / 12.179  36.753 / 39.822  3.211 / 3.270  0.099 / 0.166  1.25 / 1.25  183 / 183
+ff_cold            4.087 / 4.408    6.621 / 7.281    1.620 / 1.652  0.023 / 0.093  1.57 / 2.29  181 / 181
+ff_hot_low         10.171 / 11.033  21.826 / 24.422  2.146 / 2.213  0.286 / 0.194  1.45 / 1.45  391 / 391
+ss_hot_rlow        8.072 / 8.725    12.483 / 13.788  1.546 / 1.580  0.177 / 0.074  2.16 / 2.17  247 / 247
+ff_cold_rhigh      4.087 / 4.408    6.621 / 7.281    1.620 / 1.652  0.023 / 0.093  1.49 / 2.28  181 / 181
+ff_hot_high        6.410 / 7.007    9.887 / 11.033   1.542 / 1.575  0.250 / 0.157  2.45 / 2.50  326 / 326
+sf_hot_1v98_rlow   6.859 / 7.474    10.343 / 11.478  1.508 / 1.536  0.117 / 0.029  1.99 / 2.31  143 / 143
+fs_hot_1v62_rhigh  12.550 / 13.485  28.640 / 31.931  2.282 / 2.368  0.359 / 0.259  1.21 / 1.19  503 / 503
+sf_cold_1v98_rlow  4.591 / 4.932    7.195 / 7.872    1.567 / 1.596  0.131 / 0.195  1.97 / 2.22  -21 / -21
+=================  ===============  ===============  =============  =============  ===========  ===========
 
-Extraction makes the line about 1.6 times slower at every corner, mostly through the 7.7 fF of extracted wiring on each tap (``t1``, ``t4`` and ``t8`` alike), most of it the met3 line up to the pin. A run of the schematic at tt with 17.7 fF on every tap (``signoff sim signoff/delay_line.toml delay --corner tt --schematic --samples 0 --at tap_load=17.7f`` on the tree of commit e514265) gives 7.187 ns at the fast end against 7.439 ns extracted, so the tap wiring accounts for 91 % of the added delay. We put the rest, and the fall of the ratio from 1.932 in that run to 1.880, down to the drain junctions, which the schematic lacks, and to the 2 to 3 fF of wiring on each stage's ``sn`` and ``sp``, by reasoning and not by a run. The tuning row holds at every corner and crossing, with the least room, 0.008, at sf_hot_1v98_rlow.
 
-The nominal spread at tt rose from 0.038 to 0.065. In the extracted run at tt the stages with a falling output take 0.959 ns at the fast end, those with a rising one 0.890 ns, and stage 1 0.990 ns, because ``in`` carries the driving stage's own tap line as well as its 10 fF. Without mismatch the spread is now lower cold and higher hot, where the rise and fall imbalance of section Device-level study sets it. It is over 0.15 at ff_hot_high, ff_hot_low, ss_hot and ss_hot_rlow and at 19 of the 43 crossings, all at 125 C but fs_typical and sf_cold_1v62 at both passive corners. The locked row judges tt only and holds there. The spread at the corners stays a listed stretch miss (``project:delay_line:spread_corners``).
+The wider inverter_n adds 1.2 fF of gate (1 x 0.15 um more) and some drain junction to each tap, so the line is 7 to 11 % slower. Its stronger pull-down shortens the intrinsic part of the falling stages, so the starved share grows and the ratio rises at every corner. The replica does not see the inverters, and its margins are unchanged.
 
-The two reach rows cannot both hold (first review, F8). The fast end is over 2 ns at every corner, and the slow end is 6.62 ns at its fastest, at ff_cold. The quotient of 13.49 ns at ss_hot and 6.62 ns, 2.04, does not change with the stage delay, and the two rows together need it at 1 or less. Both stay stretch rows on ``signoff/pending`` (``project:delay_line:reach_stretch``).
+At the first sizes, extraction made the line about 1.6 times slower than its schematic at every corner, mostly through the 7.7 fF of extracted wiring on each tap (``t1``, ``t4`` and ``t8`` alike), most of it the met3 line up to the pin. A run of the schematic at tt with 17.7 fF on every tap (``signoff sim signoff/delay_line.toml delay --corner tt --schematic --samples 0 --at tap_load=17.7f`` on the tree of commit e514265) gives 7.187 ns at the fast end against 7.439 ns extracted, so the tap wiring accounts for 91 % of the added delay. We put the rest, and the fall of the ratio from 1.932 in that run to 1.880, down to the drain junctions, which the schematic lacks, and to the 2 to 3 fF of wiring on each stage's ``sn`` and ``sp``, by reasoning and not by a run. The tuning row held at every corner and crossing, with the least room, 0.008, at sf_hot_1v98_rlow.
+
+At the first sizes the nominal spread at tt rose from 0.038 on the schematic to 0.065. In the extracted run at tt the stages with a falling output take 0.959 ns at the fast end, those with a rising one 0.890 ns, and stage 1 0.990 ns, because ``in`` carries the driving stage's own tap line as well as its 10 fF. Without mismatch the spread was lower cold and higher hot than on the schematic, where the rise and fall imbalance of section Device-level study sets it. It was over 0.15 at ff_hot_high, ff_hot_low, ss_hot and ss_hot_rlow and at 19 of the 43 crossings, all at 125 C but fs_typical and sf_cold_1v62 at both passive corners. With the adopted sizes the falling outputs are faster, so the spread falls hot and rises cold. It is over 0.15 at ff_hot_high, ff_hot_low, fs_hot_1v62_rhigh, ss_cold and sf_cold_1v98_rlow, and at 14 of the 43 crossings in run D (section Crossings), against 19 with the first sizes. The locked row judges tt only and holds there. The spread at the corners stays a stretch miss, out of reach after three attempts (section Attempts, ``project:delay_line:spread_corners``).
+
+The two reach rows cannot both hold (first review, F8). With the adopted sizes the fast end is over 2 ns at every corner, and the slow end is 7.28 ns at its fastest, at ff_cold. The quotient of 14.47 ns at ss_hot and 7.28 ns, 1.99 (2.04 with the first sizes), does not change with the stage delay, and the two rows together need it at 1 or less. Both stay stretch rows on ``signoff/pending`` (``project:delay_line:reach_stretch``).
 
 Tuning curve
 ------------
@@ -242,7 +251,7 @@ Tuning curve
 
    Delay from ``in`` to ``t8`` against VDD less ``vctrl``, after extraction, at tt and at the extreme corners, drawn by ``doc/delay_line_curve.py`` (see the commit printed on the plot).
 
-``python doc/delay_line_curve.py`` runs ``benches/delay_line/curve.sp`` (the delay bench's circuit and servo, rising edge only) through ``signoff sim signoff/delay_line_curve.toml curve`` on the extracted line, stage and follower at seven points from 0.40 to 0.70 V below VDD, at tt, ss_cold, ff_cold and ff_hot_high. The plot is from ``python doc/delay_line_curve.py --jobs 2`` on the tree of commit e514265, which took 2 min 43 s. Its end points equal ``fast`` and ``slow`` of the run of record at the four corners to four digits. The delay rises faster than linearly toward the slow end, most at ss_cold, where the starving NMOS nears its threshold and the last 0.05 V of the window adds 9.1 ns against 1.5 ns for the first. ``tests/test_delay_line_benches.py`` holds every point of the deck on the ideal line within 2 % of 8 x ln 2 x 100 fF / 100 uS x (VDD - ``vctrl``) / 0.4 V.
+``python doc/delay_line_curve.py`` runs ``benches/delay_line/curve.sp`` (the delay bench's circuit and servo, rising edge only) through ``signoff sim signoff/delay_line_curve.toml curve`` on the extracted line, stage and follower at seven points from 0.40 to 0.70 V below VDD, at tt, ss_cold, ff_cold and ff_hot_high. The plot is from ``python doc/delay_line_curve.py --jobs 2`` on the tree of commit e514265, with the first sizes, which took 2 min 43 s. Its end points equal ``fast`` and ``slow`` of the run of record at the four corners to four digits. The delay rises faster than linearly toward the slow end, most at ss_cold, where the starving NMOS nears its threshold and the last 0.05 V of the window adds 9.1 ns against 1.5 ns for the first. ``tests/test_delay_line_benches.py`` holds every point of the deck on the ideal line within 2 % of 8 x ln 2 x 100 fF / 100 uS x (VDD - ``vctrl``) / 0.4 V.
 
 Faults
 ------
@@ -250,20 +259,22 @@ Faults
 Two planted faults are entries of ``signoff/delay_line.toml``, each a patch of ``eisbufferlib/blocks/delay_line.py`` that CI applies to a copy.
 
 - ``line_ring_removed`` draws the block's p-tap ring into a cell that is never placed. Every array keeps its own rings, so drc and lvs pass, and the entry's command, ``make check-rings``, must print ``FAIL eis_delay_line p-tap ring (vss) of the block``. In the run of record it did.
-- ``dummy_stage_removed`` leaves out the ninth stage, in the layout and in the subcircuit alike, so drc and lvs pass. The eighth stage then drives only its tap, and ``spec:stage_spread_nominal`` must fail. In the run of record every one of the 30 samples failed ``stage_spread``, with spreads from 0.225 to 0.317 against 0.15. The missing load moves every sample alike, so the entry now judges the one nominal run at tt, which saves the 14.5 min that the 30 samples took in CI. In ``signoff run -j 2 signoff/delay_line.toml`` on the tree of commit ec2a4ce the fault gave 0.261 and 0.253 at the two window ends, and both faults together took 75 s.
+- ``dummy_stage_removed`` leaves out the ninth stage, in the layout and in the subcircuit alike, so drc and lvs pass. The eighth stage then drives only its tap, and ``spec:stage_spread_nominal`` must fail. In the run of record every one of the 30 samples failed ``stage_spread``, with spreads from 0.225 to 0.317 against 0.15. The missing load moves every sample alike, so the entry now judges the one nominal run at tt, which saves the 14.5 min that the 30 samples took in CI. With the first sizes, in run A of section Mismatch where the rows have least room, the fault gave 0.261 and 0.253 at the two window ends, and both faults together took 75 s. With the adopted sizes, in run C, it gave 0.196 and 0.182, and both faults took 62 s.
 
 Crossings
 ---------
 
-``signoff/delay_line_crossings.toml``, written by ``python tools/crossings.py delay_line``, holds the line at every crossing of its specification's ranges (five processes, -40 and 125 C, 1.62 and 1.98 V and both passive corners, with sf and fs at 1.8 V and 27 C), 43 points with the corners of ``signoff/delay_line.toml``. Its one run, outside CI, was ``signoff run -j 4 signoff/delay_line_crossings.toml`` on the tree of commit 499708c. It ended ``SIGNOFF PASS`` in 28 min on four processes (other runs shared the machine), its 30 mismatch samples and both faults included, and every binding row holds at every crossing. ``python tools/crossings_table.py --block delay_line`` writes the table below from that run.
+``signoff/delay_line_crossings.toml``, written by ``python tools/crossings.py delay_line``, holds the line at every crossing of its specification's ranges (five processes, -40 and 125 C, 1.62 and 1.98 V and both passive corners, with sf and fs at 1.8 V and 27 C), 43 points with the corners of ``signoff/delay_line.toml``. With the first sizes it was run outside CI as ``signoff run -j 4 signoff/delay_line_crossings.toml`` on the tree of commit 499708c, which ended ``SIGNOFF PASS`` in 28 min on four processes. With the adopted sizes it was run again as run D, ``signoff run -j 2 signoff/delay_line_crossings.toml`` on the tree of commit bdf2ef9. Run D ended ``SIGNOFF PASS`` in 42 min 17 s on two processes (other sessions shared the machine), with the mismatch rows of CI and both faults, and every binding row holds at every crossing. ``python tools/crossings_table.py --block delay_line`` writes the table below from run D.
 
 .. include:: delay_line_crossings.rst
 
-Three crossings set a new worst figure, and each became a corner of ``signoff/delay_line.toml``:
+With the first sizes three crossings set a new worst figure, and each became a corner of ``signoff/delay_line.toml``:
 
 - sf_hot_1v98_rlow (slow PMOS, fast NMOS, hot, 1.98 V) has the lowest tuning ratio, 1.508, below ff_hot_high's 1.542.
 - fs_hot_1v62_rhigh has the largest spread without mismatch, 0.359, where a stage with a falling output takes 4.77 ns at the slow end against 2.37 ns for a rising one.
 - sf_cold_1v98, at both passive corners, puts the replica 21 mV out of saturation at the fast end. Its diode is a slow PMOS there, so ``vbp`` sits low, while the fast NMOS wants little drain voltage. The tuning ratio there is 1.567 and holds.
+
+With the adopted sizes in run D, sf_hot_1v98 still has the lowest tuning ratio, 1.536 at both passive corners, and sf_cold_1v98 the replica's least margin, -21 mV. The largest spread without mismatch is 0.259 at fs_hot_1v62, and the cold side now follows with 0.231 at sf_cold_1v62 (section Attempts).
 
 A wider diode lowers its Vsg and gives the replica room, and the layout ties the diode to the starving PMOS, so both widen. One attempt ran ``signoff sim`` of the replica and delay benches on the extracted netlists at sf_cold_1v98_rlow, sf_hot_1v98_rlow, ff_hot_high and tt with both at 3 and 4 um, the size tables patched in scratch copies of the tree of commit e514265, and was not kept.
 
@@ -280,35 +291,37 @@ A wider starving PMOS speeds the rising outputs against the falling ones, so the
 Mismatch where the rows have least room
 ---------------------------------------
 
-The locked tuning row is judged without mismatch, and the crossings put its least room at sf_hot_1v98_rlow (1.508 against 1.5). We hold it with mismatch samples there, and ``tuning_ff_hot_high`` with samples at its one corner, ff_hot_high. A sample of the extracted line takes 26 to 31 s on one process, so ``signoff/delay_line.toml`` draws 10 samples at each corner in CI, and ``signoff/delay_line_mismatch.toml``, which includes it, draws 30 outside CI. The seeds are fixed, so the first 10 of the 30 are the samples of CI. The locked ``stage_spread`` row has its 30 samples at tt, the one corner where it and ``stage_spread_nominal`` are judged, so no row is added for these two.
+The locked tuning row is judged without mismatch, and the crossings put its least room at sf_hot_1v98_rlow (1.508 against 1.5 with the first sizes). We hold it with mismatch samples there, and ``tuning_ff_hot_high`` with samples at its one corner, ff_hot_high. A sample of the extracted line takes 26 to 31 s on one process, so ``signoff/delay_line.toml`` draws 10 samples at each corner in CI, and ``signoff/delay_line_mismatch.toml``, which includes it, draws 30 outside CI. The seeds are fixed, so the first 10 of the 30 are the samples of CI. The locked ``stage_spread`` row has its 30 samples at tt, the one corner where it and ``stage_spread_nominal`` are judged, so no row is added for these two.
 
-The runs below were made on two processes, with other sessions sharing the machine.
+The runs below were made on two processes, with other sessions sharing the machine. The first sizes have inverter_n 1 um wide, and the adopted ones 2 um (section Sizing).
 
-===  ======================================================  =======  ===========================  ===========
-run  command                                                 commit   verdict                      wall time
-===  ======================================================  =======  ===========================  ===========
-A    ``signoff run -j 2 signoff/delay_line.toml``            ec2a4ce  ``SIGNOFF PASS``             16 min 35 s
-B    ``signoff run -j 2 signoff/delay_line_mismatch.toml``   f5676f1  ``SIGNOFF FAIL``, one row    30 min 10 s
-===  ======================================================  =======  ===========================  ===========
+===  ======================================================  =======  =======  =========================  ===========
+run  command                                                 commit   sizes    verdict                    wall time
+===  ======================================================  =======  =======  =========================  ===========
+A    ``signoff run -j 2 signoff/delay_line.toml``            ec2a4ce  first    ``SIGNOFF PASS``           16 min 35 s
+B    ``signoff run -j 2 signoff/delay_line_mismatch.toml``   f5676f1  first    ``SIGNOFF FAIL``, one row  30 min 10 s
+C    ``signoff run -j 2 signoff/delay_line_mismatch.toml``   bdf2ef9  adopted  ``SIGNOFF PASS``           32 min 8 s
+D    ``signoff run -j 2 signoff/delay_line_crossings.toml``  bdf2ef9  adopted  ``SIGNOFF PASS``           42 min 17 s
+===  ======================================================  =======  =======  =========================  ===========
 
-Run A had no ``tuning_ff_hot_high_mismatch`` yet. Run B holds every row of the CI configuration as well, and its figures for the rows that both runs have are those of run A.
+Run A had no ``tuning_ff_hot_high_mismatch`` yet, and its figures for the rows it has are those of run B. Runs B, C and D hold every row of the CI configuration as well, and run D is the crossings run of section Crossings.
 
-==============================  =======  ================  ===============  ========  ===============  ============  ====
-row                             samples  corner            least            greatest  mean (sigma)     limit         run
-==============================  =======  ================  ===============  ========  ===============  ============  ====
-tuning_mismatch                 10       sf_hot_1v98_rlow  1.5009           1.5251                     at least 1.5  A, B
-tuning_ff_hot_high_mismatch     10       ff_hot_high       1.5358           1.5562                     at least 1.5  B
-tuning_mismatch_30              30       sf_hot_1v98_rlow  1.4895 (missed)  1.5251    1.5086 (0.0079)  at least 1.5  B
-tuning_ff_hot_high_mismatch_30  30       ff_hot_high       1.5239           1.5562    1.5427 (0.0069)  at least 1.5  B
-stage_spread (locked)           30       tt                0.0327           0.1225                     at most 0.15  A, B
-==============================  =======  ================  ===============  ========  ===============  ============  ====
+==============================  =======  ================  ================  ================  =================  ============
+row                             samples  corner            first sizes (B)   adopted (C)       mean (sigma) in C  limit
+==============================  =======  ================  ================  ================  =================  ============
+tuning_mismatch                 10       sf_hot_1v98_rlow  1.5009 to 1.5251  1.5300 to 1.5463  1.5376 (0.0066)    at least 1.5
+tuning_ff_hot_high_mismatch     10       ff_hot_high       1.5358 to 1.5562  1.5692 to 1.5849  1.5763 (0.0061)    at least 1.5
+tuning_mismatch_30              30       sf_hot_1v98_rlow  1.4895 to 1.5251  1.5164 to 1.5496  1.5359 (0.0080)    at least 1.5
+tuning_ff_hot_high_mismatch_30  30       ff_hot_high       1.5239 to 1.5562  1.5566 to 1.5865  1.5748 (0.0072)    at least 1.5
+stage_spread (locked)           30       tt                0.0327 to 0.1225  0.0389 to 0.1354                     at most 0.15
+==============================  =======  ================  ================  ================  =================  ============
 
-Three of the 30 samples at sf_hot_1v98_rlow fall under 1.5, the lowest 1.4895 in sample 11, while all 10 of CI hold. The nominal ratio there leaves 0.008, and the samples scatter 0.019 below their mean, so the nominal ratio at this corner must gain at least 0.011 to hold these 30 samples, and more to leave room. The miss stands on ``signoff/pending`` as ``delay_line_mismatch:spec:tuning_mismatch_30``.
+With the first sizes three of the 30 samples at sf_hot_1v98_rlow fell under 1.5, the lowest 1.4895 in sample 11, while all 10 of CI held. The nominal ratio there left 0.008, and the samples scattered 0.019 below their mean. The wider inverter_n of attempt 1 (section Attempts) raised the nominal ratio there to 1.536, and the 30 samples now hold with 0.016 to spare. The same change took 0.013 of the room of ``stage_spread`` at tt: its worst sample, again sample 11, rose from 0.122 to 0.135, although the nominal spread fell from 0.065 to 0.050. The rising outputs are now the slower ones at tt, and sample 11 has a slow rising stage (stage 2 at the slow end, 2.24 ns against a mean of 1.98 ns).
 
 Attempts
 --------
 
-Each attempt changes sizes or topology to meet a stretch row, and is run at that row's worst crossings together with every binding row of the line. It is kept only if every binding row still holds with its budget. The attempts on ``stage_spread_corners`` were built with ``make BUILD=build/aN DL_SIZES=TABLE all`` from the tables in ``benches/delay_line/study/attempts/``, and ``python benches/delay_line/study/attempt.py build/aN --out CONFIG`` wrote ``signoff/delay_line.toml`` with its cells taken from that build. Each ran ``signoff sim -j 2 CONFIG delay --corner fs_hot_1v62_rhigh,ff_hot_low,ss_cold,tt,sf_hot_1v98_rlow,ff_hot_high --samples 0`` on the extracted line, stage and follower, on the tree of commit 2d3e982. The budget of ``stage_spread`` at tt is the nominal spread plus the 0.057 that mismatch added at the first sizes (0.122 against 0.065), so the nominal spread at tt must stay under 0.093.
+Each attempt changes sizes or topology to meet a stretch row, and is run at that row's worst crossings together with every binding row of the line. It is kept only if every binding row still holds with its budget. The attempts on ``stage_spread_corners`` were built with ``make BUILD=build/aN DL_SIZES=TABLE all`` from the tables in ``benches/delay_line/study/attempts/``, and ``python benches/delay_line/study/attempt.py build/aN --out CONFIG`` wrote ``signoff/delay_line.toml`` with its cells taken from that build. Each ran ``signoff sim -j 2 CONFIG delay --corner fs_hot_1v62_rhigh,ff_hot_low,ss_cold,tt,sf_hot_1v98_rlow,ff_hot_high --samples 0`` on the extracted line, stage and follower, on the tree of commit 2d3e982. The budget of ``stage_spread`` at tt is the nominal spread plus the 0.057 that mismatch added at the first sizes (0.122 against 0.065), so the nominal spread at tt must stay under 0.093. This budget is a guide and not a bound: with attempt 1 adopted, the 30 samples at tt added 0.085 to its nominal 0.050 (run C).
 
 .. list-table::
    :header-rows: 1
@@ -323,24 +336,24 @@ Each attempt changes sizes or topology to meet a stretch row, and is run at that
      - inverter_n 2 um wide, against 1 um
      - hot, a stage with a falling output is up to 2.0 times slower than one with a rising output, and a stronger pull-down speeds the falling output
      - spread 0.259 at fs_hot_1v62_rhigh, 0.194 at ff_hot_low, 0.166 at ss_cold, 0.050 at tt; tuning 1.536 at sf_hot_1v98_rlow, 1.575 at ff_hot_high
-     - attempt 1, ``spread_1_inverter_n_2um.toml``, 203 s
-     - yes, as the mend of ``tuning_mismatch_30``, but the row stays unmet
+     - attempt 1, ``spread_1_inverter_n_2um.toml``, 203 s of simulation
+     - yes, as the mend of ``tuning_mismatch_30`` (run C holds every binding row with it), but the row stays unmet
    * - stage_spread_corners
      - inverter_p 0.3 um long, against 0.15 um
      - a weaker pull-up slows the rising output, the other way to even the two
      - spread 0.052 at fs_hot_1v62_rhigh, 0.095 at ff_hot_low, 0.251 at ss_cold, 0.189 at tt; tuning 1.441 at sf_hot_1v98_rlow, 1.457 at ff_hot_high
-     - attempt 2, ``spread_2_inverter_p_0p3um_long.toml``, 218 s
+     - attempt 2, ``spread_2_inverter_p_0p3um_long.toml``, 218 s of simulation
      - no, tuning and ``stage_spread_nominal`` fail
    * - stage_spread_corners
      - inverter_n 3 um wide, against 1 um
      - attempt 1 went half way at fs_hot_1v62_rhigh and the device-level study put the balance of fs_hot_1v62_rhigh and ss_cold between 2 and 3 um
      - spread 0.199 at fs_hot_1v62_rhigh, 0.138 at ff_hot_low, 0.202 at ss_cold, 0.096 at tt; tuning 1.546 at sf_hot_1v98_rlow, 1.588 at ff_hot_high
-     - attempt 3, ``spread_3_inverter_n_3um.toml``, 187 s
+     - attempt 3, ``spread_3_inverter_n_3um.toml``, 187 s of simulation
      - no, the row is still missed, and the spread at tt leaves less than the budget for mismatch
 
 The device-level study of the attempts ran ``python -m benches.delay_line.study.study --sizes TABLE`` at fs_hot_1v62_rhigh, sf_hot_1v98_rlow, tt and ss_cold on the tree of commit ec2a4ce, with scratch tables that were not kept. It put the spread at fs_hot_1v62_rhigh and ss_cold at 21.9 % and 19.7 % with inverter_n at 2 um, and at 19.1 % and 21.1 % at 3 um. At tt the extracted line went the other way from that study, because the spread there fell with the wider NMOS where the study had it rise.
 
-The stages alternate between a falling and a rising output, so the spread is about (f - r) / (f + r), where f and r are the mean falling and rising stage delays. A spread of 0.15 allows f / r between 0.74 and 1.35, a range of 1.83. The table gives f / r at the slow end, where the spread is larger, from the same runs.
+The stages alternate between a falling and a rising output, so the spread is about (f - r) / (f + r), where f and r are the mean falling and rising stage delays. A spread of 0.15 allows f / r between 0.74 and 1.35, a range of 1.83. The table gives f / r at the slow end, where the spread is larger, from the same runs. The attempts did not run the cold crossings with the slow PMOS, where f / r is lowest. Over the 43 crossings of run D (section Crossings) the adopted sizes of attempt 1 give f / r from 0.632 at sf_cold_1v62 to 1.641 at fs_hot_1v62, a range of 2.60, and at sf_cold_1v98_rlow it fell from 0.778 with the first sizes to 0.686 (runs A and C).
 
 ===================  =============  =========  =========  =========
 corner               table (run A)  attempt 1  attempt 2  attempt 3
@@ -354,6 +367,6 @@ ss_cold              0.819          0.717      0.598      0.667
 greatest over least  2.46           2.29       1.79       2.18
 ===================  =============  =========  =========  =========
 
-Every change of the inverters moves f / r at all corners the same way. Hot, the NMOS inverter switches late on a rising input, and cold it switches early, so the falling output is the slow one hot and the fast one cold. The wider NMOS narrows the range only a little (2.29 and 2.18), and the range stays well over 1.83, so no width of inverter_n puts every corner under 0.15. The longer PMOS narrows it to 1.79, but it moves every corner down together, costs 0.067 of tuning ratio at sf_hot_1v98_rlow and leaves the spread at tt at 0.189. A longer PMOS that keeps tuning would need the share of the starved delay restored elsewhere, which the other attempts did not find. Reasoning, not a run, suggests a starving split that gives the pull-down more current than the pull-up would move the switching point with the starving current. The layout ties the replica and the diode to the starving devices, so this is a change of the bias column and was not tried.
+Each of the three changes moved f / r at all six corners the same way. We read this as the inverter's switching point moving with temperature: hot, the falling output is the slow one, and cold it is the fast one. The wider NMOS narrows the range at these six corners only a little (2.29 and 2.18), the adopted sizes still span 2.60 over the crossings, and the range stays well over 1.83, so no width of inverter_n puts every corner under 0.15. The longer PMOS narrows it to 1.79, but it moves every corner down together, costs 0.067 of tuning ratio at sf_hot_1v98_rlow (1.441, under the limit) and leaves the spread at tt at 0.189. Centring its f / r would need a weaker pull-down, which costs more tuning ratio still. Reasoning, not a run, suggests a starving split that gives the pull-down more current than the pull-up, so that the switching point follows the starving currents. The layout ties the replica and the diode to the starving devices, so this is a change of the bias column and was not tried.
 
-Attempt 1 holds every binding row at the six corners with room, raises the tuning ratio where it has least room, and lowers the spread at tt, so it became the line's sizes (section Mismatch where the rows have least room). ``stage_spread_corners`` stays out of reach. Its best figure is 0.202 at ss_cold in attempt 3, which fails the budget at tt, and 0.259 at fs_hot_1v62_rhigh with the adopted sizes. It is listed on ``signoff/pending`` (``project:delay_line:spread_corners``) with ``out_of_reach`` in ``signoff/delay_line.toml``.
+Attempt 1 holds every binding row at the six corners with room, raises the tuning ratio where it has least room, and lowers the nominal spread at tt, so it became the line's sizes (section Mismatch where the rows have least room). Run C then held every binding row with it, the 30 tuning samples at sf_hot_1v98_rlow included, and the crossings were run again (section Crossings). ``stage_spread_corners`` stays out of reach. Its best figure is 0.202 at ss_cold in attempt 3, which fails the budget at tt, and 0.259 at fs_hot_1v62_rhigh with the adopted sizes. It is listed on ``signoff/pending`` (``project:delay_line:spread_corners``) with ``out_of_reach`` in ``signoff/delay_line.toml``.

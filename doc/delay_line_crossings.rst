@@ -1,4 +1,4 @@
-.. Written by tools/crossings_table.py from signoff run -j 4 signoff/delay_line_crossings.toml on the tree of commit 499708c; do not edit.
+.. Written by tools/crossings_table.py from signoff run -j 2 signoff/delay_line_crossings.toml on the tree of commit bdf2ef9; do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -11,303 +11,303 @@
      - ripple (mV)
      - replica margin (mV)
    * - ff_cold
-     - 4.087
-     - 6.621
-     - 1.620
-     - 0.023
-     - 1.57
+     - 4.407
+     - 7.281
+     - 1.652
+     - 0.093
+     - 2.28
      - 181
    * - ff_cold_1v62_rhigh
-     - 7.922
-     - 22.569
-     - 2.849
-     - 0.044
-     - 1.67
+     - 8.523
+     - 24.824
+     - 2.913
+     - 0.102
+     - 1.69
      - 278
    * - ff_cold_1v62_rlow
-     - 7.922
-     - 22.570
-     - 2.849
-     - 0.044
-     - 1.67
+     - 8.523
+     - 24.825
+     - 2.913
+     - 0.102
+     - 1.69
      - 278
    * - ff_cold_rhigh
-     - 4.087
-     - 6.621
-     - 1.620
-     - 0.023
-     - 1.49
+     - 4.408
+     - 7.281
+     - 1.652
+     - 0.093
+     - 2.27
      - 181
    * - ff_hot_1v62_rhigh
-     - 10.171
-     - 21.824
-     - 2.146
-     - 0.286
+     - 11.034
+     - 24.420
+     - 2.213
+     - 0.194
      - 1.46
      - 391
    * - ff_hot_1v98_rhigh
-     - 6.410
-     - 9.887
-     - 1.542
-     - 0.250
-     - 2.45
+     - 7.007
+     - 11.033
+     - 1.575
+     - 0.157
+     - 2.49
      - 326
    * - ff_hot_high
-     - 6.410
-     - 9.887
-     - 1.542
-     - 0.250
-     - 2.45
+     - 7.006
+     - 11.032
+     - 1.575
+     - 0.157
+     - 2.50
      - 326
    * - ff_hot_low
-     - 10.171
-     - 21.826
-     - 2.146
-     - 0.286
+     - 11.033
+     - 24.422
+     - 2.213
+     - 0.194
      - 1.45
      - 391
    * - fs_cold_1v62_rhigh
-     - 10.316
-     - 34.361
-     - 3.331
-     - 0.058
-     - 1.36
+     - 10.944
+     - 37.484
+     - 3.425
+     - 0.049
+     - 1.40
      - 398
    * - fs_cold_1v62_rlow
-     - 10.316
-     - 34.361
-     - 3.331
-     - 0.058
-     - 1.36
+     - 10.944
+     - 37.484
+     - 3.425
+     - 0.049
+     - 1.40
      - 398
    * - fs_cold_1v98_rhigh
-     - 4.982
-     - 8.373
-     - 1.681
-     - 0.080
-     - 1.80
+     - 5.309
+     - 9.130
+     - 1.720
+     - 0.047
+     - 2.11
      - 290
    * - fs_cold_1v98_rlow
-     - 4.981
-     - 8.373
-     - 1.681
-     - 0.080
-     - 1.80
+     - 5.308
+     - 9.130
+     - 1.720
+     - 0.047
+     - 2.11
      - 290
    * - fs_hot_1v62_rhigh
-     - 12.550
-     - 28.640
-     - 2.282
-     - 0.359
-     - 1.21
+     - 13.485
+     - 31.931
+     - 2.368
+     - 0.259
+     - 1.19
      - 503
    * - fs_hot_1v62_rlow
-     - 12.550
-     - 28.642
-     - 2.282
-     - 0.359
-     - 1.21
+     - 13.484
+     - 31.932
+     - 2.368
+     - 0.259
+     - 1.19
      - 503
    * - fs_hot_1v98_rhigh
-     - 7.577
-     - 11.879
-     - 1.568
-     - 0.295
+     - 8.206
+     - 13.181
+     - 1.606
+     - 0.193
      - 2.21
      - 428
    * - fs_hot_1v98_rlow
-     - 7.577
-     - 11.879
-     - 1.568
-     - 0.295
+     - 8.206
+     - 13.180
+     - 1.606
+     - 0.193
      - 2.22
      - 428
    * - fs_typical
-     - 7.928
-     - 15.526
-     - 1.958
-     - 0.162
-     - 1.86
+     - 8.471
+     - 17.052
+     - 2.013
+     - 0.065
+     - 1.90
      - 376
    * - sf_cold_1v62_rhigh
-     - 9.045
-     - 24.608
-     - 2.721
-     - 0.180
-     - 1.59
+     - 9.731
+     - 26.913
+     - 2.766
+     - 0.231
+     - 1.56
      - 65
    * - sf_cold_1v62_rlow
-     - 9.045
-     - 24.609
-     - 2.721
-     - 0.180
-     - 1.59
+     - 9.731
+     - 26.914
+     - 2.766
+     - 0.231
+     - 1.56
      - 65
    * - sf_cold_1v98_rhigh
-     - 4.591
-     - 7.196
-     - 1.567
-     - 0.131
-     - 1.96
+     - 4.932
+     - 7.872
+     - 1.596
+     - 0.195
+     - 2.21
      - -21
    * - sf_cold_1v98_rlow
-     - 4.591
-     - 7.195
-     - 1.567
-     - 0.131
-     - 1.97
+     - 4.932
+     - 7.872
+     - 1.596
+     - 0.195
+     - 2.22
      - -21
    * - sf_hot_1v62_rhigh
-     - 10.940
-     - 22.522
-     - 2.059
-     - 0.103
-     - 1.46
-     - 192
-   * - sf_hot_1v62_rlow
-     - 10.940
-     - 22.524
-     - 2.059
-     - 0.103
+     - 11.855
+     - 25.020
+     - 2.111
+     - 0.025
      - 1.47
      - 192
+   * - sf_hot_1v62_rlow
+     - 11.854
+     - 25.021
+     - 2.111
+     - 0.025
+     - 1.46
+     - 192
    * - sf_hot_1v98_rhigh
-     - 6.859
-     - 10.344
-     - 1.508
-     - 0.117
-     - 2.01
+     - 7.474
+     - 11.478
+     - 1.536
+     - 0.029
+     - 2.33
      - 143
    * - sf_hot_1v98_rlow
-     - 6.859
-     - 10.343
-     - 1.508
-     - 0.117
-     - 1.99
+     - 7.474
+     - 11.478
+     - 1.536
+     - 0.029
+     - 2.31
      - 143
    * - sf_typical
-     - 7.084
-     - 12.752
-     - 1.800
-     - 0.070
-     - 1.41
-     - 64
+     - 7.638
+     - 14.033
+     - 1.837
+     - 0.134
+     - 2.09
+     - 63
    * - ss_cold
-     - 11.445
-     - 36.753
-     - 3.211
-     - 0.099
+     - 12.179
+     - 39.822
+     - 3.270
+     - 0.166
      - 1.25
      - 183
    * - ss_cold_1v62_rlow
-     - 11.445
-     - 36.754
-     - 3.211
-     - 0.099
+     - 12.179
+     - 39.822
+     - 3.270
+     - 0.166
      - 1.25
      - 183
    * - ss_cold_1v98_rhigh
-     - 5.460
-     - 8.979
-     - 1.644
-     - 0.060
-     - 2.40
+     - 5.808
+     - 9.745
+     - 1.678
+     - 0.139
+     - 1.79
      - 92
    * - ss_cold_1v98_rlow
-     - 5.460
-     - 8.979
-     - 1.644
-     - 0.060
-     - 2.43
+     - 5.808
+     - 9.745
+     - 1.678
+     - 0.139
+     - 1.79
      - 92
    * - ss_hot
-     - 13.485
-     - 29.970
-     - 2.222
-     - 0.178
+     - 14.473
+     - 33.168
+     - 2.292
+     - 0.087
      - 1.20
      - 304
    * - ss_hot_1v62_rlow
-     - 13.485
-     - 29.971
-     - 2.223
-     - 0.178
+     - 14.473
+     - 33.170
+     - 2.292
+     - 0.087
      - 1.20
      - 304
    * - ss_hot_1v98_rhigh
-     - 8.072
-     - 12.483
-     - 1.546
-     - 0.177
-     - 2.16
+     - 8.725
+     - 13.788
+     - 1.580
+     - 0.073
+     - 2.18
      - 247
    * - ss_hot_rlow
-     - 8.072
-     - 12.483
-     - 1.546
-     - 0.177
-     - 2.16
+     - 8.724
+     - 13.788
+     - 1.580
+     - 0.074
+     - 2.17
      - 247
    * - tt
-     - 7.439
-     - 13.989
-     - 1.880
-     - 0.065
-     - 2.03
+     - 7.987
+     - 15.381
+     - 1.926
+     - 0.050
+     - 2.07
      - 222
    * - tt_cold_1v62_rhigh
-     - 9.546
-     - 28.674
-     - 3.004
-     - 0.077
-     - 1.50
+     - 10.209
+     - 31.308
+     - 3.067
+     - 0.139
+     - 1.51
      - 233
    * - tt_cold_1v62_rlow
-     - 9.546
-     - 28.675
-     - 3.004
-     - 0.077
-     - 1.50
+     - 10.209
+     - 31.309
+     - 3.067
+     - 0.139
+     - 1.51
      - 233
    * - tt_cold_1v98_rhigh
-     - 4.732
-     - 7.713
-     - 1.630
-     - 0.047
-     - 2.14
+     - 5.064
+     - 8.425
+     - 1.664
+     - 0.120
+     - 2.04
      - 140
    * - tt_cold_1v98_rlow
-     - 4.731
-     - 7.713
-     - 1.630
-     - 0.047
-     - 2.15
+     - 5.064
+     - 8.425
+     - 1.664
+     - 0.120
+     - 2.07
      - 140
    * - tt_hot_1v62_rhigh
-     - 11.707
-     - 25.530
-     - 2.181
-     - 0.223
-     - 1.32
+     - 12.634
+     - 28.397
+     - 2.248
+     - 0.133
+     - 1.31
      - 350
    * - tt_hot_1v62_rlow
-     - 11.707
-     - 25.532
-     - 2.181
-     - 0.223
-     - 1.32
+     - 12.634
+     - 28.399
+     - 2.248
+     - 0.133
+     - 1.31
      - 350
    * - tt_hot_1v98_rhigh
-     - 7.191
-     - 11.101
-     - 1.544
-     - 0.206
-     - 2.34
+     - 7.816
+     - 12.321
+     - 1.576
+     - 0.108
+     - 2.37
      - 289
    * - tt_hot_1v98_rlow
-     - 7.191
-     - 11.100
-     - 1.544
-     - 0.206
-     - 2.33
+     - 7.816
+     - 12.321
+     - 1.576
+     - 0.108
+     - 2.37
      - 289
