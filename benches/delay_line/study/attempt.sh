@@ -20,13 +20,14 @@ cd "$scratch/main"
 if [ -n "$patch_file" ]; then
     patch -p1 --forward --fuzz=0 < "$patch_file"
 fi
+cp "$sizes" ../sizes.toml
 for change in "$@"; do
     section=${change%%.*} rest=${change#*.}
     key=${rest%%=*} value=${rest#*=}
     grep -q "^\[$section\]" "$sizes" || { echo "no [$section] in the size table"; exit 1; }
     sed -i "/^\[$section\]/,/^\[/ s/^$key = .*/$key = $value/" "$sizes"
 done
-git -C "$root" diff --no-index --stat -- "$root/$sizes" "$sizes" || true
+diff ../sizes.toml "$sizes" || true
 make VENV="${VENV:-$root/.venv}" all > make.log 2>&1
 
 # A missed row makes signoff sim exit 1; the figures are still printed.
