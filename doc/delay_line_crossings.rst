@@ -1,4 +1,4 @@
-.. Written by tools/crossings_table.py from signoff run -j 4 signoff/delay_line_crossings.toml on the tree of commit 499708c; do not edit.
+.. Written by tools/crossings_table.py from signoff run -j 2 signoff/delay_line_crossings.toml on the tree of commit 2afe3cc; do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -11,303 +11,303 @@
      - ripple (mV)
      - replica margin (mV)
    * - ff_cold
-     - 4.087
-     - 6.621
-     - 1.620
-     - 0.023
-     - 1.57
-     - 181
+     - 4.871
+     - 8.119
+     - 1.667
+     - 0.033
+     - 3.24
+     - 217
    * - ff_cold_1v62_rhigh
-     - 7.922
-     - 22.569
-     - 2.849
-     - 0.044
-     - 1.67
-     - 278
-   * - ff_cold_1v62_rlow
-     - 7.922
-     - 22.570
-     - 2.849
-     - 0.044
-     - 1.67
-     - 278
-   * - ff_cold_rhigh
-     - 4.087
-     - 6.621
-     - 1.620
-     - 0.023
-     - 1.49
-     - 181
-   * - ff_hot_1v62_rhigh
-     - 10.171
-     - 21.824
-     - 2.146
-     - 0.286
-     - 1.46
-     - 391
-   * - ff_hot_1v98_rhigh
-     - 6.410
-     - 9.887
-     - 1.542
-     - 0.250
-     - 2.45
-     - 326
-   * - ff_hot_high
-     - 6.410
-     - 9.887
-     - 1.542
-     - 0.250
-     - 2.45
-     - 326
-   * - ff_hot_low
-     - 10.171
-     - 21.826
-     - 2.146
-     - 0.286
-     - 1.45
-     - 391
-   * - fs_cold_1v62_rhigh
-     - 10.316
-     - 34.361
-     - 3.331
-     - 0.058
-     - 1.36
-     - 398
-   * - fs_cold_1v62_rlow
-     - 10.316
-     - 34.361
-     - 3.331
-     - 0.058
-     - 1.36
-     - 398
-   * - fs_cold_1v98_rhigh
-     - 4.982
-     - 8.373
-     - 1.681
-     - 0.080
-     - 1.80
-     - 290
-   * - fs_cold_1v98_rlow
-     - 4.981
-     - 8.373
-     - 1.681
-     - 0.080
-     - 1.80
-     - 290
-   * - fs_hot_1v62_rhigh
-     - 12.550
-     - 28.640
-     - 2.282
-     - 0.359
-     - 1.21
-     - 503
-   * - fs_hot_1v62_rlow
-     - 12.550
-     - 28.642
-     - 2.282
-     - 0.359
-     - 1.21
-     - 503
-   * - fs_hot_1v98_rhigh
-     - 7.577
-     - 11.879
-     - 1.568
-     - 0.295
-     - 2.21
-     - 428
-   * - fs_hot_1v98_rlow
-     - 7.577
-     - 11.879
-     - 1.568
-     - 0.295
-     - 2.22
-     - 428
-   * - fs_typical
-     - 7.928
-     - 15.526
-     - 1.958
-     - 0.162
+     - 9.571
+     - 27.359
+     - 2.858
+     - 0.055
      - 1.86
-     - 376
-   * - sf_cold_1v62_rhigh
-     - 9.045
-     - 24.608
-     - 2.721
-     - 0.180
-     - 1.59
-     - 65
-   * - sf_cold_1v62_rlow
-     - 9.045
-     - 24.609
-     - 2.721
-     - 0.180
-     - 1.59
-     - 65
-   * - sf_cold_1v98_rhigh
-     - 4.591
-     - 7.196
-     - 1.567
-     - 0.131
-     - 1.96
-     - -21
-   * - sf_cold_1v98_rlow
-     - 4.591
-     - 7.195
-     - 1.567
-     - 0.131
-     - 1.97
-     - -21
-   * - sf_hot_1v62_rhigh
-     - 10.940
-     - 22.522
-     - 2.059
-     - 0.103
-     - 1.46
-     - 192
-   * - sf_hot_1v62_rlow
-     - 10.940
-     - 22.524
-     - 2.059
-     - 0.103
-     - 1.47
-     - 192
-   * - sf_hot_1v98_rhigh
-     - 6.859
-     - 10.344
-     - 1.508
-     - 0.117
-     - 2.01
-     - 143
-   * - sf_hot_1v98_rlow
-     - 6.859
-     - 10.343
-     - 1.508
-     - 0.117
-     - 1.99
-     - 143
-   * - sf_typical
-     - 7.084
-     - 12.752
-     - 1.800
-     - 0.070
-     - 1.41
-     - 64
-   * - ss_cold
-     - 11.445
-     - 36.753
-     - 3.211
-     - 0.099
-     - 1.25
-     - 183
-   * - ss_cold_1v62_rlow
-     - 11.445
-     - 36.754
-     - 3.211
-     - 0.099
-     - 1.25
-     - 183
-   * - ss_cold_1v98_rhigh
-     - 5.460
-     - 8.979
-     - 1.644
-     - 0.060
-     - 2.40
-     - 92
-   * - ss_cold_1v98_rlow
-     - 5.460
-     - 8.979
-     - 1.644
-     - 0.060
-     - 2.43
-     - 92
-   * - ss_hot
-     - 13.485
-     - 29.970
-     - 2.222
-     - 0.178
-     - 1.20
-     - 304
-   * - ss_hot_1v62_rlow
-     - 13.485
-     - 29.971
-     - 2.223
-     - 0.178
-     - 1.20
-     - 304
-   * - ss_hot_1v98_rhigh
-     - 8.072
-     - 12.483
-     - 1.546
-     - 0.177
-     - 2.16
-     - 247
-   * - ss_hot_rlow
-     - 8.072
-     - 12.483
-     - 1.546
-     - 0.177
-     - 2.16
-     - 247
-   * - tt
-     - 7.439
-     - 13.989
-     - 1.880
-     - 0.065
-     - 2.03
-     - 222
-   * - tt_cold_1v62_rhigh
-     - 9.546
-     - 28.674
-     - 3.004
+     - 310
+   * - ff_cold_1v62_rlow
+     - 9.571
+     - 27.360
+     - 2.859
+     - 0.054
+     - 1.86
+     - 310
+   * - ff_cold_rhigh
+     - 4.871
+     - 8.120
+     - 1.667
+     - 0.033
+     - 3.15
+     - 217
+   * - ff_hot_1v62_rhigh
+     - 12.213
+     - 26.868
+     - 2.200
+     - 0.297
+     - 1.54
+     - 432
+   * - ff_hot_1v98_rhigh
+     - 7.686
+     - 12.123
+     - 1.577
+     - 0.259
+     - 2.71
+     - 374
+   * - ff_hot_high
+     - 7.685
+     - 12.122
+     - 1.577
+     - 0.259
+     - 2.71
+     - 374
+   * - ff_hot_low
+     - 12.213
+     - 26.870
+     - 2.200
+     - 0.297
+     - 1.54
+     - 432
+   * - fs_cold_1v62_rhigh
+     - 12.499
+     - 41.297
+     - 3.304
+     - 0.055
+     - 1.49
+     - 429
+   * - fs_cold_1v62_rlow
+     - 12.499
+     - 41.297
+     - 3.304
+     - 0.055
+     - 1.49
+     - 429
+   * - fs_cold_1v98_rhigh
+     - 5.952
+     - 10.281
+     - 1.727
      - 0.077
-     - 1.50
-     - 233
-   * - tt_cold_1v62_rlow
-     - 9.546
-     - 28.675
-     - 3.004
+     - 2.88
+     - 327
+   * - fs_cold_1v98_rlow
+     - 5.952
+     - 10.281
+     - 1.727
      - 0.077
-     - 1.50
-     - 233
-   * - tt_cold_1v98_rhigh
-     - 4.732
-     - 7.713
-     - 1.630
-     - 0.047
-     - 2.14
-     - 140
-   * - tt_cold_1v98_rlow
-     - 4.731
-     - 7.713
-     - 1.630
-     - 0.047
-     - 2.15
-     - 140
-   * - tt_hot_1v62_rhigh
-     - 11.707
-     - 25.530
-     - 2.181
-     - 0.223
-     - 1.32
-     - 350
-   * - tt_hot_1v62_rlow
-     - 11.707
-     - 25.532
-     - 2.181
-     - 0.223
-     - 1.32
-     - 350
-   * - tt_hot_1v98_rhigh
-     - 7.191
-     - 11.101
-     - 1.544
-     - 0.206
+     - 2.88
+     - 327
+   * - fs_hot_1v62_rhigh
+     - 14.985
+     - 34.886
+     - 2.328
+     - 0.374
+     - 1.26
+     - 544
+   * - fs_hot_1v62_rlow
+     - 14.984
+     - 34.888
+     - 2.328
+     - 0.374
+     - 1.25
+     - 544
+   * - fs_hot_1v98_rhigh
+     - 9.050
+     - 14.475
+     - 1.599
+     - 0.305
      - 2.34
-     - 289
-   * - tt_hot_1v98_rlow
-     - 7.191
-     - 11.100
+     - 477
+   * - fs_hot_1v98_rlow
+     - 9.050
+     - 14.475
+     - 1.599
+     - 0.305
+     - 2.35
+     - 477
+   * - fs_typical
+     - 9.423
+     - 18.778
+     - 1.993
+     - 0.162
+     - 2.01
+     - 414
+   * - sf_cold_1v62_rhigh
+     - 10.964
+     - 30.000
+     - 2.736
+     - 0.193
+     - 1.72
+     - 94
+   * - sf_cold_1v62_rlow
+     - 10.964
+     - 30.001
+     - 2.736
+     - 0.193
+     - 1.72
+     - 94
+   * - sf_cold_1v98_rhigh
+     - 5.463
+     - 8.850
+     - 1.620
+     - 0.143
+     - 2.24
+     - 12
+   * - sf_cold_1v98_rlow
+     - 5.463
+     - 8.849
+     - 1.620
+     - 0.143
+     - 2.24
+     - 12
+   * - sf_hot_1v62_rhigh
+     - 13.143
+     - 27.752
+     - 2.112
+     - 0.104
+     - 1.53
+     - 229
+   * - sf_hot_1v62_rlow
+     - 13.143
+     - 27.754
+     - 2.112
+     - 0.104
+     - 1.56
+     - 229
+   * - sf_hot_1v98_rhigh
+     - 8.221
+     - 12.694
      - 1.544
-     - 0.206
-     - 2.33
-     - 289
+     - 0.116
+     - 2.68
+     - 187
+   * - sf_hot_1v98_rlow
+     - 8.221
+     - 12.693
+     - 1.544
+     - 0.116
+     - 2.67
+     - 187
+   * - sf_typical
+     - 8.419
+     - 15.495
+     - 1.841
+     - 0.080
+     - 2.42
+     - 97
+   * - ss_cold
+     - 13.973
+     - 44.570
+     - 3.190
+     - 0.110
+     - 1.35
+     - 211
+   * - ss_cold_1v62_rlow
+     - 13.973
+     - 44.570
+     - 3.190
+     - 0.110
+     - 1.35
+     - 211
+   * - ss_cold_1v98_rhigh
+     - 6.538
+     - 11.081
+     - 1.695
+     - 0.070
+     - 2.91
+     - 127
+   * - ss_cold_1v98_rlow
+     - 6.538
+     - 11.081
+     - 1.695
+     - 0.071
+     - 2.91
+     - 127
+   * - ss_hot
+     - 16.155
+     - 36.714
+     - 2.273
+     - 0.181
+     - 1.26
+     - 340
+   * - ss_hot_1v62_rlow
+     - 16.155
+     - 36.715
+     - 2.273
+     - 0.181
+     - 1.25
+     - 340
+   * - ss_hot_1v98_rhigh
+     - 9.658
+     - 15.260
+     - 1.580
+     - 0.177
+     - 2.24
+     - 291
+   * - ss_hot_rlow
+     - 9.657
+     - 15.260
+     - 1.580
+     - 0.177
+     - 2.25
+     - 291
+   * - tt
+     - 8.852
+     - 16.969
+     - 1.917
+     - 0.062
+     - 2.22
+     - 258
+   * - tt_cold_1v62_rhigh
+     - 11.588
+     - 34.751
+     - 2.999
+     - 0.087
+     - 1.63
+     - 263
+   * - tt_cold_1v62_rlow
+     - 11.588
+     - 34.752
+     - 2.999
+     - 0.087
+     - 1.63
+     - 263
+   * - tt_cold_1v98_rhigh
+     - 5.655
+     - 9.483
+     - 1.677
+     - 0.056
+     - 2.04
+     - 175
+   * - tt_cold_1v98_rlow
+     - 5.654
+     - 9.483
+     - 1.677
+     - 0.057
+     - 2.04
+     - 175
+   * - tt_hot_1v62_rhigh
+     - 14.049
+     - 31.374
+     - 2.233
+     - 0.229
+     - 1.39
+     - 389
+   * - tt_hot_1v62_rlow
+     - 14.048
+     - 31.377
+     - 2.233
+     - 0.229
+     - 1.38
+     - 389
+   * - tt_hot_1v98_rhigh
+     - 8.617
+     - 13.598
+     - 1.578
+     - 0.209
+     - 2.49
+     - 335
+   * - tt_hot_1v98_rlow
+     - 8.616
+     - 13.598
+     - 1.578
+     - 0.209
+     - 2.49
+     - 335
