@@ -38,13 +38,13 @@ Every size lives in ``eisbufferlib/sizing/delay_line_sizes.toml``. Widths are pe
 ===================  =============  ========  =======
 device               kind           W/L (um)  fingers
 ===================  =============  ========  =======
-starve_n, replica_n  nfet_01v8      1/2       1
+starve_n, replica_n  nfet_01v8      1/2.5     1
 starve_p, diode_p    pfet_01v8_lvt  2/0.5     1
 inverter_n           nfet_01v8      1/0.15    1
 inverter_p           pfet_01v8      4/0.15    1
 ===================  =============  ========  =======
 
-The tuning row asks for a delay ratio of at least 1.5 between the window ends. The line's ratio is 1 + s (r - 1), where r is the ratio of the starving currents at the two ends and s is the share of the stage delay that the starving devices set. At ff_hot_high (ff, 125 C, 1.98 V) r is only about 1.7, so s must be at least 80 % there (D1), and we get that share by starving hard. The long starve_n keeps its current near 34 uA at the fast end at tt, raises r a little and matches well, which leaves room in ``stage_spread`` for the rise and fall imbalance. The short, wide inverter devices add little delay of their own. inverter_p is a pfet_01v8, because with an lvt inverter the last tap stopped 10 to 15 mV short of a rail at ff_hot_high (no run is named for this), and its 4 um pass the starving current at ss_cold, where its threshold is highest. The diode and starve_p run at a low current density (W/L = 4, against 0.5 for the replica), so the diode's Vsg stays near its threshold and ``vbp`` sits high enough for the replica to stay saturated.
+The tuning row asks for a delay ratio of at least 1.5 between the window ends. The line's ratio is 1 + s (r - 1), where r is the ratio of the starving currents at the two ends and s is the share of the stage delay that the starving devices set. At ff_hot_high (ff, 125 C, 1.98 V) r is only about 1.7, so s must be at least 80 % there (D1), and we get that share by starving hard. The long starve_n keeps its current near 27 uA at the fast end at tt, raises r a little and matches well, which leaves room in ``stage_spread`` for the rise and fall imbalance. It was 2 um long until the crossings found the replica out of saturation at sf_cold_1v98, and 2.5 um is the length that brings it back without pushing the slow end at ss_cold past the delay bench's edge gap (section Attempts). The short, wide inverter devices add little delay of their own. inverter_p is a pfet_01v8, because with an lvt inverter the last tap stopped 10 to 15 mV short of a rail at ff_hot_high (no run is named for this), and its 4 um pass the starving current at ss_cold, where its threshold is highest. The diode and starve_p run at a low current density (W/L = 4, against 0.4 for the replica), so the diode's Vsg stays near its threshold and ``vbp`` sits high enough for the replica to stay saturated.
 
 Delay model
 ^^^^^^^^^^^
@@ -82,12 +82,12 @@ The currents and margins agree with the replica of the device-level study within
 Hand calculation at tt
 ^^^^^^^^^^^^^^^^^^^^^^
 
-At tt with ``vctrl`` 0.4 V below 1.8 V, the study's replica carries 33.7 uA. The next stage's inverter gates are 1 x 0.15 + 4 x 0.15 = 0.75 um², or 6.2 fF, so C = 10 + 2 x 6.2 = 22.5 fF. The starved part is then 22.5 fF x 1.8 V / (2 x 33.7 uA) = 0.60 ns, against 0.58 ns for the mean simulated stage delay (4.634 ns over eight stages). At the slow end the replica carries 15.1 uA, so the starved part is 1.34 ns, against 1.13 ns simulated. The sizing code's stage delay must come within 35 % of the simulated chain at both ends at tt (``tests/test_delay_line_sizing.py``), which a model off by a factor of 2 either way misses.
+The figures of this section are from the device-level study below, with starve_n and the replica 2 um long. At tt with ``vctrl`` 0.4 V below 1.8 V, the study's replica carries 33.7 uA. The next stage's inverter gates are 1 x 0.15 + 4 x 0.15 = 0.75 um², or 6.2 fF, so C = 10 + 2 x 6.2 = 22.5 fF. The starved part is then 22.5 fF x 1.8 V / (2 x 33.7 uA) = 0.60 ns, against 0.58 ns for the mean simulated stage delay (4.634 ns over eight stages). At the slow end the replica carries 15.1 uA, so the starved part is 1.34 ns, against 1.13 ns simulated. The sizing code's stage delay must come within 35 % of the simulated chain at both ends at tt (``tests/test_delay_line_sizing.py``), which a model off by a factor of 2 either way misses.
 
 Device-level study
 ^^^^^^^^^^^^^^^^^^
 
-``benches/delay_line/study/chain.sp`` is a chain of the size table's stages with an ideal ``vctrl`` and with ``vbp`` from the replica and diode. The input edge passes through two replica stages, and ``in`` carries 10 fF like every tap. Each run sends one rising and one falling edge through the eight stages and the dummy. ``python -m benches.delay_line.study.study`` runs it at the corners of ``signoff/delay_line.toml`` of the time and at the skewed processes at the supply and temperature of ff_hot_high and of ss_cold. Its figures are from the uncommitted tree over commit 970d8d1 with the size table of section Sizing, and were not reproduced at a commit. I is the replica current, share is (ratio - 1) / (r - 1), margin is the replica's at the fast end, r/f is the mean rising stage delay over the mean falling one, and spread is ``stage_spread`` of the rising input edge without mismatch.
+``benches/delay_line/study/chain.sp`` is a chain of the size table's stages with an ideal ``vctrl`` and with ``vbp`` from the replica and diode. The input edge passes through two replica stages, and ``in`` carries 10 fF like every tap. Each run sends one rising and one falling edge through the eight stages and the dummy. ``python -m benches.delay_line.study.study`` runs it at the corners of ``signoff/delay_line.toml`` of the time and at the skewed processes at the supply and temperature of ff_hot_high and of ss_cold. Its figures are from the uncommitted tree over commit 970d8d1 with the size table of section Sizing as it was then (starve_n and the replica 2 um long), and were not reproduced at a commit. I is the replica current, share is (ratio - 1) / (r - 1), margin is the replica's at the fast end, r/f is the mean rising stage delay over the mean falling one, and spread is ``stage_spread`` of the rising input edge without mismatch.
 
 =============  ===========  ===========  =====  =========  =========  =====  =========  ===========  ========  ========  ===============  ===============
 point          I fast (uA)  I slow (uA)  r      fast (ns)  slow (ns)  ratio  share (%)  margin (mV)  r/f fast  r/f slow  spread fast (%)  spread slow (%)
@@ -113,7 +113,7 @@ Benches
 
 Every locked row reads one deck, ``benches/delay_line/delay.sp``. The follower drives ``vctrl`` (its ``out``) from its extracted layout, with its 2 pF load and the reference of ``benches/ssf/reference.inc``, and its servo (``benches/ssf/servo.inc``) sets ``vctrl`` first 0.4 V and then 0.7 V below VDD. An ideal pulse drives ``in`` through a bench ``eis_dl_stage`` biased from the line's own ``vbp`` (``xdut.vbp``), and ``in`` carries the same ``{tap_load}`` as every tap, so the first stage sees the same edge as the others (D3). ``benches/delay_line/line.inc`` holds the circuit, and ``benches/delay_line/window.inc`` does the work at each end.
 
-At each end the line gets one rising and one falling input edge, ``edge_gap`` (60 ns) apart, paired by count (D4). Every tap and ``in`` must cross mid-rail exactly twice and be within 5 % of VDD of its rail at the start, before the falling edge and at the end, or the deck names the tap and prints no figure, so every row fails. At ss_cold the slow end takes 36.8 ns from ``in`` to ``t8`` after extraction, which leaves the last tap about 23 ns to settle. Delays are taken between mid-rail crossings on the rising input edge, as the specification reads them, so the stages alternate between falling and rising outputs. Then the pulse becomes a 500 MHz clock for 60 ns, and the ripple is the peak-to-peak of ``vctrl`` from 40 to 60 ns. A mismatch sample skips the clock and prints no ripple, because only ``stage_spread`` reads the samples and the ripple row is judged at the corners. The deck knows a sample by the kit's ``MC_MM_SWITCH``, which is 1 in the mismatch sections.
+At each end the line gets one rising and one falling input edge, ``edge_gap`` (60 ns) apart, paired by count (D4). Every tap and ``in`` must cross mid-rail exactly twice and be within 5 % of VDD of its rail at the start, before the falling edge and at the end, or the deck names the tap and prints no figure, so every row fails. At ss_cold the slow end takes 44.6 ns from ``in`` to ``t8`` after extraction, which leaves the last tap about 16 ns to settle. Delays are taken between mid-rail crossings on the rising input edge, as the specification reads them, so the stages alternate between falling and rising outputs. Then the pulse becomes a 500 MHz clock for 60 ns, and the ripple is the peak-to-peak of ``vctrl`` from 40 to 60 ns. A mismatch sample skips the clock and prints no ripple, because only ``stage_spread`` reads the samples and the ripple row is judged at the corners. The deck knows a sample by the kit's ``MC_MM_SWITCH``, which is 1 in the mismatch sections.
 
 The specification names no end, and the lock point can lie anywhere in the window, so ``stage_spread`` and ``ripple`` are printed at both ends under the same name and signoff judges every value. On the schematic the slow end, with less overdrive on the starving devices, gave the larger spread at every corner but ss_hot_rlow, and with mismatch too (0.109 against 0.064 over the 30 samples at tt).
 
@@ -168,7 +168,7 @@ The bench's settings rest on the runs below. The last two had the follower extra
 Results on the schematic
 ------------------------
 
-Before the line was laid out, its run of record was ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1, with the size table of section Sizing, the line on its schematic (``build/spice/eis_delay_line.spice``) and the follower on its extracted layout, at 8 corners and with 30 mismatch samples at tt, in 5 min 10 s on two processes. It was not reproduced at a commit. It ended ``SIGNOFF OPEN``, because every row of the line stood on ``signoff/pending`` until the line had its layout, and met every binding row. Its figures by corner are given beside the extracted ones in section Results after extraction, and its current ratios and shares equal those of the device-level study within 0.001 and 0.1 point.
+Before the line was laid out, its run of record was ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1, with the size table of section Sizing as it was then (starve_n and the replica 2 um long), the line on its schematic (``build/spice/eis_delay_line.spice``) and the follower on its extracted layout, at 8 corners and with 30 mismatch samples at tt, in 5 min 10 s on two processes. It was not reproduced at a commit. It ended ``SIGNOFF OPEN``, because every row of the line stood on ``signoff/pending`` until the line had its layout, and met every binding row. Its figures by corner are given beside the extracted ones in section Results after extraction, and its current ratios and shares equal those of the device-level study within 0.001 and 0.1 point.
 
 ========================  =============  ======================  =======================
 row                       limit          worst on the schematic  where
@@ -190,7 +190,7 @@ Layout
 
 .. figure:: delay_line_floorplan.png
 
-   ``eis_delay_line``, 107.9 x 30.5 um, drawn by ``doc/delay_line_floorplan.py`` from the built GDS (see the commit printed on the picture). From the left: the vdd strap, the bias column, stages 1 to 9, the vss strap.
+   ``eis_delay_line``, 123.6 x 30.5 um, drawn by ``doc/delay_line_floorplan.py`` from the built GDS (see the commit printed on the picture). From the left: the vdd strap, the bias column, stages 1 to 9, the vss strap.
 
 Nets along the line are met1 rails through the same track or tie strip of every column, joined by a met2 strap at each end. Each output crosses to the next input on met3 between the inverter rows, and each tap runs up on met3 to its pin on the top edge. ``in`` and ``vctrl`` enter at the left edge, ``vdd`` at the top left and ``vss`` on the bottom bar of the block's p-tap ring. ``vbp`` carries a label but no pin, so the benches reach ``xdut.vbp`` by name in the extracted netlist.
 
@@ -199,41 +199,47 @@ The benches' driving stage is the cell ``eis_dl_stage``, one stage column in a r
 Results after extraction
 ------------------------
 
-The run of record is ``signoff run signoff/delay_line.toml`` as ``.ci/run`` runs it, on a clean clone of commit 499708c with an empty HOME, with the line, its stage and the follower extracted with wire resistance. It ended ``SIGNOFF PASS``, with drc, lvs and pex of the three cells, every binding row at 8 corners and with 30 mismatch samples at tt, and both faults (section Faults). The three corners that the crossings added later (section Crossings) come from the crossings run, on the tree of the same commit.
+The run of record is ``signoff run -j 2 signoff/delay_line.toml`` on the tree of commit 2afe3cc, run in a worktree rather than a clean clone, with the line, its stage and the follower extracted with wire resistance. It ended ``SIGNOFF PASS`` in 18 min 24 s on two processes, with drc, lvs and pex of the three cells, every binding row at 11 corners, 30 mismatch samples at tt for ``stage_spread``, 10 at sf_hot_1v98_rlow for ``tuning_mismatch``, and both faults (section Faults). The last column is from the crossings run of section Crossings.
 
-==============================  =============  ================  =============  ==========================
-row                             limit          after extraction  where          in the crossings
-==============================  =============  ================  =============  ==========================
-tuning                          at least 1.5   1.542             ff_hot_high    1.508 at sf_hot_1v98_rlow
-stage_spread, 30 samples        at most 0.15   0.122             tt, sample 11
-stage_spread_nominal            at most 0.15   0.065             tt, fast end
-ripple (stretch)                at most 5 mV   2.45 mV           ff_hot_high
-reach_fast (stretch)            at most 2 ns   13.49 ns          ss_hot
-reach_slow (stretch)            at least 2 ns  6.62 ns           ff_cold
-stage_spread_corners (stretch)  at most 0.15   0.286             ff_hot_low     0.359 at fs_hot_1v62_rhigh
-replica_fast (stretch)          at least 0     181 mV            ff_cold        -21 mV at sf_cold_1v98
-==============================  =============  ================  =============  ==========================
+==============================  =============  ================  ===========================  ==============================
+row                             limit          after extraction  where                        in the crossings
+==============================  =============  ================  ===========================  ==============================
+tuning                          at least 1.5   1.544             sf_hot_1v98_rlow             1.544 at sf_hot_1v98
+tuning_mismatch, 10 samples     at least 1.5   1.532             sf_hot_1v98_rlow, sample 9
+stage_spread, 30 samples        at most 0.15   0.110             tt, sample 24
+stage_spread_nominal            at most 0.15   0.062             tt, fast end
+ripple (stretch)                at most 5 mV   3.24 mV           ff_cold, fast end            3.24 mV at ff_cold
+reach_fast (stretch)            at most 2 ns   16.16 ns          ss_hot                       16.16 ns at ss_hot
+reach_slow (stretch)            at least 2 ns  8.12 ns           ff_cold                      8.12 ns at ff_cold
+stage_spread_corners (stretch)  at most 0.15   0.374             fs_hot_1v62_rhigh, slow end  0.374 at fs_hot_1v62_rhigh
+replica_fast (stretch)          at least 0     12 mV             sf_cold_1v98_rlow            12 mV at sf_cold_1v98
+==============================  =============  ================  ===========================  ==============================
 
-By corner, without mismatch, the schematic run of section Results on the schematic and the run of record side by side (schematic / extracted). The spread and the ripple are the worse of the two window ends, and the margin is the replica's at the fast end.
+By corner, without mismatch, the line with the 2 um starving NMOS (the runs on the tree of commit 499708c, the last three corners from its crossings run) and the run of record side by side (2 um / 2.5 um). The spread and the ripple are the worse of the two window ends, and the margin is the replica's at the fast end.
 
-=============  ==============  ===============  =============  =============  ===========  ===========
-corner         fast (ns)       slow (ns)        ratio          spread         ripple (mV)  margin (mV)
-=============  ==============  ===============  =============  =============  ===========  ===========
-tt             4.635 / 7.439   9.060 / 13.988   1.955 / 1.880  0.038 / 0.065  1.47 / 2.03  231 / 222
-ss_hot         8.466 / 13.485  19.484 / 29.970  2.302 / 2.222  0.087 / 0.178  1.67 / 1.20  309 / 304
-ss_cold        6.929 / 11.444  23.361 / 36.753  3.371 / 3.211  0.158 / 0.099  1.55 / 1.25  189 / 183
-ff_cold        2.515 / 4.087   4.244 / 6.621    1.687 / 1.620  0.081 / 0.023  2.66 / 1.57  199 / 181
-ff_hot_low     6.490 / 10.171  14.324 / 21.826  2.207 / 2.146  0.207 / 0.286  1.90 / 1.45  397 / 391
-ss_hot_rlow    5.094 / 8.072   8.098 / 12.483   1.590 / 1.546  0.087 / 0.177  2.29 / 2.16  257 / 247
-ff_cold_rhigh  2.515 / 4.087   4.244 / 6.621    1.687 / 1.620  0.081 / 0.023  2.67 / 1.49  199 / 181
-ff_hot_high    4.096 / 6.410   6.474 / 9.887    1.581 / 1.542  0.179 / 0.250  1.99 / 2.45  338 / 326
-=============  ==============  ===============  =============  =============  ===========  ===========
+=================  ===============  ===============  =============  =============  ===========  ===========
+corner             fast (ns)        slow (ns)        ratio          spread         ripple (mV)  margin (mV)
+=================  ===============  ===============  =============  =============  ===========  ===========
+tt                 7.439 / 8.852    13.988 / 16.969  1.880 / 1.917  0.065 / 0.062  2.03 / 2.22  222 / 258
+ss_hot             13.485 / 16.155  29.970 / 36.714  2.222 / 2.273  0.178 / 0.181  1.20 / 1.26  304 / 340
+ss_cold            11.444 / 13.973  36.753 / 44.570  3.211 / 3.190  0.099 / 0.110  1.25 / 1.35  183 / 211
+ff_cold            4.087 / 4.871    6.621 / 8.119    1.620 / 1.667  0.023 / 0.033  1.57 / 3.24  181 / 217
+ff_hot_low         10.171 / 12.213  21.826 / 26.870  2.146 / 2.200  0.286 / 0.297  1.45 / 1.54  391 / 432
+ss_hot_rlow        8.072 / 9.657    12.483 / 15.260  1.546 / 1.580  0.177 / 0.177  2.16 / 2.25  247 / 291
+ff_cold_rhigh      4.087 / 4.871    6.621 / 8.120    1.620 / 1.667  0.023 / 0.033  1.49 / 3.15  181 / 217
+ff_hot_high        6.410 / 7.685    9.887 / 12.122   1.542 / 1.577  0.250 / 0.259  2.45 / 2.71  326 / 374
+sf_hot_1v98_rlow   6.859 / 8.221    10.343 / 12.693  1.508 / 1.544  0.117 / 0.117  1.99 / 2.67  143 / 187
+fs_hot_1v62_rhigh  12.550 / 14.985  28.640 / 34.886  2.282 / 2.328  0.359 / 0.374  1.21 / 1.26  503 / 544
+sf_cold_1v98_rlow  4.591 / 5.463    7.195 / 8.849    1.567 / 1.620  0.131 / 0.143  1.97 / 2.24  -21 / 12
+=================  ===============  ===============  =============  =============  ===========  ===========
 
-Extraction makes the line about 1.6 times slower at every corner, mostly through the 7.7 fF of extracted wiring on each tap (``t1``, ``t4`` and ``t8`` alike), most of it the met3 line up to the pin. A run of the schematic at tt with 17.7 fF on every tap (``signoff sim signoff/delay_line.toml delay --corner tt --schematic --samples 0 --at tap_load=17.7f`` on the tree of commit e514265) gives 7.187 ns at the fast end against 7.439 ns extracted, so the tap wiring accounts for 91 % of the added delay. We put the rest, and the fall of the ratio from 1.932 in that run to 1.880, down to the drain junctions, which the schematic lacks, and to the 2 to 3 fF of wiring on each stage's ``sn`` and ``sp``, by reasoning and not by a run. The tuning row holds at every corner and crossing, with the least room, 0.008, at sf_hot_1v98_rlow.
+The longer starving NMOS carries about a fifth less current, so the line is 1.19 times slower at tt and the starving devices set more of each stage delay. The ratio rose at every corner but ss_cold, by 0.036 at sf_hot_1v98_rlow, where the tuning row has least room. The slow end at ss_cold takes 44.6 ns, which leaves the last tap 16 ns to settle before the falling edge. The replica's margin at sf_cold_1v98_rlow is 12 mV, which is small, and the row is judged without mismatch. The ripple rose most at ff_cold (1.57 to 3.24 mV at the fast end), where the longer gates couple more of each edge onto ``vctrl``. It stays under the 5 mV of its row.
 
-The nominal spread at tt rose from 0.038 to 0.065. In the extracted run at tt the stages with a falling output take 0.959 ns at the fast end, those with a rising one 0.890 ns, and stage 1 0.990 ns, because ``in`` carries the driving stage's own tap line as well as its 10 fF. Without mismatch the spread is now lower cold and higher hot, where the rise and fall imbalance of section Device-level study sets it. It is over 0.15 at ff_hot_high, ff_hot_low, ss_hot and ss_hot_rlow and at 19 of the 43 crossings, all at 125 C but fs_typical and sf_cold_1v62 at both passive corners. The locked row judges tt only and holds there. The spread at the corners stays a listed stretch miss (``project:delay_line:spread_corners``).
+Extraction made the line with the 2 um starving NMOS about 1.6 times slower than its schematic at every corner, mostly through the 7.7 fF of extracted wiring on each tap (``t1``, ``t4`` and ``t8`` alike). A run of the schematic at tt with 17.7 fF on every tap (``signoff sim signoff/delay_line.toml delay --corner tt --schematic --samples 0 --at tap_load=17.7f`` on the tree of commit e514265) gave 7.187 ns at the fast end against 7.439 ns extracted, so the tap wiring accounted for 91 % of the added delay. We put the rest down to the drain junctions, which the schematic lacks, and to the 2 to 3 fF of wiring on each stage's ``sn`` and ``sp``, by reasoning and not by a run. In the extracted netlist of the run of record each tap carries 7.9 fF of wiring, 4.13 fF of it to ``vss``, 1.57 fF to ``vdd`` and 0.77 fF to the stage's own ``sp``. Taking the tap up to its pin on met4 at its least width removed only 0.5 fF (section Attempts), so most of it lies elsewhere. We take that to be the drain and gate tracks beside the rings of each array and the jumpers between the inverter rows, by reasoning and not by a run.
 
-The two reach rows cannot both hold (first review, F8). The fast end is over 2 ns at every corner, and the slow end is 6.62 ns at its fastest, at ff_cold. The quotient of 13.49 ns at ss_hot and 6.62 ns, 2.04, does not change with the stage delay, and the two rows together need it at 1 or less. Both stay stretch rows on ``signoff/pending`` (``project:delay_line:reach_stretch``).
+The nominal spread at tt is 0.062. In the run of record at tt the stages with a falling output take 1.138 ns at the fast end, those with a rising one 1.071 ns, and stage 1 1.176 ns, because ``in`` carries the driving stage's own tap line as well as its 10 fF. Without mismatch the spread is lower cold and higher hot, where the rise and fall imbalance of section Device-level study sets it. At fs_hot_1v62_rhigh a stage with a falling output takes 5.85 ns at the slow end against 2.84 ns for one with a rising output. The locked row judges tt only and holds there, and the spread at the corners stays a listed stretch miss (``project:delay_line:spread_corners``).
+
+The two reach rows cannot both hold (first review, F8). The slow end holds its row at every corner, 8.12 ns at its fastest (ff_cold), and the fast end misses its row at every corner, 16.16 ns at its slowest (ss_hot). Their quotient, 1.99, does not change with the stage delay, and the two rows together need it at 1 or less. The attempts on the fast end are recorded in section Attempts.
 
 Tuning curve
 ------------
@@ -250,29 +256,71 @@ Faults
 Two planted faults are entries of ``signoff/delay_line.toml``, each a patch of ``eisbufferlib/blocks/delay_line.py`` that CI applies to a copy.
 
 - ``line_ring_removed`` draws the block's p-tap ring into a cell that is never placed. Every array keeps its own rings, so drc and lvs pass, and the entry's command, ``make check-rings``, must print ``FAIL eis_delay_line p-tap ring (vss) of the block``. In the run of record it did.
-- ``dummy_stage_removed`` leaves out the ninth stage, in the layout and in the subcircuit alike, so drc and lvs pass. The eighth stage then drives only its tap, and ``spec:stage_spread`` must fail. In the run of record every one of the 30 samples failed it, with spreads from 0.225 to 0.317 against 0.15.
+- ``dummy_stage_removed`` leaves out the ninth stage, in the layout and in the subcircuit alike, so drc and lvs pass. The eighth stage then drives only its tap, and ``spec:stage_spread_nominal`` must fail, which takes one run at tt where the 30 samples of ``stage_spread`` took many. In the run of record it failed with 0.251 and 0.258 at the two window ends against 0.15.
 
 Crossings
 ---------
 
-``signoff/delay_line_crossings.toml``, written by ``python tools/crossings.py delay_line``, holds the line at every crossing of its specification's ranges (five processes, -40 and 125 C, 1.62 and 1.98 V and both passive corners, with sf and fs at 1.8 V and 27 C), 43 points with the corners of ``signoff/delay_line.toml``. Its one run, outside CI, was ``signoff run -j 4 signoff/delay_line_crossings.toml`` on the tree of commit 499708c. It ended ``SIGNOFF PASS`` in 28 min on four processes (other runs shared the machine), its 30 mismatch samples and both faults included, and every binding row holds at every crossing. ``python tools/crossings_table.py --block delay_line`` writes the table below from that run.
+``signoff/delay_line_crossings.toml``, written by ``python tools/crossings.py delay_line``, holds the line at every crossing of its specification's ranges (five processes, -40 and 125 C, 1.62 and 1.98 V and both passive corners, with sf and fs at 1.8 V and 27 C), 43 points with the corners of ``signoff/delay_line.toml``. Its run of record, outside CI, is ``signoff run -j 2 signoff/delay_line_crossings.toml`` on the tree of commit 2afe3cc. It ended ``SIGNOFF PASS`` in 32 min 16 s on two processes, its mismatch samples (30 at tt, 10 at sf_hot_1v98_rlow) and both faults included, and every binding row holds at every crossing. ``python tools/crossings_table.py --block delay_line`` writes the table below from that run. The first crossings run, on the tree of commit 499708c with the starving NMOS 2 um long, found the three crossings below.
 
 .. include:: delay_line_crossings.rst
 
 Three crossings set a new worst figure, and each became a corner of ``signoff/delay_line.toml``:
 
-- sf_hot_1v98_rlow (slow PMOS, fast NMOS, hot, 1.98 V) has the lowest tuning ratio, 1.508, below ff_hot_high's 1.542.
-- fs_hot_1v62_rhigh has the largest spread without mismatch, 0.359, where a stage with a falling output takes 4.77 ns at the slow end against 2.37 ns for a rising one.
-- sf_cold_1v98, at both passive corners, puts the replica 21 mV out of saturation at the fast end. Its diode is a slow PMOS there, so ``vbp`` sits low, while the fast NMOS wants little drain voltage. The tuning ratio there is 1.567 and holds.
+- sf_hot_1v98_rlow (slow PMOS, fast NMOS, hot, 1.98 V) has the lowest tuning ratio, now 1.544 at both passive corners (1.508 with 2 um), below ff_hot_high's 1.577.
+- fs_hot_1v62_rhigh has the largest spread without mismatch, now 0.374 (0.359), where a stage with a falling output takes 5.85 ns at the slow end against 2.84 ns for a rising one. The spread is over 0.15 at 19 of the 43 crossings, all at 125 C but fs_typical and sf_cold_1v62 at both passive corners.
+- sf_cold_1v98, at both passive corners, gives the replica the least margin at the fast end. Its diode is a slow PMOS there, so ``vbp`` sits low, while the fast NMOS wants a large drain voltage to stay saturated. With 2 um it was 21 mV out of saturation there. At 2.5 um it keeps 12 mV, and the next crossing, sf_cold_1v62_rhigh, keeps 94 mV. The tuning ratio there is 1.620.
 
-A wider diode lowers its Vsg and gives the replica room, and the layout ties the diode to the starving PMOS, so both widen. One attempt ran ``signoff sim`` of the replica and delay benches on the extracted netlists at sf_cold_1v98_rlow, sf_hot_1v98_rlow, ff_hot_high and tt with both at 3 and 4 um, the size tables patched in scratch copies of the tree of commit e514265, and was not kept.
+Attempts
+--------
 
-====================  ===================================  ==========================  =========================  =====================
-diode and starve_p W  replica margin at sf_cold_1v98_rlow  tuning at sf_hot_1v98_rlow  spread at tt, no mismatch  spread at ff_hot_high
-====================  ===================================  ==========================  =========================  =====================
-2 um (the table)      -21 mV                               1.508                       0.065                      0.250
-3 um                  +74 mV                               1.528                       0.094                      0.298
-4 um                  +136 mV                              1.540                       0.119                      0.337
-====================  ===================================  ==========================  =========================  =====================
+A stretch row that stays unmet gets design attempts, each a change of sizes or topology run at the crossing where the row is worst, with the binding rows at the corners where they have least room. An attempt is kept only if every binding row still holds with its budget. Since the first attempt below, ``benches/delay_line/study/attempt.sh`` makes each one in a scratch copy of the tree, from changes to the size table and an optional study patch, and runs the delay and replica benches after extraction. Figures in parentheses are those of the line as it stood before the attempt.
 
-A wider starving PMOS speeds the rising outputs against the falling ones, so the spread grows with it. At 3 um the spread at tt without mismatch leaves 0.056 under the locked 0.15 for mismatch, where the 30 samples took 0.057 over the nominal figure at 2 um (0.122 against 0.065). The attempt was not adopted, and the stretch row stays a listed miss (``project:delay_line:replica_margin``).
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 18 30 16 10
+
+   * - Row
+     - Change
+     - Reason
+     - Figures
+     - Run
+     - Adopted
+   * - replica_fast
+     - diode_p and starve_p 3 um and 4 um wide, from 2 um
+     - A wider diode needs less Vsg for the same current, so ``vbp`` sits higher.
+     - Margin at sf_cold_1v98_rlow +74 and +136 mV (-21 mV). Tuning at sf_hot_1v98_rlow 1.528 and 1.540 (1.508). Spread at tt without mismatch 0.094 and 0.119 (0.065), at ff_hot_high 0.298 and 0.337 (0.250).
+     - ``signoff sim`` of the replica and delay benches at sf_cold_1v98_rlow, sf_hot_1v98_rlow, ff_hot_high and tt, the size table patched in scratch copies of the tree of commit e514265
+     - No. The wider starving PMOS speeds the rising outputs, and at 3 um the nominal spread at tt leaves 0.056 under 0.15 for mismatch, which took 0.057 at 2 um.
+   * - replica_fast
+     - starve_n and replica_n 3 um long, from 2 um
+     - With less current at the same ``vctrl`` the diode's Vsg falls by more than the longer replica's Vdsat rises.
+     - Margin at sf_cold_1v98_rlow +42 mV (-21 mV). Tuning 1.573 at sf_hot_1v98_rlow (1.508), at least 1.564 over 10 samples there. Spread at tt 0.058 (0.065), at most 0.119 over 30 samples (0.122). Ripple at most 2.83 mV. The fast end at tt 10.24 ns (7.44 ns). At ss_cold the slow end outlasts the bench's 60 ns edge gap, and ``t8`` is at 1.03 V when the falling edge comes, so that corner gives no figure.
+     - ``signoff run -j 2 signoff/delay_line.toml`` at commit b0745fe, ``SIGNOFF FAIL`` in 17 min 2 s (no tuning figure at ss_cold). Before it, ``attempt.sh replica_l3`` on commit 6112761 gave the same figures at the four corners it ran.
+     - No. Every row fails at ss_cold. A longer edge gap, about 90 ns, would serve, but by our estimate each edge run in CI would take half as long again, and the DLL would get a line 1.4 times slower.
+   * - replica_fast
+     - starve_n and replica_n 2.5 um long, from 2 um
+     - The same as the last, with the slow end at ss_cold inside the edge gap
+     - Margin at sf_cold_1v98_rlow +12 mV (-21 mV). Tuning 1.544 at sf_hot_1v98_rlow, at least 1.532 over 10 samples there. Spread at tt 0.062, at most 0.110 over 30 samples. Ripple at most 3.24 mV. The fast end at tt 8.85 ns, the slow end at ss_cold 44.6 ns. In the crossings the margin is at least 12 mV, at sf_cold_1v98 at both passive corners, and 94 mV at the next crossing.
+     - ``attempt.sh replica_l2v5`` on commit b0745fe with the lengths set to 2.5 um, then the run of record (section Results after extraction) and the crossings run (section Crossings)
+     - Yes, at commit 2afe3cc
+   * - reach_fast
+     - Each tap rises to its pin on met4 at its least width (0.3 um), in place of 0.5 um of met3 (``benches/delay_line/study/tap_met4.patch``)
+     - Extraction put 7.9 fF of wiring on each tap, which the schematic lacks.
+     - The tap wiring 7.4 fF (7.9 fF). The fast end at ss_hot 15.89 ns (16.16 ns), the slow end at ff_cold 7.98 ns (8.12 ns). Tuning 1.544 at sf_hot_1v98_rlow, 1.577 at ff_hot_high. Spread at tt 0.062. Ripple at most 2.73 mV.
+     - ``STUDY_PATCH=benches/delay_line/study/tap_met4.patch attempt.sh reach_met4`` on commit 2afe3cc, at ss_hot, ff_cold, sf_hot_1v98_rlow, ff_hot_high and tt, without mismatch samples
+     - No. The fast end is 7.9 times over its row.
+   * - reach_fast
+     - Every stage device, the replica and the diode two fingers, from one
+     - Twice the starving current drives the same tap load, so each stage is faster.
+     - The fast end at ss_hot 9.47 ns (16.16 ns), the slow end at ff_cold 4.80 ns (8.12 ns). Tuning 1.543 at sf_hot_1v98_rlow, 1.577 at ff_hot_high. Spread at tt 0.063. Ripple 7.57 mV at ff_cold and 5.20 mV at ff_hot_high, over the 5 mV of its row, because twice the starving gates couple each edge onto ``vctrl``.
+     - ``attempt.sh reach_drive2`` with every ``fingers`` set to 2, on commit 2afe3cc, at the same five corners, without mismatch samples
+     - No. The fast end is 4.7 times over its row, and the ripple row fails.
+   * - reach_fast
+     - Both of the last two: two fingers and the tap on met4
+     - The most speed the two changes give together
+     - The fast end at ss_hot 9.32 ns (16.16 ns), the slow end at ff_cold 4.73 ns (8.12 ns), their quotient 1.97. Tuning 1.542 at sf_hot_1v98_rlow. Spread at tt 0.062. Ripple 7.62 mV at ff_cold.
+     - ``STUDY_PATCH=benches/delay_line/study/tap_met4.patch attempt.sh reach_both`` with every ``fingers`` set to 2, on commit 2afe3cc, at the same five corners, without mismatch samples
+     - No. The fast end is 4.7 times over its row, and the ripple row fails.
+
+The reach attempts drew no mismatch samples, because each missed its row by more than four times and none could be adopted. The slow end held its row in each of them. Scaling the run of record's figures, the fast end at ss_hot needs a stage about eight times faster to come under 2 ns, and the slow end at ff_cold would then fall to about 1 ns, under the 2 ns of ``reach_slow``. The quotient of the two ends, 1.97 to 1.99 in every attempt, is set by the window following VDD (first review, F8), and no size of the stage changes it. ``reach_fast`` therefore carries ``out_of_reach`` in ``signoff/delay_line.toml`` and stays on ``signoff/pending``.

@@ -20,7 +20,7 @@ Two commands, run from the checkout:
 | `signoff/primitives.toml` | `SIGNOFF OPEN` | lvs of `eis_guard_rings` is a 'tool:' row on `signoff/pending`, because signoff's lvs refuses a schematic that holds no device |
 | `signoff/ssf.toml` | `SIGNOFF PASS` | |
 | `signoff/sizes.toml` | `SIGNOFF PASS` | |
-| `signoff/delay_line.toml` | `SIGNOFF PASS` | every binding row is met after extraction; the stretch rows it prints and misses (`reach_fast`, `stage_spread_corners`, and `replica_fast` at two crossings) are the project's rows on `signoff/pending` |
+| `signoff/delay_line.toml` | `SIGNOFF PASS` | every binding row is met after extraction; the stretch rows it prints and misses (`reach_fast`, with its three attempts recorded, and `stage_spread_corners`) are the project's rows on `signoff/pending` |
 
 A set-up that is broken shows otherwise: `make` stops with an error, or a run ends `SIGNOFF FAIL` (a check failed that `signoff/pending` does not list) or `SIGNOFF ERROR` (a configuration that cannot be read). `make signoff` exits 1 when any configuration fails, so it exits 0 today only if every run ends PASS or OPEN.
 
@@ -104,7 +104,7 @@ In `signoff run -j 5 signoff/ssf.toml` on the tree of commit 7d8a469 the worst f
 
 ## Delay line
 
-`eis_delay_line` is laid out whole from the primitives by `eisbufferlib/blocks/delay_line.py`: a bias column with the replica NMOS and the `vbp` diode, then nine stage columns (the ninth a dummy that loads `t8` like every other tap), each of four device arrays with dummies in their own rings, all inside the block's p-tap ring. Its size table is `eisbufferlib/sizing/delay_line_sizes.toml`, which the layout, the subcircuits and the xschem schematics read. The stage that drives `in` in the benches is `eis_dl_stage`, one stage column laid out alone. `signoff/delay_line.toml` signs off both and the follower that drives `vctrl`, each extracted with wire resistance, at the specification's corners and ff_hot_high, with 30 mismatch samples for `stage_spread`. The line measures 107.9 x 30.5 um, 3287 um2, and the stage 583.6 um2.
+`eis_delay_line` is laid out whole from the primitives by `eisbufferlib/blocks/delay_line.py`: a bias column with the replica NMOS and the `vbp` diode, then nine stage columns (the ninth a dummy that loads `t8` like every other tap), each of four device arrays with dummies in their own rings, all inside the block's p-tap ring. Its size table is `eisbufferlib/sizing/delay_line_sizes.toml`, which the layout, the subcircuits and the xschem schematics read. The stage that drives `in` in the benches is `eis_dl_stage`, one stage column laid out alone. `signoff/delay_line.toml` signs off both and the follower that drives `vctrl`, each extracted with wire resistance, at the specification's corners and ff_hot_high, with 30 mismatch samples for `stage_spread`. The line measures 123.6 x 30.5 um, 3767 um2, and the stage 652.1 um2.
 
 | pin | direction | |
 |---|---|---|
@@ -123,7 +123,7 @@ The results after extraction, beside the schematic figures, the floorplan and th
 | `xschem/` | the schematics of the follower, the delay line and its stage, their generators and their symbols |
 | `models/` | the follower's Verilog-A model for system simulation and the `eis_ssf` subcircuit around it, compiled by OpenVAF into `build/models/ssf.osdi` (`make model`) |
 | `lef/` | the follower's LEF, written by Magic from its GDS (`make lef`) and held equal to a fresh one by signoff |
-| `benches/` | `ssf/` (the follower's testbenches and its size study), `delay_line/` (the line's delay, replica and tuning-curve benches and its device-level study), `primitives/` (the primitives' benches), `review/` (device-level runs of the second review) |
+| `benches/` | `ssf/` (the follower's testbenches and its size study), `delay_line/` (the line's delay, replica and tuning-curve benches, its device-level study and the script and patch of its design attempts), `primitives/` (the primitives' benches), `review/` (device-level runs of the second review) |
 | `signoff/` | the four configurations that CI runs, the crossings and tuning-curve configurations run outside it, the locked specifications they include, and `pending` |
 | `doc/` | the primitives' datasheet, the follower's schematic and layout notes, the delay line's document, the floorplans and plots with their generators, and the design review table |
 | `tests/` | pytest; `tests/cases/` holds our own inputs, `tests/faults/` the planted faults |
