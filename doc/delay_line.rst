@@ -57,27 +57,27 @@ The sizing code (``python -m eisbufferlib.sizing.delay_line``) takes a stage del
 
 The first term is the starved part, with I_s the harmonic mean of the starving NMOS current (at Vgs = ``vctrl``, Vds = VDD/2) and the mirrored PMOS current. The second is the intrinsic part, with I_inv the harmonic mean of the inverter devices' currents fully on at Vds = VDD/2. C is the tap load plus twice the gate capacitance (Cox W L, Cox = 8.3 fF/um²) of the next stage's inverter devices, the second copy standing for the stage's own drains. The replica sits where its current and the diode's agree, and its margin is ``vbp`` less its Vdsat.
 
-The currents come from the gm table (``eisbufferlib/sizing/gm_table.csv``), which ``make gm-table`` also sweeps for the line's devices at the line's corners. Each sweep keeps only the currents that the code asks of it, with one point more on each side, and the generator stops unless the code's figures are the same with the whole sweeps. The diode's search needs gate voltages of 0.2 to 2.0 V and drain voltages of 0.3 to 1.6 V at sf_cold_1v98_rlow and fs_hot_1v62_rhigh, so the diode is swept that far.
+The currents come from the gm table (``eisbufferlib/sizing/gm_table.csv``), which ``make gm-table`` also sweeps for the line's devices at the line's corners. Each sweep keeps only the currents that the code asks of it, with one point more on each side, and the generator stops unless the code's figures are the same with the whole sweeps. The diode's search needs gate voltages of 0.2 to 2.0 V and drain voltages of 0.3 to 1.6 V at sf_cold_1v98_rlow and fs_hot_1v62_rhigh, so the diode is swept that far. The starving and replica NMOS are swept to 0.16 V above the fast end of the window at 1.98 V, because with 2.5 um the replica's look-up at sf_cold_1v98_rlow falls between the sweeps at 0.6 and 0.8 V of drain, and the lower one reaches the replica's current only above the fast end.
 
-The report of ``python -m eisbufferlib.sizing.delay_line`` at commit af13eb9 follows. I is the starving NMOS current, t the stage delay, share the starved part of it at the fast end, m the replica's saturation margin, and fast and slow are 8 stage delays.
+The report of ``python -m eisbufferlib.sizing.delay_line`` at commit 6a5038d, with the 2.5 um starving NMOS, follows. I is the starving NMOS current, t the stage delay, share the starved part of it at the fast end, m the replica's saturation margin, and fast and slow are 8 stage delays.
 
 =================  ===========  ===========  =====  ===========  ===========  =========  ======  ===========  ===========  =========  =========
 corner             I fast (uA)  I slow (uA)  r      t fast (ps)  t slow (ps)  share (%)  tuning  m fast (mV)  m slow (mV)  fast (ns)  slow (ns)
 =================  ===========  ===========  =====  ===========  ===========  =========  ======  ===========  ===========  =========  =========
-tt                 33.68        15.01        2.243  642.6        1383.6       93.5       2.153   236          617          5.141      11.069
-ss_hot             16.43        6.26         2.626  1162.1       2948.8       95.1       2.538   311          692          9.297      23.590
-ss_cold            23.42        5.70         4.110  837.5        3244.8       93.4       3.875   193          599          6.700      25.958
-ff_cold            67.34        35.22        1.912  364.6        663.3        90.9       1.819   210          569          2.917      5.306
-ff_hot_low         20.16        8.25         2.444  939.8        2231.5       95.4       2.374   399          787          7.518      17.852
-ss_hot_rlow        33.01        19.10        1.729  719.4        1207.2       93.4       1.678   262          597          5.755      9.658
-ff_cold_rhigh      67.34        35.22        1.912  364.6        663.3        90.9       1.819   210          569          2.917      5.306
-ff_hot_high        39.26        23.29        1.686  601.0        986.7        93.8       1.642   344          683          4.808      7.894
-sf_hot_1v98_rlow   38.33        22.96        1.669  622.4        1007.4       93.3       1.618   161          487          4.979      8.059
-fs_hot_1v62_rhigh  16.61        6.14         2.707  1139.0       2989.5       95.5       2.625   508          913          9.112      23.916
-sf_cold_1v98_rlow  66.29        35.11        1.888  383.4        672.9        90.2       1.755   10           355          3.067      5.383
+tt                 27.04        12.07        2.239  788.6        1710.2       94.7       2.168   269          644          6.309      13.681
+ss_hot             13.17        5.03         2.619  1434.0       3656.6       96.0       2.550   345          716          11.472     29.253
+ss_cold            18.35        4.60         3.986  1051.3       4003.2       94.7       3.808   219          611          8.411      32.025
+ff_cold            53.55        27.76        1.929  448.6        832.3        92.6       1.855   240          601          3.589      6.659
+ff_hot_low         16.13        6.61         2.442  1163.3       2777.2       96.3       2.387   438          818          9.307      22.218
+ss_hot_rlow        26.49        15.29        1.733  883.7        1495.7       94.6       1.692   304          633          7.070      11.966
+ff_cold_rhigh      53.55        27.76        1.929  448.6        832.3        92.6       1.855   240          601          3.589      6.659
+ff_hot_high        31.47        18.61        1.691  739.6        1224.9       95.0       1.656   389          726          5.916      9.799
+sf_hot_1v98_rlow   30.73        18.34        1.675  763.4        1249.8       94.6       1.637   201          525          6.108      9.999
+fs_hot_1v62_rhigh  13.33        4.94         2.698  1407.2       3705.1       96.4       2.633   545          941          11.258     29.641
+sf_cold_1v98_rlow  52.49        27.53        1.906  468.4        846.4        91.9       1.807   36           385          3.748      6.771
 =================  ===========  ===========  =====  ===========  ===========  =========  ======  ===========  ===========  =========  =========
 
-The currents and margins agree with the replica of the device-level study within 1.6 %. At tt the model's stage delay is 11 % above the simulated one at the fast end and 22 % above it at the slow end, because it underrates the intrinsic part. In the chain each inverter switches on a slow, starved input ramp, and the time that ramp needs to reach the inverter's threshold does not follow the starving current. The model's share is therefore an upper bound, and we hold the tuning row with the share measured in the device-level study. The model also shows the replica's margin shrinking to 10 mV at sf_cold_1v98_rlow, where the replica bench finds it out of saturation after extraction (section Crossings).
+With the 2 um starving NMOS the model's currents and margins agreed with the replica of the device-level study within 1.6 %. At tt the model's stage delay was 11 % above the simulated one at the fast end and 22 % above it at the slow end, because it underrates the intrinsic part. In the chain each inverter switches on a slow, starved input ramp, and the time that ramp needs to reach the inverter's threshold does not follow the starving current. The model's share is therefore an upper bound, and we hold the tuning row with the share measured in the device-level study. With 2 um the model put the replica's margin at sf_cold_1v98_rlow at 10 mV, where the replica bench found it 21 mV out of saturation after extraction. With 2.5 um the model gives 36 mV there and the bench 12 mV in the run of record, so the model reads about 25 to 30 mV high at that crossing. Its replica current at the fast end is within 0.9 % of the bench's at tt (27.04 against 26.80 uA) and within 4.9 % at sf_cold_1v98_rlow (52.49 against 50.03 uA).
 
 Hand calculation at tt
 ^^^^^^^^^^^^^^^^^^^^^^
