@@ -233,7 +233,7 @@ fs_hot_1v62_rhigh  12.550 / 14.985  28.640 / 34.886  2.282 / 2.328  0.359 / 0.37
 sf_cold_1v98_rlow  4.591 / 5.463    7.195 / 8.849    1.567 / 1.620  0.131 / 0.143  1.97 / 2.24  -21 / 12
 =================  ===============  ===============  =============  =============  ===========  ===========
 
-The longer starving NMOS carries about a fifth less current, so the line is 1.19 times slower at tt and the starving devices set more of each stage delay. The ratio rose at every corner but ss_cold, by 0.036 at sf_hot_1v98_rlow, where the tuning row has least room. The slow end at ss_cold takes 44.6 ns, which leaves the last tap 16 ns to settle before the falling edge. The replica's margin at sf_cold_1v98_rlow is 12 mV, which is small, and the row is judged without mismatch. The ripple rose most at ff_cold (1.57 to 3.24 mV at the fast end), where the longer gates couple more of each edge onto ``vctrl``. It stays under the 5 mV of its row.
+The longer starving NMOS carries about a fifth less current, so the line is 1.19 times slower at tt and the starving devices set more of each stage delay. The ratio rose at every corner but ss_cold, by 0.036 at sf_hot_1v98_rlow, where the tuning row has least room. The slow end at ss_cold takes 44.6 ns, which leaves the last tap 16 ns to settle before the falling edge. The replica's margin at sf_cold_1v98_rlow is 12 mV, which is small, and the row is judged without mismatch. The ripple rose most at ff_cold, from 1.57 to 3.24 mV at the fast end. The attempt that took the taps up on met4 kept these starving devices and gave 1.93 mV there, so the figure moves by more than the longer gates alone explain, and we have not found why. It stays under the 5 mV of its row.
 
 Extraction made the line with the 2 um starving NMOS about 1.6 times slower than its schematic at every corner, mostly through the 7.7 fF of extracted wiring on each tap (``t1``, ``t4`` and ``t8`` alike). A run of the schematic at tt with 17.7 fF on every tap (``signoff sim signoff/delay_line.toml delay --corner tt --schematic --samples 0 --at tap_load=17.7f`` on the tree of commit e514265) gave 7.187 ns at the fast end against 7.439 ns extracted, so the tap wiring accounted for 91 % of the added delay. We put the rest down to the drain junctions, which the schematic lacks, and to the 2 to 3 fF of wiring on each stage's ``sn`` and ``sp``, by reasoning and not by a run. In the extracted netlist of the run of record each tap carries 7.9 fF of wiring, 4.13 fF of it to ``vss``, 1.57 fF to ``vdd`` and 0.77 fF to the stage's own ``sp``. Taking the tap up to its pin on met4 at its least width removed only 0.5 fF (section Attempts), so most of it lies elsewhere. We take that to be the drain and gate tracks beside the rings of each array and the jumpers between the inverter rows, by reasoning and not by a run.
 
