@@ -313,7 +313,7 @@ A stretch row that stays unmet gets design attempts, each a change of sizes or t
    * - reach_fast
      - Every stage device, the replica and the diode two fingers, from one
      - Twice the starving current drives the same tap load, so each stage is faster.
-     - The fast end at ss_hot 9.47 ns (16.16 ns), the slow end at ff_cold 4.80 ns (8.12 ns). Tuning 1.543 at sf_hot_1v98_rlow, 1.577 at ff_hot_high. Spread at tt 0.063. Ripple 7.57 mV at ff_cold and 5.20 mV at ff_hot_high, over the 5 mV of its row, because twice the starving gates couple each edge onto ``vctrl``.
+     - The fast end at ss_hot 9.47 ns (16.16 ns), the slow end at ff_cold 4.80 ns (8.12 ns). Tuning 1.543 at sf_hot_1v98_rlow, 1.577 at ff_hot_high. Spread at tt 0.063. Ripple 7.57 mV at ff_cold and 5.20 mV at ff_hot_high, over the 5 mV of its row, which we put down to twice the starving gate area on ``vctrl``.
      - ``attempt.sh reach_drive2`` with every ``fingers`` set to 2, on commit 2afe3cc, at the same five corners, without mismatch samples
      - No. The fast end is 4.7 times over its row, and the ripple row fails.
    * - reach_fast
@@ -323,4 +323,4 @@ A stretch row that stays unmet gets design attempts, each a change of sizes or t
      - ``STUDY_PATCH=benches/delay_line/study/tap_met4.patch attempt.sh reach_both`` with every ``fingers`` set to 2, on commit 2afe3cc, at the same five corners, without mismatch samples
      - No. The fast end is 4.7 times over its row, and the ripple row fails.
 
-The reach attempts drew no mismatch samples, because each missed its row by more than four times and none could be adopted. The slow end held its row in each of them. Scaling the run of record's figures, the fast end at ss_hot needs a stage about eight times faster to come under 2 ns, and the slow end at ff_cold would then fall to about 1 ns, under the 2 ns of ``reach_slow``. The quotient of the two ends, 1.97 to 1.99 in every attempt, is set by the window following VDD (first review, F8), and no size of the stage changes it. ``reach_fast`` therefore carries ``out_of_reach`` in ``signoff/delay_line.toml`` and stays on ``signoff/pending``.
+The reach attempts drew no mismatch samples, because each missed its row by more than four times and none could be adopted. The slow end held its row in each of them. Scaling the run of record's figures, the fast end at ss_hot needs a stage about eight times faster to come under 2 ns, and the slow end at ff_cold would then fall to about 1 ns, under the 2 ns of ``reach_slow``. The quotient of the two ends, 1.97 to 1.99 in every attempt, is set by the window following VDD (first review, F8), and no size of the stage changes it. A row of the locked file cannot take the records, so ``reach_fast_attempts`` in ``signoff/delay_line.toml`` repeats ``reach_fast`` and carries them as ``out_of_reach``, and the row stays on ``signoff/pending``.
