@@ -4,6 +4,11 @@ import pytest
 from eisbufferlib import tech
 from eisbufferlib.layout import new_layout
 
+# pytest.approx also accepts anything within 1e-12 of the expected value, which is a whole
+# picofarad or picosecond. Our figures are in SI units down to femtofarads, so that floor
+# would pass a capacitance off by a factor of 2. Every approx in the tests is relative only.
+type(pytest.approx(1.0)).DEFAULT_ABSOLUTE_TOLERANCE = 0.0
+
 
 @pytest.fixture
 def layout():

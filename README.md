@@ -20,7 +20,9 @@ Two commands, run from the checkout:
 | `signoff/primitives.toml` | `SIGNOFF OPEN` | lvs of `eis_guard_rings` is a 'tool:' row on `signoff/pending`, because signoff's lvs refuses a schematic that holds no device |
 | `signoff/ssf.toml` | `SIGNOFF PASS` | |
 | `signoff/sizes.toml` | `SIGNOFF PASS` | |
-| `signoff/delay_line.toml` | `SIGNOFF PASS` | every binding row is met after extraction; the stretch rows it prints and misses (`reach_fast`, with its three attempts recorded, and `stage_spread_corners`) are the project's rows on `signoff/pending` |
+| `signoff/delay_line.toml` | `SIGNOFF PASS` | every binding row is met after extraction; the two stretch rows it prints and misses (`reach_fast` and `stage_spread_corners`) carry three recorded attempts each and are the project's rows on `signoff/pending` |
+
+The release notes (`doc/release_notes.rst`) give the verdicts of `signoff run --release` and what still holds the first release.
 
 A set-up that is broken shows otherwise: `make` stops with an error, or a run ends `SIGNOFF FAIL` (a check failed that `signoff/pending` does not list) or `SIGNOFF ERROR` (a configuration that cannot be read). `make signoff` exits 1 when any configuration fails, so it exits 0 today only if every run ends PASS or OPEN.
 
