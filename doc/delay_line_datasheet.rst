@@ -353,6 +353,8 @@ The tables were written by ``python doc/delay_line_datasheet.py`` from the ``spe
 
 .. generated run end
 
+Both blocks have changed since these runs. The inverter NMOS of every stage is now 2 um wide (Delay line, section Attempts) and the follower's Cc is split into Cc and Cc_vdd (Super source follower, layout, section Supply rejection). The tables have not been run again on the line as it stands, and ``signoff/pending`` lists them until they are.
+
 Testing
 -------
 

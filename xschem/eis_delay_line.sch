@@ -136,9 +136,9 @@ N 2270 -680 2270 -700 {lab=vdd}
 C {devices/lab_pin.sym} 2270 -700 0 0 {name=l53 sig_type=std_logic lab=vdd}
 N 2270 -520 2270 -500 {lab=vss}
 C {devices/lab_pin.sym} 2270 -500 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {replica_n  replica NMOS  nfet_01v8  1 x 1 / 2.5} -40 -380 0 0 0.3 0.3 {}
+T {replica_n  replica NMOS  nfet_01v8  1 x 1 / 2} -40 -380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -250 0 0 {name=Mreplica_n_1
-L=2.5
+L=2
 W=1
 nf=1
 mult=1

@@ -82,9 +82,9 @@ N 20 -130 20 -150 {lab=y}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l11 sig_type=std_logic lab=y}
 N 20 -70 20 -50 {lab=sn}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l12 sig_type=std_logic lab=sn}
-T {starve_n  starving NMOS  nfet_01v8  1 x 1 / 2.5} -40 70 0 0 0.3 0.3 {}
+T {starve_n  starving NMOS  nfet_01v8  1 x 1 / 2} -40 70 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mstarve_n_1
-L=2.5
+L=2
 W=1
 nf=1
 mult=1
