@@ -44,7 +44,9 @@ inverter_n           nfet_01v8      2/0.15    1
 inverter_p           pfet_01v8      4/0.15    1
 ===================  =============  ========  =======
 
-The tuning row asks for a delay ratio of at least 1.5 between the window ends. The line's ratio is 1 + s (r - 1), where r is the ratio of the starving currents at the two ends and s is the share of the stage delay that the starving devices set. At ff_hot_high (ff, 125 C, 1.98 V) r is only about 1.7, so s must be at least 80 % there (D1), and we get that share by starving hard. The long starve_n keeps its current near 34 uA at the fast end at tt, raises r a little and matches well, which leaves room in ``stage_spread`` for the rise and fall imbalance. The short, wide inverter devices add little delay of their own. inverter_n was 1 um wide until the mismatch samples at sf_hot_1v98_rlow fell under the tuning limit. At 2 um the intrinsic part shrinks and the nominal ratio there rises from 1.508 to 1.536, and the stronger pull-down also evens the rise and fall of a stage when hot (sections Mismatch where the rows have least room and Attempts). inverter_p is a pfet_01v8, because with an lvt inverter the last tap stopped 10 to 15 mV short of a rail at ff_hot_high (no run is named for this), and its 4 um pass the starving current at ss_cold, where its threshold is highest. The diode and starve_p run at a low current density (W/L = 4, against 0.5 for the replica), so the diode's Vsg stays near its threshold and ``vbp`` sits high enough for the replica to stay saturated.
+The tuning row asks for a delay ratio of at least 1.5 between the window ends. The line's ratio is 1 + s (r - 1), where r is the ratio of the starving currents at the two ends and s is the share of the stage delay that the starving devices set. At ff_hot_high (ff, 125 C, 1.98 V) r is only about 1.7, so s must be at least 80 % there (D1), and we get that share by starving hard. The long starve_n keeps its current near 27 uA at the fast end at tt, raises r a little and matches well, which leaves room in ``stage_spread`` for the rise and fall imbalance. The short, wide inverter devices add little delay of their own. inverter_p is a pfet_01v8, because with an lvt inverter the last tap stopped 10 to 15 mV short of a rail at ff_hot_high (no run is named for this), and its 4 um pass the starving current at ss_cold, where its threshold is highest. The diode and starve_p run at a low current density (W/L = 4, against 0.4 for the replica), so the diode's Vsg stays near its threshold and ``vbp`` sits high enough for the replica to stay saturated.
+
+Two sizes changed after the first sign-off, each to mend one row. starve_n and the replica were 2 um long until the crossings found the replica out of saturation at sf_cold_1v98, and 2.5 um is the length that brings it back without pushing the slow end at ss_cold past the delay bench's edge gap. inverter_n was 1 um wide until the mismatch samples at sf_hot_1v98_rlow fell under the tuning limit. At 2 um the intrinsic part shrinks, which raises the ratio there, and the stronger pull-down also evens the rise and fall of a stage when hot. The two changes were made and run apart, each with the other device at its first size, and met first in the size table at commit 03b4ffb (sections Results after extraction, Mismatch where the rows have least room and Attempts). We call the sizes before both changes the first sizes.
 
 Delay model
 ^^^^^^^^^^^
@@ -59,37 +61,38 @@ The first term is the starved part, with I_s the harmonic mean of the starving N
 
 The currents come from the gm table (``eisbufferlib/sizing/gm_table.csv``), which ``make gm-table`` also sweeps for the line's devices at the line's corners. Each sweep keeps only the currents that the code asks of it, with one point more on each side, and the generator stops unless the code's figures are the same with the whole sweeps. The diode's search needs gate voltages of 0.2 to 2.0 V and drain voltages of 0.3 to 1.6 V at sf_cold_1v98_rlow and fs_hot_1v62_rhigh, so the diode is swept that far. The starving and replica NMOS are swept to 0.16 V above the fast end of the window at 1.98 V, because with 2.5 um the replica's look-up at sf_cold_1v98_rlow falls between the sweeps at 0.6 and 0.8 V of drain, and the lower one reaches the replica's current only above the fast end.
 
-The report of ``python -m eisbufferlib.sizing.delay_line`` at commit af13eb9, with inverter_n at its first width of 1 um, follows. I is the starving NMOS current, t the stage delay, share the starved part of it at the fast end, m the replica's saturation margin, and fast and slow are 8 stage delays.
+The report of ``python -m eisbufferlib.sizing.delay_line`` on the tree of commit 4558679, with both changes, follows. I is the starving NMOS current, t the stage delay, share the starved part of it at the fast end, m the replica's saturation margin, and fast and slow are 8 stage delays.
 
 =================  ===========  ===========  =====  ===========  ===========  =========  ======  ===========  ===========  =========  =========
 corner             I fast (uA)  I slow (uA)  r      t fast (ps)  t slow (ps)  share (%)  tuning  m fast (mV)  m slow (mV)  fast (ns)  slow (ns)
 =================  ===========  ===========  =====  ===========  ===========  =========  ======  ===========  ===========  =========  =========
-tt                 27.04        12.07        2.239  788.6        1710.2       94.7       2.168   269          644          6.309      13.681
-ss_hot             13.17        5.03         2.619  1434.0       3656.6       96.0       2.550   345          716          11.472     29.253
-ss_cold            18.35        4.60         3.986  1051.3       4003.2       94.7       3.808   219          611          8.411      32.025
-ff_cold            53.55        27.76        1.929  448.6        832.3        92.6       1.855   240          601          3.589      6.659
-ff_hot_low         16.13        6.61         2.442  1163.3       2777.2       96.3       2.387   438          818          9.307      22.218
-ss_hot_rlow        26.49        15.29        1.733  883.7        1495.7       94.6       1.692   304          633          7.070      11.966
-ff_cold_rhigh      53.55        27.76        1.929  448.6        832.3        92.6       1.855   240          601          3.589      6.659
-ff_hot_high        31.47        18.61        1.691  739.6        1224.9       95.0       1.656   389          726          5.916      9.799
-sf_hot_1v98_rlow   30.73        18.34        1.675  763.4        1249.8       94.6       1.637   201          525          6.108      9.999
-fs_hot_1v62_rhigh  13.33        4.94         2.698  1407.2       3705.1       96.4       2.633   545          941          11.258     29.641
-sf_cold_1v98_rlow  52.49        27.53        1.906  468.4        846.4        91.9       1.807   36           385          3.748      6.771
+tt                 27.04        12.07        2.239  862.2        1886.0       96.2       2.187   269          644          6.898      15.088
+ss_hot             13.17        5.03         2.619  1571.5       4040.6       97.3       2.571   345          716          12.572     32.325
+ss_cold            18.35        4.60         3.986  1150.8       4430.1       96.1       3.849   219          611          9.207      35.441
+ff_cold            53.55        27.76        1.929  488.4        914.7        94.5       1.873   240          601          3.908      7.318
+ff_hot_low         16.13        6.61         2.442  1277.5       3070.4       97.4       2.403   438          818          10.220     24.564
+ss_hot_rlow        26.49        15.29        1.733  964.6        1644.5       96.3       1.705   304          633          7.717      13.156
+ff_cold_rhigh      53.55        27.76        1.929  488.4        914.7        94.5       1.873   240          601          3.908      7.318
+ff_hot_high        31.47        18.61        1.691  809.2        1348.4       96.4       1.666   389          726          6.474      10.787
+sf_hot_1v98_rlow   30.73        18.34        1.675  834.8        1375.1       96.1       1.647   201          525          6.678      11.001
+fs_hot_1v62_rhigh  13.33        4.94         2.698  1542.8       4095.6       97.6       2.655   545          941          12.343     32.765
+sf_cold_1v98_rlow  52.49        27.53        1.906  509.9        929.7        93.8       1.823   36           385          4.079      7.438
 =================  ===========  ===========  =====  ===========  ===========  =========  ======  ===========  ===========  =========  =========
 
-With inverter_n at 2 um, the same report on the tree of commit 377adeb leaves the currents and margins as they were and gives shares of 92.4 to 97.1 %, with the ratio at 1.631 at sf_hot_1v98_rlow and 1.654 at ff_hot_high, against 1.618 and 1.642 above.
+Each change alone gave the same currents and margins as the table for its own length. With the starving NMOS at 2.5 um and inverter_n at 1 um (the report at commit 6a5038d) the shares were 91.9 to 96.4 % and the ratio 1.637 at sf_hot_1v98_rlow and 1.656 at ff_hot_high. With inverter_n at 2 um and the starving NMOS at 2 um (the report on the tree of commit 377adeb) the currents and margins were those of the 2 um length (33.68 uA at the fast end at tt, and 10 mV of margin at sf_cold_1v98_rlow), the shares 92.4 to 97.1 % and the ratio 1.631 and 1.654. The longer NMOS lowers the current, so the starved part grows, and the wider inverter_n shrinks the intrinsic part, so both raise the share, and together they give 93.8 to 97.6 % and 1.647 and 1.666.
 
-The currents and margins agree with the replica of the device-level study within 1.6 %. At tt the model's stage delay is 11 % above the simulated one at the fast end and 22 % above it at the slow end, because it underrates the intrinsic part. In the chain each inverter switches on a slow, starved input ramp, and the time that ramp needs to reach the inverter's threshold does not follow the starving current. The model's share is therefore an upper bound, and we hold the tuning row with the share measured in the device-level study. The model also shows the replica's margin shrinking to 10 mV at sf_cold_1v98_rlow, where the replica bench finds it out of saturation after extraction (section Crossings).
+With the first sizes the model's currents and margins agreed with the replica of the device-level study within 1.6 %. At tt the model's stage delay was 11 % above the simulated one at the fast end and 22 % above it at the slow end, because it underrates the intrinsic part. In the chain each inverter switches on a slow, starved input ramp, and the time that ramp needs to reach the inverter's threshold does not follow the starving current. The model's share is therefore an upper bound, and we hold the tuning row with the share measured in the device-level study. With the 2 um starving NMOS the model put the replica's margin at sf_cold_1v98_rlow at 10 mV, where the replica bench found it 21 mV out of saturation after extraction. With 2.5 um the model gives 36 mV there and the bench 12 mV in run E (section Results after extraction), so the model reads about 25 to 30 mV high at that crossing. Its replica current at the fast end is within 0.9 % of the bench's at tt (27.04 against 26.80 uA) and within 4.9 % at sf_cold_1v98_rlow (52.49 against 50.03 uA), both in run E.
 
 Hand calculation at tt
 ^^^^^^^^^^^^^^^^^^^^^^
 
-With the first sizes, at tt with ``vctrl`` 0.4 V below 1.8 V, the study's replica carries 33.7 uA. The next stage's inverter gates are 1 x 0.15 + 4 x 0.15 = 0.75 um², or 6.2 fF, so C = 10 + 2 x 6.2 = 22.5 fF. The starved part is then 22.5 fF x 1.8 V / (2 x 33.7 uA) = 0.60 ns, against 0.58 ns for the mean simulated stage delay (4.634 ns over eight stages). At the slow end the replica carries 15.1 uA, so the starved part is 1.34 ns, against 1.13 ns simulated. The sizing code's stage delay must come within 35 % of the simulated chain at both ends at tt (``tests/test_delay_line_sizing.py``), which a model off by a factor of 2 either way misses.
+The figures of this section are from the device-level study below, with the first sizes. At tt with ``vctrl`` 0.4 V below 1.8 V, the study's replica carries 33.7 uA. The next stage's inverter gates are 1 x 0.15 + 4 x 0.15 = 0.75 um², or 6.2 fF, so C = 10 + 2 x 6.2 = 22.5 fF. The starved part is then 22.5 fF x 1.8 V / (2 x 33.7 uA) = 0.60 ns, against 0.58 ns for the mean simulated stage delay (4.634 ns over eight stages). At the slow end the replica carries 15.1 uA, so the starved part is 1.34 ns, against 1.13 ns simulated. The sizing code's stage delay must come within 35 % of the simulated chain at both ends at tt (``tests/test_delay_line_sizing.py``), which a model off by a factor of 2 either way misses.
 
 Device-level study
 ^^^^^^^^^^^^^^^^^^
 
-``benches/delay_line/study/chain.sp`` is a chain of the size table's stages with an ideal ``vctrl`` and with ``vbp`` from the replica and diode. The input edge passes through two replica stages, and ``in`` carries 10 fF like every tap. Each run sends one rising and one falling edge through the eight stages and the dummy. ``python -m benches.delay_line.study.study`` runs it at the corners of ``signoff/delay_line.toml`` of the time and at the skewed processes at the supply and temperature of ff_hot_high and of ss_cold. Its figures are from the uncommitted tree over commit 970d8d1 with the first sizes (inverter_n 1 um wide), and were not reproduced at a commit. I is the replica current, share is (ratio - 1) / (r - 1), margin is the replica's at the fast end, r/f is the mean rising stage delay over the mean falling one, and spread is ``stage_spread`` of the rising input edge without mismatch.
+``benches/delay_line/study/chain.sp`` is a chain of the size table's stages with an ideal ``vctrl`` and with ``vbp`` from the replica and diode. The input edge passes through two replica stages, and ``in`` carries 10 fF like every tap. Each run sends one rising and one falling edge through the eight stages and the dummy. ``python -m benches.delay_line.study.study`` runs it at the corners of ``signoff/delay_line.toml`` of the time and at the skewed processes at the supply and temperature of ff_hot_high and of ss_cold. Its figures are from the uncommitted tree over commit 970d8d1 with the first sizes (starve_n and the replica 2 um long, inverter_n 1 um wide), and were not reproduced at a commit. I is the replica current, share is (ratio - 1) / (r - 1), margin is the replica's at the fast end, r/f is the mean rising stage delay over the mean falling one, and spread is ``stage_spread`` of the rising input edge without mismatch.
+
 
 =============  ===========  ===========  =====  =========  =========  =====  =========  ===========  ========  ========  ===============  ===============
 point          I fast (uA)  I slow (uA)  r      fast (ns)  slow (ns)  ratio  share (%)  margin (mV)  r/f fast  r/f slow  spread fast (%)  spread slow (%)
@@ -115,7 +118,7 @@ Benches
 
 Every locked row reads one deck, ``benches/delay_line/delay.sp``. The follower drives ``vctrl`` (its ``out``) from its extracted layout, with its 2 pF load and the reference of ``benches/ssf/reference.inc``, and its servo (``benches/ssf/servo.inc``) sets ``vctrl`` first 0.4 V and then 0.7 V below VDD. An ideal pulse drives ``in`` through a bench ``eis_dl_stage`` biased from the line's own ``vbp`` (``xdut.vbp``), and ``in`` carries the same ``{tap_load}`` as every tap, so the first stage sees the same edge as the others (D3). ``benches/delay_line/line.inc`` holds the circuit, and ``benches/delay_line/window.inc`` does the work at each end.
 
-At each end the line gets one rising and one falling input edge, ``edge_gap`` (60 ns) apart, paired by count (D4). Every tap and ``in`` must cross mid-rail exactly twice and be within 5 % of VDD of its rail at the start, before the falling edge and at the end, or the deck names the tap and prints no figure, so every row fails. At ss_cold the slow end takes 44.6 ns from ``in`` to ``t8`` after extraction, which leaves the last tap about 16 ns to settle. Delays are taken between mid-rail crossings on the rising input edge, as the specification reads them, so the stages alternate between falling and rising outputs. Then the pulse becomes a 500 MHz clock for 60 ns, and the ripple is the peak-to-peak of ``vctrl`` from 40 to 60 ns. A mismatch sample skips the clock and prints no ripple, because only ``stage_spread`` reads the samples and the ripple row is judged at the corners. The deck knows a sample by the kit's ``MC_MM_SWITCH``, which is 1 in the mismatch sections.
+At each end the line gets one rising and one falling input edge, ``edge_gap`` (60 ns) apart, paired by count (D4). Every tap and ``in`` must cross mid-rail exactly twice and be within 5 % of VDD of its rail at the start, before the falling edge and at the end, or the deck names the tap and prints no figure, so every row fails. At ss_cold the slow end took 44.6 ns from ``in`` to ``t8`` after extraction in run E, which left the last tap about 16 ns to settle. Delays are taken between mid-rail crossings on the rising input edge, as the specification reads them, so the stages alternate between falling and rising outputs. Then the pulse becomes a 500 MHz clock for 60 ns, and the ripple is the peak-to-peak of ``vctrl`` from 40 to 60 ns. A mismatch sample skips the clock and prints no ripple, because only ``stage_spread`` reads the samples and the ripple row is judged at the corners. The deck knows a sample by the kit's ``MC_MM_SWITCH``, which is 1 in the mismatch sections.
 
 The specification names no end, and the lock point can lie anywhere in the window, so ``stage_spread`` and ``ripple`` are printed at both ends under the same name and signoff judges every value. On the schematic the slow end, with less overdrive on the starving devices, gave the larger spread at every corner but ss_hot_rlow, and with mismatch too (0.109 against 0.064 over the 30 samples at tt).
 
@@ -172,6 +175,7 @@ Results on the schematic
 
 Before the line was laid out, its run of record was ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1, with the first sizes, the line on its schematic (``build/spice/eis_delay_line.spice``) and the follower on its extracted layout, at 8 corners and with 30 mismatch samples at tt, in 5 min 10 s on two processes. It was not reproduced at a commit. It ended ``SIGNOFF OPEN``, because every row of the line stood on ``signoff/pending`` until the line had its layout, and met every binding row. Its figures by corner are given beside the extracted ones in section Results after extraction, and its current ratios and shares equal those of the device-level study within 0.001 and 0.1 point.
 
+
 ========================  =============  ======================  =======================
 row                       limit          worst on the schematic  where
 ========================  =============  ======================  =======================
@@ -192,7 +196,7 @@ Layout
 
 .. figure:: delay_line_floorplan.png
 
-   ``eis_delay_line``, 107.9 x 31.5 um, drawn by ``doc/delay_line_floorplan.py`` from the built GDS (see the commit printed on the picture). From the left: the vdd strap, the bias column, stages 1 to 9, the vss strap.
+   ``eis_delay_line`` with the starving NMOS 2 um long and inverter_n 2 um wide, 107.9 x 31.5 um, drawn by ``doc/delay_line_floorplan.py`` from the built GDS (see the commit printed on the picture). From the left: the vdd strap, the bias column, stages 1 to 9, the vss strap. The picture was not drawn again for the size table, whose longer starving NMOS and replica make the block 123.6 x 31.5 um in the GDS built at commit 4558679.
 
 Nets along the line are met1 rails through the same track or tie strip of every column, joined by a met2 strap at each end. Each output crosses to the next input on met3 between the inverter rows, and each tap runs up on met3 to its pin on the top edge. ``in`` and ``vctrl`` enter at the left edge, ``vdd`` at the top left and ``vss`` on the bottom bar of the block's p-tap ring. ``vbp`` carries a label but no pin, so the benches reach ``xdut.vbp`` by name in the extracted netlist.
 
@@ -201,24 +205,66 @@ The benches' driving stage is the cell ``eis_dl_stage``, one stage column in a r
 Results after extraction
 ------------------------
 
-The line was first signed off with inverter_n 1 um wide. Its run of record then was ``signoff run signoff/delay_line.toml`` as ``.ci/run`` runs it, on a clean clone of commit 499708c with an empty HOME, which ended ``SIGNOFF PASS``. Run A (section Mismatch where the rows have least room) gave the same figures on the tree of commit ec2a4ce, with the three corners that the crossings added (section Crossings). With inverter_n 2 um wide, the run of record is run C, ``signoff run -j 2 signoff/delay_line_mismatch.toml`` on the tree of commit bdf2ef9. It holds every row of ``signoff/delay_line.toml`` as well, and ended ``SIGNOFF PASS`` with drc, lvs and pex of the three cells, every binding row at 11 corners, the mismatch rows and both faults (section Faults). ``signoff/delay_line.toml`` alone was not run on the adopted sizes.
+The line was first signed off with the first sizes. Its run of record then was ``signoff run signoff/delay_line.toml`` as ``.ci/run`` runs it, on a clean clone of commit 499708c with an empty HOME, which ended ``SIGNOFF PASS``. The runs since are listed below, each made on two processes with other sessions sharing the machine, and each with the line, its stage and the follower extracted with wire resistance.
 
-==============================  =============  =============  =================  ====
-=================  ===============  ===============  =============  =============  ===========  ===========
-corner             fast (ns)        slow (ns)        ratio          spread         ripple (mV)  margin (mV)
-=================  ===============  ===============  =============  =============  ===========  ===========
-tt                 7.439 / 7.988    13.988 / 15.381  1.880 / 1.926  0.065 / 0.050  2.03 / 2.07  222 / 222
-ss_hot             13.485 / 14.473  29.970 / 33.168  2.222 / 2.292  0.178 / 0.087  1.20 / 1.20  304 / 304
-ss_cold            11.444 / 12.179  36.753 / 39.822  3.211 / 3.270  0.099 / 0.166  1.25 / 1.25  183 / 183
-ff_cold            4.087 / 4.408    6.621 / 7.281    1.620 / 1.652  0.023 / 0.093  1.57 / 2.29  181 / 181
-ff_hot_low         10.171 / 11.033  21.826 / 24.422  2.146 / 2.213  0.286 / 0.194  1.45 / 1.45  391 / 391
-ss_hot_rlow        8.072 / 8.725    12.483 / 13.788  1.546 / 1.580  0.177 / 0.074  2.16 / 2.17  247 / 247
-ff_cold_rhigh      4.087 / 4.408    6.621 / 7.281    1.620 / 1.652  0.023 / 0.093  1.49 / 2.28  181 / 181
-ff_hot_high        6.410 / 7.007    9.887 / 11.033   1.542 / 1.575  0.250 / 0.157  2.45 / 2.50  326 / 326
-sf_hot_1v98_rlow   6.859 / 7.474    10.343 / 11.478  1.508 / 1.536  0.117 / 0.029  1.99 / 2.31  143 / 143
-fs_hot_1v62_rhigh  12.550 / 13.485  28.640 / 31.931  2.282 / 2.368  0.359 / 0.259  1.21 / 1.19  503 / 503
-sf_cold_1v98_rlow  4.591 / 4.932    7.195 / 7.872    1.567 / 1.596  0.131 / 0.195  1.97 / 2.22  -21 / -21
-=================  ===============  ===============  =============  =============  ===========  ====
+===  ======================================================  =======  ===============  =========================  ===========
+run  command                                                 commit   sizes            verdict                    wall time
+===  ======================================================  =======  ===============  =========================  ===========
+A    ``signoff run -j 2 signoff/delay_line.toml``            ec2a4ce  first            ``SIGNOFF PASS``           16 min 35 s
+B    ``signoff run -j 2 signoff/delay_line_mismatch.toml``   f5676f1  first            ``SIGNOFF FAIL``, one row  30 min 10 s
+C    ``signoff run -j 2 signoff/delay_line_mismatch.toml``   bdf2ef9  inverter_n 2 um  ``SIGNOFF PASS``           32 min 8 s
+D    ``signoff run -j 2 signoff/delay_line_crossings.toml``  bdf2ef9  inverter_n 2 um  ``SIGNOFF PASS``           42 min 17 s
+E    ``signoff run -j 2 signoff/delay_line.toml``            2afe3cc  starve_n 2.5 um  ``SIGNOFF PASS``           18 min 24 s
+F    ``signoff run -j 2 signoff/delay_line_crossings.toml``  2afe3cc  starve_n 2.5 um  ``SIGNOFF PASS``           32 min 16 s
+===  ======================================================  =======  ===============  =========================  ===========
+
+Runs C to F each ran one of the two changes alone, with the other device at its first size and with the follower before its Cc was split, and so did every attempt of section Attempts. Their figures, here and in the sections below, are those of that line and not of the size table, which holds both changes and the split follower.
+
+Runs B to F hold every row of ``signoff/delay_line.toml`` as well. Run A had no ``tuning_ff_hot_high_mismatch`` yet, and run E had no ``tuning_ff_hot_high_mismatch`` and drew 10 samples for ``tuning_mismatch``. Runs D and F are the crossings runs of section Crossings. The worst figure of each row follows, by the sizes of each run (B stands in for A on the rows that A lacked).
+
+==============================  =============  ==========================  ==========================  ==========================
+row                             limit          first (A, B)                inverter_n 2 um (C)         starve_n 2.5 um (E)
+==============================  =============  ==========================  ==========================  ==========================
+tuning                          at least 1.5   1.508, sf_hot_1v98_rlow     1.536, sf_hot_1v98_rlow     1.544, sf_hot_1v98_rlow
+tuning_ff_hot_high              at least 1.5   1.542                       1.575                       1.577
+tuning_mismatch, 10 samples     at least 1.5   1.5009                      1.5300                      1.532, sample 9
+stage_spread, 30 samples        at most 0.15   0.122, tt, sample 11        0.135, tt, sample 11        0.110, tt, sample 24
+stage_spread_nominal            at most 0.15   0.065, tt, fast end         0.050, tt, fast end         0.062, tt, fast end
+ripple (stretch)                at most 5 mV   2.45 mV, ff_hot_high        2.50 mV, ff_hot_high        3.24 mV, ff_cold
+reach_fast (stretch)            at most 2 ns   13.49 ns, ss_hot            14.47 ns, ss_hot            16.16 ns, ss_hot
+reach_slow (stretch)            at least 2 ns  6.62 ns, ff_cold            7.28 ns, ff_cold            8.12 ns, ff_cold
+stage_spread_corners (stretch)  at most 0.15   0.359, fs_hot_1v62_rhigh    0.259, fs_hot_1v62_rhigh    0.374, fs_hot_1v62_rhigh
+replica_fast (stretch)          at least 0     -21 mV, sf_cold_1v98_rlow   -21 mV, sf_cold_1v98_rlow   12 mV, sf_cold_1v98_rlow
+==============================  =============  ==========================  ==========================  ==========================
+
+By corner, without mismatch, runs A, C and E side by side (first / inverter_n 2 um / starve_n 2.5 um). The spread and the ripple are the worse of the two window ends, and the margin is the replica's at the fast end.
+
+=================  ========================  ========================  =====================  =====================  ==================  ===============
+corner             fast (ns)                 slow (ns)                 ratio                  spread                 ripple (mV)         margin (mV)
+=================  ========================  ========================  =====================  =====================  ==================  ===============
+tt                 7.439 / 7.988 / 8.852     13.988 / 15.381 / 16.969  1.880 / 1.926 / 1.917  0.065 / 0.050 / 0.062  2.03 / 2.07 / 2.22  222 / 222 / 258
+ss_hot             13.485 / 14.473 / 16.155  29.970 / 33.168 / 36.714  2.222 / 2.292 / 2.273  0.178 / 0.087 / 0.181  1.20 / 1.20 / 1.26  304 / 304 / 340
+ss_cold            11.444 / 12.179 / 13.973  36.753 / 39.822 / 44.570  3.211 / 3.270 / 3.190  0.099 / 0.166 / 0.110  1.25 / 1.25 / 1.35  183 / 183 / 211
+ff_cold            4.087 / 4.408 / 4.871     6.621 / 7.281 / 8.119     1.620 / 1.652 / 1.667  0.023 / 0.093 / 0.033  1.57 / 2.29 / 3.24  181 / 181 / 217
+ff_hot_low         10.171 / 11.033 / 12.213  21.826 / 24.422 / 26.870  2.146 / 2.213 / 2.200  0.286 / 0.194 / 0.297  1.45 / 1.45 / 1.54  391 / 391 / 432
+ss_hot_rlow        8.072 / 8.725 / 9.657     12.483 / 13.788 / 15.260  1.546 / 1.580 / 1.580  0.177 / 0.074 / 0.177  2.16 / 2.17 / 2.25  247 / 247 / 291
+ff_cold_rhigh      4.087 / 4.408 / 4.871     6.621 / 7.281 / 8.120     1.620 / 1.652 / 1.667  0.023 / 0.093 / 0.033  1.49 / 2.28 / 3.15  181 / 181 / 217
+ff_hot_high        6.410 / 7.007 / 7.685     9.887 / 11.033 / 12.122   1.542 / 1.575 / 1.577  0.250 / 0.157 / 0.259  2.45 / 2.50 / 2.71  326 / 326 / 374
+sf_hot_1v98_rlow   6.859 / 7.474 / 8.221     10.343 / 11.478 / 12.693  1.508 / 1.536 / 1.544  0.117 / 0.029 / 0.117  1.99 / 2.31 / 2.67  143 / 143 / 187
+fs_hot_1v62_rhigh  12.550 / 13.485 / 14.985  28.640 / 31.931 / 34.886  2.282 / 2.368 / 2.328  0.359 / 0.259 / 0.374  1.21 / 1.19 / 1.26  503 / 503 / 544
+sf_cold_1v98_rlow  4.591 / 4.932 / 5.463     7.195 / 7.872 / 8.849     1.567 / 1.596 / 1.620  0.131 / 0.195 / 0.143  1.97 / 2.22 / 2.24  -21 / -21 / 12
+=================  ========================  ========================  =====================  =====================  ==================  ===============
+
+The wider inverter_n adds 1.2 fF of gate (1 x 0.15 um more) and some drain junction to each tap, so the line of run C is 7 to 11 % slower than the first. Its stronger pull-down shortens the intrinsic part of the falling stages, so the starved share grows and the ratio rises at every corner. The replica does not see the inverters, and its margins are unchanged.
+
+The longer starving NMOS carries about a fifth less current, so the line of run E is 1.19 times slower than the first at tt and the starving devices set more of each stage delay. The ratio rose at every corner but ss_cold, by 0.036 at sf_hot_1v98_rlow, where the tuning row has least room. The slow end at ss_cold takes 44.6 ns, which leaves the last tap 16 ns to settle before the falling edge. The replica's margin at sf_cold_1v98_rlow is 12 mV, which is small, and the row is judged without mismatch. The ripple rose most at ff_cold, from 1.57 to 3.24 mV at the fast end. The attempt that took the taps up on met4 kept these starving devices and gave 1.93 mV there, so the figure moves by more than the longer gates alone explain, and we have not found why. It stays under the 5 mV of its row.
+
+With the first sizes, extraction made the line about 1.6 times slower than its schematic at every corner, mostly through the 7.7 fF of extracted wiring on each tap (``t1``, ``t4`` and ``t8`` alike). A run of the schematic at tt with 17.7 fF on every tap (``signoff sim signoff/delay_line.toml delay --corner tt --schematic --samples 0 --at tap_load=17.7f`` on the tree of commit e514265) gave 7.187 ns at the fast end against 7.439 ns extracted, so the tap wiring accounted for 91 % of the added delay. We put the rest, and the fall of the ratio from 1.932 in that run to 1.880, down to the drain junctions, which the schematic lacks, and to the 2 to 3 fF of wiring on each stage's ``sn`` and ``sp``, by reasoning and not by a run. In the extracted netlist of run E each tap carries 7.9 fF of wiring, 4.13 fF of it to ``vss``, 1.57 fF to ``vdd`` and 0.77 fF to the stage's own ``sp``. Taking the tap up to its pin on met4 at its least width removed only 0.5 fF (section Attempts), so most of it lies elsewhere. We take that to be the drain and gate tracks beside the rings of each array and the jumpers between the inverter rows, by reasoning and not by a run.
+
+With the first sizes the nominal spread at tt rose from 0.038 on the schematic to 0.065. In the extracted run at tt the stages with a falling output take 0.959 ns at the fast end, those with a rising one 0.890 ns, and stage 1 0.990 ns, because ``in`` carries the driving stage's own tap line as well as its 10 fF (1.138, 1.071 and 1.176 ns in run E). Without mismatch the spread was lower cold and higher hot than on the schematic, where the rise and fall imbalance of section Device-level study sets it. It was over 0.15 at ff_hot_high, ff_hot_low, ss_hot and ss_hot_rlow and at 19 of the 43 crossings, all at 125 C but fs_typical and sf_cold_1v62 at both passive corners. The longer starving NMOS left this much as it was (0.374 at fs_hot_1v62_rhigh in run E, over 0.15 at 19 crossings in run F). With the wider inverter_n the falling outputs are faster, so the spread falls hot and rises cold. In run C it is over 0.15 at ff_hot_high, ff_hot_low, fs_hot_1v62_rhigh, ss_cold and sf_cold_1v98_rlow, and in run D at 14 of the 43 crossings (section Crossings). The locked row judges tt only and holds there. The spread at the corners stays a stretch miss, out of reach after three attempts (section Attempts, ``project:delay_line:spread_corners``).
+
+The two reach rows cannot both hold (first review, F8). The fast end is over 2 ns at every corner and the slow end holds its row at every corner, in each of runs A, C and E. Their quotient, the slowest fast end over the fastest slow end, is 2.04 with the first sizes and 1.99 in runs C and E (14.47 over 7.28 ns, and 16.16 over 8.12 ns). It does not change with the stage delay, and the two rows together need it at 1 or less. reach_slow holds, and reach_fast is out of reach after three attempts (section Attempts, ``project:delay_line:reach_stretch``).
+
 Tuning curve
 ------------
 
@@ -226,72 +272,145 @@ Tuning curve
 
    Delay from ``in`` to ``t8`` against VDD less ``vctrl``, after extraction, at tt and at the extreme corners, drawn by ``doc/delay_line_curve.py`` (see the commit printed on the plot).
 
-``python doc/delay_line_curve.py`` runs ``benches/delay_line/curve.sp`` (the delay bench's circuit and servo, rising edge only) through ``signoff sim signoff/delay_line_curve.toml curve`` on the extracted line, stage and follower at seven points from 0.40 to 0.70 V below VDD, at tt, ss_cold, ff_cold and ff_hot_high. The plot is from ``python doc/delay_line_curve.py --jobs 2`` on the tree of commit e514265, with the first sizes, which took 2 min 43 s. Its end points equal ``fast`` and ``slow`` of the run of record at the four corners to four digits. The delay rises faster than linearly toward the slow end, most at ss_cold, where the starving NMOS nears its threshold and the last 0.05 V of the window adds 9.1 ns against 1.5 ns for the first. ``tests/test_delay_line_benches.py`` holds every point of the deck on the ideal line within 2 % of 8 x ln 2 x 100 fF / 100 uS x (VDD - ``vctrl``) / 0.4 V.
+``python doc/delay_line_curve.py`` runs ``benches/delay_line/curve.sp`` (the delay bench's circuit and servo, rising edge only) through ``signoff sim signoff/delay_line_curve.toml curve`` on the extracted line, stage and follower at seven points from 0.40 to 0.70 V below VDD, at tt, ss_cold, ff_cold and ff_hot_high. The plot is from ``python doc/delay_line_curve.py --jobs 1`` on the tree of commit 610c256, with the starving NMOS 2.5 um long and inverter_n 1 um wide, which took 4 min 10 s. It was not drawn again for the size table. Its end points equal ``fast`` and ``slow`` of run E at the four corners to four digits. The delay rises faster than linearly toward the slow end, most at ss_cold, where the starving NMOS nears its threshold and the last 0.05 V of the window adds 10.8 ns against 1.9 ns for the first. ``tests/test_delay_line_benches.py`` holds every point of the deck on the ideal line within 2 % of 8 x ln 2 x 100 fF / 100 uS x (VDD - ``vctrl``) / 0.4 V.
 
 Faults
 ------
 
 Two planted faults are entries of ``signoff/delay_line.toml``, each a patch of ``eisbufferlib/blocks/delay_line.py`` that CI applies to a copy.
 
-- ``line_ring_removed`` draws the block's p-tap ring into a cell that is never placed. Every array keeps its own rings, so drc and lvs pass, and the entry's command, ``make check-rings``, must print ``FAIL eis_delay_line p-tap ring (vss) of the block``. In the run of record it did.
-- ``dummy_stage_removed`` leaves out the ninth stage, in the layout and in the subcircuit alike, so drc and lvs pass. The eighth stage then drives only its tap, and ``spec:stage_spread_nominal`` must fail. In the run of record every one of the 30 samples failed ``stage_spread``, with spreads from 0.225 to 0.317 against 0.15. The missing load moves every sample alike, so the entry now judges the one nominal run at tt, which saves the 14.5 min that the 30 samples took in CI. With the first sizes, in run A of section Mismatch where the rows have least room, the fault gave 0.261 and 0.253 at the two window ends, and both faults together took 75 s. With the adopted sizes, in run C, it gave 0.196 and 0.182, and both faults took 62 s.
+- ``line_ring_removed`` draws the block's p-tap ring into a cell that is never placed. Every array keeps its own rings, so drc and lvs pass, and the entry's command, ``make check-rings``, must print ``FAIL eis_delay_line p-tap ring (vss) of the block``. It did in the first run of record and in runs A, C and E.
+- ``dummy_stage_removed`` leaves out the ninth stage, in the layout and in the subcircuit alike, so drc and lvs pass. The eighth stage then drives only its tap, and ``spec:stage_spread_nominal`` must fail. In the first run of record every one of the 30 samples failed ``stage_spread``, with spreads from 0.225 to 0.317 against 0.15. The missing load moves every sample alike, so the entry now judges the one nominal run at tt, which saves the 14.5 min that the 30 samples took in CI. It failed with 0.261 and 0.253 at the two window ends in run A, where both faults together took 75 s, with 0.196 and 0.182 in run C, where they took 62 s, and with 0.251 and 0.258 in run E.
 
 Crossings
 ---------
 
-``signoff/delay_line_crossings.toml``, written by ``python tools/crossings.py delay_line``, holds the line at every crossing of its specification's ranges (five processes, -40 and 125 C, 1.62 and 1.98 V and both passive corners, with sf and fs at 1.8 V and 27 C), 43 points with the corners of ``signoff/delay_line.toml``. With the first sizes it was run outside CI as ``signoff run -j 4 signoff/delay_line_crossings.toml`` on the tree of commit 499708c, which ended ``SIGNOFF PASS`` in 28 min on four processes. With the adopted sizes it was run again as run D, ``signoff run -j 2 signoff/delay_line_crossings.toml`` on the tree of commit bdf2ef9. Run D ended ``SIGNOFF PASS`` in 42 min 17 s on two processes (other sessions shared the machine), with the mismatch rows of CI and both faults, and every binding row holds at every crossing. ``python tools/crossings_table.py --block delay_line`` writes the table below from run D.
+``signoff/delay_line_crossings.toml``, written by ``python tools/crossings.py delay_line``, holds the line at every crossing of its specification's ranges (five processes, -40 and 125 C, 1.62 and 1.98 V and both passive corners, with sf and fs at 1.8 V and 27 C), 43 points with the corners of ``signoff/delay_line.toml``. It is run outside CI. With the first sizes it was run as ``signoff run -j 4 signoff/delay_line_crossings.toml`` on the tree of commit 499708c, which ended ``SIGNOFF PASS`` in 28 min on four processes. Runs D and F ran it again on each change alone, and both ended ``SIGNOFF PASS`` with the mismatch rows of CI and both faults, with every binding row held at every crossing. ``python tools/crossings_table.py --block delay_line`` writes the table below from run D.
+
 
 .. include:: delay_line_crossings.rst
 
-With the first sizes three crossings set a new worst figure, and each became a corner of ``signoff/delay_line.toml``:
+- sf_hot_1v98_rlow (slow PMOS, fast NMOS, hot, 1.98 V) has the lowest tuning ratio, 1.508, below ff_hot_high's 1.542.
+- fs_hot_1v62_rhigh has the largest spread without mismatch, 0.359, where a stage with a falling output takes 4.77 ns at the slow end against 2.37 ns for a rising one.
+- sf_cold_1v98, at both passive corners, puts the replica 21 mV out of saturation at the fast end. Its diode is a slow PMOS there, so ``vbp`` sits low, while the fast NMOS wants a large drain voltage to stay saturated. The tuning ratio there is 1.567 and holds.
 
-- sf_hot_1v98_rlow (slow PMOS, fast NMOS, hot, 1.98 V) has the lowest tuning ratio, now 1.544 at both passive corners (1.508 with 2 um), below ff_hot_high's 1.577.
-- fs_hot_1v62_rhigh has the largest spread without mismatch, now 0.374 (0.359), where a stage with a falling output takes 5.85 ns at the slow end against 2.84 ns for a rising one. The spread is over 0.15 at 19 of the 43 crossings, all at 125 C but fs_typical and sf_cold_1v62 at both passive corners.
-- sf_cold_1v98, at both passive corners, gives the replica the least margin at the fast end. Its diode is a slow PMOS there, so ``vbp`` sits low, while the fast NMOS wants a large drain voltage to stay saturated. With 2 um it was 21 mV out of saturation there. At 2.5 um it keeps 12 mV, and the next crossing, sf_cold_1v62_rhigh, keeps 94 mV. The tuning ratio there is 1.620.
+In run D, with inverter_n 2 um wide, sf_hot_1v98 still has the lowest tuning ratio, 1.536 at both passive corners, and sf_cold_1v98 the replica's least margin, -21 mV. The largest spread without mismatch is 0.259 at fs_hot_1v62, and the cold side now follows with 0.231 at sf_cold_1v62 (section Attempts).
 
-With the adopted sizes in run D, sf_hot_1v98 still has the lowest tuning ratio, 1.536 at both passive corners, and sf_cold_1v98 the replica's least margin, -21 mV. The largest spread without mismatch is 0.259 at fs_hot_1v62, and the cold side now follows with 0.231 at sf_cold_1v62 (section Attempts).
-
-A wider diode lowers its Vsg and gives the replica room, and the layout ties the diode to the starving PMOS, so both widen. One attempt ran ``signoff sim`` of the replica and delay benches on the extracted netlists at sf_cold_1v98_rlow, sf_hot_1v98_rlow, ff_hot_high and tt with both at 3 and 4 um, the size tables patched in scratch copies of the tree of commit e514265, and was not kept.
-
-A stretch row that stays unmet gets design attempts, each a change of sizes or topology run at the crossing where the row is worst, with the binding rows at the corners where they have least room. An attempt is kept only if every binding row still holds with its budget. Since the first attempt below, ``benches/delay_line/study/attempt.sh`` makes each one in a scratch copy of the tree, from changes to the size table and an optional study patch, and runs the delay and replica benches after extraction. Figures in parentheses are those of the line as it stood before the attempt.
-
-A wider starving PMOS speeds the rising outputs against the falling ones, so the spread grows with it. At 3 um the spread at tt without mismatch leaves 0.056 under the locked 0.15 for mismatch, where the 30 samples took 0.057 over the nominal figure at 2 um (0.122 against 0.065). The attempt was not adopted, and the stretch row stays a listed miss (``project:delay_line:replica_margin``).
+In run F, with the starving NMOS 2.5 um long, sf_hot_1v98 has the lowest tuning ratio, 1.544 at both passive corners, below ff_hot_high's 1.577. The largest spread without mismatch is 0.374 at fs_hot_1v62_rhigh, where a stage with a falling output takes 5.85 ns at the slow end against 2.84 ns for a rising one, and the spread is over 0.15 at 19 of the 43 crossings. The replica keeps 12 mV at sf_cold_1v98 at both passive corners, where the tuning ratio is 1.620, and 94 mV at the next crossing, sf_cold_1v62_rhigh.
 
 Mismatch where the rows have least room
 ---------------------------------------
 
 The locked tuning row is judged without mismatch, and the crossings put its least room at sf_hot_1v98_rlow (1.508 against 1.5 with the first sizes). We hold it with mismatch samples there, and ``tuning_ff_hot_high`` with samples at its one corner, ff_hot_high. A sample of the extracted line takes 26 to 31 s on one process, so ``signoff/delay_line.toml`` draws 10 samples at each corner in CI, and ``signoff/delay_line_mismatch.toml``, which includes it, draws 30 outside CI. The seeds are fixed, so the first 10 of the 30 are the samples of CI. The locked ``stage_spread`` row has its 30 samples at tt, the one corner where it and ``stage_spread_nominal`` are judged, so no row is added for these two.
 
-The runs below were made on two processes, with other sessions sharing the machine. The first sizes have inverter_n 1 um wide, and the adopted ones 2 um (section Sizing).
+The first sizes have inverter_n 1 um wide. Runs B and C (section Results after extraction) drew the 30 samples, with the first sizes and with inverter_n 2 um wide.
 
-===  ======================================================  =======  =======  =========================  ====
+==============================  =======  ================  ================  ===================  =================  ============
+row                             samples  corner            first sizes (B)   inverter_n 2 um (C)  mean (sigma) in C  limit
+==============================  =======  ================  ================  ===================  =================  ============
+tuning_mismatch                 10       sf_hot_1v98_rlow  1.5009 to 1.5251  1.5300 to 1.5463     1.5376 (0.0066)    at least 1.5
+tuning_ff_hot_high_mismatch     10       ff_hot_high       1.5358 to 1.5562  1.5692 to 1.5849     1.5763 (0.0061)    at least 1.5
+tuning_mismatch_30              30       sf_hot_1v98_rlow  1.4895 to 1.5251  1.5164 to 1.5496     1.5359 (0.0080)    at least 1.5
+tuning_ff_hot_high_mismatch_30  30       ff_hot_high       1.5239 to 1.5562  1.5566 to 1.5865     1.5748 (0.0072)    at least 1.5
+stage_spread (locked)           30       tt                0.0327 to 0.1225  0.0389 to 0.1354                        at most 0.15
+==============================  =======  ================  ================  ===================  =================  ============
+
+With the first sizes three of the 30 samples at sf_hot_1v98_rlow fell under 1.5, the lowest 1.4895 in sample 11, while all 10 of CI held. The nominal ratio there left 0.008, and the samples scattered 0.019 below their mean. The wider inverter_n of attempt 1 (section Attempts) raised the nominal ratio there to 1.536, and the 30 samples now hold with 0.016 to spare. The same change took 0.013 of the room of ``stage_spread`` at tt: its worst sample, again sample 11, rose from 0.122 to 0.135, although the nominal spread fell from 0.065 to 0.050. The rising outputs are now the slower ones at tt, and sample 11 has a slow rising stage (stage 2 at the slow end, 2.24 ns against a mean of 1.98 ns).
+
+Run E, with the starving NMOS 2.5 um long, drew only the 10 samples of CI at sf_hot_1v98_rlow, the least 1.532 in sample 9, and its 30 samples at tt for ``stage_spread`` reached 0.110 in sample 24.
+
+Attempts
+--------
+
+Each attempt changes sizes or topology to meet a stretch row, and is run at the crossing where the row is worst, together with the binding rows at the corners where they have least room. It is kept only if every binding row still holds with its budget. The attempts on ``replica_fast`` and ``reach_fast`` were made on the line with inverter_n 1 um wide, and those on ``stage_spread_corners`` on the line with the starving NMOS 2 um long, so each row's figures are those of the run it names and not of the size table. Figures in parentheses are those of the line as it stood before the attempt.
+
+Since the second replica attempt, ``benches/delay_line/study/attempt.sh`` makes each one in a scratch copy of the tree, from changes to the size table and an optional study patch, and runs the delay and replica benches after extraction. The attempts on ``stage_spread_corners`` were built with ``make BUILD=build/aN DL_SIZES=TABLE all`` from the tables in ``benches/delay_line/study/attempts/``, and ``python benches/delay_line/study/attempt.py build/aN --out CONFIG`` wrote ``signoff/delay_line.toml`` with its cells taken from that build. Each ran ``signoff sim -j 2 CONFIG delay --corner fs_hot_1v62_rhigh,ff_hot_low,ss_cold,tt,sf_hot_1v98_rlow,ff_hot_high --samples 0`` on the extracted line, stage and follower, on the tree of commit 2d3e982. The budget of ``stage_spread`` at tt is the nominal spread plus the 0.057 that mismatch added at the first sizes (0.122 against 0.065), so the nominal spread at tt must stay under 0.093. This budget is a guide and not a bound: with inverter_n 2 um wide, the 30 samples at tt added 0.085 to its nominal 0.050 (run C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 18 30 16 10
+
    * - Row
      - Change
      - Reason
      - Figures
      - Run
      - Adopted
+   * - replica_fast
+     - diode_p and starve_p 3 um and 4 um wide, from 2 um
+     - A wider diode needs less Vsg for the same current, so ``vbp`` sits higher.
+     - Margin at sf_cold_1v98_rlow +74 and +136 mV (-21 mV). Tuning at sf_hot_1v98_rlow 1.528 and 1.540 (1.508). Spread at tt without mismatch 0.094 and 0.119 (0.065), at ff_hot_high 0.298 and 0.337 (0.250).
+     - ``signoff sim`` of the replica and delay benches at sf_cold_1v98_rlow, sf_hot_1v98_rlow, ff_hot_high and tt, the size table patched in scratch copies of the tree of commit e514265
+     - No. The wider starving PMOS speeds the rising outputs, and at 3 um the nominal spread at tt leaves 0.056 under 0.15 for mismatch, which took 0.057 at 2 um.
+   * - replica_fast
+     - starve_n and replica_n 3 um long, from 2 um
+     - With less current at the same ``vctrl`` the diode's Vsg falls by more than the longer replica's Vdsat rises.
+     - Margin at sf_cold_1v98_rlow +42 mV (-21 mV). Tuning 1.573 at sf_hot_1v98_rlow (1.508), at least 1.564 over 10 samples there. Spread at tt 0.058 (0.065), at most 0.119 over 30 samples (0.122). Ripple at most 2.83 mV. The fast end at tt 10.24 ns (7.44 ns). At ss_cold the slow end outlasts the bench's 60 ns edge gap, and ``t8`` is at 1.03 V when the falling edge comes, so that corner gives no figure.
+     - ``signoff run -j 2 signoff/delay_line.toml`` at commit b0745fe, ``SIGNOFF FAIL`` in 17 min 2 s (no tuning figure at ss_cold). Before it, ``attempt.sh replica_l3`` on commit 6112761 gave the same figures at the four corners it ran.
+     - No. Every row fails at ss_cold. A longer edge gap, about 90 ns, would serve, but by our estimate each edge run in CI would take half as long again, and the DLL would get a line 1.4 times slower.
+   * - replica_fast
+     - starve_n and replica_n 2.5 um long, from 2 um
+     - The same as the last, with the slow end at ss_cold inside the edge gap
+     - Margin at sf_cold_1v98_rlow +12 mV (-21 mV). Tuning 1.544 at sf_hot_1v98_rlow, at least 1.532 over 10 samples there. Spread at tt 0.062, at most 0.110 over 30 samples. Ripple at most 3.24 mV. The fast end at tt 8.85 ns, the slow end at ss_cold 44.6 ns. In the crossings the margin is at least 12 mV, at sf_cold_1v98 at both passive corners, and 94 mV at the next crossing.
+     - ``attempt.sh replica_l2v5`` on commit b0745fe with the lengths set to 2.5 um, then run E and the crossings run F (section Results after extraction)
+     - Yes, at commit 2afe3cc
    * - stage_spread_corners
      - inverter_n 2 um wide, against 1 um
      - hot, a stage with a falling output is up to 2.0 times slower than one with a rising output, and a stronger pull-down speeds the falling output
      - spread 0.259 at fs_hot_1v62_rhigh, 0.194 at ff_hot_low, 0.166 at ss_cold, 0.050 at tt; tuning 1.536 at sf_hot_1v98_rlow, 1.575 at ff_hot_high
-     - attempt 1, ``spread_1_inverter_n_2um.toml``, 203 s of simulation
+     - attempt 1 on the tree of commit 2d3e982, ``spread_1_inverter_n_2um.toml``, 203 s of simulation
      - yes, as the mend of ``tuning_mismatch_30`` (run C holds every binding row with it), but the row stays unmet
    * - stage_spread_corners
      - inverter_p 0.3 um long, against 0.15 um
      - a weaker pull-up slows the rising output, the other way to even the two
      - spread 0.052 at fs_hot_1v62_rhigh, 0.095 at ff_hot_low, 0.251 at ss_cold, 0.189 at tt; tuning 1.441 at sf_hot_1v98_rlow, 1.457 at ff_hot_high
-     - attempt 2, ``spread_2_inverter_p_0p3um_long.toml``, 218 s of simulation
+     - attempt 2 on the tree of commit 2d3e982, ``spread_2_inverter_p_0p3um_long.toml``, 218 s of simulation
      - no, tuning and ``stage_spread_nominal`` fail
    * - stage_spread_corners
      - inverter_n 3 um wide, against 1 um
      - attempt 1 went half way at fs_hot_1v62_rhigh and the device-level study put the balance of fs_hot_1v62_rhigh and ss_cold between 2 and 3 um
      - spread 0.199 at fs_hot_1v62_rhigh, 0.138 at ff_hot_low, 0.202 at ss_cold, 0.096 at tt; tuning 1.546 at sf_hot_1v98_rlow, 1.588 at ff_hot_high
-     - attempt 3, ``spread_3_inverter_n_3um.toml``, 187 s of simulation
+     - attempt 3 on the tree of commit 2d3e982, ``spread_3_inverter_n_3um.toml``, 187 s of simulation
      - no, the row is still missed, and the spread at tt leaves less than the budget for mismatch
+   * - reach_fast
+     - Each tap rises to its pin on met4 at its least width (0.3 um), in place of 0.5 um of met3 (``benches/delay_line/study/tap_met4.patch``)
+     - Extraction put 7.9 fF of wiring on each tap, which the schematic lacks.
+     - The tap wiring 7.4 fF (7.9 fF). The fast end at ss_hot 15.89 ns (16.16 ns), the slow end at ff_cold 7.98 ns (8.12 ns). Tuning 1.544 at sf_hot_1v98_rlow, 1.577 at ff_hot_high. Spread at tt 0.062. Ripple at most 2.73 mV.
+     - ``STUDY_PATCH=benches/delay_line/study/tap_met4.patch attempt.sh reach_met4`` on commit 2afe3cc, at ss_hot, ff_cold, sf_hot_1v98_rlow, ff_hot_high and tt, without mismatch samples
+     - No. The fast end is 7.9 times over its row.
+   * - reach_fast
+     - Every stage device, the replica and the diode two fingers, from one
+     - Twice the starving current drives the same tap load, so each stage is faster.
+     - The fast end at ss_hot 9.47 ns (16.16 ns), the slow end at ff_cold 4.80 ns (8.12 ns). Tuning 1.543 at sf_hot_1v98_rlow, 1.577 at ff_hot_high. Spread at tt 0.063. Ripple 7.57 mV at ff_cold and 5.20 mV at ff_hot_high, over the 5 mV of its row, which we put down to twice the starving gate area on ``vctrl``.
+     - ``attempt.sh reach_drive2`` with every ``fingers`` set to 2, on commit 2afe3cc, at the same five corners, without mismatch samples
+     - No. The fast end is 4.7 times over its row, and the ripple row fails.
+   * - reach_fast
+     - Both of the last two: two fingers and the tap on met4
+     - The most speed the two changes give together
+     - The fast end at ss_hot 9.32 ns (16.16 ns), the slow end at ff_cold 4.73 ns (8.12 ns), their quotient 1.97. Tuning 1.542 at sf_hot_1v98_rlow. Spread at tt 0.062. Ripple 7.62 mV at ff_cold.
+     - ``STUDY_PATCH=benches/delay_line/study/tap_met4.patch attempt.sh reach_both`` with every ``fingers`` set to 2, on commit 2afe3cc, at the same five corners, without mismatch samples
+     - No. The fast end is 4.7 times over its row, and the ripple row fails.
+
+The reach attempts drew no mismatch samples, because each missed its row by more than four times and none could be adopted. The slow end held its row in each of them. Scaling the figures of run E, the fast end at ss_hot needs a stage about eight times faster to come under 2 ns, and the slow end at ff_cold would then fall to about 1 ns, under the 2 ns of ``reach_slow``. The quotient of the two ends, 1.97 to 1.99 in every attempt, is set by the window following VDD (first review, F8), and no size of the stage changes it. A row of the locked file cannot take the records, so ``reach_fast_attempts`` in ``signoff/delay_line.toml`` repeats ``reach_fast`` and carries them as ``out_of_reach``, and the row stays on ``signoff/pending``.
 
 The device-level study of the attempts ran ``python -m benches.delay_line.study.study --sizes TABLE`` at fs_hot_1v62_rhigh, sf_hot_1v98_rlow, tt and ss_cold on the tree of commit ec2a4ce, with scratch tables that were not kept. It put the spread at fs_hot_1v62_rhigh and ss_cold at 21.9 % and 19.7 % with inverter_n at 2 um, and at 19.1 % and 21.1 % at 3 um. At tt the extracted line went the other way from that study, because the spread there fell with the wider NMOS where the study had it rise.
 
-The stages alternate between a falling and a rising output, so the spread is about (f - r) / (f + r), where f and r are the mean falling and rising stage delays. A spread of 0.15 allows f / r between 0.74 and 1.35, a range of 1.83. The table gives f / r at the slow end, where the spread is larger, from the same runs. The attempts did not run the cold crossings with the slow PMOS, where f / r is lowest. Over the 43 crossings of run D (section Crossings) the adopted sizes of attempt 1 give f / r from 0.632 at sf_cold_1v62 to 1.641 at fs_hot_1v62, a range of 2.60, and at sf_cold_1v98_rlow it fell from 0.778 with the first sizes to 0.686 (runs A and C).
+The stages alternate between a falling and a rising output, so the spread is about (f - r) / (f + r), where f and r are the mean falling and rising stage delays. A spread of 0.15 allows f / r between 0.74 and 1.35, a range of 1.83. The table gives f / r at the slow end, where the spread is larger, from the same runs. The attempts did not run the cold crossings with the slow PMOS, where f / r is lowest. Over the 43 crossings of run D (section Crossings) the sizes of attempt 1 give f / r from 0.632 at sf_cold_1v62 to 1.641 at fs_hot_1v62, a range of 2.60, and at sf_cold_1v98_rlow it fell from 0.778 with the first sizes to 0.686 (runs A and C).
 
-===================  =============  =========  =========  ==
+===================  =============  =========  =========  =========
+corner               first (run A)  attempt 1  attempt 2  attempt 3
+===================  =============  =========  =========  =========
+fs_hot_1v62_rhigh    2.011          1.641      1.070      1.457
+ff_hot_low           1.728          1.444      0.867      1.294
+ff_hot_high          1.622          1.354      0.893      1.215
+sf_hot_1v98_rlow     1.195          1.024      0.765      0.930
+tt                   1.061          0.915      0.688      0.840
+ss_cold              0.819          0.717      0.598      0.667
+greatest over least  2.46           2.29       1.79       2.18
+===================  =============  =========  =========  =========
+
+Each of the three changes moved f / r at all six corners the same way. We read this as the inverter's switching point moving with temperature: hot, the falling output is the slow one, and cold it is the fast one. The wider NMOS narrows the range at these six corners only a little (2.29 and 2.18), with inverter_n at 2 um the line still spans 2.60 over the crossings of run D, and the range stays well over 1.83, so no width of inverter_n puts every corner under 0.15. The longer PMOS narrows it to 1.79, but it moves every corner down together, costs 0.067 of tuning ratio at sf_hot_1v98_rlow (1.441, under the limit) and leaves the spread at tt at 0.189. Centring its f / r would need a weaker pull-down, which costs more tuning ratio still. Reasoning, not a run, suggests a starving split that gives the pull-down more current than the pull-up, so that the switching point follows the starving currents. The layout ties the replica and the diode to the starving devices, so this is a change of the bias column and was not tried.
+
+Attempt 1 holds every binding row at the six corners with room, raises the tuning ratio where it has least room, and lowers the nominal spread at tt, so inverter_n became 2 um wide in the size table (section Mismatch where the rows have least room). Run C then held every binding row with it, the 30 tuning samples at sf_hot_1v98_rlow included, and run D held them at every crossing. ``stage_spread_corners`` stays out of reach. Its best figure is 0.202 at ss_cold in attempt 3, which fails the budget at tt, and 0.259 at fs_hot_1v62_rhigh in run C. It is listed on ``signoff/pending`` (``project:delay_line:spread_corners``) with ``out_of_reach`` in ``signoff/delay_line.toml``.
+
+The third replica attempt met ``replica_fast`` with every binding row held, in run E and at every crossing in run F, so the starving NMOS and the replica became 2.5 um long in the size table and the row left ``signoff/pending``. Its margin is small, 12 mV at sf_cold_1v98, and the row is judged without mismatch.
