@@ -196,7 +196,7 @@ Layout
 
 .. figure:: delay_line_floorplan.png
 
-   ``eis_delay_line``, 123.6 x 31.5 um, drawn by ``python doc/delay_line_floorplan.py build/gds/eis_delay_line.gds OUT --commit 4558679`` from the GDS built at commit 4558679 (the commit is printed on the picture). From the left: the vdd strap, the bias column, stages 1 to 9, the vss strap.
+   ``eis_delay_line``, 123.6 x 31.5 um, drawn by ``python doc/delay_line_floorplan.py build/gds/eis_delay_line.gds doc/delay_line_floorplan.png --commit 4558679`` from the GDS built at commit 4558679 (the commit is printed on the picture). From the left: the vdd strap, the bias column, stages 1 to 9, the vss strap.
 
 Nets along the line are met1 rails through the same track or tie strip of every column, joined by a met2 strap at each end. Each output crosses to the next input on met3 between the inverter rows, and each tap runs up on met3 to its pin on the top edge. ``in`` and ``vctrl`` enter at the left edge, ``vdd`` at the top left and ``vss`` on the bottom bar of the block's p-tap ring. ``vbp`` carries a label but no pin, so the benches reach ``xdut.vbp`` by name in the extracted netlist.
 
