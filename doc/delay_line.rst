@@ -46,7 +46,7 @@ inverter_p           pfet_01v8      4/0.15    1
 
 The tuning row asks for a delay ratio of at least 1.5 between the window ends. The line's ratio is 1 + s (r - 1), where r is the ratio of the starving currents at the two ends and s is the share of the stage delay that the starving devices set. At ff_hot_high (ff, 125 C, 1.98 V) r is only about 1.7, so s must be at least 80 % there (D1), and we get that share by starving hard. The long starve_n keeps its current near 27 uA at the fast end at tt, raises r a little and matches well, which leaves room in ``stage_spread`` for the rise and fall imbalance. The short, wide inverter devices add little delay of their own. inverter_p is a pfet_01v8, because with an lvt inverter the last tap stopped 10 to 15 mV short of a rail at ff_hot_high (no run is named for this), and its 4 um pass the starving current at ss_cold, where its threshold is highest. The diode and starve_p run at a low current density (W/L = 4, against 0.4 for the replica), so the diode's Vsg stays near its threshold and ``vbp`` sits high enough for the replica to stay saturated.
 
-Two sizes changed after the first sign-off, each to mend one row. starve_n and the replica were 2 um long until the crossings found the replica out of saturation at sf_cold_1v98, and 2.5 um is the length that brings it back without pushing the slow end at ss_cold past the delay bench's edge gap. inverter_n was 1 um wide until the mismatch samples at sf_hot_1v98_rlow fell under the tuning limit. At 2 um the intrinsic part shrinks, which raises the ratio there, and the stronger pull-down also evens the rise and fall of a stage when hot. The two changes were made and run apart, each with the other device at its first size, and met first in the size table at commit 03b4ffb (sections Results after extraction, Mismatch where the rows have least room and Attempts). We call the sizes before both changes the first sizes.
+Two sizes changed after the first sign-off, each to mend one row. starve_n and the replica were 2 um long until the crossings found the replica out of saturation at sf_cold_1v98, and 2.5 um is the length that brings it back without pushing the slow end at ss_cold past the delay bench's edge gap. inverter_n was 1 um wide until the mismatch samples at sf_hot_1v98_rlow fell under the tuning limit. At 2 um the intrinsic part shrinks, which raises the ratio there (1.569 with both changes in run G), and the stronger pull-down also evens the rise and fall of a stage when hot. The two changes were made and run apart, each with the other device at its first size, and met first in the size table at commit 03b4ffb (sections Results after extraction, Mismatch where the rows have least room and Attempts). We call the sizes before both changes the first sizes.
 
 Delay model
 ^^^^^^^^^^^
@@ -118,7 +118,7 @@ Benches
 
 Every locked row reads one deck, ``benches/delay_line/delay.sp``. The follower drives ``vctrl`` (its ``out``) from its extracted layout, with its 2 pF load and the reference of ``benches/ssf/reference.inc``, and its servo (``benches/ssf/servo.inc``) sets ``vctrl`` first 0.4 V and then 0.7 V below VDD. An ideal pulse drives ``in`` through a bench ``eis_dl_stage`` biased from the line's own ``vbp`` (``xdut.vbp``), and ``in`` carries the same ``{tap_load}`` as every tap, so the first stage sees the same edge as the others (D3). ``benches/delay_line/line.inc`` holds the circuit, and ``benches/delay_line/window.inc`` does the work at each end.
 
-At each end the line gets one rising and one falling input edge, ``edge_gap`` (60 ns) apart, paired by count (D4). Every tap and ``in`` must cross mid-rail exactly twice and be within 5 % of VDD of its rail at the start, before the falling edge and at the end, or the deck names the tap and prints no figure, so every row fails. At ss_cold the slow end took 44.6 ns from ``in`` to ``t8`` after extraction in run E, which left the last tap about 16 ns to settle. Delays are taken between mid-rail crossings on the rising input edge, as the specification reads them, so the stages alternate between falling and rising outputs. Then the pulse becomes a 500 MHz clock for 60 ns, and the ripple is the peak-to-peak of ``vctrl`` from 40 to 60 ns. A mismatch sample skips the clock and prints no ripple, because only ``stage_spread`` reads the samples and the ripple row is judged at the corners. The deck knows a sample by the kit's ``MC_MM_SWITCH``, which is 1 in the mismatch sections.
+At each end the line gets one rising and one falling input edge, ``edge_gap`` (60 ns) apart, paired by count (D4). Every tap and ``in`` must cross mid-rail exactly twice and be within 5 % of VDD of its rail at the start, before the falling edge and at the end, or the deck names the tap and prints no figure, so every row fails. At ss_cold the slow end took 44.6 ns from ``in`` to ``t8`` after extraction in run E, which left the last tap about 16 ns to settle. With both size changes the last tap no longer settles there (section Results after extraction). Delays are taken between mid-rail crossings on the rising input edge, as the specification reads them, so the stages alternate between falling and rising outputs. Then the pulse becomes a 500 MHz clock for 60 ns, and the ripple is the peak-to-peak of ``vctrl`` from 40 to 60 ns. A mismatch sample skips the clock and prints no ripple, because only ``stage_spread`` reads the samples and the ripple row is judged at the corners. The deck knows a sample by the kit's ``MC_MM_SWITCH``, which is 1 in the mismatch sections.
 
 The specification names no end, and the lock point can lie anywhere in the window, so ``stage_spread`` and ``ripple`` are printed at both ends under the same name and signoff judges every value. On the schematic the slow end, with less overdrive on the starving devices, gave the larger spread at every corner but ss_hot_rlow, and with mismatch too (0.109 against 0.064 over the 30 samples at tt).
 
@@ -205,7 +205,56 @@ The benches' driving stage is the cell ``eis_dl_stage``, one stage column in a r
 Results after extraction
 ------------------------
 
-The line was first signed off with the first sizes. Its run of record then was ``signoff run signoff/delay_line.toml`` as ``.ci/run`` runs it, on a clean clone of commit 499708c with an empty HOME, which ended ``SIGNOFF PASS``. The runs since are listed below, each made on two processes with other sessions sharing the machine, and each with the line, its stage and the follower extracted with wire resistance.
+The size table as it stands, with both changes and the follower with its Cc split, was first run at commit 4558679, in three runs made at the same time on the same machine: run G, ``signoff run -j 2 signoff/delay_line_mismatch.toml`` (which holds every row of ``signoff/delay_line.toml`` as well), run H, ``signoff run -j 2 signoff/delay_line_crossings.toml`` (section Crossings), and ``.ci/run`` on a clean clone. Run G ended ``SIGNOFF FAIL`` in 41 min 44 s, with drc, lvs and pex of the three cells passed, 3 of its 9 spec items passed and one of its two faults judged. Run H is given in section Crossings.
+
+The line does not sign off as it stands, for two reasons.
+
+- At ss_cold the slow end outlasts the delay bench's 60 ns edge gap. ``t8`` stands at 1.360 V of 1.62 V when the falling edge comes, where the bench asks for 5 % of VDD, so the deck prints no figure and every row of the line fails at that corner. Each change alone stayed inside the gap (44.6 ns at ss_cold in run E, 39.8 ns in run C), and together they slow the line by both. The same happens at ss_cold_1v62_rlow in run H.
+- At tt, ff_cold and ff_cold_rhigh ngspice printed ``out of range`` in the body of the follower's Rz while the servo searched for the operating point, as it did at three crossings after the Cc split (``project:delay_line:crossings_split``). ngspice recovered by gmin stepping and the deck printed its figures, but signoff takes no value from a run with an ngspice error, so every row fails at these corners as well, and so do the mismatch samples that met the same error (14 of the 30 at tt, 3 of the 30 at sf_hot_1v98_rlow and 5 of the 30 at ff_hot_high).
+
+Neither was seen in the runs of one change alone. signoff records a row's figures only when every run of the row gave one, so ``spec/values.csv`` of run G holds only ``tuning_ff_hot_high`` (1.607), ``tuning_mismatch`` (1.5635 at worst, sample 2) and the two replica rows (12 mV at worst, at sf_cold_1v98_rlow). The other figures below were read from the deck's printed lines in the run logs of run G, at the corners and samples that signoff did not void, and a corner or sample without a value is named. The worst figure of each row:
+
+==============================  =============  ===============================  ===============================================
+row                             limit          run G                            no value at
+==============================  =============  ===============================  ===============================================
+tuning                          at least 1.5   1.569, sf_hot_1v98_rlow          tt, ss_cold, ff_cold, ff_cold_rhigh
+tuning_ff_hot_high              at least 1.5   1.607, ff_hot_high
+tuning_mismatch, 10 samples     at least 1.5   1.5635, sample 2
+tuning_mismatch_30              at least 1.5   1.5562, sample 24                samples 12, 21 and 25
+tuning_ff_hot_high_mismatch     at least 1.5   1.6016, sample 2                 samples 1, 3 and 8
+tuning_ff_hot_high_mismatch_30  at least 1.5   1.5876, sample 21                samples 1, 3, 8, 12 and 18
+stage_spread, 30 samples        at most 0.15   0.129, tt, sample 7              14 samples (1, 4 to 6, 10 to 13, 17, 18, 20, 25, 27, 29)
+stage_spread_nominal            at most 0.15   no value                         tt
+ripple (stretch)                at most 5 mV   2.56 mV, ff_hot_high             tt, ss_cold, ff_cold, ff_cold_rhigh
+reach_fast (stretch)            at most 2 ns   17.44 ns, ss_hot                 tt, ss_cold, ff_cold, ff_cold_rhigh
+reach_slow (stretch)            at least 2 ns  9.72 ns, sf_cold_1v98_rlow       tt, ss_cold, ff_cold, ff_cold_rhigh
+stage_spread_corners (stretch)  at most 0.15   0.274, fs_hot_1v62_rhigh         tt, ss_cold, ff_cold, ff_cold_rhigh
+replica_fast (stretch)          at least 0     12 mV, sf_cold_1v98_rlow
+==============================  =============  ===============================  ===============================================
+
+By corner, without mismatch. The spread and the ripple are the worse of the two window ends, and the margin is the replica's at the fast end.
+
+=================  =========  =========  ========  ========  ===========  ===========
+corner             fast (ns)  slow (ns)  ratio     spread    ripple (mV)  margin (mV)
+=================  =========  =========  ========  ========  ===========  ===========
+tt                 no value   no value   no value  no value  no value     258
+ss_hot             17.444     40.815     2.340     0.091     1.21         340
+ss_cold            no value   no value   no value  no value  no value     211
+ff_cold            no value   no value   no value  no value  no value     217
+ff_hot_low         13.330     30.207     2.266     0.206     1.44         432
+ss_hot_rlow        10.513     16.945     1.612     0.077     2.16         291
+ff_cold_rhigh      no value   no value   no value  no value  no value     217
+ff_hot_high        8.457      13.594     1.607     0.169     2.56         374
+sf_hot_1v98_rlow   9.018      14.150     1.569     0.032     2.52         187
+fs_hot_1v62_rhigh  16.204     39.092     2.412     0.274     1.19         544
+sf_cold_1v98_rlow  5.904      9.721      1.647     0.203     2.50         12
+=================  =========  =========  ========  ========  ===========  ===========
+
+Where signoff voided a run for the ngspice error, the deck still printed its figures. At tt they were 9.557 ns and 18.730 ns, a ratio of 1.960 and a spread of 0.056, and at ff_cold 5.281 ns and 8.965 ns, a ratio of 1.698 and a spread of 0.099, with every row inside its limit. We quote them only to show where the line stands. They are not sign-off figures.
+
+Against each change alone, the merged line is slower than either (9.557 ns at the fast end at tt against 7.988 ns in run C and 8.852 ns in run E) and has the highest tuning ratio where that row has least room, 1.569 at sf_hot_1v98_rlow against 1.536 and 1.544. The replica's margins are those of run E to the millivolt, since the inverters do not load it. The spread moved as the wider inverter_n moved it in run C: 0.274 at fs_hot_1v62_rhigh against 0.259 in run C and 0.374 in run E.
+
+The line was first signed off with the first sizes. Its run of record was ``signoff run signoff/delay_line.toml`` as ``.ci/run`` runs it, on a clean clone of commit 499708c with an empty HOME, which ended ``SIGNOFF PASS``. The runs since are listed below, each made on two processes with other sessions sharing the machine, and each with the line, its stage and the follower extracted with wire resistance.
 
 ===  ======================================================  =======  ===============  =========================  ===========
 run  command                                                 commit   sizes            verdict                    wall time
@@ -216,9 +265,10 @@ C    ``signoff run -j 2 signoff/delay_line_mismatch.toml``   bdf2ef9  inverter_n
 D    ``signoff run -j 2 signoff/delay_line_crossings.toml``  bdf2ef9  inverter_n 2 um  ``SIGNOFF PASS``           42 min 17 s
 E    ``signoff run -j 2 signoff/delay_line.toml``            2afe3cc  starve_n 2.5 um  ``SIGNOFF PASS``           18 min 24 s
 F    ``signoff run -j 2 signoff/delay_line_crossings.toml``  2afe3cc  starve_n 2.5 um  ``SIGNOFF PASS``           32 min 16 s
+G    ``signoff run -j 2 signoff/delay_line_mismatch.toml``   4558679  both             ``SIGNOFF FAIL``           41 min 44 s
 ===  ======================================================  =======  ===============  =========================  ===========
 
-Runs C to F each ran one of the two changes alone, with the other device at its first size and with the follower before its Cc was split, and so did every attempt of section Attempts. Their figures, here and in the sections below, are those of that line and not of the size table, which holds both changes and the split follower.
+Runs C to F each ran one of the two changes alone, with the other device at its first size and with the follower before its Cc was split, and so did every attempt of section Attempts. Their figures, here and in the sections below, are those of that line and not of the size table, which holds both changes and the split follower. Only run G and the crossings run H at the same commit ran the size table as it stands.
 
 Runs B to F hold every row of ``signoff/delay_line.toml`` as well. Run A had no ``tuning_ff_hot_high_mismatch`` yet, and run E had no ``tuning_ff_hot_high_mismatch`` and drew 10 samples for ``tuning_mismatch``. Runs D and F are the crossings runs of section Crossings. The worst figure of each row follows, by the sizes of each run (B stands in for A on the rows that A lacked).
 
@@ -279,8 +329,8 @@ Faults
 
 Two planted faults are entries of ``signoff/delay_line.toml``, each a patch of ``eisbufferlib/blocks/delay_line.py`` that CI applies to a copy.
 
-- ``line_ring_removed`` draws the block's p-tap ring into a cell that is never placed. Every array keeps its own rings, so drc and lvs pass, and the entry's command, ``make check-rings``, must print ``FAIL eis_delay_line p-tap ring (vss) of the block``. It did in the first run of record and in runs A, C and E.
-- ``dummy_stage_removed`` leaves out the ninth stage, in the layout and in the subcircuit alike, so drc and lvs pass. The eighth stage then drives only its tap, and ``spec:stage_spread_nominal`` must fail. In the first run of record every one of the 30 samples failed ``stage_spread``, with spreads from 0.225 to 0.317 against 0.15. The missing load moves every sample alike, so the entry now judges the one nominal run at tt, which saves the 14.5 min that the 30 samples took in CI. It failed with 0.261 and 0.253 at the two window ends in run A, where both faults together took 75 s, with 0.196 and 0.182 in run C, where they took 62 s, and with 0.251 and 0.258 in run E.
+- ``line_ring_removed`` draws the block's p-tap ring into a cell that is never placed. Every array keeps its own rings, so drc and lvs pass, and the entry's command, ``make check-rings``, must print ``FAIL eis_delay_line p-tap ring (vss) of the block``. It did in the first run of record and in runs A, C and E, and in run G.
+- ``dummy_stage_removed`` leaves out the ninth stage, in the layout and in the subcircuit alike, so drc and lvs pass. The eighth stage then drives only its tap, and ``spec:stage_spread_nominal`` must fail. In the first run of record every one of the 30 samples failed ``stage_spread``, with spreads from 0.225 to 0.317 against 0.15. The missing load moves every sample alike, so the entry now judges the one nominal run at tt, which saves the 14.5 min that the 30 samples took in CI. It failed with 0.261 and 0.253 at the two window ends in run A, where both faults together took 75 s, with 0.196 and 0.182 in run C, where they took 62 s, and with 0.251 and 0.258 in run E. In run G the fault could not be judged, because ``stage_spread_nominal`` has no value at tt without the fault either (the ngspice error of section Results after extraction), and signoff lists it as pending.
 
 Crossings
 ---------
@@ -318,6 +368,8 @@ stage_spread (locked)           30       tt                0.0327 to 0.1225  0.0
 With the first sizes three of the 30 samples at sf_hot_1v98_rlow fell under 1.5, the lowest 1.4895 in sample 11, while all 10 of CI held. The nominal ratio there left 0.008, and the samples scattered 0.019 below their mean. The wider inverter_n of attempt 1 (section Attempts) raised the nominal ratio there to 1.536, and the 30 samples now hold with 0.016 to spare. The same change took 0.013 of the room of ``stage_spread`` at tt: its worst sample, again sample 11, rose from 0.122 to 0.135, although the nominal spread fell from 0.065 to 0.050. The rising outputs are now the slower ones at tt, and sample 11 has a slow rising stage (stage 2 at the slow end, 2.24 ns against a mean of 1.98 ns).
 
 Run E, with the starving NMOS 2.5 um long, drew only the 10 samples of CI at sf_hot_1v98_rlow, the least 1.532 in sample 9, and its 30 samples at tt for ``stage_spread`` reached 0.110 in sample 24.
+
+Run G drew the samples with both changes. At sf_hot_1v98_rlow the 27 samples with a value lie between 1.5562 and 1.5840 (mean 1.5699, sigma 0.0059), 0.056 or more above the limit, and the 10 of CI between 1.5635 and 1.5770, so ``tuning_mismatch`` passed. At ff_hot_high the 25 samples with a value lie between 1.5876 and 1.6209 (mean 1.6075, sigma 0.0071). At tt ``stage_spread`` reached 0.129 in sample 7 over the 16 samples with a value. The other three rows still fail in run G, because signoff has no value from the samples where ngspice printed ``out of range`` in the follower's Rz: 3 of 30 at sf_hot_1v98_rlow, 5 of 30 at ff_hot_high (3 of the 10 of CI) and 14 of 30 at tt (section Results after extraction). The figures of this paragraph were read from the run logs of run G.
 
 Attempts
 --------
