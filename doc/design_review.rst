@@ -54,7 +54,7 @@ First review
      - medium
      - Because the window follows VDD, the slowest fast-end delay over the fastest slow-end delay is 0.86 to 0.92, so both reach rows cannot hold at every corner. The tuning ceiling at ss_hot_rlow is near 1.72.
      - Reach stays a stretch pair, out of reach until a control path that does not follow VDD is proposed and passes its own design review. The starving devices set at least 70 % of each stage delay.
-     - The delay line prints both reach rows. The slow end holds its row and the fast end misses it, as the case says. In ``signoff run -j 2 signoff/delay_line.toml`` at commit 2afe3cc the fast end is 16.16 ns at ss_hot and the slow end 8.12 ns at ff_cold, against 2 ns for each. Three attempts on that line, each made with ``benches/delay_line/study/attempt.sh`` on commit 2afe3cc at five corners, tried the taps on met4 (15.89 ns at ss_hot), two fingers of every stage device (9.47 ns) and both together (9.32 ns, the slow end 4.73 ns at ff_cold). Two fingers took the ripple to 7.57 mV, over its 5 mV row, and the quotient of the two ends stayed between 1.97 and 1.99 in each, so the case stands as the review put it. ``reach_fast_attempts`` carries the three records as ``out_of_reach``, and ``reach_fast`` stays on ``signoff/pending`` (``project:delay_line:reach_stretch``; Delay line, section Attempts). ``spec:tuning`` holds at every corner and crossing, 1.544 at worst, at sf_hot_1v98 at both passive corners, in the line's runs on the tree of commit 2afe3cc (Delay line, sections Results after extraction and Crossings). The starved share became at least 80 % after D1 below.
+     - The delay line prints both reach rows. The slow end holds its row and the fast end misses it, as the case says. In ``signoff run -j 2 signoff/delay_line.toml`` at commit 2afe3cc the fast end is 16.16 ns at ss_hot and the slow end 8.12 ns at ff_cold, against 2 ns for each. Three attempts on that line, each made with ``benches/delay_line/study/attempt.sh`` on commit 2afe3cc at five corners, tried the taps on met4 (15.89 ns at ss_hot), two fingers of every stage device (9.47 ns) and both together (9.32 ns, the slow end 4.73 ns at ff_cold). Two fingers took the ripple to 7.57 mV, over its 5 mV row, and the quotient of the two ends stayed between 1.97 and 1.99 in each, so the case stands as the review put it. ``reach_fast_attempts`` carries the three records as ``out_of_reach``, and ``reach_fast`` stays on ``signoff/pending`` (``project:delay_line:reach_stretch``; Delay line, section Attempts). With both size changes, in ``signoff run -j 2 signoff/delay_line_mismatch.toml`` at commit 4558679, the fast end is 17.44 ns at ss_hot and the slow end 8.97 ns at ff_cold, as printed in a run that signoff voided, a quotient of 1.95. ``spec:tuning`` holds at every corner and crossing, 1.544 at worst, at sf_hot_1v98 at both passive corners, in the line's runs on the tree of commit 2afe3cc (Delay line, sections Results after extraction and Crossings). The starved share became at least 80 % after D1 below.
    * - F9
      - medium
      - A falling input step of more than about 70 mV cuts M2 off, so the overshoot shows slewing, not phase margin.
@@ -175,7 +175,7 @@ The third reading ran the follower at every crossing of its specification's rang
      - low
      - The stretch row psrr was 24.6 dB at fs_hot_1v62_rhigh in the crossings run, against 30 dB, and nothing said which path set it.
      - A bench that opens each supply path on its own, a hand figure, and one recorded attempt that keeps every binding row.
-     - ``benches/ssf/study/psrr/paths.py`` at commit 788a1b6: every path gives 26.31 dB after extraction at fs_hot_1v62_rhigh, M2's source alone 24.25 dB and its n-well 37.80 dB, and M1's well is on ``out``. gm1/(ωCc) reads 23 % high there. Before the resize the same bench gave 24.57 dB and 22.50 dB, and the attempt, Cc to ``vdd``, reached 29.2 dB on the schematic but took the margin to 35.0 degrees at ff_hot_low, so it was not adopted. Those runs, on the uncommitted tree over commit f7805f4, have not been reproduced (Super source follower, layout, section Supply rejection). A second attempt split Cc into Cc of 22 x 5.3 um to ``out`` and Cc_vdd of 22 x 11 um to ``vdd``, with sink units of 4/2 um. ``signoff run -j 2 signoff/ssf.toml`` at commit 0e0d2ab ended ``SIGNOFF PASS`` with psrr at 30.1 dB at fs_hot_1v62_rhigh and every goal met, so the split was adopted and ``project:ssf:psrr_stretch`` left ``signoff/pending`` (Super source follower, layout, section Attempts).
+     - ``benches/ssf/study/psrr/paths.py`` at commit 788a1b6: every path gives 26.31 dB after extraction at fs_hot_1v62_rhigh, M2's source alone 24.25 dB and its n-well 37.80 dB, and M1's well is on ``out``. gm1/(ωCc) reads 23 % high there. Before the resize the same bench gave 24.57 dB and 22.50 dB, and the attempt, Cc to ``vdd``, reached 29.2 dB on the schematic but took the margin to 35.0 degrees at ff_hot_low, so it was not adopted. Those runs, on the uncommitted tree over commit f7805f4, have not been reproduced (Super source follower, layout, section Supply rejection). A second attempt split Cc into Cc of 22 x 5.3 um to ``out`` and Cc_vdd of 22 x 11 um to ``vdd``, with sink units of 4/2 um. ``signoff run -j 2 signoff/ssf.toml`` at commit 0e0d2ab ended ``SIGNOFF PASS`` with psrr at 30.1 dB at fs_hot_1v62_rhigh and every goal met, so the split was adopted and ``project:ssf:psrr_stretch`` left ``signoff/pending`` (Super source follower, layout, section Attempts). The line's runs with the split follower meet an ngspice error in Rz while the servo finds the operating point, at three crossings at commit 0e0d2ab and, with the line's merged sizes, at tt, ff_cold and ff_cold_rhigh in ``signoff run -j 2 signoff/delay_line_mismatch.toml`` at commit 4558679, where signoff takes no value (``project:delay_line:crossings_split``).
 
 Layout faults that drc and lvs miss
 -----------------------------------
@@ -210,7 +210,7 @@ Delay line review
 
 Before the delay line was designed, its part of the plan was read again against the specification by one reviewer who had taken no part in it. The cases were worked out by hand and with single-device ngspice runs on the kit's models, so their whole-stage figures are estimates. Each fix changed the plan, and no limit was eased.
 
-The line is now laid out, extracted and signed off. The last column gives its figures after extraction from ``signoff run -j 2 signoff/delay_line.toml`` on the tree of commit 2afe3cc, with the starving NMOS and the replica 2.5 um long and inverter_n still 1 um wide (Delay line, section Results after extraction), or, where it says so, from ``signoff sim signoff/delay_line.toml delay --corner tt,ss_cold,ff_hot_high --samples 0 -j 2`` at commit 788a1b6, with the first sizes (2 um), whose delays equalled the run of record of that time at those corners to four digits. That run and the attempts named below each ran one change of the size table alone, with the follower before its Cc was split, so their figures are not those of the line as it now stands. The schematic figures in parentheses come from the run that first covered the cases, ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1 with the line on its schematic, which has not been reproduced (Delay line, section Results after extraction, where the two runs stand side by side).
+The line is now laid out, extracted and signed off. The last column gives its figures after extraction from ``signoff run -j 2 signoff/delay_line.toml`` on the tree of commit 2afe3cc, with the starving NMOS and the replica 2.5 um long and inverter_n still 1 um wide (Delay line, section Results after extraction), or, where it says so, from ``signoff sim signoff/delay_line.toml delay --corner tt,ss_cold,ff_hot_high --samples 0 -j 2`` at commit 788a1b6, with the first sizes (2 um), whose delays equalled the run of record of that time at those corners to four digits. The size table as it stands, with both changes and the follower with its Cc split, was first run as ``signoff run -j 2 signoff/delay_line_mismatch.toml`` at commit 4558679, which ended ``SIGNOFF FAIL``: at ss_cold the slow end outlasts the delay bench's 60 ns edge gap, and at tt, ff_cold and ff_cold_rhigh ngspice printed an error in the follower's Rz, so signoff took no value there (Delay line, section Results after extraction). Its figures are given below where a case reads them, read from its run logs unless signoff recorded them. The run at commit 2afe3cc and the attempts named below each ran one change of the size table alone, with the follower before its Cc was split, so their figures are not those of the line as it now stands. The schematic figures in parentheses come from the run that first covered the cases, ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1 with the line on its schematic, which has not been reproduced (Delay line, section Results after extraction, where the two runs stand side by side).
 
 .. list-table::
    :header-rows: 1
@@ -225,27 +225,27 @@ The line is now laid out, extracted and signed off. The last column gives its fi
      - high
      - At ff, 125 C and 1.98 V a starving nfet_01v8 gives a current ratio r of 1.62 to 1.74 between the window ends (1/0.15 to 1/0.5). The line's ratio is 1 + s (r - 1), so a starved share s of 70 % gives 1.43 to 1.52, and the share falls by about 4 points from tt to that corner. The plan's tightest corner, ss_hot_rlow, gives 1.81 for 1/0.5 and is not the tightest.
      - The starved share is at least 80 % at the fast end of ff_hot_high, where the tuning row is checked first.
-     - ``tuning_ff_hot_high`` and ``tuning``: in the run at commit 2afe3cc, 1.577 at ff_hot_high, the lowest of the eight locked and added corners, and 1.580 at ss_hot_rlow (1.581 and 1.590 on the schematic, with the first sizes). The crossings found the lowest ratio at sf_hot_1v98_rlow, 1.544 in that run, which is now a corner as well. The device-level study puts the share there at 84.5 % (Delay line, section Device-level study), and the sizing code's share and ratio are compared with it in the same document.
+     - ``tuning_ff_hot_high`` and ``tuning``: in the run at commit 2afe3cc, 1.577 at ff_hot_high, the lowest of the eight locked and added corners, and 1.580 at ss_hot_rlow (1.581 and 1.590 on the schematic, with the first sizes). The crossings found the lowest ratio at sf_hot_1v98_rlow, 1.544 in that run, which is now a corner as well. With both size changes, in ``signoff run -j 2 signoff/delay_line_mismatch.toml`` at commit 4558679, ``tuning_ff_hot_high`` is 1.607, and the ratio at sf_hot_1v98_rlow 1.569 and at least 1.556 over the 27 of 30 mismatch samples that gave a value, but the locked row has no value at four corners. The device-level study puts the share there at 84.5 % (Delay line, section Device-level study), and the sizing code's share and ratio are compared with it in the same document.
    * - D2
      - high
      - A pfet_01v8 diode for ``vbp`` needs about 1.23 V of Vsg at ss_cold, so the replica NMOS on ``vctrl`` runs in triode at the fast end, at 0.76 to 0.88 of its saturated current. The rising half of the line then tunes less, and rise and fall delays drift 5 to 14 % apart between the window ends.
      - The diode and the starving PMOS are pfet_01v8_lvt, which gives 0.94 to 0.97 of saturation in the same case.
-     - ``replica_fast`` (``benches/delay_line/replica.py``): with the first sizes Vds exceeded Vdsat by 181 mV at ff_cold, 183 mV at ss_cold and 326 mV at ff_hot_high after extraction (189 and 338 mV on the schematic), and the crossings found the replica 21 mV short at sf_cold_1v98. Three attempts are recorded. The diode and the starving PMOS 3 and 4 um wide (``signoff sim`` of the replica and delay benches in scratch copies of commit e514265) gave +74 and +136 mV there but took the spread at tt to 0.094 and 0.119, too little room for mismatch. The starving NMOS and the replica 3 um long gave +42 mV, but the slow end at ss_cold outlasted the bench's edge gap, so ``signoff run -j 2 signoff/delay_line.toml`` at commit b0745fe ended ``SIGNOFF FAIL``. At 2.5 um long the row is met, and that length was adopted. In ``signoff run -j 2 signoff/delay_line.toml`` at commit 2afe3cc the margin is 12 mV at sf_cold_1v98_rlow, 211 mV at ss_cold and 374 mV at ff_hot_high, and ``signoff run -j 2 signoff/delay_line_crossings.toml`` at the same commit holds it at every crossing, 12 mV at worst (Delay line, sections Results after extraction and Attempts). ``project:delay_line:replica_margin`` left ``signoff/pending``. In the ``signoff sim`` run the rise over fall ratio goes from 1.16 at the fast end to 1.22 at the slow end at ss_cold (1.28 to 1.36) and from 0.630 to 0.617 at ff_hot_high, so it moves by 5 % and 2 % across the window. Hot, the ratio itself is far from 1, and that sets the spread at the corners (D3).
+     - ``replica_fast`` (``benches/delay_line/replica.py``): with the first sizes Vds exceeded Vdsat by 181 mV at ff_cold, 183 mV at ss_cold and 326 mV at ff_hot_high after extraction (189 and 338 mV on the schematic), and the crossings found the replica 21 mV short at sf_cold_1v98. Three attempts are recorded. The diode and the starving PMOS 3 and 4 um wide (``signoff sim`` of the replica and delay benches in scratch copies of commit e514265) gave +74 and +136 mV there but took the spread at tt to 0.094 and 0.119, too little room for mismatch. The starving NMOS and the replica 3 um long gave +42 mV, but the slow end at ss_cold outlasted the bench's edge gap, so ``signoff run -j 2 signoff/delay_line.toml`` at commit b0745fe ended ``SIGNOFF FAIL``. At 2.5 um long the row is met, and that length was adopted. In ``signoff run -j 2 signoff/delay_line.toml`` at commit 2afe3cc the margin is 12 mV at sf_cold_1v98_rlow, 211 mV at ss_cold and 374 mV at ff_hot_high, and ``signoff run -j 2 signoff/delay_line_crossings.toml`` at the same commit holds it at every crossing, 12 mV at worst (Delay line, sections Results after extraction and Attempts). ``project:delay_line:replica_margin`` left ``signoff/pending``. With both size changes, in ``signoff run -j 2 signoff/delay_line_mismatch.toml`` at commit 4558679, signoff records 12 mV at sf_cold_1v98_rlow and the row met at every corner. In the ``signoff sim`` run the rise over fall ratio goes from 1.16 at the fast end to 1.22 at the slow end at ss_cold (1.28 to 1.36) and from 0.630 to 0.617 at ff_hot_high, so it moves by 5 % and 2 % across the window. Hot, the ratio itself is far from 1, and that sets the spread at the corners (D3).
    * - D3
      - high
      - The eighth tap carries only its 10 fF while taps 1 to 7 also carry the next stage's input, so the last stage is 10 to 20 % faster before any mismatch, and the first stage sees the bench's ideal edge. ``stage_spread`` allows 15 %.
      - A dummy ninth stage loads ``t8`` inside the line, and every bench drives ``in`` through a replica stage.
-     - ``stage_spread_nominal``: 0.062 at tt, at the fast end, in the run at commit 2afe3cc (0.038, at the slow end, on the schematic with the first sizes). In that run stage 8 is within 0.5 % of stage 6 at both ends at tt (1.3 % on the schematic). ``stage_spread`` over its 30 samples: 0.110 at worst (0.109). The fault ``dummy_stage_removed`` fails ``stage_spread_nominal`` with 0.258. Without mismatch the stretch row ``stage_spread_corners`` reaches 0.297 at ff_hot_low (0.207) and 0.374 at fs_hot_1v62_rhigh in that run, from the imbalance of rise and fall. Three attempts on the inverters were run with ``signoff sim`` of the delay bench at six corners on the tree of commit 2d3e982, with the starving NMOS still 2 um long. inverter_n 2 um wide gave 0.259 at fs_hot_1v62_rhigh and was adopted, because it also mended the tuning row with 30 mismatch samples, but the row stays unmet. inverter_p 0.3 um long gave 0.052 there but 0.251 at ss_cold and a tuning ratio of 1.441, and inverter_n 3 um wide gave 0.202 at ss_cold and 0.096 at tt, over the room that mismatch needs. Hot, a stage with a falling output is the slow one, and cold the fast one. In ``signoff run -j 2 signoff/delay_line_crossings.toml`` at commit bdf2ef9, with inverter_n 2 um wide, the fall over rise ratio spans 0.632 at sf_cold_1v62 to 1.641 at fs_hot_1v62, where 0.15 allows 0.74 to 1.35, and each change moved every corner the same way. ``stage_spread_corners`` carries the three records as ``out_of_reach`` and stays on ``signoff/pending`` (``project:delay_line:spread_corners``; Delay line, section Attempts). The DLL's line answers it with two inverters a stage (P4 below).
+     - ``stage_spread_nominal``: 0.062 at tt, at the fast end, in the run at commit 2afe3cc (0.038, at the slow end, on the schematic with the first sizes). In that run stage 8 is within 0.5 % of stage 6 at both ends at tt (1.3 % on the schematic). ``stage_spread`` over its 30 samples: 0.110 at worst (0.109). The fault ``dummy_stage_removed`` fails ``stage_spread_nominal`` with 0.258. Without mismatch the stretch row ``stage_spread_corners`` reaches 0.297 at ff_hot_low (0.207) and 0.374 at fs_hot_1v62_rhigh in that run, from the imbalance of rise and fall. Three attempts on the inverters were run with ``signoff sim`` of the delay bench at six corners on the tree of commit 2d3e982, with the starving NMOS still 2 um long. inverter_n 2 um wide gave 0.259 at fs_hot_1v62_rhigh and was adopted, because it also mended the tuning row with 30 mismatch samples, but the row stays unmet. inverter_p 0.3 um long gave 0.052 there but 0.251 at ss_cold and a tuning ratio of 1.441, and inverter_n 3 um wide gave 0.202 at ss_cold and 0.096 at tt, over the room that mismatch needs. Hot, a stage with a falling output is the slow one, and cold the fast one. In ``signoff run -j 2 signoff/delay_line_crossings.toml`` at commit bdf2ef9, with inverter_n 2 um wide, the fall over rise ratio spans 0.632 at sf_cold_1v62 to 1.641 at fs_hot_1v62, where 0.15 allows 0.74 to 1.35, and each change moved every corner the same way. ``stage_spread_corners`` carries the three records as ``out_of_reach`` and stays on ``signoff/pending`` (``project:delay_line:spread_corners``; Delay line, section Attempts). With both size changes, in ``signoff run -j 2 signoff/delay_line_mismatch.toml`` at commit 4558679, the spread without mismatch is 0.274 at fs_hot_1v62_rhigh and 0.203 at sf_cold_1v98_rlow, and ``stage_spread_nominal`` has no value at tt, where signoff voided the run. The DLL's line answers the spread with two inverters a stage (P4 below).
    * - D4
      - medium
      - Starved delay scales as VDD over the starving current, so ss_cold at the slow end is about 6 times slower than ff_cold. A line with a 2 ns slow end at ff_cold has tap ramps near 2.2 ns at ss_cold, against the 1 ns half period of a 500 MHz clock, so the taps never reach the rails and the measured crossings follow the clock.
      - The delay rows use isolated edges, or a clock whose half period exceeds the slowest tap ramp, with edges paired by count, and every tap must swing rail to rail. 500 MHz drives the ripple row only.
-     - ``benches/delay_line/delay.sp`` times one rising and one falling edge 60 ns apart at each end, and prints no figure unless every tap crosses mid-rail exactly twice and reaches its rail before each edge and at the end. At ss_cold, slow end, the line takes 44.57 ns in the run at commit 2afe3cc (23.4 ns on the schematic with the first sizes), against 8.12 ns at ff_cold (4.24 ns). With the starving NMOS 3 um long it outlasted the 60 ns, and that attempt was not adopted (Delay line, section Attempts). The edges were 40 ns apart until the first run on the extracted line stopped at this check at ss_cold. ``tests/test_delay_line_benches.py`` checks that a tap short of its rail, a tap that never switches and edges too close to settle each leave the run with no figure.
+     - ``benches/delay_line/delay.sp`` times one rising and one falling edge 60 ns apart at each end, and prints no figure unless every tap crosses mid-rail exactly twice and reaches its rail before each edge and at the end. At ss_cold, slow end, the line takes 44.57 ns in the run at commit 2afe3cc (23.4 ns on the schematic with the first sizes), against 8.12 ns at ff_cold (4.24 ns). With the starving NMOS 3 um long it outlasted the 60 ns, and that attempt was not adopted (Delay line, section Attempts). With the starving NMOS 2.5 um long and inverter_n 2 um wide together it outlasts them too: in ``signoff run -j 2 signoff/delay_line_mismatch.toml`` at commit 4558679 ``t8`` is at 1.360 V of 1.62 V when the falling edge comes, so the deck prints no figure at ss_cold, and the case is open again (``project:delay_line:ss_cold_edge_gap``). The edges were 40 ns apart until the first run on the extracted line stopped at this check at ss_cold. ``tests/test_delay_line_benches.py`` checks that a tap short of its rail, a tap that never switches and edges too close to settle each leave the run with no figure.
    * - D5
      - medium
      - At 500 MHz the follower's loop no longer holds ``vctrl`` (its bandwidth is 22 to 39 MHz), so only its 2 pF load does. Each starving gate moves about 1 fC between idle and switching, about 0.6 mV per event with the 2 pF but 11 to 22 mV on the line's own 0.05 to 0.1 pF.
      - The follower's 2 pF load stays on ``vctrl`` in every bench.
-     - ``ripple`` at every corner and both window ends: 3.24 mV at worst, at ff_cold, in the run at commit 2afe3cc (2.67 mV, at ff_cold_rhigh, on the schematic with the first sizes), against the 5 mV stretch row. A stage with two fingers of every device, tried for the reach rows, took it to 7.57 mV (Delay line, section Attempts).
+     - ``ripple`` at every corner and both window ends: 3.24 mV at worst, at ff_cold, in the run at commit 2afe3cc (2.67 mV, at ff_cold_rhigh, on the schematic with the first sizes), against the 5 mV stretch row. A stage with two fingers of every device, tried for the reach rows, took it to 7.57 mV (Delay line, section Attempts). With both size changes, in ``signoff run -j 2 signoff/delay_line_mismatch.toml`` at commit 4558679, it is 2.56 mV at worst, at ff_hot_high, over the seven corners that gave a value.
 
 The reviewer also found two premises that hold. The starving NMOS stays saturated from VDD to VDD/2, and mismatch of 1/0.5 starving devices alone stays well inside 15 %.
 
