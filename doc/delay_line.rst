@@ -463,6 +463,6 @@ greatest over least  2.46           2.29       1.79       2.18
 
 Each of the three changes moved f / r at all six corners the same way. We read this as the inverter's switching point moving with temperature: hot, the falling output is the slow one, and cold it is the fast one. The wider NMOS narrows the range at these six corners only a little (2.29 and 2.18), with inverter_n at 2 um the line still spans 2.60 over the crossings of run D, and the range stays well over 1.83, so no width of inverter_n puts every corner under 0.15. The longer PMOS narrows it to 1.79, but it moves every corner down together, costs 0.067 of tuning ratio at sf_hot_1v98_rlow (1.441, under the limit) and leaves the spread at tt at 0.189. Centring its f / r would need a weaker pull-down, which costs more tuning ratio still. Reasoning, not a run, suggests a starving split that gives the pull-down more current than the pull-up, so that the switching point follows the starving currents. The layout ties the replica and the diode to the starving devices, so this is a change of the bias column and was not tried.
 
-Attempt 1 holds every binding row at the six corners with room, raises the tuning ratio where it has least room, and lowers the nominal spread at tt, so inverter_n became 2 um wide in the size table (section Mismatch where the rows have least room). Run C then held every binding row with it, the 30 tuning samples at sf_hot_1v98_rlow included, and run D held them at every crossing. ``stage_spread_corners`` stays out of reach. Its best figure is 0.202 at ss_cold in attempt 3, which fails the budget at tt, and 0.259 at fs_hot_1v62_rhigh in run C. It is listed on ``signoff/pending`` (``project:delay_line:spread_corners``) with ``out_of_reach`` in ``signoff/delay_line.toml``.
+Attempt 1 holds every binding row at the six corners with room, raises the tuning ratio where it has least room, and lowers the nominal spread at tt, so inverter_n became 2 um wide in the size table (section Mismatch where the rows have least room). Run C then held every binding row with it, the 30 tuning samples at sf_hot_1v98_rlow included, and run D held them at every crossing. Together with the 2.5 um starving NMOS it raises the ratio at sf_hot_1v98_rlow to 1.569 in run G, but the two changes together fail at ss_cold (section Results after extraction). ``stage_spread_corners`` stays out of reach. Its best figure is 0.202 at ss_cold in attempt 3, which fails the budget at tt, and 0.259 at fs_hot_1v62_rhigh in run C. It is listed on ``signoff/pending`` (``project:delay_line:spread_corners``) with ``out_of_reach`` in ``signoff/delay_line.toml``.
 
-The third replica attempt met ``replica_fast`` with every binding row held, in run E and at every crossing in run F, so the starving NMOS and the replica became 2.5 um long in the size table and the row left ``signoff/pending``. Its margin is small, 12 mV at sf_cold_1v98, and the row is judged without mismatch.
+The third replica attempt met ``replica_fast`` with every binding row held, in run E and at every crossing in run F, so the starving NMOS and the replica became 2.5 um long in the size table and the row left ``signoff/pending``. Its margin is small, 12 mV at sf_cold_1v98, and the row is judged without mismatch. With inverter_n 2 um wide as well, run G records the same 12 mV, but the slow end at ss_cold then outlasts the bench's edge gap, which neither change did alone (section Results after extraction, ``project:delay_line:ss_cold_edge_gap``).
