@@ -205,7 +205,7 @@ The benches' driving stage is the cell ``eis_dl_stage``, one stage column in a r
 Results after extraction
 ------------------------
 
-The size table as it stands, with both changes and the follower with its Cc split, was first run at commit 4558679, in three runs made at the same time on the same machine: run G, ``signoff run -j 2 signoff/delay_line_mismatch.toml`` (which holds every row of ``signoff/delay_line.toml`` as well), run H, ``signoff run -j 2 signoff/delay_line_crossings.toml`` (section Crossings), and ``.ci/run`` on a clean clone. Run G ended ``SIGNOFF FAIL`` in 41 min 44 s, with drc, lvs and pex of the three cells passed, 3 of its 9 spec items passed and one of its two faults judged. Run H is given in section Crossings.
+The size table as it stands, with both changes and the follower with its Cc split, was first run at commit 4558679, in three runs made at the same time on the same machine: run G, ``signoff run -j 2 signoff/delay_line_mismatch.toml`` (which holds every row of ``signoff/delay_line.toml`` as well), run H, ``signoff run -j 2 signoff/delay_line_crossings.toml`` (section Crossings), and ``.ci/run`` on a clean clone. Run G ended ``SIGNOFF FAIL`` in 41 min 44 s, with drc, lvs and pex of the three cells passed, 3 of its 9 spec items passed and one of its two faults judged. Run H was stopped before its verdict (section Crossings). The CI run failed one test, ``tests/test_delay_line_datasheet.py::test_supply_current_against_c_v_f_of_the_taps``, whose hand figure for the supply current came to 52.3 uA against the 57 uA it expects within 3 %, because the longer replica carries less current. It went on to sign-off and was stopped after 43 min 42 s while ``signoff/delay_line.toml`` ran, so it gives no verdict on the line.
 
 The line does not sign off as it stands, for two reasons.
 
@@ -266,6 +266,7 @@ D    ``signoff run -j 2 signoff/delay_line_crossings.toml``  bdf2ef9  inverter_n
 E    ``signoff run -j 2 signoff/delay_line.toml``            2afe3cc  starve_n 2.5 um  ``SIGNOFF PASS``           18 min 24 s
 F    ``signoff run -j 2 signoff/delay_line_crossings.toml``  2afe3cc  starve_n 2.5 um  ``SIGNOFF PASS``           32 min 16 s
 G    ``signoff run -j 2 signoff/delay_line_mismatch.toml``   4558679  both             ``SIGNOFF FAIL``           41 min 44 s
+H    ``signoff run -j 2 signoff/delay_line_crossings.toml``  4558679  both             stopped, no verdict        43 min 32 s
 ===  ======================================================  =======  ===============  =========================  ===========
 
 Runs C to F each ran one of the two changes alone, with the other device at its first size and with the follower before its Cc was split, and so did every attempt of section Attempts. Their figures, here and in the sections below, are those of that line and not of the size table, which holds both changes and the split follower. Only run G and the crossings run H at the same commit ran the size table as it stands.
@@ -335,7 +336,11 @@ Two planted faults are entries of ``signoff/delay_line.toml``, each a patch of `
 Crossings
 ---------
 
-``signoff/delay_line_crossings.toml``, written by ``python tools/crossings.py delay_line``, holds the line at every crossing of its specification's ranges (five processes, -40 and 125 C, 1.62 and 1.98 V and both passive corners, with sf and fs at 1.8 V and 27 C), 43 points with the corners of ``signoff/delay_line.toml``. It is run outside CI. With the first sizes it was run as ``signoff run -j 4 signoff/delay_line_crossings.toml`` on the tree of commit 499708c, which ended ``SIGNOFF PASS`` in 28 min on four processes. Runs D and F ran it again on each change alone, and both ended ``SIGNOFF PASS`` with the mismatch rows of CI and both faults, with every binding row held at every crossing. ``python tools/crossings_table.py --block delay_line`` writes the table below from run D.
+``signoff/delay_line_crossings.toml``, written by ``python tools/crossings.py delay_line``, holds the line at every crossing of its specification's ranges (five processes, -40 and 125 C, 1.62 and 1.98 V and both passive corners, with sf and fs at 1.8 V and 27 C), 43 points with the corners of ``signoff/delay_line.toml``. It is run outside CI. With the first sizes it was run as ``signoff run -j 4 signoff/delay_line_crossings.toml`` on the tree of commit 499708c, which ended ``SIGNOFF PASS`` in 28 min on four processes. Runs D and F ran it again on each change alone, and both ended ``SIGNOFF PASS`` with the mismatch rows of CI and both faults, with every binding row held at every crossing.
+
+Run H ran it on the size table as it stands, at commit 4558679. It was stopped after 43 min 32 s in its spec check, before it gave a verdict or wrote any values, with all 43 crossings run, 30 mismatch samples at tt and 9 of the 10 at sf_hot_1v98_rlow, and none at ff_hot_high or of the faults. Its figures below are read from its run logs. Of the 43 crossings, 13 give no value. At ss_cold and ss_cold_1v62_rlow the slow end outlasts the edge gap, as in run G. At ff_cold, ff_cold_rhigh, ff_hot_1v98_rhigh, fs_cold_1v62_rhigh, fs_hot_1v98_rlow, fs_typical, ss_hot_1v98_rhigh, tt, tt_cold_1v62_rhigh, tt_cold_1v98_rhigh and tt_cold_1v98_rlow ngspice printed ``out of range`` in the follower's Rz, and signoff voided the run (``project:delay_line:crossings_split``). At the other 30 crossings every binding row holds, as read from the run logs: the lowest tuning ratio is 1.569, at sf_hot_1v98 at both passive corners, the replica keeps 12 mV at sf_cold_1v98, and the spread without mismatch is over 0.15 at 10 of them, 0.274 at worst at fs_hot_1v62_rhigh. The figures that the deck printed in the voided runs hold every binding row too (a tuning ratio of 1.607 at least over the 11 that printed them), but they are not sign-off figures. The samples at tt printed the same figures as in run G to five digits, but a different set met the error (9 of 30 in run H, 14 of 30 in run G, with 7 in common), so the error does not follow the sample's mismatch alone.
+
+``python tools/crossings_table.py --block delay_line`` stops at a crossing without a value, and run H left no values, so no table was written from it. The table below is still the one it wrote from run D, with inverter_n 2 um wide and the starving NMOS 2 um long.
 
 
 .. include:: delay_line_crossings.rst
