@@ -250,7 +250,7 @@ fs_hot_1v62_rhigh  16.204     39.092     2.412     0.274     1.19         544
 sf_cold_1v98_rlow  5.904      9.721      1.647     0.203     2.50         12
 =================  =========  =========  ========  ========  ===========  ===========
 
-Where signoff voided a run for the ngspice error, the deck still printed its figures. At tt they were 9.557 ns and 18.730 ns, a ratio of 1.960 and a spread of 0.056, and at ff_cold 5.281 ns and 8.965 ns, a ratio of 1.698 and a spread of 0.099, with every row inside its limit. We quote them only to show where the line stands. They are not sign-off figures.
+Where signoff voided a run for the ngspice error, the deck still printed its figures. At tt they were 9.557 ns and 18.730 ns, a ratio of 1.960 and a spread of 0.056, and at ff_cold 5.281 ns and 8.965 ns, a ratio of 1.698 and a spread of 0.099, with every binding row inside its limit. We quote them only to show where the line stands. They are not sign-off figures.
 
 Against each change alone, the merged line is slower than either (9.557 ns at the fast end at tt against 7.988 ns in run C and 8.852 ns in run E) and has the highest tuning ratio where that row has least room, 1.569 at sf_hot_1v98_rlow against 1.536 and 1.544. The replica's margins are those of run E to the millivolt, since the inverters do not load it. The spread moved as the wider inverter_n moved it in run C: 0.274 at fs_hot_1v62_rhigh against 0.259 in run C and 0.374 in run E.
 
@@ -330,7 +330,7 @@ Faults
 
 Two planted faults are entries of ``signoff/delay_line.toml``, each a patch of ``eisbufferlib/blocks/delay_line.py`` that CI applies to a copy.
 
-- ``line_ring_removed`` draws the block's p-tap ring into a cell that is never placed. Every array keeps its own rings, so drc and lvs pass, and the entry's command, ``make check-rings``, must print ``FAIL eis_delay_line p-tap ring (vss) of the block``. It did in the first run of record and in runs A, C and E, and in run G.
+- ``line_ring_removed`` draws the block's p-tap ring into a cell that is never placed. Every array keeps its own rings, so drc and lvs pass, and the entry's command, ``make check-rings``, must print ``FAIL eis_delay_line p-tap ring (vss) of the block``. It did in the first run of record and in runs A, C, E and G.
 - ``dummy_stage_removed`` leaves out the ninth stage, in the layout and in the subcircuit alike, so drc and lvs pass. The eighth stage then drives only its tap, and ``spec:stage_spread_nominal`` must fail. In the first run of record every one of the 30 samples failed ``stage_spread``, with spreads from 0.225 to 0.317 against 0.15. The missing load moves every sample alike, so the entry now judges the one nominal run at tt, which saves the 14.5 min that the 30 samples took in CI. It failed with 0.261 and 0.253 at the two window ends in run A, where both faults together took 75 s, with 0.196 and 0.182 in run C, where they took 62 s, and with 0.251 and 0.258 in run E. In run G the fault could not be judged, because ``stage_spread_nominal`` has no value at tt without the fault either (the ngspice error of section Results after extraction), and signoff lists it as pending.
 
 Crossings
@@ -374,7 +374,7 @@ With the first sizes three of the 30 samples at sf_hot_1v98_rlow fell under 1.5,
 
 Run E, with the starving NMOS 2.5 um long, drew only the 10 samples of CI at sf_hot_1v98_rlow, the least 1.532 in sample 9, and its 30 samples at tt for ``stage_spread`` reached 0.110 in sample 24.
 
-Run G drew the samples with both changes. At sf_hot_1v98_rlow the 27 samples with a value lie between 1.5562 and 1.5840 (mean 1.5699, sigma 0.0059), 0.056 or more above the limit, and the 10 of CI between 1.5635 and 1.5770, so ``tuning_mismatch`` passed. At ff_hot_high the 25 samples with a value lie between 1.5876 and 1.6209 (mean 1.6075, sigma 0.0071). At tt ``stage_spread`` reached 0.129 in sample 7 over the 16 samples with a value. The other three rows still fail in run G, because signoff has no value from the samples where ngspice printed ``out of range`` in the follower's Rz: 3 of 30 at sf_hot_1v98_rlow, 5 of 30 at ff_hot_high (3 of the 10 of CI) and 14 of 30 at tt (section Results after extraction). The figures of this paragraph were read from the run logs of run G.
+Run G drew the samples with both changes. At sf_hot_1v98_rlow the 27 samples with a value lie between 1.5562 and 1.5840 (mean 1.5699, sigma 0.0059), 0.056 or more above the limit, and the 10 of CI between 1.5635 and 1.5770, so ``tuning_mismatch`` passed. At ff_hot_high the 25 samples with a value lie between 1.5876 and 1.6209 (mean 1.6075, sigma 0.0071). At tt ``stage_spread`` reached 0.129 in sample 7 over the 16 samples with a value. The other four rows with samples (``tuning_mismatch_30``, ``tuning_ff_hot_high_mismatch`` with 10 and with 30 samples, and ``stage_spread``) still fail in run G, because signoff has no value from the samples where ngspice printed ``out of range`` in the follower's Rz: 3 of 30 at sf_hot_1v98_rlow, 5 of 30 at ff_hot_high (3 of the 10 of CI) and 14 of 30 at tt (section Results after extraction). The figures of this paragraph were read from the run logs of run G.
 
 Attempts
 --------
