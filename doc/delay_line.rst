@@ -338,12 +338,13 @@ Crossings
 
 ``signoff/delay_line_crossings.toml``, written by ``python tools/crossings.py delay_line``, holds the line at every crossing of its specification's ranges (five processes, -40 and 125 C, 1.62 and 1.98 V and both passive corners, with sf and fs at 1.8 V and 27 C), 43 points with the corners of ``signoff/delay_line.toml``. It is run outside CI. With the first sizes it was run as ``signoff run -j 4 signoff/delay_line_crossings.toml`` on the tree of commit 499708c, which ended ``SIGNOFF PASS`` in 28 min on four processes. Runs D and F ran it again on each change alone, and both ended ``SIGNOFF PASS`` with the mismatch rows of CI and both faults, with every binding row held at every crossing.
 
-Run H ran it on the size table as it stands, at commit 4558679. It was stopped after 43 min 32 s in its spec check, before it gave a verdict or wrote any values, with all 43 crossings run, 30 mismatch samples at tt and 9 of the 10 at sf_hot_1v98_rlow, and none at ff_hot_high or of the faults. Its figures below are read from its run logs. Of the 43 crossings, 13 give no value. At ss_cold and ss_cold_1v62_rlow the slow end outlasts the edge gap, as in run G. At ff_cold, ff_cold_rhigh, ff_hot_1v98_rhigh, fs_cold_1v62_rhigh, fs_hot_1v98_rlow, fs_typical, ss_hot_1v98_rhigh, tt, tt_cold_1v62_rhigh, tt_cold_1v98_rhigh and tt_cold_1v98_rlow ngspice printed ``out of range`` in the follower's Rz, and signoff voided the run (``project:delay_line:crossings_split``). At the other 30 crossings every binding row holds, as read from the run logs: the lowest tuning ratio is 1.569, at sf_hot_1v98 at both passive corners, the replica keeps 12 mV at sf_cold_1v98, and the spread without mismatch is over 0.15 at 10 of them, 0.274 at worst at fs_hot_1v62_rhigh. The figures that the deck printed in the voided runs hold every binding row too (a tuning ratio of 1.607 at least over the 11 that printed them), but they are not sign-off figures. The samples at tt printed the same figures as in run G to five digits, but a different set met the error (9 of 30 in run H, 14 of 30 in run G, with 7 in common), so the error does not follow the sample's mismatch alone.
+Run H ran it on the size table as it stands, at commit 4558679. It was stopped after 43 min 32 s in its spec check, before it gave a verdict or wrote any values, with all 43 crossings run, 30 mismatch samples at tt and 9 of the 10 at sf_hot_1v98_rlow, and none at ff_hot_high or of the faults. Its figures below are read from its run logs. Of the 43 crossings, 13 give no value. At ss_cold and ss_cold_1v62_rlow the slow end outlasts the edge gap, as in run G. At ff_cold, ff_cold_rhigh, ff_hot_1v98_rhigh, fs_cold_1v62_rhigh, fs_hot_1v98_rlow, fs_typical, ss_hot_1v98_rhigh, tt, tt_cold_1v62_rhigh, tt_cold_1v98_rhigh and tt_cold_1v98_rlow ngspice printed ``out of range`` in the follower's Rz, an error that voids the run for signoff (``project:delay_line:crossings_split``). At the other 30 crossings every binding row holds, as read from the run logs: the lowest tuning ratio is 1.569, at sf_hot_1v98 at both passive corners, the replica keeps 12 mV at sf_cold_1v98, and the spread without mismatch is over 0.15 at 10 of them, 0.274 at worst at fs_hot_1v62_rhigh. The figures that the deck printed in the voided runs hold every binding row too (a tuning ratio of 1.607 at least over the 11 that printed them), but they are not sign-off figures. The samples at tt printed the same figures as in run G to five digits, but a different set met the error (9 of 30 in run H, 14 of 30 in run G, with 7 in common), so the error does not follow the sample's mismatch alone.
 
 ``python tools/crossings_table.py --block delay_line`` stops at a crossing without a value, and run H left no values, so no table was written from it. The table below is still the one it wrote from run D, with inverter_n 2 um wide and the starving NMOS 2 um long.
 
-
 .. include:: delay_line_crossings.rst
+
+With the first sizes three crossings set a new worst figure, and each became a corner of ``signoff/delay_line.toml``:
 
 - sf_hot_1v98_rlow (slow PMOS, fast NMOS, hot, 1.98 V) has the lowest tuning ratio, 1.508, below ff_hot_high's 1.542.
 - fs_hot_1v62_rhigh has the largest spread without mismatch, 0.359, where a stage with a falling output takes 4.77 ns at the slow end against 2.37 ns for a rising one.
