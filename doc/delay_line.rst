@@ -93,7 +93,6 @@ Device-level study
 
 ``benches/delay_line/study/chain.sp`` is a chain of the size table's stages with an ideal ``vctrl`` and with ``vbp`` from the replica and diode. The input edge passes through two replica stages, and ``in`` carries 10 fF like every tap. Each run sends one rising and one falling edge through the eight stages and the dummy. ``python -m benches.delay_line.study.study`` runs it at the corners of ``signoff/delay_line.toml`` of the time and at the skewed processes at the supply and temperature of ff_hot_high and of ss_cold. Its figures are from the uncommitted tree over commit 970d8d1 with the first sizes (starve_n and the replica 2 um long, inverter_n 1 um wide), and were not reproduced at a commit. I is the replica current, share is (ratio - 1) / (r - 1), margin is the replica's at the fast end, r/f is the mean rising stage delay over the mean falling one, and spread is ``stage_spread`` of the rising input edge without mismatch.
 
-
 =============  ===========  ===========  =====  =========  =========  =====  =========  ===========  ========  ========  ===============  ===============
 point          I fast (uA)  I slow (uA)  r      fast (ns)  slow (ns)  ratio  share (%)  margin (mV)  r/f fast  r/f slow  spread fast (%)  spread slow (%)
 =============  ===========  ===========  =====  =========  =========  =====  =========  ===========  ========  ========  ===============  ===============
@@ -174,7 +173,6 @@ Results on the schematic
 ------------------------
 
 Before the line was laid out, its run of record was ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1, with the first sizes, the line on its schematic (``build/spice/eis_delay_line.spice``) and the follower on its extracted layout, at 8 corners and with 30 mismatch samples at tt, in 5 min 10 s on two processes. It was not reproduced at a commit. It ended ``SIGNOFF OPEN``, because every row of the line stood on ``signoff/pending`` until the line had its layout, and met every binding row. Its figures by corner are given beside the extracted ones in section Results after extraction, and its current ratios and shares equal those of the device-level study within 0.001 and 0.1 point.
-
 
 ========================  =============  ======================  =======================
 row                       limit          worst on the schematic  where
