@@ -172,7 +172,7 @@ The bench's settings rest on the runs below. The last two had the follower extra
 Results on the schematic
 ------------------------
 
-Before the line was laid out, its run of record was ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1, with the first sizes, the line on its schematic (``build/spice/eis_delay_line.spice``) and the follower on its extracted layout, at 8 corners and with 30 mismatch samples at tt, in 5 min 10 s on two processes. It was not reproduced at a commit. It ended ``SIGNOFF OPEN``, because every row of the line stood on ``signoff/pending`` until the line had its layout, and met every binding row. Its figures by corner are given beside the extracted ones in section Results after extraction, and its current ratios and shares equal those of the device-level study within 0.001 and 0.1 point.
+Before the line was laid out, its run of record was ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1, with the first sizes, the line on its schematic (``build/spice/eis_delay_line.spice``) and the follower on its extracted layout, at 8 corners and with 30 mismatch samples at tt, in 5 min 10 s on two processes. It was not reproduced at a commit. It ended ``SIGNOFF OPEN``, because every row of the line stood on ``signoff/pending`` until the line had its layout, and met every binding row. Its worst figures follow, and its current ratios and shares equal those of the device-level study within 0.001 and 0.1 point.
 
 ========================  =============  ======================  =======================
 row                       limit          worst on the schematic  where
