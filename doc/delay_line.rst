@@ -46,7 +46,7 @@ inverter_p           pfet_01v8      4/0.15    1
 
 The tuning row asks for a delay ratio of at least 1.5 between the window ends. The line's ratio is 1 + s (r - 1), where r is the ratio of the starving currents at the two ends and s is the share of the stage delay that the starving devices set. At ff_hot_high (ff, 125 C, 1.98 V) r is only about 1.7, so s must be at least 80 % there (D1), and we get that share by starving hard. The long starve_n keeps its current near 27 uA at the fast end at tt, raises r a little and matches well, which leaves room in ``stage_spread`` for the rise and fall imbalance. The short, wide inverter devices add little delay of their own. inverter_p is a pfet_01v8, because with an lvt inverter the last tap stopped 10 to 15 mV short of a rail at ff_hot_high (no run is named for this), and its 4 um pass the starving current at ss_cold, where its threshold is highest. The diode and starve_p run at a low current density (W/L = 4, against 0.4 for the replica), so the diode's Vsg stays near its threshold and ``vbp`` sits high enough for the replica to stay saturated.
 
-Two sizes changed after the first sign-off, each to mend one row. starve_n and the replica were 2 um long until the crossings found the replica out of saturation at sf_cold_1v98, and 2.5 um is the length that brings it back without pushing the slow end at ss_cold past the delay bench's edge gap. inverter_n was 1 um wide until the mismatch samples at sf_hot_1v98_rlow fell under the tuning limit. At 2 um the intrinsic part shrinks, which raises the ratio there (1.569 with both changes in run G), and the stronger pull-down also evens the rise and fall of a stage when hot. The two changes were made and run apart, each with the other device at its first size, and met first in the size table at commit 03b4ffb (sections Results after extraction, Mismatch where the rows have least room and Attempts). We call the sizes before both changes the first sizes.
+One size changed after the first sign-off. inverter_n was 1 um wide until the mismatch samples at sf_hot_1v98_rlow fell under the tuning limit. At 2 um the intrinsic part shrinks, which raises the ratio there (1.536 in run C), and the stronger pull-down also evens the rise and fall of a stage when hot. A second change, starve_n and the replica 2.5 um long in place of 2 um, brought the replica back into saturation at sf_cold_1v98 when run alone. The two changes were made and run apart, each with the other device at its first size, and met in the size table at commit 03b4ffb. Together they push the slow end at ss_cold past the delay bench's 60 ns edge gap (run G), so the lengths went back to 2 um at commit f201eba, and the table as it stands is the one of runs C and D (sections Results after extraction, Mismatch where the rows have least room and Attempts). We call the sizes before both changes the first sizes.
 
 Delay model
 ^^^^^^^^^^^
@@ -203,12 +203,12 @@ The benches' driving stage is the cell ``eis_dl_stage``, one stage column in a r
 Results after extraction
 ------------------------
 
-The size table as it stands, with both changes and the follower with its Cc split, was first run at commit 4558679, in three runs made at the same time on the same machine: run G, ``signoff run -j 2 signoff/delay_line_mismatch.toml`` (which holds every row of ``signoff/delay_line.toml`` as well), run H, ``signoff run -j 2 signoff/delay_line_crossings.toml`` (section Crossings), and ``.ci/run`` on a clean clone. Run G ended ``SIGNOFF FAIL`` in 41 min 44 s, with drc, lvs and pex of the three cells passed, 3 of its 9 spec items passed and one of its two faults judged. Run H was stopped before its verdict (section Crossings). The CI run failed one test, ``tests/test_delay_line_datasheet.py::test_supply_current_against_c_v_f_of_the_taps``, whose hand figure for the supply current came to 52.3 uA against the 57 uA it expects within 3 %, because the longer replica carries less current. It went on to sign-off and was stopped after 43 min 42 s while ``signoff/delay_line.toml`` ran, so it gives no verdict on the line.
+The size table with both changes and the follower with its Cc split was run at commit 4558679, in three runs made at the same time on the same machine: run G, ``signoff run -j 2 signoff/delay_line_mismatch.toml`` (which holds every row of ``signoff/delay_line.toml`` as well), run H, ``signoff run -j 2 signoff/delay_line_crossings.toml`` (section Crossings), and ``.ci/run`` on a clean clone. Run G ended ``SIGNOFF FAIL`` in 41 min 44 s, with drc, lvs and pex of the three cells passed, 3 of its 9 spec items passed and one of its two faults judged. Run H was stopped before its verdict (section Crossings). The CI run failed one test, ``tests/test_delay_line_datasheet.py::test_supply_current_against_c_v_f_of_the_taps``, whose hand figure for the supply current came to 52.3 uA against the 57 uA it expects within 3 %, because the longer replica carries less current. It went on to sign-off and was stopped after 43 min 42 s while ``signoff/delay_line.toml`` ran, so it gives no verdict on the line.
 
-The line does not sign off as it stands, for two reasons.
+The line with both changes does not sign off, for two reasons, and the size table went back to the sizes of runs C and D at commit f201eba.
 
 - At ss_cold the slow end outlasts the delay bench's 60 ns edge gap. ``t8`` stands at 1.360 V of 1.62 V when the falling edge comes, where the bench asks for 5 % of VDD, so the deck prints no figure and every row of the line fails at that corner. Each change alone stayed inside the gap (44.6 ns at ss_cold in run E, 39.8 ns in run C), and together they slow the line by both. The same happens at ss_cold_1v62_rlow in run H.
-- At tt, ff_cold and ff_cold_rhigh ngspice printed ``out of range`` in the body of the follower's Rz while the servo searched for the operating point, as it did at three crossings after the Cc split (``project:delay_line:crossings_split``). ngspice recovered by gmin stepping and the deck printed its figures, but signoff takes no value from a run with an ngspice error, so every row fails at these corners as well, and so do the mismatch samples that met the same error (14 of the 30 at tt, 3 of the 30 at sf_hot_1v98_rlow and 5 of the 30 at ff_hot_high).
+- At tt, ff_cold and ff_cold_rhigh ngspice printed ``out of range`` in the body of the follower's Rz while the servo searched for the operating point, as it did at three crossings after the Cc split (``project:delay_line:crossings_split``). ngspice recovered by gmin stepping and the deck printed its figures, but signoff takes no value from a run with an ngspice error, so every row fails at these corners as well, and so do the mismatch samples that met the same error (14 of the 30 at tt, 3 of the 30 at sf_hot_1v98_rlow and 5 of the 30 at ff_hot_high). The cause and its cure are in section Crossings: a cold op throws ``x`` far enough for the kit's model of Rz to overflow, and the delay bench now starts ``x`` near its bias with a ``.nodeset`` (commit 40b40a0).
 
 Neither was seen in the runs of one change alone. signoff records a row's figures only when every run of the row gave one, so ``spec/values.csv`` of run G holds only ``tuning_ff_hot_high`` (1.607), ``tuning_mismatch`` (1.5635 at worst, sample 2) and the two replica rows (12 mV at worst, at sf_cold_1v98_rlow). The other figures below were read from the deck's printed lines in the run logs of run G, at the corners and samples that signoff did not void, and a corner or sample without a value is named. The worst figure of each row:
 
@@ -336,9 +336,11 @@ Crossings
 
 ``signoff/delay_line_crossings.toml``, written by ``python tools/crossings.py delay_line``, holds the line at every crossing of its specification's ranges (five processes, -40 and 125 C, 1.62 and 1.98 V and both passive corners, with sf and fs at 1.8 V and 27 C), 43 points with the corners of ``signoff/delay_line.toml``. It is run outside CI. With the first sizes it was run as ``signoff run -j 4 signoff/delay_line_crossings.toml`` on the tree of commit 499708c, which ended ``SIGNOFF PASS`` in 28 min on four processes. Runs D and F ran it again on each change alone, and both ended ``SIGNOFF PASS`` with the mismatch rows of CI and both faults, with every binding row held at every crossing.
 
-Run H ran it on the size table as it stands, at commit 4558679. It was stopped after 43 min 32 s in its spec check, before it gave a verdict or wrote any values, with all 43 crossings run, 30 mismatch samples at tt and 9 of the 10 at sf_hot_1v98_rlow, and none at ff_hot_high or of the faults. Its figures below are read from its run logs. Of the 43 crossings, 13 give no value. At ss_cold and ss_cold_1v62_rlow the slow end outlasts the edge gap, as in run G. At ff_cold, ff_cold_rhigh, ff_hot_1v98_rhigh, fs_cold_1v62_rhigh, fs_hot_1v98_rlow, fs_typical, ss_hot_1v98_rhigh, tt, tt_cold_1v62_rhigh, tt_cold_1v98_rhigh and tt_cold_1v98_rlow ngspice printed ``out of range`` in the follower's Rz, an error that voids the run for signoff (``project:delay_line:crossings_split``). At the other 30 crossings every binding row holds, as read from the run logs: the lowest tuning ratio is 1.569, at sf_hot_1v98 at both passive corners, the replica keeps 12 mV at sf_cold_1v98, and the spread without mismatch is over 0.15 at 10 of them, 0.274 at worst at fs_hot_1v62_rhigh. The figures that the deck printed in the voided runs hold every binding row too (a tuning ratio of 1.607 at least over the 11 that printed them), but they are not sign-off figures. The samples at tt printed the same figures as in run G to five digits, but a different set met the error (9 of 30 in run H, 14 of 30 in run G, with 7 in common), so the error does not follow the sample's mismatch alone.
+Run H ran it on the size table with both changes, at commit 4558679. It was stopped after 43 min 32 s in its spec check, before it gave a verdict or wrote any values, with all 43 crossings run, 30 mismatch samples at tt and 9 of the 10 at sf_hot_1v98_rlow, and none at ff_hot_high or of the faults. Its figures below are read from its run logs. Of the 43 crossings, 13 give no value. At ss_cold and ss_cold_1v62_rlow the slow end outlasts the edge gap, as in run G. At ff_cold, ff_cold_rhigh, ff_hot_1v98_rhigh, fs_cold_1v62_rhigh, fs_hot_1v98_rlow, fs_typical, ss_hot_1v98_rhigh, tt, tt_cold_1v62_rhigh, tt_cold_1v98_rhigh and tt_cold_1v98_rlow ngspice printed ``out of range`` in the follower's Rz, an error that voids the run for signoff (``project:delay_line:crossings_split``). At the other 30 crossings every binding row holds, as read from the run logs: the lowest tuning ratio is 1.569, at sf_hot_1v98 at both passive corners, the replica keeps 12 mV at sf_cold_1v98, and the spread without mismatch is over 0.15 at 10 of them, 0.274 at worst at fs_hot_1v62_rhigh. The figures that the deck printed in the voided runs hold every binding row too (a tuning ratio of 1.607 at least over the 11 that printed them), but they are not sign-off figures. The samples at tt printed the same figures as in run G to five digits, but a different set met the error (9 of 30 in run H, 14 of 30 in run G, with 7 in common), so the error does not follow the sample's mismatch alone.
 
 ``python tools/crossings_table.py --block delay_line`` stops at a crossing without a value, and run H left no values, so no table was written from it. The table below is still the one it wrote from run D, with inverter_n 2 um wide and the starving NMOS 2 um long.
+
+After run H the starving NMOS and the replica went back to 2 um, so the size table is again that of run D, and the table below is of the line as it stands but with the follower before its Cc was split. The errors in the follower's Rz come from the servo's cold operating points. ngspice starts every ``op`` from its default node voltages, and from there Newton can throw ``x``, the gate of M2, far off the rails. Once more than about 30 V lies across Rz, the kit's res_xhigh_po model loses its resistance and its expression overflows. A sweep of cold ``op`` over the input at fs_hot_1v98_rlow on the extracted cells, outside signoff, gave the error at 4 of 41 points before the split as well as after it. The split only moved where the failing iteration wanders. The delay bench therefore sets ``.nodeset v(xssf.x)={vdd-1.2}`` in ``benches/delay_line/line.inc``, which starts ``x`` near its bias and changes no element. With it, ``signoff sim signoff/delay_line_crossings.toml delay`` at the three crossings that had failed gave no error (tuning 1.567, 1.567 and 1.508), and at tt, ss_cold and ff_cold the fast and slow delays and the ratio moved by less than 1.1e-5 of their values and the spread by at most 0.0003 (the runs named in commit 40b40a0, on the first sizes). ss_cold now needs gmin stepping at 13 of its ops, against none before, with no error. The whole crossings configuration has not been run with the nodeset, and it is listed on ``signoff/pending`` (``project:delay_line:crossings_split``).
 
 .. include:: delay_line_crossings.rst
 
@@ -408,8 +410,8 @@ Since the second replica attempt, ``benches/delay_line/study/attempt.sh`` makes 
      - starve_n and replica_n 2.5 um long, from 2 um
      - The same as the last, with the slow end at ss_cold inside the edge gap
      - Margin at sf_cold_1v98_rlow +12 mV (-21 mV). Tuning 1.544 at sf_hot_1v98_rlow, at least 1.532 over 10 samples there. Spread at tt 0.062, at most 0.110 over 30 samples. Ripple at most 3.24 mV. The fast end at tt 8.85 ns, the slow end at ss_cold 44.6 ns. In the crossings the margin is at least 12 mV, at sf_cold_1v98 at both passive corners, and 94 mV at the next crossing.
-     - ``attempt.sh replica_l2v5`` on commit b0745fe with the lengths set to 2.5 um, then run E and the crossings run F (section Results after extraction)
-     - Yes, at commit 2afe3cc
+     - ``attempt.sh replica_l2v5`` on commit b0745fe with the lengths set to 2.5 um, then run E and the crossings run F (section Results after extraction). Beside inverter_n 2 um, run G at commit 4558679.
+     - Adopted at commit 2afe3cc and taken back at f201eba. Beside inverter_n 2 um, which the tuning row with mismatch needs, the slow end at ss_cold outlasts the 60 ns edge gap (run G).
    * - stage_spread_corners
      - inverter_n 2 um wide, against 1 um
      - hot, a stage with a falling output is up to 2.0 times slower than one with a rising output, and a stronger pull-down speeds the falling output
@@ -469,4 +471,4 @@ Each of the three changes moved f / r at all six corners the same way. We read t
 
 Attempt 1 holds every binding row at the six corners with room, raises the tuning ratio where it has least room, and lowers the nominal spread at tt, so inverter_n became 2 um wide in the size table (section Mismatch where the rows have least room). Run C then held every binding row with it, the 30 tuning samples at sf_hot_1v98_rlow included, and run D held them at every crossing. Together with the 2.5 um starving NMOS it raises the ratio at sf_hot_1v98_rlow to 1.569 in run G, but the two changes together fail at ss_cold (section Results after extraction). ``stage_spread_corners`` stays out of reach. Its best figure is 0.202 at ss_cold in attempt 3, which fails the budget at tt, and 0.259 at fs_hot_1v62_rhigh in run C. It is listed on ``signoff/pending`` (``project:delay_line:spread_corners``) with ``out_of_reach`` in ``signoff/delay_line.toml``.
 
-The third replica attempt met ``replica_fast`` with every binding row held, in run E and at every crossing in run F, so the starving NMOS and the replica became 2.5 um long in the size table and the row left ``signoff/pending``. Its margin is small, 12 mV at sf_cold_1v98, and the row is judged without mismatch. With inverter_n 2 um wide as well, run G records the same 12 mV, but the slow end at ss_cold then outlasts the bench's edge gap, which neither change did alone (section Results after extraction, ``project:delay_line:ss_cold_edge_gap``).
+The third replica attempt met ``replica_fast`` with every binding row held, in run E and at every crossing in run F, so the starving NMOS and the replica became 2.5 um long in the size table. Its margin is small, 12 mV at sf_cold_1v98, and the row is judged without mismatch. With inverter_n 2 um wide as well, run G records the same 12 mV, but the slow end at ss_cold then outlasts the bench's edge gap, which neither change did alone (section Results after extraction). The tuning row with mismatch is binding and ``replica_fast`` is a stretch row, so the lengths went back to 2 um at commit f201eba. ``replica_fast`` is out of reach with its three attempts recorded in ``signoff/delay_line.toml`` and stays on ``signoff/pending`` (``project:delay_line:replica_margin``), -21 mV at sf_cold_1v98 in run D. A longer edge gap would let the 2.5 um length stand, at more CI time and a slower line.

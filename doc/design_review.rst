@@ -210,7 +210,7 @@ Delay line review
 
 Before the delay line was designed, its part of the plan was read again against the specification by one reviewer who had taken no part in it. The cases were worked out by hand and with single-device ngspice runs on the kit's models, so their whole-stage figures are estimates. Each fix changed the plan, and no limit was eased.
 
-The line is laid out and extracted, and it was signed off with each of its two size changes alone. With both together it does not yet sign off. The last column gives its figures after extraction from ``signoff run -j 2 signoff/delay_line.toml`` on the tree of commit 2afe3cc, with the starving NMOS and the replica 2.5 um long and inverter_n still 1 um wide (Delay line, section Results after extraction), or, where it says so, from ``signoff sim signoff/delay_line.toml delay --corner tt,ss_cold,ff_hot_high --samples 0 -j 2`` at commit 788a1b6, with the first sizes (2 um), whose delays equalled the run of record of that time at those corners to four digits. The size table as it stands, with both changes and the follower with its Cc split, was first run as ``signoff run -j 2 signoff/delay_line_mismatch.toml`` at commit 4558679, which ended ``SIGNOFF FAIL``: at ss_cold the slow end outlasts the delay bench's 60 ns edge gap, and at tt, ff_cold and ff_cold_rhigh ngspice printed an error in the follower's Rz, so signoff took no value there (Delay line, section Results after extraction). Its figures are given below where a case reads them, read from its run logs unless signoff recorded them. The run at commit 2afe3cc and the attempts named below each ran one change of the size table alone, with the follower before its Cc was split, so their figures are not those of the line as it now stands. The schematic figures in parentheses come from the run that first covered the cases, ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1 with the line on its schematic, which has not been reproduced (Delay line, section Results on the schematic).
+The line is laid out and extracted, and it was signed off with each of its two size changes alone. With both together it did not sign off, so the starving NMOS and the replica went back to 2 um at commit f201eba. The line as it stands has inverter_n 2 um wide, the size table of ``signoff run -j 2 signoff/delay_line_mismatch.toml`` and ``signoff run -j 2 signoff/delay_line_crossings.toml`` at commit bdf2ef9 (runs C and D of Delay line), which ended ``SIGNOFF PASS``: tuning 1.536 at sf_hot_1v98_rlow and at least 1.516 over its 30 mismatch samples, 1.575 at ff_hot_high, ``stage_spread`` 0.135 over 30 samples and 0.050 without mismatch at tt, and the dummy-stage fault caught at 0.196. Those runs had the follower before its Cc was split. The last column gives its figures after extraction from ``signoff run -j 2 signoff/delay_line.toml`` on the tree of commit 2afe3cc, with the starving NMOS and the replica 2.5 um long and inverter_n still 1 um wide (Delay line, section Results after extraction), or, where it says so, from ``signoff sim signoff/delay_line.toml delay --corner tt,ss_cold,ff_hot_high --samples 0 -j 2`` at commit 788a1b6, with the first sizes (2 um), whose delays equalled the run of record of that time at those corners to four digits. The size table as it stands, with both changes and the follower with its Cc split, was first run as ``signoff run -j 2 signoff/delay_line_mismatch.toml`` at commit 4558679, which ended ``SIGNOFF FAIL``: at ss_cold the slow end outlasts the delay bench's 60 ns edge gap, and at tt, ff_cold and ff_cold_rhigh ngspice printed an error in the follower's Rz, so signoff took no value there (Delay line, section Results after extraction). Its figures are given below where a case reads them, read from its run logs unless signoff recorded them. The run at commit 2afe3cc and the attempts named below each ran one change of the size table alone, with the follower before its Cc was split, so their figures are not those of the line as it now stands. The schematic figures in parentheses come from the run that first covered the cases, ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1 with the line on its schematic, which has not been reproduced (Delay line, section Results on the schematic).
 
 .. list-table::
    :header-rows: 1
