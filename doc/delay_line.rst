@@ -61,25 +61,25 @@ The first term is the starved part, with I_s the harmonic mean of the starving N
 
 The currents come from the gm table (``eisbufferlib/sizing/gm_table.csv``), which ``make gm-table`` also sweeps for the line's devices at the line's corners. Each sweep keeps only the currents that the code asks of it, with one point more on each side, and the generator stops unless the code's figures are the same with the whole sweeps. The diode's search needs gate voltages of 0.2 to 2.0 V and drain voltages of 0.3 to 1.6 V at sf_cold_1v98_rlow and fs_hot_1v62_rhigh, so the diode is swept that far. The starving and replica NMOS are swept to 0.16 V above the fast end of the window at 1.98 V, because with 2.5 um the replica's look-up at sf_cold_1v98_rlow falls between the sweeps at 0.6 and 0.8 V of drain, and the lower one reaches the replica's current only above the fast end.
 
-The report of ``python -m eisbufferlib.sizing.delay_line`` on the tree of commit 4558679, with both changes, follows. I is the starving NMOS current, t the stage delay, share the starved part of it at the fast end, m the replica's saturation margin, and fast and slow are 8 stage delays.
+The report of ``python -m eisbufferlib.sizing.delay_line`` on the tree of commit ba6e74a, the size table as it stands (inverter_n 2 um, the starving NMOS and the replica 2 um long), follows. I is the starving NMOS current, t the stage delay, share the starved part of it at the fast end, m the replica's saturation margin, and fast and slow are 8 stage delays.
 
 =================  ===========  ===========  =====  ===========  ===========  =========  ======  ===========  ===========  =========  =========
 corner             I fast (uA)  I slow (uA)  r      t fast (ps)  t slow (ps)  share (%)  tuning  m fast (mV)  m slow (mV)  fast (ns)  slow (ns)
 =================  ===========  ===========  =====  ===========  ===========  =========  ======  ===========  ===========  =========  =========
-tt                 27.04        12.07        2.239  862.2        1886.0       96.2       2.187   269          644          6.898      15.088
-ss_hot             13.17        5.03         2.619  1571.5       4040.6       97.3       2.571   345          716          12.572     32.325
-ss_cold            18.35        4.60         3.986  1150.8       4430.1       96.1       3.849   219          611          9.207      35.441
-ff_cold            53.55        27.76        1.929  488.4        914.7        94.5       1.873   240          601          3.908      7.318
-ff_hot_low         16.13        6.61         2.442  1277.5       3070.4       97.4       2.403   438          818          10.220     24.564
-ss_hot_rlow        26.49        15.29        1.733  964.6        1644.5       96.3       1.705   304          633          7.717      13.156
-ff_cold_rhigh      53.55        27.76        1.929  488.4        914.7        94.5       1.873   240          601          3.908      7.318
-ff_hot_high        31.47        18.61        1.691  809.2        1348.4       96.4       1.666   389          726          6.474      10.787
-sf_hot_1v98_rlow   30.73        18.34        1.675  834.8        1375.1       96.1       1.647   201          525          6.678      11.001
-fs_hot_1v62_rhigh  13.33        4.94         2.698  1542.8       4095.6       97.6       2.655   545          941          12.343     32.765
-sf_cold_1v98_rlow  52.49        27.53        1.906  509.9        929.7        93.8       1.823   36           385          4.079      7.438
+tt                 33.68        15.01        2.243  700.0        1523.2       95.3       2.176   236          617          5.600      12.186
+ss_hot             16.43        6.26         2.626  1269.4       3254.3       96.7       2.564   311          692          10.155     26.034
+ss_cold            23.42        5.70         4.110  913.2        3587.6       95.1       3.928   193          599          7.306      28.701
+ff_cold            67.34        35.22        1.912  395.1        726.9        93.2       1.840   210          569          3.161      5.815
+ff_hot_low         20.16        8.25         2.444  1029.2       2464.2       96.8       2.394   399          787          8.234      19.713
+ss_hot_rlow        33.01        19.10        1.729  782.0        1324.0       95.5       1.693   262          597          6.256      10.592
+ff_cold_rhigh      67.34        35.22        1.912  395.1        726.9        93.2       1.840   210          569          3.161      5.815
+ff_hot_high        39.26        23.29        1.686  655.2        1083.8       95.6       1.654   344          683          5.242      8.670
+sf_hot_1v98_rlow   38.33        22.96        1.669  678.1        1105.8       95.2       1.631   161          487          5.425      8.846
+fs_hot_1v62_rhigh  16.61        6.14         2.707  1244.9       3300.6       97.1       2.651   508          913          9.959      26.405
+sf_cold_1v98_rlow  66.29        35.11        1.888  415.4        737.0        92.4       1.774   10           355          3.323      5.896
 =================  ===========  ===========  =====  ===========  ===========  =========  ======  ===========  ===========  =========  =========
 
-Each change alone gave the same currents and margins as the table for its own length. With the starving NMOS at 2.5 um and inverter_n at 1 um (the report at commit 6a5038d) the shares were 91.9 to 96.4 % and the ratio 1.637 at sf_hot_1v98_rlow and 1.656 at ff_hot_high. With inverter_n at 2 um and the starving NMOS at 2 um (the report on the tree of commit 377adeb) the currents and margins were those of the 2 um length (33.68 uA at the fast end at tt, and 10 mV of margin at sf_cold_1v98_rlow), the shares 92.4 to 97.1 % and the ratio 1.631 and 1.654. The longer NMOS lowers the current, so the starved part grows, and the wider inverter_n shrinks the intrinsic part, so both raise the share, and together they give 93.8 to 97.6 % and 1.647 and 1.666.
+With both changes (the report on the tree of commit 4558679) the starving currents fell by a fifth and the fast end at tt rose to 6.898 ns. Each change alone gave the same currents and margins as the table for its own length. With the starving NMOS at 2.5 um and inverter_n at 1 um (the report at commit 6a5038d) the shares were 91.9 to 96.4 % and the ratio 1.637 at sf_hot_1v98_rlow and 1.656 at ff_hot_high. With inverter_n at 2 um and the starving NMOS at 2 um (the report on the tree of commit 377adeb) the currents and margins were those of the 2 um length (33.68 uA at the fast end at tt, and 10 mV of margin at sf_cold_1v98_rlow), the shares 92.4 to 97.1 % and the ratio 1.631 and 1.654. The longer NMOS lowers the current, so the starved part grows, and the wider inverter_n shrinks the intrinsic part, so both raise the share, and together they give 93.8 to 97.6 % and 1.647 and 1.666.
 
 With the first sizes the model's currents and margins agreed with the replica of the device-level study within 1.6 %. At tt the model's stage delay was 11 % above the simulated one at the fast end and 22 % above it at the slow end, because it underrates the intrinsic part. In the chain each inverter switches on a slow, starved input ramp, and the time that ramp needs to reach the inverter's threshold does not follow the starving current. The model's share is therefore an upper bound, and we hold the tuning row with the share measured in the device-level study. With the 2 um starving NMOS the model put the replica's margin at sf_cold_1v98_rlow at 10 mV, where the replica bench found it 21 mV out of saturation after extraction. With 2.5 um the model gives 36 mV there and the bench 12 mV in run E (section Results after extraction), so the model reads about 25 to 30 mV high at that crossing. Its replica current at the fast end is within 0.9 % of the bench's at tt (27.04 against 26.80 uA) and within 4.9 % at sf_cold_1v98_rlow (52.49 against 50.03 uA), both in run E.
 

@@ -362,8 +362,8 @@ The benches are ``benches/delay_line/gain.sp``, ``benches/delay_line/edges.sp`` 
 
 - Gain. The ideal line of ``tests/cases/delay_line_ideal.spice`` has a delay that is linear in VDD less ``vctrl``, so its gain at every point must equal the slope between the delay bench's fast and slow figures, with the sign of ``vctrl``, within 2 %.
 - Edges. On an ideal line whose falling outputs pull with half the conductance of its rising ones, each tap must rise in ln 9 x 1 ns = 2.20 ns and fall in twice that at the fast end, within 1 %. With one tap 1.3 times slower and another 0.8 times, in both orders, the bench must give the slow one. On the schematic at tt the third tap's edges must equal a direct read of its waveform within 0.5 %.
-- Supply current. On the schematic at tt, 20 fF more on every tap must add 8 x 20 fF x 1.8 V x 100 MHz = 28.8 uA within 5 %. The current must lie between the replica's bias plus C V f of the taps and the next stage's gates, 52.3 uA by hand, and 1.3 times that, because the drains and the Miller charge come on top.
-- Capacitance. The ideal line with 200 fF on ``vctrl`` must read 200 fF within 2 %. The schematic at tt must come within 15 % of the starving gates by hand, ten of W L = 2.5 um² at 8.3 fF/um², or 207.5 fF.
+- Supply current. On the schematic at tt, 20 fF more on every tap must add 8 x 20 fF x 1.8 V x 100 MHz = 28.8 uA within 5 %. The current must lie between the replica's bias plus C V f of the taps and the next stage's gates, 58.8 uA by hand, and 1.3 times that, because the drains and the Miller charge come on top.
+- Capacitance. The ideal line with 200 fF on ``vctrl`` must read 200 fF within 2 %. The schematic at tt must come within 15 % of the starving gates by hand, ten of W L = 2 um² at 8.3 fF/um², or 166 fF.
 
 A tap that never switches ends the edge and supply runs with no figure. The supply bench takes 21 crossings of ``t8`` in its window as well as 20, because a crossing that falls within one time step before the window's start is counted there and again at the end. No test places a crossing there. The generator is tested on cut-down runs in ``tests/cases/``, and a run with a missing figure or a garbled value must stop it.
 
