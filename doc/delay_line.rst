@@ -46,6 +46,8 @@ inverter_p           pfet_01v8      4/0.15    1
 
 The tuning row asks for a delay ratio of at least 1.5 between the window ends. The line's ratio is 1 + s (r - 1), where r is the ratio of the starving currents at the two ends and s is the share of the stage delay that the starving devices set. At ff_hot_high (ff, 125 C, 1.98 V) r is only about 1.7, so s must be at least 80 % there (D1), and we get that share by starving hard. The long starve_n keeps its current near 27 uA at the fast end at tt, raises r a little and matches well, which leaves room in ``stage_spread`` for the rise and fall imbalance. The short, wide inverter devices add little delay of their own. inverter_p is a pfet_01v8, because with an lvt inverter the last tap stopped 10 to 15 mV short of a rail at ff_hot_high (no run is named for this), and its 4 um pass the starving current at ss_cold, where its threshold is highest. The diode and starve_p run at a low current density (W/L = 4, against 0.4 for the replica), so the diode's Vsg stays near its threshold and ``vbp`` sits high enough for the replica to stay saturated.
 
+The line in the size table is at its first sizes again. After the sections below were written, ``signoff run -j 2 --release signoff/delay_line.toml`` at commit ba6e74a, with inverter_n 2 um, the follower's Cc split and the delay bench's ``.nodeset`` on ``x``, ended ``SIGNOFF FAIL``: the locked ``stage_spread`` reached 0.1717 at tt in sample 12, 3 of its 60 values over 0.15, and ngspice erred in the follower's Rz at ff_hot_high in sample 1. The split follower adds devices, so the line draws other mismatch samples than in run C, and the 0.015 of room that inverter_n 2 um left on the spread was not enough. The size table, the configuration ``signoff/delay_line.toml`` and the delay bench went back to those that ``signoff run -j 2 signoff/delay_line.toml`` at commit 6658d2a signed off with the split follower (``SIGNOFF PASS``). The tuning row with mismatch where it has least room, the replica and the crossings are open on ``signoff/pending``. The rest of this document describes the attempts and runs as they were made.
+
 One size changed after the first sign-off. inverter_n was 1 um wide until the mismatch samples at sf_hot_1v98_rlow fell under the tuning limit. At 2 um the intrinsic part shrinks, which raises the ratio there (1.536 in run C), and the stronger pull-down also evens the rise and fall of a stage when hot. A second change, starve_n and the replica 2.5 um long in place of 2 um, brought the replica back into saturation at sf_cold_1v98 when run alone. The two changes were made and run apart, each with the other device at its first size, and met in the size table at commit 03b4ffb. Together they push the slow end at ss_cold past the delay bench's 60 ns edge gap (run G), so the lengths went back to 2 um at commit f201eba, and the table as it stands is the one of runs C and D (sections Results after extraction, Mismatch where the rows have least room and Attempts). We call the sizes before both changes the first sizes.
 
 Delay model

@@ -4,7 +4,7 @@ Release notes
 Version 0.1.0
 -------------
 
-The first release holds the super source follower ``eis_ssf`` and the eight-stage current-starved delay line ``eis_delay_line`` that it drives, with the library of primitives both are drawn from. Every binding row of the specification holds for both blocks on the extracted netlist with wire resistance, at every corner of their configurations and with mismatch samples where each row has least room. Two stretch rows of the delay line stay unmet after three recorded attempts each, and the release cannot be cut yet, because ``signoff/pending`` still holds rows that are not out of reach (section What holds the release).
+The first release holds the super source follower ``eis_ssf`` and the eight-stage current-starved delay line ``eis_delay_line`` that it drives, with the library of primitives both are drawn from. Every binding row of the specification holds for both blocks on the extracted netlist with wire resistance, at every corner of their configurations. The follower holds each with mismatch samples where it has least room, and the line does not yet for its tuning row. Two stretch rows of the delay line stay unmet after three recorded attempts each, and the release cannot be cut yet, because ``signoff/pending`` still holds rows that are not out of reach (section What holds the release).
 
 What is signed off
 ~~~~~~~~~~~~~~~~~~
@@ -47,12 +47,12 @@ Verdicts
      - ``SIGNOFF PASS ssf: 9 passed``, at commit 4558679, whose follower is the one released
    * - ``signoff/delay_line.toml``
      - ``SIGNOFF PASS``
-     - not quoted yet: the run on commit ba6e74a, the line as it stands, had not ended when these notes were committed
+     - ``SIGNOFF FAIL delay_line (not signed off): 5 passed; failed: spec; not applicable: lef, rebuilt, goals`` at commit ba6e74a, with inverter_n 2 um, which is why the line went back to its first sizes; not run on the line as it stands
    * - ``signoff/sizes.toml``
      - ``SIGNOFF PASS``
      - ``SIGNOFF PASS sizes: 5 passed; not applicable: lef, rebuilt, goals, faults``, at commit 4558679
 
-The ``signoff run`` column is that of ``.ci/run`` on a clean clone of the commit that adds these notes. The run of record of each block is named in its layout document: ``signoff run -j 1 signoff/ssf.toml`` at commit ae7764b for the follower (Super source follower, layout, section Results), and for the line with its present sizes ``signoff run -j 2 signoff/delay_line_mismatch.toml`` and ``signoff run -j 2 signoff/delay_line_crossings.toml`` at commit bdf2ef9, which ended ``SIGNOFF PASS`` with the follower before its Cc was split (Delay line, section Results after extraction).
+The ``signoff run`` column is that of ``.ci/run`` on a clean clone of the commit that adds these notes. The run of record of each block is named in its layout document: ``signoff run -j 1 signoff/ssf.toml`` at commit ae7764b for the follower (Super source follower, layout, section Results), and for the line at its first sizes ``signoff run -j 2 signoff/delay_line.toml`` at commit 6658d2a, which ended ``SIGNOFF PASS`` with the split follower (Delay line, section Sizing).
 
 Rows out of reach
 ~~~~~~~~~~~~~~~~~
@@ -66,13 +66,13 @@ Each row below is a stretch row of the delay line, measured at every corner and 
      - best figure
      - why it is out of reach
    * - ``reach_fast`` (at most 2 ns), recorded as ``reach_fast_attempts``
-     - 14.5 ns at ss_hot with the present sizes; 9.32 ns in the best attempt, which broke the 5 mV ripple row
+     - 13.5 ns at ss_hot at the first sizes (14.5 ns with inverter_n 2 um); 9.32 ns in the best attempt, which broke the 5 mV ripple row
      - The window follows VDD, so the quotient of the two ends stays near 2.0 whatever the stage delay, while ``reach_fast`` and ``reach_slow`` both need at most 1 (first review, finding F8). ``reach_slow`` holds.
    * - ``stage_spread_corners`` (at most 0.15 without mismatch at every corner)
-     - 0.259 at fs_hot_1v62_rhigh with the present sizes; 0.202 at ss_cold in the best attempt, which left too little of the spread at tt for mismatch
+     - 0.359 at fs_hot_1v62_rhigh at the first sizes (0.259 with inverter_n 2 um); 0.202 at ss_cold in the best attempt, which left too little of the spread at tt for mismatch
      - Hot, a stage with a falling output is slower than one with a rising output, and cold it is faster. Over the crossings the ratio spans 2.6 where 0.15 allows 1.83, and every change of the inverters moved all corners the same way. The locked ``stage_spread`` row, at tt with mismatch, holds.
    * - ``replica_fast`` (saturation margin of the replica at least 0)
-     - -21 mV at sf_cold_1v98 with the present sizes; +12 mV with the starving NMOS and the replica 2.5 um long
+     - -21 mV at sf_cold_1v98 at the first sizes; +12 mV with the starving NMOS and the replica 2.5 um long
      - The 2.5 um length met the row alone, but beside the 2 um inverter NMOS that the tuning row with mismatch needs, the slow end at ss_cold outlasts the delay bench's 60 ns edge gap. The tuning ratio there holds.
 
 When the DLL is closed, the odd taps carry the opposite edge, so the spread at the corners moves every odd tap's phase. The next release must take this into account.
@@ -81,12 +81,14 @@ Rows met in this release
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 - ``psrr`` of the follower, at least 30 dB at 1 MHz, is met: 30.1 dB after extraction at fs_hot_1v62_rhigh. Cc is split into Cc to ``out`` (22 x 5.3 um) and Cc_vdd to ``vdd`` (22 x 11 um), so that ``x`` follows the supply. The attempts are in Super source follower, layout, section Attempts.
-- Every binding row of both blocks is held with mismatch samples where it has least room: 30 samples for the follower in CI, and for the line 10 in CI and 30 in ``signoff/delay_line_mismatch.toml`` outside CI, at sf_hot_1v98_rlow and ff_hot_high. The tuning row fell under its limit in 3 of 30 samples at sf_hot_1v98_rlow, and the inverter NMOS was widened from 1 to 2 um to mend it (Delay line, section Mismatch where the rows have least room).
+- Every binding row of the follower is held with 30 mismatch samples where it has least room. The line's tuning row is not: 3 of 30 samples at sf_hot_1v98_rlow fall under 1.5, and its mend (the inverter NMOS 2 um wide) cost the locked spread its room with the split follower, so it is open on ``signoff/pending``.
 
 What holds the release
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The release is not cut. ``signoff/pending`` holds rows other than the three that are out of reach:
+
+- ``project:delay_line:tuning_mismatch``: the tuning row with mismatch where it has least room, above.
 
 - ``primitives:lvs:eis_guard_rings`` is a 'tool:' row. signoff's lvs refuses a cell whose schematic holds no device, and ``eis_guard_rings`` is two rings and no device. Its drc and pex pass, and ``tests/test_connectivity.py`` traces each ring to its own pin in its place. This row holds the release until signoff can judge a cell without devices, and ``signoff run --release signoff/primitives.toml`` fails on it.
 - ``project:delay_line:crossings_split``: the crossings outside CI have not been run whole on the line as it stands. The split follower first gave an ngspice error in its Rz at three crossings, which the delay bench's ``.nodeset`` on ``x`` now avoids there.

@@ -188,8 +188,6 @@ def ideal_with(old, new):
     return text.replace(old, new)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss in tests/misses.md: with the nodeset on the follower's x, "
-                   "the gain bench reads 5 % low on the ideal line")
 def test_gain_is_the_slope_of_the_delay_benchs_ends(tmp_path):
     """The ideal line's delay is linear in VDD - vctrl, so its gain at every point equals the slope
     between the delay bench's fast and slow figures, 0.3 V apart, with the sign of vctrl."""
@@ -304,7 +302,7 @@ def test_supply_current_against_c_v_f_of_the_taps(tmp_path):
     gates = delay_line.OXIDE_CAPACITANCE * 1e-12 * (sizes.inverter_n.width * sizes.inverter_n.l
                                                     + sizes.inverter_p.width * sizes.inverter_p.l)
     hand = bias + 8 * (10e-15 + gates) * 1.8 * 100e6
-    assert hand == pytest.approx(58.8e-6, rel=0.03)
+    assert hand == pytest.approx(57e-6, rel=0.03)
     # the drains and the Miller charge of each stage come on top of the hand figure
     assert hand < currents["10f"] < 1.3 * hand
 

@@ -93,9 +93,8 @@ def test_garbled_gm_table_fails(tmp_path):
 
 
 def test_table_without_the_line_devices_fails(tmp_path):
-    starving = delay_line.load_sizes().starve_n
     rows = [line for line in delay_line.GM_TABLE_PATH.read_text().splitlines()
-            if not line.startswith(f"{starving.kind},{starving.w:g},{starving.l:g},")]
+            if not line.startswith("nfet_01v8,1,2,")]
     table = ssf.GmTable(ssf.read_rows(write(tmp_path, "\n".join(rows) + "\n", "gm_table.csv"),
                                       ssf.GM_COLUMNS, "gm table"))
     with pytest.raises(SizingError, match="no rows"):

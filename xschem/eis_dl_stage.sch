@@ -59,10 +59,10 @@ N 20 -370 20 -350 {lab=y}
 C {devices/lab_pin.sym} 20 -350 0 1 {name=l7 sig_type=std_logic lab=y}
 N 20 -430 20 -450 {lab=sp}
 C {devices/lab_pin.sym} 20 -450 0 1 {name=l8 sig_type=std_logic lab=sp}
-T {inverter_n  inverter NMOS  nfet_01v8  1 x 2 / 0.15} -40 -230 0 0 0.3 0.3 {}
+T {inverter_n  inverter NMOS  nfet_01v8  1 x 1 / 0.15} -40 -230 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=Minverter_n_1
 L=0.15
-W=2
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

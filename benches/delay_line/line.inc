@@ -9,12 +9,6 @@ Cvctrl out 0 2p
 Vin control_in 0 dc 0
 Vtarget target 0 {vdd-0.4}
 
-* Every op of the servo starts cold, and Newton can throw x far off the rails from there. The
-* kit's res_xhigh_po (Rz) loses its resistance near 30 V, so its expression then overflows.
-* The nodeset starts x near its bias, the gate of M2 about 1.2 V under vdd (0.24 to 0.94 V over
-* the crossings), and is released once the first iterations settle.
-.nodeset v(xssf.x)={vdd-1.2}
-
 * The input comes through a replica stage on the line's own vbp, driven from the node drive.
 * xdut.vbp reaches the inner net by name, so the extracted line must keep it.
 Xdrive drive in out xdut.vbp vdd 0 eis_dl_stage

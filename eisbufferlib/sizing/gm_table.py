@@ -110,14 +110,10 @@ def line_sweeps(sizes, corners):
     highest = max(corner.vdd for corner in corners.values())
     near, far = min(delay_line.WINDOW), max(delay_line.WINDOW)
     margin = 2 * LINE_GATE_STEP
-    # The replica's look-up at its own drain voltage interpolates between two sweeps, and the
-    # lower drain voltage's sweep reaches the same current only at a higher gate voltage, so the
-    # starving and replica NMOS are swept further above the window.
-    upper = 4 * LINE_GATE_STEP
     sweeps = {}
     for device, drains, low, high in (
-            (sizes.starve_n, LINE_STARVING_DRAINS, lowest - far - margin, highest - near + upper),
-            (sizes.replica_n, LINE_STARVING_DRAINS, lowest - far - margin, highest - near + upper),
+            (sizes.starve_n, LINE_STARVING_DRAINS, lowest - far - margin, highest - near + margin),
+            (sizes.replica_n, LINE_STARVING_DRAINS, lowest - far - margin, highest - near + margin),
             (sizes.starve_p, LINE_DIODE_DRAINS, 0.2, 2.0),
             (sizes.diode_p, LINE_DIODE_DRAINS, 0.2, 2.0),
             (sizes.inverter_n, LINE_INVERTER_DRAINS, lowest - margin, highest + margin),

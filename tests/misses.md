@@ -14,8 +14,4 @@ Cases of our own that fail today. Each stays in the suite, marked xfail, so CI r
 
 `tests/test_probe.py::test_probe_margin_agrees_with_the_peaking_read_from_the_output_at_tt` reads the closed loop T / (1 + T) from the output impedance that `benches/ssf/zpeak.sp` sweeps, as 1 - s cout Zout, and takes the margin of the two-pole loop that peaks as much, from Mp = 1 / (2 zeta sqrt(1 - zeta^2)). It must lie within 2 degrees of the probe's. On the schematic at tt, 0.55 V below VDD, the closed loop peaks by 1.240, a damping of 0.45 and so 47.8 degrees, against 56.7 degrees by the probe. At ff_cold_rhigh, 0.7 V below VDD and 1.2 of the reference, it gives 50.1 against 52.1 degrees. Both come from `.venv/bin/python -m pytest -q -rA tests/test_probe.py` in the uncommitted tree over commit 16228cd. The loop gain read from the same sweep without the two-pole assumption agrees with the probe within 0.8 degree at tt, so the sweep itself is sound. We think the zero of Rz and Cc, about 28 MHz at tt and below the 52 MHz crossing, gives the loop a shape that no two-pole loop has, as for the step overshoot above. At ff_cold_rhigh the crossing lies further above the zero, which would explain the closer figure there. This is reasoned, not shown by a run. The case stays in.
 
-## The gain bench on the ideal line, with the nodeset on the follower's x
-
-`tests/test_delay_line_datasheet.py::test_gain_is_the_slope_of_the_delay_benchs_ends` holds the gain that `benches/delay_line/gain.sp` reads on the ideal line of `tests/cases/delay_line_ideal.spice` to the slope between the delay bench's fast and slow figures, within 2 %. It passed until `benches/delay_line/line.inc` gained `.nodeset v(xssf.x)={vdd-1.2}` (commit 40b40a0), which keeps the servo's cold op off the overflow of Rz's kit model. With the nodeset, 0.55 V below VDD, the bench reads -13.18 ns/V against -13.87 ns/V, 5 % low, while its delay at the point, 7.630 ns, still agrees with the ideal line's 7.62 ns. Without the nodeset the case passes on the same tree (`.venv/bin/python -m pytest -q tests/test_delay_line_datasheet.py -k gain_is_the_slope` in a clean clone of commit ba6e74a, once with the line removed). The gain bench steps `vctrl` 10 mV either side of the point, so an error of about 0.5 mV in where the servo leaves `vctrl` would explain it, but the cause has not been found. The delay line's datasheet reads its gains from this bench, and its tables are not to be remade until the case passes. The case stays in.
-
 The diode joint of a row whose gate net is also a diffusion net, an earlier listed case, is drawn since the current mirror came in, and `tests/test_rows.py::test_diode_connected_row_joins_its_tracks` passes.
