@@ -119,7 +119,7 @@ Benches
 
 Every locked row reads one deck, ``benches/delay_line/delay.sp``. The follower drives ``vctrl`` (its ``out``) from its extracted layout, with its 2 pF load and the reference of ``benches/ssf/reference.inc``, and its servo (``benches/ssf/servo.inc``) sets ``vctrl`` first 0.4 V and then 0.7 V below VDD. An ideal pulse drives ``in`` through a bench ``eis_dl_stage`` biased from the line's own ``vbp`` (``xdut.vbp``), and ``in`` carries the same ``{tap_load}`` as every tap, so the first stage sees the same edge as the others (D3). ``benches/delay_line/line.inc`` holds the circuit, and ``benches/delay_line/window.inc`` does the work at each end.
 
-At each end the line gets one rising and one falling input edge, ``edge_gap`` (60 ns) apart, paired by count (D4). Every tap and ``in`` must cross mid-rail exactly twice and be within 5 % of VDD of its rail at the start, before the falling edge and at the end, or the deck names the tap and prints no figure, so every row fails. At ss_cold the slow end took 44.6 ns from ``in`` to ``t8`` after extraction in run E, which left the last tap about 16 ns to settle. With both size changes the last tap no longer settles there (section Results after extraction). Delays are taken between mid-rail crossings on the rising input edge, as the specification reads them, so the stages alternate between falling and rising outputs. Then the pulse becomes a 500 MHz clock for 60 ns, and the ripple is the peak-to-peak of ``vctrl`` from 40 to 60 ns. A mismatch sample skips the clock and prints no ripple, because only ``stage_spread`` reads the samples and the ripple row is judged at the corners. The deck knows a sample by the kit's ``MC_MM_SWITCH``, which is 1 in the mismatch sections.
+At each end the line gets one rising and one falling input edge, ``edge_gap`` (60 ns) apart, paired by count (D4). Every tap and ``in`` must cross mid-rail exactly twice and be within 5 % of VDD of its rail at the start, before the falling edge and at the end, or the deck names the tap and prints no figure, so every row fails. At ss_cold the slow end took 44.6 ns from ``in`` to ``t8`` after extraction in run E, which left the last tap about 16 ns to settle. With both size changes the last tap no longer settles there (section Results after extraction). Delays are taken between mid-rail crossings on the rising input edge, as the specification reads them, so the stages alternate between falling and rising outputs. Then the pulse becomes a 500 MHz clock for 60 ns, and the ripple is the peak-to-peak of ``vctrl`` from 40 to 60 ns. The line does not carry a 500 MHz clock to ``t8`` at any corner, because its tap edges are as slow as the clock's 1 ns half period or slower, so the clock dies within the first stages and the ripple figures below are taken with only those stages switching. The stretch row ``ripple``, which asks for the line running at 500 MHz, is failing. A mismatch sample skips the clock and prints no ripple, because only ``stage_spread`` reads the samples and the ripple row is judged at the corners. The deck knows a sample by the kit's ``MC_MM_SWITCH``, which is 1 in the mismatch sections.
 
 The specification names no end, and the lock point can lie anywhere in the window, so ``stage_spread`` and ``ripple`` are printed at both ends under the same name and signoff judges every value. On the schematic the slow end, with less overdrive on the starving devices, gave the larger spread at every corner but ss_hot_rlow, and with mismatch too (0.109 against 0.064 over the 30 samples at tt).
 
@@ -176,16 +176,16 @@ Results on the schematic
 
 Before the line was laid out, its run of record was ``signoff run -j 2 signoff/delay_line.toml`` on the uncommitted tree over commit 970d8d1, with the first sizes, the line on its schematic (``build/spice/eis_delay_line.spice``) and the follower on its extracted layout, at 8 corners and with 30 mismatch samples at tt, in 5 min 10 s on two processes. It was not reproduced at a commit. It ended ``SIGNOFF OPEN``, because every row of the line stood on ``signoff/pending`` until the line had its layout, and met every binding row. Its worst figures follow, and its current ratios and shares equal those of the device-level study within 0.001 and 0.1 point.
 
-========================  =============  ======================  =======================
-row                       limit          worst on the schematic  where
-========================  =============  ======================  =======================
-tuning                    at least 1.5   1.581                   ff_hot_high
-stage_spread, 30 samples  at most 0.15   0.109                   tt, sample 2, slow end
-stage_spread_nominal      at most 0.15   0.038                   tt, slow end
-ripple (stretch)          at most 5 mV   2.67 mV                 ff_cold_rhigh, fast end
-reach_fast (stretch)      at most 2 ns   8.47 ns                 ss_hot
-reach_slow (stretch)      at least 2 ns  4.24 ns                 ff_cold
-========================  =============  ======================  =======================
+===========================================================  =============  ======================  =======================
+row                                                          limit          worst on the schematic  where
+===========================================================  =============  ======================  =======================
+tuning                                                       at least 1.5   1.581                   ff_hot_high
+stage_spread, 30 samples                                     at most 0.15   0.109                   tt, sample 2, slow end
+stage_spread_nominal                                         at most 0.15   0.038                   tt, slow end
+ripple (stretch), failing, the line does not run at 500 MHz  at most 5 mV   2.67 mV                 ff_cold_rhigh, fast end
+reach_fast (stretch)                                         at most 2 ns   8.47 ns                 ss_hot
+reach_slow (stretch)                                         at least 2 ns  4.24 ns                 ff_cold
+===========================================================  =============  ======================  =======================
 
 Over the 30 samples at tt the ratio stayed between 1.928 and 1.999.
 
@@ -214,41 +214,41 @@ The line with both changes does not sign off, for two reasons, and the size tabl
 
 Neither was seen in the runs of one change alone. signoff records a row's figures only when every run of the row gave one, so ``spec/values.csv`` of run G holds only ``tuning_ff_hot_high`` (1.607), ``tuning_mismatch`` (1.5635 at worst, sample 2) and the two replica rows (12 mV at worst, at sf_cold_1v98_rlow). The other figures below were read from the deck's printed lines in the run logs of run G, at the corners and samples that signoff did not void, and a corner or sample without a value is named. The worst figure of each row:
 
-==============================  =============  ===============================  ===============================================
-row                             limit          run G                            no value at
-==============================  =============  ===============================  ===============================================
-tuning                          at least 1.5   1.569, sf_hot_1v98_rlow          tt, ss_cold, ff_cold, ff_cold_rhigh
-tuning_ff_hot_high              at least 1.5   1.607, ff_hot_high
-tuning_mismatch, 10 samples     at least 1.5   1.5635, sample 2
-tuning_mismatch_30              at least 1.5   1.5562, sample 24                samples 12, 21 and 25
-tuning_ff_hot_high_mismatch     at least 1.5   1.6016, sample 2                 samples 1, 3 and 8
-tuning_ff_hot_high_mismatch_30  at least 1.5   1.5876, sample 21                samples 1, 3, 8, 12 and 18
-stage_spread, 30 samples        at most 0.15   0.129, tt, sample 7              14 samples (1, 4 to 6, 10 to 13, 17, 18, 20, 25, 27, 29)
-stage_spread_nominal            at most 0.15   no value                         tt
-ripple (stretch)                at most 5 mV   2.56 mV, ff_hot_high             tt, ss_cold, ff_cold, ff_cold_rhigh
-reach_fast (stretch)            at most 2 ns   17.44 ns, ss_hot                 tt, ss_cold, ff_cold, ff_cold_rhigh
-reach_slow (stretch)            at least 2 ns  9.72 ns, sf_cold_1v98_rlow       tt, ss_cold, ff_cold, ff_cold_rhigh
-stage_spread_corners (stretch)  at most 0.15   0.274, fs_hot_1v62_rhigh         tt, ss_cold, ff_cold, ff_cold_rhigh
-replica_fast (stretch)          at least 0     12 mV, sf_cold_1v98_rlow
-==============================  =============  ===============================  ===============================================
+===========================================================  =============  ===============================  ===============================================
+row                                                          limit          run G                            no value at
+===========================================================  =============  ===============================  ===============================================
+tuning                                                       at least 1.5   1.569, sf_hot_1v98_rlow          tt, ss_cold, ff_cold, ff_cold_rhigh
+tuning_ff_hot_high                                           at least 1.5   1.607, ff_hot_high
+tuning_mismatch, 10 samples                                  at least 1.5   1.5635, sample 2
+tuning_mismatch_30                                           at least 1.5   1.5562, sample 24                samples 12, 21 and 25
+tuning_ff_hot_high_mismatch                                  at least 1.5   1.6016, sample 2                 samples 1, 3 and 8
+tuning_ff_hot_high_mismatch_30                               at least 1.5   1.5876, sample 21                samples 1, 3, 8, 12 and 18
+stage_spread, 30 samples                                     at most 0.15   0.129, tt, sample 7              14 samples (1, 4 to 6, 10 to 13, 17, 18, 20, 25, 27, 29)
+stage_spread_nominal                                         at most 0.15   no value                         tt
+ripple (stretch), failing, the line does not run at 500 MHz  at most 5 mV   2.56 mV, ff_hot_high             tt, ss_cold, ff_cold, ff_cold_rhigh
+reach_fast (stretch)                                         at most 2 ns   17.44 ns, ss_hot                 tt, ss_cold, ff_cold, ff_cold_rhigh
+reach_slow (stretch)                                         at least 2 ns  9.72 ns, sf_cold_1v98_rlow       tt, ss_cold, ff_cold, ff_cold_rhigh
+stage_spread_corners (stretch)                               at most 0.15   0.274, fs_hot_1v62_rhigh         tt, ss_cold, ff_cold, ff_cold_rhigh
+replica_fast (stretch)                                       at least 0     12 mV, sf_cold_1v98_rlow
+===========================================================  =============  ===============================  ===============================================
 
 By corner, without mismatch. The spread and the ripple are the worse of the two window ends, and the margin is the replica's at the fast end.
 
-=================  =========  =========  ========  ========  ===========  ===========
-corner             fast (ns)  slow (ns)  ratio     spread    ripple (mV)  margin (mV)
-=================  =========  =========  ========  ========  ===========  ===========
-tt                 no value   no value   no value  no value  no value     258
-ss_hot             17.444     40.815     2.340     0.091     1.21         340
-ss_cold            no value   no value   no value  no value  no value     211
-ff_cold            no value   no value   no value  no value  no value     217
-ff_hot_low         13.330     30.207     2.266     0.206     1.44         432
-ss_hot_rlow        10.513     16.945     1.612     0.077     2.16         291
-ff_cold_rhigh      no value   no value   no value  no value  no value     217
-ff_hot_high        8.457      13.594     1.607     0.169     2.56         374
-sf_hot_1v98_rlow   9.018      14.150     1.569     0.032     2.52         187
-fs_hot_1v62_rhigh  16.204     39.092     2.412     0.274     1.19         544
-sf_cold_1v98_rlow  5.904      9.721      1.647     0.203     2.50         12
-=================  =========  =========  ========  ========  ===========  ===========
+=================  =========  =========  ========  ========  ======================================================  ===========
+corner             fast (ns)  slow (ns)  ratio     spread    ripple (mV), failing, the line does not run at 500 MHz  margin (mV)
+=================  =========  =========  ========  ========  ======================================================  ===========
+tt                 no value   no value   no value  no value  no value                                                258
+ss_hot             17.444     40.815     2.340     0.091     1.21                                                    340
+ss_cold            no value   no value   no value  no value  no value                                                211
+ff_cold            no value   no value   no value  no value  no value                                                217
+ff_hot_low         13.330     30.207     2.266     0.206     1.44                                                    432
+ss_hot_rlow        10.513     16.945     1.612     0.077     2.16                                                    291
+ff_cold_rhigh      no value   no value   no value  no value  no value                                                217
+ff_hot_high        8.457      13.594     1.607     0.169     2.56                                                    374
+sf_hot_1v98_rlow   9.018      14.150     1.569     0.032     2.52                                                    187
+fs_hot_1v62_rhigh  16.204     39.092     2.412     0.274     1.19                                                    544
+sf_cold_1v98_rlow  5.904      9.721      1.647     0.203     2.50                                                    12
+=================  =========  =========  ========  ========  ======================================================  ===========
 
 Where signoff voided a run for the ngspice error, the deck still printed its figures. At tt they were 9.557 ns and 18.730 ns, a ratio of 1.960 and a spread of 0.056, and at ff_cold 5.281 ns and 8.965 ns, a ratio of 1.698 and a spread of 0.099, with every binding row inside its limit. We quote them only to show where the line stands. They are not sign-off figures.
 
@@ -273,38 +273,38 @@ Runs C to F each ran one of the two changes alone, with the other device at its 
 
 Runs B to F hold every row of ``signoff/delay_line.toml`` as well. Run A had no ``tuning_ff_hot_high_mismatch`` yet, and run E had no ``tuning_ff_hot_high_mismatch`` and drew 10 samples for ``tuning_mismatch``. Runs D and F are the crossings runs of section Crossings. The worst figure of each row follows, by the sizes of each run (B stands in for A on the rows that A lacked).
 
-==============================  =============  ==========================  ==========================  ==========================
-row                             limit          first (A, B)                inverter_n 2 um (C)         starve_n 2.5 um (E)
-==============================  =============  ==========================  ==========================  ==========================
-tuning                          at least 1.5   1.508, sf_hot_1v98_rlow     1.536, sf_hot_1v98_rlow     1.544, sf_hot_1v98_rlow
-tuning_ff_hot_high              at least 1.5   1.542                       1.575                       1.577
-tuning_mismatch, 10 samples     at least 1.5   1.5009                      1.5300                      1.532, sample 9
-stage_spread, 30 samples        at most 0.15   0.122, tt, sample 11        0.135, tt, sample 11        0.110, tt, sample 24
-stage_spread_nominal            at most 0.15   0.065, tt, fast end         0.050, tt, fast end         0.062, tt, fast end
-ripple (stretch)                at most 5 mV   2.45 mV, ff_hot_high        2.50 mV, ff_hot_high        3.24 mV, ff_cold
-reach_fast (stretch)            at most 2 ns   13.49 ns, ss_hot            14.47 ns, ss_hot            16.16 ns, ss_hot
-reach_slow (stretch)            at least 2 ns  6.62 ns, ff_cold            7.28 ns, ff_cold            8.12 ns, ff_cold
-stage_spread_corners (stretch)  at most 0.15   0.359, fs_hot_1v62_rhigh    0.259, fs_hot_1v62_rhigh    0.374, fs_hot_1v62_rhigh
-replica_fast (stretch)          at least 0     -21 mV, sf_cold_1v98_rlow   -21 mV, sf_cold_1v98_rlow   12 mV, sf_cold_1v98_rlow
-==============================  =============  ==========================  ==========================  ==========================
+===========================================================  =============  ==========================  ==========================  ==========================
+row                                                          limit          first (A, B)                inverter_n 2 um (C)         starve_n 2.5 um (E)
+===========================================================  =============  ==========================  ==========================  ==========================
+tuning                                                       at least 1.5   1.508, sf_hot_1v98_rlow     1.536, sf_hot_1v98_rlow     1.544, sf_hot_1v98_rlow
+tuning_ff_hot_high                                           at least 1.5   1.542                       1.575                       1.577
+tuning_mismatch, 10 samples                                  at least 1.5   1.5009                      1.5300                      1.532, sample 9
+stage_spread, 30 samples                                     at most 0.15   0.122, tt, sample 11        0.135, tt, sample 11        0.110, tt, sample 24
+stage_spread_nominal                                         at most 0.15   0.065, tt, fast end         0.050, tt, fast end         0.062, tt, fast end
+ripple (stretch), failing, the line does not run at 500 MHz  at most 5 mV   2.45 mV, ff_hot_high        2.50 mV, ff_hot_high        3.24 mV, ff_cold
+reach_fast (stretch)                                         at most 2 ns   13.49 ns, ss_hot            14.47 ns, ss_hot            16.16 ns, ss_hot
+reach_slow (stretch)                                         at least 2 ns  6.62 ns, ff_cold            7.28 ns, ff_cold            8.12 ns, ff_cold
+stage_spread_corners (stretch)                               at most 0.15   0.359, fs_hot_1v62_rhigh    0.259, fs_hot_1v62_rhigh    0.374, fs_hot_1v62_rhigh
+replica_fast (stretch)                                       at least 0     -21 mV, sf_cold_1v98_rlow   -21 mV, sf_cold_1v98_rlow   12 mV, sf_cold_1v98_rlow
+===========================================================  =============  ==========================  ==========================  ==========================
 
 By corner, without mismatch, runs A, C and E side by side (first / inverter_n 2 um / starve_n 2.5 um). The spread and the ripple are the worse of the two window ends, and the margin is the replica's at the fast end.
 
-=================  ========================  ========================  =====================  =====================  ==================  ===============
-corner             fast (ns)                 slow (ns)                 ratio                  spread                 ripple (mV)         margin (mV)
-=================  ========================  ========================  =====================  =====================  ==================  ===============
-tt                 7.439 / 7.988 / 8.852     13.988 / 15.381 / 16.969  1.880 / 1.926 / 1.917  0.065 / 0.050 / 0.062  2.03 / 2.07 / 2.22  222 / 222 / 258
-ss_hot             13.485 / 14.473 / 16.155  29.970 / 33.168 / 36.714  2.222 / 2.292 / 2.273  0.178 / 0.087 / 0.181  1.20 / 1.20 / 1.26  304 / 304 / 340
-ss_cold            11.444 / 12.179 / 13.973  36.753 / 39.822 / 44.570  3.211 / 3.270 / 3.190  0.099 / 0.166 / 0.110  1.25 / 1.25 / 1.35  183 / 183 / 211
-ff_cold            4.087 / 4.408 / 4.871     6.621 / 7.281 / 8.119     1.620 / 1.652 / 1.667  0.023 / 0.093 / 0.033  1.57 / 2.29 / 3.24  181 / 181 / 217
-ff_hot_low         10.171 / 11.033 / 12.213  21.826 / 24.422 / 26.870  2.146 / 2.213 / 2.200  0.286 / 0.194 / 0.297  1.45 / 1.45 / 1.54  391 / 391 / 432
-ss_hot_rlow        8.072 / 8.725 / 9.657     12.483 / 13.788 / 15.260  1.546 / 1.580 / 1.580  0.177 / 0.074 / 0.177  2.16 / 2.17 / 2.25  247 / 247 / 291
-ff_cold_rhigh      4.087 / 4.408 / 4.871     6.621 / 7.281 / 8.120     1.620 / 1.652 / 1.667  0.023 / 0.093 / 0.033  1.49 / 2.28 / 3.15  181 / 181 / 217
-ff_hot_high        6.410 / 7.007 / 7.685     9.887 / 11.033 / 12.122   1.542 / 1.575 / 1.577  0.250 / 0.157 / 0.259  2.45 / 2.50 / 2.71  326 / 326 / 374
-sf_hot_1v98_rlow   6.859 / 7.474 / 8.221     10.343 / 11.478 / 12.693  1.508 / 1.536 / 1.544  0.117 / 0.029 / 0.117  1.99 / 2.31 / 2.67  143 / 143 / 187
-fs_hot_1v62_rhigh  12.550 / 13.485 / 14.985  28.640 / 31.931 / 34.886  2.282 / 2.368 / 2.328  0.359 / 0.259 / 0.374  1.21 / 1.19 / 1.26  503 / 503 / 544
-sf_cold_1v98_rlow  4.591 / 4.932 / 5.463     7.195 / 7.872 / 8.849     1.567 / 1.596 / 1.620  0.131 / 0.195 / 0.143  1.97 / 2.22 / 2.24  -21 / -21 / 12
-=================  ========================  ========================  =====================  =====================  ==================  ===============
+=================  ========================  ========================  =====================  =====================  ======================================================  ===============
+corner             fast (ns)                 slow (ns)                 ratio                  spread                 ripple (mV), failing, the line does not run at 500 MHz  margin (mV)
+=================  ========================  ========================  =====================  =====================  ======================================================  ===============
+tt                 7.439 / 7.988 / 8.852     13.988 / 15.381 / 16.969  1.880 / 1.926 / 1.917  0.065 / 0.050 / 0.062  2.03 / 2.07 / 2.22                                      222 / 222 / 258
+ss_hot             13.485 / 14.473 / 16.155  29.970 / 33.168 / 36.714  2.222 / 2.292 / 2.273  0.178 / 0.087 / 0.181  1.20 / 1.20 / 1.26                                      304 / 304 / 340
+ss_cold            11.444 / 12.179 / 13.973  36.753 / 39.822 / 44.570  3.211 / 3.270 / 3.190  0.099 / 0.166 / 0.110  1.25 / 1.25 / 1.35                                      183 / 183 / 211
+ff_cold            4.087 / 4.408 / 4.871     6.621 / 7.281 / 8.119     1.620 / 1.652 / 1.667  0.023 / 0.093 / 0.033  1.57 / 2.29 / 3.24                                      181 / 181 / 217
+ff_hot_low         10.171 / 11.033 / 12.213  21.826 / 24.422 / 26.870  2.146 / 2.213 / 2.200  0.286 / 0.194 / 0.297  1.45 / 1.45 / 1.54                                      391 / 391 / 432
+ss_hot_rlow        8.072 / 8.725 / 9.657     12.483 / 13.788 / 15.260  1.546 / 1.580 / 1.580  0.177 / 0.074 / 0.177  2.16 / 2.17 / 2.25                                      247 / 247 / 291
+ff_cold_rhigh      4.087 / 4.408 / 4.871     6.621 / 7.281 / 8.120     1.620 / 1.652 / 1.667  0.023 / 0.093 / 0.033  1.49 / 2.28 / 3.15                                      181 / 181 / 217
+ff_hot_high        6.410 / 7.007 / 7.685     9.887 / 11.033 / 12.122   1.542 / 1.575 / 1.577  0.250 / 0.157 / 0.259  2.45 / 2.50 / 2.71                                      326 / 326 / 374
+sf_hot_1v98_rlow   6.859 / 7.474 / 8.221     10.343 / 11.478 / 12.693  1.508 / 1.536 / 1.544  0.117 / 0.029 / 0.117  1.99 / 2.31 / 2.67                                      143 / 143 / 187
+fs_hot_1v62_rhigh  12.550 / 13.485 / 14.985  28.640 / 31.931 / 34.886  2.282 / 2.368 / 2.328  0.359 / 0.259 / 0.374  1.21 / 1.19 / 1.26                                      503 / 503 / 544
+sf_cold_1v98_rlow  4.591 / 4.932 / 5.463     7.195 / 7.872 / 8.849     1.567 / 1.596 / 1.620  0.131 / 0.195 / 0.143  1.97 / 2.22 / 2.24                                      -21 / -21 / 12
+=================  ========================  ========================  =====================  =====================  ======================================================  ===============
 
 The wider inverter_n adds 1.2 fF of gate (1 x 0.15 um more) and some drain junction to each tap, so the line of run C is 7 to 11 % slower than the first. Its stronger pull-down shortens the intrinsic part of the falling stages, so the starved share grows and the ratio rises at every corner. The replica does not see the inverters, and its margins are unchanged.
 

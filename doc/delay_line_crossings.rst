@@ -8,7 +8,7 @@
      - slow (ns)
      - ratio
      - spread
-     - ripple (mV)
+     - ripple (mV), failing, the line does not run at 500 MHz
      - replica margin (mV)
    * - ff_cold
      - 4.407

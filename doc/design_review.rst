@@ -245,7 +245,7 @@ The line is laid out and extracted, and it was signed off with each of its two s
      - medium
      - At 500 MHz the follower's loop no longer holds ``vctrl`` (its bandwidth is 22 to 39 MHz), so only its 2 pF load does. Each starving gate moves about 1 fC between idle and switching, about 0.6 mV per event with the 2 pF but 11 to 22 mV on the line's own 0.05 to 0.1 pF.
      - The follower's 2 pF load stays on ``vctrl`` in every bench.
-     - ``ripple`` at every corner and both window ends: 3.24 mV at worst, at ff_cold, in the run at commit 2afe3cc (2.67 mV, at ff_cold_rhigh, on the schematic with the first sizes), against the 5 mV stretch row. A stage with two fingers of every device, tried for the reach rows, took it to 7.57 mV (Delay line, section Attempts). With both size changes, in ``signoff run -j 2 signoff/delay_line_mismatch.toml`` at commit 4558679, it is 2.56 mV at worst, at ff_hot_high, over the seven corners that gave a value.
+     - ``ripple`` at every corner and both window ends: 3.24 mV at worst, at ff_cold, in the run at commit 2afe3cc (2.67 mV, at ff_cold_rhigh, on the schematic with the first sizes), against the 5 mV stretch row, failing, the line does not run at 500 MHz. A stage with two fingers of every device, tried for the reach rows, took it to 7.57 mV (Delay line, section Attempts). With both size changes, in ``signoff run -j 2 signoff/delay_line_mismatch.toml`` at commit 4558679, it is 2.56 mV at worst, at ff_hot_high, over the seven corners that gave a value.
 
 The reviewer also found two premises that hold. The starving NMOS stays saturated from VDD to VDD/2, and mismatch of 1/0.5 starving devices alone stays well inside 15 %.
 

@@ -80,7 +80,7 @@ When the DLL is closed, the odd taps carry the opposite edge, so the spread at t
 Rows met in this release
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-- ``psrr`` of the follower, at least 30 dB at 1 MHz, is met: 30.1 dB after extraction at fs_hot_1v62_rhigh. Cc is split into Cc to ``out`` (22 x 5.3 um) and Cc_vdd to ``vdd`` (22 x 11 um), so that ``x`` follows the supply. The attempts are in Super source follower, layout, section Attempts.
+- ``psrr`` of the follower, at least 30 dB at 1 MHz, is met with the input driven from a low-impedance source: 30.1 dB after extraction at fs_hot_1v62_rhigh. Cc is split into Cc to ``out`` (22 x 5.3 um) and Cc_vdd to ``vdd`` (22 x 11 um), so that ``x`` follows the supply. The attempts are in Super source follower, layout, section Attempts.
 - Every binding row of the follower is held with 30 mismatch samples where it has least room. The line's tuning row is not: 3 of 30 samples at sf_hot_1v98_rlow fall under 1.5, and its mend (the inverter NMOS 2 um wide) cost the locked spread its room with the split follower, so it is open on ``signoff/pending``.
 
 What holds the release
@@ -89,6 +89,7 @@ What holds the release
 The release is not cut. ``signoff/pending`` holds rows other than the three that are out of reach:
 
 - ``project:delay_line:tuning_mismatch``: the tuning row with mismatch where it has least room, above.
+- ``project:delay_line:ripple``: the stretch row ``ripple`` fails, because the line does not run at 500 MHz. Its tap edges are as slow as the clock's 1 ns half period or slower, so the clock dies within the first stages, and the ripple that the delay bench prints is taken with only those stages switching (Delay line, section Benches).
 
 - ``primitives:lvs:eis_guard_rings`` is a 'tool:' row. signoff's lvs refuses a cell whose schematic holds no device, and ``eis_guard_rings`` is two rings and no device. Its drc and pex pass, and ``tests/test_connectivity.py`` traces each ring to its own pin in its place. This row holds the release until signoff can judge a cell without devices, and ``signoff run --release signoff/primitives.toml`` fails on it.
 - ``project:delay_line:crossings_split``: the crossings outside CI have not been run whole on the line as it stands. The split follower first gave an ngspice error in its Rz at three crossings, which the delay bench's ``.nodeset`` on ``x`` now avoids there.

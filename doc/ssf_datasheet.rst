@@ -31,7 +31,7 @@ Pins
 Operating conditions
 --------------------
 
-Every figure below holds with the output anywhere in its window, 2 pF on ``out`` and the reference at 0.8 and 1.2 of its 5 uA. The reference is a current source from ``vdd`` into ``ibias``, and it is counted in the supply current. The input level is the one that puts the output at its window point, so the input must sit roughly 0.6 to 1.2 V below the output level it wants. The figures are signed off at the corners below, on the extracted netlist with wire resistance. Corners that are not in the locked specification were added where a crossing of process, supply and temperature gave a worse figure.
+Every figure below holds with the output anywhere in its window, 2 pF on ``out`` and the reference at 0.8 and 1.2 of its 5 uA. The reference is a current source from ``vdd`` into ``ibias``, and it is counted in the supply current. The input is driven from a low-impedance source, as in every bench. With the input on a capacitor, such as the DLL's loop capacitor, M1's gate-source capacitance makes the input follow the output, so the output impedance and the supply rejection are worse than the table below gives. The input level is the one that puts the output at its window point, so the input must sit roughly 0.6 to 1.2 V below the output level it wants. The figures are signed off at the corners below, on the extracted netlist with wire resistance. Corners that are not in the locked specification were added where a crossing of process, supply and temperature gave a worse figure.
 
 .. generated corners begin
 .. Written by python doc/ssf_datasheet.py; edit the script, not this block.
@@ -129,7 +129,7 @@ Every figure below holds with the output anywhere in its window, 2 pF on ``out``
 Specification
 -------------
 
-Each row gives the worst value over every corner, window point and reference level of the row, and where it was found. The supply rejection row is a stretch goal. It is met since Cc was split, as Super source follower, layout, section Supply rejection, explains.
+Each row gives the worst value over every corner, window point and reference level of the row, and where it was found. The supply rejection row is a stretch goal. Since Cc was split it is met with the input driven from a low-impedance source, as Super source follower, layout, section Supply rejection, explains.
 
 .. generated specification begin
 .. Written by python doc/ssf_datasheet.py; edit the script, not this block.

@@ -26,7 +26,7 @@ LINE_COLUMNS = (
     ("reach_slow", "slow (ns)", 1e9, "{:.3f}", True),
     ("tuning", "ratio", 1, "{:.3f}", True),
     ("stage_spread_corners", "spread", 1, "{:.3f}", False),
-    ("ripple", "ripple (mV)", 1e3, "{:.2f}", False),
+    ("ripple", "ripple (mV), failing, the line does not run at 500 MHz", 1e3, "{:.2f}", False),
     ("replica_fast", "replica margin (mV)", 1e3, "{:.0f}", True),
 )
 BLOCKS = {"ssf": (COLUMNS, "doc/ssf_crossings.rst"), "delay_line": (LINE_COLUMNS, "doc/delay_line_crossings.rst")}

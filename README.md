@@ -80,7 +80,7 @@ The cells are listed in `eisbufferlib/cells.py` and signed off by `signoff/primi
 
 `eis_ssf` is laid out whole from the primitives by `eisbufferlib/blocks/ssf.py` and signed off by `signoff/ssf.toml` on its extracted netlist, with wire resistance, at every corner of its specification. Its size table is `eisbufferlib/sizing/ssf_sizes.toml`, which the layout, the subcircuit `build/spice/eis_ssf.spice` and the xschem schematic all read. `make` netlists the schematic into `build/schematic/eis_ssf.spice`, and a test holds its devices equal to the subcircuit's. The benches are in `benches/ssf/`, and the loop bench `benches/ssf/probe.py` breaks the loop at every finger of M2 with a Tian probe. `python -m eisbufferlib.sizing.ssf` prints the predicted figures at every corner, and `make gm-table` remakes the device table it reads (a few minutes, outside CI).
 
-M1 is 20 fingers of pfet_01v8_lvt 7/1.5 um and M2 4 fingers of pfet_01v8 3/0.5 um. The sinks are nfet_01v8 units of 4/2 um in the ratio 1:2:10, and Rz is a 1.5 um res_xhigh_po. The compensation is split between Cc, one 22 x 5.3 um MIM unit from Rz to `out`, and Cc_vdd, one 22 x 11 um unit from the same node to `vdd`, which lifts the supply rejection to 30 dB. The block measures 78.17 x 25.32 um, 1979.1 um2.
+M1 is 20 fingers of pfet_01v8_lvt 7/1.5 um and M2 4 fingers of pfet_01v8 3/0.5 um. The sinks are nfet_01v8 units of 4/2 um in the ratio 1:2:10, and Rz is a 1.5 um res_xhigh_po. The compensation is split between Cc, one 22 x 5.3 um MIM unit from Rz to `out`, and Cc_vdd, one 22 x 11 um unit from the same node to `vdd`, which lifts the supply rejection to 30 dB with the input driven from a low-impedance source. The block measures 78.17 x 25.32 um, 1979.1 um2.
 
 | pin | direction | |
 |---|---|---|
