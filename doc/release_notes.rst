@@ -89,7 +89,7 @@ What holds the release
 The release is not cut. ``signoff/pending`` holds rows other than the three that are out of reach:
 
 - ``project:delay_line:tuning_mismatch``: the tuning row with mismatch where it has least room, above.
-- ``project:delay_line:ripple``: the stretch row ``ripple`` fails, because the line does not run at 500 MHz. Its tap edges are as slow as the clock's 1 ns half period or slower, so the clock dies within the first stages, and the ripple that the delay bench prints is taken with only those stages switching (Delay line, section Benches).
+- ``project:delay_line:ripple``: the stretch row ``ripple`` fails, because the line does not run at 500 MHz (Delay line, section Benches).
 
 - ``primitives:lvs:eis_guard_rings`` is a 'tool:' row. signoff's lvs refuses a cell whose schematic holds no device, and ``eis_guard_rings`` is two rings and no device. Its drc and pex pass, and ``tests/test_connectivity.py`` traces each ring to its own pin in its place. This row holds the release until signoff can judge a cell without devices, and ``signoff run --release signoff/primitives.toml`` fails on it.
 - ``project:delay_line:crossings_split``: the crossings outside CI have not been run whole on the line as it stands. The split follower first gave an ngspice error in its Rz at three crossings, which the delay bench's ``.nodeset`` on ``x`` now avoids there.
