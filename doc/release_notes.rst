@@ -57,7 +57,7 @@ The ``signoff run`` column is that of ``.ci/run`` on a clean clone of the commit
 Rows out of reach
 ~~~~~~~~~~~~~~~~~
 
-Each row below is a stretch row of the delay line, measured at every corner and unmet. Three design attempts are recorded for each in Delay line, section Attempts, and again as ``out_of_reach`` in ``signoff/delay_line.toml``. Their analysis is on ``signoff/pending``.
+Each row below is a stretch row of the delay line, measured at every corner and unmet. Three design attempts are recorded for each in Delay line, section Attempts. Their ``out_of_reach`` records left ``signoff/delay_line.toml`` when the line went back to its first sizes and have not been put back. Their analysis is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
